@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# fit_channel.py  --  vector fit of the board trace for SPICE
+# ----------------------------------------------------------------------------
+import argparse
+import pathlib
+import sys
+import warnings
+
+import numpy as np
+import skrf
+from skrf.vectorFitting import VectorFitting
+
+from make_channel import TOUCHSTONE, Z_REF, load_touchstone
+
+HERE = pathlib.Path(__file__).resolve().parent
+NETLIST = HERE / "channel.spice"
+
+# ----------------------------------------------------------------------------
+# Fit settings
+# ----------------------------------------------------------------------------
+F_FIT = 6e9                    # S21 is below -60 dB beyond this
+FIT_DECIMATION = 2             # every second point of the 5 MHz grid
+POLE_SETS = ((3, 6), (3, 7), (3, 8))   # real poles, conjugate pairs, first passive one wins
+DELAY_BAND = (1e9, 4e9)        # phase slope taken here, where |S21| is still well above the fit error
+DELAY_MARGIN = 0.985           # keep the removed delay ahead of the dispersive front
+STATE_C = 1e-12                # state capacitors, keep node voltages near the input wave
+
+
+def bulk_delay(network, band=DELAY_BAND):
+    """Delay of the straight line through the unwrapped S21 phase in band."""
+    f = network.f
+    phase = np.unwrap(np.angle(network.s[:, 1, 0]))
+    keep = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(keep) < 3:
+        raise ValueError("too few points to take the delay from")
+    slope = np.polyfit(2 * np.pi * f[keep], phase[keep], 1)[0]
+    return -slope * DELAY_MARGIN
+
+
+def delay_removed(network, td, f_max=F_FIT, step=FIT_DECIMATION):
+    keep = network.f <= f_max
+    f = network.f[keep][::step]
+    s = network.s[keep][::step].copy()
+    advance = np.exp(2j * np.pi * f * td)
+    s[:, 1, 0] *= advance
+    s[:, 0, 1] *= advance
+    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=s, z0=Z_REF)
+
+
+def fit(network, td):
+    """First pole set whose fit is stable and passive, after enforcement if needed."""
+    target = delay_removed(network, td)
+    for real, pairs in POLE_SETS:
+        fitted = VectorFitting(target)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            fitted.vector_fit(n_poles_real=real, n_poles_cmplx=pairs, init_pole_spacing="log")
+            if not fitted.is_passive():
+                fitted.passivity_enforce(f_max=2 * F_FIT)
+            passive = fitted.is_passive()
+        if passive and np.all(fitted.poles.real < 0):
+            return fitted
+    raise RuntimeError("no pole set gave a stable, passive fit")
+
+
+# ----------------------------------------------------------------------------
+# Model response, same state-space form as the netlist
+# ----------------------------------------------------------------------------
+def model_response(fitted, f, td):
+    """S-matrix of the written subcircuit, delay line at port 1 included."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    response = np.zeros((len(s), 2, 2), dtype=complex)
+    for i in range(2):
+        for j in range(2):
+            index = 2 * i + j
+            total = np.full(len(s), fitted.constant_coeff[index], dtype=complex)
+            for pole, residue in zip(fitted.poles, fitted.residues[index]):
+                total += residue / (s - pole)
+                if pole.imag != 0:
+                    total += np.conj(residue) / (s - np.conj(pole))
+            response[:, i, j] = total
+    line = np.exp(-s * td)
+    response[:, 0, 0] *= line ** 2
+    response[:, 1, 0] *= line
+    response[:, 0, 1] *= line
+    return response
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+def number(value):
+    return f"{value: .9e}"
+
+
+def card(name, *fields):
+    nodes = " ".join(f"{field:<7}" for field in fields[:-1])
+    return f"{name:<11}{nodes} {fields[-1]}"
+
+
+def port_block(port, node):
+    """Thevenin port: V(t) = 2 b, and a = V(node) - b on a 1 ohm sense node."""
+    return [
+        card(f"Rport{port}", node, f"t{port}", f"{Z_REF:g}"),
+        card(f"Ewave{port}", f"t{port}", "0", f"b{port}", "0", "2"),
+        card(f"Ginc{port}", "0", f"a{port}", node, f"b{port}", "1"),
+        card(f"Rinc{port}", f"a{port}", "0", "1"),
+        card(f"Rref{port}", f"b{port}", "0", "1"),
+    ]
+
+
+def state_block(pole, index, port):
+    """States scaled by |p|, so each one follows the incident wave at DC."""
+    sigma, omega = -pole.real, pole.imag
+    g_loss = number(sigma * STATE_C)
+    g_in = number(abs(pole) * STATE_C)
+    if omega == 0:
+        name = f"x{index}_{port}"
+        return [
+            card(f"Cx{index}_{port}", name, "0", f"{STATE_C:g}"),
+            card(f"Gx{index}_{port}", name, "0", name, "0", g_loss),
+            card(f"Gu{index}_{port}", "0", name, f"a{port}", "0", g_in),
+        ]
+    real, imag = f"xr{index}_{port}", f"xi{index}_{port}"
+    g_rot = number(omega * STATE_C)
+    return [
+        card(f"Cxr{index}_{port}", real, "0", f"{STATE_C:g}"),
+        card(f"Gxr{index}_{port}", real, "0", real, "0", g_loss),
+        card(f"Grot{index}_{port}", real, "0", imag, "0", g_rot),
+        card(f"Gu{index}_{port}", "0", real, f"a{port}", "0", g_in),
+        card(f"Cxi{index}_{port}", imag, "0", f"{STATE_C:g}"),
+        card(f"Gxi{index}_{port}", imag, "0", imag, "0", g_loss),
+        card(f"Gbk{index}_{port}", "0", imag, real, "0", g_rot),
+    ]
+
+
+def output_block(fitted, i):
+    lines = []
+    out = f"b{i + 1}"
+    for j in range(2):
+        index = 2 * i + j
+        constant = fitted.constant_coeff[index]
+        if constant != 0:
+            lines.append(card(f"Gd{i + 1}{j + 1}", "0", out, f"a{j + 1}", "0", number(constant)))
+        for k, (pole, residue) in enumerate(zip(fitted.poles, fitted.residues[index]), 1):
+            scale = 1 / abs(pole)
+            tag = f"{k}_{i + 1}{j + 1}"
+            if pole.imag == 0:
+                lines.append(card(f"Gr{tag}", "0", out, f"x{k}_{j + 1}", "0",
+                                  number(residue.real * scale)))
+            else:
+                lines.append(card(f"Grr{tag}", "0", out, f"xr{k}_{j + 1}", "0",
+                                  number(2 * residue.real * scale)))
+                lines.append(card(f"Gri{tag}", "0", out, f"xi{k}_{j + 1}", "0",
+                                  number(-2 * residue.imag * scale)))
+    return lines
+
+
+def rule(title):
+    bar = "* " + "-" * 75
+    return [bar, f"* {title}", bar]
+
+
+def netlist(fitted, td, source_name):
+    poles = fitted.poles
+    order = int(np.sum(np.where(poles.imag == 0, 1, 2)))
+    lines = rule("channel.spice  --  fitted board trace, one side") + [
+        f"* Generated by fit_channel.py from {source_name}. Do not edit by hand.",
+        f"* Rational fit of order {order} below {F_FIT / 1e9:.0f} GHz with the bulk delay",
+        f"* of {td * 1e12:.1f} ps removed, carried by T1 at port A. Port B faces the",
+        "* receiver, so its reflection S22 keeps its own timing.",
+        "",
+        ".subckt channel A B",
+        card("T1", "A", "0", "near", "0", f"z0={Z_REF:g} td={td * 1e12:.3f}p rel=10"),
+        "",
+    ]
+    for i, node in ((1, "near"), (2, "B")):
+        lines += rule(f"Port {i}") + port_block(i, node) + output_block(fitted, i - 1) + [""]
+    for port in (1, 2):
+        lines += rule(f"States driven by port {port}")
+        for k, pole in enumerate(poles, 1):
+            lines += state_block(pole, k, port)
+        lines.append("")
+    lines.append(".ends channel")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--touchstone", default=str(TOUCHSTONE))
+    parser.add_argument("--out", default=str(NETLIST))
+    args = parser.parse_args()
+
+    network = load_touchstone(args.touchstone)
+    td = bulk_delay(network)
+    fitted = fit(network, td)
+    text = netlist(fitted, td, pathlib.Path(args.touchstone).name)
+    pathlib.Path(args.out).write_text(text)
+
+    band = network.f <= 5e9
+    error = np.abs(model_response(fitted, network.f[band], td) - network.s[band])
+    order = int(np.sum(np.where(fitted.poles.imag == 0, 1, 2)))
+    print(f"delay_ps = {td * 1e12:.1f}")
+    print(f"poles = {order}")
+    print(f"s21_error_max = {error[:, 1, 0].max():.5f}")
+    print(f"s22_error_max = {error[:, 1, 1].max():.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+# ---------------------------------------------------------------
+# eye.py  --  peak-distortion and statistical eye with DFE
+# ---------------------------------------------------------------
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.special import log_ndtr
+
+from model.dfe import symbols
+from model.pulse import cursor_indices, cursors, slope
+
+PDF_STEP_V     = 20e-6      # voltage grid of the ISI density
+TARGET_BER     = 1e-12
+WIDTH_STEPS    = 64         # phase steps a UI in the width scan
+LN10           = np.log(10.0)
+
+
+@dataclass
+class StatEye:
+    height_ber0: float          # V, worst pattern, no noise
+    height_at_ber: float        # V, at target_ber with noise and jitter
+    log10_ber: float            # at the eye centre
+    width_ui: float             # at target_ber
+    sigma: float                # V, noise and jitter together
+    jitter_sigma: float         # V, jitter part alone
+    target_ber: float
+
+
+def residuals(pulse, ui, phase, codes, taps):
+    """Main cursor and the residual ISI cursors after the DFE (tap-1 fully settled)."""
+    j, h = cursors(pulse, ui, phase)
+    if not np.any(j == 0):
+        raise ValueError("phase lies outside the pulse record")
+    w1, w2 = taps.weights(codes)
+    residual = h.copy()
+    residual[j == 1] -= w1
+    residual[j == 2] -= w2
+    return float(h[j == 0][0]), residual[j != 0], j[j != 0]
+
+
+def peak_distortion_height(pulse, ui, phase, codes, taps, bits=None):
+    """Inner eye height (lowest one minus highest zero), no noise.
+
+    bits=None takes the worst of all patterns, 2 (h0 - sum |r_j|). Given bits,
+    that pattern is repeated and the DFE is fed by the sent bits. The comparison
+    with the transistor lane passes one PRBS7 period, the pattern that the lane sends.
+    """
+    main, residual, j = residuals(pulse, ui, phase, codes, taps)
+    if bits is None:
+        return 2.0 * (main - np.sum(np.abs(residual)))
+
+    a = symbols(bits)
+    if a.min() == a.max():
+        raise ValueError("pattern holds ones only or zeros only")
+    y = main * a
+    for index, value in zip(j, residual):
+        y = y + value * np.roll(a, index)
+    return float(y[a > 0].min() - y[a < 0].max())
+
+
+def isi_density(residual, step=PDF_STEP_V):
+    """Density of sum_j a_j r_j over equiprobable a_j = +-1, on a grid of step."""
+    density = np.array([1.0])
+    for value in residual:
+        shift = int(round(abs(value) / step))
+        if shift == 0:
+            continue
+        wider = np.zeros(density.size + 2 * shift)
+        wider[:density.size] += 0.5 * density
+        wider[2 * shift:] += 0.5 * density
+        density = wider
+    levels = (np.arange(density.size) - (density.size - 1) / 2) * step
+    keep = density > 0
+    return levels[keep], density[keep]
+
+
+def _logsumexp(x):
+    peak = np.max(x)
+    if not np.isfinite(peak):
+        return peak
+    return peak + np.log(np.sum(np.exp(x - peak)))
+
+
+def _log_tail_below(threshold, levels, log_weight, sigma):
+    """ln P(level + n < threshold), n Gaussian."""
+    if sigma == 0:
+        mass = np.exp(log_weight)[levels < threshold].sum()
+        return np.log(mass) if mass > 0 else -np.inf
+    return _logsumexp(log_weight + log_ndtr((threshold - levels) / sigma))
+
+
+def _inner_at_ber(levels, log_weight, sigma, target):
+    """Lowest one level met with probability target, by bisection (V)."""
+    if sigma == 0:
+        return float(levels.min())
+    low, high = levels.min() - 40 * sigma, levels.max() + 40 * sigma
+    goal = np.log(target)
+    for _ in range(40):
+        middle = (low + high) / 2
+        if _log_tail_below(middle, levels, log_weight, sigma) < goal:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def _point(pulse, ui, phase, codes, taps, noise_sigma, jitter_rms, offset, target):
+    """Height at BER 0 and at target, log10 BER at the threshold, sigmas."""
+    main, residual, _ = residuals(pulse, ui, phase, codes, taps)
+
+    # Random jitter through the pulse slope: dy = tau * sum_k a_k p'(t - k ui).
+    # The tap currents are held by the latches, so they add no slope.
+    j = cursor_indices(pulse, ui, phase)
+    jitter_sigma = jitter_rms * float(np.sqrt(np.sum(slope(pulse, phase + j * ui) ** 2)))
+    sigma = float(np.hypot(noise_sigma, jitter_sigma))
+
+    # a grid of an eighth of sigma keeps the density small without moving the tails
+    isi, density = isi_density(residual, max(PDF_STEP_V, sigma / 8))
+    log_weight = np.log(density)
+    ones = offset + main + isi
+    zeros = offset - main + isi
+
+    # errors: a one below the threshold (0 V), a zero above it
+    log_one = _log_tail_below(0.0, ones, log_weight, sigma)
+    log_zero = _log_tail_below(0.0, -zeros, log_weight, sigma)
+    log10_ber = (np.logaddexp(log_one, log_zero) - np.log(2)) / LN10
+
+    height_ber0 = 2.0 * (main - float(np.sum(np.abs(residual))))
+    height = _inner_at_ber(ones, log_weight, sigma, target) + _inner_at_ber(-zeros, log_weight, sigma, target)
+    return height_ber0, float(height), float(log10_ber), sigma, jitter_sigma
+
+
+def _open_width(offsets, heights, ui):
+    """Open range around offset 0 in UI, ends interpolated at zero height."""
+    centre = int(np.argmin(np.abs(offsets)))
+    if heights[centre] <= 0:
+        return 0.0
+    left = centre
+    while left > 0 and heights[left - 1] > 0:
+        left -= 1
+    right = centre
+    while right < len(offsets) - 1 and heights[right + 1] > 0:
+        right += 1
+    start, stop = offsets[left], offsets[right]
+    if left > 0:
+        start -= (offsets[left] - offsets[left - 1]) * heights[left] / (heights[left] - heights[left - 1])
+    if right < len(offsets) - 1:
+        stop += (offsets[right + 1] - offsets[right]) * heights[right] / (heights[right] - heights[right + 1])
+    return float(min((stop - start) / ui, 1.0))
+
+
+def stat_eye(pulse, ui, phase, codes, taps, noise_sigma, jitter_rms, offset=0.0,
+             target_ber=TARGET_BER):
+    """Statistical eye at the data instant by convolving the ISI density with Gaussian noise.
+
+    Every residual cursor is taken as an independent, equiprobable +-1 symbol.
+
+    The width scan moves the whole sampling clock, so the DFE feedback stays aligned
+    with the data instant at every offset.
+    """
+    if noise_sigma < 0 or jitter_rms < 0:
+        raise ValueError("noise and jitter must not be negative")
+    if not 0 < target_ber < 0.5:
+        raise ValueError("target_ber must lie in (0, 0.5)")
+    args = (codes, taps, noise_sigma, jitter_rms, offset, target_ber)
+    height_ber0, height, log10_ber, sigma, jitter_sigma = _point(pulse, ui, phase, *args)
+
+    offsets = ui * np.arange(-WIDTH_STEPS, WIDTH_STEPS + 1) / WIDTH_STEPS
+    heights = np.array([_point(pulse, ui, phase + shift, *args)[1] for shift in offsets])
+    return StatEye(height_ber0=height_ber0, height_at_ber=height, log10_ber=log10_ber,
+                   width_ui=_open_width(offsets, heights, ui), sigma=sigma,
+                   jitter_sigma=jitter_sigma, target_ber=target_ber)

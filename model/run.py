@@ -1,0 +1,162 @@
+# ---------------------------------------------------------------
+# run.py  --  adapt taps, choose phase, write codes.json
+# ---------------------------------------------------------------
+import argparse
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+from model.dfe import Taps, adapt
+from model.eye import peak_distortion_height, stat_eye
+from model.phase import choose_phase
+from model.prbs import prbs
+from model.pulse import load_step, offset_from_step, pulse_from_step, sample
+
+UI                  = 625e-12
+DEAD_ZONE           = 32
+ADAPT_UI            = 131072
+CONVERGE_LIMIT_UI   = 65536
+FRONTEND_NOISE_MV   = 1.0
+JITTER_RMS_PS       = 1.0
+TRIM_LIMIT          = 63
+SLICERS             = ("DE", "DO", "EE", "EO")
+
+REQUIRED = ("tap1_lsb_mv", "tap2_lsb_mv", "tap1_at_edge_pct", "slicer_noise_sigma_mv",
+            "slicer_offset_mv", "slicer_trim_lsb_mv")
+
+
+def load_blocks(path):
+    """Block figures as name -> float; every key of REQUIRED must be there."""
+    with pathlib.Path(path).open() as handle:
+        blocks = json.load(handle)
+    if not isinstance(blocks, dict):
+        raise ValueError(f"{path}: expected a JSON object of name -> number")
+    missing = [key for key in REQUIRED if key not in blocks]
+    if missing:
+        raise KeyError(f"{path}: missing {', '.join(missing)}")
+    figures = {}
+    for key, value in blocks.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            if key in REQUIRED:
+                raise ValueError(f"{path}: {key} is not a finite number")
+            continue
+        figures[key] = float(value)
+    for key in ("tap1_lsb_mv", "tap2_lsb_mv", "slicer_trim_lsb_mv"):
+        if figures[key] <= 0:
+            raise ValueError(f"{path}: {key} must be positive")
+    if figures["slicer_noise_sigma_mv"] < 0:
+        raise ValueError(f"{path}: slicer_noise_sigma_mv must not be negative")
+    return figures
+
+
+def trim_code(offset_mv, lsb_mv):
+    """Signed trim code whose trim cancels the offset."""
+    return int(np.clip(-round(offset_mv / lsb_mv), -TRIM_LIMIT, TRIM_LIMIT))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.run",
+                                     description="adapt the DFE on the model and choose the data phase")
+    parser.add_argument("--step", required=True, help="step response CSV (time_s,volts)")
+    parser.add_argument("--blocks", required=True, help="block figures JSON")
+    parser.add_argument("--out", required=True, help="codes JSON to write")
+    parser.add_argument("--dead-zone", type=int, default=DEAD_ZONE)
+    parser.add_argument("--ui-count", type=int, default=ADAPT_UI)
+    parser.add_argument("--frontend-noise-mv", type=float, default=FRONTEND_NOISE_MV)
+    parser.add_argument("--jitter-ps", type=float, default=JITTER_RMS_PS)
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+    if args.ui_count < ADAPT_UI:
+        parser.error(f"--ui-count must be at least {ADAPT_UI}")
+
+    # inputs
+    blocks = load_blocks(args.blocks)
+    t, s = load_step(args.step)
+    pulse = pulse_from_step(t, s, UI)
+    offset = offset_from_step(t, s, UI)
+    taps = Taps(tap1_lsb=blocks["tap1_lsb_mv"] * 1e-3, tap2_lsb=blocks["tap2_lsb_mv"] * 1e-3,
+                tap1_edge_fraction=min(blocks["tap1_at_edge_pct"] / 100, 1.0))
+
+    # noise and jitter assumed, block figures preferred
+    frontend_mv = blocks.get("frontend_noise_mv", args.frontend_noise_mv)
+    jitter_ps = blocks.get("jitter_rms_ps", args.jitter_ps)
+    noise_mv = math.hypot(blocks["slicer_noise_sigma_mv"], frontend_mv)
+    noise = noise_mv * 1e-3
+    jitter = jitter_ps * 1e-12
+    print(f"model: noise {noise_mv:.3g} mV rms (slicer {blocks['slicer_noise_sigma_mv']:.3g}, "
+          f"front end {frontend_mv:.3g}), random jitter {jitter_ps:.3g} ps rms", file=sys.stderr)
+
+    # phase scan with PRBS7 adaptation at every phase
+    bits7 = prbs(7, args.ui_count)
+    scan = choose_phase(pulse, UI, taps, bits7, args.dead_zone, noise_sigma=noise,
+                        seed=args.seed, offset=offset)
+    phase = scan.phase
+    record = scan.records[scan.index]
+    codes = (record.tap1_code, record.tap2_code)
+
+    # cross-check on PRBS15 from the same start
+    check = adapt(pulse, UI, phase, taps, prbs(15, args.ui_count), args.dead_zone,
+                  noise_sigma=noise, seed=args.seed, offset=offset)
+    delta = max(abs(check.tap1_code - codes[0]), abs(check.tap2_code - codes[1]))
+
+    # eyes at the chosen phase and codes
+    height = peak_distortion_height(pulse, UI, phase, codes, taps, prbs(7))
+    trims = {name: trim_code(blocks["slicer_offset_mv"], blocks["slicer_trim_lsb_mv"]) for name in SLICERS}
+    # slicer offset left after trim, referred to the summer output
+    residual_offset = (blocks["slicer_offset_mv"] + trims["DE"] * blocks["slicer_trim_lsb_mv"]) * 1e-3
+    eye = stat_eye(pulse, UI, phase, codes, taps, noise, jitter, offset=offset - residual_offset)
+    early, late, second = sample(pulse, phase + UI * np.array([-0.5, 0.5, 1.5]))
+    c1, c2 = late - early, second
+
+    if record.converge_ui > CONVERGE_LIMIT_UI:
+        print(f"model: taps settle after {record.converge_ui} UI", file=sys.stderr)
+    if record.decision_errors:
+        print(f"model: {record.decision_errors} decision errors while adapting", file=sys.stderr)
+
+    result = {
+        "tap1_code": int(codes[0]),
+        "tap2_code": int(codes[1]),
+        "tap1_saturated": bool(record.tap1_saturated),
+        "tap2_saturated": bool(record.tap2_saturated),
+        "cki_phase_s": float(phase),
+        "phase_index": int(scan.index),
+        "trim_codes": trims,
+        "model_eye_height_mv": float(height * 1e3),
+        "stat_eye_height_mv": float(eye.height_at_ber * 1e3),
+        "eye_width_ui": float(eye.width_ui),
+        "log10_ber": float(eye.log10_ber),
+        "noise_sigma_mv": float(noise_mv),
+        "jitter_rms_ps": float(jitter_ps),
+        "converge_ui": int(record.converge_ui),
+        "prbs15_code_delta": int(delta),
+    }
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1) + "\n")
+
+    figures = [
+        ("tap1_code",            codes[0]),
+        ("tap2_code",            codes[1]),
+        ("tap1_saturated",       int(record.tap1_saturated)),
+        ("tap2_saturated",       int(record.tap2_saturated)),
+        ("tap_converge_ui",      record.converge_ui),
+        ("model_eye_height_mv",  height * 1e3),
+        ("model_eye_width_ui",   eye.width_ui),
+        ("model_log10_ber",      eye.log10_ber),
+        ("model_noise_sigma_mv", noise_mv),
+        ("model_jitter_rms_ps",  jitter_ps),
+        ("cki_phase_ps",         phase * 1e12),
+        ("prbs15_code_delta",    delta),
+        ("c1_target_mv",         c1 * 1e3),
+        ("c2_target_mv",         c2 * 1e3),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,338 @@
+# ---------------------------------------------------------------
+# test_model.py  --  model pulse, adaptation, eye and phase tests
+# ---------------------------------------------------------------
+import json
+
+import numpy as np
+import pytest
+from scipy.special import ndtr
+
+from model import dfe, run
+from model.dfe import Taps, accumulate, adapt, word_votes
+from model.eye import peak_distortion_height, stat_eye
+from model.phase import best_index, choose_phase, scan_phases
+from model.prbs import prbs
+from model.pulse import load_step, offset_from_step, pulse_from_step
+from model.synthetic import behavioural_step, front_end, smooth_pulse, step_from_pulse, write_step
+
+UI = 625e-12
+MAIN_AT = 4 * UI
+
+# synthetic pulses on the half-UI grid, volts
+CURSORS = {-4: 0.0, -3: 0.0005, -2: 0.010, -1: 0.090, 0: 0.200, 1: 0.130, 2: 0.060,
+           3: 0.035, 4: 0.020, 5: 0.001, 6: 0.0}
+NEGATIVE = {-4: 0.0, -3: 0.0005, -2: 0.005, -1: 0.140, 0: 0.200, 1: 0.100, 2: 0.020,
+            3: -0.015, 4: -0.010, 5: -0.001, 6: 0.0}
+
+
+def rule_targets(knots):
+    return knots[1] - knots[-1], knots[3]
+
+
+def run_adapt(knots, taps, dead_zone=16, noise=2e-3, order=15, length=65536, start=(0, 0)):
+    return adapt(smooth_pulse(knots), UI, MAIN_AT, taps, prbs(order, length), dead_zone,
+                 start=start, noise_sigma=noise, seed=3)
+
+
+# ---------------------------------------------------------------
+# Step file and pulse
+# ---------------------------------------------------------------
+
+def test_pulse_from_step_recovers_cursors(tmp_path):
+    t, p = smooth_pulse(CURSORS)
+    ts, s = step_from_pulse(t, p, UI, offset=0.004)
+    write_step(tmp_path / "step.csv", ts, s)
+
+    tl, sl = load_step(tmp_path / "step.csv")
+    grid, pulse = pulse_from_step(tl, sl, UI)
+    data = np.interp(MAIN_AT + UI * np.arange(-1, 3), grid, pulse)
+    assert data == pytest.approx([0.010, 0.200, 0.060, 0.020], abs=2e-4)
+    assert offset_from_step(tl, sl, UI) == pytest.approx(0.004, abs=2e-4)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time,volts\n" + "".join(f"{i}e-12,0.1\n" for i in range(20)),
+    "time_s,volts\n" + "".join(f"{i}e-12,0.1\n" for i in range(20)) + "2e-11,abc\n",
+    "time_s,volts\n" + "".join(f"{i}e-12,0.1\n" for i in range(5)),
+    "time_s,volts\n" + "".join(f"{i}e-12,0.1\n" for i in range(20)) + "5e-12,0.1\n",
+    "time_s,volts\n" + "".join(f"{i}e-12,0.1,0.2\n" for i in range(20)),
+    "time_s,volts\n" + "".join(f"{i + 1}e-12,0.1\n" for i in range(20)),
+])
+def test_garbled_step_raises(tmp_path, text):
+    path = tmp_path / "step.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        load_step(path)
+
+
+def test_behavioural_step_of_a_flat_channel(tmp_path):
+    # S21 = 0.5 with no delay: the step settles at +-0.4 V x 0.5 x front-end DC gain
+    rows = "".join(f"{f:.6e} 0 0 0.5 0 0.5 0 0 0\n" for f in np.linspace(1e6, 20e9, 400))
+    (tmp_path / "flat.s2p").write_text("# HZ S RI R 50\n" + rows)
+    t, s = behavioural_step(tmp_path / "flat.s2p")
+    level = 0.4 * 0.5 * front_end(0.0).real
+    assert front_end(0.0).real == pytest.approx(0.9)
+    assert s[0] == pytest.approx(-level, rel=0.02)
+    assert s[-1] == pytest.approx(level, rel=0.02)
+    assert t[np.argmax(s > 0)] < 0.3e-9
+
+
+def test_missing_step_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        load_step(tmp_path / "absent.csv")
+
+
+# ---------------------------------------------------------------
+# Vote sign and accumulators
+# ---------------------------------------------------------------
+
+def test_late_crossing_votes_tap1_up():
+    # D[0] = +1, D[1] = -1, and the edge between them still high: crossing late
+    d = np.array([-1, -1, 1, -1] + [-1] * 14, dtype=float)
+    e = np.zeros(16)
+    e[1] = 1.0
+    assert word_votes(d, e) == (1, -1)
+
+    e[1] = -1.0
+    assert word_votes(d, e) == (-1, 1)
+
+
+def test_votes_count_transitions_only():
+    d = np.ones(18)
+    e = np.ones(16)
+    assert word_votes(d, e) == (0, 0)
+
+
+def test_accumulator_steps_and_clears():
+    assert accumulate(5, 10, 6, 16, 63) == (6, 0, True, False)
+    assert accumulate(5, -10, -6, 16, 63) == (4, 0, True, False)
+    assert accumulate(5, 3, 4, 16, 63) == (5, 7, False, False)
+    assert accumulate(63, 15, 1, 16, 63) == (63, 0, False, True)
+    assert accumulate(-63, -15, -1, 16, 63) == (-63, 0, False, True)
+
+
+# ---------------------------------------------------------------
+# Adaptation
+# ---------------------------------------------------------------
+
+def test_codes_settle_at_rule_targets():
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=1.0)
+    c1, c2 = rule_targets(CURSORS)
+    record = run_adapt(CURSORS, taps)
+    assert record.tap1_code == pytest.approx(c1 / taps.tap1_lsb, abs=2)
+    assert record.tap2_code == pytest.approx(c2 / taps.tap2_lsb, abs=2)
+    assert not (record.tap1_saturated or record.tap2_saturated)
+    assert 0 < record.converge_ui <= 65536
+    assert record.decision_errors == 0
+
+
+def test_negative_targets_give_negative_codes():
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=1.0)
+    c1, c2 = rule_targets(NEGATIVE)
+    assert c1 < 0 and c2 < 0
+    record = run_adapt(NEGATIVE, taps)
+    assert record.tap1_code == pytest.approx(c1 / taps.tap1_lsb, abs=2)
+    assert record.tap2_code == pytest.approx(c2 / taps.tap2_lsb, abs=2)
+
+
+def test_partly_settled_tap1_moves_the_equilibrium():
+    # edge sample carries f w1 d[k] + (1 - f) w1 d[k-1], so w1 = c1 / f and w2 = c2 - (1 - f) w1
+    f = 0.8
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=f)
+    c1, c2 = rule_targets(CURSORS)
+    record = run_adapt(CURSORS, taps)
+    assert record.tap1_code == pytest.approx(c1 / f / taps.tap1_lsb, abs=2)
+    assert record.tap2_code == pytest.approx((c2 - (1 - f) * c1 / f) / taps.tap2_lsb, abs=2)
+
+
+def test_swapped_vote_sign_runs_away(monkeypatch):
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    monkeypatch.setattr(dfe, "word_votes", lambda d, e: tuple(-v for v in word_votes(d, e)))
+    record = run_adapt(CURSORS, taps)
+    c1, c2 = rule_targets(CURSORS)
+    assert record.tap1_code == -63 and record.tap1_saturated
+    assert abs(record.tap2_code - c2 / taps.tap2_lsb) > 10
+
+
+def test_target_beyond_range_saturates_with_flag():
+    taps = Taps(tap1_lsb=0.5e-3, tap2_lsb=1e-3)
+    assert rule_targets(CURSORS)[0] / taps.tap1_lsb > 63
+    record = run_adapt(CURSORS, taps)
+    assert record.tap1_code == 63 and record.tap1_saturated
+    assert not record.tap2_saturated
+
+
+def test_larger_dead_zone_moves_codes_less():
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    narrow = run_adapt(CURSORS, taps, dead_zone=4, noise=4e-3)
+    wide = run_adapt(CURSORS, taps, dead_zone=64, noise=4e-3)
+    assert wide.tap1_moves + wide.tap2_moves < (narrow.tap1_moves + narrow.tap2_moves) / 4
+
+
+def test_converge_ui_counts_whole_words():
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    record = run_adapt(CURSORS, taps)
+    assert record.converge_ui % dfe.WORD_BITS == 0
+    settled = record.converge_ui // dfe.WORD_BITS
+    assert np.all(np.abs(record.tap1_trace[settled:] - record.tap1_code) <= 1)
+    assert np.all(np.abs(record.tap2_trace[settled:] - record.tap2_code) <= 1)
+    before = settled - 1
+    assert max(abs(record.tap1_trace[before] - record.tap1_code),
+               abs(record.tap2_trace[before] - record.tap2_code)) > 1
+
+
+@pytest.mark.parametrize("bits", [np.array([0, 1, 2] * 10), np.zeros((4, 16)), np.array([])])
+def test_garbled_bits_raise(bits):
+    with pytest.raises(ValueError):
+        adapt(smooth_pulse(CURSORS), UI, MAIN_AT, Taps(2e-3, 1e-3), bits, 16)
+
+
+def test_taps_reject_bad_values():
+    with pytest.raises(ValueError):
+        Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=1.2)
+    with pytest.raises(ValueError):
+        Taps(tap1_lsb=0.0, tap2_lsb=1e-3)
+
+
+# ---------------------------------------------------------------
+# Eye
+# ---------------------------------------------------------------
+
+def test_peak_distortion_height_known_pulse():
+    pulse = smooth_pulse(CURSORS)
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+
+    # precursor 10, h1 60, h2 20 uncancelled: 2 (200 - 90) mVpp
+    assert peak_distortion_height(pulse, UI, MAIN_AT, (0, 0), taps) == pytest.approx(0.220, abs=1e-6)
+    assert peak_distortion_height(pulse, UI, MAIN_AT, (0, 0), taps, prbs(7)) == pytest.approx(0.220, abs=1e-6)
+
+    # h1 and h2 cancelled: 2 (200 - 10) mVpp
+    assert peak_distortion_height(pulse, UI, MAIN_AT, (30, 20), taps) == pytest.approx(0.380, abs=1e-6)
+    assert peak_distortion_height(pulse, UI, MAIN_AT, (30, 20), taps, prbs(7)) == pytest.approx(0.380, abs=1e-6)
+
+
+def test_peak_distortion_over_pattern_without_worst_case():
+    # the alternating pattern never puts the precursor against h1
+    pulse = smooth_pulse(CURSORS)
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    alternating = np.array([0, 1] * 8)
+    height = peak_distortion_height(pulse, UI, MAIN_AT, (0, 0), taps, alternating)
+    assert height == pytest.approx(2 * (0.200 - 0.060 + 0.020 - 0.010), abs=1e-6)
+    with pytest.raises(ValueError):
+        peak_distortion_height(pulse, UI, MAIN_AT, (0, 0), taps, np.ones(16))
+
+
+def test_stat_eye_main_cursor_only():
+    pulse = smooth_pulse({-2: 0.0, 0: 0.020, 2: 0.0})
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    sigma = 3e-3
+    eye = stat_eye(pulse, UI, MAIN_AT, (0, 0), taps, sigma, 0.0)
+    assert eye.height_ber0 == pytest.approx(0.040, abs=1e-6)
+    assert eye.log10_ber == pytest.approx(np.log10(ndtr(-0.020 / sigma)), abs=0.01)
+    assert eye.height_at_ber == pytest.approx(2 * (0.020 - 7.0345 * sigma), abs=2e-4)
+
+
+def test_stat_eye_jitter_costs_height():
+    pulse = smooth_pulse(CURSORS)
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    quiet = stat_eye(pulse, UI, MAIN_AT + UI / 8, (30, 20), taps, 1e-3, 0.0)
+    shaky = stat_eye(pulse, UI, MAIN_AT + UI / 8, (30, 20), taps, 1e-3, 5e-12)
+    assert shaky.jitter_sigma > 0
+    assert shaky.height_at_ber < quiet.height_at_ber
+    assert shaky.width_ui < quiet.width_ui
+
+
+def test_stat_eye_width_of_triangle_with_flat_postcursor():
+    # triangle of one UI a side and a flat 100 mV post-cursor five UI later:
+    # height 2 (200 (1 - 2|x|) - 100) closes at |x| = 1/4, so the width is 0.5 UI
+    dt = UI / 128
+    t = dt * np.arange(int(12 * UI / dt))
+    triangle = 0.2 * np.clip(1 - np.abs(t - MAIN_AT) / UI, 0, None)
+    plateau = 0.1 * (np.abs(t - MAIN_AT - 5 * UI) <= 0.6 * UI)
+    eye = stat_eye((t, triangle + plateau), UI, MAIN_AT, (0, 0), Taps(2e-3, 1e-3), 0.0, 0.0)
+    assert eye.height_ber0 == pytest.approx(0.200, abs=1e-6)
+    assert eye.width_ui == pytest.approx(0.5, abs=0.01)
+
+
+def test_stat_eye_rejects_negative_noise():
+    with pytest.raises(ValueError):
+        stat_eye(smooth_pulse(CURSORS), UI, MAIN_AT, (0, 0), Taps(2e-3, 1e-3), -1e-3, 0.0)
+
+
+# ---------------------------------------------------------------
+# Phase
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("heights, index", [([0.1, 0.3, 0.2], 1), ([0.2, 0.3, 0.1], 1),
+                                            ([0.3, 0.1, 0.2], 0), ([0.2, 0.1, 0.3], 2)])
+def test_best_index_either_order(heights, index):
+    assert best_index(heights) == index
+
+
+@pytest.mark.parametrize("heights", [[], [0.1, np.nan], [[0.1, 0.2]]])
+def test_best_index_rejects_garbage(heights):
+    with pytest.raises(ValueError):
+        best_index(heights)
+
+
+def test_phase_scan_covers_the_peak_ui():
+    pulse = smooth_pulse(CURSORS)
+    phases = scan_phases(pulse, UI, 16)
+    assert len(phases) == 16
+    assert phases[8] == pytest.approx(MAIN_AT, abs=UI / 128)
+    assert phases[0] == pytest.approx(MAIN_AT - UI / 2, abs=UI / 128)
+    assert np.allclose(np.diff(phases), UI / 16)
+
+
+def test_choose_phase_keeps_the_largest_adapted_eye():
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    scan = choose_phase(smooth_pulse(CURSORS), UI, taps, prbs(7, 16384), 16, steps=4, noise_sigma=1e-3)
+    assert scan.heights[scan.index] == scan.heights.max()
+    assert scan.phase == scan.phases[scan.index]
+    assert len(scan.records) == 4
+
+
+# ---------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------
+
+BLOCKS = {"tap1_lsb_mv": 2.0, "tap2_lsb_mv": 1.0, "tap1_at_edge_pct": 100.0,
+          "slicer_noise_sigma_mv": 1.0, "slicer_offset_mv": -3.1, "slicer_trim_lsb_mv": 1.2}
+
+
+def write_inputs(tmp_path, blocks):
+    write_step(tmp_path / "step.csv", *step_from_pulse(*smooth_pulse(CURSORS), UI))
+    (tmp_path / "blocks.json").write_text(json.dumps(blocks))
+    return ["--step", str(tmp_path / "step.csv"), "--blocks", str(tmp_path / "blocks.json"),
+            "--out", str(tmp_path / "codes.json")]
+
+
+def test_run_writes_codes_and_figures(tmp_path, capsys):
+    assert run.main(write_inputs(tmp_path, BLOCKS)) == 0
+    codes = json.loads((tmp_path / "codes.json").read_text())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    assert codes["tap1_code"] == pytest.approx(float(printed["c1_target_mv"]) / 2, abs=2)
+    assert codes["tap2_code"] == pytest.approx(float(printed["c2_target_mv"]) / 1, abs=2)
+    assert codes["trim_codes"] == {"DE": 3, "DO": 3, "EE": 3, "EO": 3}
+    assert abs(codes["cki_phase_s"] - MAIN_AT) <= UI / 2
+    assert codes["cki_phase_s"] * 1e12 == pytest.approx(float(printed["cki_phase_ps"]), rel=1e-5)
+    assert set(printed) == {
+        "tap1_code", "tap2_code", "tap1_saturated", "tap2_saturated", "tap_converge_ui",
+        "model_eye_height_mv", "model_eye_width_ui", "model_log10_ber", "model_noise_sigma_mv",
+        "model_jitter_rms_ps", "cki_phase_ps", "prbs15_code_delta", "c1_target_mv", "c2_target_mv"}
+    assert float(printed["model_eye_height_mv"]) == pytest.approx(codes["model_eye_height_mv"], rel=1e-5)
+    assert float(printed["model_noise_sigma_mv"]) == pytest.approx(np.hypot(1.0, 1.0), rel=1e-5)
+
+
+@pytest.mark.parametrize("key", sorted(BLOCKS))
+def test_run_missing_block_key_raises(tmp_path, key):
+    blocks = {name: value for name, value in BLOCKS.items() if name != key}
+    with pytest.raises(KeyError):
+        run.main(write_inputs(tmp_path, blocks))
+
+
+def test_run_garbled_block_value_raises(tmp_path):
+    with pytest.raises(ValueError):
+        run.main(write_inputs(tmp_path, dict(BLOCKS, tap1_lsb_mv="two")))
