@@ -25,14 +25,24 @@ RQN  sqn ckqn 50
 XDUT ckip ckin ckqp ckqn cki ckib ckq ckqb ckid ckidb vdd 0 clkbuf
 
 * loads
-* two slicer clock inputs a phase, deser clock inputs on CKI and CKIB
-CLI   cki   0 30f
-CLIB  ckib  0 30f
-CLQ   ckq   0 30f
-CLQB  ckqb  0 30f
-CLDI  cki   0 3f
-CLDIB ckib  0 3f
-* summer and tap-2 selectors
+* two slicers on each phase, inputs held apart by 20 mV
+VSL   vdds 0 {vdd}
+VINP  inp  0 0.86
+VINN  inn  0 0.84
+XSI1  inp inn cki  0 0 0 0 0 0 0 qi1  qni1  vdds 0 slicer
+XSI2  inp inn cki  0 0 0 0 0 0 0 qi2  qni2  vdds 0 slicer
+XSB1  inp inn ckib 0 0 0 0 0 0 0 qb1  qnb1  vdds 0 slicer
+XSB2  inp inn ckib 0 0 0 0 0 0 0 qb2  qnb2  vdds 0 slicer
+XSQ1  inp inn ckq  0 0 0 0 0 0 0 qq1  qnq1  vdds 0 slicer
+XSQ2  inp inn ckq  0 0 0 0 0 0 0 qq2  qnq2  vdds 0 slicer
+XSR1  inp inn ckqb 0 0 0 0 0 0 0 qr1  qnr1  vdds 0 slicer
+XSR2  inp inn ckqb 0 0 0 0 0 0 0 qr2  qnr2  vdds 0 slicer
+
+* deser clock input on CKI and CKIB
+CLDI  cki   0 4f
+CLDIB ckib  0 4f
+
+* summer and tap-2 selectors, 20 fF each
 CLD   ckid  0 40f
 CLDB  ckidb 0 40f
 

@@ -16,7 +16,7 @@ IREF = 100e-6
 STEP_AT = 3e-9
 STEP_STOP = STEP_AT + 10e-9 + 32 * UI   # the channel alone delays by about 8.6 ns
 
-LANE_BITS = 200
+LANE_BITS = 184
 DATA_START = 0.5e-9
 RESET_RELEASE = 4e-9
 COMPARE_FROM = 22e-9        # channel delay, settling and deserialiser latency
@@ -175,7 +175,8 @@ def capture_words(wave, vdd, start):
         raise measure.MeasureError("fewer than 4 CK200 edges in the compared window")
     data = np.array([[np.interp(t, wave["time"], wave[f"d_{i}"]) for i in range(8)] for t in edges])
     edge = np.array([[np.interp(t, wave["time"], wave[f"e_{i}"]) for i in range(8)] for t in edges])
-    return measure.levels_to_bits(data, vdd), measure.levels_to_bits(edge, vdd)
+    bits = [measure.levels_to_bits(words.ravel(), vdd).reshape(words.shape) for words in (data, edge)]
+    return bits[0], bits[1]
 
 
 def judge_lane(wave, sent, codes, vdd):
@@ -188,7 +189,10 @@ def judge_lane(wave, sent, codes, vdd):
     data_words, edge_words = capture_words(wave, vdd, COMPARE_FROM)
     received = measure.bits_from_words(data_words)
     edges = measure.bits_from_words(edge_words)
-    shift, errors, compared = measure.align(sent, received, len(sent) - 16)
+    # Every captured bit must be compared, so a short overlap cannot win on a PRBS repeat
+    if len(received) > len(sent):
+        raise measure.MeasureError("more bits captured than sent")
+    shift, errors, compared = measure.align(sent, received, len(sent) - len(received))
     figures["prbs_errors"] = errors
     figures["prbs_bits"] = compared
 

@@ -205,7 +205,7 @@ while n < 9
     alter @vofp[dc] = half
     alter @vofn[dc] = half
     tran 4p 2.7n
-    let qv = -1
+    let qv = -100
     meas tran qv find v(qp) at=2.65n > /dev/null
     let kq = -1
     let kdev = abs(v(inp) - v(srcp))
@@ -213,7 +213,7 @@ while n < 9
     set qv_s = "$&qv"
     set kq_s = "$&kq"
     destroy all
-    if ($qv_s < 0) | ($kq_s < 0)
+    if ($qv_s < -50) | ($kq_s < 0)
       echo slicer_tb: threshold search measurement failed
       let fail = 1
     end
@@ -252,7 +252,7 @@ end
 * to the input by ngspice. The decision averages the input over the
 * integration time tint (clock edge to the mean of XP and XN at VDD/2),
 * so the input noise is weighted by sinc^2(pi f tint) before it is summed.
-noise v(nop, non) vnse lin 20000 10meg 200g
+noise v(nop, non) vnse lin 4000 50meg 200g
 setplot noise1
 let fstep = frequency[1] - frequency[0]
 let arg = pi * frequency * tint

@@ -15,7 +15,7 @@ XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps=
 * ---------------------------------------------------------------
 .subckt clkbuf CKIP CKIN CKQP CKQN CKI CKIB CKQ CKQB CKID CKIDB VDD VSS
 
-* input stage
+* input stage, small gates on the 50 ohm source
 XI1P  CKIP I1P  VDD VSS clkbuf_inv wn=2u   wp=4u
 XI1N  CKIN I1N  VDD VSS clkbuf_inv wn=2u   wp=4u
 XQ1P  CKQP Q1P  VDD VSS clkbuf_inv wn=2u   wp=4u
@@ -27,7 +27,7 @@ XI1Y  I1N  I1P  VDD VSS clkbuf_inv wn=0.5u wp=1u
 XQ1X  Q1P  Q1N  VDD VSS clkbuf_inv wn=0.5u wp=1u
 XQ1Y  Q1N  Q1P  VDD VSS clkbuf_inv wn=0.5u wp=1u
 
-* second stage
+* second stage, kept small to leave the main path its spare delay
 XI2P  I1P  I2P  VDD VSS clkbuf_inv wn=1u   wp=2u
 XI2N  I1N  I2N  VDD VSS clkbuf_inv wn=1u   wp=2u
 XQ2P  Q1P  Q2P  VDD VSS clkbuf_inv wn=1u   wp=2u
@@ -39,38 +39,43 @@ XQ2X  Q2P  Q2N  VDD VSS clkbuf_inv wn=0.5u wp=1u
 XQ2Y  Q2N  Q2P  VDD VSS clkbuf_inv wn=0.5u wp=1u
 
 * spare delay in the main path
-XI5P  I2P  I5P  VDD VSS clkbuf_inv wn=1u   wp=2u
-XI5N  I2N  I5N  VDD VSS clkbuf_inv wn=1u   wp=2u
-XQ5P  Q2P  Q5P  VDD VSS clkbuf_inv wn=1u   wp=2u
-XQ5N  Q2N  Q5N  VDD VSS clkbuf_inv wn=1u   wp=2u
-XI6P  I5P  I6P  VDD VSS clkbuf_inv wn=1u   wp=2u
-XI6N  I5N  I6N  VDD VSS clkbuf_inv wn=1u   wp=2u
-XQ6P  Q5P  Q6P  VDD VSS clkbuf_inv wn=1u   wp=2u
-XQ6N  Q5N  Q6N  VDD VSS clkbuf_inv wn=1u   wp=2u
+XI3P  I2P  I3P  VDD VSS clkbuf_inv wn=1u   wp=2u
+XI3N  I2N  I3N  VDD VSS clkbuf_inv wn=1u   wp=2u
+XQ3P  Q2P  Q3P  VDD VSS clkbuf_inv wn=1u   wp=2u
+XQ3N  Q2N  Q3N  VDD VSS clkbuf_inv wn=1u   wp=2u
+XI4P  I3P  I4P  VDD VSS clkbuf_inv wn=1u   wp=2u
+XI4N  I3N  I4N  VDD VSS clkbuf_inv wn=1u   wp=2u
+XQ4P  Q3P  Q4P  VDD VSS clkbuf_inv wn=1u   wp=2u
+XQ4N  Q3N  Q4N  VDD VSS clkbuf_inv wn=1u   wp=2u
 
-* pre-driver
-XI3P  I6P  I3P  VDD VSS clkbuf_inv wn=3u   wp=6u
-XI3N  I6N  I3N  VDD VSS clkbuf_inv wn=3u   wp=6u
-XQ3P  Q6P  Q3P  VDD VSS clkbuf_inv wn=3u   wp=6u
-XQ3N  Q6N  Q3N  VDD VSS clkbuf_inv wn=3u   wp=6u
+* pre-driver, fanout of about 3
+XI5P  I4P  I5P  VDD VSS clkbuf_inv wn=3u   wp=6u
+XI5N  I4N  I5N  VDD VSS clkbuf_inv wn=3u   wp=6u
+XQ5P  Q4P  Q5P  VDD VSS clkbuf_inv wn=3u   wp=6u
+XQ5N  Q4N  Q5N  VDD VSS clkbuf_inv wn=3u   wp=6u
 
-* drivers, two slicer clocks and wire (about 60 fF) each
-XI4P  I3P  CKI  VDD VSS clkbuf_inv wn=8u   wp=16u
-XI4N  I3N  CKIB VDD VSS clkbuf_inv wn=8u   wp=16u
-XQ4P  Q3P  CKQ  VDD VSS clkbuf_inv wn=8u   wp=16u
-XQ4N  Q3N  CKQB VDD VSS clkbuf_inv wn=8u   wp=16u
+* drivers, two slicer clocks plus 30 fF of wire each
+XI6P  I5P  CKI  VDD VSS clkbuf_inv wn=8u   wp=16u
+XI6N  I5N  CKIB VDD VSS clkbuf_inv wn=8u   wp=16u
+XQ6P  Q5P  CKQ  VDD VSS clkbuf_inv wn=8u   wp=16u
+XQ6N  Q5N  CKQB VDD VSS clkbuf_inv wn=8u   wp=16u
 
 * CKID delay
-* rppd and MIM spread less over the corners than the inverters, so the RC sets
-* CKID late and the main path's spare inverter delay is subtracted from it.
+* rppd and MIM spread less over the corners (about 1.5x from ff to ss) than
+* these slow-edged inverters (about 2x). The RC therefore sets CKID late and
+* the main path's spare delay is taken off it, so the spreads nearly cancel.
+* The rppd length trims the delay (about 12 ps per um at tt).
+* RC driver, well below the rppd in resistance
 XDAP  I1P  DAP  VDD VSS clkbuf_inv wn=4u   wp=8u
 XDAN  I1N  DAN  VDD VSS clkbuf_inv wn=4u   wp=8u
-XRDP  DAP  DLP  VSS rppd w=1u l=10.5u b=0 m=1
-XRDN  DAN  DLN  VSS rppd w=1u l=10.5u b=0 m=1
+XRDP  DAP  DLP  VSS rppd w=1u l=11.5u b=0 m=1
+XRDN  DAN  DLN  VSS rppd w=1u l=11.5u b=0 m=1
 XCDP  DLP  VSS  cap_cmim w=5u l=5u
 XCDN  DLN  VSS  cap_cmim w=5u l=5u
+* P/N ratio sets equal rise and fall delays on the slow RC edge
 XD1P  DLP  D1P  VDD VSS clkbuf_inv wn=2u   wp=3.6u
 XD1N  DLN  D1N  VDD VSS clkbuf_inv wn=2u   wp=3.6u
+* summer and tap-2 selectors, 40 fF plus wire
 XD2P  D1P  CKID  VDD VSS clkbuf_inv wn=6u  wp=12u
 XD2N  D1N  CKIDB VDD VSS clkbuf_inv wn=6u  wp=12u
 
@@ -93,18 +98,18 @@ Ccw_I2P   I2P   VSS 1.5f
 Ccw_I2N   I2N   VSS 1.5f
 Ccw_Q2P   Q2P   VSS 1.5f
 Ccw_Q2N   Q2N   VSS 1.5f
-Ccw_I5P   I5P   VSS 1f
-Ccw_I5N   I5N   VSS 1f
-Ccw_Q5P   Q5P   VSS 1f
-Ccw_Q5N   Q5N   VSS 1f
-Ccw_I6P   I6P   VSS 1f
-Ccw_I6N   I6N   VSS 1f
-Ccw_Q6P   Q6P   VSS 1f
-Ccw_Q6N   Q6N   VSS 1f
-Ccw_I3P   I3P   VSS 1.5f
-Ccw_I3N   I3N   VSS 1.5f
-Ccw_Q3P   Q3P   VSS 1.5f
-Ccw_Q3N   Q3N   VSS 1.5f
+Ccw_I3P   I3P   VSS 1f
+Ccw_I3N   I3N   VSS 1f
+Ccw_Q3P   Q3P   VSS 1f
+Ccw_Q3N   Q3N   VSS 1f
+Ccw_I4P   I4P   VSS 1f
+Ccw_I4N   I4N   VSS 1f
+Ccw_Q4P   Q4P   VSS 1f
+Ccw_Q4N   Q4N   VSS 1f
+Ccw_I5P   I5P   VSS 1.5f
+Ccw_I5N   I5N   VSS 1.5f
+Ccw_Q5P   Q5P   VSS 1.5f
+Ccw_Q5N   Q5N   VSS 1.5f
 Ccw_CKI   CKI   VSS 30f
 Ccw_CKIB  CKIB  VSS 30f
 Ccw_CKQ   CKQ   VSS 30f

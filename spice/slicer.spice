@@ -13,10 +13,10 @@
 * StrongARM core
 * ---------------------------------------------------------------
 
-* clocked tail, wide so that it stays in triode at ss
+* clocked tail, a 16u tail was 5 to 10 ps slower at ss
 XMT   TAIL CK     VSS  VSS  sg13_lv_nmos w=24u   l=0.13u ng=4 as=6.12p  ad=4.08p  ps=38.04u pd=25.36u
 
-* input pair, 16u sets the integration gain against the wire and trim load
+* input pair, half of this core size was about 40 ps slower at ss
 XM1   XP   INP    TAIL VSS  sg13_lv_nmos w=16u   l=0.13u ng=4 as=4.08p  ad=2.72p  ps=26.04u pd=17.36u
 XM2   XN   INN    TAIL VSS  sg13_lv_nmos w=16u   l=0.13u ng=4 as=4.08p  ad=2.72p  ps=26.04u pd=17.36u
 
@@ -28,7 +28,7 @@ XM4   YN   YP     XN   VSS  sg13_lv_nmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p
 XM5   YP   YN     VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XM6   YN   YP     VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
-* output precharge, sized to reset fully within 400 ps at ss
+* output precharge, 2u because 1u left the scaled core partly reset
 XM7   YP   CK     VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XM8   YN   CK     VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
@@ -37,13 +37,20 @@ XM8   YN   CK     VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p
 * the memory of the last decision.
 XM9   XP   CK     VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 XM10  XN   CK     VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-XM11  XP   CK     XN   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+XM11  XP   CK     XN   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * ---------------------------------------------------------------
 * Trim DAC
 * ---------------------------------------------------------------
-* The bit devices share the clocked tail with the input pair, so the trim
-* current scales with the pair current across corners.
+* Every unit is a minimum switch on top of a minimum current device whose
+* gate sits at one NMOS VGS (TBIAS), so the integrating nodes see only
+* small junctions. The units draw from the clocked tail, so the trim current
+* flows only while the pair integrates.
+
+* bias, PMOS source into an NMOS diode
+XM30  TBIAS VSS   VDD  VDD  sg13_lv_pmos w=0.15u l=2u    ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+XM31  TBIAS TBIAS VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+XC1   TBIAS VSS   cap_cmim w=5u l=5u
 
 * sign
 XM12  TRIMSB TRIMS  VDD VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
@@ -51,21 +58,33 @@ XM13  TRIMSB TRIMS  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102
 XM14  TA   TRIMSB TAIL VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XM15  TB   TRIMS  TAIL VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
-* binary bits, INP side, unit device long for a small LSB current
-XMA5  XP   TRIM_5 TA   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA4  XP   TRIM_4 TA   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA3  XP   TRIM_3 TA   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=8  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA2  XP   TRIM_2 TA   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=4  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA1  XP   TRIM_1 TA   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=2  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA0  XP   TRIM_0 TA   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* binary units, INP side
+XMAS5 XP   TRIM_5 A5   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAC5 A5   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAS4 XP   TRIM_4 A4   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAC4 A4   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAS3 XP   TRIM_3 A3   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAC3 A3   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAS2 XP   TRIM_2 A2   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAC2 A2   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAS1 XP   TRIM_1 A1   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAC1 A1   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAS0 XP   TRIM_0 A0   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAC0 A0   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* binary bits, INN side
-XMB5  XN   TRIM_5 TB   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB4  XN   TRIM_4 TB   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB3  XN   TRIM_3 TB   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=8  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB2  XN   TRIM_2 TB   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=4  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB1  XN   TRIM_1 TB   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=2  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB0  XN   TRIM_0 TB   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 m=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* binary units, INN side
+XMBS5 XN   TRIM_5 B5   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBC5 B5   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBS4 XN   TRIM_4 B4   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBC4 B4   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBS3 XN   TRIM_3 B3   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBC3 B3   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBS2 XN   TRIM_2 B2   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBC2 B2   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBS1 XN   TRIM_1 B1   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBC1 B1   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBS0 XN   TRIM_0 B0   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBC0 B0   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ---------------------------------------------------------------
 * Output latch
@@ -119,4 +138,17 @@ Ccw_SN     SN     VSS 0.5f
 Ccw_TA     TA     VSS 1f
 Ccw_TB     TB     VSS 1f
 Ccw_TRIMSB TRIMSB VSS 0.5f
+Ccw_TBIAS  TBIAS  VSS 1f
+Ccw_A5    A5     VSS 0.5f
+Ccw_A4    A4     VSS 0.5f
+Ccw_A3    A3     VSS 0.5f
+Ccw_A2    A2     VSS 0.5f
+Ccw_A1    A1     VSS 0.5f
+Ccw_A0    A0     VSS 0.5f
+Ccw_B5    B5     VSS 0.5f
+Ccw_B4    B4     VSS 0.5f
+Ccw_B3    B3     VSS 0.5f
+Ccw_B2    B2     VSS 0.5f
+Ccw_B1    B1     VSS 0.5f
+Ccw_B0    B0     VSS 0.5f
 .ends slicer

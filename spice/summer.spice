@@ -6,32 +6,35 @@
 * ---------------------------------------------------------------
 * Tap-1 DAC bit
 * ---------------------------------------------------------------
-* The code logic runs from CMR, the output common mode, so that the
-* switch and dump gates sit at the output CM when on. The dump halves
-* then stay saturated and split the unused current equally between
-* OUTP and OUTN at any output swing.
-.subckt summer_bit TAP S SB CMR BIAS TP TN OUTP OUTN VSS m=1 ws=0.3u wd=0.3u
+* The dump gate ND is driven from CMR, the output common mode, so the
+* dump halves stay saturated and split the unused current equally
+* between OUTP and OUTN at any output swing.
+.subckt summer_bit TAP S SB CMR BIAS TP TN OUTP OUTN VDD VSS m=1 ws=0.3u wd=0.3u
 
 * code logic: NB = !TAP, P = TAP & !S, N = TAP & S
 XMIN  NB   TAP  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIP  NB   TAP  CMR  CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMIP  NB   TAP  VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPA  P    NB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPB  P    S    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPC  PM   NB   CMR  CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPD  P    S    PM   CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPC  PM   NB   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPD  P    S    PM   VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNA  N    NB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNB  N    SB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNC  NM   NB   CMR  CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMND  N    SB   NM   CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNC  NM   NB   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMND  N    SB   NM   VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* current source, 8.3 uA a unit
+* dump gate at the output CM: ND = !TAP from CMR
+XMJN  ND   TAP  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMJP  ND   TAP  CMR  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* current source, 11 uA a unit
 XMC   B    BIAS VSS  VSS  sg13_lv_nmos w=2u l=1u ng=1 m={m} as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sign switches and dump halves
 XMSP  TP   P    B    VSS  sg13_lv_nmos w={ws} l=0.13u ng=1 as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)}
 XMSN  TN   N    B    VSS  sg13_lv_nmos w={ws} l=0.13u ng=1 as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)}
-XMDP  OUTP NB   B    VSS  sg13_lv_nmos w={wd} l=0.13u ng=1 as={wd*0.34u} ad={wd*0.34u} ps={2*(wd+0.34u)} pd={2*(wd+0.34u)}
-XMDN  OUTN NB   B    VSS  sg13_lv_nmos w={wd} l=0.13u ng=1 as={wd*0.34u} ad={wd*0.34u} ps={2*(wd+0.34u)} pd={2*(wd+0.34u)}
+XMDP  OUTP ND   B    VSS  sg13_lv_nmos w={wd} l=0.13u ng=1 as={wd*0.34u} ad={wd*0.34u} ps={2*(wd+0.34u)} pd={2*(wd+0.34u)}
+XMDN  OUTN ND   B    VSS  sg13_lv_nmos w={wd} l=0.13u ng=1 as={wd*0.34u} ad={wd*0.34u} ps={2*(wd+0.34u)} pd={2*(wd+0.34u)}
 
 * wire loads
 Ccw_TAP  TAP  VSS 1f
@@ -40,6 +43,7 @@ Ccw_P    P    VSS 0.5f
 Ccw_N    N    VSS 0.5f
 Ccw_PM   PM   VSS 0.5f
 Ccw_NM   NM   VSS 0.5f
+Ccw_ND   ND   VSS 0.5f
 Ccw_B    B    VSS 1f
 .ends summer_bit
 
@@ -54,26 +58,26 @@ XRLP  VDD  OUTP VSS  rppd w=6u l=5u b=0 m=1                                     
 XRLN  VDD  OUTN VSS  rppd w=6u l=5u b=0 m=1
 
 * input pair and tail
-XMB   IB_SUM IB_SUM VSS  VSS  sg13_lv_nmos w=8u  l=0.5u  ng=1      as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 100 uA diode
-XMT   TAIL   IB_SUM VSS  VSS  sg13_lv_nmos w=8u  l=0.5u  ng=1 m=20 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ x20, 2 mA
-XM1   OUTN   INP    TAIL VSS  sg13_lv_nmos w=5u  l=0.13u ng=1 m=8  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u  $ 1 mA a side, gm*R near 2
-XM2   OUTP   INN    TAIL VSS  sg13_lv_nmos w=5u  l=0.13u ng=1 m=8  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+XMB   IB_SUM IB_SUM VSS  VSS  sg13_lv_nmos w=12u l=0.5u  ng=1      as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ 100 uA diode
+XMT   TAIL   IB_SUM VSS  VSS  sg13_lv_nmos w=12u l=0.5u  ng=1 m=20 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ x20, 2 mA
+XM1   OUTN   INP    TAIL VSS  sg13_lv_nmos w=5u  l=0.13u ng=1 m=12 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u  $ 1 mA a side, gm*R near 2
+XM2   OUTP   INN    TAIL VSS  sg13_lv_nmos w=5u  l=0.13u ng=1 m=12 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 
 * output common mode for the code logic
 XRCP  OUTP CMR  VSS  rppd w=0.5u l=38u b=0 m=1                                                 $ 20 k, 1% of the load
 XRCN  OUTN CMR  VSS  rppd w=0.5u l=38u b=0 m=1
-XCCM  CMR  VSS  cap_cmim w=8u l=8u                                                              $ 100 fF
+XCCM  CMR  VSS  cap_cmim w=24u l=24u                                                            $ 0.9 pF, holds CMR while code gates switch
 
 * tap-1 DAC
-XMD   IB_TAP IB_TAP VSS  VSS  sg13_lv_nmos w=2u  l=1u    ng=1 m=12 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ 12 units, 8.3 uA LSB
+XMD   IB_TAP IB_TAP VSS  VSS  sg13_lv_nmos w=2u  l=1u    ng=1 m=9  as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ 9 units, 11 uA LSB
 XMSI  SB   TAP1S VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSJ  SB   TAP1S CMR  CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XB5   TAP1_5 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VSS summer_bit m=32 ws=9.6u wd=4.8u
-XB4   TAP1_4 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VSS summer_bit m=16 ws=4.8u wd=2.4u
-XB3   TAP1_3 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VSS summer_bit m=8  ws=2.4u wd=1.2u
-XB2   TAP1_2 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VSS summer_bit m=4  ws=1.2u wd=0.6u
-XB1   TAP1_1 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VSS summer_bit m=2  ws=0.6u wd=0.3u
-XB0   TAP1_0 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VSS summer_bit m=1  ws=0.3u wd=0.3u
+XMSJ  SB   TAP1S VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XB5   TAP1_5 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=32 ws=9.6u wd=9.6u
+XB4   TAP1_4 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=16 ws=4.8u wd=4.8u
+XB3   TAP1_3 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=8  ws=2.4u wd=2.4u
+XB2   TAP1_2 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=4  ws=1.2u wd=1.2u
+XB1   TAP1_1 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=2  ws=0.6u wd=0.6u
+XB0   TAP1_0 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=1  ws=0.3u wd=0.3u
 
 * selectors, DE pairs while CKID is high
 XMEP  TPE  CKID  TP   VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u

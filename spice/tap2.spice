@@ -24,7 +24,7 @@ XMNB  N    SB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XMNC  NM   NB   CMR  CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMND  N    SB   NM   CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* current source, 4.2 uA a unit
+* current source, 5.6 uA a unit
 XMC   B    BIAS VSS  VSS  sg13_lv_nmos w=2u l=1u ng=1 m={m} as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sign switches and dump halves
@@ -54,17 +54,17 @@ Ccw_B    B    VSS 1f
 * output common mode for the code logic
 XRCP  OUTP CMR  VSS  rppd w=0.5u l=38u b=0 m=1                                                 $ 20 k, 1% of the summer load
 XRCN  OUTN CMR  VSS  rppd w=0.5u l=38u b=0 m=1
-XCCM  CMR  VSS  cap_cmim w=8u l=8u                                                              $ 100 fF
+XCCM  CMR  VSS  cap_cmim w=24u l=24u                                                            $ 0.9 pF, holds CMR while code gates switch
 
 * tap-2 DAC
-XMD   IB_TAP IB_TAP VSS  VSS  sg13_lv_nmos w=2u  l=1u    ng=1 m=24 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ 24 units, 4.2 uA LSB
+XMD   IB_TAP IB_TAP VSS  VSS  sg13_lv_nmos w=2u  l=1u    ng=1 m=18 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ 18 units, 5.6 uA LSB
 XMSI  SB   TAP2S VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSJ  SB   TAP2S CMR  CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XB5   TAP2_5 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=32 ws=4.8u wd=2.4u
-XB4   TAP2_4 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=16 ws=2.4u wd=1.2u
-XB3   TAP2_3 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=8  ws=1.2u wd=0.6u
-XB2   TAP2_2 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=4  ws=0.6u wd=0.3u
-XB1   TAP2_1 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=2  ws=0.3u wd=0.3u
+XB5   TAP2_5 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=32 ws=9.6u wd=4.8u
+XB4   TAP2_4 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=16 ws=4.8u wd=2.4u
+XB3   TAP2_3 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=8  ws=2.4u wd=1.2u
+XB2   TAP2_2 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=4  ws=1.2u wd=0.6u
+XB1   TAP2_1 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=2  ws=0.6u wd=0.3u
 XB0   TAP2_0 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=1  ws=0.3u wd=0.3u
 
 * selectors, DO pairs while CKID is high
