@@ -69,6 +69,7 @@ while k <= 8
   let fqb = -1
   let tdl = -1
   let tdlb = -1
+  let fdl = -1
   meas tran ti   when v(cki)=$&vh   rise=$&k >> meas.log
   meas tran tib  when v(ckib)=$&vh  rise=$&k >> meas.log
   meas tran tq   when v(ckq)=$&vh   rise=1 td=$&ti >> meas.log
@@ -79,10 +80,11 @@ while k <= 8
   meas tran fqb  when v(ckqb)=$&vh  fall=1 td=$&tqb >> meas.log
   meas tran tdl  when v(ckid)=$&vh  rise=1 td=$&ti >> meas.log
   meas tran tdlb when v(ckidb)=$&vh rise=1 td=$&tib >> meas.log
+  meas tran fdl  when v(ckid)=$&vh  fall=1 td=$&fi >> meas.log
 
   * a failed meas keeps its old value, so count the sentinels left
   let bad = bad + (ti lt 0) + (tib lt 0) + (tq lt 0) + (tqb lt 0) + (fi lt 0)
-  let bad = bad + (fib lt 0) + (fq lt 0) + (fqb lt 0) + (tdl lt 0) + (tdlb lt 0)
+  let bad = bad + (fib lt 0) + (fq lt 0) + (fqb lt 0) + (tdl lt 0) + (tdlb lt 0) + (fdl lt 0)
 
   * quadrature error, worst of the two pairs
   let e1 = abs(tq - ti - period/4)
@@ -112,7 +114,7 @@ while k <= 8
     let duty = d4
   end
 
-  * CKID delay, worst distance from 70 ps
+  * CKID delay on both edges, worst distance from 70 ps
   let c1 = tdl - ti
   let c2 = tdlb - tib
   if abs(c1 - 70e-12) gt abs(ckid_worst - 70e-12)
@@ -120,6 +122,10 @@ while k <= 8
   end
   if abs(c2 - 70e-12) gt abs(ckid_worst - 70e-12)
     let ckid_worst = c2
+  end
+  let c3 = fdl - fi
+  if abs(c3 - 70e-12) gt abs(ckid_worst - 70e-12)
+    let ckid_worst = c3
   end
   let k = k + 1
 end

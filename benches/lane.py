@@ -9,6 +9,7 @@ the model from them and adapts on it. lane does the same and then runs the whole
 transistor lane with the model's codes and compares the bits.
 """
 import argparse
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -27,15 +28,11 @@ from benches import fixture  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
-# Block decks run at every corner, in this order
-BLOCK_DECKS = [
-    "frontend_tb.sp",
-    "summer_tb.sp",
-    "slicer_tb.sp",
-    "clkbuf_tb.sp",
-    "deser_tb.sp",
-    "tap1_loop.sp",
-]
+# Block decks run at every corner. The deserialiser's own bench takes 10 to 16 minutes, so only
+# the blocks bench runs it; the lane checks the same alignment on its own words.
+BLOCK_DECKS = ["frontend_tb.sp", "summer_tb.sp", "slicer_tb.sp", "clkbuf_tb.sp", "tap1_loop.sp"]
+BLOCKS_ONLY = ["deser_tb.sp"]
+WORKERS = 2
 
 
 class BenchError(Exception):
@@ -97,18 +94,21 @@ def emit(figures):
 # Block benches
 # ----------------------------------------------------------------------------
 
-def block_benches(run):
-    figures = {}
-    for deck in BLOCK_DECKS:
+def block_benches(run, decks):
+    for deck in decks:
         shutil.copy(ROOT / "benches" / deck, run / deck)
-        result = ngspice(run, deck)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda deck: ngspice(run, deck), decks))
+
+    figures = {}
+    for deck, result in zip(decks, results):
         if not result:
             raise BenchError(f"{deck} printed no figure")
         emit(result)
         figures.update(result)
 
-    # Deck-side decoding of the deserialiser's words
-    if (run / "deser_tb.dat").exists():
+    # Decoding of the deserialiser bench's words
+    if "deser_tb.sp" in decks:
         check = subprocess.run([sys.executable, str(ROOT / "benches" / "deser_check.py"),
                                 str(run / "deser_tb.dat")], capture_output=True, text=True)
         if check.returncode != 0:
@@ -123,11 +123,12 @@ def step_response(run, corner):
     """Step response of the whole slice at the summer output, clock ripple removed."""
     vdd = corner["vdd"]
     decks = {"step": fixture.step_deck(vdd, step=True), "flat": fixture.step_deck(vdd, step=False)}
-    waves = {}
     for name, text in decks.items():
         (run / f"{name}.sp").write_text(text)
-        figures = ngspice(run, f"{name}.sp")
-        waves[name] = measure.read_wrdata(run / f"{name}.dat", ["sump", "sumn", "ckip", "cki"])
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        list(pool.map(lambda name: ngspice(run, f"{name}.sp"), decks))
+    waves = {name: measure.read_wrdata(run / f"{name}.dat", ["sump", "sumn", "ckip", "cki"])
+             for name in decks}
     latency = fixture.clock_latency(waves["flat"], vdd)
 
     step, flat = waves["step"], waves["flat"]
@@ -192,7 +193,7 @@ def main():
     corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"])}
     try:
         prepare(run)
-        blocks = block_benches(run)
+        blocks = block_benches(run, BLOCK_DECKS + (BLOCKS_ONLY if args.bench == "blocks" else []))
         step = step_response(run, corner)
         blocks.update(step)
         codes = run_model(run, blocks)

@@ -18,15 +18,15 @@ VDD   VDD  0 dc {vdd}
 VCK   CKS  0 pulse(0 {vdd} 0.3n 35p 35p {tper/2-35p} {tper})
 RCK   CKS  CK 50
 
-* input: common mode, offset search step, alternating data
+* input: common mode, threshold search levels, alternating data
 VCMP  CMP  0    dc {vcm}
 VCMN  CMN  0    dc {vcm}
-VOFP  OFP  CMP  dc 0
-VOFN  CMN  OFN  dc 0
+VOFP  OFP  CMP  dc 0 pwl(0 0 10n 0)
+VOFN  CMN  OFN  dc 0 pwl(0 0 10n 0)
 VDP   SRCP OFP  pulse(0.015 -0.015 1.2n 50p 50p 1.2n 2.5n) ac 0.5
 VDN   OFN  SRCN pulse(0.015 -0.015 1.2n 50p 50p 1.2n 2.5n) ac 0.5
-RSP   SRCP INP  {rsrc}
-RSN   SRCN INN  {rsrc}
+RSP   SRCP INP  {rsrc} noisy=0
+RSN   SRCN INN  {rsrc} noisy=0
 VIP   INP  INPS dc 0
 VIN   INN  INNS dc 0
 
@@ -50,20 +50,19 @@ CQP   QP   0 10f
 CQN   QN   0 10f
 
 * ---------------------------------------------------------------
-* Integration phase copy for noise
+* Integration hold for noise
 * ---------------------------------------------------------------
-* The clock is held high and XP, XN, YP and YN are held at 0.7*VDD by
-* ideal sources, so the regenerating pair is off and the pair noise is
-* read as the current in the XP and XN sources.
-VDDH  VDDH 0 dc {vdd}
-VCKH  CKH  0 dc {vdd}
-VNCM  NCM  0 dc {vcm}
-VNSE  NIP  NCM dc 0 ac 1
-XH    NIP  NCM CKH 0 0 0 0 0 0 0 HQP HQN VDDH 0 slicer
-VHXP  XH.XP 0 dc {0.7*vdd}
-VHXN  XH.XN 0 dc {0.7*vdd}
-VHYP  XH.YP 0 dc {0.7*vdd}
-VHYN  XH.YN 0 dc {0.7*vdd}
+* For the noise run the clock is held high and XP, XN, YP and YN are tied
+* to 0.7*VDD through the R*H resistors, so the regenerating pair is off and
+* the pair noise is read as the current in VHXP and VHXN. The resistors
+* stay open (1T) in every transient and are noiseless.
+RHXP  XS.XP HXP 1e12 noisy=0
+RHXN  XS.XN HXN 1e12 noisy=0
+RHYP  XS.YP HY  1e12 noisy=0
+RHYN  XS.YN HY  1e12 noisy=0
+VHXP  HXP  0 dc {0.7*vdd}
+VHXN  HXN  0 dc {0.7*vdd}
+VHY   HY   0 dc {0.7*vdd}
 HOP   NOP  0 VHXP 1k
 HON   NON  0 VHXN 1k
 
@@ -79,8 +78,180 @@ let vdd = v(vdd)
 destroy all
 
 * ---------------------------------------------------------------
+* Threshold search over trim codes
+* ---------------------------------------------------------------
+* The slicer keeps a little memory of its last decision, so every step
+* runs four cycles: +100 mV, level A, -100 mV, level B. Search A finds the
+* threshold after a one, search B after a zero, and both run in the same
+* transient. The offset is their mean and the hysteresis half their gap.
+* Code 0 and both full scales are searched over +-150 mV. The codes next
+* to a major carry are searched in a window around the threshold that the
+* average LSB predicts, and fall back to the full span when the window
+* does not bracket. Both ends of a span must have been seen, or the search
+* counts as failed.
+alter @vdp[pulse] = [ 0 0 1.2n 50p 50p 1.2n 2.5n ]
+alter @vdn[pulse] = [ 0 0 1.2n 50p 50p 1.2n 2.5n ]
+let codes = vector(9)
+let signs = vector(9)
+compose codes values 0 63 63 1 31 32 1 31 32
+compose signs values 0 0  1  0 0  0  1 1  1
+let thr = vector(9)
+let hys = vector(9)
+let kick = 0
+let resolution = 100u
+let prime = 0.05
+let n = 0
+while n < 9
+  let code = codes[n]
+  let sgn = signs[n]
+  let b5 = floor(code / 32)
+  let b4 = floor(code / 16) - 2 * floor(code / 32)
+  let b3 = floor(code / 8) - 2 * floor(code / 16)
+  let b2 = floor(code / 4) - 2 * floor(code / 8)
+  let b1 = floor(code / 2) - 2 * floor(code / 4)
+  let b0 = code - 2 * floor(code / 2)
+  let vb = sgn * vdd
+  alter @vts[dc] = vb
+  let vb = b5 * vdd
+  alter @vt5[dc] = vb
+  let vb = b4 * vdd
+  alter @vt4[dc] = vb
+  let vb = b3 * vdd
+  alter @vt3[dc] = vb
+  let vb = b2 * vdd
+  alter @vt2[dc] = vb
+  let vb = b1 * vdd
+  alter @vt1[dc] = vb
+  let vb = b0 * vdd
+  alter @vt0[dc] = vb
+
+  * window
+  let full = 1
+  let start_lo = -0.15
+  let start_hi = 0.15
+  if n > 2
+    let lsb_pos = (thr[0] - thr[1]) / 63
+    let lsb_neg = (thr[2] - thr[0]) / 63
+    if n = 3
+      let centre = thr[0] - lsb_pos
+      let width = abs(lsb_pos)
+    end
+    if n = 4
+      let centre = thr[0] - 31 * lsb_pos
+      let width = 4 * abs(lsb_pos)
+    end
+    if n = 5
+      let centre = thr[4] - lsb_pos
+      let width = abs(lsb_pos)
+    end
+    if n = 6
+      let centre = thr[0] + lsb_neg
+      let width = abs(lsb_neg)
+    end
+    if n = 7
+      let centre = thr[0] + 31 * lsb_neg
+      let width = 4 * abs(lsb_neg)
+    end
+    if n = 8
+      let centre = thr[7] + lsb_neg
+      let width = abs(lsb_neg)
+    end
+    let width = width + hys[0] + 0.5m
+    let full = 0
+    let start_lo = centre - width
+    let start_hi = centre + width
+  end
+
+  let done = 0
+  while done < 1
+    let span = start_hi - start_lo
+    let steps = 0
+    while span > resolution
+      let span = span / 2
+      let steps = steps + 1
+    end
+    let lo_a = start_lo
+    let hi_a = start_hi
+    let lo_b = start_lo
+    let hi_b = start_hi
+    let seen = vector(4) * 0
+    let k = 0
+    while k < steps
+      let half_a = (lo_a + hi_a) / 4
+      let half_b = (lo_b + hi_b) / 4
+      let half_p = prime
+      let half_m = -prime
+      alter @vofp[pwl] = [ 0 $&half_p 1.0n $&half_p 1.05n $&half_a 2.2n $&half_a 2.25n $&half_m 3.45n $&half_m 3.5n $&half_b 10n $&half_b ]
+      alter @vofn[pwl] = [ 0 $&half_p 1.0n $&half_p 1.05n $&half_a 2.2n $&half_a 2.25n $&half_m 3.45n $&half_m 3.5n $&half_b 10n $&half_b ]
+      tran 100p 5.15n
+      let qa = -100
+      let qb = -100
+      meas tran qa find v(qp) at=2.65n > /dev/null
+      meas tran qb find v(qp) at=5.1n > /dev/null
+      let kq = -1
+      let kdev = abs(v(inp) - v(srcp))
+      meas tran kq max kdev from=1.25n to=2.5n > /dev/null
+      set qa_s = "$&qa"
+      set qb_s = "$&qb"
+      set kq_s = "$&kq"
+      destroy all
+      if ($qa_s < -50) | ($qb_s < -50) | ($kq_s < 0)
+        echo slicer_tb: threshold search measurement failed
+        let fail = 1
+      end
+      if $kq_s > kick
+        let kick = $kq_s
+      end
+      if $qa_s > vdd / 2
+        let hi_a = (lo_a + hi_a) / 2
+        let seen[0] = 1
+      else
+        let lo_a = (lo_a + hi_a) / 2
+        let seen[1] = 1
+      end
+      if $qb_s > vdd / 2
+        let hi_b = (lo_b + hi_b) / 2
+        let seen[2] = 1
+      else
+        let lo_b = (lo_b + hi_b) / 2
+        let seen[3] = 1
+      end
+      let k = k + 1
+    end
+    let done = 1
+    if vecmin(seen) < 1
+      if full > 0
+        echo slicer_tb: threshold search did not bracket at code $&code sign $&sgn
+        let fail = 1
+      else
+        let full = 1
+        let start_lo = -0.15
+        let start_hi = 0.15
+        let done = 0
+      end
+    end
+  end
+  let thr[n] = (lo_a + hi_a + lo_b + hi_b) / 4
+  let hys[n] = abs(lo_b + hi_b - lo_a - hi_a) / 4
+  let n = n + 1
+end
+
+* ---------------------------------------------------------------
 * Clock to Q, power, integration time
 * ---------------------------------------------------------------
+* The input steps around the trim 0 threshold, so an offset larger than
+* the step does not flip the decision.
+let vb = 0
+alter @vts[dc] = vb
+alter @vt5[dc] = vb
+alter @vt4[dc] = vb
+alter @vt3[dc] = vb
+alter @vt2[dc] = vb
+alter @vt1[dc] = vb
+alter @vt0[dc] = vb
+let half = thr[0] / 2
+alter @vofp[pwl] = [ 0 $&half 10n $&half ]
+alter @vofn[pwl] = [ 0 $&half 10n $&half ]
 let ckq30 = 0
 let ckq10 = 0
 let tint = 1
@@ -93,7 +264,7 @@ foreach cm 0.80 0.95
     let half = $amp / 2
     alter @vdp[pulse] = [ $&half -$&half 1.2n 50p 50p 1.2n 2.5n ]
     alter @vdn[pulse] = [ $&half -$&half 1.2n 50p 50p 1.2n 2.5n ]
-    tran 2p 5.2n
+    tran 5p 5.2n 0 10p
     let vmid = vdd / 2
     let xcm = (v(xs.xp) + v(xs.xn)) / 2
     let c3 = -1
@@ -156,88 +327,27 @@ foreach cm 0.80 0.95
     end
   end
 end
+
 alter @vcmp[dc] = 0.80
 alter @vcmn[dc] = 0.80
-alter @vdp[pulse] = [ 0 0 1.2n 50p 50p 1.2n 2.5n ]
-alter @vdn[pulse] = [ 0 0 1.2n 50p 50p 1.2n 2.5n ]
-
-* ---------------------------------------------------------------
-* Threshold search over trim codes
-* ---------------------------------------------------------------
-* Each step runs two clock cycles at a fixed input and reads QP after the
-* second decision. Thirteen halvings of +-150 mV give 0.04 mV.
-let codes = vector(9)
-let signs = vector(9)
-compose codes values 0 1 31 32 63 1 31 32 63
-compose signs values 0 0 0  0  0  1 1  1  1
-let thr = vector(9)
-let kick = 0
-let n = 0
-while n < 9
-  let code = codes[n]
-  let sgn = signs[n]
-  let b5 = floor(code / 32)
-  let b4 = floor(code / 16) - 2 * floor(code / 32)
-  let b3 = floor(code / 8) - 2 * floor(code / 16)
-  let b2 = floor(code / 4) - 2 * floor(code / 8)
-  let b1 = floor(code / 2) - 2 * floor(code / 4)
-  let b0 = code - 2 * floor(code / 2)
-  let vb = sgn * vdd
-  alter @vts[dc] = vb
-  let vb = b5 * vdd
-  alter @vt5[dc] = vb
-  let vb = b4 * vdd
-  alter @vt4[dc] = vb
-  let vb = b3 * vdd
-  alter @vt3[dc] = vb
-  let vb = b2 * vdd
-  alter @vt2[dc] = vb
-  let vb = b1 * vdd
-  alter @vt1[dc] = vb
-  let vb = b0 * vdd
-  alter @vt0[dc] = vb
-  let lo = -0.15
-  let hi = 0.15
-  let k = 0
-  while k < 13
-    let mid = (lo + hi) / 2
-    let half = mid / 2
-    alter @vofp[dc] = half
-    alter @vofn[dc] = half
-    tran 4p 2.7n
-    let qv = -100
-    meas tran qv find v(qp) at=2.65n > /dev/null
-    let kq = -1
-    let kdev = abs(v(inp) - v(srcp))
-    meas tran kq max kdev from=1.25n to=2.5n > /dev/null
-    set qv_s = "$&qv"
-    set kq_s = "$&kq"
-    destroy all
-    if ($qv_s < -50) | ($kq_s < 0)
-      echo slicer_tb: threshold search measurement failed
-      let fail = 1
-    end
-    if $kq_s > kick
-      let kick = $kq_s
-    end
-    if $qv_s > vdd / 2
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let k = k + 1
-  end
-  let thr[n] = (lo + hi) / 2
-  let n = n + 1
-end
+alter @vofp[pwl] = [ 0 0 10n 0 ]
+alter @vofn[pwl] = [ 0 0 10n 0 ]
 
 * ---------------------------------------------------------------
 * Input capacitance, reset and integration state
 * ---------------------------------------------------------------
 ac lin 1 1g 1g
 let cin_reset = imag(i(vip) / v(inp)) / (2 * pi * 1e9)
-let cin_eval = imag(-i(vnse) / v(nip)) / (2 * pi * 1e9)
 set cr_s = "$&cin_reset"
+destroy all
+
+alter @vck[pulse] = [ $&vdd $&vdd 0 35p 35p 1n 2n ]
+alter rhxp = 1m
+alter rhxn = 1m
+alter rhyp = 1m
+alter rhyn = 1m
+ac lin 1 1g 1g
+let cin_eval = imag(i(vip) / v(inp)) / (2 * pi * 1e9)
 set ce_s = "$&cin_eval"
 destroy all
 let cin = $cr_s
@@ -248,11 +358,15 @@ end
 * ---------------------------------------------------------------
 * Input-referred noise
 * ---------------------------------------------------------------
-* The pair current noise is read at the held XP and XN nodes and referred
-* to the input by ngspice. The decision averages the input over the
-* integration time tint (clock edge to the mean of XP and XN at VDD/2),
-* so the input noise is weighted by sinc^2(pi f tint) before it is summed.
-noise v(nop, non) vnse lin 4000 50meg 200g
+* The input is driven straight from VDP for this run. The decision averages
+* the input over the integration time tint (clock edge to the mean of XP
+* and XN at VDD/2), so the input noise is weighted by sinc^2(pi f tint)
+* before it is summed.
+alter rsp = 1m
+alter rsn = 1m
+alter @vdp[acmag] = 1
+alter @vdn[acmag] = 0
+noise v(nop, non) vdp lin 1000 50meg 200g
 setplot noise1
 let fstep = frequency[1] - frequency[0]
 let arg = pi * frequency * tint
@@ -265,37 +379,51 @@ let sigma = sqrt($var_s)
 * ---------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------
+* The LSB is the average over 63 codes of the weaker sign. The DNL is the
+* step from code 0 to 1 and from 31 to 32 of each sign, worst first.
 let offset = thr[0] * 1e3
-let range_pos = (thr[0] - thr[4]) * 1e3
-let range_neg = (thr[0] - thr[8]) * 1e3
-let lsb = range_pos / 63
-if -range_neg / 63 > lsb
-  let lsb = -range_neg / 63
+let range_pos = (thr[0] - thr[1]) * 1e3
+let range_neg = (thr[0] - thr[2]) * 1e3
+let lsb_pos = range_pos / 63
+let lsb_neg = -range_neg / 63
+let lsb = lsb_pos
+if lsb_neg > lsb
+  let lsb = lsb_neg
 end
-let step = 0
-let steps = vector(4)
-let steps[0] = abs(thr[0] - thr[1]) * 1e3
-let steps[1] = abs(thr[2] - thr[3]) * 1e3
-let steps[2] = abs(thr[0] - thr[5]) * 1e3
-let steps[3] = abs(thr[6] - thr[7]) * 1e3
-let step = vecmax(steps)
-let cover = -thr[4] * 1e3
-if thr[8] * 1e3 < cover
-  let cover = thr[8] * 1e3
+if abs(lsb_pos) < 1u
+  let lsb_pos = 1u
 end
-if (range_pos <= 0) | (range_neg >= 0)
-  echo slicer_tb: trim moves the threshold the wrong way
-  let fail = 1
+if abs(lsb_neg) < 1u
+  let lsb_neg = 1u
+end
+let dnls = vector(4)
+let dnls[0] = (thr[0] - thr[3]) * 1e3 / lsb_pos - 1
+let dnls[1] = (thr[4] - thr[5]) * 1e3 / lsb_pos - 1
+let dnls[2] = (thr[6] - thr[0]) * 1e3 / lsb_neg - 1
+let dnls[3] = (thr[8] - thr[7]) * 1e3 / lsb_neg - 1
+let dnl = dnls[0]
+let m = 1
+while m < 4
+  if abs(dnls[m]) > abs(dnl)
+    let dnl = dnls[m]
+  end
+  let m = m + 1
+end
+let cover = -thr[1] * 1e3
+if thr[2] * 1e3 < cover
+  let cover = thr[2] * 1e3
 end
 let tint_ps = tint * 1e12
 let noise_mv = sigma * 1e3
 let cin_ff = cin * 1e15
 let kick_mv = kick * 1e3
+let hys_mv = hys[0] * 1e3
 echo "slicer_clk_to_q_ps = $&ckq30"
 echo "slicer_clk_to_q_10mv_ps = $&ckq10"
 echo "slicer_offset_mv = $&offset"
+echo "slicer_hysteresis_mv = $&hys_mv"
 echo "slicer_trim_lsb_mv = $&lsb"
-echo "slicer_trim_step_max_mv = $&step"
+echo "slicer_trim_dnl_lsb = $&dnl"
 echo "slicer_trim_range_pos_mv = $&range_pos"
 echo "slicer_trim_range_neg_mv = $&range_neg"
 echo "slicer_trim_cover_mv = $&cover"
@@ -306,7 +434,7 @@ echo "slicer_kickback_mv = $&kick_mv"
 echo "slicer_power_uw = $&pwr"
 echo "slicer_clock_pin_power_uw = $&pck"
 if fail > 0
-  echo slicer_tb: failed
+  echo slicer_tb: measurement failed
   quit 1
 end
 quit 0

@@ -32,8 +32,10 @@ CSN    inn    0     20f
 * a staircase that walks tap-1 and then tap-2 from -63 to 63, one code
 * every tstep, with ten steps at -63 before tap-2 starts. A DC sweep
 * would need gmin stepping at every code. The bit levels reach the
-* block through 40 ps RC edges.
-.param tstep=400p
+* block through 40 ps RC edges. The small bits settle slowly, since
+* their source nodes move with only a few unit currents, so each code
+* is held for 1 ns and sampled 20 ps before the next.
+.param tstep=1n
 .func stair1(t) = t < 127 * tstep ? floor(t / tstep) - 63 : 0
 .func stair2(t) = t < 127 * tstep ? 0 : (t < 137 * tstep ? -63 : (t < 264 * tstep ? floor(t / tstep) - 200 : 0))
 .func mag(c) = floor(abs(c) + 0.5)
@@ -295,7 +297,7 @@ echo "summer_tail_headroom_mv = $&hrmv"
 * With d = +1 a rising code must lower OUTP - OUTN by one LSB a step.
 alter vsw 1
 save outp outn inp inn
-tran 5p 105.6n 0 10p
+tran 5p 264n 0 20p
 linearize outp outn
 let ntot = 254
 let vd = vector(ntot)
@@ -303,7 +305,7 @@ let cm = vector(ntot)
 let i = 0
 while i lt ntot
   let slot = i + 1 + 10 * (i ge 127)
-  let idx = slot * 80 - 4
+  let idx = slot * 200 - 4
   let vd[i] = v(outp)[idx] - v(outn)[idx]
   let cm[i] = (v(outp)[idx] + v(outn)[idx]) / 2
   let i = i + 1

@@ -82,16 +82,17 @@ CWDB   ckidb  0     6f
 
 .control
 set noaskquit
-let vh = {vdd} / 2
-let loop = 0
-let settle = 0
-let edge = 100
-let window = 0
 
 * ---------------------------------------------------------------
 * Run 1: tap-1 step from the DE decision
 * ---------------------------------------------------------------
 tran 1p 10.4n 0 2p
+let vh = v(vdd)[0] / 2
+let vsum = v(sump) - v(sumn)
+let loop = 0
+let settle = 0
+let edge = 100
+let window = 0
 foreach k 5 6 7
   let tk = -1
   let tq = -1
@@ -100,17 +101,25 @@ foreach k 5 6 7
   let vb = 1e3
   let va = 1e3
   let vq = 1e3
-  meas tran tk when v(cki)=vh rise=$k
-  meas tran tq when v(ckq)=vh rise=1 td=$&tk
+  meas tran tk when v(cki)=$&vh rise=$k > /dev/null
+  meas tran tq when v(ckq)=$&vh rise=1 td=$&tk > /dev/null
   let tlate = tk + 600p
-  meas tran vb find v(sump,sumn) at=$&tk
-  meas tran va find v(sump,sumn) at=$&tlate
+  meas tran vb find vsum at=$&tk > /dev/null
+  meas tran va find vsum at=$&tlate > /dev/null
   let v90 = vb + 0.9 * (va - vb)
-  meas tran t90 when v(sump,sumn)=$&v90 cross=1 td=$&tk
-  meas tran vq find v(sump,sumn) at=$&tq
-  meas tran tdep when v(dep)=vh cross=1 td=$&tk
-  if (tk lt 0) or (tq lt 0) or (t90 lt 0) or (tdep lt 0) or (vb gt 10) or (va gt 10) or (vq gt 10)
+  meas tran t90 when vsum=$&v90 cross=1 td=$&tk > /dev/null
+  meas tran vq find vsum at=$&tq > /dev/null
+  meas tran tdep when v(dep)=$&vh cross=1 td=$&tk > /dev/null
+  let dstate = 1e3
+  meas tran dstate find v(dep) at=$&tlate > /dev/null
+  if (tk lt 0) or (tq lt 0) or (t90 lt 0) or (tdep lt 0) or (vb gt 10) or (va gt 10) or (vq gt 10) or (dstate gt 10)
     echo "cycle $k: a measurement failed"
+    let va = vb
+  end
+
+  * d = +1 with TAP1 = +63 must pull OUTP - OUTN down
+  if (dstate gt vh) ne (va lt vb)
+    echo "cycle $k: tap-1 step has the wrong sign"
     let va = vb
   end
   let step = abs(va - vb)
@@ -136,22 +145,28 @@ end
 foreach k 5 6 7
   let ti = 1
   let tb = 1
-  meas tran ti when v(cki)=vh rise=$k
-  meas tran tb when v(ckib)=vh rise=1 td=$&ti
+  meas tran ti when v(cki)=$&vh rise=$k > /dev/null
+  meas tran tb when v(ckib)=$&vh rise=1 td=$&ti > /dev/null
   let vref = abs(va - vb) + 1e-6
   foreach te ti tb
     let lo = $te - 10p
     let hi = $te + 20p
     let wmax = 1e3
     let wmin = -1e3
-    meas tran wmax max v(sump,sumn) from=$&lo to=$&hi
-    meas tran wmin min v(sump,sumn) from=$&lo to=$&hi
+    meas tran wmax max vsum from=$&lo to=$&hi > /dev/null
+    meas tran wmin min vsum from=$&lo to=$&hi > /dev/null
     let move = (wmax - wmin) / vref * 100
     if move gt window
       let window = move
     end
   end
 end
+
+set loopv = "$&loop"
+set settlev = "$&settle"
+set edgev = "$&edge"
+set windowv = "$&window"
+set vrefv = "$&vref"
 
 * ---------------------------------------------------------------
 * Run 2: flip between the DE and DO samples
@@ -161,18 +176,22 @@ end
 alter @vdp[pulse] = [ 0.885 0.855 512p 20p 20p 1230p 2500p ]
 alter @vdn[pulse] = [ 0.855 0.885 512p 20p 20p 1230p 2500p ]
 tran 1p 10.4n 0 2p
+let vh = v(vdd)[0] / 2
+let vsum = v(sump) - v(sumn)
+let vref = $vrefv
+let window = $windowv
 foreach k 5 6 7
   let ti = 1
   let tb = 1
-  meas tran ti when v(cki)=vh rise=$k
-  meas tran tb when v(ckib)=vh rise=1 td=$&ti
+  meas tran ti when v(cki)=$&vh rise=$k > /dev/null
+  meas tran tb when v(ckib)=$&vh rise=1 td=$&ti > /dev/null
   foreach te ti tb
     let lo = $te - 10p
     let hi = $te + 20p
     let wmax = 1e3
     let wmin = -1e3
-    meas tran wmax max v(sump,sumn) from=$&lo to=$&hi
-    meas tran wmin min v(sump,sumn) from=$&lo to=$&hi
+    meas tran wmax max vsum from=$&lo to=$&hi > /dev/null
+    meas tran wmin min vsum from=$&lo to=$&hi > /dev/null
     let move = (wmax - wmin) / vref * 100
     if move gt window
       let window = move
@@ -180,9 +199,9 @@ foreach k 5 6 7
   end
 end
 
-echo "tap1_loop_ps = $&loop"
-echo "tap1_settle_ps = $&settle"
-echo "tap1_at_edge_pct = $&edge"
+echo "tap1_loop_ps = $loopv"
+echo "tap1_settle_ps = $settlev"
+echo "tap1_at_edge_pct = $edgev"
 echo "window_move_pct = $&window"
 .endc
 .end

@@ -1,9 +1,8 @@
 * ---------------------------------------------------------------
 * slicer.spice  --  StrongARM slicer, NAND SR latch, signed trim
 * ---------------------------------------------------------------
-* YP falls when INP > INN, which sets QP. TRIMS low steers the trim current
-* to the INP side and adds +code*LSB to INP - INN, so the threshold moves to
-* -code*LSB. TRIMS high does the opposite.
+* YP falls when INP > INN, which sets QP.
+* TRIMS = 0 adds +code*LSB to the effective INP - INN (threshold at -code*LSB).
 * Diffusions with ng fingers: drains take the inner strips, sources the
 * outer ones, and each strip counts wf*0.34u of area and 2*(wf+0.34u) of
 * perimeter (wf = w/ng).
@@ -33,58 +32,139 @@ XM7   YP   CK     VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p
 XM8   YN   CK     VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * Weak X precharge and an equaliser. XP and XN start only partly above
-* VDD - VT, so the regeneration begins earlier, and the equaliser clears
-* the memory of the last decision.
-XM9   XP   CK     VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-XM10  XN   CK     VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-XM11  XP   CK     XN   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* VDD - VT, so the regeneration begins earlier. The equaliser clears the
+* memory of the last decision. At 0.5u it left a 10 mV hysteresis at ss,
+* and 2u pushed clock to Q at ss past 185 ps.
+XM9   XP   CK     VDD  VDD  sg13_lv_pmos w=0.15u  l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+XM10  XN   CK     VDD  VDD  sg13_lv_pmos w=0.15u  l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+XM11  XP   CK     XN   VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Trim DAC
 * ---------------------------------------------------------------
-* Every unit is a minimum switch on top of a minimum current device whose
-* gate sits at one NMOS VGS (TBIAS), so the integrating nodes see only
-* small junctions. The units draw from the clocked tail, so the trim current
-* flows only while the pair integrates.
+* Binary-weighted copies of the input pair share the clocked tail and the
+* integrating nodes, and their gates see a fixed step VH - VL. The offset
+* they add is about (W_trim / W_pair) * (VH - VL), a ratio of like devices.
 
-* bias, PMOS source into an NMOS diode
-XM30  TBIAS VSS   VDD  VDD  sg13_lv_pmos w=0.15u l=2u    ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-XM31  TBIAS TBIAS VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-XC1   TBIAS VSS   cap_cmim w=5u l=5u
+* Reference ladder, about 6 uA from VDD. The step is centred near 0.83*VDD,
+* above the input common mode, because centring it at 0.72*VDD let the LSB
+* vary 2.6 times from ss to ff instead of 2.2 times.
+XR1   VDD  VH   VSS  rppd w=0.5u l=55u   b=0 m=1
+XR2   VH   VH2  VSS  rppd w=0.5u l=3.5u  b=0 m=1
+XR3   VH2  VL2  VSS  rppd w=0.5u l=7u    b=0 m=1
+XR4   VL2  VL   VSS  rppd w=0.5u l=3.5u  b=0 m=1
+XR5   VL   VSS  VSS  rppd w=0.5u l=297u  b=0 m=1
 
 * sign
 XM12  TRIMSB TRIMS  VDD VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM13  TRIMSB TRIMS  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XM14  TA   TRIMSB TAIL VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XM15  TB   TRIMS  TAIL VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
-* binary units, INP side
-XMAS5 XP   TRIM_5 A5   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAC5 A5   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAS4 XP   TRIM_4 A4   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAC4 A4   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAS3 XP   TRIM_3 A3   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAC3 A3   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAS2 XP   TRIM_2 A2   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAC2 A2   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAS1 XP   TRIM_1 A1   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAC1 A1   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAS0 XP   TRIM_0 A0   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAC0 A0   TBIAS  TA   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* sign switches, TRIMS low puts VH on the XP side (GP) and VL on the XN
+* side (GN), and the half step VH2 - VL2 on the LSB (GP0, GN0)
+XM14  GP   TRIMS  VH   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM15  GP   TRIMSB VH   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XM16  GP   TRIMSB VL   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM17  GP   TRIMS  VL   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XM18  GN   TRIMS  VL   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM19  GN   TRIMSB VL   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XM20  GN   TRIMSB VH   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM21  GN   TRIMS  VH   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XM22  GP0  TRIMS  VH2  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM23  GP0  TRIMSB VH2  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XM24  GP0  TRIMSB VL2  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM25  GP0  TRIMS  VL2  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XM26  GN0  TRIMS  VL2  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM27  GN0  TRIMSB VL2  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XM28  GN0  TRIMSB VH2  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM29  GN0  TRIMS  VH2  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 
-* binary units, INN side
-XMBS5 XN   TRIM_5 B5   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBC5 B5   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBS4 XN   TRIM_4 B4   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBC4 B4   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBS3 XN   TRIM_3 B3   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBC3 B3   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBS2 XN   TRIM_2 B2   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBC2 B2   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBS1 XN   TRIM_1 B1   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBC1 B1   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBS0 XN   TRIM_0 B0   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBC0 B0   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The unit sources follow the tail down at every decision and would pull
+* the shared gates with them, so these carry their own decoupling.
+XC1   GP   VSS  cap_cmim w=12u l=12u
+XC2   GN   VSS  cap_cmim w=12u l=12u
+XC3   GP0  VSS  cap_cmim w=5u  l=5u
+XC4   GN0  VSS  cap_cmim w=5u  l=5u
+
+* Every bit is built from identical 0.3u fingers at minimum length like
+* the pair, with the sources on the tail, so the trim tracks its gm.
+* Narrow devices are far weaker per width than wide ones here, so wider
+* fingers would break the binary weights. The LSB is one finger on the
+* half step. A bit that is off has both gates at VSS. Gating the unit
+* sources instead leaves them floating, and they charge from the VH side
+* and add an offset of several mV. The gate switches scale with the bit,
+* so every bit settles its gate kick alike.
+
+* bit 5
+XMU5P  XP   GP5    TAIL VSS  sg13_lv_nmos w=4.8u   l=0.13u ng=16 as=0.918p ad=0.816p ps=11.52u pd=10.24u
+XMU5N  XN   GN5    TAIL VSS  sg13_lv_nmos w=4.8u   l=0.13u ng=16 as=0.918p ad=0.816p ps=11.52u pd=10.24u
+XMI5P  TB5  TRIM_5 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
+XMI5N  TB5  TRIM_5 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG5A  GP5  TB5    GP   VDD  sg13_lv_pmos w=2.4u   l=0.13u ng=2  as=0.816p ad=0.408p ps=6.16u pd=3.08u
+XMG5B  GP5  TRIM_5 GP   VSS  sg13_lv_nmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMG5C  GN5  TB5    GN   VDD  sg13_lv_pmos w=2.4u   l=0.13u ng=2  as=0.816p ad=0.408p ps=6.16u pd=3.08u
+XMG5D  GN5  TRIM_5 GN   VSS  sg13_lv_nmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMG5E  GP5  TB5    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG5F  GN5  TB5    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bit 4
+XMU4P  XP   GP4    TAIL VSS  sg13_lv_nmos w=2.4u   l=0.13u ng=8  as=0.510p ad=0.408p ps=6.40u pd=5.12u
+XMU4N  XN   GN4    TAIL VSS  sg13_lv_nmos w=2.4u   l=0.13u ng=8  as=0.510p ad=0.408p ps=6.40u pd=5.12u
+XMI4P  TB4  TRIM_4 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
+XMI4N  TB4  TRIM_4 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG4A  GP4  TB4    GP   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMG4B  GP4  TRIM_4 GP   VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMG4C  GN4  TB4    GN   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMG4D  GN4  TRIM_4 GN   VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMG4E  GP4  TB4    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG4F  GN4  TB4    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bit 3
+XMU3P  XP   GP3    TAIL VSS  sg13_lv_nmos w=1.2u   l=0.13u ng=4  as=0.306p ad=0.204p ps=3.84u pd=2.56u
+XMU3N  XN   GN3    TAIL VSS  sg13_lv_nmos w=1.2u   l=0.13u ng=4  as=0.306p ad=0.204p ps=3.84u pd=2.56u
+XMI3P  TB3  TRIM_3 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
+XMI3N  TB3  TRIM_3 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG3A  GP3  TB3    GP   VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMG3B  GP3  TRIM_3 GP   VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG3C  GN3  TB3    GN   VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMG3D  GN3  TRIM_3 GN   VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG3E  GP3  TB3    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG3F  GN3  TB3    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bit 2
+XMU2P  XP   GP2    TAIL VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2  as=0.204p ad=0.102p ps=2.56u pd=1.28u
+XMU2N  XN   GN2    TAIL VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2  as=0.204p ad=0.102p ps=2.56u pd=1.28u
+XMI2P  TB2  TRIM_2 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
+XMI2N  TB2  TRIM_2 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG2A  GP2  TB2    GP   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG2B  GP2  TRIM_2 GP   VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMG2C  GN2  TB2    GN   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG2D  GN2  TRIM_2 GN   VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMG2E  GP2  TB2    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG2F  GN2  TB2    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bit 1
+XMU1P  XP   GP1    TAIL VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMU1N  XN   GN1    TAIL VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMI1P  TB1  TRIM_1 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
+XMI1N  TB1  TRIM_1 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG1A  GP1  TB1    GP   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG1B  GP1  TRIM_1 GP   VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMG1C  GN1  TB1    GN   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG1D  GN1  TRIM_1 GN   VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMG1E  GP1  TB1    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG1F  GN1  TB1    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bit 0
+XMU0P  XP   GPB0   TAIL VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMU0N  XN   GNB0   TAIL VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMI0P  TB0  TRIM_0 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
+XMI0N  TB0  TRIM_0 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG0A  GPB0 TB0    GP0  VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG0B  GPB0 TRIM_0 GP0  VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMG0C  GNB0 TB0    GN0  VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG0D  GNB0 TRIM_0 GN0  VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMG0E  GPB0 TB0    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG0F  GNB0 TB0    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---------------------------------------------------------------
 * Output latch
@@ -93,22 +173,22 @@ XMBC0 B0   TBIAS  TB   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  as=0.051p ad=
 * Inverters with a threshold near 0.55 V, below the dip of the losing Y
 * node, drive a pull-down on the opposite output. Without them the falling
 * output waits for the slow recovery of the losing Y node.
-XM16  AP   YP     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XM17  AP   YP     VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
-XM18  AN   YN     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XM19  AN   YN     VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
-XM20  QN   AP     VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XM21  QP   AN     VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XM30  AP   YP     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XM31  AP   YP     VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XM32  AN   YN     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XM33  AN   YN     VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XM34  QN   AP     VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XM35  QP   AN     VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 * NAND SR latch, late input (the other output) next to the output node
-XM22  QP   YP     VDD  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XM23  QP   QN     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XM24  QP   QN     SP   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XM25  SP   YP     VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XM26  QN   YN     VDD  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XM27  QN   QP     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XM28  QN   QP     SN   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XM29  SN   YN     VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM36  QP   YP     VDD  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XM37  QP   QN     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM38  QP   QN     SP   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM39  SP   YP     VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM40  QN   YN     VDD  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XM41  QN   QP     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM42  QN   QP     SN   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM43  SN   YN     VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * ---------------------------------------------------------------
 * Wire loads
@@ -135,20 +215,31 @@ Ccw_AP     AP     VSS 0.5f
 Ccw_AN     AN     VSS 0.5f
 Ccw_SP     SP     VSS 0.5f
 Ccw_SN     SN     VSS 0.5f
-Ccw_TA     TA     VSS 1f
-Ccw_TB     TB     VSS 1f
 Ccw_TRIMSB TRIMSB VSS 0.5f
-Ccw_TBIAS  TBIAS  VSS 1f
-Ccw_A5    A5     VSS 0.5f
-Ccw_A4    A4     VSS 0.5f
-Ccw_A3    A3     VSS 0.5f
-Ccw_A2    A2     VSS 0.5f
-Ccw_A1    A1     VSS 0.5f
-Ccw_A0    A0     VSS 0.5f
-Ccw_B5    B5     VSS 0.5f
-Ccw_B4    B4     VSS 0.5f
-Ccw_B3    B3     VSS 0.5f
-Ccw_B2    B2     VSS 0.5f
-Ccw_B1    B1     VSS 0.5f
-Ccw_B0    B0     VSS 0.5f
+Ccw_VH     VH     VSS 2f
+Ccw_VL     VL     VSS 2f
+Ccw_VH2    VH2    VSS 1f
+Ccw_VL2    VL2    VSS 1f
+Ccw_GP     GP     VSS 2f
+Ccw_GN     GN     VSS 2f
+Ccw_GP0    GP0    VSS 1f
+Ccw_GN0    GN0    VSS 1f
+Ccw_GP5    GP5    VSS 1f
+Ccw_GN5    GN5    VSS 1f
+Ccw_TB5    TB5    VSS 0.5f
+Ccw_GP4    GP4    VSS 1f
+Ccw_GN4    GN4    VSS 1f
+Ccw_TB4    TB4    VSS 0.5f
+Ccw_GP3    GP3    VSS 1f
+Ccw_GN3    GN3    VSS 1f
+Ccw_TB3    TB3    VSS 0.5f
+Ccw_GP2    GP2    VSS 1f
+Ccw_GN2    GN2    VSS 1f
+Ccw_TB2    TB2    VSS 0.5f
+Ccw_GP1    GP1    VSS 1f
+Ccw_GN1    GN1    VSS 1f
+Ccw_TB1    TB1    VSS 0.5f
+Ccw_GPB0   GPB0   VSS 1f
+Ccw_GNB0   GNB0   VSS 1f
+Ccw_TB0    TB0    VSS 0.5f
 .ends slicer

@@ -6,29 +6,29 @@
 * ---------------------------------------------------------------
 * Tap-1 DAC bit
 * ---------------------------------------------------------------
-* The dump gate ND is driven from CMR, the output common mode, so the
-* dump halves stay saturated and split the unused current equally
-* between OUTP and OUTN at any output swing.
-.subckt summer_bit TAP S SB CMR BIAS TP TN OUTP OUTN VDD VSS m=1 ws=0.3u wd=0.3u
+* The dump gate ND swings to VDG, about 0.8 VDD, not to VDD. The dump
+* halves then stay saturated at the lowest output and split the unused
+* current equally between OUTP and OUTN at any output swing.
+.subckt summer_bit TAP S SB VDG BIAS TP TN OUTP OUTN VDD VSS m=1 ws=0.3u wd=0.3u wl=0.6u
 
 * code logic: NB = !TAP, P = TAP & !S, N = TAP & S
 XMIN  NB   TAP  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIP  NB   TAP  VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMIP  NB   TAP  VDD  VDD  sg13_lv_pmos w={wl} l=0.13u ng=1 as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
 XMPA  P    NB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPB  P    S    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPC  PM   NB   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPD  P    S    PM   VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPC  PM   NB   VDD  VDD  sg13_lv_pmos w={wl} l=0.13u ng=1 as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
+XMPD  P    S    PM   VDD  sg13_lv_pmos w={wl} l=0.13u ng=1 as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
 XMNA  N    NB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNB  N    SB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNC  NM   NB   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMND  N    SB   NM   VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNC  NM   NB   VDD  VDD  sg13_lv_pmos w={wl} l=0.13u ng=1 as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
+XMND  N    SB   NM   VDD  sg13_lv_pmos w={wl} l=0.13u ng=1 as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
 
-* dump gate at the output CM: ND = !TAP from CMR
+* dump gate: ND = !TAP, swinging to VDG
 XMJN  ND   TAP  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMJP  ND   TAP  CMR  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMJP  ND   TAP  VDG  VDD  sg13_lv_pmos w={wl} l=0.13u ng=1 as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
 
 * current source, 11 uA a unit
-XMC   B    BIAS VSS  VSS  sg13_lv_nmos w=2u l=1u ng=1 m={m} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC   B    BIAS VSS  VSS  sg13_lv_nmos w=3u l=1u ng=1 m={m} as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * sign switches and dump halves
 XMSP  TP   P    B    VSS  sg13_lv_nmos w={ws} l=0.13u ng=1 as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)}
@@ -54,8 +54,8 @@ Ccw_B    B    VSS 1f
 + TAP1_0 IB_SUM IB_TAP OUTP OUTN VDD VSS
 
 * loads
-XRLP  VDD  OUTP VSS  rppd w=6u l=5u b=0 m=1                                                    $ 230 ohm, CM near 0.87 V with 3.2 mA
-XRLN  VDD  OUTN VSS  rppd w=6u l=5u b=0 m=1
+XRLP  VDD  OUTP VSS  rppd w=6u l=4.7u b=0 m=1                                                    $ 230 ohm, CM near 0.87 V with 3.2 mA
+XRLN  VDD  OUTN VSS  rppd w=6u l=4.7u b=0 m=1
 
 * input pair and tail
 XMB   IB_SUM IB_SUM VSS  VSS  sg13_lv_nmos w=12u l=0.5u  ng=1      as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ 100 uA diode
@@ -63,37 +63,37 @@ XMT   TAIL   IB_SUM VSS  VSS  sg13_lv_nmos w=12u l=0.5u  ng=1 m=20 as=4.08p ad=4
 XM1   OUTN   INP    TAIL VSS  sg13_lv_nmos w=5u  l=0.13u ng=1 m=12 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u  $ 1 mA a side, gm*R near 2
 XM2   OUTP   INN    TAIL VSS  sg13_lv_nmos w=5u  l=0.13u ng=1 m=12 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 
-* output common mode for the code logic
-XRCP  OUTP CMR  VSS  rppd w=0.5u l=38u b=0 m=1                                                 $ 20 k, 1% of the load
-XRCN  OUTN CMR  VSS  rppd w=0.5u l=38u b=0 m=1
-XCCM  CMR  VSS  cap_cmim w=24u l=24u                                                            $ 0.9 pF, holds CMR while code gates switch
+* dump gate level
+XRG1  VDD  VDG  VSS  rppd w=1u l=9u b=0 m=1                                                    $ 2.5 k and 10 k, VDG near 0.8 VDD
+XRG2  VDG  VSS  VSS  rppd w=1u l=38u b=0 m=1
+XCG   VDG  VSS  cap_cmim w=24u l=24u                                                            $ 0.9 pF, holds VDG while dump gates switch
 
 * tap-1 DAC
-XMD   IB_TAP IB_TAP VSS  VSS  sg13_lv_nmos w=2u  l=1u    ng=1 m=9  as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ 9 units, 11 uA LSB
+XMD   IB_TAP IB_TAP VSS  VSS  sg13_lv_nmos w=3u  l=1u    ng=1 m=9  as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 9 units, 11 uA LSB
 XMSI  SB   TAP1S VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSJ  SB   TAP1S VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XB5   TAP1_5 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=32 ws=9.6u wd=9.6u
-XB4   TAP1_4 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=16 ws=4.8u wd=4.8u
-XB3   TAP1_3 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=8  ws=2.4u wd=2.4u
-XB2   TAP1_2 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=4  ws=1.2u wd=1.2u
-XB1   TAP1_1 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=2  ws=0.6u wd=0.6u
-XB0   TAP1_0 TAP1S SB CMR IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=1  ws=0.3u wd=0.3u
+XB5   TAP1_5 TAP1S SB VDG IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=32 ws=9.6u wd=9.6u wl=2.4u
+XB4   TAP1_4 TAP1S SB VDG IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=16 ws=4.8u wd=4.8u wl=1.2u
+XB3   TAP1_3 TAP1S SB VDG IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=8  ws=2.4u wd=2.4u
+XB2   TAP1_2 TAP1S SB VDG IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=4  ws=1.2u wd=1.2u
+XB1   TAP1_1 TAP1S SB VDG IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=2  ws=1u wd=0.6u
+XB0   TAP1_0 TAP1S SB VDG IB_TAP TP TN OUTP OUTN VDD VSS summer_bit m=1  ws=1u wd=0.3u
 
 * selectors, DE pairs while CKID is high
-XMEP  TPE  CKID  TP   VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMEN  TNE  CKID  TN   VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMOP  TPO  CKIDB TP   VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMON  TNO  CKIDB TN   VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMEP  TPE  CKID  TP   VSS  sg13_lv_nmos w=14u  l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMEN  TNE  CKID  TN   VSS  sg13_lv_nmos w=14u  l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMOP  TPO  CKIDB TP   VSS  sg13_lv_nmos w=14u  l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMON  TNO  CKIDB TN   VSS  sg13_lv_nmos w=14u  l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
 
 * tap pairs; d = +1 with a positive weight pulls OUTP down
-XME1  OUTP DEP   TPE  VSS  sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XME2  OUTN DEN   TPE  VSS  sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XME3  OUTN DEP   TNE  VSS  sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XME4  OUTP DEN   TNE  VSS  sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMO1  OUTP DOP   TPO  VSS  sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMO2  OUTN DON   TPO  VSS  sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMO3  OUTN DOP   TNO  VSS  sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMO4  OUTP DON   TNO  VSS  sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XME1  OUTP DEP   TPE  VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XME2  OUTN DEN   TPE  VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XME3  OUTN DEP   TNE  VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XME4  OUTP DEN   TNE  VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMO1  OUTP DOP   TPO  VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMO2  OUTN DON   TPO  VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMO3  OUTN DOP   TNO  VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMO4  OUTP DON   TNO  VSS  sg13_lv_nmos w=12u  l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * wire loads
 Ccw_INP    INP    VSS 4f
@@ -117,7 +117,7 @@ Ccw_OUTP   OUTP   VSS 8f
 Ccw_OUTN   OUTN   VSS 8f
 Ccw_VDD    VDD    VSS 4f
 Ccw_TAIL   TAIL   VSS 2f
-Ccw_CMR    CMR    VSS 2f
+Ccw_VDG    VDG    VSS 2f
 Ccw_SB     SB     VSS 1f
 Ccw_TP     TP     VSS 3f
 Ccw_TN     TN     VSS 3f

@@ -10,22 +10,22 @@
 * switch and dump gates sit at the output CM when on. The dump halves
 * then stay saturated and split the unused current equally between
 * OUTP and OUTN at any output swing.
-.subckt tap2_bit TAP S SB CMR BIAS TP TN OUTP OUTN VSS m=1 ws=0.3u wd=0.3u
+.subckt tap2_bit TAP S SB CMR BIAS TP TN OUTP OUTN VSS m=1 ws=0.3u wd=0.3u wl=0.6u
 
 * code logic: NB = !TAP, P = TAP & !S, N = TAP & S
 XMIN  NB   TAP  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIP  NB   TAP  CMR  CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMIP  NB   TAP  CMR  CMR  sg13_lv_pmos w={wl} l=0.13u ng=1 as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
 XMPA  P    NB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPB  P    S    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPC  PM   NB   CMR  CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPD  P    S    PM   CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPC  PM   NB   CMR  CMR  sg13_lv_pmos w={wl} l=0.13u ng=1 as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
+XMPD  P    S    PM   CMR  sg13_lv_pmos w={wl} l=0.13u ng=1 as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
 XMNA  N    NB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNB  N    SB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNC  NM   NB   CMR  CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMND  N    SB   NM   CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNC  NM   NB   CMR  CMR  sg13_lv_pmos w={wl} l=0.13u ng=1 as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
+XMND  N    SB   NM   CMR  sg13_lv_pmos w={wl} l=0.13u ng=1 as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
 
 * current source, 5.6 uA a unit
-XMC   B    BIAS VSS  VSS  sg13_lv_nmos w=2u l=1u ng=1 m={m} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC   B    BIAS VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 m={m} as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * sign switches and dump halves
 XMSP  TP   P    B    VSS  sg13_lv_nmos w={ws} l=0.13u ng=1 as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)}
@@ -57,31 +57,31 @@ XRCN  OUTN CMR  VSS  rppd w=0.5u l=38u b=0 m=1
 XCCM  CMR  VSS  cap_cmim w=24u l=24u                                                            $ 0.9 pF, holds CMR while code gates switch
 
 * tap-2 DAC
-XMD   IB_TAP IB_TAP VSS  VSS  sg13_lv_nmos w=2u  l=1u    ng=1 m=18 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ 18 units, 5.6 uA LSB
+XMD   IB_TAP IB_TAP VSS  VSS  sg13_lv_nmos w=4u  l=1u    ng=1 m=18 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 18 units, 5.6 uA LSB
 XMSI  SB   TAP2S VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSJ  SB   TAP2S CMR  CMR  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XB5   TAP2_5 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=32 ws=9.6u wd=4.8u
-XB4   TAP2_4 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=16 ws=4.8u wd=2.4u
-XB3   TAP2_3 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=8  ws=2.4u wd=1.2u
-XB2   TAP2_2 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=4  ws=1.2u wd=0.6u
-XB1   TAP2_1 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=2  ws=0.6u wd=0.3u
-XB0   TAP2_0 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=1  ws=0.3u wd=0.3u
+XB5   TAP2_5 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=32 ws=14.4u wd=4.8u wl=2.4u
+XB4   TAP2_4 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=16 ws=7.2u wd=2.4u wl=1.2u
+XB3   TAP2_3 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=8  ws=3.6u wd=1.2u
+XB2   TAP2_2 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=4  ws=1.8u wd=0.6u
+XB1   TAP2_1 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=2  ws=1.2u wd=0.6u
+XB0   TAP2_0 TAP2S SB CMR IB_TAP TP TN OUTP OUTN VSS tap2_bit m=1  ws=1.2u wd=0.6u
 
 * selectors, DO pairs while CKID is high
-XMOP  TPO  CKID  TP   VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMON  TNO  CKID  TN   VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMEP  TPE  CKIDB TP   VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMEN  TNE  CKIDB TN   VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMOP  TPO  CKID  TP   VSS  sg13_lv_nmos w=7u  l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMON  TNO  CKID  TN   VSS  sg13_lv_nmos w=7u  l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMEP  TPE  CKIDB TP   VSS  sg13_lv_nmos w=7u  l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMEN  TNE  CKIDB TN   VSS  sg13_lv_nmos w=7u  l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 
 * tap pairs; d = +1 with a positive weight pulls OUTP down
-XMO1  OUTP DOP   TPO  VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMO2  OUTN DON   TPO  VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMO3  OUTN DOP   TNO  VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMO4  OUTP DON   TNO  VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XME1  OUTP DEP   TPE  VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XME2  OUTN DEN   TPE  VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XME3  OUTN DEP   TNE  VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XME4  OUTP DEN   TNE  VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMO1  OUTP DOP   TPO  VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMO2  OUTN DON   TPO  VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMO3  OUTN DOP   TNO  VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMO4  OUTP DON   TNO  VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XME1  OUTP DEP   TPE  VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XME2  OUTN DEN   TPE  VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XME3  OUTN DEP   TNE  VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XME4  OUTP DEN   TNE  VSS  sg13_lv_nmos w=6u  l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * wire loads
 Ccw_DEP    DEP    VSS 3f
