@@ -28,65 +28,26 @@ CSN    inn    0     20f
 * ---------------------------------------------------------------
 * Tap codes
 * ---------------------------------------------------------------
-* The codes are VC1 and VC2 at DC. With VSW at 1 a transient also adds
-* a staircase that walks tap-1 and then tap-2 from -63 to 63, one code
-* every tstep, with ten steps at -63 before tap-2 starts. A DC sweep
-* would need gmin stepping at every code. The bit levels reach the
-* block through 40 ps RC edges. The small bits settle slowly, since
-* their source nodes move with only a few unit currents, so each code
-* is held for 1 ns and sampled 20 ps before the next.
-.param tstep=1n
-.func stair1(t) = t < 127 * tstep ? floor(t / tstep) - 63 : 0
-.func stair2(t) = t < 127 * tstep ? 0 : (t < 137 * tstep ? -63 : (t < 264 * tstep ? floor(t / tstep) - 200 : 0))
+* VC1 and VC2 hold the signed codes; each bit source turns the
+* magnitude and sign into the 0 or VDD level the logic would drive.
 .func mag(c) = floor(abs(c) + 0.5)
 .func bit(c, n) = floor(mag(c) / pow(2, n)) - 2 * floor(mag(c) / pow(2, n + 1))
 VC1    code1  0     0
 VC2    code2  0     0
-VSW    sweep  0     0
-BC1    c1     0     v = v(code1) + v(sweep) * stair1(time)
-BC2    c2     0     v = v(code2) + v(sweep) * stair2(time)
-BS1    t1sr   0     v = {vdd} * (v(c1) < -0.5 ? 1 : 0)
-B15    t1_5r  0     v = {vdd} * bit(v(c1), 5)
-B14    t1_4r  0     v = {vdd} * bit(v(c1), 4)
-B13    t1_3r  0     v = {vdd} * bit(v(c1), 3)
-B12    t1_2r  0     v = {vdd} * bit(v(c1), 2)
-B11    t1_1r  0     v = {vdd} * bit(v(c1), 1)
-B10    t1_0r  0     v = {vdd} * bit(v(c1), 0)
-BS2    t2sr   0     v = {vdd} * (v(c2) < -0.5 ? 1 : 0)
-B25    t2_5r  0     v = {vdd} * bit(v(c2), 5)
-B24    t2_4r  0     v = {vdd} * bit(v(c2), 4)
-B23    t2_3r  0     v = {vdd} * bit(v(c2), 3)
-B22    t2_2r  0     v = {vdd} * bit(v(c2), 2)
-B21    t2_1r  0     v = {vdd} * bit(v(c2), 1)
-B20    t2_0r  0     v = {vdd} * bit(v(c2), 0)
-Rt1s    t1sr    t1s    2k
-Ct1s    t1s    0      20f
-Rt1_5   t1_5r   t1_5   2k
-Ct1_5   t1_5   0      20f
-Rt1_4   t1_4r   t1_4   2k
-Ct1_4   t1_4   0      20f
-Rt1_3   t1_3r   t1_3   2k
-Ct1_3   t1_3   0      20f
-Rt1_2   t1_2r   t1_2   2k
-Ct1_2   t1_2   0      20f
-Rt1_1   t1_1r   t1_1   2k
-Ct1_1   t1_1   0      20f
-Rt1_0   t1_0r   t1_0   2k
-Ct1_0   t1_0   0      20f
-Rt2s    t2sr    t2s    2k
-Ct2s    t2s    0      20f
-Rt2_5   t2_5r   t2_5   2k
-Ct2_5   t2_5   0      20f
-Rt2_4   t2_4r   t2_4   2k
-Ct2_4   t2_4   0      20f
-Rt2_3   t2_3r   t2_3   2k
-Ct2_3   t2_3   0      20f
-Rt2_2   t2_2r   t2_2   2k
-Ct2_2   t2_2   0      20f
-Rt2_1   t2_1r   t2_1   2k
-Ct2_1   t2_1   0      20f
-Rt2_0   t2_0r   t2_0   2k
-Ct2_0   t2_0   0      20f
+BS1    t1s    0     v = {vdd} * (v(code1) < -0.5 ? 1 : 0)
+B15    t1_5   0     v = {vdd} * bit(v(code1), 5)
+B14    t1_4   0     v = {vdd} * bit(v(code1), 4)
+B13    t1_3   0     v = {vdd} * bit(v(code1), 3)
+B12    t1_2   0     v = {vdd} * bit(v(code1), 2)
+B11    t1_1   0     v = {vdd} * bit(v(code1), 1)
+B10    t1_0   0     v = {vdd} * bit(v(code1), 0)
+BS2    t2s    0     v = {vdd} * (v(code2) < -0.5 ? 1 : 0)
+B25    t2_5   0     v = {vdd} * bit(v(code2), 5)
+B24    t2_4   0     v = {vdd} * bit(v(code2), 4)
+B23    t2_3   0     v = {vdd} * bit(v(code2), 3)
+B22    t2_2   0     v = {vdd} * bit(v(code2), 2)
+B21    t2_1   0     v = {vdd} * bit(v(code2), 1)
+B20    t2_0   0     v = {vdd} * bit(v(code2), 0)
 
 * ---------------------------------------------------------------
 * Decisions and selection held with d = +1 on both taps
@@ -116,126 +77,36 @@ CWN    outn   0     12f
 set noaskquit
 
 * ---------------------------------------------------------------
-* Tail headroom at the code extremes
+* Code 0
 * ---------------------------------------------------------------
-set hrmin = 10
-foreach code 63 -63
-  alter vc1 $code
-  op
-  let h = @n.xsum.xmt.nsg13_lv_nmos[vds] - @n.xsum.xmt.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb5.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb5.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb4.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb4.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb3.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb3.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb2.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb2.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb1.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb1.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb0.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb0.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb5.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb5.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb4.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb4.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb3.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb3.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb2.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb2.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb1.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb1.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb0.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb0.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  alter vc1 0
-  alter vc2 $code
-  op
-  let h = @n.xsum.xmt.nsg13_lv_nmos[vds] - @n.xsum.xmt.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb5.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb5.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb4.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb4.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb3.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb3.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb2.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb2.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb1.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb1.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb0.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb0.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb5.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb5.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb4.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb4.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb3.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb3.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb2.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb2.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb1.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb1.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb0.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb0.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  alter vc2 0
-end
 op
 let cm0 = (v(outp) + v(outn)) / 2
 let isup = i(vsum) * 1000
 echo "summer_cm_code0_v = $&cm0"
 echo "summer_supply_ma = $&isup"
+
+* ---------------------------------------------------------------
+* Every code of each tap, the other at 0
+* ---------------------------------------------------------------
+* One operating point per code: a DC sweep needs gmin stepping at
+* every code anyway, and a staircase in time would show the slow
+* settling of the small bits instead of the static DAC.
+set hrmin = 10
+set cmmin = 10
+set cmmax = -10
+set list1 = ( )
+foreach code -63 -62 -61 -60 -59 -58 -57 -56 -55 -54 -53 -52 -51 -50 -49 -48 -47 -46 -45 -44 -43 -42 -41 -40 -39 -38 -37 -36 -35 -34 -33 -32 -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  alter vc1 $code
+  op
+  let vdiff = v(outp) - v(outn)
+  set list1 = ( $list1 $&vdiff )
+  let cm = (v(outp) + v(outn)) / 2
+  if cm lt $cmmin
+    set cmmin = "$&cm"
+  end
+  if cm gt $cmmax
+    set cmmax = "$&cm"
+  end
   let h = @n.xsum.xmt.nsg13_lv_nmos[vds] - @n.xsum.xmt.nsg13_lv_nmos[vdss]
   if h lt $hrmin
     set hrmin = "$&h"
@@ -288,55 +159,184 @@ echo "summer_supply_ma = $&isup"
   if h lt $hrmin
     set hrmin = "$&h"
   end
-let hrmv = $hrmin * 1000
-echo "summer_tail_headroom_mv = $&hrmv"
+  destroy $curplot
+end
+alter vc1 0
+
+set list2 = ( )
+foreach code -63 -62 -61 -60 -59 -58 -57 -56 -55 -54 -53 -52 -51 -50 -49 -48 -47 -46 -45 -44 -43 -42 -41 -40 -39 -38 -37 -36 -35 -34 -33 -32 -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  alter vc2 $code
+  op
+  let vdiff = v(outp) - v(outn)
+  set list2 = ( $list2 $&vdiff )
+  let cm = (v(outp) + v(outn)) / 2
+  if cm lt $cmmin
+    set cmmin = "$&cm"
+  end
+  if cm gt $cmmax
+    set cmmax = "$&cm"
+  end
+  let h = @n.xsum.xmt.nsg13_lv_nmos[vds] - @n.xsum.xmt.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb5.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb5.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb4.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb4.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb3.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb3.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb2.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb2.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb1.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb1.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb0.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb0.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb5.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb5.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb4.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb4.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb3.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb3.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb2.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb2.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb1.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb1.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb0.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb0.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  destroy $curplot
+end
+alter vc2 0
+
+* both taps at full scale, the lowest output
+foreach code 63 -63
+  alter vc1 $code
+  alter vc2 $code
+  op
+  let cm = (v(outp) + v(outn)) / 2
+  if cm lt $cmmin
+    set cmmin = "$&cm"
+  end
+  if cm gt $cmmax
+    set cmmax = "$&cm"
+  end
+  let h = @n.xsum.xmt.nsg13_lv_nmos[vds] - @n.xsum.xmt.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb5.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb5.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb4.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb4.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb3.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb3.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb2.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb2.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb1.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb1.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xsum.xb0.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb0.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb5.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb5.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb4.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb4.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb3.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb3.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb2.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb2.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb1.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb1.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  let h = @n.xtap2.xb0.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb0.xmc.nsg13_lv_nmos[vdss]
+  if h lt $hrmin
+    set hrmin = "$&h"
+  end
+  destroy $curplot
+end
+alter vc1 0
+alter vc2 0
 
 * ---------------------------------------------------------------
-* Tap-1 and tap-2 staircase
+* LSB, monotonicity and DNL
 * ---------------------------------------------------------------
 * With d = +1 a rising code must lower OUTP - OUTN by one LSB a step.
-alter vsw 1
-save outp outn inp inn
-tran 5p 264n 0 20p
-linearize outp outn
-let ntot = 254
-let vd = vector(ntot)
-let cm = vector(ntot)
+let vd = vector(127)
 let i = 0
-while i lt ntot
-  let slot = i + 1 + 10 * (i ge 127)
-  let idx = slot * 200 - 4
-  let vd[i] = v(outp)[idx] - v(outn)[idx]
-  let cm[i] = (v(outp)[idx] + v(outn)[idx]) / 2
+foreach val $list1
+  let vd[i] = $val
   let i = i + 1
 end
-let cmmin = vecmin(cm)
-let cmmax = vecmax(cm)
-echo "summer_cm_min_v = $&cmmin"
-echo "summer_cm_max_v = $&cmmax"
 let lsb = (vd[0] - vd[126]) / 126
 let step = (vd[0,125] - vd[1,126]) / lsb
-let monotonic = vecmin(step) gt 0
+let monotonic = (vecmin(step) gt 0) and (i eq 127)
 let dnl = vecmax(abs(step - 1))
 let lsbmv = lsb * 1000
-set lsb1 = "$&lsbmv"
-set mono1 = "$&monotonic"
-set dnl1 = "$&dnl"
-let lsb = (vd[127] - vd[253]) / 126
-let step = (vd[127,252] - vd[128,253]) / lsb
-let monotonic = vecmin(step) gt 0
+echo "tap1_lsb_mv = $&lsbmv"
+echo "tap1_monotonic = $&monotonic"
+echo "tap1_dnl_lsb = $&dnl"
+let vd = vector(127)
+let i = 0
+foreach val $list2
+  let vd[i] = $val
+  let i = i + 1
+end
+let lsb = (vd[0] - vd[126]) / 126
+let step = (vd[0,125] - vd[1,126]) / lsb
+let monotonic = (vecmin(step) gt 0) and (i eq 127)
 let dnl = vecmax(abs(step - 1))
 let lsbmv = lsb * 1000
-set lsb2 = "$&lsbmv"
-set mono2 = "$&monotonic"
-set dnl2 = "$&dnl"
-echo "tap1_lsb_mv = $lsb1"
-echo "tap2_lsb_mv = $lsb2"
-echo "tap1_monotonic = $mono1"
-echo "tap2_monotonic = $mono2"
-echo "tap1_dnl_lsb = $dnl1"
-echo "tap2_dnl_lsb = $dnl2"
-alter vsw 0
+echo "tap2_lsb_mv = $&lsbmv"
+echo "tap2_monotonic = $&monotonic"
+echo "tap2_dnl_lsb = $&dnl"
+echo "summer_cm_min_v = $cmmin"
+echo "summer_cm_max_v = $cmmax"
+let hrmv = $hrmin * 1000
+echo "summer_tail_headroom_mv = $&hrmv"
 
 * ---------------------------------------------------------------
 * Small-signal gain and bandwidth at code 0

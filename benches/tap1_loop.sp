@@ -30,12 +30,13 @@ XCLK   ckip ckin ckqp ckqn cki ckib ckq ckqb ckid ckidb vdd 0 clkbuf
 * ---------------------------------------------------------------
 * Data slicer input, 30 mV differential
 * ---------------------------------------------------------------
-* The sign flips once a clock period between the DO and the next DE
-* sample (tflip after the bench CKIP edge), so every DE decision flips
-* and DO always repeats the DE decision before it. The tap-1 step then
+* The sign flips once a clock period, tflip after the bench CKIP edge.
+* CKI lags CKIP by about 300 ps in clkbuf, so the flip falls between
+* the DO and the next DE sample at every corner: every DE decision
+* flips and DO repeats the DE decision before it, so the tap-1 step
 * comes from the DE latch alone. A second run moves the flip between
 * the DE and DO samples, so the selector edges carry steps too.
-.param tflip=900p
+.param tflip=1230p
 VDP    dinp   0     pulse(0.885 0.855 {t0+tflip} 20p 20p {per-20p} {2*per})
 VDN    dinn   0     pulse(0.855 0.885 {t0+tflip} 20p 20p {per-20p} {2*per})
 XSDE   dinp dinn cki  0 0 0 0 0 0 0 dep den vdd 0 slicer
@@ -114,13 +115,13 @@ foreach k 5 6 7
   meas tran dstate find v(dep) at=$&tlate > /dev/null
   if (tk lt 0) or (tq lt 0) or (t90 lt 0) or (tdep lt 0) or (vb gt 10) or (va gt 10) or (vq gt 10) or (dstate gt 10)
     echo "cycle $k: a measurement failed"
-    let va = vb
+    let va = vb + 1e-6
   end
 
   * d = +1 with TAP1 = +63 must pull OUTP - OUTN down
   if (dstate gt vh) ne (va lt vb)
     echo "cycle $k: tap-1 step has the wrong sign"
-    let va = vb
+    let va = vb + 1e-6
   end
   let step = abs(va - vb)
   let thisloop = (t90 - tk) * 1e12
@@ -173,8 +174,8 @@ set vrefv = "$&vref"
 * ---------------------------------------------------------------
 * Every CKID edge now switches between unequal decisions; the window
 * check covers the selector steps as well.
-alter @vdp[pulse] = [ 0.885 0.855 512p 20p 20p 1230p 2500p ]
-alter @vdn[pulse] = [ 0.855 0.885 512p 20p 20p 1230p 2500p ]
+alter @vdp[pulse] = [ 0.885 0.855 812p 20p 20p 1230p 2500p ]
+alter @vdn[pulse] = [ 0.855 0.885 812p 20p 20p 1230p 2500p ]
 tran 1p 10.4n 0 2p
 let vh = v(vdd)[0] / 2
 let vsum = v(sump) - v(sumn)

@@ -55,7 +55,7 @@ XR3   VH2  VL2  VSS  rppd w=0.5u l=7u    b=0 m=1
 XR4   VL2  VL   VSS  rppd w=0.5u l=3.5u  b=0 m=1
 XR5   VL   VSS  VSS  rppd w=0.5u l=297u  b=0 m=1
 
-* sign
+* sign inverter
 XM12  TRIMSB TRIMS  VDD VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM13  TRIMSB TRIMS  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 

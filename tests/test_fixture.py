@@ -159,3 +159,27 @@ def test_judge_lane_without_words_fails():
     wave["ck200"] = np.zeros_like(wave["time"])
     with pytest.raises(measure.MeasureError):
         fixture.judge_lane(wave, sent, {"cki_phase_s": 9.4e-9, "model_eye_height_mv": 1.0}, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Bench runner
+# ----------------------------------------------------------------------------
+
+def test_parse_figures_takes_only_whole_figure_lines():
+    from benches import lane
+    text = "tap1_loop_ps = 278.6\ntpd = 5.4e-11 targ= 1.7e-10\nnote: x = 3\n eye_height_mv = -1.5e+01 \n"
+    assert lane.parse_figures(text) == {"tap1_loop_ps": 278.6, "eye_height_mv": -15.0}
+
+
+def test_ngspice_failure_raises(tmp_path):
+    from benches import lane
+    (tmp_path / "bad.sp").write_text("* bad deck\nR1 a 0 1k\nV1 a 0 nosuchvalue(\n.op\n.end\n")
+    with pytest.raises(lane.BenchError):
+        lane.ngspice(tmp_path, "bad.sp")
+
+
+def test_ngspice_figures_known_answer(tmp_path):
+    from benches import lane
+    (tmp_path / "div.sp").write_text("* divider\nV1 a 0 1.2\nR1 a b 1k\nR2 b 0 3k\n"
+                                     ".control\nop\necho \"divider_v = $&v(b)\"\n.endc\n.end\n")
+    assert lane.ngspice(tmp_path, "div.sp") == {"divider_v": pytest.approx(0.9)}
