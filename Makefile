@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel plots test lane blocks signoff clean
+.PHONY: setup channel plots test lane blocks deser signoff clean
 
 # ---- set-up
 setup: build/.setup
@@ -30,6 +30,10 @@ test: build/.setup
 # ---- main job: the transistor lane at one corner
 lane: build/.setup
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+deser: build/.setup
+	$(PYTHON) benches/run_deck.py benches/deser_tb.sp --corner $(CORNER)
+	$(PYTHON) benches/deser_check.py build/dev/deser_tb-$(CORNER)/deser_tb.dat
 
 blocks: build/.setup
 	signoff sim signoff/lane.toml blocks --corner $(CORNER)

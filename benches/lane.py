@@ -28,10 +28,11 @@ from benches import fixture  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
-# Block decks run at every corner. The deserialiser's own bench takes 10 to 16 minutes, so only
-# the blocks bench runs it; the lane checks the same alignment on its own words.
-BLOCK_DECKS = ["frontend_tb.sp", "summer_tb.sp", "slicer_tb.sp", "clkbuf_tb.sp", "tap1_loop.sp"]
-BLOCKS_ONLY = ["deser_tb.sp"]
+# Decks that the model needs run in both benches, the others in blocks only. The deserialiser's
+# own bench takes 10 to 16 minutes a corner, so it is a make target (make deser); the lane checks
+# the same alignment on its own words at every corner.
+MODEL_DECKS = ["summer_tb.sp", "slicer_tb.sp", "tap1_loop.sp"]
+BLOCKS_ONLY = ["frontend_tb.sp", "clkbuf_tb.sp"]
 WORKERS = 2
 
 
@@ -107,15 +108,6 @@ def block_benches(run, decks):
         emit(result)
         figures.update(result)
 
-    # Decoding of the deserialiser bench's words
-    if "deser_tb.sp" in decks:
-        check = subprocess.run([sys.executable, str(ROOT / "benches" / "deser_check.py"),
-                                str(run / "deser_tb.dat")], capture_output=True, text=True)
-        if check.returncode != 0:
-            raise BenchError("deser_check failed:\n" + check.stdout + check.stderr)
-        result = parse_figures(check.stdout)
-        emit(result)
-        figures.update(result)
     return figures
 
 
@@ -193,7 +185,7 @@ def main():
     corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"])}
     try:
         prepare(run)
-        blocks = block_benches(run, BLOCK_DECKS + (BLOCKS_ONLY if args.bench == "blocks" else []))
+        blocks = block_benches(run, MODEL_DECKS + (BLOCKS_ONLY if args.bench == "blocks" else []))
         step = step_response(run, corner)
         blocks.update(step)
         codes = run_model(run, blocks)

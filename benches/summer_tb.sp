@@ -28,7 +28,7 @@ CSN    inn    0     20f
 * ---------------------------------------------------------------
 * Tap codes
 * ---------------------------------------------------------------
-* VC1 and VC2 hold the signed codes; each bit source turns the
+* VC1 and VC2 hold the signed codes. Each bit source turns the
 * magnitude and sign into the 0 or VDD level the logic would drive.
 .func mag(c) = floor(abs(c) + 0.5)
 .func bit(c, n) = floor(mag(c) / pow(2, n)) - 2 * floor(mag(c) / pow(2, n + 1))
@@ -66,6 +66,7 @@ VCKDB  ckidb  0     0
 XSUM   inp inn dep den dop don ckid ckidb t1s t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 ib_sum ib_tap1
 +      outp outn vdds 0 summer
 XTAP2  dep den dop don ckid ckidb t2s t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 ib_tap2 outp outn 0 tap2
+* The slicers are held in reset, with CK low, for the small-signal load.
 XL1    outp outn 0 0 0 0 0 0 0 0 q1p q1n vdd 0 slicer
 XL2    outp outn 0 0 0 0 0 0 0 0 q2p q2n vdd 0 slicer
 XL3    outp outn 0 0 0 0 0 0 0 0 q3p q3n vdd 0 slicer

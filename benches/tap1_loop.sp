@@ -172,7 +172,7 @@ set vrefv = "$&vref"
 * ---------------------------------------------------------------
 * Run 2: flip between the DE and DO samples
 * ---------------------------------------------------------------
-* Every CKID edge now switches between unequal decisions; the window
+* Every CKID edge now switches between unequal decisions, and the window
 * check covers the selector steps as well.
 alter @vdp[pulse] = [ 0.885 0.855 812p 20p 20p 1230p 2500p ]
 alter @vdn[pulse] = [ 0.855 0.885 812p 20p 20p 1230p 2500p ]
