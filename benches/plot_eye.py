@@ -44,7 +44,7 @@ def main():
     first = int(np.ceil((fixture.COMPARE_FROM - centre) / fixture.UI))
     last = int((t[-1] - centre) / fixture.UI) - 2
 
-    fig, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    fig, axis = plt.subplots(figsize=(5, 3.4), dpi=80)
     for n in range(first, last):
         traces = np.interp(centre + n * fixture.UI + grid, t, v)
         axis.plot(grid / fixture.UI, traces, color="tab:blue", alpha=0.25, linewidth=0.8)

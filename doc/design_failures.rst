@@ -49,3 +49,34 @@ evaluation took 40 s of a 44 s transient (ngspice's own timing), and the deseria
 than half of the transistors. The lane's bit count was cut to the compared minimum with its
 preamble, the step decks run side by side, and the lane's seconds a bit are recorded in the
 datasheet.
+
+6. Tap-1 late at the edge sample at ss
+======================================
+
+On benches/tap1_loop.sp (schematic, real clkbuf and slicers, TAP1 = +63) the tap-1 step was 100 %
+settled at the edge sample at tt and ff but only 63 % at ss, against the limit of 90 %. The DE latch
+output crossed 50 % about 205 to 210 ps after CKI at ss, over the slicer's 180 ps share, because its
+SR latch output drives about 55 fF (36 um of tap selector gates, the deserialiser and wire). The
+summer then took 151 ps to 90 % against its 100 ps share. Driving the tap pairs through
+transmission gates for the sign, or through a buffer chain, was slower (37 % and below zero), so the
+pairs stay driven straight from the latches. The row stays open. The fix needs a stronger latch
+output stage in the slicer and a faster tap pair.
+
+7. Slicer trim range against LSB across corners
+===============================================
+
+The reworked trim pair meets the range at ss (+45.0 and -44.9 mV against +-45 mV) and misses the LSB
+at ff (1.56 mV against 1.5 mV), because its effect varies 2.2 times from ss to ff and the two limits
+allow 2.1 times (slicer bench, schematic). Under mismatch the DAC is not monotonic (in one of five tt
+seeds code 32 lies 14 mV on the wrong side of code 31), because every enabled trim unit adds its own
+offset. Larger units with a larger step, or a calibration search that tolerates a non-monotonic trim,
+are the two ways out.
+
+8. Bench time-outs in the first CI run
+======================================
+
+The first whole run of the lane configuration stopped with the blocks bench at its 20 minute limit
+and the lane bench at 40 minutes. The block decks had grown (summer_tb about 9 CPU minutes a corner,
+since every code's operating point needs gmin stepping, and tap1_loop about 10), and six benches
+shared eight cores. The deserialiser bench (10 to 16 minutes a corner) moved to a make target, the
+lane runs only the decks that the model needs, and the limits became 60 and 100 minutes.

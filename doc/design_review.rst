@@ -27,7 +27,7 @@ run that covers it. The status column says whether that test runs in this projec
        model takes the measured settled share.
      - blocks rows tap1_loop and tap1_at_edge (benches/tap1_loop.sp); the model's codes and flags;
        prbs15_code_delta from the model
-     - run
+     - run, tap1_at_edge unmet at ss
    * - 2
      - Unsigned taps cannot reach the edge rule's targets c1 = p(+T/2) - p(-T/2) and c2 = p(3T/2).
      - serious
@@ -68,8 +68,9 @@ run that covers it. The status column says whether that test runs in this projec
      - serious
      - Divider reset retimed by two CKI flops, outputs on the falling edge of CK200, DE and EO
        retimed on CKIB, DO and EE on CKI.
-     - benches/deser_tb.sp at each corner with a swept reset release; the flow's hold rows wait
-       for the flow
+     - benches/deser_tb.sp (make deser) at each corner with a swept reset release, run while
+       designing and not in CI because of its run time; the lane's edge check at every corner; the
+       flow's hold rows wait for the flow
      - run (deser)
    * - 8
      - CI time of the transistor lane.
@@ -104,7 +105,7 @@ A second reading of the plan and the specification gave two cases. Both held for
      - DE, DO and EE pass one more 800 MHz register, so the four samples of one CKI cycle leave
        together.
      - deser_edge_errors in benches/deser_tb.sp; the lane compares every E[i] with the summer
-       output at the edge instant (edge_bit_errors)
+       output at the edge instant (edge_bit_errors, see the README for the two samples near threshold)
      - run
    * - 2
      - tap1_at_edge was measured on the schematic summer only, so a slower extracted summer would
