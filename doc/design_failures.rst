@@ -43,8 +43,9 @@ which no PRBS7 run settled after 65,536 UI. The register default of the logic wi
 5. Lane slower than planned
 ===========================
 
-The plan assumed about one CPU second a bit for the transistor lane. A lane at tt of 184 bits took
-1,012 s (about 5.5 s a bit), and the slice's own step response about 9 s a nanosecond. Device
+The plan assumed about one CPU second a bit for the transistor lane. A lane deck at tt of 184 bits,
+run while designing, took 1,012 s (about 5.5 s a bit), and the slice's own step response about 9 s
+a nanosecond. Device
 evaluation took 40 s of a 44 s transient (ngspice's own timing), and the deserialiser holds more
 than half of the transistors. The lane's bit count was cut to the compared minimum with its
 preamble, the step decks run side by side, and the lane's seconds a bit are recorded in the
@@ -79,4 +80,5 @@ The first whole run of the lane configuration stopped with the blocks bench at i
 and the lane bench at 40 minutes. The block decks had grown (summer_tb about 9 CPU minutes a corner,
 since every code's operating point needs gmin stepping, and tap1_loop about 10), and six benches
 shared eight cores. The deserialiser bench (10 to 16 minutes a corner) moved to a make target, the
-lane runs only the decks that the model needs, and the limits became 60 and 100 minutes.
+lane runs only the decks that the model needs, and the limits became 60 and 100 minutes. The whole
+run then took 52 minutes on 8 cores, against the aim of 30.

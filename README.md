@@ -33,9 +33,10 @@ The figures below come from the runs named in each row. Every circuit figure is 
 SystemVerilog logic is not written yet. The specification's limits are in signoff/lane.limits.toml; rows
 not met are listed in signoff/pending.
 
-The binding rows of the specification are given in the following table, from the CI run of
-`signoff run signoff/lane.toml` on this commit (schematic netlists; lane rows from the transistor
-lane, 184 bits sent a corner, of which prbs_bits were compared after the settling preamble).
+The binding rows of the specification are given in the following table, from a whole `.ci/run` on a
+fresh clone, with the circuits, benches and model as committed here (schematic netlists; lane rows
+from the transistor lane, 184 bits sent a corner, of which prbs_bits were compared after the
+settling preamble). That run took 52 minutes for `signoff run` on 8 cores.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
