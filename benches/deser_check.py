@@ -19,7 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import (MeasureError, align, crossings, levels_to_bits,  # noqa: E402
-                     prbs7, read_wrdata)
+                     lfsr7, prbs7, read_wrdata)
 
 INSTANCES = 4
 WIDTH = 8
@@ -29,15 +29,7 @@ WINDOW = 5e-9
 
 def edge_pattern(n, seed=0x7F):
     """Edge bits of the bench, x^7 + x^4 + 1, b[k] = b[k-4] xor b[k-7]."""
-    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 0:
-        raise MeasureError(f"edge_pattern: n must be an integer >= 0, got {n!r}")
-    state = int(seed)
-    bits = np.empty(int(n), dtype=np.int8)
-    for index in range(int(n)):
-        new = ((state >> 3) ^ (state >> 6)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits[index] = new
-    return bits
+    return lfsr7(n, 4, seed, "edge_pattern")
 
 
 def names():

@@ -8,25 +8,30 @@ from .error import MeasureError, as_bits, as_positive, as_vector
 MIN_COMPARED = 16
 
 
-def prbs7(n, seed=0x7F):
-    """PRBS7 of x^7 + x^6 + 1 as 0/1 bits, b[k] = b[k-6] xor b[k-7].
+def lfsr7(n, tap, seed=0x7F, name="lfsr7"):
+    """Fibonacci LFSR of x^7 + x^tap + 1 as 0/1 bits, b[k] = b[k-tap] xor b[k-7].
 
     Bit j of seed is b[-1-j], so bit 0 holds the most recent bit before
     the first output. The output starts with the first new bit.
     """
     if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 0:
-        raise MeasureError(f"prbs7: n must be an integer >= 0, got {n!r}")
+        raise MeasureError(f"{name}: n must be an integer >= 0, got {n!r}")
     if (isinstance(seed, bool) or not isinstance(seed, (int, np.integer))
             or not 0 < seed < 128):
-        raise MeasureError(f"prbs7: seed must be 1..127, got {seed!r}")
+        raise MeasureError(f"{name}: seed must be 1..127, got {seed!r}")
 
     state = int(seed)
     bits = np.empty(int(n), dtype=np.int8)
     for index in range(int(n)):
-        new = ((state >> 5) ^ (state >> 6)) & 1
+        new = ((state >> (tap - 1)) ^ (state >> 6)) & 1
         state = ((state << 1) | new) & 0x7F
         bits[index] = new
     return bits
+
+
+def prbs7(n, seed=0x7F):
+    """PRBS7 of x^7 + x^6 + 1 as 0/1 bits, b[k] = b[k-6] xor b[k-7]."""
+    return lfsr7(n, 6, seed, "prbs7")
 
 
 def bits_from_words(words, width=8):
