@@ -129,10 +129,8 @@ def step_deck(vdd, step):
 
 def clock_latency(wave, vdd):
     """Bench CKIP 50 % rising to the slicers' CKI 50 % rising."""
-    pin = measure.crossings(wave["time"], wave["ckip"] - vdd / 2)
-    inner = measure.crossings(wave["time"], wave["cki"] - vdd / 2)
-    rising_pin = pin[np.interp(pin + 1e-12, wave["time"], wave["ckip"]) > vdd / 2]
-    rising_inner = inner[np.interp(inner + 1e-12, wave["time"], wave["cki"]) > vdd / 2]
+    rising_pin = rising_edges(wave["time"], wave["ckip"], vdd / 2)
+    rising_inner = rising_edges(wave["time"], wave["cki"], vdd / 2)
     late = rising_pin[rising_pin > 2e-9]
     if len(late) < 3 or len(rising_inner) < 3:
         raise measure.MeasureError("too few clock edges for the latency")
@@ -162,9 +160,7 @@ def lane_deck(vdd, sent, codes, latency):
 # ----------------------------------------------------------------------------
 
 def rising_edges(t, v, level):
-    cross = measure.crossings(t, v - level)
-    after = np.interp(np.minimum(cross + 1e-12, t[-1]), t, v)
-    return cross[after > level]
+    return measure.crossings(t, v, level, direction=1)
 
 
 def capture_words(wave, vdd, start):
