@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel plots test lane blocks deser signoff clean
+.PHONY: setup channel plots test lane blocks deser logic signoff clean
 
 # ---- set-up
 setup: build/.setup
@@ -37,6 +37,10 @@ deser: build/.setup
 
 blocks: build/.setup
 	signoff sim signoff/lane.toml blocks --corner $(CORNER)
+
+# ---- logic bench around the model, reset test
+logic: build/.setup
+	signoff sim signoff/lane.toml logic
 
 # ---- sign-off, every configuration
 signoff: build/.setup

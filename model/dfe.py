@@ -104,10 +104,18 @@ def converge_index(trace1, trace2):
 
 
 def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0), noise_sigma=0.0,
-          seed=1, offset=0.0):
-    """Sign-sign adaptation of tap-1 and tap-2, bit-true to the logic, words of 16 bits."""
+          seed=1, offset=0.0, latency=0, slicer_offsets=None):
+    """Sign-sign adaptation of tap-1 and tap-2, bit-true to the logic, words of 16 bits.
+
+    latency is the number of whole words between a word and the first word whose
+    decisions see the codes it moved (0: the next word). slicer_offsets gives the
+    residual input offsets of DE, DO, EE and EO in volts (D and E on even bits come
+    from DE and EE), added after the noise draws so that the draws do not change.
+    """
     if dead_zone < 1:
         raise ValueError("dead_zone must be at least 1")
+    if latency < 0:
+        raise ValueError("latency must not be negative")
     a = symbols(bits)
     words = a.size // WORD_BITS
     if words < 1:
@@ -119,6 +127,12 @@ def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0), noise_sigma=0.0
     rng = np.random.default_rng(seed)
     data = offset + channel_samples(pulse, ui, phase, a) + noise_sigma * rng.standard_normal(n)
     edge = offset + channel_samples(pulse, ui, phase + ui / 2, a) + noise_sigma * rng.standard_normal(n)
+    if slicer_offsets is not None:
+        even_data, odd_data, even_edge, odd_edge = slicer_offsets
+        data[0::2] += even_data
+        data[1::2] += odd_data
+        edge[0::2] += even_edge
+        edge[1::2] += odd_edge
     data = data.tolist()
     edge = edge.tolist()
 
@@ -138,10 +152,11 @@ def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0), noise_sigma=0.0
     trace1 = np.empty(words + 1, dtype=int)
     trace2 = np.empty(words + 1, dtype=int)
     d1, d2 = a[-1], a[-2]
+    applied = [(code1, code2)] * (latency + 1)
 
     for word in range(words):
-        trace1[word], trace2[word] = code1, code2
-        w1, w2 = code1 * taps.tap1_lsb, code2 * taps.tap2_lsb
+        trace1[word], trace2[word] = applied[0]
+        w1, w2 = applied[0][0] * taps.tap1_lsb, applied[0][1] * taps.tap2_lsb
 
         for k in range(word * WORD_BITS, (word + 1) * WORD_BITS):
             # data instant: tap-1 holds d[k-1], tap-2 holds d[k-2]
@@ -166,6 +181,7 @@ def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0), noise_sigma=0.0
         code2, acc2, moved, clipped = accumulate(code2, acc2, votes2, dead_zone, limit)
         moves2 += moved
         clipped2 |= clipped
+        applied = applied[1:] + [(code1, code2)]
 
     trace1[words], trace2[words] = code1, code2
     errors = int(np.count_nonzero(decided[2:] != a))

@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------
+# test_logic.py  --  closed-loop runner of the logic on the model
+# ---------------------------------------------------------------
+import numpy as np
+import pytest
+
+from model.dfe import Taps, adapt, converge_index
+from model.prbs import prbs
+from model.synthetic import smooth_pulse
+from verif.closed_loop import LOOP_LATENCY_WORDS, run_on_model
+
+UI       = 625e-12
+MAIN_AT  = 4 * UI
+SLICERS  = ("DE", "DO", "EE", "EO")
+OFFSETS  = {"DE": 5.0, "DO": -3.0, "EE": 12.0, "EO": -20.0}
+LSB_MV   = 1.5
+
+
+def test_run_on_model_equals_the_model(tmp_path):
+    pulse = smooth_pulse()
+    taps = Taps(2e-3, 1e-3, tap1_edge_fraction=0.9)
+    result = run_on_model(pulse, UI, MAIN_AT, taps, noise_sigma=2e-3, seed=3, ui_count=8192,
+                          dead_zone=32, slicer_offsets_mv=OFFSETS, trim_lsb_mv=LSB_MV,
+                          run_dir=tmp_path)
+    assert result["final_state"] == "RUN" and not result["cal_fail"]
+
+    # trims within one LSB of each offset, with the model's sign
+    for name in SLICERS:
+        assert abs(OFFSETS[name] + result["trims"][name] * LSB_MV) <= LSB_MV
+    assert result["trims"]["EO"] > 0 > result["trims"]["EE"]
+
+    residual = [(OFFSETS[name] + result["trims"][name] * LSB_MV) * 1e-3 for name in SLICERS]
+    record = adapt(pulse, UI, MAIN_AT, taps, prbs(7, 8192), 32, noise_sigma=2e-3, seed=3,
+                   latency=LOOP_LATENCY_WORDS, slicer_offsets=residual)
+    assert np.array_equal(result["tap1_trace"], record.tap1_trace)
+    assert np.array_equal(result["tap2_trace"], record.tap2_trace)
+    assert (result["tap1_code"], result["tap2_code"]) == (record.tap1_code, record.tap2_code)
+    assert result["converge_ui"] == converge_index(record.tap1_trace, record.tap2_trace) * 16
+    assert result["tap1_code"] > 10 and result["tap2_code"] > 10
+
+
+def test_run_on_model_offset_beyond_range_fails(tmp_path):
+    offsets = dict(OFFSETS, DO=-150.0)
+    result = run_on_model(smooth_pulse(), UI, MAIN_AT, Taps(2e-3, 1e-3), noise_sigma=1e-3,
+                          ui_count=1024, slicer_offsets_mv=offsets, trim_lsb_mv=LSB_MV,
+                          run_dir=tmp_path)
+    assert result["cal_fail"] and result["final_state"] == "FAIL"
+    assert result["trims"]["DO"] == 63
+
+
+@pytest.mark.parametrize("options", [
+    dict(ui_count=8),
+    dict(ui_count=16 * 65536),
+    dict(slicer_offsets_mv={"DE": 0.0, "DO": 0.0, "EE": 0.0}),
+    dict(trim_lsb_mv=0.0),
+])
+def test_run_on_model_rejects_bad_arguments(tmp_path, options):
+    with pytest.raises(ValueError):
+        run_on_model(smooth_pulse(), UI, MAIN_AT, Taps(2e-3, 1e-3), run_dir=tmp_path, **options)

@@ -1,0 +1,39 @@
+# ---------------------------------------------------------------
+# sequence_tb.py  --  one whole training sequence on the model
+# ---------------------------------------------------------------
+import json
+import os
+import pathlib
+
+import cocotb
+import numpy as np
+
+from model.dfe import Taps
+from verif.driver import (ADAPT_LENGTH, DEAD_ZONE, AdaptAfterCal, CalStream, Logic, configure,
+                          run_sequence)
+
+
+@cocotb.test()
+async def training_sequence(dut):
+    run_dir = pathlib.Path(os.environ["LOGIC_RUN_DIR"])
+    config = json.loads((run_dir / "config.json").read_text())
+    arrays = np.load(run_dir / "inputs.npz")
+    pulse = (arrays["pulse_t"], arrays["pulse_v"])
+    taps = Taps(**config["taps"])
+    lsb_mv = config["trim_lsb_mv"]
+    offsets_mv = config["slicer_offsets_mv"]
+
+    logic = Logic(dut)
+    await logic.reset()
+    await configure(logic, {DEAD_ZONE: config["dead_zone"], ADAPT_LENGTH: config["words"]})
+
+    cal = CalStream(offsets_mv, lsb_mv, config["noise_sigma"] * 1e3, config["cal_seed"])
+    adapt = AdaptAfterCal(logic, offsets_mv, lsb_mv, pulse, config["ui"], config["phase"], taps,
+                          arrays["bits"], noise_sigma=config["noise_sigma"], seed=config["seed"],
+                          offset=config["offset"])
+    seen = await run_sequence(logic, cal=cal, adapt=adapt)
+    result = {key: seen[key] for key in ("final_state", "final_codes", "cal_fail", "adapt_timeout",
+                                         "tap1_saturated", "tap2_saturated", "trim_failed",
+                                         "cal_trims", "adapt_codes", "adapt_words")}
+    result["states_seen"] = sorted(set(seen["states"]))
+    (run_dir / "result.json").write_text(json.dumps(result))
