@@ -28,8 +28,20 @@ test: build/.setup
 	$(PYTHON) -m pytest -q tests
 
 # ---- main job: the transistor lane at one corner
+# signoff sim exits 1 when a row that it prints misses its limit, pending rows included, so the
+# recipe prints every figure of the run before it passes that exit on.
+LANE_RUN = build/lane-$(CORNER)
+
 lane: build/.setup
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	@status=0; \
+	signoff sim signoff/lane.toml lane --corner $(CORNER) --out $(LANE_RUN) -j 2 || status=$$?; \
+	echo "---- every figure of the lane bench ($(LANE_RUN)/spec/lane/$(CORNER)/figures.txt)"; \
+	$(PYTHON) benches/lane.py figures $(LANE_RUN)/spec/lane/$(CORNER) || status=1; \
+	if [ $$status -ne 0 ]; then \
+	  echo "make lane: exit $$status. signoff sim exits 1 when any row it printed missed its limit,"; \
+	  echo "a pending row included (only signoff run reads signoff/pending), or when the bench failed."; \
+	fi; \
+	exit $$status
 
 deser: build/.setup
 	$(PYTHON) benches/run_deck.py benches/deser_tb.sp --corner $(CORNER)

@@ -1,130 +1,145 @@
 # ----------------------------------------------------------------------------
-# fixture.py  --  lane decks and the lane's figures
+# fixture.py  --  lane deck data files and the lane's figures
 # ----------------------------------------------------------------------------
+import pathlib
+import re
+
 import numpy as np
 
 import measure
 
-UI = 625e-12
-BITRATE = 1.0 / UI
-DATA_EDGE = 100e-12         # 80 ps 10-90 %, as a linear ramp
-CLOCK_EDGE = 50e-12         # 40 ps 10-90 %
-DRIVER_CM = 0.9
-DRIVER_SWING = 0.4          # per side, open circuit; 800 mVppd into 100 ohm
-IREF = 100e-6
+UI            = 625e-12
+BITRATE       = 1.0 / UI
+DATA_EDGE     = 100e-12     # 80 ps 10-90 %, as a linear ramp
+CLOCK_EDGE    = 50e-12      # 40 ps 10-90 %
+DRIVER_CM     = 0.9
+DRIVER_SWING  = 0.4         # per side, open circuit; 800 mVppd into 100 ohm
+IREF          = 100e-6
 
-STEP_AT = 3e-9
-STEP_STOP = STEP_AT + 10e-9 + 32 * UI   # the channel alone delays by about 8.6 ns
-
-LANE_BITS = 184
-DATA_START = 0.5e-9
+STEP_AT       = 3e-9
+STEP_TAIL_UI  = 40          # record after the channel's delay
+DATA_START    = 0.5e-9
 RESET_RELEASE = 4e-9
-COMPARE_FROM = 22e-9        # channel delay, settling and deserialiser latency
+COMPARED_BITS = 127
+MAX_STEP      = 25e-12      # tran limits the step to its 10 ps print step otherwise
+LATENCY_UI    = (2, 28)     # last bit of a word sampled to its capture
 EDGE_CHECK_MV = 20.0        # edge samples closer to threshold than this are not judged
 
 WORD_NODES = [f"d_{i}" for i in range(8)] + [f"e_{i}" for i in range(8)]
+LANE_NODES = ["sump", "sumn", "cki", "ck200", "ivdd"] + WORD_NODES
+STEP_NODES = ["sump", "sumn", "ckip", "cki"]
 
 
 # ----------------------------------------------------------------------------
-# Deck pieces
+# Channel and run lengths
 # ----------------------------------------------------------------------------
 
-def _codes_sources(codes):
-    """DC sources for tap, trim, CAL and their nodes, as the logic will drive them."""
-    lines = []
+def channel_delay(path):
+    """Bulk delay of the fitted channel, the td of its delay line."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    found = re.findall(r"^T\S*\s.*\btd=([0-9.eE+-]+)([pnu]?)", path.read_text(), re.M | re.I)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{path}: expected one delay line with td=, found {len(found)}")
+    value, unit = found[0]
+    delay = float(value) * {"": 1.0, "p": 1e-12, "n": 1e-9, "u": 1e-6}[unit.lower()]
+    if not 0 < delay < 100e-9:
+        raise measure.MeasureError(f"{path}: channel delay {delay} s out of range")
+    return delay
+
+
+def step_stop(delay):
+    return STEP_AT + delay + STEP_TAIL_UI * UI
+
+
+def lane_bits(settle_ui):
+    """Bits sampled before the lane stops: preamble, compared bits, deserialiser latency."""
+    return int(settle_ui) + COMPARED_BITS + LATENCY_UI[1]
+
+
+def lane_stop(phase, settle_ui):
+    return DATA_START + phase + lane_bits(settle_ui) * UI
+
+
+# ----------------------------------------------------------------------------
+# Include files of the decks (data only; the netlist is in the decks)
+# ----------------------------------------------------------------------------
+
+def driver_pwl(levels, start):
+    """Differential driver: symbol levels (+-1) launched at start + n UI."""
+    points = [(0.0, levels[0])]
+    for n in range(1, len(levels)):
+        if levels[n] != levels[n - 1]:
+            t = start + n * UI
+            points += [(t, levels[n - 1]), (t + DATA_EDGE, levels[n])]
+    p = " ".join(f"{t:.5e} {DRIVER_CM + DRIVER_SWING * a:.4f}" for t, a in points)
+    n = " ".join(f"{t:.5e} {DRIVER_CM - DRIVER_SWING * a:.4f}" for t, a in points)
+    return [f"Vdrvp drvp 0 DC {DRIVER_CM} PWL({p})", f"Vdrvn drvn 0 DC {DRIVER_CM} PWL({n})"]
+
+
+def clock_delays(first_edge):
+    """PULSE delays of CKIP, CKQP, CKIN, CKQN; first_edge is CKIP's first 50 % rising point."""
+    period = 2 * UI
+    delays = {}
+    for name, shift in (("ckip", 0.0), ("ckqp", UI / 2), ("ckin", UI), ("ckqn", 1.5 * UI)):
+        delays[name] = (first_edge + shift - CLOCK_EDGE / 2) % period + period
+    return delays
+
+
+def code_levels(codes):
+    """Sign and magnitude bits (0 or 1) of every tap and trim code, by node name."""
+    levels = {}
 
     def word(prefix, sign_node, value):
         magnitude = min(abs(int(value)), 63)
-        lines.append(f"V{sign_node} {sign_node} 0 {{{'vdd' if value < 0 else 0}}}")
+        levels[sign_node] = int(value < 0)
         for bit in range(6):
-            level = "vdd" if (magnitude >> bit) & 1 else "0"
-            lines.append(f"V{prefix}_{bit} {prefix}_{bit} 0 {{{level}}}")
+            levels[f"{prefix}_{bit}"] = (magnitude >> bit) & 1
 
     word("tap1", "tap1s", codes.get("tap1_code", 0))
     word("tap2", "tap2s", codes.get("tap2_code", 0))
     trims = codes.get("trim_codes", {})
     for slicer in ("de", "do", "ee", "eo"):
         word(f"trim{slicer}", f"trims{slicer}", trims.get(slicer.upper(), 0))
-    return lines
+    return levels
 
 
-def _slice_instance():
-    taps = " ".join(f"tap{n}s " + " ".join(f"tap{n}_{i}" for i in range(5, -1, -1)) for n in (1, 2))
-    trims = " ".join(f"trims{s} " + " ".join(f"trim{s}_{i}" for i in range(5, -1, -1))
-                     for s in ("de", "do", "ee", "eo"))
-    words = " ".join(f"d_{i}" for i in range(7, -1, -1)) + " " + " ".join(f"e_{i}" for i in range(7, -1, -1))
-    return (f"Xslice padp padn ckip ckin ckqp ckqn iref cal rstn {taps} {trims} {words} "
-            "ck200 sump sumn vdd 0 rx_slice")
+def write_includes(folder, levels, start, first_clock, stop, codes):
+    """stimulus.inc, clocks.inc and codes.inc for lane_tb.sp or step_tb.sp."""
+    folder = pathlib.Path(folder)
+    stimulus = [f".param stop_time = {stop:.6e}", f".param max_step = {MAX_STEP:.4e}"]
+    stimulus += driver_pwl(levels, start)
+    clocks = [f".param reset_at = {RESET_RELEASE:.4e}",
+              f".param clock_edge = {CLOCK_EDGE:.4e}",
+              f".param clock_width = {UI - CLOCK_EDGE:.5e}",
+              f".param clock_period = {2 * UI:.5e}"]
+    clocks += [f".param {name}_delay = {delay:.6e}" for name, delay in clock_delays(first_clock).items()]
+    code = [f".param {node} = {level}" for node, level in code_levels(codes).items()]
+    for name, lines in (("stimulus.inc", stimulus), ("clocks.inc", clocks), ("codes.inc", code)):
+        (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def _clocks(first_edge):
-    """Bench clocks through 50 ohm; first_edge is CKIP's first 50 % rising point."""
-    period = 2 * UI
-    width = UI - CLOCK_EDGE
-    lines = []
-    for name, shift in (("ckip", 0.0), ("ckqp", UI / 2), ("ckin", UI), ("ckqn", 1.5 * UI)):
-        delay = (first_edge + shift - CLOCK_EDGE / 2) % period + period
-        lines.append(f"V{name} {name}_s 0 PULSE(0 {{vdd}} {delay:.5e} {CLOCK_EDGE:.3e} "
-                     f"{CLOCK_EDGE:.3e} {width:.5e} {period:.5e})")
-        lines.append(f"R{name} {name}_s {name} 50")
-        lines.append(f"C{name} {name} 0 20f")
-    return lines
-
-
-def _driver_pwl(levels, start):
-    """Differential driver: symbol levels (+-1) launched at start + n UI."""
-    points_p = [(0.0, levels[0])]
-    for n in range(1, len(levels)):
-        if levels[n] != levels[n - 1]:
-            t = start + n * UI
-            points_p += [(t, levels[n - 1]), (t + DATA_EDGE, levels[n])]
-    p = " ".join(f"{t:.5e} {DRIVER_CM + DRIVER_SWING * a:.4f}" for t, a in points_p)
-    n = " ".join(f"{t:.5e} {DRIVER_CM - DRIVER_SWING * a:.4f}" for t, a in points_p)
-    return [f"Vdrvp drvp 0 PWL({p})", f"Vdrvn drvn 0 PWL({n})"]
-
-
-def _deck(title, vdd, driver, codes, first_clock, reset_at, stop, saves, data_file):
-    lines = [f"* {title}",
-             ".include header.spice",
-             ".include cells.spice",
-             ".include rx_slice.spice",
-             ".include channel.spice",
-             "",
-             "* ---- supplies and static controls",
-             "Vdd vdd 0 {vdd}",
-             f"Iref 0 iref {IREF:.3e}",
-             "Vcal cal 0 0",
-             f"Vrstn rstn 0 PWL(0 0 {reset_at:.4e} 0 {reset_at + 50e-12:.4e} {{vdd}})"]
-    lines += _codes_sources(codes)
-    lines += ["", "* ---- driver, far pads, channel"]
-    lines += driver
-    lines += ["Rdrvp drvp farp 50", "Rdrvn drvn farn 50",
-              "Cfarp farp 0 200f", "Cfarn farn 0 200f",
-              "Xchp farp padp channel", "Xchn farn padn channel"]
-    lines += ["", "* ---- clocks"]
-    lines += _clocks(first_clock)
-    lines += ["", "* ---- slice", _slice_instance(), "",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "save " + " ".join(saves),
-              f"tran 10p {stop:.5e}",
-              f"wrdata {data_file} " + " ".join(saves),
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
-
-
-# ----------------------------------------------------------------------------
-# Step response and lane decks
-# ----------------------------------------------------------------------------
-
-def step_deck(vdd, step):
+def step_includes(folder, step, delay):
+    """Step (-1 to +1 at STEP_AT) or flat (-1 throughout) run, taps at zero."""
     levels = [-1, 1] if step else [-1, -1]
-    driver = _driver_pwl(levels, STEP_AT - UI)
-    name = "step" if step else "flat"
-    return _deck(f"slice {name} response, taps at zero", vdd, driver, {}, 0.4e-9, 1e-9,
-                 STEP_STOP, ["sump", "sumn", "ckip", "xslice.cki"], f"{name}.dat")
+    write_includes(folder, levels, STEP_AT - UI, 0.4e-9, step_stop(delay), {})
+
+
+def lane_includes(folder, sent, codes, latency):
+    """PRBS run; CKI rises at the data instants of the even bits."""
+    levels = [1 if b else -1 for b in sent]
+    sample = DATA_START + codes["cki_phase_s"]
+    stop = lane_stop(codes["cki_phase_s"], codes["settle_ui"])
+    write_includes(folder, levels, DATA_START, sample - latency, stop, codes)
+
+
+# ----------------------------------------------------------------------------
+# Clock latency of the step run
+# ----------------------------------------------------------------------------
+
+def rising_edges(t, v, level):
+    return measure.crossings(t, v, level, direction=1)
 
 
 def clock_latency(wave, vdd):
@@ -145,76 +160,102 @@ def clock_latency(wave, vdd):
     return delay
 
 
-def lane_deck(vdd, sent, codes, latency):
-    levels = [1 if b else -1 for b in sent]
-    driver = _driver_pwl(levels, DATA_START)
-    sample = DATA_START + codes["cki_phase_s"]
-    stop = DATA_START + len(sent) * UI
-    saves = ["sump", "sumn", "xslice.cki", "ck200", "vdd#branch"] + WORD_NODES
-    return _deck("transistor lane, PRBS7 through pads and channel", vdd, driver, codes,
-                 sample - latency, RESET_RELEASE, stop, saves, "lane.dat")
-
-
 # ----------------------------------------------------------------------------
 # Lane figures
 # ----------------------------------------------------------------------------
 
-def rising_edges(t, v, level):
-    return measure.crossings(t, v, level, direction=1)
-
-
 def capture_words(wave, vdd, start):
-    """D and E words at the CK200 rising edges after start; column 0 is D_0 or E_0."""
+    """Capture times and D, E words at the CK200 rising edges after start; column 0 is D_0 or E_0."""
     edges = rising_edges(wave["time"], wave["ck200"], vdd / 2)
     edges = edges[edges > start]
     if len(edges) < 4:
-        raise measure.MeasureError("fewer than 4 CK200 edges in the compared window")
+        raise measure.MeasureError("fewer than 4 CK200 edges after the preamble")
     data = np.array([[np.interp(t, wave["time"], wave[f"d_{i}"]) for i in range(8)] for t in edges])
     edge = np.array([[np.interp(t, wave["time"], wave[f"e_{i}"]) for i in range(8)] for t in edges])
     bits = [measure.levels_to_bits(words.ravel(), vdd).reshape(words.shape) for words in (data, edge)]
-    return bits[0], bits[1]
+    return edges, bits[0], bits[1]
+
+
+def align_words(captures, received, sent, first_instant, settle):
+    """Shift s (received bit i is sent bit i + s) with the fewest errors over the compared bits.
+
+    Only shifts that put every word's last bit between LATENCY_UI before its capture
+    are tried, so the alignment can't slip by a PRBS period. Returns the shift, the
+    sent index of every received bit and the latency of every word in UI.
+    """
+    count = received.size
+    last = np.arange(7, count, 8)
+    candidates = []
+    for shift in range(-count - 64, len(sent) + 64):
+        latency = (captures - first_instant) / UI - (last + shift)
+        if np.all((latency > LATENCY_UI[0]) & (latency < LATENCY_UI[1])):
+            candidates.append(shift)
+    if not candidates:
+        raise measure.MeasureError("no word alignment within the deserialiser's latency bounds")
+
+    best = None
+    for shift in candidates:
+        index = np.arange(count) + shift
+        keep = (index >= settle) & (index < len(sent))
+        if np.count_nonzero(keep) < measure.bits.MIN_COMPARED:
+            continue
+        errors = int(np.count_nonzero(received[keep] != np.asarray(sent)[index[keep]]))
+        if best is None or errors < best[1]:
+            best = (shift, errors)
+    if best is None:
+        raise measure.MeasureError("too few bits after the preamble to compare")
+    shift = best[0]
+    return shift, np.arange(count) + shift, (captures - first_instant) / UI - (last + shift)
 
 
 def judge_lane(wave, sent, codes, vdd):
     t = wave["time"]
     v = wave["sump"] - wave["sumn"]
+    sent = np.asarray(sent)
     phase = codes["cki_phase_s"]
+    settle = int(codes["settle_ui"])
+    first_instant = DATA_START + phase
     figures = {}
 
-    # ---- bits through the deserialiser
-    data_words, edge_words = capture_words(wave, vdd, COMPARE_FROM)
+    # ---- words, aligned within the deserialiser's latency
+    start = first_instant + settle * UI
+    captures, data_words, edge_words = capture_words(wave, vdd, start)
     received = measure.bits_from_words(data_words)
     edges = measure.bits_from_words(edge_words)
-    # Every captured bit must be compared, so a short overlap cannot win on a PRBS repeat
-    if len(received) > len(sent):
-        raise measure.MeasureError("more bits captured than sent")
-    shift, errors, compared = measure.align(sent, received, len(sent) - len(received))
-    figures["prbs_errors"] = errors
-    figures["prbs_bits"] = compared
+    shift, index, latency = align_words(captures, received, sent, first_instant, settle)
+    compared = (index >= settle) & (index < len(sent))
+    figures["prbs_errors"] = int(np.count_nonzero(received[compared] != sent[index[compared]]))
+    figures["prbs_bits"] = int(np.count_nonzero(compared))
+    figures["deser_latency_ui"] = float(np.median(latency))
 
-    # ---- eye at the summer output, at the data instants of the compared bits
-    index = np.arange(shift, shift + len(received))
-    index = index[(index >= 0) & (index < len(sent))]
-    instants = DATA_START + phase + index * UI
+    # ---- window: data instants of the compared bits
+    bits_index = index[compared]
+    instants = first_instant + bits_index * UI
     inside = instants < t[-1] - UI
-    instants, index = instants[inside], index[inside]
-    bits = np.asarray(sent)[index]
+    instants, bits_index = instants[inside], bits_index[inside]
+    figures["window_first_bit"] = settle
+    figures["window_start_ns"] = instants[0] * 1e9
+    figures["window_stop_ns"] = instants[-1] * 1e9
+    figures["compare_start_ns"] = captures[np.flatnonzero(compared)[0] // 8] * 1e9
+
+    # ---- eye and crossings at the summer output
+    bits = sent[bits_index]
     figures["eye_height_mv"] = measure.eye_height(t, v, instants, bits) * 1e3
     figures["eye_width_ui"] = measure.eye_width(t, v, instants, bits, UI)
-
     window = (t > instants[0]) & (t < instants[-1])
     crossings = measure.crossings(t[window], v[window])
-    figures["edge_jitter_ui"] = measure.edge_jitter_pp(crossings, UI, DATA_START + phase + UI / 2)
+    edge_clock = first_instant + UI / 2
+    figures["edge_jitter_ui"] = measure.edge_jitter_pp(crossings, UI, edge_clock)
+    figures["edge_mean_ui"] = measure.edge_mean(crossings, UI, edge_clock)
 
     # ---- edge bits against the summer output at the edge instants
-    edge_instants = instants + UI / 2
-    first = index - shift
-    keep = (first < len(edges)) & (edge_instants < t[-1])
+    edge_instants = first_instant + (index[compared] + 0.5) * UI
+    keep = edge_instants < t[-1]
     level = measure.sample(t, v, edge_instants[keep]) * 1e3
     judged = np.abs(level) > EDGE_CHECK_MV
     expected = (level > 0).astype(int)
     figures["edge_bits_checked"] = int(np.count_nonzero(judged))
-    figures["edge_bit_errors"] = int(np.count_nonzero(edges[first[keep]][judged] != expected[judged]))
+    figures["edge_bit_errors"] = int(np.count_nonzero(edges[compared][keep][judged] != expected[judged]))
 
     # ---- energy from VDD and the reference current
     supply = -wave["ivdd"]

@@ -6,7 +6,8 @@
 
 blocks runs the block decks and the slice's step response at the corner, builds
 the model from them and adapts on it. lane does the same and then runs the whole
-transistor lane with the model's codes and compares the bits.
+transistor lane with the model's codes and compares the bits. `lane.py figures
+RUN_FOLDER` prints every figure that a run wrote.
 """
 import argparse
 import concurrent.futures
@@ -27,13 +28,17 @@ import measure  # noqa: E402
 from benches import fixture  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+KIT = "ihp-sg13g2"
+KIT_INIT = "libs.tech/ngspice/.spiceinit"
 
 # Decks that the model needs run in both benches, the others in blocks only. The deserialiser's
 # own bench takes 10 to 16 minutes a corner, so it is a make target (make deser); the lane checks
 # the same alignment on its own words at every corner.
 MODEL_DECKS = ["summer_tb.sp", "slicer_tb.sp", "tap1_loop.sp"]
 BLOCKS_ONLY = ["frontend_tb.sp", "clkbuf_tb.sp"]
+SLICE_FILES = ["header.spice", "cells.spice", ".spiceinit", "rx_slice.spice", "channel.spice"]
 WORKERS = 2
+FIGURES_FILE = "figures.txt"
 
 
 class BenchError(Exception):
@@ -44,8 +49,20 @@ class BenchError(Exception):
 # Run folder and ngspice
 # ----------------------------------------------------------------------------
 
+def kit_init(pdk_root):
+    """The kit's ngspice start-up file under PDK_ROOT, or a BenchError that says what is missing."""
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set, so the IHP SG13G2 kit can't be found")
+    path = pathlib.Path(pdk_root) / KIT / KIT_INIT
+    if not path.is_file():
+        raise BenchError(f"the IHP SG13G2 kit was not found under PDK_ROOT ({pdk_root}): "
+                         f"no {KIT}/{KIT_INIT}")
+    return path
+
+
 def prepare(run):
-    """Put header, cells, start-up file and the top-level netlists in the run folder."""
+    """Put header, cells, start-up file, top level, channel and decks in the run folder."""
+    init = kit_init(os.environ.get("PDK_ROOT"))
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
@@ -54,26 +71,40 @@ def prepare(run):
         if source.resolve() != (run / name).resolve():
             shutil.copy(source, run / name)
 
-    init = pathlib.Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
     (run / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     shutil.copy(ROOT / "spice" / "rx_slice.spice", run / "rx_slice.spice")
     shutil.copy(ROOT / "channel" / "channel.spice", run / "channel.spice")
+    for deck in ("lane_tb.sp", "step_tb.sp"):
+        shutil.copy(ROOT / "benches" / deck, run / deck)
+    (run / FIGURES_FILE).write_text("")
+
+
+def subfolder(run, name):
+    """Own folder for a second run of a deck that includes files of fixed names."""
+    folder = run / name
+    folder.mkdir(exist_ok=True)
+    for file in SLICE_FILES + ["step_tb.sp"]:
+        shutil.copy(run / file, folder / file)
+    return folder
 
 
 def ngspice(run, deck_name):
-    """Run one deck in the run folder; return its figures. Any ngspice error fails."""
+    """Run one deck in its folder; return its figures and CPU seconds. Any ngspice error fails."""
     env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=run, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run / (deck_name + ".log")).write_text(log)
+    log_path = run / (deck_name + ".log")
+    with log_path.open("w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=run, env=env,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|\bfailed\b|no such vector|timestep too small", line, re.I)
            and not line.lstrip().startswith("*")]
-    if result.returncode != 0 or bad:
+    if process.returncode != 0 or bad:
         tail = "\n".join(bad[:5]) or log[-800:]
-        raise BenchError(f"ngspice {deck_name} failed (exit {result.returncode}):\n{tail}")
-    return parse_figures(result.stdout)
+        raise BenchError(f"ngspice {deck_name} in {run.name} failed (exit {process.returncode}):\n{tail}")
+    return parse_figures(log), usage.ru_utime + usage.ru_stime
 
 
 def parse_figures(text):
@@ -85,10 +116,14 @@ def parse_figures(text):
     return figures
 
 
-def emit(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+def emit(figures, run=None):
+    """Print figures for signoff and keep a copy in the run folder."""
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    print("\n".join(lines))
     sys.stdout.flush()
+    if run is not None:
+        with (run / FIGURES_FILE).open("a") as handle:
+            handle.write("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
@@ -102,27 +137,32 @@ def block_benches(run, decks):
         results = list(pool.map(lambda deck: ngspice(run, deck), decks))
 
     figures = {}
-    for deck, result in zip(decks, results):
+    for deck, (result, _) in zip(decks, results):
         if not result:
             raise BenchError(f"{deck} printed no figure")
-        emit(result)
+        emit(result, run)
         figures.update(result)
-
+    emit({"block_decks_cpu_s": sum(cpu for _, cpu in results)}, run)
     return figures
 
 
 def step_response(run, corner):
     """Step response of the whole slice at the summer output, clock ripple removed."""
     vdd = corner["vdd"]
-    decks = {"step": fixture.step_deck(vdd, step=True), "flat": fixture.step_deck(vdd, step=False)}
-    for name, text in decks.items():
-        (run / f"{name}.sp").write_text(text)
+    delay = fixture.channel_delay(run / "channel.spice")
+    folders = {name: subfolder(run, name) for name in ("step", "flat")}
+    for name, folder in folders.items():
+        fixture.step_includes(folder, name == "step", delay)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        list(pool.map(lambda name: ngspice(run, f"{name}.sp"), decks))
-    waves = {name: measure.read_wrdata(run / f"{name}.dat", ["sump", "sumn", "ckip", "cki"])
-             for name in decks}
+        runs = dict(zip(folders, pool.map(lambda folder: ngspice(folder, "step_tb.sp"), folders.values())))
+    waves = {name: measure.read_wrdata(folder / "step.dat", fixture.STEP_NODES)
+             for name, folder in folders.items()}
+    offsets = [runs[name][0].get("summer_offset_mv") for name in folders]
+    if None in offsets:
+        raise BenchError("step_tb.sp printed no summer_offset_mv")
     latency = fixture.clock_latency(waves["flat"], vdd)
 
+    # ripple of the flat run taken out, the flat run's settled level kept
     step, flat = waves["step"], waves["flat"]
     grid = np.arange(fixture.STEP_AT - 4 * fixture.UI, step["time"][-1], fixture.UI / 64)
     ys = np.interp(grid, step["time"], step["sump"] - step["sumn"])
@@ -135,25 +175,28 @@ def step_response(run, corner):
     (run / "step.csv").write_text("\n".join(lines) + "\n")
 
     result = {
+        "channel_delay_ns": delay * 1e9,
+        "step_record_ui": t[-1] / fixture.UI,
         "clock_latency_ps": latency * 1e12,
+        "summer_offset_mv": offsets[1],
         "step_baseline_mv": baseline * 1e3,
-        "step_final_mv": float(s[-1]) * 1e3,
         "summer_out_cm_v": float(np.mean((flat["sump"] + flat["sumn"])[settled]) / 2),
+        "step_cpu_s": runs["step"][1] + runs["flat"][1],
     }
-    emit(result)
+    emit(result, run)
     return result
 
 
 def run_model(run, blocks):
     (run / "blocks.json").write_text(json.dumps(blocks, indent=1, sort_keys=True))
     result = subprocess.run([sys.executable, "-m", "model.run", "--step", str(run / "step.csv"),
-                             "--blocks", str(run / "blocks.json"), "--out", str(run / "codes.json")],
+                             "--blocks", str(run / "blocks.json"), "--out", str(run / "codes.json"),
+                             "--trace", str(run / "trace.json")],
                             cwd=ROOT, capture_output=True, text=True)
     (run / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError("model failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
-    figures = parse_figures(result.stdout)
-    emit(figures)
+    emit(parse_figures(result.stdout), run)
     return json.loads((run / "codes.json").read_text())
 
 
@@ -161,37 +204,56 @@ def run_model(run, blocks):
 # Transistor lane
 # ----------------------------------------------------------------------------
 
-def lane(run, corner, codes, latency, bits_total):
+def lane(run, corner, codes, latency):
     vdd = corner["vdd"]
-    sent = measure.prbs7(bits_total)
-    (run / "lane.sp").write_text(fixture.lane_deck(vdd, sent, codes, latency))
-    ngspice(run, "lane.sp")
-    names = ["sump", "sumn", "cki", "ck200", "ivdd"] + fixture.WORD_NODES
-    wave = measure.read_wrdata(run / "lane.dat", names)
+    sent = measure.prbs7(fixture.lane_bits(codes["settle_ui"]))
+    fixture.lane_includes(run, sent, codes, latency)
+    _, cpu = ngspice(run, "lane_tb.sp")
+    wave = measure.read_wrdata(run / "lane.dat", fixture.LANE_NODES)
     result = fixture.judge_lane(wave, sent, codes, vdd)
-    emit(result)
+    result["lane_bits_sent"] = len(sent)
+    result["lane_cpu_s"] = cpu
+    result["lane_cpu_s_per_bit"] = cpu / len(sent)
+    emit(result, run)
     return result
+
+
+def print_figures(run):
+    """Every figure of a finished run, in the order the bench printed them."""
+    path = pathlib.Path(run) / FIGURES_FILE
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file, so the bench did not start")
+    text = path.read_text()
+    if not parse_figures(text):
+        raise BenchError(f"{path}: no figure, so the bench stopped before its first deck finished")
+    print(text, end="")
 
 
 # ----------------------------------------------------------------------------
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["blocks", "lane"])
-    parser.add_argument("--bits", type=int, default=fixture.LANE_BITS)
-    args = parser.parse_args()
+    parser.add_argument("bench", choices=["blocks", "lane", "figures"])
+    parser.add_argument("run", nargs="?", help="run folder, for figures")
+    args = parser.parse_args(argv)
 
-    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"])}
     try:
+        if args.bench == "figures":
+            if not args.run:
+                parser.error("figures needs the run folder")
+            print_figures(args.run)
+            return 0
+
+        run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"])}
         prepare(run)
         blocks = block_benches(run, MODEL_DECKS + (BLOCKS_ONLY if args.bench == "blocks" else []))
         step = step_response(run, corner)
         blocks.update(step)
         codes = run_model(run, blocks)
         if args.bench == "lane":
-            lane(run, corner, codes, step["clock_latency_ps"] * 1e-12, args.bits)
-    except (BenchError, measure.MeasureError, KeyError, ValueError) as error:
+            lane(run, corner, codes, step["clock_latency_ps"] * 1e-12)
+    except (BenchError, measure.MeasureError, KeyError, ValueError, OSError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -33,15 +33,14 @@ def main():
 
     run = pathlib.Path(args.run)
     codes = json.loads((run / "codes.json").read_text())
-    names = ["sump", "sumn", "cki", "ck200", "ivdd"] + fixture.WORD_NODES
-    wave = measure.read_wrdata(run / "lane.dat", names)
+    wave = measure.read_wrdata(run / "lane.dat", fixture.LANE_NODES)
     t = wave["time"]
     v = (wave["sump"] - wave["sumn"]) * 1e3
 
-    # Two UI around each data instant
+    # two UI around each data instant after the preamble
     centre = fixture.DATA_START + codes["cki_phase_s"]
     grid = np.linspace(-fixture.UI, fixture.UI, 161)
-    first = int(np.ceil((fixture.COMPARE_FROM - centre) / fixture.UI))
+    first = int(codes["settle_ui"])
     last = int((t[-1] - centre) / fixture.UI) - 2
 
     fig, axis = plt.subplots(figsize=(5, 3.4), dpi=80)

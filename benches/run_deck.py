@@ -53,11 +53,20 @@ def cells():
     return "\n".join(parts) + "\n"
 
 
+def kit_init():
+    """The kit's ngspice start-up file; exits with a plain message when the kit is missing."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    path = pathlib.Path(pdk_root or "") / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not pdk_root or not path.is_file():
+        sys.exit(f"run_deck.py: the IHP SG13G2 kit was not found under PDK_ROOT ({pdk_root or 'not set'})")
+    return path
+
+
 def prepare(folder, corner, mismatch=False, seed=1):
+    init = kit_init()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner, mismatch, seed))
     (folder / "cells.spice").write_text(cells())
-    init = pathlib.Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
     text = init.read_text() + "\nset num_threads=1\n"
     (folder / ".spiceinit").write_text(text)
 

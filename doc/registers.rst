@@ -78,7 +78,7 @@ Code    State  Exit
 
 A failed calibration always ends in FAIL and never in RUN. The CAL step is limited by CAL_TIMEOUT
 steps of each search. The ADAPT step is limited by its length. When it ends, the taps count as
-settled if neither code has left a window of +-1 LSB around a held reference for the last
+settled if neither code has spanned more than three codes (a window of +-1 LSB) over the last
 ADAPT_SETTLE words. If they have not settled, adapt_timeout is set and the sequencer still enters
 RUN with the codes reached, because they are still the best estimate that the loop has. The host
 reads the flag and can retrain.

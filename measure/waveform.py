@@ -74,6 +74,19 @@ def crossing_phases(cross_times, ui, t_ref=0.0):
     return np.mod(phase - centre + 0.5, 1.0) - 0.5
 
 
+def edge_mean(cross_times, ui, t_ref=0.0):
+    """Circular mean of the crossing phases against t_ref, in UI within [-0.5, 0.5).
+
+    Negative means that the crossings come early of t_ref + k ui.
+    """
+    times = as_vector(cross_times, "cross_times", MIN_CROSSINGS)
+    ui = as_positive(ui, "ui")
+    resultant = np.mean(np.exp(2j * np.pi * (times - float(t_ref)) / ui))
+    if abs(resultant) < 1e-6:
+        raise MeasureError("edge_mean: crossings have no mean phase")
+    return float(np.mod(np.angle(resultant) / (2 * np.pi) + 0.5, 1.0) - 0.5)
+
+
 def edge_jitter_pp(cross_times, ui, t_ref=0.0):
     """Peak-to-peak spread of the crossing phases, in UI."""
     phases = crossing_phases(cross_times, ui, t_ref)

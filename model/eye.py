@@ -7,11 +7,12 @@ import numpy as np
 from scipy.special import log_ndtr
 
 from model.dfe import symbols
-from model.pulse import cursor_indices, cursors, slope
+from model.pulse import cursor_indices, cursors, sample, slope
 
 PDF_STEP_V     = 20e-6      # voltage grid of the ISI density
 TARGET_BER     = 1e-12
 WIDTH_STEPS    = 64         # phase steps a UI in the width scan
+CROSSING_STEPS = 512        # time steps a UI in the crossing search
 LN10           = np.log(10.0)
 
 
@@ -170,3 +171,75 @@ def stat_eye(pulse, ui, phase, codes, taps, noise_sigma, jitter_rms, offset=0.0,
     return StatEye(height_ber0=height_ber0, height_at_ber=height, log10_ber=log10_ber,
                    width_ui=_open_width(offsets, heights, ui), sigma=sigma,
                    jitter_sigma=jitter_sigma, target_ber=target_ber)
+
+
+# ---------------------------------------------------------------
+# Crossing spread at the summer output
+# ---------------------------------------------------------------
+
+def _edge_terms(pulse, ui, phase, codes, taps, tau):
+    """Rising edge from bit 0 to bit 1 as z(tau) = base + sum_n a_n q_n(tau).
+
+    Tap-1 holds f d[0] + (1 - f) d[-1] at the edge and tap-2 already holds d[-1],
+    so both fold into the base and into the coefficient of a[-1].
+    """
+    j = cursor_indices(pulse, ui, phase + ui / 2)
+    n = -j[(j != 0) & (j != -1)]
+    w1, w2 = taps.weights(codes)
+    f = taps.tap1_edge_fraction
+    edge = phase + ui / 2 + tau
+
+    base = sample(pulse, edge - ui) - sample(pulse, edge) + f * w1
+    q = sample(pulse, edge[:, None] - n[None, :] * ui)
+    q[:, n == -1] -= (1 - f) * w1 + w2
+    return base, n, q
+
+
+def _first_rise(tau, z):
+    """First instant at which z reaches zero from below; None unless z starts below zero."""
+    above = np.flatnonzero(z >= 0)
+    if above.size == 0 or above[0] == 0:
+        return None
+    k = above[0]
+    return tau[k - 1] + (tau[k] - tau[k - 1]) * (-z[k - 1]) / (z[k] - z[k - 1])
+
+
+def _last_rise(tau, z):
+    """Last instant at which z leaves the region below zero; None unless z ends above it."""
+    below = np.flatnonzero(z < 0)
+    if below.size == 0 or below[-1] == tau.size - 1:
+        return None
+    k = below[-1]
+    return tau[k] + (tau[k + 1] - tau[k]) * (-z[k]) / (z[k + 1] - z[k])
+
+
+def crossing_spread(pulse, ui, phase, codes, taps, bits=None):
+    """Peak-to-peak spread of the summer output's zero crossings, in UI.
+
+    The crossings are searched within half a UI either side of the edge instant,
+    tap-1 held at its settled share there. bits=None takes every history of the
+    recorded cursors, bounded by the envelopes base +- sum |q_n|. Given bits, that
+    pattern is repeated and each transition's first and last crossing count.
+    A crossing outside the search window gives the whole UI.
+    """
+    steps = CROSSING_STEPS // 2
+    tau = ui * np.arange(-steps, steps + 1) / CROSSING_STEPS
+    base, n, q = _edge_terms(pulse, ui, phase, codes, taps, tau)
+
+    if bits is None:
+        bound = np.sum(np.abs(q), axis=1)
+        envelopes = [base + bound, base - bound]
+    else:
+        a = symbols(bits)
+        if a.min() == a.max():
+            raise ValueError("pattern holds ones only or zeros only")
+        envelopes = []
+        for k in np.flatnonzero(a != np.roll(a, -1)):
+            # falling edges mirrored onto rising ones
+            sign = a[(k + 1) % a.size]
+            envelopes.append(base + q @ (sign * a[(k + n) % a.size]))
+
+    times = [_first_rise(tau, z) for z in envelopes] + [_last_rise(tau, z) for z in envelopes]
+    if any(time is None for time in times):
+        return 1.0
+    return float((max(times) - min(times)) / ui)

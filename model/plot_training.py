@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------
-# plot_training.py  --  tap training trace figure
+# plot_training.py  --  tap code trace while training
 # ---------------------------------------------------------------
 import argparse
 import json
+import pathlib
 
 import matplotlib
 
@@ -10,56 +11,63 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from model.dfe import WORD_BITS, Taps, adapt  # noqa: E402
-from model.prbs import prbs  # noqa: E402
-from model.pulse import load_step, offset_from_step, pulse_from_step, sample  # noqa: E402
-from model.run import ADAPT_UI, DEAD_ZONE, UI, load_blocks  # noqa: E402
+WORD_BITS        = 16
+CONVERGE_UI      = 65536
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="plot the tap codes while training")
-    parser.add_argument("--step", required=True)
-    parser.add_argument("--blocks", required=True)
-    parser.add_argument("--codes", required=True, help="codes JSON of model.run (phase, noise)")
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--dead-zone", type=int, default=DEAD_ZONE)
-    parser.add_argument("--title", default="Tap training")
-    args = parser.parse_args(argv)
+def load_trace(path):
+    """tap1_trace, tap2_trace (one code a 16-bit word) and dead_zone from a JSON file."""
+    with pathlib.Path(path).open() as handle:
+        trace = json.load(handle)
+    if not isinstance(trace, dict):
+        raise ValueError(f"{path}: expected a JSON object")
 
-    blocks = load_blocks(args.blocks)
-    with open(args.codes) as handle:
-        codes = json.load(handle)
-    t, s = load_step(args.step)
-    pulse = pulse_from_step(t, s, UI)
-    taps = Taps(tap1_lsb=blocks["tap1_lsb_mv"] * 1e-3, tap2_lsb=blocks["tap2_lsb_mv"] * 1e-3,
-                tap1_edge_fraction=min(blocks["tap1_at_edge_pct"] / 100, 1.0))
-    phase = codes["cki_phase_s"]
-    early, late, second = sample(pulse, phase + UI * np.array([-0.5, 0.5, 1.5]))
-    fraction = taps.tap1_edge_fraction
-    target1 = (late - early) / fraction / taps.tap1_lsb
-    target2 = (second - (1 - fraction) * (late - early) / fraction) / taps.tap2_lsb
+    codes = []
+    for key in ("tap1_trace", "tap2_trace"):
+        values = trace.get(key)
+        if not isinstance(values, list) or not values:
+            raise ValueError(f"{path}: {key} must be a non-empty list")
+        if not all(isinstance(v, int) and not isinstance(v, bool) and abs(v) <= 63 for v in values):
+            raise ValueError(f"{path}: {key} holds a value that is not a code of -63..63")
+        codes.append(np.array(values))
+    if codes[0].size != codes[1].size:
+        raise ValueError(f"{path}: tap1_trace and tap2_trace differ in length")
 
-    # traces
-    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
-    for order, style in ((7, "-"), (15, ":")):
-        record = adapt(pulse, UI, phase, taps, prbs(order, ADAPT_UI), args.dead_zone,
-                       noise_sigma=codes["noise_sigma_mv"] * 1e-3, offset=offset_from_step(t, s, UI))
-        ui = WORD_BITS * np.arange(1, record.tap1_trace.size + 1)
-        axis.step(ui, record.tap1_trace, style, color="C0", where="post", label=f"tap-1, PRBS{order}")
-        axis.step(ui, record.tap2_trace, style, color="C1", where="post", label=f"tap-2, PRBS{order}")
-    axis.axhline(target1, color="C0", lw=0.6, alpha=0.6)
-    axis.axhline(target2, color="C1", lw=0.6, alpha=0.6)
-    axis.axvline(65536, color="0.5", lw=0.6, ls="--")
+    dead_zone = trace.get("dead_zone")
+    if isinstance(dead_zone, bool) or not isinstance(dead_zone, int) or dead_zone < 1:
+        raise ValueError(f"{path}: dead_zone must be a positive integer")
+    return codes[0], codes[1], dead_zone
+
+
+def plot(tap1, tap2, dead_zone, out, title):
+    ui = WORD_BITS * np.arange(1, tap1.size + 1)
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=80)
+    axis.step(ui, tap1, color="C0", where="post", label="tap-1")
+    axis.step(ui, tap2, color="C1", where="post", label="tap-2")
+    axis.axvline(CONVERGE_UI, color="0.5", lw=0.6, ls="--")
 
     axis.set_xscale("log")
     axis.set_xlabel("UI")
     axis.set_ylabel("code")
-    axis.set_title(f"{args.title}, dead zone {args.dead_zone}", fontsize=10)
-    axis.legend(fontsize=7, ncol=2, loc="upper left")
+    axis.set_title(f"{title}, dead zone {dead_zone}", fontsize=10)
+    axis.legend(fontsize=7, loc="upper left")
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(args.out)
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="plot the tap codes while training")
+    parser.add_argument("trace", help="JSON with tap1_trace, tap2_trace and dead_zone")
+    parser.add_argument("out", help="PNG to write")
+    parser.add_argument("--title", default="Tap training")
+    args = parser.parse_args(argv)
+
+    tap1, tap2, dead_zone = load_trace(args.trace)
+    plot(tap1, tap2, dead_zone, args.out, args.title)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    raise SystemExit(main())

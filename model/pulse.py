@@ -7,8 +7,10 @@ import pathlib
 
 import numpy as np
 
-MIN_ROWS     = 16
-GRID_PER_UI  = 128
+MIN_ROWS          = 16
+GRID_PER_UI       = 128
+SETTLE_FRACTION   = 0.01
+SETTLE_MARGIN_UI  = 4
 
 
 def load_step(path):
@@ -66,16 +68,23 @@ def pulse_from_step(t, s, ui):
     return grid, (now - before) / 2
 
 
-def offset_from_step(t, s, ui=None):
-    """Steady level (s(-inf) + s(+inf)) / 2, each end averaged over its last UI."""
-    t = np.asarray(t, dtype=float)
-    s = np.asarray(s, dtype=float)
-    span = ui if ui else (t[-1] - t[0]) / 20
-    start = s[t <= min(0.0, t[0] + span)]
-    if start.size == 0:
-        start = s[:1]
-    end = s[t >= t[-1] - span]
-    return float((start.mean() + end.mean()) / 2)
+def settling_ui(pulse, ui, instant, fraction=SETTLE_FRACTION, margin=SETTLE_MARGIN_UI):
+    """Whole UI after the main cursor from which |p| stays under fraction of it.
+
+    The record must run on for margin UI beyond that point, or the tail is
+    unknown and a ValueError is raised.
+    """
+    t, p = pulse
+    main = float(np.interp(instant, t, p))
+    if main <= 0:
+        raise ValueError("main cursor is not positive")
+    loud = np.flatnonzero((np.abs(p) >= fraction * main) & (t >= instant))
+    last = t[loud[-1]] if loud.size else instant
+    count = int(math.floor((last - instant) / ui)) + 1
+    if instant + (count + margin) * ui > t[-1]:
+        raise ValueError(f"pulse record ends {(t[-1] - instant) / ui:.1f} UI after the main cursor, "
+                         f"before its tail has stayed under {fraction:.0%} of it for {margin} UI")
+    return count
 
 
 def sample(pulse, times):

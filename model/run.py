@@ -10,10 +10,11 @@ import sys
 import numpy as np
 
 from model.dfe import Taps, adapt
-from model.eye import peak_distortion_height, stat_eye
+from model.eye import crossing_spread, peak_distortion_height, stat_eye
 from model.phase import choose_phase
 from model.prbs import prbs
-from model.pulse import load_step, offset_from_step, pulse_from_step, sample
+from model.pulse import load_step, pulse_from_step, sample, settling_ui
+from verif.closed_loop import run_on_model
 
 UI                  = 625e-12
 DEAD_ZONE           = 32
@@ -21,11 +22,10 @@ ADAPT_UI            = 131072
 CONVERGE_LIMIT_UI   = 65536
 FRONTEND_NOISE_MV   = 1.0
 JITTER_RMS_PS       = 1.0
-TRIM_LIMIT          = 63
 SLICERS             = ("DE", "DO", "EE", "EO")
 
 REQUIRED = ("tap1_lsb_mv", "tap2_lsb_mv", "tap1_at_edge_pct", "slicer_noise_sigma_mv",
-            "slicer_offset_mv", "slicer_trim_lsb_mv")
+            "slicer_offset_mv", "slicer_trim_lsb_mv", "summer_offset_mv")
 
 
 def load_blocks(path):
@@ -52,9 +52,16 @@ def load_blocks(path):
     return figures
 
 
-def trim_code(offset_mv, lsb_mv):
-    """Signed trim code whose trim cancels the offset."""
-    return int(np.clip(-round(offset_mv / lsb_mv), -TRIM_LIMIT, TRIM_LIMIT))
+def train_logic(pulse, phase, taps, blocks, args, noise, offset, run_dir):
+    """CAL and ADAPT of the SystemVerilog logic in Icarus, closed around the model."""
+    offsets = dict.fromkeys(SLICERS, blocks["slicer_offset_mv"])
+    logic = run_on_model(pulse, UI, phase, taps, offset=offset, noise_sigma=noise, seed=args.seed,
+                         ui_count=args.ui_count, dead_zone=args.dead_zone, slicer_offsets_mv=offsets,
+                         trim_lsb_mv=blocks["slicer_trim_lsb_mv"], run_dir=run_dir)
+    if logic["cal_fail"] or logic["final_state"] != "RUN":
+        raise RuntimeError(f"logic ended in {logic['final_state']} (CAL_FAIL {int(logic['cal_fail'])}), "
+                           f"see {run_dir}")
+    return logic
 
 
 def main(argv=None):
@@ -63,6 +70,8 @@ def main(argv=None):
     parser.add_argument("--step", required=True, help="step response CSV (time_s,volts)")
     parser.add_argument("--blocks", required=True, help="block figures JSON")
     parser.add_argument("--out", required=True, help="codes JSON to write")
+    parser.add_argument("--trace", help="JSON of the tap codes a word to write")
+    parser.add_argument("--logic-dir", help="run folder of the logic in Icarus (default: beside --out)")
     parser.add_argument("--dead-zone", type=int, default=DEAD_ZONE)
     parser.add_argument("--ui-count", type=int, default=ADAPT_UI)
     parser.add_argument("--frontend-noise-mv", type=float, default=FRONTEND_NOISE_MV)
@@ -76,7 +85,7 @@ def main(argv=None):
     blocks = load_blocks(args.blocks)
     t, s = load_step(args.step)
     pulse = pulse_from_step(t, s, UI)
-    offset = offset_from_step(t, s, UI)
+    offset = blocks["summer_offset_mv"] * 1e-3
     taps = Taps(tap1_lsb=blocks["tap1_lsb_mv"] * 1e-3, tap2_lsb=blocks["tap2_lsb_mv"] * 1e-3,
                 tap1_edge_fraction=min(blocks["tap1_at_edge_pct"] / 100, 1.0))
 
@@ -94,8 +103,14 @@ def main(argv=None):
     scan = choose_phase(pulse, UI, taps, bits7, args.dead_zone, noise_sigma=noise,
                         seed=args.seed, offset=offset)
     phase = scan.phase
-    record = scan.records[scan.index]
-    codes = (record.tap1_code, record.tap2_code)
+    settle = settling_ui(pulse, UI, phase)
+
+    # the logic calibrates the slicers and adapts the taps at the chosen phase
+    out = pathlib.Path(args.out)
+    logic_dir = pathlib.Path(args.logic_dir) if args.logic_dir else out.parent / "logic"
+    logic = train_logic(pulse, phase, taps, blocks, args, noise, offset, logic_dir)
+    codes = (logic["tap1_code"], logic["tap2_code"])
+    trims = logic["trims"]
 
     # cross-check on PRBS15 from the same start
     check = adapt(pulse, UI, phase, taps, prbs(15, args.ui_count), args.dead_zone,
@@ -104,23 +119,24 @@ def main(argv=None):
 
     # eyes at the chosen phase and codes
     height = peak_distortion_height(pulse, UI, phase, codes, taps, prbs(7))
-    trims = {name: trim_code(blocks["slicer_offset_mv"], blocks["slicer_trim_lsb_mv"]) for name in SLICERS}
     # slicer offset left after trim, referred to the summer output
     residual_offset = (blocks["slicer_offset_mv"] + trims["DE"] * blocks["slicer_trim_lsb_mv"]) * 1e-3
     eye = stat_eye(pulse, UI, phase, codes, taps, noise, jitter, offset=offset - residual_offset)
     early, late, second = sample(pulse, phase + UI * np.array([-0.5, 0.5, 1.5]))
     c1, c2 = late - early, second
+    spread = crossing_spread(pulse, UI, phase, codes, taps, prbs(7))
+    spread_all = crossing_spread(pulse, UI, phase, codes, taps)
 
-    if record.converge_ui > CONVERGE_LIMIT_UI:
-        print(f"model: taps settle after {record.converge_ui} UI", file=sys.stderr)
-    if record.decision_errors:
-        print(f"model: {record.decision_errors} decision errors while adapting", file=sys.stderr)
+    if logic["converge_ui"] > CONVERGE_LIMIT_UI:
+        print(f"model: taps settle after {logic['converge_ui']} UI", file=sys.stderr)
+    if logic["adapt_timeout"]:
+        print("model: the logic flagged an adaptation time-out", file=sys.stderr)
 
     result = {
         "tap1_code": int(codes[0]),
         "tap2_code": int(codes[1]),
-        "tap1_saturated": bool(record.tap1_saturated),
-        "tap2_saturated": bool(record.tap2_saturated),
+        "tap1_saturated": bool(logic["tap1_saturated"]),
+        "tap2_saturated": bool(logic["tap2_saturated"]),
         "cki_phase_s": float(phase),
         "phase_index": int(scan.index),
         "trim_codes": trims,
@@ -130,28 +146,46 @@ def main(argv=None):
         "log10_ber": float(eye.log10_ber),
         "noise_sigma_mv": float(noise_mv),
         "jitter_rms_ps": float(jitter_ps),
-        "converge_ui": int(record.converge_ui),
+        "converge_ui": int(logic["converge_ui"]),
+        "adapt_timeout": bool(logic["adapt_timeout"]),
         "prbs15_code_delta": int(delta),
+        "offset_mv": float(offset * 1e3),
+        "settle_ui": int(settle),
+        "edge_jitter_ui": float(spread),
+        "edge_jitter_all_ui": float(spread_all),
     }
-    out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
+    if args.trace:
+        trace = {"dead_zone": args.dead_zone, "tap1_trace": logic["tap1_trace"].tolist(),
+                 "tap2_trace": logic["tap2_trace"].tolist()}
+        pathlib.Path(args.trace).write_text(json.dumps(trace) + "\n")
 
     figures = [
-        ("tap1_code",            codes[0]),
-        ("tap2_code",            codes[1]),
-        ("tap1_saturated",       int(record.tap1_saturated)),
-        ("tap2_saturated",       int(record.tap2_saturated)),
-        ("tap_converge_ui",      record.converge_ui),
-        ("model_eye_height_mv",  height * 1e3),
-        ("model_eye_width_ui",   eye.width_ui),
-        ("model_log10_ber",      eye.log10_ber),
-        ("model_noise_sigma_mv", noise_mv),
-        ("model_jitter_rms_ps",  jitter_ps),
-        ("cki_phase_ps",         phase * 1e12),
-        ("prbs15_code_delta",    delta),
-        ("c1_target_mv",         c1 * 1e3),
-        ("c2_target_mv",         c2 * 1e3),
+        ("tap1_code",                  codes[0]),
+        ("tap2_code",                  codes[1]),
+        ("tap1_saturated",             int(logic["tap1_saturated"])),
+        ("tap2_saturated",             int(logic["tap2_saturated"])),
+        ("tap_converge_ui",            logic["converge_ui"]),
+        ("adapt_timeout",              int(logic["adapt_timeout"])),
+        ("model_eye_height_mv",        height * 1e3),
+        ("model_eye_width_ui",         eye.width_ui),
+        ("model_log10_ber",            eye.log10_ber),
+        ("model_noise_sigma_mv",       noise_mv),
+        ("model_jitter_rms_ps",        jitter_ps),
+        ("cki_phase_ps",               phase * 1e12),
+        ("model_offset_mv",            offset * 1e3),
+        ("pulse_settle_ui",            settle),
+        ("prbs15_code_delta",          delta),
+        ("c1_target_mv",               c1 * 1e3),
+        ("c2_target_mv",               c2 * 1e3),
+        ("trim_de_code",               trims["DE"]),
+        ("trim_do_code",               trims["DO"]),
+        ("trim_ee_code",               trims["EE"]),
+        ("trim_eo_code",               trims["EO"]),
+        ("logic_seconds",              logic["seconds"]),
+        ("model_edge_jitter_ui",       spread),
+        ("model_edge_jitter_all_ui",   spread_all),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")

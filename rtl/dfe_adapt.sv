@@ -28,7 +28,7 @@ module dfe_adapt (
     logic               running;
     logic               history;
     logic signed [11:0] acc1, acc2;
-    logic signed [6:0]  ref1, ref2;
+    logic signed [6:0]  low1, high1, low2, high2;
     logic [15:0]        quiet;
 
     // Votes
@@ -80,13 +80,19 @@ module dfe_adapt (
             end
         end
 
-    // Settle check against a held reference
-    logic signed [7:0] away1, away2;
+    // Settle check: each code's span since the last reset
+    // A span of three codes is the +-1 LSB window of the convergence figure, so dither inside it
+    // does not reset the count.
+    logic signed [6:0] new1, new2, low1_next, high1_next, low2_next, high2_next;
     logic              moved_away;
 
-    assign away1      = 8'(hold1 ? code1 : next[0]) - 8'(ref1);
-    assign away2      = 8'(hold2 ? code2 : next[1]) - 8'(ref2);
-    assign moved_away = away1 > 8'sd1 || away1 < -8'sd1 || away2 > 8'sd1 || away2 < -8'sd1;
+    assign new1       = hold1 ? code1 : next[0];
+    assign new2       = hold2 ? code2 : next[1];
+    assign low1_next  = (new1 < low1)  ? new1 : low1;
+    assign high1_next = (new1 > high1) ? new1 : high1;
+    assign low2_next  = (new2 < low2)  ? new2 : low2;
+    assign high2_next = (new2 > high2) ? new2 : high2;
+    assign moved_away = 8'(high1_next) - 8'(low1_next) > 8'sd2 || 8'(high2_next) - 8'(low2_next) > 8'sd2;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -100,8 +106,10 @@ module dfe_adapt (
             code2      <= '0;
             saturated1 <= 1'b0;
             saturated2 <= 1'b0;
-            ref1       <= '0;
-            ref2       <= '0;
+            low1       <= '0;
+            high1      <= '0;
+            low2       <= '0;
+            high2      <= '0;
             quiet      <= '0;
             finished   <= 1'b0;
             timed_out  <= 1'b0;
@@ -116,8 +124,10 @@ module dfe_adapt (
             code2      <= '0;
             saturated1 <= 1'b0;
             saturated2 <= 1'b0;
-            ref1       <= '0;
-            ref2       <= '0;
+            low1       <= '0;
+            high1      <= '0;
+            low2       <= '0;
+            high2      <= '0;
             quiet      <= '0;
             finished   <= 1'b0;
             timed_out  <= 1'b0;
@@ -138,11 +148,17 @@ module dfe_adapt (
                     saturated2 <= saturated2 | clip[1];
                 end
                 if (moved_away) begin
-                    ref1  <= hold1 ? code1 : next[0];
-                    ref2  <= hold2 ? code2 : next[1];
+                    low1  <= new1;
+                    high1 <= new1;
+                    low2  <= new2;
+                    high2 <= new2;
                     quiet <= '0;
-                end else if (quiet != 16'hffff) begin
-                    quiet <= quiet + 16'd1;
+                end else begin
+                    low1  <= low1_next;
+                    high1 <= high1_next;
+                    low2  <= low2_next;
+                    high2 <= high2_next;
+                    if (quiet != 16'hffff) quiet <= quiet + 16'd1;
                 end
             end else begin
                 running   <= 1'b0;

@@ -22,11 +22,11 @@ def square(t, first_rise, period, vdd=VDD, edge=20e-12):
 
 
 # ----------------------------------------------------------------------------
-# Deck pieces
+# Deck include files
 # ----------------------------------------------------------------------------
 
 def test_driver_pwl_launches_transitions_at_bit_starts():
-    lines = fixture._driver_pwl([-1, 1, 1, -1], 1e-9)
+    lines = fixture.driver_pwl([-1, 1, 1, -1], 1e-9)
     points = [float(x) for x in re.search(r"PWL\((.*)\)", lines[0]).group(1).split()]
     times, levels = points[0::2], points[1::2]
     assert times[1] == pytest.approx(1e-9 + UI)
@@ -34,27 +34,19 @@ def test_driver_pwl_launches_transitions_at_bit_starts():
     assert levels[1] == pytest.approx(0.5) and levels[2] == pytest.approx(1.3)
     assert times[3] == pytest.approx(1e-9 + 3 * UI)
     assert levels[4] == pytest.approx(0.5)
+    assert f"DC {fixture.DRIVER_CM}" in lines[0]
 
 
 def test_driver_sides_are_complementary():
-    p, n = fixture._driver_pwl([1, -1], 0.0)
+    p, n = fixture.driver_pwl([1, -1], 0.0)
     vp = [float(x) for x in re.search(r"PWL\((.*)\)", p).group(1).split()][1::2]
     vn = [float(x) for x in re.search(r"PWL\((.*)\)", n).group(1).split()][1::2]
     assert np.allclose(np.array(vp) + np.array(vn), 2 * fixture.DRIVER_CM)
     assert vp[0] - vn[0] == pytest.approx(2 * fixture.DRIVER_SWING)
 
 
-def clock_delays(lines):
-    delays = {}
-    for line in lines:
-        if line.startswith("V"):
-            name = line.split()[0][1:]
-            delays[name] = float(re.search(r"PULSE\(\S+ \S+ (\S+)", line).group(1))
-    return delays
-
-
 def test_clock_phases_in_quadrature():
-    delays = clock_delays(fixture._clocks(3.3e-9))
+    delays = fixture.clock_delays(3.3e-9)
     half = fixture.CLOCK_EDGE / 2
     period = 2 * UI
 
@@ -68,15 +60,42 @@ def test_clock_phases_in_quadrature():
 
 
 def test_codes_drive_sign_and_magnitude():
-    lines = fixture._codes_sources({"tap1_code": -5, "tap2_code": 6,
-                                    "trim_codes": {"DE": 1, "DO": 0, "EE": 0, "EO": -63}})
-    text = "\n".join(lines)
-    assert "Vtap1s tap1s 0 {vdd}" in text
-    assert "Vtap1_0 tap1_0 0 {vdd}" in text and "Vtap1_2 tap1_2 0 {vdd}" in text
-    assert "Vtap1_1 tap1_1 0 {0}" in text
-    assert "Vtap2s tap2s 0 {0}" in text
-    assert "Vtap2_1 tap2_1 0 {vdd}" in text and "Vtap2_0 tap2_0 0 {0}" in text
-    assert "Vtrimseo trimseo 0 {vdd}" in text and "Vtrimeo_5 trimeo_5 0 {vdd}" in text
+    levels = fixture.code_levels({"tap1_code": -5, "tap2_code": 6,
+                                  "trim_codes": {"DE": 1, "DO": 0, "EE": 0, "EO": -63}})
+    assert levels["tap1s"] == 1 and [levels[f"tap1_{i}"] for i in range(6)] == [1, 0, 1, 0, 0, 0]
+    assert levels["tap2s"] == 0 and [levels[f"tap2_{i}"] for i in range(6)] == [0, 1, 1, 0, 0, 0]
+    assert levels["trimseo"] == 1 and all(levels[f"trimeo_{i}"] for i in range(6))
+    assert levels["trimsde"] == 0 and levels["trimde_0"] == 1
+    assert len(levels) == 6 * 7
+
+
+def test_includes_hold_parameters_and_sources(tmp_path):
+    codes = {"tap1_code": 3, "cki_phase_s": 9.4e-9, "settle_ui": 30}
+    fixture.lane_includes(tmp_path, [1, 0, 1, 1], codes, 200e-12)
+    text = {name: (tmp_path / name).read_text() for name in ("stimulus.inc", "clocks.inc", "codes.inc")}
+    stop = float(re.search(r"stop_time = (\S+)", text["stimulus.inc"]).group(1))
+    assert stop == pytest.approx(fixture.DATA_START + 9.4e-9 + (30 + 127 + fixture.LATENCY_UI[1]) * UI)
+    assert ".param tap1_0 = 1" in text["codes.inc"] and ".param tap1_2 = 0" in text["codes.inc"]
+    delay = float(re.search(r"ckip_delay = (\S+)", text["clocks.inc"]).group(1))
+    first = fixture.DATA_START + 9.4e-9 - 200e-12
+    assert (delay + fixture.CLOCK_EDGE / 2 - first) % (2 * UI) == pytest.approx(0, abs=1e-15)
+
+
+@pytest.mark.parametrize("line, delay", [("T1 A 0 near 0 z0=50 td=8594.667p rel=10", 8.594667e-9),
+                                         ("Tline a 0 b 0 td=12.5n z0=50", 12.5e-9)])
+def test_channel_delay_known_answer(tmp_path, line, delay):
+    (tmp_path / "channel.spice").write_text(f".subckt channel A B\n{line}\nR1 near B 1\n.ends\n")
+    assert fixture.channel_delay(tmp_path / "channel.spice") == pytest.approx(delay)
+    assert fixture.step_stop(delay) == pytest.approx(fixture.STEP_AT + delay + fixture.STEP_TAIL_UI * UI)
+
+
+@pytest.mark.parametrize("text", ["R1 a b 1\n", "T1 a 0 b 0 td=1n\nT2 b 0 c 0 td=1n\n", "T1 a 0 b 0 td=-1n\n"])
+def test_channel_delay_garbled_fails(tmp_path, text):
+    (tmp_path / "channel.spice").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        fixture.channel_delay(tmp_path / "channel.spice")
+    with pytest.raises(measure.MeasureError):
+        fixture.channel_delay(tmp_path / "absent.spice")
 
 
 # ----------------------------------------------------------------------------
@@ -104,61 +123,110 @@ def test_clock_latency_without_edges_fails():
 # Whole-lane figures on a synthetic lane
 # ----------------------------------------------------------------------------
 
-def synthetic_lane(sent, phase, latency_bits, flip=None, amplitude=0.2):
-    """Summer output as a smoothed NRZ of the sent bits, words as an ideal deserialiser."""
+def synthetic_lane(sent, phase, latency, flip=None, amplitude=0.2, wander=None):
+    """Summer output as a smoothed NRZ of the sent bits, words as an ideal deserialiser.
+
+    Bit n is sampled at DATA_START + phase + n UI and sits in the word whose capture
+    edge follows that instant by latency or more. wander = (volts, seconds) adds a
+    decaying offset from the arrival of the first bit, a start-up transient.
+    """
     step = 5e-12
-    t = np.arange(0, fixture.DATA_START + len(sent) * UI + phase, step)
-    symbols = np.where(np.asarray(sent) == 1, 1.0, -1.0)
-    index = np.clip(np.floor((t - fixture.DATA_START - phase + UI / 2) / UI).astype(int), 0, len(sent) - 1)
-    level = symbols[index]
+    sent = np.asarray(sent)
+    first = fixture.DATA_START + phase
+    t = np.arange(0, first + (len(sent) + 2) * UI, step)
+    symbols = np.where(sent == 1, 1.0, -1.0)
+    index = np.clip(np.floor((t - first + UI / 2) / UI).astype(int), 0, len(sent) - 1)
     kernel = np.ones(int(100e-12 / step)) / int(100e-12 / step)
-    v = amplitude * np.convolve(level, kernel, mode="same")
+    v = amplitude * np.convolve(symbols[index], kernel, mode="same")
+    if wander is not None:
+        size, decay = wander
+        arrival = t - first + UI / 2
+        v = v + np.where(arrival > 0, size * np.exp(-np.clip(arrival, 0, None) / decay), 0.0)
 
     wave = {"time": t, "sump": 0.85 + v / 2, "sumn": 0.85 - v / 2,
-            "ivdd": np.full_like(t, -8e-3), "cki": square(t, fixture.DATA_START + phase, 2 * UI)}
-    ck200 = square(t, 1e-9, 8 * UI)
-    wave["ck200"] = ck200
+            "ivdd": np.full_like(t, -8e-3), "cki": square(t, first, 2 * UI)}
+    wave["ck200"] = square(t, 1e-9, 8 * UI)
 
-    # Word k holds bits (k - latency_bits/8) * 8 ... + 7, changing on the falling CK200 edge
-    received = np.asarray(sent).copy()
+    # word m is captured at 1 ns + 8 m UI and changes at the falling edge before it
+    received = sent.copy()
     if flip is not None:
         received[flip] ^= 1
-    word_index = np.floor((t - 1e-9 - 4 * UI) / (8 * UI)).astype(int)
+    last0 = int(np.floor((1e-9 - latency - first) / UI))
+    word = np.floor((t - 1e-9 + 4 * UI) / (8 * UI)).astype(int)
     for i in range(8):
-        bit = word_index * 8 + i - latency_bits
-        valid = (bit >= 0) & (bit < len(sent))
-        wave[f"d_{i}"] = np.where(valid, received[np.clip(bit, 0, len(sent) - 1)] * VDD, 0.0)
-        edge = np.where(received[np.clip(bit, 0, len(sent) - 1)] != received[np.clip(bit + 1, 0, len(sent) - 1)],
-                        received[np.clip(bit + 1, 0, len(sent) - 1)], received[np.clip(bit, 0, len(sent) - 1)])
-        wave[f"e_{i}"] = np.where(valid, edge * VDD, 0.0)
+        bit = last0 + 8 * word - 7 + i
+        now = received[np.clip(bit, 0, len(sent) - 1)]
+        following = received[np.clip(bit + 1, 0, len(sent) - 1)]
+        wave[f"d_{i}"] = now * VDD
+        wave[f"e_{i}"] = np.where(now != following, following, now) * VDD
     return wave
 
 
+def lane_codes(phase, settle=30, model=300.0):
+    return {"cki_phase_s": phase, "settle_ui": settle, "model_eye_height_mv": model}
+
+
+def run_synthetic(phase, latency, settle=30, **options):
+    sent = measure.prbs7(fixture.lane_bits(settle))
+    wave = synthetic_lane(sent, phase, latency, **options)
+    return fixture.judge_lane(wave, sent, lane_codes(phase, settle), VDD)
+
+
 def test_judge_lane_clean():
-    sent = measure.prbs7(fixture.LANE_BITS)
-    codes = {"cki_phase_s": 9.4e-9, "model_eye_height_mv": 300.0}
-    figures = fixture.judge_lane(synthetic_lane(sent, 9.4e-9, 16), sent, codes, VDD)
+    figures = run_synthetic(9.4e-9, 3e-9)
     assert figures["prbs_errors"] == 0
     assert figures["prbs_bits"] >= 127
     assert figures["eye_height_mv"] == pytest.approx(400, rel=0.02)
     assert figures["model_eye_error_pct"] == pytest.approx(25, rel=0.05)
+    assert figures["edge_jitter_ui"] < 0.01
+    assert abs(figures["edge_mean_ui"]) < 0.005
     assert figures["energy_pj_per_bit"] == pytest.approx(8e-3 * VDD * UI * 1e12 + 100e-6 * VDD * UI * 1e12,
                                                          rel=1e-3)
+    assert figures["window_first_bit"] == 30
+    assert figures["window_start_ns"] == pytest.approx((fixture.DATA_START + 9.4e-9 + 30 * UI) * 1e9)
+
+
+@pytest.mark.parametrize("phase, latency", [(9.4e-9, 3e-9), (14.1e-9, 3e-9), (14.1e-9, 12e-9), (3.2e-9, 6e-9)])
+def test_judge_lane_follows_channel_delay_and_latency(phase, latency):
+    # a longer channel or a later deserialiser moves the compare start with it
+    figures = run_synthetic(phase, latency)
+    assert figures["prbs_errors"] == 0
+    assert figures["prbs_bits"] >= 127
+    assert latency / UI <= figures["deser_latency_ui"] < latency / UI + 8
+    assert figures["compare_start_ns"] > (fixture.DATA_START + phase + 30 * UI) * 1e9
 
 
 def test_judge_lane_counts_one_flipped_bit():
-    sent = measure.prbs7(fixture.LANE_BITS)
-    codes = {"cki_phase_s": 9.4e-9, "model_eye_height_mv": 400.0}
-    figures = fixture.judge_lane(synthetic_lane(sent, 9.4e-9, 16, flip=150), sent, codes, VDD)
-    assert figures["prbs_errors"] == 1
+    assert run_synthetic(9.4e-9, 3e-9, flip=120)["prbs_errors"] == 1
+
+
+def test_judge_lane_ignores_errors_in_the_preamble():
+    assert run_synthetic(9.4e-9, 3e-9, flip=10)["prbs_errors"] == 0
+
+
+def test_judge_lane_start_up_transient_of_known_length():
+    # 300 mV decaying over 6 UI is under 4 mV (1 ps of crossing at 4 mV/ps) from 26 UI on,
+    # but moves the crossings near 3 UI by about 45 ps, early on rising and late on falling edges
+    late = run_synthetic(9.4e-9, 3e-9, settle=26, wander=(0.3, 6 * UI))
+    early = run_synthetic(9.4e-9, 3e-9, settle=2, wander=(0.3, 6 * UI))
+    assert late["edge_jitter_ui"] < 0.01
+    assert early["edge_jitter_ui"] > 0.05
+    assert late["eye_height_mv"] == pytest.approx(400, rel=0.02)
 
 
 def test_judge_lane_without_words_fails():
-    sent = measure.prbs7(fixture.LANE_BITS)
-    wave = synthetic_lane(sent, 9.4e-9, 16)
+    sent = measure.prbs7(fixture.lane_bits(30))
+    wave = synthetic_lane(sent, 9.4e-9, 3e-9)
     wave["ck200"] = np.zeros_like(wave["time"])
     with pytest.raises(measure.MeasureError):
-        fixture.judge_lane(wave, sent, {"cki_phase_s": 9.4e-9, "model_eye_height_mv": 1.0}, VDD)
+        fixture.judge_lane(wave, sent, lane_codes(9.4e-9), VDD)
+
+
+def test_judge_lane_words_out_of_latency_bounds_fail():
+    sent = measure.prbs7(fixture.lane_bits(30))
+    wave = synthetic_lane(sent, 9.4e-9, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        fixture.judge_lane(wave, sent, lane_codes(9.4e-9 + 45 * UI), VDD)
 
 
 # ----------------------------------------------------------------------------
@@ -182,4 +250,43 @@ def test_ngspice_figures_known_answer(tmp_path):
     from benches import lane
     (tmp_path / "div.sp").write_text("* divider\nV1 a 0 1.2\nR1 a b 1k\nR2 b 0 3k\n"
                                      ".control\nop\necho \"divider_v = $&v(b)\"\n.endc\n.end\n")
-    assert lane.ngspice(tmp_path, "div.sp") == {"divider_v": pytest.approx(0.9)}
+    figures, cpu = lane.ngspice(tmp_path, "div.sp")
+    assert figures == {"divider_v": pytest.approx(0.9)}
+    assert cpu >= 0
+
+
+def test_missing_kit_is_named(tmp_path):
+    from benches import lane
+    with pytest.raises(lane.BenchError, match="IHP SG13G2 kit was not found under PDK_ROOT"):
+        lane.kit_init(str(tmp_path / "nokit"))
+    with pytest.raises(lane.BenchError, match="PDK_ROOT is not set"):
+        lane.kit_init(None)
+
+
+def test_lane_main_without_kit_fails_cleanly(tmp_path, monkeypatch, capsys):
+    from benches import lane
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert lane.main(["lane"]) == 1
+    assert "IHP SG13G2 kit was not found under PDK_ROOT" in capsys.readouterr().err
+
+
+def test_print_figures(tmp_path, capsys):
+    from benches import lane
+    with pytest.raises(lane.BenchError):
+        lane.print_figures(tmp_path)
+    (tmp_path / lane.FIGURES_FILE).write_text("")
+    with pytest.raises(lane.BenchError):
+        lane.print_figures(tmp_path)
+    (tmp_path / lane.FIGURES_FILE).write_text("tap1_code = 12\nprbs_errors = 0\n")
+    lane.print_figures(tmp_path)
+    assert capsys.readouterr().out == "tap1_code = 12\nprbs_errors = 0\n"
+
+
+def test_run_deck_without_kit_says_so(tmp_path, monkeypatch):
+    from benches import run_deck
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SystemExit, match="IHP SG13G2 kit was not found under PDK_ROOT"):
+        run_deck.prepare(tmp_path / "run", "tt")

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, align, bits_from_words, crossings,
-                     drawn_current, edge_errors, edge_jitter_pp,
+                     drawn_current, edge_errors, edge_jitter_pp, edge_mean,
                      energy_pj_per_bit, eye_height, eye_width,
                      levels_to_bits, model_error_pct, prbs7, read_wrdata,
                      sample)
@@ -284,6 +284,22 @@ def test_jitter_no_mean_direction():
     phases = np.array([0.0, 0.5] * 4)
     assert edge_jitter_pp((np.arange(8) + phases) * UI, UI) == \
         pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("shift", [-0.066, 0.066, 0.0])
+def test_edge_mean_sign_and_size(shift):
+    # crossings spread +-0.05 UI around an edge clock moved by shift, either order
+    spread = np.array([-0.05, 0.02, 0.05, -0.02, 0.0, 0.01, -0.01, 0.0])
+    times = (np.arange(8) * 2 + 0.5 + shift + spread) * UI + 3e-9
+    assert edge_mean(times, UI, 3e-9 + 0.5 * UI) == pytest.approx(shift, abs=1e-4)
+    assert edge_mean(times[::-1], UI, 3e-9 + 0.5 * UI) == pytest.approx(shift, abs=1e-4)
+
+
+def test_edge_mean_bad():
+    with pytest.raises(MeasureError):
+        edge_mean((np.arange(8) + np.array([0.0, 0.5] * 4)) * UI, UI)
+    with pytest.raises(MeasureError):
+        edge_mean(np.arange(7) * UI, UI)
 
 
 def test_jitter_bad():

@@ -7,12 +7,12 @@ import numpy as np
 import pytest
 from scipy.special import ndtr
 
-from model import dfe, run
+from model import dfe, plot_training, run
 from model.dfe import Taps, accumulate, adapt, word_votes
-from model.eye import peak_distortion_height, stat_eye
+from model.eye import crossing_spread, peak_distortion_height, stat_eye
 from model.phase import best_index, choose_phase, scan_phases
 from model.prbs import prbs
-from model.pulse import load_step, offset_from_step, pulse_from_step
+from model.pulse import load_step, pulse_from_step, settling_ui
 from model.synthetic import behavioural_step, front_end, smooth_pulse, step_from_pulse, write_step
 
 UI = 625e-12
@@ -47,7 +47,27 @@ def test_pulse_from_step_recovers_cursors(tmp_path):
     grid, pulse = pulse_from_step(tl, sl, UI)
     data = np.interp(MAIN_AT + UI * np.arange(-1, 3), grid, pulse)
     assert data == pytest.approx([0.010, 0.200, 0.060, 0.020], abs=2e-4)
-    assert offset_from_step(tl, sl, UI) == pytest.approx(0.004, abs=2e-4)
+
+
+def tail_pulse(decay_ui, sign=1.0, span_ui=24):
+    """Triangle rising to 200 mV at MAIN_AT, then sign * 200 mV exp(-x / decay) after it."""
+    dt = UI / 128
+    t = dt * np.arange(int((MAIN_AT / UI + span_ui) * 128) + 1)
+    x = (t - MAIN_AT) / UI
+    p = np.where(x < 0, 0.2 * np.clip(1 + x, 0, None), sign * 0.2 * np.exp(-x / decay_ui))
+    p[np.argmin(np.abs(x))] = 0.2
+    return t, p
+
+
+@pytest.mark.parametrize("decay, sign, count", [(2.0, 1.0, 10), (4.0, 1.0, 19), (2.0, -1.0, 10)])
+def test_settling_ui_known_tail(decay, sign, count):
+    # |p| falls under 1 % of the main cursor at decay ln 100 UI after it
+    assert settling_ui(tail_pulse(decay, sign), UI, MAIN_AT) == count
+
+
+def test_settling_ui_short_record_raises():
+    with pytest.raises(ValueError):
+        settling_ui(tail_pulse(2.0, span_ui=12), UI, MAIN_AT)
 
 
 @pytest.mark.parametrize("text", [
@@ -261,6 +281,54 @@ def test_stat_eye_rejects_negative_noise():
 
 
 # ---------------------------------------------------------------
+# Crossing spread
+# ---------------------------------------------------------------
+
+def ramp_pulse(height=0.2, plateau=0.02, half_width=0.3):
+    """Triangle of one UI a side at 2 UI and a flat step of ISI over 6.2 to 6.8 UI.
+
+    At the edge after bit 0 the ramp gives 2 height tau / UI, and only the bit
+    four before bit 0 reaches the plateau, so the crossings sit at
+    tau = -(UI / 2 height) (f w1 - ((1 - f) w1 + w2) a[-1] + plateau a[-4]).
+    """
+    dt = UI / 128
+    t = dt * np.arange(int(8 * UI / dt) + 1)
+    triangle = height * np.clip(1 - np.abs(t - 2 * UI) / UI, 0, None)
+    step = plateau * (np.abs(t - 6.5 * UI) < half_width * UI)
+    return t, triangle + step
+
+
+@pytest.mark.parametrize("codes, fraction, spread", [
+    ((0, 0), 1.0, 0.10),        # plateau alone, B / A
+    ((10, -10), 0.5, 0.10),     # the unsettled half of tap-1 cancels tap-2
+    ((10, 10), 0.5, 0.20),      # the same with tap-2 of the other sign
+    ((10, -10), 1.0, 0.15),     # tap-2 alone against a[-1]
+])
+def test_crossing_spread_every_history(codes, fraction, spread):
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=fraction)
+    assert crossing_spread(ramp_pulse(), UI, 2 * UI, codes, taps) == pytest.approx(spread, abs=2e-3)
+
+
+def test_crossing_spread_over_a_pattern():
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    pulse = ramp_pulse()
+
+    # 0001: the rising edge follows a[-1] = a[-4] = 0 and the falling one a[-1] = 0, a[-4] = 1,
+    # so the crossings sit at +0.075 and +0.025 UI
+    assert crossing_spread(pulse, UI, 2 * UI, (0, 10), taps, np.array([0, 0, 0, 1] * 4)) == \
+        pytest.approx(0.05, abs=2e-3)
+    assert crossing_spread(pulse, UI, 2 * UI, (0, 10), taps, prbs(7)) == pytest.approx(0.15, abs=2e-3)
+
+
+def test_crossing_spread_closed_edge_and_bad_pattern():
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    closed = ramp_pulse(plateau=0.25, half_width=0.9)
+    assert crossing_spread(closed, UI, 2 * UI, (0, 0), taps) == 1.0
+    with pytest.raises(ValueError):
+        crossing_spread(ramp_pulse(), UI, 2 * UI, (0, 0), taps, np.ones(16))
+
+
+# ---------------------------------------------------------------
 # Phase
 # ---------------------------------------------------------------
 
@@ -298,7 +366,8 @@ def test_choose_phase_keeps_the_largest_adapted_eye():
 # ---------------------------------------------------------------
 
 BLOCKS = {"tap1_lsb_mv": 2.0, "tap2_lsb_mv": 1.0, "tap1_at_edge_pct": 100.0,
-          "slicer_noise_sigma_mv": 1.0, "slicer_offset_mv": -3.1, "slicer_trim_lsb_mv": 1.2}
+          "slicer_noise_sigma_mv": 1.0, "slicer_offset_mv": -3.1, "slicer_trim_lsb_mv": 1.2,
+          "summer_offset_mv": 0.4}
 
 
 def write_inputs(tmp_path, blocks):
@@ -315,13 +384,23 @@ def test_run_writes_codes_and_figures(tmp_path, capsys):
 
     assert codes["tap1_code"] == pytest.approx(float(printed["c1_target_mv"]) / 2, abs=2)
     assert codes["tap2_code"] == pytest.approx(float(printed["c2_target_mv"]) / 1, abs=2)
-    assert codes["trim_codes"] == {"DE": 3, "DO": 3, "EE": 3, "EO": 3}
+    # the logic's search leaves every slicer within one LSB of its offset
+    assert sorted(codes["trim_codes"]) == ["DE", "DO", "EE", "EO"]
+    for code in codes["trim_codes"].values():
+        assert abs(BLOCKS["slicer_offset_mv"] + code * BLOCKS["slicer_trim_lsb_mv"]) <= BLOCKS["slicer_trim_lsb_mv"]
+        assert code > 0
     assert abs(codes["cki_phase_s"] - MAIN_AT) <= UI / 2
     assert codes["cki_phase_s"] * 1e12 == pytest.approx(float(printed["cki_phase_ps"]), rel=1e-5)
     assert set(printed) == {
         "tap1_code", "tap2_code", "tap1_saturated", "tap2_saturated", "tap_converge_ui",
         "model_eye_height_mv", "model_eye_width_ui", "model_log10_ber", "model_noise_sigma_mv",
-        "model_jitter_rms_ps", "cki_phase_ps", "prbs15_code_delta", "c1_target_mv", "c2_target_mv"}
+        "model_jitter_rms_ps", "cki_phase_ps", "prbs15_code_delta", "c1_target_mv", "c2_target_mv",
+        "model_offset_mv", "pulse_settle_ui", "model_edge_jitter_ui", "model_edge_jitter_all_ui",
+        "adapt_timeout", "trim_de_code", "trim_do_code", "trim_ee_code", "trim_eo_code", "logic_seconds"}
+    assert printed["adapt_timeout"] == "0"
+    assert float(printed["model_offset_mv"]) == pytest.approx(0.4)
+    assert codes["settle_ui"] == int(printed["pulse_settle_ui"])
+    assert 0 < float(printed["model_edge_jitter_ui"]) <= float(printed["model_edge_jitter_all_ui"]) < 1
     assert float(printed["model_eye_height_mv"]) == pytest.approx(codes["model_eye_height_mv"], rel=1e-5)
     assert float(printed["model_noise_sigma_mv"]) == pytest.approx(np.hypot(1.0, 1.0), rel=1e-5)
 
@@ -336,3 +415,30 @@ def test_run_missing_block_key_raises(tmp_path, key):
 def test_run_garbled_block_value_raises(tmp_path):
     with pytest.raises(ValueError):
         run.main(write_inputs(tmp_path, dict(BLOCKS, tap1_lsb_mv="two")))
+
+
+# ---------------------------------------------------------------
+# Training plot
+# ---------------------------------------------------------------
+
+def test_training_plot_from_model_trace(tmp_path):
+    args = write_inputs(tmp_path, BLOCKS) + ["--trace", str(tmp_path / "trace.json")]
+    assert run.main(args) == 0
+    tap1, tap2, dead_zone = plot_training.load_trace(tmp_path / "trace.json")
+    assert dead_zone == run.DEAD_ZONE and tap1.size == run.ADAPT_UI // dfe.WORD_BITS + 1
+    assert plot_training.main([str(tmp_path / "trace.json"), str(tmp_path / "trace.png")]) == 0
+    assert 0 < (tmp_path / "trace.png").stat().st_size < 100_000
+
+
+@pytest.mark.parametrize("trace", [
+    [],
+    {"tap1_trace": [1, 2], "tap2_trace": [1], "dead_zone": 32},
+    {"tap1_trace": [1, 2], "tap2_trace": [1, 64], "dead_zone": 32},
+    {"tap1_trace": [1, 2.5], "tap2_trace": [1, 2], "dead_zone": 32},
+    {"tap1_trace": [1, 2], "tap2_trace": [1, 2]},
+    {"tap2_trace": [1, 2], "dead_zone": 32},
+])
+def test_training_plot_garbled_trace_raises(tmp_path, trace):
+    (tmp_path / "trace.json").write_text(json.dumps(trace))
+    with pytest.raises(ValueError):
+        plot_training.load_trace(tmp_path / "trace.json")

@@ -209,7 +209,7 @@ async def f_adaptation_time_out(dut):
     extra = {ADAPT_SETTLE: 32} | all_trims_overridden()
     _, seen, _ = await train(dut, CURSORS, taps, 64, offsets, dead_zone=16, extra=extra)
     late = [codes[0] for codes in seen["adapt_codes"][-32:]]
-    assert max(late) - min(late) >= 2, "the case needs codes still moving at the end"
+    assert max(late) - min(late) >= 3, "the case needs codes still moving at the end"
     assert seen["final_state"] == "RUN"
     assert seen["adapt_timeout"]
 
