@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel plots test lane blocks deser logic signoff clean
+.PHONY: setup channel plots test lane blocks deser logic summer-sweep slicer-dnl signoff clean
 
 # ---- set-up
 setup: build/.setup
@@ -49,6 +49,17 @@ deser: build/.setup
 
 blocks: build/.setup
 	signoff sim signoff/lane.toml blocks --corner $(CORNER)
+
+# ---- sweeps outside CI: every tap code, every trim code
+summer-sweep: build/.setup
+	mkdir -p build/sweep
+	sed 's/^set sweep = 0/set sweep = 1/' benches/summer_tb.sp > build/sweep/summer_sweep.sp
+	$(PYTHON) benches/run_deck.py build/sweep/summer_sweep.sp --corner $(CORNER)
+
+slicer-dnl: build/.setup
+	mkdir -p build/sweep
+	sed 's/^set full = 0/set full = 1/' benches/slicer_tb.sp > build/sweep/slicer_dnl.sp
+	$(PYTHON) benches/run_deck.py build/sweep/slicer_dnl.sp --corner $(CORNER)
 
 # ---- logic bench around the model, reset test
 logic: build/.setup

@@ -25,7 +25,7 @@ RIN  sin ckin 50
 RQP  sqp ckqp 50
 RQN  sqn ckqn 50
 
-XCLK ckip ckin ckqp ckqn cki ckib ckq ckqb ckid ckidb vddc 0 clkbuf
+XCLK ckip ckin ckqp ckqn cki ckib ckq ckqb ckid ckidb ckie ckieb vddc 0 clkbuf
 
 * slicer clocks and tap selectors
 CLI   cki   0 60f

@@ -45,9 +45,21 @@ VT0   T0   0 dc 0
 
 XS    INPS INNS CK TS T5 T4 T3 T2 T1 T0 QP QN VDD 0 slicer
 
-* deserialiser flop, tap selector and wire
-CQP   QP   0 10f
-CQN   QN   0 10f
+* Outputs loaded as in the slice: the tap-1 and tap-2 pair gates, held
+* near the selected tail level, the deserialiser buffer and the wire.
+VTS2  TSRC 0 dc 0.3
+XG1P  TSRC QP   TSRC 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XG2P  TSRC QP   TSRC 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XG3P  TSRC QP   TSRC 0 sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XG4P  TSRC QP   TSRC 0 sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XG1N  TSRC QN   TSRC 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XG2N  TSRC QN   TSRC 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XG3N  TSRC QN   TSRC 0 sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XG4N  TSRC QN   TSRC 0 sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XBUF  QP   QN   QB   VDD 0 slicebuf
+CQB   QB   0 6f
+CQP   QP   0 14f
+CQN   QN   0 14f
 
 * ---------------------------------------------------------------
 * Integration hold for noise
@@ -85,10 +97,11 @@ destroy all
 * threshold after a one, search B after a zero, and both run in the same
 * transient. The offset is their mean and the hysteresis half their gap.
 * Code 0 and both full scales are searched over +-150 mV. The codes next
-* to a major carry are searched in a window around the threshold that the
-* average LSB predicts, and fall back to the full span when the window
-* does not bracket. Both ends of a span must have been seen, or the search
-* counts as failed.
+* to a major carry are searched only when full is 1 (make slicer-dnl), in
+* a window around the threshold that the average LSB predicts, falling
+* back to the full span when the window does not bracket. Both ends of a
+* span must have been seen, or the search counts as failed.
+set full = 0
 alter @vdp[pulse] = [ 0 0 1.2n 50p 50p 1.2n 2.5n ]
 alter @vdn[pulse] = [ 0 0 1.2n 50p 50p 1.2n 2.5n ]
 let codes = vector(9)
@@ -97,11 +110,15 @@ compose codes values 0 63 63 1 31 32 1 31 32
 compose signs values 0 0  1  0 0  0  1 1  1
 let thr = vector(9)
 let hys = vector(9)
+let ncodes = 3
+if $full > 0
+  let ncodes = 9
+end
 let kick = 0
 let resolution = 100u
 let prime = 0.05
 let n = 0
-while n < 9
+while n < ncodes
   let code = codes[n]
   let sgn = signs[n]
   let b5 = floor(code / 32)
@@ -396,18 +413,20 @@ end
 if abs(lsb_neg) < 1u
   let lsb_neg = 1u
 end
-let dnls = vector(4)
-let dnls[0] = (thr[0] - thr[3]) * 1e3 / lsb_pos - 1
-let dnls[1] = (thr[4] - thr[5]) * 1e3 / lsb_pos - 1
-let dnls[2] = (thr[6] - thr[0]) * 1e3 / lsb_neg - 1
-let dnls[3] = (thr[8] - thr[7]) * 1e3 / lsb_neg - 1
-let dnl = dnls[0]
-let m = 1
-while m < 4
-  if abs(dnls[m]) > abs(dnl)
-    let dnl = dnls[m]
+if $full > 0
+  let dnls = vector(4)
+  let dnls[0] = (thr[0] - thr[3]) * 1e3 / lsb_pos - 1
+  let dnls[1] = (thr[4] - thr[5]) * 1e3 / lsb_pos - 1
+  let dnls[2] = (thr[6] - thr[0]) * 1e3 / lsb_neg - 1
+  let dnls[3] = (thr[8] - thr[7]) * 1e3 / lsb_neg - 1
+  let dnl = dnls[0]
+  let m = 1
+  while m < 4
+    if abs(dnls[m]) > abs(dnl)
+      let dnl = dnls[m]
+    end
+    let m = m + 1
   end
-  let m = m + 1
 end
 let cover = -thr[1] * 1e3
 if thr[2] * 1e3 < cover
@@ -423,7 +442,9 @@ echo "slicer_clk_to_q_10mv_ps = $&ckq10"
 echo "slicer_offset_mv = $&offset"
 echo "slicer_hysteresis_mv = $&hys_mv"
 echo "slicer_trim_lsb_mv = $&lsb"
-echo "slicer_trim_dnl_lsb = $&dnl"
+if $full > 0
+  echo "slicer_trim_dnl_lsb = $&dnl"
+end
 echo "slicer_trim_range_pos_mv = $&range_pos"
 echo "slicer_trim_range_neg_mv = $&range_neg"
 echo "slicer_trim_cover_mv = $&cover"

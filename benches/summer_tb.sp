@@ -52,20 +52,22 @@ B20    t2_0   0     v = {vdd} * bit(v(code2), 0)
 * ---------------------------------------------------------------
 * Decisions and selection held with d = +1 on both taps
 * ---------------------------------------------------------------
-* CKID high selects DE for tap-1 and DO for tap-2.
+* CKID high selects DE for tap-1, CKIE high selects DO for tap-2.
 VDEP   dep    0     {vdd}
 VDEN   den    0     0
 VDOP   dop    0     {vdd}
 VDON   don    0     0
 VCKD   ckid   0     {vdd}
 VCKDB  ckidb  0     0
+VCKE   ckie   0     {vdd}
+VCKEB  ckieb  0     0
 
 * ---------------------------------------------------------------
 * Device under test and four slicer loads
 * ---------------------------------------------------------------
 XSUM   inp inn dep den dop don ckid ckidb t1s t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 ib_sum ib_tap1
 +      outp outn vdds 0 summer
-XTAP2  dep den dop don ckid ckidb t2s t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 ib_tap2 outp outn 0 tap2
+XTAP2  dep den dop don ckie ckieb t2s t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 ib_tap2 outp outn vdds 0 tap2
 * The slicers are held in reset, with CK low, for the small-signal load.
 XL1    outp outn 0 0 0 0 0 0 0 0 q1p q1n vdd 0 slicer
 XL2    outp outn 0 0 0 0 0 0 0 0 q2p q2n vdd 0 slicer
@@ -77,272 +79,197 @@ CWN    outn   0     12f
 .control
 set noaskquit
 
-* ---------------------------------------------------------------
-* Code 0
-* ---------------------------------------------------------------
-op
-let cm0 = (v(outp) + v(outn)) / 2
-let isup = i(vsum) * 1000
-echo "summer_cm_code0_v = $&cm0"
-echo "summer_supply_ma = $&isup"
+* Codes that the model and the rows use. Setting sweep to 1 runs every
+* code of both taps for monotonicity and DNL (make summer-sweep).
+set sweep = 0
+set codes = ( -63 -1 0 1 63 )
+if $sweep > 0
+  set codes = ( )
+  let c = -63
+  while c <= 63
+    set codes = ( $codes "$&c" )
+    let c = c + 1
+  end
+end
 
 * ---------------------------------------------------------------
-* Every code of each tap, the other at 0
+* Operating points
 * ---------------------------------------------------------------
-* One operating point per code: a DC sweep needs gmin stepping at
-* every code anyway, and a staircase in time would show the slow
-* settling of the small bits instead of the static DAC.
-set hrmin = 10
+* Tap-1 codes with tap-2 at 0, then tap-2 codes with tap-1 at 0,
+* then both at full scale of each sign, the extremes of the CM.
 set cmmin = 10
 set cmmax = -10
+set hsum = 10
+set hdac1 = 10
+set hdac2 = 10
 set list1 = ( )
-foreach code -63 -62 -61 -60 -59 -58 -57 -56 -55 -54 -53 -52 -51 -50 -49 -48 -47 -46 -45 -44 -43 -42 -41 -40 -39 -38 -37 -36 -35 -34 -33 -32 -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  alter vc1 $code
-  op
-  let vdiff = v(outp) - v(outn)
-  set list1 = ( $list1 $&vdiff )
-  let cm = (v(outp) + v(outn)) / 2
-  if cm lt $cmmin
-    set cmmin = "$&cm"
-  end
-  if cm gt $cmmax
-    set cmmax = "$&cm"
-  end
-  let h = @n.xsum.xmt.nsg13_lv_nmos[vds] - @n.xsum.xmt.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb5.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb5.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb4.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb4.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb3.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb3.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb2.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb2.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb1.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb1.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb0.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb0.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb5.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb5.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb4.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb4.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb3.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb3.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb2.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb2.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb1.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb1.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb0.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb0.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  destroy $curplot
-end
-alter vc1 0
-
 set list2 = ( )
-foreach code -63 -62 -61 -60 -59 -58 -57 -56 -55 -54 -53 -52 -51 -50 -49 -48 -47 -46 -45 -44 -43 -42 -41 -40 -39 -38 -37 -36 -35 -34 -33 -32 -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  alter vc2 $code
-  op
-  let vdiff = v(outp) - v(outn)
-  set list2 = ( $list2 $&vdiff )
-  let cm = (v(outp) + v(outn)) / 2
-  if cm lt $cmmin
-    set cmmin = "$&cm"
+set cm0 = -1
+set fail = 0
+foreach step 1 2 3
+  if $step = 3
+    set steplist = ( 63 -63 )
+  else
+    set steplist = ( $codes )
   end
-  if cm gt $cmmax
-    set cmmax = "$&cm"
-  end
-  let h = @n.xsum.xmt.nsg13_lv_nmos[vds] - @n.xsum.xmt.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb5.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb5.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb4.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb4.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb3.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb3.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb2.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb2.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb1.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb1.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb0.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb0.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb5.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb5.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb4.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb4.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb3.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb3.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb2.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb2.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb1.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb1.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb0.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb0.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  destroy $curplot
-end
-alter vc2 0
+  foreach code $steplist
+    if $step = 1
+      alter vc1 $code
+      alter vc2 0
+    end
+    if $step = 2
+      alter vc1 0
+      alter vc2 $code
+    end
+    if $step = 3
+      alter vc1 $code
+      alter vc2 $code
+    end
+    op
+    let vdiff = v(outp) - v(outn)
+    if $step = 1
+      set list1 = ( $list1 "$&vdiff" )
+    end
+    if $step = 2
+      set list2 = ( $list2 "$&vdiff" )
+    end
+    let cm = (v(outp) + v(outn)) / 2
+    if ($step = 1) and ($code = 0)
+      set cm0 = "$&cm"
+      let isup = i(vsum) * 1000
+      set isup = "$&isup"
+    end
+    if cm lt $cmmin
+      set cmmin = "$&cm"
+    end
+    if cm gt $cmmax
+      set cmmax = "$&cm"
+    end
 
-* both taps at full scale, the lowest output
-foreach code 63 -63
-  alter vc1 $code
-  alter vc2 $code
-  op
-  let cm = (v(outp) + v(outn)) / 2
-  if cm lt $cmmin
-    set cmmin = "$&cm"
+    * tails, VDS - VDSAT
+    let h = @n.xsum.xmt.nsg13_lv_nmos[vds] - @n.xsum.xmt.nsg13_lv_nmos[vdss]
+    if h lt $hsum
+      set hsum = "$&h"
+    end
+    let h = @n.xsum.xb5.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb5.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac1
+      set hdac1 = "$&h"
+    end
+    let h = @n.xsum.xb4.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb4.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac1
+      set hdac1 = "$&h"
+    end
+    let h = @n.xsum.xb3.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb3.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac1
+      set hdac1 = "$&h"
+    end
+    let h = @n.xsum.xb2.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb2.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac1
+      set hdac1 = "$&h"
+    end
+    let h = @n.xsum.xb1.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb1.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac1
+      set hdac1 = "$&h"
+    end
+    let h = @n.xsum.xb0.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb0.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac1
+      set hdac1 = "$&h"
+    end
+    let h = @n.xtap2.xb5.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb5.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac2
+      set hdac2 = "$&h"
+    end
+    let h = @n.xtap2.xb4.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb4.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac2
+      set hdac2 = "$&h"
+    end
+    let h = @n.xtap2.xb3.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb3.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac2
+      set hdac2 = "$&h"
+    end
+    let h = @n.xtap2.xb2.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb2.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac2
+      set hdac2 = "$&h"
+    end
+    let h = @n.xtap2.xb1.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb1.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac2
+      set hdac2 = "$&h"
+    end
+    let h = @n.xtap2.xb0.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb0.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac2
+      set hdac2 = "$&h"
+    end
+    destroy $curplot
   end
-  if cm gt $cmmax
-    set cmmax = "$&cm"
-  end
-  let h = @n.xsum.xmt.nsg13_lv_nmos[vds] - @n.xsum.xmt.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb5.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb5.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb4.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb4.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb3.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb3.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb2.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb2.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb1.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb1.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xsum.xb0.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb0.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb5.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb5.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb4.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb4.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb3.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb3.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb2.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb2.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb1.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb1.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  let h = @n.xtap2.xb0.xmc.nsg13_lv_nmos[vds] - @n.xtap2.xb0.xmc.nsg13_lv_nmos[vdss]
-  if h lt $hrmin
-    set hrmin = "$&h"
-  end
-  destroy $curplot
 end
 alter vc1 0
 alter vc2 0
 
 * ---------------------------------------------------------------
-* LSB, monotonicity and DNL
+* LSB
 * ---------------------------------------------------------------
-* With d = +1 a rising code must lower OUTP - OUTN by one LSB a step.
-let vd = vector(127)
+* With d = +1 a rising code lowers OUTP - OUTN. The LSB is the full
+* range over 126 codes, the small-code LSB the step from -1 to +1.
+let ncode = 0
+foreach code $codes
+  let ncode = ncode + 1
+end
+let last = ncode - 1
+let mid = (ncode - 1) / 2
+let vd1 = vector(ncode)
+let vd2 = vector(ncode)
 let i = 0
 foreach val $list1
-  let vd[i] = $val
+  let vd1[i] = $val
   let i = i + 1
 end
-let lsb = (vd[0] - vd[126]) / 126
-let step = (vd[0,125] - vd[1,126]) / lsb
-let monotonic = (vecmin(step) gt 0) and (i eq 127)
-let dnl = vecmax(abs(step - 1))
-let lsbmv = lsb * 1000
-echo "tap1_lsb_mv = $&lsbmv"
-echo "tap1_monotonic = $&monotonic"
-echo "tap1_dnl_lsb = $&dnl"
-let vd = vector(127)
+let n1 = i
 let i = 0
 foreach val $list2
-  let vd[i] = $val
+  let vd2[i] = $val
   let i = i + 1
 end
-let lsb = (vd[0] - vd[126]) / 126
-let step = (vd[0,125] - vd[1,126]) / lsb
-let monotonic = (vecmin(step) gt 0) and (i eq 127)
-let dnl = vecmax(abs(step - 1))
-let lsbmv = lsb * 1000
-echo "tap2_lsb_mv = $&lsbmv"
-echo "tap2_monotonic = $&monotonic"
-echo "tap2_dnl_lsb = $&dnl"
+let n2 = i
+let lsb1 = (vd1[0] - vd1[last]) / 126 * 1000
+let lsb2 = (vd2[0] - vd2[last]) / 126 * 1000
+let small1 = (vd1[mid - 1] - vd1[mid + 1]) / 2 * 1000
+let small2 = (vd2[mid - 1] - vd2[mid + 1]) / 2 * 1000
+if (n1 ne ncode) or (n2 ne ncode) or (lsb1 le 0) or (lsb2 le 0) or (small1 le 0) or (small2 le 0)
+  echo "summer_tb: a tap DAC has the wrong sign or a missing code"
+  set fail = 1
+end
+echo "tap1_lsb_mv = $&lsb1"
+echo "tap2_lsb_mv = $&lsb2"
+echo "tap1_lsb_small_mv = $&small1"
+echo "tap2_lsb_small_mv = $&small2"
+if $sweep > 0
+  let step1 = (vd1[0,last - 1] - vd1[1,last]) / lsb1 * 1000
+  let step2 = (vd2[0,last - 1] - vd2[1,last]) / lsb2 * 1000
+  let mono1 = vecmin(step1) gt 0
+  let mono2 = vecmin(step2) gt 0
+  let dnl1 = vecmax(abs(step1 - 1))
+  let dnl2 = vecmax(abs(step2 - 1))
+  echo "tap1_monotonic = $&mono1"
+  echo "tap1_dnl_lsb = $&dnl1"
+  echo "tap2_monotonic = $&mono2"
+  echo "tap2_dnl_lsb = $&dnl2"
+end
+
+let hsum = $hsum * 1000
+let hdac1 = $hdac1 * 1000
+let hdac2 = $hdac2 * 1000
+echo "summer_cm_code0_v = $cm0"
 echo "summer_cm_min_v = $cmmin"
 echo "summer_cm_max_v = $cmmax"
-let hrmv = $hrmin * 1000
-echo "summer_tail_headroom_mv = $&hrmv"
+echo "summer_supply_ma = $isup"
+echo "summer_tail_headroom_mv = $&hsum"
+echo "tap1_dac_headroom_mv = $&hdac1"
+echo "tap2_dac_headroom_mv = $&hdac2"
 
 * ---------------------------------------------------------------
 * Small-signal gain and bandwidth at code 0
 * ---------------------------------------------------------------
-ac dec 100 1e6 40e9
+ac dec 20 1e8 40e9
 let gain = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let gdb = db(gain)
 let glf = gdb[0]
@@ -358,5 +285,10 @@ echo "summer_bw_ghz = $&bw"
 ac lin 1 800e6 800e6
 let g800 = db(abs((v(outp) - v(outn)) / (v(inp) - v(inn))))
 echo "summer_gain_800m_db = $&g800"
+if $fail > 0
+  echo "summer_tb: measurement failed"
+  quit 1
+end
+quit 0
 .endc
 .end

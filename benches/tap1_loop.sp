@@ -1,6 +1,6 @@
-tap1_loop  --  tap-1 feedback loop: clocks, data slicers, summer
+tap1_loop  --  tap-1 and tap-2 timing through clocks, data slicers, summer
 * ---------------------------------------------------------------
-* tap1_loop.sp  --  tap-1 loop timing through slicer and summer
+* tap1_loop.sp  --  tap timing through slicer latch and summer
 * ---------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -25,37 +25,52 @@ RIP    sip    ckip  50
 RIN    sin    ckin  50
 RQP    sqp    ckqp  50
 RQN    sqn    ckqn  50
-XCLK   ckip ckin ckqp ckqn cki ckib ckq ckqb ckid ckidb vdd 0 clkbuf
+XCLK   ckip ckin ckqp ckqn cki ckib ckq ckqb ckid ckidb ckie ckieb vdd 0 clkbuf
 
 * ---------------------------------------------------------------
-* Data slicer input, 30 mV differential
+* Data slicer input
 * ---------------------------------------------------------------
-* The sign flips once a clock period, tflip after the bench CKIP edge.
-* CKI lags CKIP by about 300 ps in clkbuf, so the flip falls between
-* the DO and the next DE sample at every corner: every DE decision
-* flips and DO repeats the DE decision before it, so the tap-1 step
-* comes from the DE latch alone. A second run moves the flip between
-* the DE and DO samples, so the selector edges carry steps too.
-.param tflip=1230p
-VDP    dinp   0     pulse(0.885 0.855 {t0+tflip} 20p 20p {per-20p} {2*per})
-VDN    dinn   0     pulse(0.855 0.885 {t0+tflip} 20p 20p {per-20p} {2*per})
+* The input changes 1230 ps after each bench CKIP edge, between the DO
+* sample and the next DE sample at every corner, so DO repeats the DE
+* decision before it and every DE decision flips. Cycle by cycle the
+* DE inputs are +30, -30, +150, -10 and +30 mV, the first cycle being
+* warm-up.
+.param cm=0.87 tf={t0+1230p} te=20p
+.param a0=0.015 a1=-0.015 a2=0.075 a3=-0.005 a4=0.015
+VDP    srcp   0     pwl(0 {cm+a0} {tf} {cm+a0} {tf+te} {cm+a1} {tf+per} {cm+a1} {tf+per+te} {cm+a2}
++                       {tf+2*per} {cm+a2} {tf+2*per+te} {cm+a3} {tf+3*per} {cm+a3} {tf+3*per+te} {cm+a4})
+VDN    srcn   0     pwl(0 {cm-a0} {tf} {cm-a0} {tf+te} {cm-a1} {tf+per} {cm-a1} {tf+per+te} {cm-a2}
++                       {tf+2*per} {cm-a2} {tf+2*per+te} {cm-a3} {tf+3*per} {cm-a3} {tf+3*per+te} {cm-a4})
+RDP    srcp   dinp  200
+RDN    srcn   dinn  200
+CDP    dinp   0     20f
+CDN    dinn   0     20f
 XSDE   dinp dinn cki  0 0 0 0 0 0 0 dep den vdd 0 slicer
 XSDO   dinp dinn ckib 0 0 0 0 0 0 0 dop don vdd 0 slicer
 
+* deserialiser taps the latches through its buffers
+XBDE   dep den de vdd 0 slicebuf
+XBDO   dop don do vdd 0 slicebuf
+CDE    de     0     6f
+CDO    do     0     6f
+
 * ---------------------------------------------------------------
-* Summer at zero input, TAP1 = +63, TAP2 = 0
+* Summer at zero input, TAP1 = +63, TAP2 = +63
 * ---------------------------------------------------------------
-VCM    cm     0     0.87
+VCM    cm     0     {cm}
 RSP    cm     inp   300
 RSN    cm     inn   300
 CSP    inp    0     20f
 CSN    inn    0     20f
-VT1S   t1s    0     0
-VT1H   t1h    0     {vdd}
-VT2    t2     0     0
-XSUM   inp inn dep den dop don ckid ckidb t1s t1h t1h t1h t1h t1h t1h ib_sum ib_tap1
+VT0    t0     0     0
+VT1    t1     0     {vdd}
+XSUM   inp inn dep den dop don ckid ckidb t0 t1 t1 t1 t1 t1 t1 ib_sum ib_tap1
 +      sump sumn vdd 0 summer
-XTAP2  dep den dop don ckid ckidb t2 t2 t2 t2 t2 t2 t2 ib_tap2 sump sumn 0 tap2
+
+* tap-2 output current is read through the two meters
+XTAP2  dep den dop don ckie ckieb t0 t1 t1 t1 t1 t1 t1 ib_tap2 t2p t2n vdd 0 tap2
+VT2P   sump   t2p   0
+VT2N   sumn   t2n   0
 
 * ---------------------------------------------------------------
 * Four slicers on the summer output, as in the slice
@@ -66,143 +81,177 @@ XL3    sump sumn ckq  0 0 0 0 0 0 0 q3p q3n vdd 0 slicer
 XL4    sump sumn ckqb 0 0 0 0 0 0 0 q4p q4n vdd 0 slicer
 
 * ---------------------------------------------------------------
-* Wires between blocks and the deserialiser inputs
+* Wires between blocks
 * ---------------------------------------------------------------
 CWSP   sump   0     12f
 CWSN   sumn   0     12f
-CWEP   dep    0     11f
+CWEP   dep    0     8f
 CWEN   den    0     8f
-CWOP   dop    0     11f
+CWOP   dop    0     8f
 CWON   don    0     8f
-CWI    cki    0     14f
-CWIB   ckib   0     14f
+CWI    cki    0     10f
+CWIB   ckib   0     10f
 CWQ    ckq    0     8f
 CWQB   ckqb   0     8f
 CWD    ckid   0     6f
 CWDB   ckidb  0     6f
+CWE    ckie   0     6f
+CWEB   ckieb  0     6f
 
 .control
 set noaskquit
-
-* ---------------------------------------------------------------
-* Run 1: tap-1 step from the DE decision
-* ---------------------------------------------------------------
-tran 1p 10.4n 0 2p
+save v(vdd) v(cki) v(ckib) v(ckq) v(ckqb) v(ckid) v(ckidb) v(ckie) v(ckieb) v(dep) v(den) v(dop) v(don) v(sump) v(sumn) i(vt2p) i(vt2n)
+tran 2p 7.1n 0 4p
 let vh = v(vdd)[0] / 2
 let vsum = v(sump) - v(sumn)
+let itap2 = i(vt2p) - i(vt2n)
+compose amps values 30 (-30) 150 (-10) 30
+let fail = 0
+
+* ---------------------------------------------------------------
+* Each measured cycle, CKI rising edges 2 to 5
+* ---------------------------------------------------------------
+let latch10 = 0
+let latch30 = 0
+let latch150 = 0
+let lagmin = 1
+let lagmax = -1
+let edge30 = 1e3
+let edge10 = 1e3
+let edge150 = 1e3
 let loop = 0
-let settle = 0
-let edge = 100
+let edge2 = 1e3
+let glitch30 = 0
+let glitch150 = 0
 let window = 0
-foreach k 5 6 7
+foreach k 2 3 4 5
+  let idx = $k - 1
+  let amp = amps[idx]
   let tk = -1
+  let tb = -1
   let tq = -1
+  let tqb = -1
+  let tdp = -1
+  let tdn = -1
+  let top = -1
+  let ton = -1
+  let tid = -1
+  let tidb = -1
   let t90 = -1
-  let tdep = -1
   let vb = 1e3
   let va = 1e3
   let vq = 1e3
-  meas tran tk when v(cki)=$&vh rise=$k > /dev/null
-  meas tran tq when v(ckq)=$&vh rise=1 td=$&tk > /dev/null
-  let tlate = tk + 600p
-  meas tran vb find vsum at=$&tk > /dev/null
-  meas tran va find vsum at=$&tlate > /dev/null
+  let vb2 = 1e3
+  let va2 = 1e3
+  let vq2 = 1e3
+  let ib2 = 1e3
+  let ia2 = 1e3
+  let imax = 1e3
+  let imin = -1e3
+  meas tran tk   when v(cki)=$&vh   rise=$k > /dev/null
+  meas tran tb   when v(ckib)=$&vh  rise=1 td=$&tk > /dev/null
+  meas tran tq   when v(ckq)=$&vh   rise=1 td=$&tk > /dev/null
+  meas tran tqb  when v(ckqb)=$&vh  rise=1 td=$&tb > /dev/null
+  meas tran tdp  when v(dep)=$&vh   cross=1 td=$&tk > /dev/null
+  meas tran tdn  when v(den)=$&vh   cross=1 td=$&tk > /dev/null
+  meas tran top  when v(dop)=$&vh   cross=1 td=$&tb > /dev/null
+  meas tran ton  when v(don)=$&vh   cross=1 td=$&tb > /dev/null
+  meas tran tid  when v(ckid)=$&vh  rise=1 td=$&tk > /dev/null
+  meas tran tidb when v(ckidb)=$&vh rise=1 td=$&tb > /dev/null
+  let ta = tk + 600p
+  let ta2 = tb + 600p
+  meas tran vb   find vsum at=$&tk > /dev/null
+  meas tran va   find vsum at=$&ta > /dev/null
+  meas tran vq   find vsum at=$&tq > /dev/null
+  meas tran vb2  find vsum at=$&tb > /dev/null
+  meas tran va2  find vsum at=$&ta2 > /dev/null
+  meas tran vq2  find vsum at=$&tqb > /dev/null
+  meas tran ib2  find itap2 at=$&tb > /dev/null
+  meas tran ia2  find itap2 at=$&ta2 > /dev/null
   let v90 = vb + 0.9 * (va - vb)
-  meas tran t90 when vsum=$&v90 cross=1 td=$&tk > /dev/null
-  meas tran vq find vsum at=$&tq > /dev/null
-  meas tran tdep when v(dep)=$&vh cross=1 td=$&tk > /dev/null
-  let dstate = 1e3
-  meas tran dstate find v(dep) at=$&tlate > /dev/null
-  if (tk lt 0) or (tq lt 0) or (t90 lt 0) or (tdep lt 0) or (vb gt 10) or (va gt 10) or (vq gt 10) or (dstate gt 10)
-    echo "cycle $k: a measurement failed"
-    let va = vb + 1e-6
+  meas tran t90  when vsum=$&v90 cross=1 td=$&tk > /dev/null
+  let tde = max(tdp, tdn)
+  let tdo = max(top, ton)
+  meas tran imax max itap2 from=$&tde to=$&ta > /dev/null
+  meas tran imin min itap2 from=$&tde to=$&ta > /dev/null
+
+  * a failed meas keeps its sentinel
+  let bad = (tk lt 0) + (tb lt 0) + (tq lt 0) + (tqb lt 0) + (tdp lt 0) + (tdn lt 0)
+  let bad = bad + (top lt 0) + (ton lt 0) + (tid lt 0) + (tidb lt 0) + (t90 lt 0)
+  let bad = bad + (vb gt 10) + (va gt 10) + (vq gt 10) + (vb2 gt 10) + (va2 gt 10) + (vq2 gt 10)
+  let bad = bad + (ib2 gt 10) + (ia2 gt 10) + (imax gt 10) + (imin lt -10)
+  if bad gt 0
+    echo "tap1_loop: cycle $k: $&bad measurements failed"
+    let fail = 1
   end
 
-  * d = +1 with TAP1 = +63 must pull OUTP - OUTN down
-  if (dstate gt vh) ne (va lt vb)
-    echo "cycle $k: tap-1 step has the wrong sign"
-    let va = vb + 1e-6
+  * d = +1 with positive codes pulls OUTP - OUTN down
+  if ((amp gt 0) ne (va lt vb)) or ((amp gt 0) ne (va2 lt vb2))
+    echo "tap1_loop: cycle $k: a tap step has the wrong sign"
+    let fail = 1
   end
-  let step = abs(va - vb)
+  if (abs(va - vb) lt 0.05) or (abs(va2 - vb2) lt 0.02)
+    echo "tap1_loop: cycle $k: a tap step is missing"
+    let fail = 1
+  end
+
+  let latch = (tde - tk) * 1e12
+  let share = (vq - vb) / (va - vb) * 100
+  let share2 = (vq2 - vb2) / (va2 - vb2) * 100
   let thisloop = (t90 - tk) * 1e12
-  let thissettle = (t90 - tdep) * 1e12
-  let thisedge = (vq - vb) / (va - vb) * 100
-  echo "cycle $k step $&step V loop $&thisloop ps"
-  if step lt 0.1
-    let loop = 1e6
-    let edge = -100
+  let glitch = (imax - imin) / abs(ia2 - ib2) * 100
+  echo "cycle $k: $&amp mV, latch $&latch ps, CKID $&tid, tap-1 at edge $&share %, tap-2 at edge $&share2 %"
+  if abs(amp) lt 20
+    let latch10 = latch
+    let edge10 = share
   end
-  if thisloop gt loop
-    let loop = thisloop
+  if abs(amp) gt 100
+    let latch150 = latch
+    let edge150 = share
+    let glitch150 = glitch
   end
-  if thissettle gt settle
-    let settle = thissettle
+  if (abs(amp) gt 20) and (abs(amp) lt 100)
+    let latch30 = max(latch30, latch)
+    let edge30 = min(edge30, share)
+    let glitch30 = max(glitch30, glitch)
+    let lagmin = min(lagmin, min(tid - tde, tidb - tdo))
+    let lagmax = max(lagmax, max(tid - tde, tidb - tdo))
   end
-  if thisedge lt edge
-    let edge = thisedge
-  end
-end
+  let loop = max(loop, thisloop)
+  let edge2 = min(edge2, share2)
 
-foreach k 5 6 7
-  let ti = 1
-  let tb = 1
-  meas tran ti when v(cki)=$&vh rise=$k > /dev/null
-  meas tran tb when v(ckib)=$&vh rise=1 td=$&ti > /dev/null
-  let vref = abs(va - vb) + 1e-6
-  foreach te ti tb
+  * summer output inside the data slicers' aperture
+  let vref = abs(va - vb)
+  foreach te tk tb
     let lo = $te - 10p
     let hi = $te + 20p
     let wmax = 1e3
     let wmin = -1e3
     meas tran wmax max vsum from=$&lo to=$&hi > /dev/null
     meas tran wmin min vsum from=$&lo to=$&hi > /dev/null
-    let move = (wmax - wmin) / vref * 100
-    if move gt window
-      let window = move
-    end
+    let window = max(window, (wmax - wmin) / vref * 100)
   end
 end
 
-set loopv = "$&loop"
-set settlev = "$&settle"
-set edgev = "$&edge"
-set windowv = "$&window"
-set vrefv = "$&vref"
-
-* ---------------------------------------------------------------
-* Run 2: flip between the DE and DO samples
-* ---------------------------------------------------------------
-* Every CKID edge now switches between unequal decisions, and the window
-* check covers the selector steps as well.
-alter @vdp[pulse] = [ 0.885 0.855 812p 20p 20p 1230p 2500p ]
-alter @vdn[pulse] = [ 0.855 0.885 812p 20p 20p 1230p 2500p ]
-tran 1p 10.4n 0 2p
-let vh = v(vdd)[0] / 2
-let vsum = v(sump) - v(sumn)
-let vref = $vrefv
-let window = $windowv
-foreach k 5 6 7
-  let ti = 1
-  let tb = 1
-  meas tran ti when v(cki)=$&vh rise=$k > /dev/null
-  meas tran tb when v(ckib)=$&vh rise=1 td=$&ti > /dev/null
-  foreach te ti tb
-    let lo = $te - 10p
-    let hi = $te + 20p
-    let wmax = 1e3
-    let wmin = -1e3
-    meas tran wmax max vsum from=$&lo to=$&hi > /dev/null
-    meas tran wmin min vsum from=$&lo to=$&hi > /dev/null
-    let move = (wmax - wmin) / vref * 100
-    if move gt window
-      let window = move
-    end
-  end
-end
-
-echo "tap1_loop_ps = $loopv"
-echo "tap1_settle_ps = $settlev"
-echo "tap1_at_edge_pct = $edgev"
+let lagmin = lagmin * 1e12
+let lagmax = lagmax * 1e12
+echo "latch_10mv_ps = $&latch10"
+echo "latch_30mv_ps = $&latch30"
+echo "latch_150mv_ps = $&latch150"
+echo "ckid_lag_min_ps = $&lagmin"
+echo "ckid_lag_max_ps = $&lagmax"
+echo "tap1_at_edge_pct = $&edge30"
+echo "tap1_at_edge_10mv_pct = $&edge10"
+echo "tap1_at_edge_150mv_pct = $&edge150"
+echo "tap1_loop_ps = $&loop"
+echo "tap2_at_edge_pct = $&edge2"
+echo "tap2_stale_30mv_pct = $&glitch30"
+echo "tap2_stale_150mv_pct = $&glitch150"
 echo "window_move_pct = $&window"
+if fail gt 0
+  echo "tap1_loop: measurement failed"
+  quit 1
+end
+quit 0
 .endc
 .end

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------
-* clkbuf.spice  --  I/Q clock receivers, drivers and CKID delay
+* clkbuf.spice  --  I/Q clock receivers, drivers, CKID and CKIE
 * ---------------------------------------------------------------
 
 * ---------------------------------------------------------------
@@ -11,9 +11,66 @@ XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps=
 .ends clkbuf_inv
 
 * ---------------------------------------------------------------
+* Replica of the slicer core
+* ---------------------------------------------------------------
+* Same devices as the StrongARM core in slicer.spice. The trim copies
+* conduct at every code with their gates near the input common mode, so
+* they are lumped into one device a side on the upper divider tap. The
+* Y precharge is four times the slicer's, because the other phase's core
+* must be reset before this one decides, or it holds the latch.
+.subckt clkbuf_core CK INP INN YP YN VDD VSS
+XMT   TAIL CK     VSS  VSS  sg13_lv_nmos w=24u   l=0.13u ng=4 as=6.12p  ad=4.08p  ps=38.04u pd=25.36u
+XM1   XP   INP    TAIL VSS  sg13_lv_nmos w=16u   l=0.13u ng=4 as=4.08p  ad=2.72p  ps=26.04u pd=17.36u
+XM2   XN   INN    TAIL VSS  sg13_lv_nmos w=16u   l=0.13u ng=4 as=4.08p  ad=2.72p  ps=26.04u pd=17.36u
+XM3   YP   YN     XP   VSS  sg13_lv_nmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u
+XM4   YN   YP     XN   VSS  sg13_lv_nmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u
+XM5   YP   YN     VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM6   YN   YP     VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM7   YP   CK     VDD  VDD  sg13_lv_pmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u
+XM8   YN   CK     VDD  VDD  sg13_lv_pmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u
+XM9   XP   CK     VDD  VDD  sg13_lv_pmos w=0.15u  l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+XM10  XN   CK     VDD  VDD  sg13_lv_pmos w=0.15u  l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+XM11  XP   CK     XN   VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMUP  XP   INP    TAIL VSS  sg13_lv_nmos w=9.6u  l=0.13u ng=32 as=2.142p ad=1.734p ps=26.88u pd=21.76u
+XMUN  XN   INP    TAIL VSS  sg13_lv_nmos w=9.6u  l=0.13u ng=32 as=2.142p ad=1.734p ps=26.88u pd=21.76u
+Ccw_CK    CK    VSS 3f
+Ccw_TAIL  TAIL  VSS 1f
+Ccw_XP    XP    VSS 1.5f
+Ccw_XN    XN    VSS 1.5f
+Ccw_YP    YP    VSS 1.5f
+Ccw_YN    YN    VSS 1.5f
+.ends clkbuf_core
+
+* ---------------------------------------------------------------
+* Replica of the slicer output latch
+* ---------------------------------------------------------------
+.subckt clkbuf_latch YP YN QP QN VDD VSS
+XM30  AP   YP     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XM31  AP   YP     VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XM32  AN   YN     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XM33  AN   YN     VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XM34  QN   AP     VSS  VSS  sg13_lv_nmos w=6u    l=0.13u ng=2 as=2.04p  ad=1.02p  ps=13.36u pd=6.68u
+XM35  QP   AN     VSS  VSS  sg13_lv_nmos w=6u    l=0.13u ng=2 as=2.04p  ad=1.02p  ps=13.36u pd=6.68u
+XM36  QP   YP     VDD  VDD  sg13_lv_pmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u
+XM37  QP   QN     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM38  QP   QN     SP   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM39  SP   YP     VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM40  QN   YN     VDD  VDD  sg13_lv_pmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u
+XM41  QN   QP     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM42  QN   QP     SN   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM43  SN   YN     VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+Ccw_AP    AP    VSS 0.5f
+Ccw_AN    AN    VSS 0.5f
+Ccw_SP    SP    VSS 0.5f
+Ccw_SN    SN    VSS 0.5f
+Ccw_QP    QP    VSS 2f
+Ccw_QN    QN    VSS 2f
+.ends clkbuf_latch
+
+* ---------------------------------------------------------------
 * Clock buffer
 * ---------------------------------------------------------------
-.subckt clkbuf CKIP CKIN CKQP CKQN CKI CKIB CKQ CKQB CKID CKIDB VDD VSS
+.subckt clkbuf CKIP CKIN CKQP CKQN CKI CKIB CKQ CKQB CKID CKIDB CKIE CKIEB VDD VSS
 
 * input stage, small gates on the 50 ohm source
 XI1P  CKIP I1P  VDD VSS clkbuf_inv wn=2u   wp=4u
@@ -60,30 +117,56 @@ XI6N  I5N  CKIB VDD VSS clkbuf_inv wn=8u   wp=16u
 XQ6P  Q5P  CKQ  VDD VSS clkbuf_inv wn=8u   wp=16u
 XQ6N  Q5N  CKQB VDD VSS clkbuf_inv wn=8u   wp=16u
 
-* CKID delay
-* rppd and MIM spread less over the corners (about 1.5x from ff to ss) than
-* these slow-edged inverters (about 2x). The RC therefore sets CKID late and
-* the main path's spare delay is taken off it, so the spreads nearly cancel.
-* The rppd length trims the delay (about 12 ps per um at tt).
-* RC driver, well below the rppd in resistance
-XDAP  I1P  DAP  VDD VSS clkbuf_inv wn=4u   wp=8u
-XDAN  I1N  DAN  VDD VSS clkbuf_inv wn=4u   wp=8u
-XRDP  DAP  DLP  VSS rppd w=1u l=11.5u b=0 m=1
-XRDN  DAN  DLN  VSS rppd w=1u l=11.5u b=0 m=1
-XCDP  DLP  VSS  cap_cmim w=5u l=5u
-XCDN  DLN  VSS  cap_cmim w=5u l=5u
-* P/N ratio sets equal rise and fall delays on the slow RC edge
-XD1P  DLP  D1P  VDD VSS clkbuf_inv wn=2u   wp=3.6u
-XD1N  DLN  D1N  VDD VSS clkbuf_inv wn=2u   wp=3.6u
-* summer and tap-2 selectors, 40 fF plus wire
-XD2P  D1P  CKID  VDD VSS clkbuf_inv wn=6u  wp=12u
-XD2N  D1N  CKIDB VDD VSS clkbuf_inv wn=6u  wp=12u
+* ---------------------------------------------------------------
+* CKIE delay for tap-2
+* ---------------------------------------------------------------
+* Three inverters from the pre-driver track the slicers' own speed. An RC
+* delay with the main path's delay taken off it came out between 15 and
+* 95 ps over crossed process and resistor corners, inside the slicer's
+* aperture at one end and behind its fastest latch output at the other.
+XE1P  I5P  E1P   VDD VSS clkbuf_inv wn=1u   wp=2u
+XE1N  I5N  E1N   VDD VSS clkbuf_inv wn=1u   wp=2u
+XE2P  E1P  E2P   VDD VSS clkbuf_inv wn=1u   wp=2u
+XE2N  E1N  E2N   VDD VSS clkbuf_inv wn=1u   wp=2u
+* tap-2 selectors, 14 um of gate and wire
+XE3P  E2P  CKIE  VDD VSS clkbuf_inv wn=3u   wp=6u
+XE3N  E2N  CKIEB VDD VSS clkbuf_inv wn=3u   wp=6u
 
-* dummy gates on the Q side for the CKID chain and the deser clock inputs
-XQDP  Q1P  QDP  VDD VSS clkbuf_inv wn=4u   wp=8u
-XQDN  Q1N  QDN  VDD VSS clkbuf_inv wn=4u   wp=8u
+* ---------------------------------------------------------------
+* CKID from a replica of the data slicers' latch path
+* ---------------------------------------------------------------
+* Two copies of the slicer core, on CKI and CKIB, take a fixed decision
+* from the divider. A copy of the slicer's output latch, set by the CKI
+* core and reset by the CKIB core, drives the tap-1 selectors, so CKID
+* rises when the DE latch output would and CKIDB when the DO output would.
+* The divider step is about 100 mV, so the copies resolve early and alike
+* at every corner, and the rppd in each Y line adds the delay that puts
+* CKID 2 to 8 ps after a 30 mV decision of the data slicer.
+XRR1  VDD  RA   VSS rppd w=0.5u l=23u  b=0 m=1
+XRR2  RA   RB   VSS rppd w=0.5u l=7u   b=0 m=1
+XRR3  RB   VSS  VSS rppd w=0.5u l=54u  b=0 m=1
+* kickback of the two cores
+XCRA  RA   VSS  cap_cmim w=10u l=10u
+XCRB  RB   VSS  cap_cmim w=10u l=10u
+
+XRE   CKI  RA RB YPE YNE VDD VSS clkbuf_core
+XRO   CKIB RA RB YPO YNO VDD VSS clkbuf_core
+XRYE  YPE  YPED VSS rppd w=1u l=2u b=0 m=1                      $ 1 um trims the lag by about 8 ps
+XRYO  YPO  YPOD VSS rppd w=1u l=2u b=0 m=1
+XLD   YPED YPOD CKID CKIDB VDD VSS clkbuf_latch
+* the losing side of each core sees the load of a real latch input
+XLX   YNE  YNO DUP  DUN   VDD VSS clkbuf_latch
+
+* dummy gates on the Q side for the CKIE chain and the deser clock inputs
+XQEP  Q5P  QEP  VDD VSS clkbuf_inv wn=1u   wp=2u
+XQEN  Q5N  QEN  VDD VSS clkbuf_inv wn=1u   wp=2u
 XQGP  CKQ  QGP  VDD VSS clkbuf_inv wn=1u   wp=2u
 XQGN  CKQB QGN  VDD VSS clkbuf_inv wn=1u   wp=2u
+* dummy gates on CKQ and CKQB for the replica cores' tail and precharge
+XQTP  VSS  CKQ  VSS  VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
+XQTN  VSS  CKQB VSS  VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
+XQPP  VDD  CKQ  VDD  VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+XQPN  VDD  CKQB VDD  VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 
 * wire loads
 Ccw_CKIP  CKIP  VSS 10f
@@ -114,16 +197,26 @@ Ccw_CKI   CKI   VSS 30f
 Ccw_CKIB  CKIB  VSS 30f
 Ccw_CKQ   CKQ   VSS 30f
 Ccw_CKQB  CKQB  VSS 30f
-Ccw_D1P   D1P   VSS 1f
-Ccw_D1N   D1N   VSS 1f
-Ccw_DAP   DAP   VSS 1f
-Ccw_DAN   DAN   VSS 1f
-Ccw_DLP   DLP   VSS 1f
-Ccw_DLN   DLN   VSS 1f
-Ccw_CKID  CKID  VSS 20f
-Ccw_CKIDB CKIDB VSS 20f
-Ccw_QDP   QDP   VSS 0.5f
-Ccw_QDN   QDN   VSS 0.5f
+Ccw_E1P   E1P   VSS 0.5f
+Ccw_E1N   E1N   VSS 0.5f
+Ccw_E2P   E2P   VSS 1f
+Ccw_E2N   E2N   VSS 1f
+Ccw_CKID  CKID  VSS 4f
+Ccw_CKIDB CKIDB VSS 4f
+Ccw_CKIE  CKIE  VSS 4f
+Ccw_CKIEB CKIEB VSS 4f
+Ccw_RA    RA    VSS 2f
+Ccw_RB    RB    VSS 2f
+Ccw_YPE   YPE   VSS 1.5f
+Ccw_YNE   YNE   VSS 1.5f
+Ccw_YPO   YPO   VSS 1.5f
+Ccw_YNO   YNO   VSS 1.5f
+Ccw_YPED  YPED  VSS 0.5f
+Ccw_YPOD  YPOD  VSS 0.5f
+Ccw_DUP   DUP   VSS 2f
+Ccw_DUN   DUN   VSS 2f
+Ccw_QEP   QEP   VSS 0.5f
+Ccw_QEN   QEN   VSS 0.5f
 Ccw_QGP   QGP   VSS 0.5f
 Ccw_QGN   QGN   VSS 0.5f
 Ccw_VDD   VDD   VSS 2f

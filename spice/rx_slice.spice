@@ -20,11 +20,11 @@ XBIAS IREF VDD VSS IB_CTLE IB_SUM IB_TAP1 IB_TAP2 bias
 XCTLE RXP RXN VCM CAL CTP CTN IB_CTLE VDD VSS ctle
 XSUM CTP CTN DEP DEN DOP DON CKID CKIDB TAP1S TAP1_5 TAP1_4 TAP1_3 TAP1_2 TAP1_1 TAP1_0 IB_SUM
 + IB_TAP1 SUMP SUMN VDD VSS summer
-XTAP2 DEP DEN DOP DON CKID CKIDB TAP2S TAP2_5 TAP2_4 TAP2_3 TAP2_2 TAP2_1 TAP2_0 IB_TAP2 SUMP
-+ SUMN VSS tap2
+XTAP2 DEP DEN DOP DON CKIE CKIEB TAP2S TAP2_5 TAP2_4 TAP2_3 TAP2_2 TAP2_1 TAP2_0 IB_TAP2 SUMP
++ SUMN VDD VSS tap2
 
 * ---- clocks
-XCLK CKIP CKIN CKQP CKQN CKI CKIB CKQ CKQB CKID CKIDB VDD VSS clkbuf
+XCLK CKIP CKIN CKQP CKQN CKI CKIB CKQ CKQB CKID CKIDB CKIE CKIEB VDD VSS clkbuf
 
 * ---- slicers: data on CKI and CKIB, edges on CKQ and CKQB
 XSDE SUMP SUMN CKI  TRIMSDE TRIMDE_5 TRIMDE_4 TRIMDE_3 TRIMDE_2 TRIMDE_1 TRIMDE_0 DEP DEN VDD VSS slicer
@@ -32,13 +32,18 @@ XSDO SUMP SUMN CKIB TRIMSDO TRIMDO_5 TRIMDO_4 TRIMDO_3 TRIMDO_2 TRIMDO_1 TRIMDO_
 XSEE SUMP SUMN CKQ  TRIMSEE TRIMEE_5 TRIMEE_4 TRIMEE_3 TRIMEE_2 TRIMEE_1 TRIMEE_0 EEP EEN VDD VSS slicer
 XSEO SUMP SUMN CKQB TRIMSEO TRIMEO_5 TRIMEO_4 TRIMEO_3 TRIMEO_2 TRIMEO_1 TRIMEO_0 EOP EON VDD VSS slicer
 
-* ---- deserialiser
-XDES DEP DOP EEP EOP CKI CKIB RSTN D_7 D_6 D_5 D_4 D_3 D_2 D_1 D_0 E_7 E_6 E_5 E_4 E_3 E_2 E_1
+* ---- deserialiser, behind buffers so that the data latches drive only the tap pairs
+XBDE DEP DEN DEB VDD VSS slicebuf
+XBDO DOP DON DOB VDD VSS slicebuf
+XBEE EEP EEN EEB VDD VSS slicebuf
+XBEO EOP EON EOB VDD VSS slicebuf
+XDES DEB DOB EEB EOB CKI CKIB RSTN D_7 D_6 D_5 D_4 D_3 D_2 D_1 D_0 E_7 E_6 E_5 E_4 E_3 E_2 E_1
 + E_0 CK200 VDD VSS deser
 
 * ---- wires between blocks
-* The summer output runs about 60 um past four slicers; the slicer outputs
-* reach both the tap selectors and the deserialiser.
+* The summer output runs about 60 um past four slicers. The data slicer
+* outputs run to the tap pairs and a local buffer, the buffers on to the
+* deserialiser.
 Ccw_RXP    RXP    VSS 4f
 Ccw_RXN    RXN    VSS 4f
 Ccw_CTP    CTP    VSS 6f
@@ -49,16 +54,22 @@ Ccw_DEP    DEP    VSS 8f
 Ccw_DEN    DEN    VSS 8f
 Ccw_DOP    DOP    VSS 8f
 Ccw_DON    DON    VSS 8f
-Ccw_EEP    EEP    VSS 6f
+Ccw_EEP    EEP    VSS 2f
 Ccw_EEN    EEN    VSS 2f
-Ccw_EOP    EOP    VSS 6f
+Ccw_EOP    EOP    VSS 2f
 Ccw_EON    EON    VSS 2f
+Ccw_DEB    DEB    VSS 6f
+Ccw_DOB    DOB    VSS 6f
+Ccw_EEB    EEB    VSS 6f
+Ccw_EOB    EOB    VSS 6f
 Ccw_CKI    CKI    VSS 10f
 Ccw_CKIB   CKIB   VSS 10f
 Ccw_CKQ    CKQ    VSS 8f
 Ccw_CKQB   CKQB   VSS 8f
 Ccw_CKID   CKID   VSS 6f
 Ccw_CKIDB  CKIDB  VSS 6f
+Ccw_CKIE   CKIE   VSS 6f
+Ccw_CKIEB  CKIEB  VSS 6f
 Ccw_IBCT   IB_CTLE VSS 10f
 Ccw_IBSUM  IB_SUM  VSS 10f
 Ccw_IBT1   IB_TAP1 VSS 10f

@@ -43,17 +43,32 @@ XM11  XP   CK     XN   VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p
 * Trim DAC
 * ---------------------------------------------------------------
 * Binary-weighted copies of the input pair share the clocked tail and the
-* integrating nodes, and their gates see a fixed step VH - VL. The offset
-* they add is about (W_trim / W_pair) * (VH - VL), a ratio of like devices.
+* integrating nodes, and every copy conducts at every code. A bit that is
+* off holds both gates at VM, and a bit that is on moves them to GP and
+* GN, half a step either side of VM. A copy's own offset is then the same
+* at every code and is trimmed out with the rest, so it cannot make the
+* transfer non-monotonic.
 
-* Reference ladder, about 6 uA from VDD. The step is centred near 0.83*VDD,
-* above the input common mode, because centring it at 0.72*VDD let the LSB
-* vary 2.6 times from ss to ff instead of 2.2 times.
-XR1   VDD  VH   VSS  rppd w=0.5u l=55u   b=0 m=1
-XR2   VH   VH2  VSS  rppd w=0.5u l=3.5u  b=0 m=1
-XR3   VH2  VL2  VSS  rppd w=0.5u l=7u    b=0 m=1
-XR4   VL2  VL   VSS  rppd w=0.5u l=3.5u  b=0 m=1
-XR5   VL   VSS  VSS  rppd w=0.5u l=297u  b=0 m=1
+* The step is set at the input common mode that the summer gives (0.843 V
+* at ss, 0.909 V at ff), where the LSB is 0.735 mV at ss and 1.447 mV at
+* ff. An input common mode 80 mV lower leaves the copies more overdriven
+* than the pair and raises the LSB by about half.
+
+* Reference ladder, about 25 uA. VM sits at 0.733*VDD, where the summer
+* holds its output common mode at every corner. A tenth of each step is
+* rsil, whose rise with temperature makes the step, as a share of VDD,
+* 6 % wider at ss than at ff. With rppd alone the LSB was 2.1 times apart
+* from ss to ff, all that the range and LSB budgets allow.
+XR1   VDD  VH   VSS  rppd w=1u   l=40.9u  b=0 m=1
+XR2   VH   VHA  VSS  rppd w=1u   l=3.27u  b=0 m=1
+XS2   VHA  VH2  VSS  rsil w=0.5u l=12u    b=0 m=1
+XR3   VH2  VHB  VSS  rppd w=1u   l=3.27u  b=0 m=1
+XS3   VHB  VM   VSS  rsil w=0.5u l=12u    b=0 m=1
+XR4   VM   VLB  VSS  rppd w=1u   l=3.27u  b=0 m=1
+XS4   VLB  VL2  VSS  rsil w=0.5u l=12u    b=0 m=1
+XR5   VL2  VLA  VSS  rppd w=1u   l=3.27u  b=0 m=1
+XS5   VLA  VL   VSS  rsil w=0.5u l=12u    b=0 m=1
+XR6   VL   VSS  VSS  rppd w=1u   l=127.4u b=0 m=1
 
 * sign inverter
 XM12  TRIMSB TRIMS  VDD VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
@@ -84,63 +99,56 @@ XC1   GP   VSS  cap_cmim w=12u l=12u
 XC2   GN   VSS  cap_cmim w=12u l=12u
 XC3   GP0  VSS  cap_cmim w=5u  l=5u
 XC4   GN0  VSS  cap_cmim w=5u  l=5u
+XC5   VM   VSS  cap_cmim w=12u l=12u
 
 * Every bit is built from identical 0.3u fingers at minimum length like
 * the pair, with the sources on the tail, so the trim tracks its gm.
 * Narrow devices are far weaker per width than wide ones here, so wider
 * fingers would break the binary weights. The LSB is one finger on the
-* half step. A bit that is off has both gates at VSS. Gating the unit
-* sources instead leaves them floating, and they charge from the VH side
-* and add an offset of several mV. The gate switches scale with the bit,
-* so every bit settles its gate kick alike.
+* half step. The gate switches are PMOS only, since every level they
+* pass lies within 0.05*VDD of VM. They scale with the bit, because the
+* tail drags every gate during a decision, and a bit whose switch was
+* half as strong gave 17 % less than its binary weight.
 
 * bit 5
 XMU5P  XP   GP5    TAIL VSS  sg13_lv_nmos w=4.8u   l=0.13u ng=16 as=0.918p ad=0.816p ps=11.52u pd=10.24u
 XMU5N  XN   GN5    TAIL VSS  sg13_lv_nmos w=4.8u   l=0.13u ng=16 as=0.918p ad=0.816p ps=11.52u pd=10.24u
 XMI5P  TB5  TRIM_5 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMI5N  TB5  TRIM_5 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG5A  GP5  TB5    GP   VDD  sg13_lv_pmos w=2.4u   l=0.13u ng=2  as=0.816p ad=0.408p ps=6.16u pd=3.08u
-XMG5B  GP5  TRIM_5 GP   VSS  sg13_lv_nmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMG5C  GN5  TB5    GN   VDD  sg13_lv_pmos w=2.4u   l=0.13u ng=2  as=0.816p ad=0.408p ps=6.16u pd=3.08u
-XMG5D  GN5  TRIM_5 GN   VSS  sg13_lv_nmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMG5E  GP5  TB5    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG5F  GN5  TB5    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG5A  GP5  TB5    GP   VDD  sg13_lv_pmos w=4.8u   l=0.13u ng=4  as=1.224p ad=0.816p ps=6.84u pd=1.36u
+XMG5B  GN5  TB5    GN   VDD  sg13_lv_pmos w=4.8u   l=0.13u ng=4  as=1.224p ad=0.816p ps=6.84u pd=1.36u
+XMG5C  GP5  TRIM_5 VM   VDD  sg13_lv_pmos w=4.8u   l=0.13u ng=4  as=1.224p ad=0.816p ps=6.84u pd=1.36u
+XMG5D  GN5  TRIM_5 VM   VDD  sg13_lv_pmos w=4.8u   l=0.13u ng=4  as=1.224p ad=0.816p ps=6.84u pd=1.36u
 
 * bit 4
 XMU4P  XP   GP4    TAIL VSS  sg13_lv_nmos w=2.4u   l=0.13u ng=8  as=0.510p ad=0.408p ps=6.40u pd=5.12u
 XMU4N  XN   GN4    TAIL VSS  sg13_lv_nmos w=2.4u   l=0.13u ng=8  as=0.510p ad=0.408p ps=6.40u pd=5.12u
 XMI4P  TB4  TRIM_4 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMI4N  TB4  TRIM_4 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG4A  GP4  TB4    GP   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMG4B  GP4  TRIM_4 GP   VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMG4C  GN4  TB4    GN   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMG4D  GN4  TRIM_4 GN   VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMG4E  GP4  TB4    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG4F  GN4  TB4    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG4A  GP4  TB4    GP   VDD  sg13_lv_pmos w=2.4u   l=0.13u ng=2  as=0.816p ad=0.408p ps=6.16u pd=0.68u
+XMG4B  GN4  TB4    GN   VDD  sg13_lv_pmos w=2.4u   l=0.13u ng=2  as=0.816p ad=0.408p ps=6.16u pd=0.68u
+XMG4C  GP4  TRIM_4 VM   VDD  sg13_lv_pmos w=2.4u   l=0.13u ng=2  as=0.816p ad=0.408p ps=6.16u pd=0.68u
+XMG4D  GN4  TRIM_4 VM   VDD  sg13_lv_pmos w=2.4u   l=0.13u ng=2  as=0.816p ad=0.408p ps=6.16u pd=0.68u
 
 * bit 3
 XMU3P  XP   GP3    TAIL VSS  sg13_lv_nmos w=1.2u   l=0.13u ng=4  as=0.306p ad=0.204p ps=3.84u pd=2.56u
 XMU3N  XN   GN3    TAIL VSS  sg13_lv_nmos w=1.2u   l=0.13u ng=4  as=0.306p ad=0.204p ps=3.84u pd=2.56u
 XMI3P  TB3  TRIM_3 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMI3N  TB3  TRIM_3 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG3A  GP3  TB3    GP   VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMG3B  GP3  TRIM_3 GP   VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG3C  GN3  TB3    GN   VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMG3D  GN3  TRIM_3 GN   VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG3E  GP3  TB3    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG3F  GN3  TB3    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG3A  GP3  TB3    GP   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMG3B  GN3  TB3    GN   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMG3C  GP3  TRIM_3 VM   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMG3D  GN3  TRIM_3 VM   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * bit 2
 XMU2P  XP   GP2    TAIL VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2  as=0.204p ad=0.102p ps=2.56u pd=1.28u
 XMU2N  XN   GN2    TAIL VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2  as=0.204p ad=0.102p ps=2.56u pd=1.28u
 XMI2P  TB2  TRIM_2 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMI2N  TB2  TRIM_2 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG2A  GP2  TB2    GP   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG2B  GP2  TRIM_2 GP   VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMG2C  GN2  TB2    GN   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG2D  GN2  TRIM_2 GN   VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMG2E  GP2  TB2    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG2F  GN2  TB2    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG2A  GP2  TB2    GP   VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMG2B  GN2  TB2    GN   VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMG2C  GP2  TRIM_2 VM   VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMG2D  GN2  TRIM_2 VM   VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * bit 1
 XMU1P  XP   GP1    TAIL VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -148,11 +156,9 @@ XMU1N  XN   GN1    TAIL VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.
 XMI1P  TB1  TRIM_1 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMI1N  TB1  TRIM_1 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMG1A  GP1  TB1    GP   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG1B  GP1  TRIM_1 GP   VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMG1C  GN1  TB1    GN   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG1D  GN1  TRIM_1 GN   VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMG1E  GP1  TB1    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG1F  GN1  TB1    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG1B  GN1  TB1    GN   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG1C  GP1  TRIM_1 VM   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG1D  GN1  TRIM_1 VM   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bit 0
 XMU0P  XP   GPB0   TAIL VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -160,11 +166,9 @@ XMU0N  XN   GNB0   TAIL VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.
 XMI0P  TB0  TRIM_0 VDD  VDD  sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMI0N  TB0  TRIM_0 VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMG0A  GPB0 TB0    GP0  VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG0B  GPB0 TRIM_0 GP0  VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMG0C  GNB0 TB0    GN0  VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG0D  GNB0 TRIM_0 GN0  VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMG0E  GPB0 TB0    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMG0F  GNB0 TB0    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG0B  GNB0 TB0    GN0  VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG0C  GPB0 TRIM_0 VM   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMG0D  GNB0 TRIM_0 VM   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---------------------------------------------------------------
 * Output latch
@@ -172,20 +176,22 @@ XMG0F  GNB0 TB0    VSS  VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.
 
 * Inverters with a threshold near 0.55 V, below the dip of the losing Y
 * node, drive a pull-down on the opposite output. Without them the falling
-* output waits for the slow recovery of the losing Y node.
+* output waits for the slow recovery of the losing Y node. The outputs
+* drive the tap pairs only, and clkbuf holds a copy of this latch for
+* CKID, so a change here must be made there too.
 XM30  AP   YP     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XM31  AP   YP     VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 XM32  AN   YN     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XM33  AN   YN     VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
-XM34  QN   AP     VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XM35  QP   AN     VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XM34  QN   AP     VSS  VSS  sg13_lv_nmos w=6u    l=0.13u ng=2 as=2.04p  ad=1.02p  ps=13.36u pd=6.68u   $ 4u left the output about 15 ps later at ss
+XM35  QP   AN     VSS  VSS  sg13_lv_nmos w=6u    l=0.13u ng=2 as=2.04p  ad=1.02p  ps=13.36u pd=6.68u
 
 * NAND SR latch, late input (the other output) next to the output node
-XM36  QP   YP     VDD  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XM36  QP   YP     VDD  VDD  sg13_lv_pmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u  $ tap pairs, 36 um of gate
 XM37  QP   QN     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM38  QP   QN     SP   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XM39  SP   YP     VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XM40  QN   YN     VDD  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XM40  QN   YN     VDD  VDD  sg13_lv_pmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u
 XM41  QN   QP     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM42  QN   QP     SN   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XM43  SN   YN     VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
@@ -218,6 +224,11 @@ Ccw_SN     SN     VSS 0.5f
 Ccw_TRIMSB TRIMSB VSS 0.5f
 Ccw_VH     VH     VSS 2f
 Ccw_VL     VL     VSS 2f
+Ccw_VM     VM     VSS 2f
+Ccw_VHA    VHA    VSS 0.5f
+Ccw_VHB    VHB    VSS 0.5f
+Ccw_VLB    VLB    VSS 0.5f
+Ccw_VLA    VLA    VSS 0.5f
 Ccw_VH2    VH2    VSS 1f
 Ccw_VL2    VL2    VSS 1f
 Ccw_GP     GP     VSS 2f

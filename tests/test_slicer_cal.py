@@ -1,0 +1,227 @@
+# ----------------------------------------------------------------------------
+# test_slicer_cal.py  --  slicer calibration bench, measurement and timing
+# ----------------------------------------------------------------------------
+import math
+
+import pytest
+
+from benches.slicer_cal import (BOUNDARY_AT, FIRST_EDGE, INPUT_READ, PERIOD, SAMPLE_AT,
+                                BenchError, NotCrossed, Sequencer, Sources, code_bits,
+                                instance, memory_thresholds, offset_from, subckt_ports)
+
+VDD = 1.2
+
+
+def slicer(levels, after_zero, after_one, previous=0):
+    """Silent slicer with memory: it switches at after_zero or after_one by its last decision."""
+    decisions = []
+    for level in levels:
+        threshold = after_one if previous else after_zero
+        previous = 1 if level > threshold else 0
+        decisions.append(previous)
+    return decisions
+
+
+def ramp(low, high, count):
+    return [low + (high - low) * k / (count - 1) for k in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Switching points with memory
+# ----------------------------------------------------------------------------
+
+def up_and_down(after_zero, after_one):
+    rising = ramp(-6e-3, 6e-3, 49)
+    falling = ramp(6e-3, -6e-3, 49)
+    up = slicer(rising, after_zero, after_one)
+    down = slicer(falling, after_zero, after_one, previous=up[-1])
+    return [(rising, up, 0), (falling, down, up[-1])]
+
+
+@pytest.mark.parametrize("after_zero, after_one", [(-1.0e-3, 3.0e-3), (3.0e-3, -1.0e-3)])
+def test_switching_points_in_both_orders(after_zero, after_one):
+    found = memory_thresholds(up_and_down(after_zero, after_one))
+    assert found[0] == pytest.approx(after_zero, abs=0.26e-3)
+    assert found[1] == pytest.approx(after_one, abs=0.26e-3)
+
+
+def test_one_rising_ramp_serves_where_a_one_raises_the_point():
+    levels = ramp(-6e-3, 6e-3, 49)
+    after_zero, after_one, gap = memory_thresholds([(levels, slicer(levels, -1.0e-3, 3.0e-3), 0)])
+    assert after_zero == pytest.approx(-1.0e-3, abs=0.13e-3)
+    assert after_one == pytest.approx(3.0e-3, abs=0.26e-3)
+    assert gap == pytest.approx(0.25e-3)
+
+
+def test_one_rising_ramp_misses_the_point_after_a_one_below():
+    levels = ramp(-6e-3, 6e-3, 49)
+    with pytest.raises(NotCrossed, match="after a one"):
+        memory_thresholds([(levels, slicer(levels, 3.0e-3, -1.0e-3), 0)])
+
+
+@pytest.mark.parametrize("points, gap", [
+    ([(-2.0, 0), (0.0, 1), (0.5, 0), (0.6, 1), (1.0, 1)], 1.0),
+    ([(-0.5, 0), (0.0, 1), (0.5, 0), (0.6, 1), (2.5, 1)], 1.0),
+])
+def test_resolution_is_the_larger_gap_in_both_orders(points, gap):
+    levels = [x * 1e-3 for x, _ in points]
+    decisions = [d for _, d in points]
+    assert memory_thresholds([(levels, decisions, 0)])[2] == pytest.approx(gap * 1e-3)
+
+
+def test_ramps_that_never_switch_are_not_crossed():
+    levels = ramp(-6e-3, -2e-3, 17)
+    with pytest.raises(NotCrossed):
+        memory_thresholds([(levels, slicer(levels, -1.0e-3, 3.0e-3), 0)])
+
+
+@pytest.mark.parametrize("levels", [
+    [-2.0, 0.5, -0.5, 9.0, 8.0, 1.0],      # zeros and ones overlap after a zero
+    [-2.0, -0.1, 0.1, 8.0, 9.0, 1.0],      # and after a one
+])
+def test_overlap_of_zeros_and_ones_is_the_uncertainty(levels):
+    decisions = [0, 0, 1, 1, 0, 1]
+    found = memory_thresholds([([x * 1e-3 for x in levels], decisions, 0)])
+    assert found == pytest.approx((0.0, 8.5e-3, 0.5e-3), abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, decisions, previous", [
+    ([0.0, 1e-3], [0], 0),
+    ([0.0, 1e-3, 2e-3], [0, 2, 1], 0),
+    ([0.0, math.nan, 2e-3], [0, 1, 1], 0),
+    ([0.0, None, 2e-3], [0, 1, 1], 0),
+    ([0.0], [1], 0),
+    ([0.0, 1e-3], [0, 1], 5),
+])
+def test_garbled_ramps_fail(levels, decisions, previous):
+    with pytest.raises(BenchError):
+        memory_thresholds([(levels, decisions, previous)])
+
+
+def test_no_ramp_fails():
+    with pytest.raises(BenchError):
+        memory_thresholds([])
+
+
+# ----------------------------------------------------------------------------
+# Offset sign
+# ----------------------------------------------------------------------------
+
+def test_offset_is_the_zero_level_less_the_switching_point():
+    # The slicer needs +3 mV at its input to switch, so its effective offset is -3 mV.
+    offset, hysteresis = offset_from(0.5e-3, 2.5e-3, 4.5e-3)
+    assert offset == pytest.approx(-3.0e-3)
+    assert hysteresis == pytest.approx(1.0e-3)
+    offset, hysteresis = offset_from(0.5e-3, 4.5e-3, 2.5e-3)
+    assert offset == pytest.approx(-3.0e-3)
+    assert hysteresis == pytest.approx(-1.0e-3)
+
+
+@pytest.mark.parametrize("values", [(math.nan, 0.0, 0.0), (0.0, None, 0.0), (0.0, 0.0, math.inf)])
+def test_offset_of_a_missing_level_fails(values):
+    with pytest.raises(BenchError):
+        offset_from(*values)
+
+
+# ----------------------------------------------------------------------------
+# Trim word and deck
+# ----------------------------------------------------------------------------
+
+def test_trim_word_of_a_negative_code():
+    levels = code_bits(-5, VDD)
+    assert levels["vtrims"] == VDD
+    assert [levels[f"vtrim_{bit}"] for bit in range(6)] == [VDD, 0.0, VDD, 0.0, 0.0, 0.0]
+
+
+def test_trim_word_of_a_positive_code():
+    levels = code_bits(34, VDD)
+    assert levels["vtrims"] == 0.0
+    assert [levels[f"vtrim_{bit}"] for bit in range(6)] == [0.0, VDD, 0.0, 0.0, 0.0, VDD]
+
+
+@pytest.mark.parametrize("code", [64, -64, 1.5])
+def test_trim_word_out_of_range_fails(code):
+    with pytest.raises(BenchError):
+        code_bits(code, VDD)
+
+
+def test_ports_with_continuation_lines():
+    text = ".subckt tap2 DEP DEN\n+ CKIE CKIEB VDD VSS w=1u\nM1 a b c d nmos\n.ends\n"
+    assert subckt_ports(text) == {"tap2": ["DEP", "DEN", "CKIE", "CKIEB", "VDD", "VSS"]}
+
+
+def test_instance_wires_by_port_name():
+    line = instance("slicer", ["INP", "INN", "CK", "QP", "QN", "VDD", "VSS"])
+    assert line == "XSLICER SUMP SUMN CKI DEP DEN VDD 0 slicer"
+
+
+def test_instance_with_an_undriven_port_fails():
+    with pytest.raises(BenchError, match="SPARE"):
+        instance("summer", ["INP", "SPARE"])
+
+
+# ----------------------------------------------------------------------------
+# Sources and cycle timing
+# ----------------------------------------------------------------------------
+
+def test_source_moves_along_its_edge():
+    sources = Sources({"vcal": 0.0})
+    sources.move("vcal", 1.2, 1e-9, edge=100e-12)
+    assert sources.level("vcal", 0.5e-9) == 0.0
+    assert sources.level("vcal", 1.05e-9) == pytest.approx(0.6)
+    assert sources.level("vcal", 2e-9) == pytest.approx(1.2)
+
+
+def run_sequencer(cycles, latch, summer):
+    """Feed a sequencer 5 ps points of a latch output and summer output; return what it saw."""
+    seen = []
+
+    def procedure(bench):
+        seen.append((yield cycles))
+
+    sources = Sources({"vdrvp": 0.9, "vdrvn": 0.9, "vcal": 0.0})
+    sequencer = Sequencer(procedure, sources, VDD)
+    moment = 0.0
+    while not sequencer.finished and moment < FIRST_EDGE + (cycles + 2) * PERIOD:
+        sequencer.accepted(moment, {"dep": latch(moment), "sump": summer(moment), "sumn": 0.0})
+        moment += 5e-12
+    return seen, sequencer
+
+
+def test_decisions_and_summer_are_read_at_their_instants():
+    # The latch output after edge k is valid from 150 ps after it to 150 ps after edge k + 1.
+    # The summer output steps by 1 mV at each falling clock edge.
+    def cycle_of(moment, shift):
+        return math.floor((moment - FIRST_EDGE - shift) / PERIOD)
+
+    def latch(moment):
+        return VDD if cycle_of(moment, 150e-12) in (1, 2) else 0.0
+
+    def summer(moment):
+        return 1e-3 * cycle_of(moment, -PERIOD / 2)
+
+    seen, sequencer = run_sequencer(4, latch, summer)
+    decisions, levels, _ = seen[0]
+    assert decisions == [0, 1, 1, 0]
+    assert levels == pytest.approx([0.0, 1e-3, 2e-3, 3e-3])
+    assert sequencer.finished
+    assert SAMPLE_AT < BOUNDARY_AT and INPUT_READ < 0
+
+
+# ----------------------------------------------------------------------------
+# Missing inputs
+# ----------------------------------------------------------------------------
+
+def test_missing_header_fails(tmp_path, monkeypatch):
+    from benches.slicer_cal import prepare
+    (tmp_path / "cells.spice").write_text(".subckt slicer A B\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "nothing.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(BenchError, match="missing"):
+        prepare(tmp_path)
+
+
+def test_netlist_without_a_block_fails():
+    from benches.slicer_cal import deck
+    with pytest.raises(BenchError, match="ctle"):
+        deck(".subckt slicer INP INN CK QP QN VDD VSS\n.ends\n", 1e-9)
