@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel plots test lane blocks deser logic summer-sweep slicer-dnl signoff clean
+.PHONY: setup channel plots test lane blocks deser logic summer-sweep slicer-dnl ctle-scan signoff clean
 
 # ---- set-up
 setup: build/.setup
@@ -55,6 +55,9 @@ summer-sweep: build/.setup
 	mkdir -p build/sweep
 	sed 's/^set sweep = 0/set sweep = 1/' benches/summer_tb.sp > build/sweep/summer_sweep.sp
 	$(PYTHON) benches/run_deck.py build/sweep/summer_sweep.sp --corner $(CORNER)
+
+ctle-scan: build/.setup
+	$(PYTHON) benches/ctle_scan.py --corner tt ss ff --rs 16.5 18 --cs 25.5 26.5 --load 3.95 -j 2
 
 slicer-dnl: build/.setup
 	mkdir -p build/sweep

@@ -43,15 +43,25 @@ VPB3   BO_TAP1 IB_TAP1 0
 VPB4   BO_TAP2 IB_TAP2 0
 XCTLE  INP   INN VCM CAL OUTP OUTN IB_CTLE VDD VSSC ctle
 
-* summer input gates and their wire
-CLP    OUTP  0  30f
-CLN    OUTN  0  30f
-Ccw_LOADP OUTP 0 10f
-Ccw_LOADN OUTN 0 10f
+* summer as the load, taps at code 0, clocks and latches held
+VCKID  CKID  0  {vdd}
+VCKIDB CKIDB 0  0
+VDEP   DEP   0  {vdd}
+VDEN   DEN   0  0
+VDOP   DOP   0  0
+VDON   DON   0  {vdd}
+VT1S   TAP1S 0  0
+VT1B   TAP1B 0  0
+XSUM   OUTP  OUTN DEP DEN DOP DON CKID CKIDB TAP1S TAP1B TAP1B TAP1B TAP1B TAP1B TAP1B
++      IB_SUM IB_TAP1 SUMP SUMN VDD 0 summer
+Ccw_LOADP OUTP 0 6f
+Ccw_LOADN OUTN 0 6f
 
-* other bias outputs into receiver diodes
-XML2   IB_SUM  IB_SUM  0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XML3   IB_TAP1 IB_TAP1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* slicers, tap2 and wire on the summer output
+CSUMP  SUMP  0  40f
+CSUMN  SUMN  0  40f
+
+* tap-2 bias output into a receiver diode
 XML4   IB_TAP2 IB_TAP2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * -------------------------------------------------------------
@@ -104,19 +114,61 @@ echo "ctle_tail_headroom_mv = $&headroom"
 let gofp = abs(v(xctlec.gp)-v(CVCM))*1e3
 let gofn = abs(v(xctlec.gn)-v(CVCM))*1e3
 let gate_offset = max(gofp, gofn)
+let cal_offset = (v(COUTP)-v(COUTN))*1e3
 echo "ctle_cal_gate_offset_mv = $&gate_offset"
+echo "ctle_cal_out_offset_mv = $&cal_offset"
 
 * CTLE transfer from the termination nodes
-ac lin 3 0 1.6g
-let gain = db((v(OUTP)-v(OUTN))/(v(INP)-v(INN)))
+ac lin 201 0 2g
+let h = (v(OUTP)-v(OUTN))/(v(INP)-v(INN))
+let gain = db(h)
 let gain_dc = gain[0]
-let gain_800m = gain[1]
-let gain_1g6 = gain[2]
+let gain_400m = gain[40]
+let gain_800m = gain[80]
+let gain_1g6 = gain[160]
 let boost = gain_800m - gain_dc
 echo "ctle_dc_gain_db = $&gain_dc"
+echo "ctle_gain_400m_db = $&gain_400m"
 echo "ctle_gain_800m_db = $&gain_800m"
 echo "ctle_boost_db = $&boost"
 echo "ctle_gain_1g6_db = $&gain_1g6"
+
+* zero and pole fit
+* Levy's linear least-squares fit of a0 (1 + s/wz) / (1 + b1 s + b2 s^2) up to
+* 2 GHz, with a0 taken at DC. Frequencies are in GHz to keep the sums scaled.
+let x = real(frequency)/1e9
+let hn = h/h[0]
+let hr = real(hn)
+let hi = imag(hn)
+let fu = x*hi
+let fw = x*x*hr
+let fr = hr - 1
+let suu = mean(fu*fu)
+let suw = mean(fu*fw)
+let sww = mean(fw*fw)
+let sur = mean(fu*fr)
+let swr = mean(fw*fr)
+let det = suu*sww - suw*suw
+let b1 = (sur*sww - swr*suw)/det
+let b2 = (suu*swr - suw*sur)/det
+let a1 = mean(x*(hi*(1 - b2*x*x) + b1*x*hr))/mean(x*x)
+let f_zero = 1e3/a1
+let disc = b1*b1 - 4*b2
+let f_pole1 = 1e3/sqrt(b2)
+let f_pole2 = f_pole1
+if disc >= 0
+  let root = (b1 + sqrt(disc))/2
+  let f_pole1 = 1e3/root
+  let f_pole2 = 1e3*root/b2
+end
+let pole_q = sqrt(b2)/b1
+let peak_ratio = f_pole1/f_zero
+echo "ctle_zero_mhz = $&f_zero"
+echo "ctle_pole1_mhz = $&f_pole1"
+echo "ctle_pole2_mhz = $&f_pole2"
+echo "ctle_pole_q = $&pole_q"
+echo "ctle_pole_zero_ratio = $&peak_ratio"
+* end of fit
 
 ac dec 100 1meg 20g
 let gain = db((v(OUTP)-v(OUTN))/(v(INP)-v(INN)))
@@ -130,7 +182,9 @@ while k < points
   let k = k + 1
 end
 let f_peak = real(frequency[k_peak])/1e9
+let peak_over_dc = gain[k_peak] - gain[0]
 echo "ctle_peak_freq_ghz = $&f_peak"
+echo "ctle_peak_over_dc_db = $&peak_over_dc"
 
 * large signal at 300 mV differential
 dc VHP -0.4 0.4 0.01

@@ -26,10 +26,10 @@ XMTN   GN    CALB  VCM   VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p 
 * -------------------------------------------------------------
 * Input pair and degeneration
 * -------------------------------------------------------------
-XM1    OUTN  GP    SP    VSS  sg13_lv_nmos w=40u l=0.13u ng=8 as=8.5p  ad=6.8p  ps=23.4u  pd=2.72u  $ wide for a low VGS, leaves the tail its headroom
-XM2    OUTP  GN    SN    VSS  sg13_lv_nmos w=40u l=0.13u ng=8 as=8.5p  ad=6.8p  ps=23.4u  pd=2.72u
-XRS    SP    SN    VSS   rppd w=2u l=3.04u b=0 m=1                 $ 430 ohm, sets the DC gain near -1.5 dB
-XCS    SP    SN    cap_cmim w=26u l=26u                            $ 1 pF, zero near 370 MHz
+XM1    OUTN  GP    SP    VSS  sg13_lv_nmos w=48u l=0.13u ng=8 as=10.2p ad=8.16p ps=27.4u  pd=2.72u  $ 48u for a low VGS, which leaves the tail 67 mV with ss devices on bcs resistors
+XM2    OUTP  GN    SN    VSS  sg13_lv_nmos w=48u l=0.13u ng=8 as=10.2p ad=8.16p ps=27.4u  pd=2.72u
+XRS    SP    SN    VSS   rppd w=2u l=18u b=0 m=1                   $ 2.4 k sets a DC gain of -9.6 dB and 13.7 dB of boost at 800 MHz
+XCS    SP    SN    cap_cmim w=25.5u l=25.5u                        $ 0.96 pF puts the zero near 120 MHz to take out the channel's long tail
 
 * -------------------------------------------------------------
 * Loads
@@ -54,8 +54,8 @@ Ccw_CAL   CAL   VSS  6f
 Ccw_CALB  CALB  VSS  2f
 Ccw_GP    GP    VSS  2f
 Ccw_GN    GN    VSS  2f
-Ccw_SP    SP    VSS  3f
-Ccw_SN    SN    VSS  3f
+Ccw_SP    SP    VSS  6f
+Ccw_SN    SN    VSS  6f
 Ccw_OUTP  OUTP  VSS  10f
 Ccw_OUTN  OUTN  VSS  10f
 Ccw_IB    IB    VSS  20f
