@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel plots test lane blocks deser logic summer-sweep slicer-dnl ctle-scan signoff clean
+.PHONY: setup channel plots test lane blocks deser logic summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
 
 # ---- set-up
 setup: build/.setup
@@ -63,6 +63,15 @@ slicer-dnl: build/.setup
 	mkdir -p build/sweep
 	sed 's/^set full = 0/set full = 1/' benches/slicer_tb.sp > build/sweep/slicer_dnl.sp
 	$(PYTHON) benches/run_deck.py build/sweep/slicer_dnl.sp --corner $(CORNER)
+
+# ---- block decks at crossed corners, outside CI
+CROSSED ?= ss_cold,ff_hot_low,ff_rwcs,ss_rbcs
+
+crossed: build/.setup
+	signoff sim benches/crossed.toml frontend summer slicer clkbuf tap1_loop --corner $(CROSSED) -j 1 --out build/crossed/blocks
+
+crossed-deser: build/.setup
+	signoff sim benches/crossed.toml deser --corner $(CROSSED) -j 1 --out build/crossed/deser
 
 # ---- logic bench around the model, reset test
 logic: build/.setup
