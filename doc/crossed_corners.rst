@@ -232,7 +232,7 @@ sizing rather than to the crossings.
 Other blocks were being reworked while these runs were made, so each run is named by the files
 that it read. The block decks and their locked-corner comparisons ran between 02:33 and
 02:55 UTC on the netlists and decks given in the following table by the first six hex digits
-of each file's MD5 sum. Every one of them is as committed in d70c3c5. An earlier pass of the same
+of each file's MD5 sum. Every one of them is as committed in 2933383. An earlier pass of the same
 decks at earlier states is superseded by it and not reported.
 
 ======================  ======

@@ -82,3 +82,161 @@ since every code's operating point needs gmin stepping, and tap1_loop about 10),
 shared eight cores. The deserialiser bench (10 to 16 minutes a corner) moved to a make target, the
 lane runs only the decks that the model needs, and the limits became 60 and 100 minutes. The whole
 run then took 52 minutes on 8 cores, against the aim of 30.
+
+On the lane deck at tt (160 bits, same codes), device evaluation took 613 of 674 CPU-s. KLU and a
+25 ps step limit in place of the 10 ps limit that `tran 10p` implies cut the deck from 6.49 to 4.30
+CPU-s a bit, with eye, jitter and energy within 0.3 % (lane deck run alone, schematic). A 40 ps limit
+was slower (4.79 CPU-s a bit), so 25 ps stays.
+
+9. Model offset read from a short step record
+=============================================
+
+The step record ended about 29 UI after the main cursor with the tail still at 0.5 to 0.7 mV a UI.
+The model averaged the two ends of the record, so the missing tail read as an offset of about -8 mV
+at tt and moved the phase and the codes. The record now runs 40 UI past the channel's delay, the
+model fails unless the pulse has stayed under 1 % of its main cursor for 4 UI before the record
+ends, and the offset comes from an operating point with the driver at its common mode (step deck,
+schematic).
+
+10. Lane compared from a fixed time
+===================================
+
+The lane compared bits from a fixed 22 ns. With a longer trace that gave 70 errors in 152 bits where
+the receiver made none from 26 ns on, and eye and crossings were counted from 13.6 ns, inside the
+start-up transient of the driver's idle level. The window now starts after a preamble sized from the
+pulse response, and the words are aligned within the deserialiser latency measured in the run.
+
+11. Trim DAC under mismatch
+===========================
+
+The fix of entry 7 keeps every trim unit's copy always on, with the off bits holding both gates at
+the ladder's mid level, so that each copy's own offset is the same at every code. The switches are
+scaled with the bit, and a tenth of each ladder step is rsil to balance the spread from ss to ff.
+At the summer's common mode the LSB is 0.735 mV at ss (range about 46.5 mV) and 1.447 mV at ff, and
+in four tt mismatch seeds the worst wrong-way step is 1.21 mV at 31 to 32, against 14 mV before
+(slicer decks, schematic). Half-width copies (1.0 mV hysteresis at ss, DNL -0.86 LSB) were tried
+and dropped because the ss to ff ratio stayed at 2.07. The margin on the LSB is only about 3 %, and
+read at 0.80 V the same DAC gives 2.28 mV at ff.
+
+12. Trim copies add slicer memory
+=================================
+
+The always-on trim copies raised the slicer's hysteresis at ss from 2.0 to 3.8 mV (an ideal ladder
+gave the same 3.8 mV, so the copies, not the ladder, hold the memory). The trim search stops at the
+edge of that band, so the residual offset after trim is about one hysteresis, 0.6 to 5.6 mV over
+the 60 mismatch samples of the slicer bench. This is still open.
+
+13. Slicer bench pitfalls
+=========================
+
+Three faults of the slicer bench were found and fixed while it was built. An `EXTERNAL` source with
+`DC 0.9` added its DC value to the driven one and put the driver common mode at 1.8 V, so it is
+written with `DC 0`. A residual read from the driver's ramp level ran about 7 mV early because the
+CTLE's low zero is still settling, so the bench reads the summer output at each decision. The
+slicer's memory reaches two decisions back, so zeros and ones after a one overlap by up to 0.57 mV
+at ss, and that overlap is printed as the bench's resolution. The first ss run of 20 samples failed
+4 samples because the switching-point estimate demanded a clean split between zeros and ones.
+
+14. Tap-1 step slow once its selector follows the latch
+=======================================================
+
+With CKID following the DE latch output (3 to 7 ps after it, the replica clock of clkbuf), the
+tap-1 step reached only 54 % at the edge sample at ss, 88 % at tt and 92 % at ff (tap1_loop,
+schematic, TAP1 = +63, 30 mV decisions). While a pair is deselected its common source node floats
+about 0.45 V above its selected level at ss, so once CKID follows the data the DAC current must first
+discharge that node, and the pair just deselected charges its own node from one summer output. That
+current decays over about 300 ps and leaves a slow tail of 10 to 15 % of the step. The attempts at ss
+are listed below, each from tap1_loop at ss.
+
+============================================================  ===============  ==============
+Attempt                                                       Latch at 30 mV   Share at edge
+============================================================  ===============  ==============
+First lane, CKID from an RC about 137 ps after CKI            238 ps           62.8 %
+PMOS regenerating pair 2 to 4 um                              249 ps           57.9 %
+Buffered output stage with a keeper                           275 ps           52.4 %
+Output drivers 6u/8u, tap pairs halved, CKID still early      204 ps           87.7 %
+Replica CKID, tap pairs halved                                                 50.4 %
+Replica latch doubled, selectors halved                                        58.9 %
+Full-width tap pairs at 4 fingers                                              56.9 %
+First-lane summer, stronger drivers, replica CKID (kept)      222 ps           54.4 %
+============================================================  ===============  ==============
+
+The 87.7 % attempt was dropped because CKID led the latch output by 67 ps, so tap-1 presented
+d[k-2] in that gap. Halving the selectors left the tap-1 DAC at -60 mV of headroom at ss. The
+in-loop latch still takes 222 ps at ss against its 170 ps share. Selection that leaves no source
+node floating (gating the tap-pair gates) or a much faster summer are the ways left. The row stays
+open with 54 % at ss as its best figure with a CKID that does not lead the data.
+
+15. CKID replica held by the other phase's reset
+================================================
+
+The first replica CKID rose 430 ps after CKI at ss, because the CKIB replica core's Y node was still
+recovering and held the latch. Four times the slicer's Y precharge in the replica cores (8 um) gave
+a lag of +8 ps.
+
+16. CKIE from an RC
+===================
+
+CKIE taken from an RC less the main path spanned 15 to 95 ps over the crossed corners, inside the
+slicer aperture at ss with bcs passives and past the fastest latch output at mos ff with wcs
+passives. An inverter chain from the pre-driver replaced it and gave 49 to 94 ps over the same
+corners and 44 to 93 ps at ff, tt and ss, outside the 60 to 80 ps of the plan. It stays after the
+slicer aperture (22 to 27 ps of integration) and ahead of the fastest latch output. With CKIE at
+66 ps at ff, tap-2's current moved 58 % of its step around a 150 mV decision, against 18 % with the
+chain.
+
+17. slicer_tb stopped at ff, 125 C, 1.14 V
+==========================================
+
+The slicer deck stopped with "timestep too small" on CK at the crossed corner, because the new gate
+loads conducted from fixed sources. The loads became MOS capacitors.
+
+18. CTLE boost left the channel's tail to two taps
+==================================================
+
+The first CTLE (428 ohm and 1 pF of degeneration, zero near 400 MHz, 4.9 dB of boost) left 0.38 UI
+of crossing spread over every history at tt on the AC pulse of the CTLE scan (make ctle-scan,
+schematic), and the first lane's edge jitter was 0.27 to 0.34 UI. A zero near 220 MHz with a
+DC-to-peak ratio of 4.5 (875 ohm) still left 0.19 UI, because the post-cursors 4 to 12 UI after the
+main cursor, 1.5 to 2 mV each, add about 30 mV at the edge instants where no tap reaches. The
+attempts at tt are listed below (spread over every history on the AC pulse).
+
+==========================================  =============  ==========================
+Degeneration                                Spread (UI)    Note
+==========================================  =============  ==========================
+428 ohm, 1 pF (first CTLE)                  0.380          codes 31 and 27
+616 ohm to 1 kohm, 18u to 30u caps          0.13 to 0.49   zero 200 to 280 MHz
+1.0 to 1.6 kohm, 30u to 42u caps            0.105 best     larger caps over-equalise
+1.78 kohm, 28u                              0.100          0.120 at ss
+2.36 kohm, 25.5u, 48u pair (kept)           0.089          0.101 at ss, 0.096 at ff
+==========================================  =============  ==========================
+
+The kept CTLE has a fitted zero at 122 MHz and poles at 1.1 and 1.9 GHz, -9.6 dB at DC and +4.1 dB
+at 800 MHz at tt (frontend deck, schematic), so its zero lies below the 200 to 280 MHz first
+estimated from the first lane's pulse. On the slice's own step response the model's spread is 0.064,
+0.085 and 0.073 UI over every history at tt, ss and ff. The input pair went from 40 to 48 um because
+ss devices on bcs resistors left the tail 47 mV of headroom at the crossed corner. Referred to the
+line, the CAL offset grew from about 3.9 to about 9 mV (sigma 3.05 mV at the CTLE output over 20 tt
+MOS mismatch seeds), which the trim range of +-61.7 mV at ss covers.
+
+19. Deserialiser bench stalls at ss, -40 C, 1.14 V
+==================================================
+
+At the crossed corner ss, -40 C, 1.14 V the deserialiser bench gave no result. Its operating point
+does not converge by plain Newton iteration and falls back to dynamic gmin stepping, which took 8 to
+10 CPU minutes, and the bench starts two transients, so it pays that twice before any time step. The
+bench stopped at its 45 minute limit. The deserialiser itself had 0 data and 0 edge errors at the
+other three crossed corners. No fix is in place yet. An initial condition or nodeset for the divider
+and flop nodes is the first thing to try.
+
+20. Lane crossings early of the edge clock
+==========================================
+
+The first lane's crossings sat 0.064 to 0.068 UI early of the edge clock on average at tt and ss,
+although the model placed them on it. With the long step record and the offset from a DC run but
+the first CTLE, a lane at tt still put them 0.069 UI early (codes 31 and 33, lane bench, schematic),
+so the short record's offset was not the cause. With the CTLE of entry 18 the mean crossing sits
++0.005, -0.010 and -0.004 UI from the edge clock at tt, ss and ff (lane bench, schematic). The early
+mean came from the channel's tail beyond tap 2, which the edge rule cannot cancel and which skews
+the crossings of the common histories one way. The edge slicers' own delay and their kickback on
+the summer output were not measured apart from it.

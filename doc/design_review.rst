@@ -114,3 +114,114 @@ A second reading of the plan and the specification gave two cases. Both held for
        for the model's tap parameters, with the 90% limit kept.
      - summer layout
      - not built yet
+
+3. Review of the first lane
+===========================
+
+The first transistor lane was measured at tt, ss and ff from a whole sign-off run on a clean clone,
+and the plan was revised (CTLE boost, selector clocks, tap2 supply, the model's jitter figure, the CI
+budget) and read once more by hand. The table below lists those findings with the test or run that
+covers each. L1 to L3, L6 and R1 are serious or worse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The lane counted crossings from 13.6 ns, inside the start-up transient of the driver's idle
+       level, so edge jitter read 0.273, 0.323 and 0.341 UI where crossings from 22 ns on spread
+       0.234, 0.206 and 0.264 UI.
+     - serious
+     - Eye and crossings are measured after a settling preamble taken from the pulse response (the
+       UI after which it stays under 1% of its main cursor).
+     - the lane prints its window with its figures; a measurement test with a start-up transient of
+       known length
+     - run
+   * - L2
+     - Two taps leave the channel's tail. The edge rule left 0.180, 0.174 and 0.226 UI of crossing
+       spread on the lane's own pulse with a 5.2 dB CTLE, over the 0.2 UI row once kickback and
+       tap timing are added.
+     - serious
+     - The CTLE's zero, DC-to-peak ratio and gain at 800 MHz are chosen on the model for at most
+       0.12 UI at every corner. The model prints its crossing spread beside the lane's.
+     - model_edge_jitter_ui and model_edge_jitter_all_ui beside the lane's edge_jitter_ui; blocks
+       prints the CTLE's gain at DC, 400 and 800 MHz and its fitted zero and poles
+     - run, edge_jitter met at tt, ss and ff
+   * - L3
+     - CKID rose 72 ps after CKI at tt against a DE latch output at 139 ps, so tap-1 presented
+       d[k-2] in between (steps of about 50 mV on the summer output).
+     - serious
+     - CKID follows the DE latch output for a 30 mV decision, at most 10 ps after it.
+     - blocks prints CKID minus the latch output at each corner
+     - run, CKID 3 to 7 ps after the latch
+   * - L4
+     - tap2's code logic ran from a divider on the summer outputs, which a code change disturbed for
+       about 9 ns.
+     - moderate
+     - tap2 has a VDD port and its code logic runs from VDD.
+     - the summer bench's CM at codes 0 and +-63
+     - run
+   * - L5
+     - The sign-off run took about 52 minutes on 8 cores and about 250 CPU-minutes, because the
+       block decks solved 127 operating points a tap with gmin stepping.
+     - moderate
+     - Block decks measure only what the model and the rows use, and sweeps are make targets.
+     - .ci/run prints its wall time and the sign-off's summed CPU time
+     - run
+   * - L6
+     - The step record ended about 29 UI after the main cursor with the tail still at 0.5 to 0.7 mV
+       a UI, and the missing tail was read as an offset of -8 mV at tt, which moved the model's
+       phase and codes. The lane's crossings sat 0.064 to 0.068 UI early of the edge clock.
+     - serious
+     - The step record runs until the tail is under 1% of the main cursor, sized from the channel's
+       delay, and a real offset comes from a DC run.
+     - the model prints its offset and phase at each corner; the lane prints its mean crossing phase
+       beside its spread
+     - run, mean crossing within 0.011 UI
+   * - R1
+     - With CKID after the latch output the tap-1 step cannot start before the latch, and at ss the
+       latch alone took 205 ps, so 205 ps plus 100 ps to 90% passed the edge sample at 312.5 ps.
+     - fatal
+     - ss budget of 170 ps for the loaded latch output, 0 to 10 ps to CKID, 100 ps to 90% and 32 ps
+       of margin. The latch outputs drive only the tap pairs, the deserialiser through a buffer.
+     - blocks at ss prints the in-loop latch time at 10, 30 and 150 mV, CKID minus the latch output
+       and tap1_at_edge_pct at every corner
+     - run, tap1_at_edge unmet at tt and ss
+   * - R2
+     - With tap-2 on the opposite phase of a late CKID, tap-2 presented d[k] between the latch
+       output and its select edge, and left 3 to 10 mV of d[k-2] uncancelled at the edge at ss.
+     - moderate
+     - Tap-2 takes its own early select clock CKIE (CKI delayed 60 to 80 ps).
+     - blocks prints tap-2's output between the latch output and its select edge, and its share at
+       CKQ
+     - run
+   * - R3
+     - A statistical eye with noise compared against a noise-free 127-bit lane eye would fail the
+       agreement row for a lane eye under about 105 mV.
+     - moderate
+     - The agreement row compares the model's noise-free PRBS7 eye at the lane's codes and phase;
+       the statistical eye serves the BER estimate only.
+     - model_eye_height_mv against the lane's eye_height_mv (row model_agreement)
+     - run
+   * - R4
+     - One zero gives at most 7.0 dB from DC to 800 MHz with the zero at 400 MHz, so 8 to 11 dB needs
+       the zero near 200 to 280 MHz and a DC-to-peak ratio of 4 to 6.
+     - moderate
+     - The CTLE is stated by its zero, DC-to-peak ratio and gain at 800 MHz, and the ss eye, the
+       in-loop latch time and the CAL offset are checked again at the lower DC gain.
+     - blocks prints the CTLE's gain at DC, 400 and 800 MHz and its fitted zero and poles
+     - run, zero at 96 to 156 MHz
+   * - R5
+     - Three lanes with their preamble at 5.5 CPU-s a bit take 45 to 52 CPU-minutes, a fault aimed at
+       a lane row would add as much again, and a fault on slicer_offset reruns all 60 samples.
+     - moderate
+     - Faults aim at rows of short benches, a slicer sample is kept short, and the lane's seconds a
+       bit are measured again.
+     - .ci/run's printed CPU time; the logic fault reruns the logic bench only
+     - run
