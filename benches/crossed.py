@@ -16,37 +16,18 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lane import BenchError, parse_figures, stage  # noqa: E402
+
 DECKS = ["frontend_tb.sp", "summer_tb.sp", "slicer_tb.sp", "clkbuf_tb.sp", "tap1_loop.sp",
          "deser_tb.sp"]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"\berror\b|\bfailed\b|no such vector|timestep too small|did not bracket", re.I)
 
 
-class BenchError(Exception):
-    pass
-
-
 def prepare(run, deck):
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
-        if not source.is_file():
-            raise BenchError(f"missing {source}")
-        if source.resolve() != (run / name).resolve():
-            shutil.copy(source, run / name)
-
-    init = pathlib.Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
-    (run / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    stage(run)
     shutil.copy(ROOT / "benches" / deck, run / deck)
-
-
-def figures_of(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 def failures_of(text):
@@ -64,7 +45,7 @@ def run_deck(run, deck):
     log = result.stdout + result.stderr
     (run / (deck + ".log")).write_text(log)
 
-    for name, value in figures_of(result.stdout).items():
+    for name, value in parse_figures(result.stdout).items():
         print(f"{name} = {value:.6g}")
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     print(f"ngspice_cpu_s = {cpu:.1f}")
@@ -72,7 +53,7 @@ def run_deck(run, deck):
     bad = failures_of(log)
     if result.returncode != 0:
         bad.insert(0, f"ngspice exit {result.returncode}")
-    if not figures_of(result.stdout):
+    if not parse_figures(result.stdout):
         bad.append(f"{deck} printed no figure")
     return bad
 

@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 from benches import fixture, run_deck  # noqa: E402
+from benches.lane import parse_figures  # noqa: E402
 from model.dfe import Taps  # noqa: E402
 from model.eye import crossing_spread  # noqa: E402
 from model.phase import choose_phase  # noqa: E402
@@ -46,7 +47,6 @@ TAP2_LSB        = 1e-3
 TAP1_AT_EDGE    = 0.9       # the blocks row's floor, not a measured share
 CODE_LIMIT      = 63
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class ScanError(Exception):
@@ -242,15 +242,6 @@ def pulse_from_response(f, h, ui=UI, swing=DRIVER_SWING, edge=DRIVER_EDGE, grid_
 # ----------------------------------------------------------------------------
 # One candidate
 # ----------------------------------------------------------------------------
-
-def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
 
 def evaluate(pulse, taps=None, adapt_ui=ADAPT_UI, record_end=None):
     """Adapt, choose the phase, and measure the crossing spread on one pulse.

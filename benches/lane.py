@@ -60,8 +60,8 @@ def kit_init(pdk_root):
     return path
 
 
-def prepare(run):
-    """Put header, cells, start-up file, top level, channel and decks in the run folder."""
+def stage(run, init_lines=("set num_threads=1",)):
+    """Copy signoff's corner header and leaf netlist into run and write the start-up file."""
     init = kit_init(os.environ.get("PDK_ROOT"))
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
@@ -71,7 +71,13 @@ def prepare(run):
         if source.resolve() != (run / name).resolve():
             shutil.copy(source, run / name)
 
-    (run / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    (run / ".spiceinit").write_text(init.read_text() + "\n" + "\n".join(init_lines) + "\n")
+    return netlist
+
+
+def prepare(run):
+    """Put header, cells, start-up file, top level, channel and decks in the run folder."""
+    stage(run)
     shutil.copy(ROOT / "spice" / "rx_slice.spice", run / "rx_slice.spice")
     shutil.copy(ROOT / "channel" / "channel.spice", run / "channel.spice")
     for deck in ("lane_tb.sp", "step_tb.sp"):

@@ -14,12 +14,12 @@ import os
 import pathlib
 import re
 import resource
-import shutil
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.lane import BenchError, stage  # noqa: E402
 from benches.ngshared import SharedSpice, SpiceError  # noqa: E402
 from model.calibration import OffsetSearch  # noqa: E402
 
@@ -47,10 +47,6 @@ RAMP_SETTLE = 1
 RAMP_HALF = 32e-3
 RAMP_CYCLES = 24
 RAMP_WIDER = 2.5
-
-
-class BenchError(Exception):
-    pass
 
 
 class NotCrossed(BenchError):
@@ -412,15 +408,7 @@ def calibrate(bench, record):
 # ----------------------------------------------------------------------------
 
 def prepare(run):
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
-        if not source.is_file():
-            raise BenchError(f"missing {source}")
-        if source.resolve() != (run / name).resolve():
-            shutil.copy(source, run / name)
-    init = pathlib.Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
-    (run / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\nset norefvalue\nset ng_nomodcheck\n")
+    netlist = stage(run, ("set num_threads=1", "set norefvalue", "set ng_nomodcheck"))
     return netlist.read_text()
 
 

@@ -103,6 +103,28 @@ def converge_index(trace1, trace2):
     return int(np.flatnonzero(away)[-1]) + 1
 
 
+def sample_stream(pulse, ui, phase, bits, noise_sigma=0.0, seed=1, offset=0.0, slicer_offsets=None):
+    """Symbols in whole words and the channel part of the summer output at the data and edge
+    instants, with noise and the offsets of the even and odd data and edge slicers."""
+    a = symbols(bits)
+    words = a.size // WORD_BITS
+    if words < 1:
+        raise ValueError(f"at least {WORD_BITS} bits needed")
+    a = a[:words * WORD_BITS]
+    n = a.size
+
+    rng = np.random.default_rng(seed)
+    data = offset + channel_samples(pulse, ui, phase, a) + noise_sigma * rng.standard_normal(n)
+    edge = offset + channel_samples(pulse, ui, phase + ui / 2, a) + noise_sigma * rng.standard_normal(n)
+    if slicer_offsets is not None:
+        even_data, odd_data, even_edge, odd_edge = slicer_offsets
+        data[0::2] += even_data
+        data[1::2] += odd_data
+        edge[0::2] += even_edge
+        edge[1::2] += odd_edge
+    return a, data, edge
+
+
 def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0), noise_sigma=0.0,
           seed=1, offset=0.0, latency=0, slicer_offsets=None):
     """Sign-sign adaptation of tap-1 and tap-2, bit-true to the logic, words of 16 bits.
@@ -116,23 +138,9 @@ def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0), noise_sigma=0.0
         raise ValueError("dead_zone must be at least 1")
     if latency < 0:
         raise ValueError("latency must not be negative")
-    a = symbols(bits)
+    a, data, edge = sample_stream(pulse, ui, phase, bits, noise_sigma, seed, offset, slicer_offsets)
     words = a.size // WORD_BITS
-    if words < 1:
-        raise ValueError(f"at least {WORD_BITS} bits needed")
-    a = a[:words * WORD_BITS]
     n = a.size
-
-    # channel part of the summer output, data and edge instants
-    rng = np.random.default_rng(seed)
-    data = offset + channel_samples(pulse, ui, phase, a) + noise_sigma * rng.standard_normal(n)
-    edge = offset + channel_samples(pulse, ui, phase + ui / 2, a) + noise_sigma * rng.standard_normal(n)
-    if slicer_offsets is not None:
-        even_data, odd_data, even_edge, odd_edge = slicer_offsets
-        data[0::2] += even_data
-        data[1::2] += odd_data
-        edge[0::2] += even_edge
-        edge[1::2] += odd_edge
     data = data.tolist()
     edge = edge.tolist()
 

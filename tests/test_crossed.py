@@ -33,13 +33,13 @@ def fake_ngspice(folder, monkeypatch, extra="", code=0):
 # ---- figure lines
 def test_figures_read_as_printed():
     text = "tap1_loop_ps = 359.5\nslicer_lsb_mv = -1.5e-1\n  ckid_delay_ps=12\n"
-    assert crossed.figures_of(text) == {"tap1_loop_ps": 359.5, "slicer_lsb_mv": -0.15,
+    assert crossed.parse_figures(text) == {"tap1_loop_ps": 359.5, "slicer_lsb_mv": -0.15,
                                         "ckid_delay_ps": 12.0}
 
 
 def test_garbled_figure_lines_ignored():
     text = "tap1_loop_ps = 3.5.9\nloop = 12 ps\n = 4\ncycle 3 step 0.05 V\n"
-    assert crossed.figures_of(text) == {}
+    assert crossed.parse_figures(text) == {}
 
 
 # ---- failure lines

@@ -6,7 +6,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
 from model.calibration import cal_word
-from model.dfe import WORD_BITS, channel_samples, symbols
+from model.dfe import WORD_BITS, sample_stream
 
 CK200_NS = 5
 STATES   = ("RESET", "CAL", "ADAPT", "RUN", "FAIL")
@@ -135,21 +135,8 @@ class AdaptStream:
 
     def __init__(self, pulse, ui, phase, taps, bits, noise_sigma=0.0, seed=1, offset=0.0,
                  slicer_offsets=None):
-        a = symbols(bits)
+        a, data, edge = sample_stream(pulse, ui, phase, bits, noise_sigma, seed, offset, slicer_offsets)
         self.words = a.size // WORD_BITS
-        if self.words < 1:
-            raise ValueError(f"at least {WORD_BITS} bits needed")
-        a = a[:self.words * WORD_BITS]
-        n = a.size
-        rng = np.random.default_rng(seed)
-        data = offset + channel_samples(pulse, ui, phase, a) + noise_sigma * rng.standard_normal(n)
-        edge = offset + channel_samples(pulse, ui, phase + ui / 2, a) + noise_sigma * rng.standard_normal(n)
-        if slicer_offsets is not None:
-            even_data, odd_data, even_edge, odd_edge = slicer_offsets
-            data[0::2] += even_data
-            data[1::2] += odd_data
-            edge[0::2] += even_edge
-            edge[1::2] += odd_edge
         self.data = data.tolist()
         self.edge = edge.tolist()
         self.taps = taps
