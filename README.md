@@ -67,7 +67,7 @@ The lane's own figures, beside the rows, are given in the following table from t
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | tap codes TAP1 / TAP2 (logic, none saturated) | -30 / -24 | -36 / -7 | -19 / -14 |
-| trim codes DE / DO / EE / EO (logic) | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 0 |
+| trim codes DE / DO / EE / EO (logic) | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 0 |
 | model edge jitter, PRBS7 / every history (UI) | 0.032 / 0.067 | 0.049 / 0.086 | 0.031 / 0.072 |
 | lane mean crossing from the edge clock (UI) | +0.005 | -0.010 | -0.004 |
 | model eye height over PRBS7 (mV, noise-free) | 359 | 277 | 373 |
