@@ -35,9 +35,10 @@ benches/lane.py writes into the run folder.
 
 ## 2. Results
 
-The figures below come from `signoff sim` runs of the lane and slicer benches at tt, ss and ff on
-the circuits, benches, model and logic of commit 2933383 (blocks unchanged since), with schematic
-netlists, since no block is drawn yet. The tap and trim codes come from the SystemVerilog logic
+The figures below come from a whole `.ci/run` on a fresh clone of commit 737fa22 with an empty
+HOME, with schematic netlists, since no block is drawn yet. That run took 26.5 minutes on 8 cores,
+and `signoff run` summed 144 CPU-minutes. `signoff sim` runs of the lane and slicer benches at each
+corner on the same circuits, made while closing the design, gave the same figures. The tap and trim codes come from the SystemVerilog logic
 (rtl/), which calibrates the slicers and adapts the taps in Icarus on the model at each corner;
 the Python rule only scans the phase. The specification's limits are in signoff/lane.limits.toml,
 and rows not met are listed in signoff/pending.
@@ -87,9 +88,8 @@ The BER estimate assumes the slicer noise of the blocks bench (0.46 to 0.58 mV r
 front-end noise and 1 ps rms random jitter, Gaussian, and no other impairment, so it says only that
 the noise-free eye is far larger than that noise. A run of 138 to 142 bits proves no error rate.
 
-The block figures behind the model are given in the following table, from the block decks at
-tt, ss and ff on the same netlists (benches/run_deck.py, schematic; the crossed-corner runs of
-doc/crossed_corners.rst) and the CTLE's frontend deck.
+The block figures behind the model are given in the following table, from the blocks bench of
+the same run (schematic).
 
 | Block figure | tt | ss | ff |
 |---|---|---|---|
@@ -106,7 +106,7 @@ doc/crossed_corners.rst) and the CTLE's frontend deck.
 | CKIE after CKI, worst edge (ps) | 61 | 93 | 44 |
 | tap-2 settled at CKQ (%) | 104 | 26 | 104 |
 | slicer trim range / LSB at 0.80 V (mV) | +-94 / 1.56 | +-62 / 0.98 | +-143 / 2.28 |
-| quadrature error (ps) / worst duty (%) | 0.1 / 50.1 | 0.2 / 50.4 | 0.1 / 50.2 |
+| quadrature error (ps) / duty (%) | 0.1 / 50.1 | 0.2 / 50.4 | 0.1 / 50.2 |
 | summer movement in the slicer window (% of tap step) | 2.7 | 1.4 | 4.0 |
 
 The deserialiser's own bench (`make deser CORNER=...`, schematic) gave 0 data and 0 edge errors over
