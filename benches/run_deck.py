@@ -16,6 +16,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lane import BenchError, kit_init  # noqa: E402
+
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 
 CORNERS = {
@@ -53,17 +57,11 @@ def cells():
     return "\n".join(parts) + "\n"
 
 
-def kit_init():
-    """The kit's ngspice start-up file; exits with a plain message when the kit is missing."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    path = pathlib.Path(pdk_root or "") / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not pdk_root or not path.is_file():
-        sys.exit(f"run_deck.py: the IHP SG13G2 kit was not found under PDK_ROOT ({pdk_root or 'not set'})")
-    return path
-
-
 def prepare(folder, corner, mismatch=False, seed=1):
-    init = kit_init()
+    try:
+        init = kit_init(os.environ.get("PDK_ROOT"))
+    except BenchError as error:
+        sys.exit(f"run_deck.py: {error}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner, mismatch, seed))
     (folder / "cells.spice").write_text(cells())
