@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel plots test lane blocks deser logic summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
+.PHONY: setup channel plots test lane blocks deser logic summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
 
 # ---- set-up
 setup: build/.setup
@@ -20,8 +20,9 @@ channel: build/.setup
 	$(PYTHON) channel/fit_channel.py
 	$(PYTHON) channel/pulse_check.py
 
-plots: build/.setup
+plots: build/.setup summer
 	$(PYTHON) channel/plot_loss.py
+	$(PYTHON) layout/plot_layout.py
 
 # ---- tests of the project's own scripts
 test: build/.setup
@@ -50,6 +51,10 @@ deser: build/.setup
 blocks: build/.setup
 	signoff sim signoff/lane.toml blocks --corner $(CORNER)
 
+# ---- drawn summer, written to build/layout/summer.gds
+summer:
+	$(PYTHON) layout/summer.py
+
 # ---- sweeps outside CI: every tap code, every trim code
 summer-sweep: build/.setup
 	mkdir -p build/sweep
@@ -67,10 +72,10 @@ slicer-dnl: build/.setup
 # ---- block decks at crossed corners, outside CI
 CROSSED ?= ss_cold,ff_hot_low,ff_rwcs,ss_rbcs
 
-crossed: build/.setup
+crossed: build/.setup summer
 	signoff sim benches/crossed.toml frontend summer slicer clkbuf tap1_loop --corner $(CROSSED) -j 1 --out build/crossed/blocks
 
-crossed-deser: build/.setup
+crossed-deser: build/.setup summer
 	signoff sim benches/crossed.toml deser --corner $(CROSSED) -j 1 --out build/crossed/deser
 
 # ---- logic bench around the model, reset test

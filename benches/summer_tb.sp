@@ -76,6 +76,27 @@ XL4    outp outn 0 0 0 0 0 0 0 0 q4p q4n vdd 0 slicer
 CWP    outp   0     12f
 CWN    outn   0     12f
 
+* ---------------------------------------------------------------
+* Replica units for the headroom readings
+* ---------------------------------------------------------------
+* The drawn summer's devices are renumbered, so the tail and DAC
+* headroom is read on a replica of one unit: same gate, source at
+* ground, drain held at the unit's drain by a VCVS.
+ERT    rt     0     xsum.tail 0  1
+XRT    rt     ib_sum  0 0 sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+ERB5   rb5    0     xsum.b5   0  1
+ERB4   rb4    0     xsum.b4   0  1
+ERB3   rb3    0     xsum.b3   0  1
+ERB2   rb2    0     xsum.b2   0  1
+ERB1   rb1    0     xsum.b1   0  1
+ERB0   rb0    0     xsum.b0   0  1
+XRB5   rb5    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRB4   rb4    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRB3   rb3    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRB2   rb2    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRB1   rb1    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRB0   rb0    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
 .control
 set noaskquit
 
@@ -146,32 +167,32 @@ foreach step 1 2 3
       set cmmax = "$&cm"
     end
 
-    * tails, VDS - VDSAT
-    let h = @n.xsum.xmt.nsg13_lv_nmos[vds] - @n.xsum.xmt.nsg13_lv_nmos[vdss]
+    * tails, VDS - VDSAT, summer on its replicas
+    let h = @n.xrt.nsg13_lv_nmos[vds] - @n.xrt.nsg13_lv_nmos[vdss]
     if h lt $hsum
       set hsum = "$&h"
     end
-    let h = @n.xsum.xb5.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb5.xmc.nsg13_lv_nmos[vdss]
+    let h = @n.xrb5.nsg13_lv_nmos[vds] - @n.xrb5.nsg13_lv_nmos[vdss]
     if h lt $hdac1
       set hdac1 = "$&h"
     end
-    let h = @n.xsum.xb4.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb4.xmc.nsg13_lv_nmos[vdss]
+    let h = @n.xrb4.nsg13_lv_nmos[vds] - @n.xrb4.nsg13_lv_nmos[vdss]
     if h lt $hdac1
       set hdac1 = "$&h"
     end
-    let h = @n.xsum.xb3.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb3.xmc.nsg13_lv_nmos[vdss]
+    let h = @n.xrb3.nsg13_lv_nmos[vds] - @n.xrb3.nsg13_lv_nmos[vdss]
     if h lt $hdac1
       set hdac1 = "$&h"
     end
-    let h = @n.xsum.xb2.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb2.xmc.nsg13_lv_nmos[vdss]
+    let h = @n.xrb2.nsg13_lv_nmos[vds] - @n.xrb2.nsg13_lv_nmos[vdss]
     if h lt $hdac1
       set hdac1 = "$&h"
     end
-    let h = @n.xsum.xb1.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb1.xmc.nsg13_lv_nmos[vdss]
+    let h = @n.xrb1.nsg13_lv_nmos[vds] - @n.xrb1.nsg13_lv_nmos[vdss]
     if h lt $hdac1
       set hdac1 = "$&h"
     end
-    let h = @n.xsum.xb0.xmc.nsg13_lv_nmos[vds] - @n.xsum.xb0.xmc.nsg13_lv_nmos[vdss]
+    let h = @n.xrb0.nsg13_lv_nmos[vds] - @n.xrb0.nsg13_lv_nmos[vdss]
     if h lt $hdac1
       set hdac1 = "$&h"
     end

@@ -16,7 +16,8 @@ bench for each block deck. It is kept out of signoff/, so CI does not run it, an
 limits file. Every bench runs benches/crossed.py, which puts signoff's corner header and leaf
 netlist beside one deck, runs it in ngspice and prints the deck's figures. They are compared by
 hand with the architecture's budgets and the specification's limits in this document. Every figure here is from
-schematic netlists with wire loads (no block is drawn).
+schematic netlists with wire loads, run before the summer was drawn. benches/crossed.toml now takes
+the extracted summer, and the crossings have not been run on it.
 
 2. Corners
 ==========

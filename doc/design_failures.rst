@@ -240,3 +240,33 @@ so the short record's offset was not the cause. With the CTLE of entry 18 the me
 mean came from the channel's tail beyond tap 2, which the edge rule cannot cancel and which skews
 the crossings of the common histories one way. The edge slicers' own delay and their kickback on
 the summer output were not measured apart from it.
+
+21. Summer layout: output column shorted to a DAC node
+======================================================
+
+The first drawn summer failed LVS with OUTP holding five extra source and drain terminals and every
+DAC node B0 to B5 unmatched. The output columns had been moved to their mirrored places at x = -2
+and +2 um after the other Metal4 columns were chosen, so the OUTP column landed on the column of a
+DAC node where their spans overlapped. The output pair now takes its two columns first, with two
+column pitches kept clear either side, and every other column is placed around them.
+
+22. Summer layout: dummy fingers seen as devices
+================================================
+
+The dummy fingers at the ends of the input pair and the tap pairs first had their gates tied to the
+substrate tie. LVS then counted them as five extra parallel devices between the pair's source and
+ground, because a device is dropped only when gate, source and drain are one net. Each dummy's gate
+now goes to its own outer strip, which is the pair's source, so the dummy is off and LVS drops it.
+
+23. Summer layout: output wiring four times the estimate
+========================================================
+
+The first clean layout put 79 and 80 fF of wiring on OUTP and OUTN (extraction, capacitance only),
+against the 8 fF wire load that the schematic had carried. Every drain strip rose on its own Metal2
+line to the output tracks at the top of each channel, alongside the risers of the tail and the tap
+sources, and the output tracks ran the width of the DAC switch rows. The pairs now join their
+strips with Metal2 straps across the fingers that meet the output columns directly, the output
+tracks take the lowest level of each channel, the dump halves sit in the middle of their rows, and
+the two outputs share one track level as mirror images each side of the axis. The outputs carry
+36.8 and 37.5 fF (extraction of layout/summer.py, capacitance only); 7.6 and 7.8 fF of that is
+coupling to the tail node inside the input pair.

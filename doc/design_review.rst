@@ -112,8 +112,9 @@ A second reading of the plan and the specification gave two cases. Both held for
        adapt to a code that the model never saw.
      - Once the summer is drawn, the blocks bench takes its extracted netlist for tap1_at_edge and
        for the model's tap parameters, with the 90% limit kept.
-     - summer layout
-     - not built yet
+     - the summer's layout key in signoff/lane.toml, so blocks, slicer and lane simulate the
+       extracted summer at every corner
+     - run
 
 3. Review of the first lane
 ===========================
