@@ -90,12 +90,12 @@ ERB3   rb3    0     xsum.b3   0  1
 ERB2   rb2    0     xsum.b2   0  1
 ERB1   rb1    0     xsum.b1   0  1
 ERB0   rb0    0     xsum.b0   0  1
-XRB5   rb5    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XRB4   rb4    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XRB3   rb3    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XRB2   rb2    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XRB1   rb1    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XRB0   rb0    ib_tap1 0 0 sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRB5   rb5    ib_tap1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRB4   rb4    ib_tap1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRB3   rb3    ib_tap1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRB2   rb2    ib_tap1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRB1   rb1    ib_tap1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRB0   rb0    ib_tap1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
 set noaskquit

@@ -4,10 +4,11 @@
 # ----------------------------------------------------------------------------
 """Draws spice/summer.spice with the kit's device PCells into build/layout/summer.gds.
 
-Devices sit in rows. Every source, drain and gate goes up on Metal2 to its own
-Metal3 track in the channel above its row, and nets that span rows run on Metal4
-columns. The second gate of an interdigitated pair and the tap strips reach Metal4
-directly from below the row. The supplies run down both edges.
+Devices sit in rows. Strips and gates rise on Metal2 to Metal3 tracks in the channel
+above their row, and nets that span rows run on Metal4 columns. The interdigitated
+pairs join their strips with Metal2 straps, which meet the Metal4 columns directly.
+The outputs take columns mirrored about x = 0 and one track level per channel, OUTP
+left of the axis and OUTN right of it.
 """
 import argparse
 import math
@@ -451,7 +452,7 @@ BITS = [  # bit, units, sign switch W, dump half W, code logic PMOS W
     (5, 32, 14.4, 9.6, 2.4), (4, 16, 7.2, 4.8, 1.2), (3, 8, 3.6, 2.4, 0.6),
     (2, 4, 1.8, 1.2, 0.6), (1, 2, 1.0, 0.6, 0.6), (0, 1, 1.0, 0.3, 0.6),
 ]
-UNIT_W = 3.0         # DAC current unit, L = 1u
+UNIT_W = 4.0         # DAC current unit, L = 1u
 GAP = 0.8            # between devices in a row
 
 
@@ -493,8 +494,8 @@ def rows():
     logic_n[1].append(device("nmos", "SB", "TAP1S", "VSS", 0.3))
     logic_p[1].append(device("pmos", "SB", "TAP1S", "VDD", 0.6))
 
-    selectors = [device("nmos", "TPE", "CKID", "TP", 14, 0.13, 7), device("nmos", "TPO", "CKIDB", "TP", 14, 0.13, 7),
-                 device("nmos", "TNO", "CKIDB", "TN", 14, 0.13, 7), device("nmos", "TNE", "CKID", "TN", 14, 0.13, 7)]
+    selectors = [device("nmos", "TPE", "CKID", "TP", 14, 0.13, 2), device("nmos", "TPO", "CKIDB", "TP", 14, 0.13, 2),
+                 device("nmos", "TNO", "CKIDB", "TN", 14, 0.13, 2), device("nmos", "TNE", "CKID", "TN", 14, 0.13, 2)]
     taps = [pair(3.0, 0.13, ("OUTP", "OUTN"), ("DEP", "DEN"), "TPE", 4),
             pair(3.0, 0.13, ("OUTP", "OUTN"), ("DOP", "DON"), "TPO", 4),
             pair(3.0, 0.13, ("OUTP", "OUTN"), ("DON", "DOP"), "TNO", 4),

@@ -151,8 +151,8 @@ XCRB  RB   VSS  cap_cmim w=10u l=10u
 
 XRE   CKI  RA RB YPE YNE VDD VSS clkbuf_core
 XRO   CKIB RA RB YPO YNO VDD VSS clkbuf_core
-XRYE  YPE  YPED VSS rppd w=1u l=2u b=0 m=1                      $ 1 um trims the lag by about 8 ps
-XRYO  YPO  YPOD VSS rppd w=1u l=2u b=0 m=1
+XRYE  YPE  YPED VSS rppd w=1u l=2.25u b=0 m=1                   $ 1 um trims the lag by about 8 ps
+XRYO  YPO  YPOD VSS rppd w=1u l=2.25u b=0 m=1
 XLD   YPED YPOD CKID CKIDB VDD VSS clkbuf_latch
 * the losing side of each core sees the load of a real latch input
 XLX   YNE  YNO DUP  DUN   VDD VSS clkbuf_latch

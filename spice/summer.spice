@@ -41,8 +41,9 @@ XCG   VDG  VSS  cap_cmim w=24u l=24u                             $ 0.9 pF, holds
 * ---------------------------------------------------------------
 * Code logic per bit: NB = !TAP, P = TAP & !S, N = TAP & S, ND = !TAP
 * at VDG. Wide PMOS make each switch close before the other opens.
-* The current sources are W/L 3 for a low VDSAT under the stack.
-XMD   IB_TAP IB_TAP VSS VSS  sg13_lv_nmos w=3u  l=1u    ng=1 m=9  as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 9 units, 11 uA LSB
+* The current sources are W/L 4, so the DAC keeps 50 mV of headroom at
+* ss under the 3u fingers of the drawn tap pairs.
+XMD   IB_TAP IB_TAP VSS VSS  sg13_lv_nmos w=4u  l=1u    ng=1 m=9  as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 9 units, 11 uA LSB
 XMSI  SB   TAP1S VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSJ  SB   TAP1S VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -59,7 +60,7 @@ XMNC5 NM5  NB5   VDD  VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p p
 XMND5 N5   SB     NM5  VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMJN5 ND5  TAP1_5 VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMJP5 ND5  TAP1_5 VDG  VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMC5  B5   IB_TAP VSS  VSS  sg13_lv_nmos w=3u l=1u ng=1 m=32 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMC5  B5   IB_TAP VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 m=32 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMSP5 TP   P5    B5   VSS  sg13_lv_nmos w=14.4u l=0.13u ng=1 as=4.896p ad=4.896p ps=29.48u pd=29.48u
 XMSN5 TN   N5    B5   VSS  sg13_lv_nmos w=14.4u l=0.13u ng=1 as=4.896p ad=4.896p ps=29.48u pd=29.48u
 XMDP5 OUTP ND5   B5   VSS  sg13_lv_nmos w=9.6u l=0.13u ng=2 as=3.264p ad=1.632p ps=20.56u pd=10.28u
@@ -78,7 +79,7 @@ XMNC4 NM4  NB4   VDD  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p p
 XMND4 N4   SB     NM4  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMJN4 ND4  TAP1_4 VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMJP4 ND4  TAP1_4 VDG  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMC4  B4   IB_TAP VSS  VSS  sg13_lv_nmos w=3u l=1u ng=1 m=16 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMC4  B4   IB_TAP VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMSP4 TP   P4    B4   VSS  sg13_lv_nmos w=7.2u l=0.13u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XMSN4 TN   N4    B4   VSS  sg13_lv_nmos w=7.2u l=0.13u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XMDP4 OUTP ND4   B4   VSS  sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.816p ps=10.96u pd=5.48u
@@ -97,7 +98,7 @@ XMNC3 NM3  NB3   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 XMND3 N3   SB     NM3  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMJN3 ND3  TAP1_3 VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMJP3 ND3  TAP1_3 VDG  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMC3  B3   IB_TAP VSS  VSS  sg13_lv_nmos w=3u l=1u ng=1 m=8 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMC3  B3   IB_TAP VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMSP3 TP   P3    B3   VSS  sg13_lv_nmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMSN3 TN   N3    B3   VSS  sg13_lv_nmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMDP3 OUTP ND3   B3   VSS  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.408p ps=6.16u pd=3.08u
@@ -116,7 +117,7 @@ XMNC2 NM2  NB2   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 XMND2 N2   SB     NM2  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMJN2 ND2  TAP1_2 VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMJP2 ND2  TAP1_2 VDG  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMC2  B2   IB_TAP VSS  VSS  sg13_lv_nmos w=3u l=1u ng=1 m=4 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMC2  B2   IB_TAP VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMSP2 TP   P2    B2   VSS  sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XMSN2 TN   N2    B2   VSS  sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XMDP2 OUTP ND2   B2   VSS  sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.204p ps=3.76u pd=1.88u
@@ -135,7 +136,7 @@ XMNC1 NM1  NB1   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 XMND1 N1   SB     NM1  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMJN1 ND1  TAP1_1 VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMJP1 ND1  TAP1_1 VDG  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMC1  B1   IB_TAP VSS  VSS  sg13_lv_nmos w=3u l=1u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMC1  B1   IB_TAP VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMSP1 TP   P1    B1   VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN1 TN   N1    B1   VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDP1 OUTP ND1   B1   VSS  sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.102p ps=2.56u pd=1.28u
@@ -154,7 +155,7 @@ XMNC0 NM0  NB0   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 XMND0 N0   SB     NM0  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMJN0 ND0  TAP1_0 VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMJP0 ND0  TAP1_0 VDG  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMC0  B0   IB_TAP VSS  VSS  sg13_lv_nmos w=3u l=1u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMC0  B0   IB_TAP VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMSP0 TP   P0    B0   VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN0 TN   N0    B0   VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDP0 OUTP ND0   B0   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
@@ -163,10 +164,10 @@ XMDN0 OUTN ND0   B0   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p 
 * Selectors and tap pairs
 * ---------------------------------------------------------------
 * DE pairs while CKID is high
-XMEP  TPE  CKID  TP   VSS  sg13_lv_nmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ low drop, so the DAC keeps its headroom at ss
-XMEN  TNE  CKID  TN   VSS  sg13_lv_nmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XMOP  TPO  CKIDB TP   VSS  sg13_lv_nmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XMON  TNO  CKIDB TN   VSS  sg13_lv_nmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMEP  TPE  CKID  TP   VSS  sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u  $ low drop, so the DAC keeps its headroom at ss
+XMEN  TNE  CKID  TN   VSS  sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
+XMOP  TPO  CKIDB TP   VSS  sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
+XMON  TNO  CKIDB TN   VSS  sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
 
 * tap pairs, driven straight from the slicer latches
 * d = +1 with a positive weight pulls OUTP down.

@@ -10,14 +10,18 @@ method of "A minimum jitter-based adaptive decision feedback equaliser for Gbps 
 2.1, with a dead zone as in its Section 2.3). A NumPy model built from block simulations at each corner
 chooses the data clock phase, and the SystemVerilog logic (gearbox, adaptation with a dead zone,
 offset calibration, training sequencer, PRBS7 checker and registers) trains on that model in Icarus
-and finds the tap and trim codes that the transistor lane runs.
+and finds the tap and trim codes that the transistor lane runs. The summer with its tap-1 generator is
+drawn by layout/summer.py, a klayout.db script on the kit's device PCells. signoff/summer.toml holds
+it to zero DRC errors, an LVS match and its tap-1 settling, and its extracted netlist (capacitance
+only) takes the schematic's place in every bench of signoff/lane.toml at every corner. The other
+blocks are simulated as schematics with estimated wire loads.
 
 ## 1. Block diagram
 
 ```
 bench driver 800 mVppd, 50 ohm a side, 80 ps edges
   -> far pad 200 fF -> channel (trace, 2 vias, connector, 14.0 dB at 800 MHz, one line a side)
-  -> pad_esd -> term 2 x 50 ohm -> ctle (CAL switches) -> summer + tap-1 generator | tap2
+  -> pad_esd -> term 2 x 50 ohm -> ctle (CAL switches) -> summer + tap-1 generator (drawn) | tap2
   -> slicer x4 (DE on CKI, DO on CKIB, EE on CKQ, EO on CKQB, each with a signed trim DAC)
   -> slicebuf x4 -> deser 1:8 -> D[7:0], E[7:0] launched on the falling edge of CK200
   -> rx_logic (rtl/): gearbox 2:1, dfe_adapt, offset_cal, train_seq, prbs7_chk, regs on CK100
@@ -27,7 +31,8 @@ clkbuf: 800 MHz I/Q bench clocks -> CKI, CKIB, CKQ, CKQB; CKID from a replica of
 ```
 
 Each leaf block is one hand-written SPICE file in spice/, with the reasons for its sizes beside the
-devices, and spice/rx_slice.spice wires them. The channel is a scikit-rf model in channel/, fitted for
+devices, and spice/rx_slice.spice wires them. layout/summer.py draws spice/summer.spice into
+build/layout/summer.gds (`make summer`), which is never committed. The channel is a scikit-rf model in channel/, fitted for
 SPICE. The model is in model/, the lane's measurement code in measure/, the logic in rtl/ with its
 cocotb benches in verif/, and the benches in benches/. The lane and step decks (benches/lane_tb.sp,
 benches/step_tb.sp) are plain ngspice decks that include the stimulus, clock and code files that
@@ -116,8 +121,10 @@ these. It runs outside CI because it takes 10 to 16 minutes a corner.
 ## 3. Tools and set-up
 
 The project needs the `signoff` command of this machine, ngspice 45 with its shared library
-(libngspice), Icarus Verilog 13, Yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT, Python
-3.11 and GNU make; cocotb comes from PyPI with the other packages of requirements.txt. `signoff` is
+(libngspice), Icarus Verilog 13, Yosys with read_slang, KLayout's Python modules (klayout.db for the
+layout script, klayout.lay for its plot), the IHP SG13G2 kit under PDK_ROOT with its KLayout PCell
+library, Python 3.11 and GNU make; cocotb comes from PyPI with the other packages of
+requirements.txt. `signoff` is
 the project's sign-off. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF
 OPEN means that every failure is on the pending list.
 
@@ -128,6 +135,7 @@ The main commands are given in the following table (each installs the Python pac
 | `make lane` | main job: block decks, model, logic and the transistor lane at tt, printing every figure |
 | `make test` | the tests of the project's own scripts (pytest) |
 | `make logic` | the logic's self-checking bench around the model and its reset test |
+| `make summer` | draws the summer and tap-1 generator into build/layout/summer.gds |
 | `make signoff` | every configuration in signoff/, whole |
 
 `make lane` (or `make lane CORNER=ss`) runs the lane bench of signoff/lane.toml at one corner
@@ -142,12 +150,14 @@ not hold the kit, the bench stops with the message that the IHP SG13G2 kit was n
 PDK_ROOT.
 
 Further targets are `make channel` (regenerates the Touchstone file and its SPICE fit and checks the
-fit), `make blocks CORNER=ss`, `make deser CORNER=ss`, `make plots`, and the sweeps outside CI:
+fit), `make blocks CORNER=ss`, `make deser CORNER=ss`, `make plots` (the channel loss and the summer
+layout, doc/img/summer_layout.png, drawn by layout/plot_layout.py from the script's GDS), and the
+sweeps outside CI:
 `make summer-sweep` (every tap code), `make slicer-dnl` (every trim code), `make ctle-scan` (the
 CTLE's degeneration against the model's crossing spread) and `make crossed` and `make
 crossed-deser` (block decks at crossed corners). CI (.ci/run) installs what it uses, regenerates
-the channel, runs `make test` and then `signoff run` on each configuration, and prints
-signoff/pending, its own wall time and the summed CPU time of the sign-off.
+the channel, draws the summer, runs `make test` and then `signoff run` on each configuration side by
+side, and prints signoff/pending, its own wall time and the summed CPU time of the sign-off.
 
 ## 4. Documents
 
