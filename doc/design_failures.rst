@@ -267,9 +267,9 @@ line to the output tracks at the top of each channel, alongside the risers of th
 sources, and the output tracks ran the width of the DAC switch rows. The pairs now join their
 strips with Metal2 straps across the fingers that meet the output columns directly, the output
 tracks take the lowest level of each channel, the dump halves sit in the middle of their rows, and
-the two outputs share one track level as mirror images each side of the axis. The outputs carry
-36.8 and 37.5 fF (extraction of layout/summer.py, capacitance only); 7.6 and 7.8 fF of that is
-coupling to the tail node inside the input pair.
+the two outputs share one track level as mirror images each side of the axis. With the fingers of
+entry 26 the outputs carry 38.0 and 38.4 fF (extraction of layout/summer.py, capacitance only), of
+which 7.3 and 7.5 fF is coupling to the tail node inside the input pair.
 
 24. Tap-1 DAC headroom lost to the drawn fingers
 ================================================
@@ -292,3 +292,15 @@ and CKID rose up to 0.8 ps ahead of it at tt (blocks bench). The rppd in each Y 
 replica in clkbuf went from 2 to 2.25 um, about 2 ps more delay, and CKID now follows the latch
 output for a 30 mV decision by 1.1 to 2.7 ps at tt, 4.0 to 5.3 ps at ss and 1.9 to 3.1 ps at ff
 (blocks bench, extracted summer).
+
+26. CI over its budget with the extracted summer
+================================================
+
+The first whole CI run with the extracted summer took 32.5 minutes on 8 cores, and `signoff run`
+summed 216.1 CPU-minutes, against 30 minutes and 200 CPU-minutes (a fresh clone of commit c842d3c).
+Extraction writes every drawn finger as a device of its own, so the summer went from 129 instances
+to 318, with 871 coupling capacitors. A slicer mismatch sample took 69 CPU-s against 45 on the
+schematic, and a lane bit 5.1 instead of 3.7 at tt. The summer is now drawn with fewer, wider
+fingers where matching allows it: two DAC units a finger, the tail in twelve 20 um fingers, the
+input pair in eight 7.5 um units, and the DAC switches in fingers of up to 4.8 um. That leaves 230
+devices, and a slicer sample takes 53 CPU-s. The tap pairs keep their 3 um fingers.

@@ -452,20 +452,23 @@ BITS = [  # bit, units, sign switch W, dump half W, code logic PMOS W
     (5, 32, 14.4, 9.6, 2.4), (4, 16, 7.2, 4.8, 1.2), (3, 8, 3.6, 2.4, 0.6),
     (2, 4, 1.8, 1.2, 0.6), (1, 2, 1.0, 0.6, 0.6), (0, 1, 1.0, 0.3, 0.6),
 ]
-UNIT_W = 4.0         # DAC current unit, L = 1u
+UNIT_W = 4.0         # DAC current unit, L = 1u, drawn two units a finger
 GAP = 0.8            # between devices in a row
 
 
 def switch(drain, gate, source, width):
-    fingers = max(1, math.ceil(width / 2.4 - 1e-6))
+    fingers = max(1, math.ceil(width / 4.8 - 1e-6))
     return device("nmos", drain, gate, source, width, 0.13, fingers)
 
 
 def rows():
-    dac_a = [device("nmos", "B5", "IB_TAP", "VSS", 16 * UNIT_W, 1.0, 16),
-             device("nmos", "IB_TAP", "IB_TAP", "VSS", 9 * UNIT_W, 1.0, 9),
-             device("nmos", "B5", "IB_TAP", "VSS", 16 * UNIT_W, 1.0, 16)]
-    dac_b = [device("nmos", f"B{bit}", "IB_TAP", "VSS", units * UNIT_W, 1.0, units)
+    # Each finger carries two units, so the extracted netlist stays small; the odd unit of
+    # the mirror and bit 0 are single fingers of one unit.
+    dac_a = [device("nmos", "B5", "IB_TAP", "VSS", 16 * UNIT_W, 1.0, 8),
+             device("nmos", "IB_TAP", "IB_TAP", "VSS", 8 * UNIT_W, 1.0, 4),
+             device("nmos", "IB_TAP", "IB_TAP", "VSS", UNIT_W, 1.0, 1),
+             device("nmos", "B5", "IB_TAP", "VSS", 16 * UNIT_W, 1.0, 8)]
+    dac_b = [device("nmos", f"B{bit}", "IB_TAP", "VSS", units * UNIT_W, 1.0, max(1, units // 2))
              for bit, units, *_ in BITS[1:]]
     # sign switches outside, dump halves in the middle, so the output tracks stay short
     switches = [([], [], []), ([], [], [])]
@@ -500,9 +503,9 @@ def rows():
             pair(3.0, 0.13, ("OUTP", "OUTN"), ("DOP", "DON"), "TPO", 4),
             pair(3.0, 0.13, ("OUTP", "OUTN"), ("DON", "DOP"), "TNO", 4),
             pair(3.0, 0.13, ("OUTP", "OUTN"), ("DEN", "DEP"), "TNE", 4)]
-    inputs = [pair(5.0, 0.13, ("OUTN", "OUTP"), ("INP", "INN"), "TAIL", 12)]
-    tail = [device("nmos", "IB_SUM", "IB_SUM", "VSS", 12, 0.5, 2),
-            device("nmos", "TAIL", "IB_SUM", "VSS", 240, 0.5, 40)]
+    inputs = [pair(7.5, 0.13, ("OUTN", "OUTP"), ("INP", "INN"), "TAIL", 8)]
+    tail = [device("nmos", "IB_SUM", "IB_SUM", "VSS", 12, 0.5, 1),
+            device("nmos", "TAIL", "IB_SUM", "VSS", 240, 0.5, 12)]
     loads = [Resistor("VDD", "VDG", 1.0, 9.0), Resistor("VDG", "RG1", 1.0, 9.5),
              Resistor("RG1", "RG2", 1.0, 9.5), Resistor("VDD", "OUTP", 6.0, 4.7),
              Resistor("VDD", "OUTN", 6.0, 4.7), Resistor("RG2", "RG3", 1.0, 9.5),
@@ -551,7 +554,8 @@ def decoupling(drawing, x, y, size=24.0):
     """VDG's MIM capacitor over the bottom rows: the Metal5 plate meets the left VSS column,
     the top plate runs out on TopMetal1 to a Metal5 island over VDG's column."""
     drawing.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
-    island = x + size + 0.6 + 0.8
+    # VDG's column stays clear of the output columns and the tap pairs' gate columns
+    island = max(x + size + 0.6 + 0.8, 4.6)
     middle = y + size / 2
     drawing.box("m5", island, middle - 0.6, island + 1.6, middle + 0.6)
     drawing.box("tv1", island + 0.59, middle - 0.21, island + 1.01, middle + 0.21)

@@ -34,7 +34,7 @@ def test_device_strips_alternate():
     assert odd.strips[-1] == "IB_TAP" and len(odd.strips) == 10
 
 
-@pytest.mark.parametrize("width, fingers", [(14.4, 6), (9.6, 4), (7.2, 3), (3.6, 2), (2.4, 1), (0.3, 1)])
+@pytest.mark.parametrize("width, fingers", [(14.4, 3), (9.6, 2), (7.2, 2), (4.8, 1), (3.6, 1), (0.3, 1)])
 def test_switch_fingers(width, fingers):
     array = summer.switch("TP", "P5", "B5", width)
     assert len(array.gates) == fingers
