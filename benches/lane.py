@@ -60,6 +60,15 @@ def kit_init(pdk_root):
     return path
 
 
+def yield_to_lanes(step=5):
+    """Lower this bench's priority below the lane benches.
+
+    Every bench of a corner starts at once, and the lane's long single-thread transient sets
+    the sign-off's wall time, so the shorter benches give way to it. CPU time is not changed.
+    """
+    os.nice(step)
+
+
 def stage(run, init_lines=("set num_threads=1",)):
     """Copy signoff's corner header and leaf netlist into run and write the start-up file."""
     init = kit_init(os.environ.get("PDK_ROOT"))
@@ -250,6 +259,8 @@ def main(argv=None):
             print_figures(args.run)
             return 0
 
+        if args.bench == "blocks":
+            yield_to_lanes()
         run = pathlib.Path(os.environ["SIGNOFF_DIR"])
         corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"])}
         prepare(run)

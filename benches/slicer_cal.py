@@ -19,7 +19,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.lane import BenchError, stage  # noqa: E402
+from benches.lane import BenchError, stage, yield_to_lanes  # noqa: E402
 from benches.ngshared import SharedSpice, SpiceError  # noqa: E402
 from model.calibration import OffsetSearch  # noqa: E402
 
@@ -439,6 +439,7 @@ def simulate(run, netlist_text, vdd, procedure, stop):
 
 
 def main():
+    yield_to_lanes(10)
     run = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:

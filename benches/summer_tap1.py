@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
 from measure.error import as_time, as_vector  # noqa: E402
-from benches.lane import BenchError, emit, ngspice, stage  # noqa: E402
+from benches.lane import BenchError, emit, ngspice, stage, yield_to_lanes  # noqa: E402
 
 NEIGHBOURS = ["bias", "clkbuf", "slicer", "slicebuf", "tap2"]
 NEIGHBOURS_FILE = "neighbours.spice"
@@ -194,6 +194,7 @@ def tap1_figures(wave, steps=STEPS):
 # ----------------------------------------------------------------------------
 
 def main():
+    yield_to_lanes()
     try:
         run = prepare(os.environ)
         _, cpu = ngspice(run, DECK)
