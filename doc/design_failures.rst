@@ -301,6 +301,9 @@ summed 216.1 CPU-minutes, against 30 minutes and 200 CPU-minutes (a fresh clone 
 Extraction writes every drawn finger as a device of its own, so the summer went from 129 instances
 to 318, with 871 coupling capacitors. A slicer mismatch sample took 69 CPU-s against 45 on the
 schematic, and a lane bit 5.1 instead of 3.7 at tt. The summer is now drawn with fewer, wider
-fingers where matching allows it: two DAC units a finger, the tail in twelve 20 um fingers, the
-input pair in eight 7.5 um units, and the DAC switches in fingers of up to 4.8 um. That leaves 230
-devices, and a slicer sample takes 53 CPU-s. The tap pairs keep their 3 um fingers.
+fingers where matching allows it: two DAC units a finger, the tail in twenty 12 um fingers like its
+mirror's one, the input pair in eight 7.5 um units, and the DAC switches in fingers of up to 4.8 um.
+That leaves 238 devices. The tap pairs keep their 3 um fingers. A first cut drew the tail in twelve
+20 um fingers against the mirror's single 12 um finger, and the narrow-width difference raised the
+tail current, so the summer's output common mode fell from 0.88 to 0.85 V at tt (blocks bench, CI
+run of commit eff3595). The tail and its mirror now have equal fingers.
