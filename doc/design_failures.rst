@@ -280,7 +280,7 @@ every device into its drawn fingers, and the narrow fingers raise the threshold:
 schematic with the drawn finger counts, the selectors' seven 2 um fingers cost 15 mV and the tap
 pairs' 3 um fingers 9 mV. The selectors are now drawn as two 7 um fingers, and the DAC units went
 from W/L 3 to W/L 4 in schematic and layout, the mirror with them, so the LSB is unchanged. The
-units keep 56.6 mV at ss (blocks bench, extracted summer). The tap pairs keep their 3 um fingers,
+units keep 57.5 mV at ss (blocks bench, extracted summer, CI run of commit eff3595). The tap pairs keep their 3 um fingers,
 which their common-centroid order needs at 12 um a side.
 
 25. CKID ahead of the latch with the drawn tap pairs
@@ -290,8 +290,8 @@ On the extracted summer the tap pairs' gates and their wiring load each data lat
 8.1 fF against the 3 fF that the schematic estimated, so the DE latch output came 1 to 2 ps later
 and CKID rose up to 0.8 ps ahead of it at tt (blocks bench). The rppd in each Y line of the CKID
 replica in clkbuf went from 2 to 2.25 um, about 2 ps more delay, and CKID now follows the latch
-output for a 30 mV decision by 1.1 to 2.7 ps at tt, 4.0 to 5.3 ps at ss and 1.9 to 3.1 ps at ff
-(blocks bench, extracted summer).
+output for a 30 mV decision by 1.1 to 2.7 ps at tt, 4.0 to 5.2 ps at ss and 1.9 to 3.1 ps at ff
+(blocks bench, extracted summer, CI run of commit eff3595).
 
 26. CI over its budget with the extracted summer
 ================================================

@@ -40,83 +40,116 @@ benches/lane.py writes into the run folder.
 
 ## 2. Results
 
-The figures below come from a whole `.ci/run` on a fresh clone of commit 737fa22 with an empty
-HOME, with schematic netlists, since no block is drawn yet. That run took 26.5 minutes on 8 cores,
-and `signoff run` summed 144 CPU-minutes. `signoff sim` runs of the lane and slicer benches at each
-corner on the same circuits, made while closing the design, gave the same figures. The tap and trim codes come from the SystemVerilog logic
+The figures below come from a whole `.ci/run` on a fresh clone of commit 67e1b49 with an empty
+HOME. The summer and tap-1 generator are simulated from their extracted layout (capacitance only),
+every other block from its schematic with wire loads. That run took 25.8 minutes on 8 cores, and
+`signoff run` summed 193.6 CPU-minutes. The tap and trim codes come from the SystemVerilog logic
 (rtl/), which calibrates the slicers and adapts the taps in Icarus on the model at each corner;
-the Python rule only scans the phase. The specification's limits are in signoff/lane.limits.toml,
-and rows not met are listed in signoff/pending.
+the Python rule only scans the phase. The specification's limits are in signoff/lane.limits.toml
+and signoff/summer.limits.toml, and rows not met are listed in signoff/pending.
 
 The lane sends PRBS7 through pads and channel. Eye and crossings are measured after a settling
-preamble, the UI after which the slice's pulse response stays under 1 % of its main cursor (20 UI
-at tt, 4 at ss, 8 at ff), and the bits are compared from a start set by the channel's delay and the
+preamble, the UI after which the slice's pulse response stays under 1 % of its main cursor (6 UI
+at tt, 4 at ss, 7 at ff), and the bits are compared from a start set by the channel's delay and the
 deserialiser latency measured in the run. The binding rows are given in the following table.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| prbs_errors (bits) | 0 | 0 | 0 | 0 | lane, schematic |
-| prbs_bits (bits) | >= 127 | 138 | 138 | 142 | lane, schematic |
-| eye_height_mv | >= 60 | 351 | 299 | 357 | lane, schematic |
-| eye_width_ui | >= 0.45 (stretch 0.55) | 0.96 | 0.82 | 0.95 | lane, schematic |
-| edge_jitter_ui | <= 0.2 | 0.068 | 0.192 | 0.091 | lane, schematic |
-| energy_pj_per_bit | <= 10 at tt | 7.0 | 5.7 | 8.5 | lane, schematic |
-| model_eye_error_pct | <= 20 | 2.3 | 7.3 | 4.5 | model against lane |
-| offset_after_trim_mv, worst of 20 samples | <= 10 | 3.98 | 4.57 | 5.63 | slicer bench, schematic |
-| tap1_loop_ps | <= 625 | 314 | 402 | 283 | blocks, schematic |
-| tap1_at_edge_pct | >= 90 | 88 | 54 | 92 | blocks, schematic (not met) |
-| tap_converge_ui | <= 65,536 | 4,128 | 29,120 | 2,544 | logic on the model |
-| model_log10_ber (stretch) | <= -12 | -4,561 | -2,458 | -4,982 | model estimate |
+| prbs_errors (bits) | 0 | 0 | 0 | 0 | lane, extracted summer |
+| prbs_bits (bits) | >= 127 | 144 | 138 | 143 | lane, extracted summer |
+| eye_height_mv | >= 60 | 358 | 329 | 405 | lane, extracted summer |
+| eye_width_ui | >= 0.45 (stretch 0.55) | 0.95 | 0.84 | 0.94 | lane, extracted summer |
+| edge_jitter_ui | <= 0.2 | 0.073 | 0.181 | 0.094 | lane, extracted summer |
+| energy_pj_per_bit | <= 10 at tt | 7.2 | 5.9 | 8.9 | lane, extracted summer |
+| model_eye_error_pct | <= 20 | 4.2 | 6.4 | 4.3 | model against lane |
+| offset_after_trim_mv, worst of 20 samples | <= 10 | 4.31 | 4.87 | 5.78 | slicer bench, extracted summer |
+| tap1_loop_ps | <= 625 | 332 | 419 | 294 | blocks, extracted summer |
+| tap1_at_edge_pct | >= 90 | 85.7 | 50.9 | 91.5 | blocks, extracted summer (not met) |
+| tap_converge_ui | <= 65,536 | 4,624 | 24,160 | 2,656 | logic on the model |
+| model_log10_ber (stretch) | <= -12 | -4,814 | -3,042 | -6,382 | model estimate |
+| tap1_settle_ps (summer alone) | <= 250 | 211 | 217 | 187 | summer_tap1, extracted summer |
 
 The lane's own figures, beside the rows, are given in the following table from the same runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tap codes TAP1 / TAP2 (logic, none saturated) | -30 / -24 | -36 / -7 | -19 / -14 |
+| tap codes TAP1 / TAP2 (logic, none saturated) | -40 / -21 | -37 / -8 | -18 / -15 |
 | trim codes DE / DO / EE / EO (logic) | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 0 |
-| model edge jitter, PRBS7 / every history (UI) | 0.032 / 0.067 | 0.049 / 0.086 | 0.031 / 0.072 |
-| lane mean crossing from the edge clock (UI) | +0.005 | -0.010 | -0.004 |
-| model eye height over PRBS7 (mV, noise-free) | 359 | 277 | 373 |
-| bits sent / compared | 175 / 138 | 159 / 138 | 163 / 142 |
+| model edge jitter, PRBS7 / every history (UI) | 0.033 / 0.070 | 0.052 / 0.085 | 0.031 / 0.073 |
+| lane mean crossing from the edge clock (UI) | +0.009 | -0.008 | -0.007 |
+| model eye height over PRBS7 (mV, noise-free) | 373 | 308 | 422 |
+| bits sent / compared | 161 / 144 | 159 / 138 | 162 / 143 |
 | deserialiser latency measured (UI) | 10.3 | 10.9 | 10.0 |
-| edge bits checked against the summer output / disagreeing | 77 / 6 | 96 / 0 | 85 / 2 |
-| lane deck CPU seconds a bit | 3.7 | 3.2 | 4.6 |
+| edge bits checked against the summer output / disagreeing | 92 / 10 | 97 / 0 | 88 / 2 |
+| lane deck CPU seconds a bit | 4.6 | 4.8 | 5.8 |
 
 The model's crossing spread counts the channel's ISI with tap-1 at its settled share at the edge.
-The lane adds the circuit effects, chiefly the tap-1 step that is only 54 % settled at the edge
-sample at ss, so the lane's 0.192 UI at ss is 0.14 UI above the model's PRBS7 figure. The edge-bit
+The lane adds the circuit effects, chiefly the tap-1 step that is only 51 % settled at the edge
+sample at ss, so the lane's 0.181 UI at ss is 0.13 UI above the model's PRBS7 figure. The edge-bit
 check compares each edge sample with the sign of the summer output at the nominal edge instant, 20
 mV or more from threshold. Disagreements at tt and ff sit on transitions whose crossing falls within
 the edge slicer's own sampling delay of that instant. No row judges that check.
 
-The BER estimate assumes the slicer noise of the blocks bench (0.46 to 0.58 mV rms) with 1 mV rms of
-front-end noise and 1 ps rms random jitter, Gaussian, and no other impairment, so it says only that
-the noise-free eye is far larger than that noise. A run of 138 to 142 bits proves no error rate.
+The BER estimate assumes the slicer noise of the blocks bench with 1 mV rms of front-end noise and
+1 ps rms random jitter, Gaussian, and no other impairment, so it says only that the noise-free eye
+is far larger than that noise. A run of 138 to 144 bits proves no error rate.
 
 The block figures behind the model are given in the following table, from the blocks bench of
-the same run (schematic).
+the same run (summer extracted, the other blocks schematic).
 
 | Block figure | tt | ss | ff |
 |---|---|---|---|
 | pad capacitance at 1 GHz (fF) | 202 | 218 | 185 |
 | termination (ohm differential) | 99.6 | 105.8 | 93.6 |
-| CTLE gain at DC / 400 MHz / 800 MHz (dB) | -9.6 / +0.2 / +4.1 | -10.2 / +1.1 / +4.2 | -9.2 / -0.9 / +3.4 |
-| CTLE fitted zero / poles (MHz) | 122 / 1110, 1876 | 96 / 804, 1801 | 156 / 1487, 2000 |
-| CTLE and summer output CM (V) | 0.89 / 0.88 | 0.85 / 0.84 | 0.93 / 0.91 |
-| summer gain / bandwidth (GHz) | 1.87 / 4.5 | 1.63 / 4.2 | 2.05 / 4.8 |
-| summer tail headroom VDS - VDSAT (mV) | 108 | 75 | 135 |
-| TAP1 / TAP2 LSB (mV) | 2.04 / 1.03 | 1.85 / 0.93 | 2.26 / 1.15 |
-| in-loop DE latch output at 10 / 30 / 150 mV (ps) | 192 / 164 / 130 | 279 / 222 / 170 | 140 / 124 / 100 |
-| CKID after the DE latch output, 30 mV (ps) | 2.6 to 3.4 | 6.2 to 7.3 | 2.5 to 3.0 |
+| CTLE gain at DC / 400 MHz / 800 MHz (dB) | -9.6 / +0.2 / +4.1 | -10.2 / +1.0 / +4.2 | -9.1 / -0.9 / +3.4 |
+| CTLE fitted zero / poles (MHz) | 122 / 1061, 2028 | 96 / 777, 1915 | 156 / 1393, 2228 |
+| CTLE and summer output CM (V) | 0.89 / 0.85 | 0.85 / 0.81 | 0.93 / 0.87 |
+| summer gain / bandwidth (GHz) | 2.06 / 3.90 | 1.77 / 3.59 | 2.27 / 4.24 |
+| summer tail / tap-1 DAC headroom VDS - VDSAT (mV) | 103 / 152 | 72 / 57 | 130 / 226 |
+| TAP1 / TAP2 LSB (mV) | 2.06 / 1.01 | 1.87 / 0.92 | 2.29 / 1.13 |
+| in-loop DE latch output at 10 / 30 / 150 mV (ps) | 193 / 165 / 131 | 286 / 224 / 172 | 141 / 125 / 101 |
+| CKID after the DE latch output, 30 mV (ps) | 1.1 to 2.7 | 4.0 to 5.2 | 1.9 to 3.1 |
 | CKIE after CKI, worst edge (ps) | 61 | 93 | 44 |
-| tap-2 settled at CKQ (%) | 104 | 26 | 104 |
-| slicer trim range / LSB at 0.80 V (mV) | +-94 / 1.56 | +-62 / 0.98 | +-143 / 2.28 |
+| tap-2 settled at CKQ (%) | 101 | 23 | 103 |
+| slicer trim range / LSB at 0.80 V (mV) | +-98 / 1.56 | +-62 / 0.98 | +-143 / 2.28 |
 | quadrature error (ps) / duty (%) | 0.1 / 50.1 | 0.2 / 50.4 | 0.1 / 50.2 |
-| summer movement in the slicer window (% of tap step) | 2.7 | 1.4 | 4.0 |
+| summer movement in the slicer window (% of tap step) | 2.2 | 1.1 | 3.3 |
 
 The deserialiser's own bench (`make deser CORNER=...`, schematic) gave 0 data and 0 edge errors over
 16 words at tt, ss and ff on the first lane's blocks, and at three of the four crossed corners on
 these. It runs outside CI because it takes 10 to 16 minutes a corner.
+
+### 2.1 Drawn summer
+
+layout/summer.py places the kit's device PCells in rows at coordinates computed in the script and
+wires them with its own few lines: strips and gates rise on Metal2 to Metal3 tracks above their
+row, and nets that span rows run on Metal4 columns, with the supplies down both edges. The input
+pair and the four tap pairs are interdigitated A B B A with a dummy finger at each end whose gate
+sits on the pair's source. OUTP and OUTN take Metal4 columns mirrored about the cell's axis and one
+track level in each channel, OUTP left of the axis and OUTN right of it. The dump-gate divider and
+its 0.9 pF MIM capacitor are drawn in the cell, the capacitor over the code logic. The tail's
+twelve 20 um fingers do not match its mirror's single 12 um finger, which raises the tail current and
+puts the summer output CM at 0.85 V at tt and 0.81 V at ss. That is open in signoff/pending
+(summer_tail_mirror). The figures of signoff/summer.toml in the same run are given in the following
+table.
+
+| Figure | Value |
+|---|---|
+| DRC, the kit's KLayout deck | zero errors (check pass) |
+| LVS against spice/summer.spice | match (check pass) |
+| area (um2) | 10243 |
+| extracted devices / capacitors | 230 / 879 |
+| wiring on OUTP / OUTN (fF) | 38.0 / 38.4 |
+| wiring on DEP / DEN / DOP / DON (fF) | 8.1 / 7.3 / 5.0 / 6.4 |
+| tap1_settle_ps at tt / ss / ff (limit 250) | 211 / 217 / 187 |
+| layout fault summer_tap_drains | caught: LVS finds OUTP shorted to OUTN (faults check pass) |
+
+The summer_tap1 bench drives the tap pairs from two data slicers clocked through clkbuf, loads the
+outputs with tap2 and four slicers and the lane's wire capacitors, and times each tap-1 step from
+the latch output's mid-swing crossing to the last exit of the summer output from the 10 % band
+about its final value, over DE and DO selections and 30 and 150 mV decisions. The worst case is a
+150 mV decision, after which CKID rises 58 ps after the faster latch output at ss.
+doc/img/summer_layout.png is drawn by layout/plot_layout.py from the script's GDS.
 
 ## 3. Tools and set-up
 
@@ -145,7 +178,7 @@ that the bench wrote to build/lane-CORNER/spec/lane/CORNER/figures.txt, the tap 
 them, because `signoff sim` lists only part of them. `signoff sim` exits 1 when any row that it
 prints misses its limit, a pending row included, since only `signoff run` reads signoff/pending. A
 run that misses a pending row therefore ends with all its figures, a line naming the exit, and
-`make: *** [...] Error 1`. A lane run at one corner takes about 20 CPU-minutes. When PDK_ROOT does
+`make: *** [...] Error 1`. A lane run at one corner takes about 25 CPU-minutes. When PDK_ROOT does
 not hold the kit, the bench stops with the message that the IHP SG13G2 kit was not found under
 PDK_ROOT.
 
