@@ -41,8 +41,8 @@ def load_kit():
 # ----------------------------------------------------------------------------
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
-    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0),
+    "tv1": (125, 0), "tm1": (126, 0),
     "m3pin": (30, 2), "m3text": (30, 25), "m4pin": (50, 2), "m4text": (50, 25),
 }
 
@@ -154,12 +154,13 @@ class Array:
                 drawing.via("Metal1", "Metal2", sx, levels[net])
             pins += [Pin(net, "strap", strip_x[0] - 0.145, level, strip_x[-1] + 0.145)
                      for net, level in levels.items()]
-        via_y = top - 0.16 if self.finger_w >= 0.5 else y + self.finger_w / 2
-        for sx, net in zip(strip_x if not self.straps else [], self.strips):
-            if self.finger_w < 0.6:
-                drawing.box("m1", sx - 0.08, y - 0.3, sx + 0.08, top)
-            drawing.via("Metal1", "Metal2", sx, via_y)
-            pins.append(Pin(net, "track", sx, via_y))
+        else:
+            via_y = top - 0.16 if self.finger_w >= 0.5 else y + self.finger_w / 2
+            for sx, net in zip(strip_x, self.strips):
+                if self.finger_w < 0.6:
+                    drawing.box("m1", sx - 0.08, y - 0.3, sx + 0.08, top)
+                drawing.via("Metal1", "Metal2", sx, via_y)
+                pins.append(Pin(net, "track", sx, via_y))
 
         # gate bars
         for net, above in ((self.top_net, True), (self.bottom_net, False)):
