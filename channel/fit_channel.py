@@ -11,7 +11,8 @@ import numpy as np
 import skrf
 from skrf.vectorFitting import VectorFitting
 
-from make_channel import TOUCHSTONE, Z_REF, load_touchstone
+import pulse_check
+from touchstone_file import F_FIT, TOUCHSTONE, Z_REF, TouchstoneError, load_touchstone
 
 HERE = pathlib.Path(__file__).resolve().parent
 NETLIST = HERE / "channel.spice"
@@ -19,9 +20,9 @@ NETLIST = HERE / "channel.spice"
 # ----------------------------------------------------------------------------
 # Fit settings
 # ----------------------------------------------------------------------------
-F_FIT = 6e9                    # S21 is below -60 dB beyond this
-FIT_DECIMATION = 2             # every second point of the 5 MHz grid
-POLE_SETS = ((3, 6), (3, 7), (3, 8))   # real poles, conjugate pairs, first passive one wins
+FIT_STEPS = (10e6, 20e6)       # sample spacings, 10 MHz is every second 5 MHz point
+THROUGH_WEIGHTS = (1.0, 3.0)   # scale on S21 and S12 while the poles are placed
+POLE_SETS = ((3, 6), (3, 7), (3, 8))   # real poles, conjugate pairs
 DELAY_BAND = (1e9, 4e9)        # phase slope taken here, where |S21| is still well above the fit error
 DELAY_MARGIN = 0.985           # keep the removed delay ahead of the dispersive front
 STATE_C = 1e-12                # state capacitors, keep node voltages near the input wave
@@ -38,7 +39,11 @@ def bulk_delay(network, band=DELAY_BAND):
     return -slope * DELAY_MARGIN
 
 
-def delay_removed(network, td, f_max=F_FIT, step=FIT_DECIMATION):
+def decimation(network, spacing):
+    return max(1, int(round(spacing / (network.f[1] - network.f[0]))))
+
+
+def delay_removed(network, td, step, f_max=F_FIT):
     keep = network.f <= f_max
     f = network.f[keep][::step]
     s = network.s[keep][::step].copy()
@@ -48,20 +53,39 @@ def delay_removed(network, td, f_max=F_FIT, step=FIT_DECIMATION):
     return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=s, z0=Z_REF)
 
 
-def fit(network, td):
-    """First pole set whose fit is stable and passive, after enforcement if needed."""
-    target = delay_removed(network, td)
-    for real, pairs in POLE_SETS:
-        fitted = VectorFitting(target)
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore")
-            fitted.vector_fit(n_poles_real=real, n_poles_cmplx=pairs, init_pole_spacing="log")
-            if not fitted.is_passive():
-                fitted.passivity_enforce(f_max=2 * F_FIT)
-            passive = fitted.is_passive()
-        if passive and np.all(fitted.poles.real < 0):
-            return fitted
-    raise RuntimeError("no pole set gave a stable, passive fit")
+def settings():
+    """Fit settings in the order tried, the first whose netlist passes the pulse check wins."""
+    for weight in THROUGH_WEIGHTS:
+        for spacing in FIT_STEPS:
+            for real, pairs in POLE_SETS:
+                yield weight, spacing, real, pairs
+
+
+def fit(network, td, weight, spacing, real, pairs):
+    """Vector fit at one setting, None unless it is stable and passive."""
+    # skrf weights each response by its own norm, so a through path that falls to -22 dB
+    # by 1.6 GHz can lose the poles to the reflections. Scaling S21 and S12 up for the fit
+    # and their residues back down after gives the through path more say.
+    target = delay_removed(network, td, decimation(network, spacing))
+    target.s[:, 1, 0] *= weight
+    target.s[:, 0, 1] *= weight
+    fitted = VectorFitting(target)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        fitted.vector_fit(n_poles_real=real, n_poles_cmplx=pairs, init_pole_spacing="log")
+
+        # S12 and S21 are entries 1 and 2 of skrf's row-major response order
+        for index in (1, 2):
+            fitted.residues[index] /= weight
+            fitted.constant_coeff[index] /= weight
+            fitted.proportional_coeff[index] /= weight
+
+        if not fitted.is_passive():
+            fitted.passivity_enforce(f_max=2 * F_FIT)
+        passive = fitted.is_passive()
+    if passive and np.all(fitted.poles.real < 0):
+        return fitted
+    return None
 
 
 # ----------------------------------------------------------------------------
@@ -190,21 +214,57 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--touchstone", default=str(TOUCHSTONE))
     parser.add_argument("--out", default=str(NETLIST))
+    parser.add_argument("--run-dir", default=str(pulse_check.RUN_DIR))
     args = parser.parse_args()
 
-    network = load_touchstone(args.touchstone)
+    try:
+        network = load_touchstone(args.touchstone)
+    except (FileNotFoundError, TouchstoneError) as error:
+        print(f"fit_channel.py: {error}", file=sys.stderr)
+        return 2
     td = bulk_delay(network)
-    fitted = fit(network, td)
-    text = netlist(fitted, td, pathlib.Path(args.touchstone).name)
-    pathlib.Path(args.out).write_text(text)
+    source_name = pathlib.Path(args.touchstone).name
+
+    # Every netlist is checked in the run folder first, so a fit that misses the
+    # limits never replaces a good one.
+    folder = pathlib.Path(args.run_dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    candidate = folder / "fitted.spice"
+    tried = 0
+    for setting in settings():
+        weight, spacing, real, pairs = setting
+        label = (f"weight {weight:g}, {spacing / 1e6:.0f} MHz spacing, "
+                 f"{real} real poles and {pairs} pairs")
+        fitted = fit(network, td, *setting)
+        if fitted is None:
+            print(f"fit_channel.py: {label}: not stable and passive", file=sys.stderr)
+            continue
+        tried += 1
+        text = netlist(fitted, td, source_name)
+        candidate.write_text(text)
+        figures = pulse_check.compare(network, candidate, folder)
+        missed = pulse_check.misses(figures)
+        if not missed:
+            break
+        print(f"fit_channel.py: {label}: {'; '.join(missed)}", file=sys.stderr)
+    else:
+        print(f"fit_channel.py: no fit of {args.touchstone} passes the pulse check "
+              f"({tried} stable and passive fits tried), {args.out} is not written",
+              file=sys.stderr)
+        return 1
 
     band = network.f <= 5e9
     error = np.abs(model_response(fitted, network.f[band], td) - network.s[band])
     order = int(np.sum(np.where(fitted.poles.imag == 0, 1, 2)))
     print(f"delay_ps = {td * 1e12:.1f}")
     print(f"poles = {order}")
+    print(f"through_weight = {weight:g}")
+    print(f"fit_step_mhz = {spacing / 1e6:.0f}")
     print(f"s21_error_max = {error[:, 1, 0].max():.5f}")
     print(f"s22_error_max = {error[:, 1, 1].max():.5f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    pathlib.Path(args.out).write_text(text)
     return 0
 
 

@@ -11,8 +11,7 @@ import skrf
 from scipy.optimize import brentq
 from skrf.media import DefinedGammaZ0
 
-HERE = pathlib.Path(__file__).resolve().parent
-TOUCHSTONE = HERE / "board_trace.s2p"
+from touchstone_file import TOUCHSTONE, Z_REF, load_touchstone
 
 # ----------------------------------------------------------------------------
 # Board and grid
@@ -25,7 +24,6 @@ F_STEP = 5e6
 F_STOP = 40e9
 F_LOSS = 800e6
 LOSS_DB = 14.0
-Z_REF = 50.0
 
 TRACE_WIDTH = 75e-6            # 3 mil stripline
 TRACE_THICKNESS = 17.5e-6      # half-ounce copper
@@ -152,28 +150,6 @@ def write_touchstone(network, path, length):
         text = " ".join(f"{v.real:.7e} {v.imag:.7e}" for v in values)
         lines.append(f"{f:.0f} {text}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
-
-
-def load_touchstone(path=TOUCHSTONE):
-    """Read the channel file, raising on anything but a sane 2-port."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no Touchstone file at {path}")
-    try:
-        network = skrf.Network(str(path))
-    except Exception as error:
-        raise ValueError(f"{path} is not a readable Touchstone file: {error}") from error
-    if network.nports != 2:
-        raise ValueError(f"{path} holds {network.nports} ports, expected 2")
-    if len(network.f) < 100 or np.any(np.diff(network.f) <= 0):
-        raise ValueError(f"{path} has a short or unordered frequency grid")
-    if not np.all(np.isfinite(network.s)):
-        raise ValueError(f"{path} holds non-finite S-parameters")
-    if np.max(np.abs(network.s)) > 1.0 + 1e-6:
-        raise ValueError(f"{path} holds |S| above 1, not a passive channel")
-    if not np.allclose(network.z0, Z_REF):
-        raise ValueError(f"{path} is not referred to {Z_REF:.0f} ohm")
-    return network
 
 
 def main():

@@ -12,8 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from make_channel import F_LOSS, TOUCHSTONE, load_touchstone
+from make_channel import F_LOSS
 from pulse_check import RUN_DIR, run_deck
+from touchstone_file import TOUCHSTONE, load_touchstone
 
 HERE = pathlib.Path(__file__).resolve().parent
 FIGURE = HERE.parent / "doc" / "img" / "channel_loss.png"

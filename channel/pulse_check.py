@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from make_channel import TOUCHSTONE, load_touchstone
+from touchstone_file import TOUCHSTONE, TouchstoneError, load_touchstone
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -127,8 +127,8 @@ def run_deck(folder=RUN_DIR, netlist=NETLIST):
     return tran, ac, cpu
 
 
-def check(touchstone=TOUCHSTONE, netlist=NETLIST, folder=RUN_DIR):
-    network = load_touchstone(touchstone)
+def compare(network, netlist=NETLIST, folder=RUN_DIR):
+    """Pulse and loss figures of a netlist against a loaded network."""
     t_ref, v_ref = reference_pulse(network)
     tran, ac, cpu = run_deck(folder, netlist)
     t, v = tran[:, 0], tran[:, 1]
@@ -160,24 +160,49 @@ def check(touchstone=TOUCHSTONE, netlist=NETLIST, folder=RUN_DIR):
     return figures
 
 
+def check(touchstone=TOUCHSTONE, netlist=NETLIST, folder=RUN_DIR):
+    return compare(load_touchstone(touchstone), netlist, folder)
+
+
+def misses(figures):
+    """One line for every limit that the figures miss."""
+    lines = []
+    for f in AC_POINTS:
+        label = f"{f / 1e6:.0f}mhz"
+        fit, s2p = figures[f"loss_fit_{label}_db"], figures[f"loss_s2p_{label}_db"]
+        if not abs(fit - s2p) <= AC_LIMIT_DB:
+            lines.append(f"loss at {f / 1e6:.0f} MHz is {fit:.2f} dB against {s2p:.2f} dB "
+                         f"in the file, limit {AC_LIMIT_DB} dB")
+    worst = figures["worst_difference_percent"]
+    if not worst < LIMIT_PERCENT:
+        lines.append(f"worst pulse difference is {worst:.2f} % of the peak, "
+                     f"limit {LIMIT_PERCENT} %")
+    return lines
+
+
 def passed(figures):
-    ac_ok = all(abs(figures[f"loss_fit_{f / 1e6:.0f}mhz_db"]
-                    - figures[f"loss_s2p_{f / 1e6:.0f}mhz_db"]) <= AC_LIMIT_DB
-                for f in AC_POINTS)
-    return figures["worst_difference_percent"] < LIMIT_PERCENT and ac_ok
+    return not misses(figures)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--touchstone", default=str(TOUCHSTONE))
     parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--run-dir", default=str(RUN_DIR))
     args = parser.parse_args()
 
-    figures = check(args.touchstone, args.netlist)
+    try:
+        network = load_touchstone(args.touchstone)
+    except (FileNotFoundError, TouchstoneError) as error:
+        print(f"pulse_check.py: {error}", file=sys.stderr)
+        return 2
+    figures = compare(network, args.netlist, args.run_dir)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     ok = passed(figures)
     print(f"pulse_check_pass = {int(ok)}")
+    for line in misses(figures):
+        print(f"pulse_check.py: {line}", file=sys.stderr)
     return 0 if ok else 1
 
 

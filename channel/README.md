@@ -57,9 +57,81 @@ The files are rebuilt in this order from the project root.
 | Step | Command                          | Output                         |
 |------|----------------------------------|--------------------------------|
 | 1    | `python3 channel/make_channel.py` | channel/board_trace.s2p       |
-| 2    | `python3 channel/fit_channel.py`  | channel/channel.spice         |
+| 2    | `python3 channel/fit_channel.py`  | channel/channel.spice, exit 1 on a miss |
 | 3    | `python3 channel/pulse_check.py`  | figures, exit 1 on a miss     |
 | 4    | `python3 channel/plot_loss.py`    | doc/img/channel_loss.png      |
 
-Steps 3 and 4 run ngspice in build/dev/channel_pulse and build/dev/channel_plot. The tests are in
-tests/test_channel.py.
+Steps 2 and 3 run ngspice in build/dev/channel_pulse, step 4 in build/dev/channel_plot. The tests
+are in tests/test_channel.py and tests/test_touchstone.py.
+
+fit_channel.py runs the pulse check of section 2 on every netlist it makes and writes channel.spice
+only when the check passes. It tries the settings of the following table in order, the pole sets
+innermost, and keeps the first netlist that passes. The project's own file passes at the first.
+When none passes, the last netlist tried is left in the run folder as fitted.spice.
+
+| Setting                         | Values tried in order        |
+|---------------------------------|------------------------------|
+| Weight on S21 and S12           | 1, 3                         |
+| Spacing of the fitted samples   | 10 MHz, 20 MHz               |
+| Real poles, conjugate pairs     | (3, 6), (3, 7), (3, 8)       |
+
+skrf weights each response by its own norm, so the through path, which is 22 dB down at 1.6 GHz,
+can lose the poles to the reflections. A weight of 3 scales S21 and S12 up while the poles are
+placed, and their residues are scaled back afterwards.
+
+## 4. Measured files
+
+A measured two-port can take the place of board_trace.s2p through the `--touchstone` option of
+fit_channel.py and pulse_check.py, with `--out` and `--run-dir` to keep the project's files and
+run folder apart. Both tools read the file through touchstone_file.py. The checks are listed in
+the following table, and a file that fails one is refused with its name and the reason.
+
+| Check             | Accepted                                                     |
+|-------------------|--------------------------------------------------------------|
+| Format            | Touchstone 1.0, option line ahead of the data, one frequency a line with 9 numbers |
+| Reference         | 50 ohm                                                       |
+| Top frequency     | at or above the 6 GHz fit band                               |
+| First frequency   | DC, or at most 20 MHz                                        |
+| Step              | at most 20 MHz up to 6 GHz, frequencies rising               |
+| Points            | at least 100                                                 |
+| DC point          | real, when the file has one                                  |
+| Passivity         | no \|S\| above 1                                             |
+| Last line         | ends with a newline, otherwise the file is taken as cut short |
+
+Noise parameters, Touchstone 2.0 keywords and data spread over several lines per frequency are
+refused. The file is parsed from its text, so skrf never tries to unpickle it.
+
+A file that starts at DC on a uniform grid is used as it stands. Any other grid is moved by cubic
+interpolation in scikit-rf onto a uniform grid from DC, with the median step of the file or 10 MHz
+if that is coarser, so that one period of the inverse FFT covers the 100 ns pulse window. A first
+point between DC and 20 MHz is extrapolated to DC with Network.extrapolate_to_dc, but the DC value
+is set by the reader. The mean of |S21| and |S12| below 50 MHz is fitted as a quadratic in sqrt(f),
+the skin-effect law, and the DC point is that of a series resistance (S21 = S12 = the fitted value,
+S11 = S22 = 1 minus it). The straight line in f that extrapolate_to_dc draws by default lands below
+the skin-effect curve, where the rational fit cannot meet it. The channel must therefore be
+DC-coupled.
+
+The following table gives the figures for a file made from the model of section 1 from 10 MHz to
+8 GHz in 10 MHz steps, with a 0.5 % echo 2.1 ns behind the main path and 1e-4 noise on every
+entry. It is the file of test_measured_file_is_fitted_and_passes in tests/test_touchstone.py, and
+the fit figures come from its netlist in ngspice.
+
+| Figure                                   | Touchstone | channel.spice |
+|------------------------------------------|-----------:|--------------:|
+| \|S21\| at DC, extrapolated              | 0.848      |               |
+| Loss at 200 MHz (dB)                     | 6.51       | 6.49          |
+| Loss at 800 MHz (dB)                     | 14.02      | 14.05         |
+| Loss at 1600 MHz (dB)                    | 22.09      | 22.24         |
+| Pulse peak (mV)                          | 192.3      | 192.3         |
+| Worst pulse difference up to 100 ns (% of peak) | |  0.45          |
+
+The exact DC value of the model is 0.854. The straight line of extrapolate_to_dc gives 0.817 with
+S11 at 0.219, which is not even passive. The fit passes at the first setting, order 15.
+
+The exit codes of fit_channel.py and pulse_check.py are given in the following table.
+
+| Code | Meaning                                                 |
+|------|---------------------------------------------------------|
+| 0    | the netlist passes, and fit_channel.py has written it   |
+| 1    | the pulse check is missed, the limits missed are printed |
+| 2    | the Touchstone file is refused                          |
