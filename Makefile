@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel plots test lane blocks deser logic summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
+.PHONY: setup channel plots test lane blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
 
 # ---- set-up
 setup: build/.setup
@@ -81,6 +81,10 @@ crossed-deser: build/.setup summer
 # ---- logic bench around the model, reset test
 logic: build/.setup
 	signoff sim signoff/lane.toml logic
+
+# ---- stock OpenROAD flow on the logic, routed and timed, into build/flow
+flow:
+	$(PYTHON) flow/run_flow.py --out build/flow
 
 # ---- sign-off, every configuration
 signoff: build/.setup

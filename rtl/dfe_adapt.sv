@@ -33,22 +33,29 @@ module dfe_adapt (
 
     // Votes
     // dx[m] holds D[m-2] and ex[m] holds E[m-1], so m = i + 1 for transition i = -1 .. 14.
+    // Each vote is twice its count of agreeing transitions less the count of transitions, so
+    // that the counts add as trees and not as a chain of sixteen steps.
     logic [17:0]       dx;
     logic [16:0]       ex;
+    logic [15:0]       transition, agree1, agree2;
+    logic [4:0]        transitions, agreed1, agreed2;
     logic signed [5:0] vote1, vote2;
 
     assign dx = {word_d, prev_d};
     assign ex = {word_e, prev_e};
 
-    always_comb begin
-        vote1 = '0;
-        vote2 = '0;
-        for (int m = 0; m < 16; m++)
-            if (dx[m + 1] != dx[m + 2] && (m != 0 || history)) begin
-                vote1 = (ex[m] == dx[m + 1]) ? vote1 + 6'sd1 : vote1 - 6'sd1;
-                vote2 = (ex[m] == dx[m])     ? vote2 + 6'sd1 : vote2 - 6'sd1;
-            end
-    end
+    always_comb
+        for (int m = 0; m < 16; m++) begin
+            transition[m] = dx[m + 1] != dx[m + 2] && (m != 0 || history);
+            agree1[m]     = transition[m] && ex[m] == dx[m + 1];
+            agree2[m]     = transition[m] && ex[m] == dx[m];
+        end
+
+    assign transitions = 5'($countones(transition));
+    assign agreed1     = 5'($countones(agree1));
+    assign agreed2     = 5'($countones(agree2));
+    assign vote1       = $signed({agreed1, 1'b0}) - $signed({1'b0, transitions});
+    assign vote2       = $signed({agreed2, 1'b0}) - $signed({1'b0, transitions});
 
     // Accumulate and step
     logic [10:0]        zone;
@@ -56,7 +63,7 @@ module dfe_adapt (
     logic signed [6:0]  code [2];
     logic signed [6:0]  next [2];
     logic signed [11:0] next_acc [2];
-    logic               clip [2];
+    logic               over [2], under [2], up [2], down [2], clip [2];
 
     assign zone    = (dead_zone == 10'd0) ? 11'd1 : {1'b0, dead_zone};
     assign sum[0]  = acc1 + 12'(vote1);
@@ -66,33 +73,68 @@ module dfe_adapt (
 
     always_comb
         for (int t = 0; t < 2; t++) begin
-            clip[t]     = 1'b0;
-            next[t]     = code[t];
-            next_acc[t] = sum[t];
-            if (sum[t] >= $signed({1'b0, zone})) begin
-                next_acc[t] = '0;
-                if (code[t] == 7'sd63) clip[t] = 1'b1;
-                else                   next[t] = code[t] + 7'sd1;
-            end else if (sum[t] <= -$signed({1'b0, zone})) begin
-                next_acc[t] = '0;
-                if (code[t] == -7'sd63) clip[t] = 1'b1;
-                else                    next[t] = code[t] - 7'sd1;
-            end
+            over[t]     = sum[t] >= $signed({1'b0, zone});
+            under[t]    = !over[t] && sum[t] <= -$signed({1'b0, zone});
+            up[t]       = over[t] && code[t] != 7'sd63;
+            down[t]     = under[t] && code[t] != -7'sd63;
+            clip[t]     = (over[t] || under[t]) && !up[t] && !down[t];
+            next_acc[t] = (over[t] || under[t]) ? '0 : sum[t];
+            next[t]     = up[t] ? code[t] + 7'sd1 : down[t] ? code[t] - 7'sd1 : code[t];
         end
 
     // Settle check: each code's span since the last reset
     // A span of three codes is the +-1 LSB window of the convergence figure, so dither inside it
-    // does not reset the count.
+    // does not reset the count. The span is worked out for the code one down, the same and one
+    // up, ahead of the step, which then only selects among them.
+    logic signed [6:0] low [2], high [2];
+    logic signed [6:0] option [2][3], option_low [2][3], option_high [2][3];
+    logic              option_away [2][3];
+    logic              hold [2];
+    logic signed [6:0] new_code [2], low_next [2], high_next [2];
+    logic              away [2];
     logic signed [6:0] new1, new2, low1_next, high1_next, low2_next, high2_next;
     logic              moved_away;
 
-    assign new1       = hold1 ? code1 : next[0];
-    assign new2       = hold2 ? code2 : next[1];
-    assign low1_next  = (new1 < low1)  ? new1 : low1;
-    assign high1_next = (new1 > high1) ? new1 : high1;
-    assign low2_next  = (new2 < low2)  ? new2 : low2;
-    assign high2_next = (new2 > high2) ? new2 : high2;
-    assign moved_away = 8'(high1_next) - 8'(low1_next) > 8'sd2 || 8'(high2_next) - 8'(low2_next) > 8'sd2;
+    assign low[0]  = low1;
+    assign low[1]  = low2;
+    assign high[0] = high1;
+    assign high[1] = high2;
+    assign hold[0] = hold1;
+    assign hold[1] = hold2;
+
+    always_comb
+        for (int t = 0; t < 2; t++) begin
+            for (int k = 0; k < 3; k++) begin
+                option[t][k]      = code[t] + 7'(k - 1);
+                option_low[t][k]  = (option[t][k] < low[t])  ? option[t][k] : low[t];
+                option_high[t][k] = (option[t][k] > high[t]) ? option[t][k] : high[t];
+                option_away[t][k] = 8'(option_high[t][k]) - 8'(option_low[t][k]) > 8'sd2;
+            end
+            if (!hold[t] && up[t]) begin
+                new_code[t]  = option[t][2];
+                low_next[t]  = option_low[t][2];
+                high_next[t] = option_high[t][2];
+                away[t]      = option_away[t][2];
+            end else if (!hold[t] && down[t]) begin
+                new_code[t]  = option[t][0];
+                low_next[t]  = option_low[t][0];
+                high_next[t] = option_high[t][0];
+                away[t]      = option_away[t][0];
+            end else begin
+                new_code[t]  = option[t][1];
+                low_next[t]  = option_low[t][1];
+                high_next[t] = option_high[t][1];
+                away[t]      = option_away[t][1];
+            end
+        end
+
+    assign new1       = new_code[0];
+    assign new2       = new_code[1];
+    assign low1_next  = low_next[0];
+    assign high1_next = high_next[0];
+    assign low2_next  = low_next[1];
+    assign high2_next = high_next[1];
+    assign moved_away = away[0] || away[1];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

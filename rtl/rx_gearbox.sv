@@ -14,6 +14,7 @@ module rx_gearbox (
     output logic        prev_e
 );
 
+    logic        divider;
     logic [7:0]  half_d, half_e;
     logic [15:0] pair_d, pair_e;
 
@@ -22,20 +23,30 @@ module rx_gearbox (
     // half a CK100 period old at every ck100 rising edge and never races it.
     always_ff @(posedge CK200 or negedge rst200_n)
         if (!rst200_n) begin
-            ck100  <= 1'b0;
-            half_d <= '0;
-            half_e <= '0;
-            pair_d <= '0;
-            pair_e <= '0;
+            divider <= 1'b0;
+            half_d  <= '0;
+            half_e  <= '0;
+            pair_d  <= '0;
+            pair_e  <= '0;
         end else begin
-            ck100  <= ~ck100;
-            half_d <= D;
-            half_e <= E;
-            if (ck100) begin
+            divider <= ~divider;
+            half_d  <= D;
+            half_e  <= E;
+            if (divider) begin
                 pair_d <= {D, half_d};
                 pair_e <= {E, half_e};
             end
         end
+
+    // Word clock root
+    // The flow defines SG13G2_CELLS and gets a kit buffer after the divider
+    // register. The generated clock is declared on the buffer's output,
+    // because one on the register's own output stops the clock tree builder.
+`ifdef SG13G2_CELLS
+    sg13g2_buf_4 u_ck100_root (.A(divider), .X(ck100));
+`else
+    assign ck100 = divider;
+`endif
 
     // CK100 side
     always_ff @(posedge ck100 or negedge rst100_n)
