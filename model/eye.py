@@ -27,6 +27,13 @@ class StatEye:
     target_ber: float
 
 
+@dataclass
+class MarginScan:
+    shifts: np.ndarray          # s, sampling clock moved from the data phase
+    log10_ber: np.ndarray       # at the threshold
+    heights: np.ndarray         # V, at target_ber with noise and jitter
+
+
 def residuals(pulse, ui, phase, codes, taps):
     """Main cursor and the residual ISI cursors after the DFE (tap-1 fully settled)."""
     j, h = cursors(pulse, ui, phase)
@@ -150,26 +157,44 @@ def _open_width(offsets, heights, ui):
     return float(min((stop - start) / ui, 1.0))
 
 
+def _check_statistics(noise_sigma, jitter_rms, target_ber):
+    if noise_sigma < 0 or jitter_rms < 0:
+        raise ValueError("noise and jitter must not be negative")
+    if not 0 < target_ber < 0.5:
+        raise ValueError("target_ber must lie in (0, 0.5)")
+
+
+def margin_scan(pulse, ui, phase, codes, taps, noise_sigma, jitter_rms, shifts, offset=0.0,
+                target_ber=TARGET_BER):
+    """log10 BER and statistical eye height with the whole sampling clock moved by each shift.
+
+    The DFE feedback moves with the clock, so it stays aligned with the data instant.
+    """
+    _check_statistics(noise_sigma, jitter_rms, target_ber)
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.ndim != 1 or shifts.size == 0:
+        raise ValueError("shifts must be a non-empty 1-D array")
+    points = [_point(pulse, ui, phase + shift, codes, taps, noise_sigma, jitter_rms, offset, target_ber)
+              for shift in shifts]
+    return MarginScan(shifts=shifts, log10_ber=np.array([point[2] for point in points]),
+                      heights=np.array([point[1] for point in points]))
+
+
 def stat_eye(pulse, ui, phase, codes, taps, noise_sigma, jitter_rms, offset=0.0,
              target_ber=TARGET_BER):
     """Statistical eye at the data instant by convolving the ISI density with Gaussian noise.
 
     Every residual cursor is taken as an independent, equiprobable +-1 symbol.
-
-    The width scan moves the whole sampling clock, so the DFE feedback stays aligned
-    with the data instant at every offset.
+    The width comes from a margin scan over one UI either side.
     """
-    if noise_sigma < 0 or jitter_rms < 0:
-        raise ValueError("noise and jitter must not be negative")
-    if not 0 < target_ber < 0.5:
-        raise ValueError("target_ber must lie in (0, 0.5)")
+    _check_statistics(noise_sigma, jitter_rms, target_ber)
     args = (codes, taps, noise_sigma, jitter_rms, offset, target_ber)
     height_ber0, height, log10_ber, sigma, jitter_sigma = _point(pulse, ui, phase, *args)
 
-    offsets = ui * np.arange(-WIDTH_STEPS, WIDTH_STEPS + 1) / WIDTH_STEPS
-    heights = np.array([_point(pulse, ui, phase + shift, *args)[1] for shift in offsets])
+    shifts = ui * np.arange(-WIDTH_STEPS, WIDTH_STEPS + 1) / WIDTH_STEPS
+    scan = margin_scan(pulse, ui, phase, codes, taps, noise_sigma, jitter_rms, shifts, offset, target_ber)
     return StatEye(height_ber0=height_ber0, height_at_ber=height, log10_ber=log10_ber,
-                   width_ui=_open_width(offsets, heights, ui), sigma=sigma,
+                   width_ui=_open_width(shifts, scan.heights, ui), sigma=sigma,
                    jitter_sigma=jitter_sigma, target_ber=target_ber)
 
 

@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+from model.compare import compare
 from model.dfe import Taps, adapt
 from model.eye import crossing_spread, peak_distortion_height, stat_eye
 from model.phase import choose_phase
@@ -52,6 +53,17 @@ def load_blocks(path):
     return figures
 
 
+def tap_model(blocks):
+    return Taps(tap1_lsb=blocks["tap1_lsb_mv"] * 1e-3, tap2_lsb=blocks["tap2_lsb_mv"] * 1e-3,
+                tap1_edge_fraction=min(blocks["tap1_at_edge_pct"] / 100, 1.0))
+
+
+def threshold_offset(blocks, trims):
+    """Summer offset less the data slicer's offset left after trim, at the summer output (V)."""
+    residual = (blocks["slicer_offset_mv"] + trims["DE"] * blocks["slicer_trim_lsb_mv"]) * 1e-3
+    return blocks["summer_offset_mv"] * 1e-3 - residual
+
+
 def train_logic(pulse, phase, taps, blocks, args, noise, offset, run_dir):
     """CAL and ADAPT of the SystemVerilog logic in Icarus, closed around the model."""
     offsets = dict.fromkeys(SLICERS, blocks["slicer_offset_mv"])
@@ -86,8 +98,7 @@ def main(argv=None):
     t, s = load_step(args.step)
     pulse = pulse_from_step(t, s, UI)
     offset = blocks["summer_offset_mv"] * 1e-3
-    taps = Taps(tap1_lsb=blocks["tap1_lsb_mv"] * 1e-3, tap2_lsb=blocks["tap2_lsb_mv"] * 1e-3,
-                tap1_edge_fraction=min(blocks["tap1_at_edge_pct"] / 100, 1.0))
+    taps = tap_model(blocks)
 
     # noise and jitter assumed, block figures preferred
     frontend_mv = blocks.get("frontend_noise_mv", args.frontend_noise_mv)
@@ -119,13 +130,15 @@ def main(argv=None):
 
     # eyes at the chosen phase and codes
     height = peak_distortion_height(pulse, UI, phase, codes, taps, prbs(7))
-    # slicer offset left after trim, referred to the summer output
-    residual_offset = (blocks["slicer_offset_mv"] + trims["DE"] * blocks["slicer_trim_lsb_mv"]) * 1e-3
-    eye = stat_eye(pulse, UI, phase, codes, taps, noise, jitter, offset=offset - residual_offset)
+    eye = stat_eye(pulse, UI, phase, codes, taps, noise, jitter, offset=threshold_offset(blocks, trims))
     early, late, second = sample(pulse, phase + UI * np.array([-0.5, 0.5, 1.5]))
     c1, c2 = late - early, second
     spread = crossing_spread(pulse, UI, phase, codes, taps, prbs(7))
     spread_all = crossing_spread(pulse, UI, phase, codes, taps)
+
+    # zero forcing on the same pulse and phase
+    versus = compare(pulse, UI, phase, codes, taps)
+    rule, zero = versus.rule, versus.zero_forcing
 
     if logic["converge_ui"] > CONVERGE_LIMIT_UI:
         print(f"model: taps settle after {logic['converge_ui']} UI", file=sys.stderr)
@@ -153,6 +166,20 @@ def main(argv=None):
         "settle_ui": int(settle),
         "edge_jitter_ui": float(spread),
         "edge_jitter_all_ui": float(spread_all),
+        "tap1_mv": rule.weights[0] * 1e3,
+        "tap2_mv": rule.weights[1] * 1e3,
+        "zf_tap1_mv": zero.weights[0] * 1e3,
+        "zf_tap2_mv": zero.weights[1] * 1e3,
+        "zf_tap1_code": zero.codes[0],
+        "zf_tap2_code": zero.codes[1],
+        "zf_tap1_saturated": versus.saturated[0],
+        "zf_tap2_saturated": versus.saturated[1],
+        "tap1_over_zf_pct": versus.ratio_pct[0],
+        "tap2_over_zf_pct": versus.ratio_pct[1],
+        "worst_eye_height_mv": rule.worst_eye_height * 1e3,
+        "zf_worst_eye_height_mv": zero.worst_eye_height * 1e3,
+        "zf_edge_jitter_ui": zero.edge_jitter,
+        "zf_edge_jitter_all_ui": zero.edge_jitter_all,
     }
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
@@ -186,6 +213,20 @@ def main(argv=None):
         ("logic_seconds",              logic["seconds"]),
         ("model_edge_jitter_ui",       spread),
         ("model_edge_jitter_all_ui",   spread_all),
+        ("tap1_mv",                    rule.weights[0] * 1e3),
+        ("tap2_mv",                    rule.weights[1] * 1e3),
+        ("zf_tap1_mv",                 zero.weights[0] * 1e3),
+        ("zf_tap2_mv",                 zero.weights[1] * 1e3),
+        ("zf_tap1_code",               zero.codes[0]),
+        ("zf_tap2_code",               zero.codes[1]),
+        ("zf_tap1_saturated",          int(versus.saturated[0])),
+        ("zf_tap2_saturated",          int(versus.saturated[1])),
+        ("tap1_over_zf_pct",           versus.ratio_pct[0]),
+        ("tap2_over_zf_pct",           versus.ratio_pct[1]),
+        ("worst_eye_height_mv",        rule.worst_eye_height * 1e3),
+        ("zf_worst_eye_height_mv",     zero.worst_eye_height * 1e3),
+        ("zf_edge_jitter_ui",          zero.edge_jitter),
+        ("zf_edge_jitter_all_ui",      zero.edge_jitter_all),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")

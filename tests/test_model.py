@@ -8,6 +8,7 @@ import pytest
 from scipy.special import ndtr
 
 from model import dfe, plot_training, run
+from model.compare import compare, ratio_pct, zero_forcing_codes
 from model.dfe import Taps, accumulate, adapt, word_votes
 from model.eye import crossing_spread, peak_distortion_height, stat_eye
 from model.phase import best_index, choose_phase, scan_phases
@@ -329,6 +330,73 @@ def test_crossing_spread_closed_edge_and_bad_pattern():
 
 
 # ---------------------------------------------------------------
+# Zero forcing against the edge rule
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("knots, expected", [(CURSORS, (30, 20)), (NEGATIVE, (10, -10))])
+def test_zero_forcing_cancels_h1_and_h2(knots, expected):
+    # h1 and h2 sit on knots 2 and 4; the LSBs differ, so a swap shows
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    result = compare(smooth_pulse(knots), UI, MAIN_AT, (0, 0), taps)
+    zero = result.zero_forcing
+    assert zero.weights == pytest.approx((knots[2], knots[4]), abs=1e-9)
+    assert zero.codes == expected
+    assert result.saturated == (False, False)
+    assert zero.worst_eye_height == pytest.approx(2 * (knots[0] - abs(knots[-2])), abs=1e-6)
+
+
+def test_zero_forcing_codes_clip_with_flag():
+    taps = Taps(tap1_lsb=0.5e-3, tap2_lsb=1e-3)
+    assert zero_forcing_codes(0.060, -0.020, taps) == ((63, -20), (True, False))
+    assert zero_forcing_codes(-0.020, 0.080, Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)) == ((-10, 63), (False, True))
+    assert zero_forcing_codes(0.0307, 0.0195, Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)) == ((15, 20), (False, False))
+
+
+@pytest.mark.parametrize("codes, ratios, height", [
+    ((40, 25), (400 / 3, 125.0), 2 * (0.200 - 0.010 - 0.020 - 0.005)),     # edge rule above
+    ((24, 15), (80.0, 75.0), 2 * (0.200 - 0.010 - 0.012 - 0.005)),         # edge rule below
+])
+def test_rule_against_zero_forcing(codes, ratios, height):
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    result = compare(smooth_pulse(CURSORS), UI, MAIN_AT, codes, taps)
+    assert result.ratio_pct == pytest.approx(ratios, abs=0.01)
+    assert result.rule.weights == pytest.approx((2e-3 * codes[0], 1e-3 * codes[1]))
+    assert result.rule.worst_eye_height == pytest.approx(height, abs=1e-6)
+    assert result.zero_forcing.worst_eye_height == pytest.approx(0.380, abs=1e-6)
+    assert result.rule.worst_eye_height < result.zero_forcing.worst_eye_height
+
+
+def test_ratio_sign_and_zero_reference():
+    assert ratio_pct(-0.08, -0.06) == pytest.approx(400 / 3)
+    assert ratio_pct(0.03, -0.06) == pytest.approx(-50.0)
+    with pytest.raises(ValueError):
+        ratio_pct(0.01, 0.0)
+
+
+def test_comparison_spreads_share_the_edge_fraction():
+    # tap-1 partly settled at the edge moves both spreads, as in crossing_spread itself
+    pulse = smooth_pulse(CURSORS)
+    codes = (37, 12)
+    spreads = {}
+    for fraction in (1.0, 0.8):
+        taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=fraction)
+        result = compare(pulse, UI, MAIN_AT, codes, taps)
+        assert result.rule.edge_jitter_all == crossing_spread(pulse, UI, MAIN_AT, codes, taps)
+        assert result.rule.edge_jitter == crossing_spread(pulse, UI, MAIN_AT, codes, taps, prbs(7))
+        assert result.zero_forcing.edge_jitter_all == crossing_spread(pulse, UI, MAIN_AT, (30, 20), taps)
+        assert result.zero_forcing.edge_jitter == crossing_spread(pulse, UI, MAIN_AT, (30, 20), taps, prbs(7))
+        spreads[fraction] = (result.rule.edge_jitter_all, result.zero_forcing.edge_jitter_all)
+    assert spreads[1.0][0] != spreads[0.8][0] and spreads[1.0][1] != spreads[0.8][1]
+
+
+@pytest.mark.parametrize("phase", [-UI, 30 * UI, 24 * UI - 1.5 * UI])
+def test_comparison_phase_outside_the_record_raises(phase):
+    # the record of smooth_pulse ends at 24 UI, so the last phase has no second post-cursor
+    with pytest.raises(ValueError):
+        compare(smooth_pulse(CURSORS), UI, phase, (0, 0), Taps(tap1_lsb=2e-3, tap2_lsb=1e-3))
+
+
+# ---------------------------------------------------------------
 # Phase
 # ---------------------------------------------------------------
 
@@ -396,13 +464,27 @@ def test_run_writes_codes_and_figures(tmp_path, capsys):
         "model_eye_height_mv", "model_eye_width_ui", "model_log10_ber", "model_noise_sigma_mv",
         "model_jitter_rms_ps", "cki_phase_ps", "prbs15_code_delta", "c1_target_mv", "c2_target_mv",
         "model_offset_mv", "pulse_settle_ui", "model_edge_jitter_ui", "model_edge_jitter_all_ui",
-        "adapt_timeout", "trim_de_code", "trim_do_code", "trim_ee_code", "trim_eo_code", "logic_seconds"}
+        "adapt_timeout", "trim_de_code", "trim_do_code", "trim_ee_code", "trim_eo_code", "logic_seconds",
+        "tap1_mv", "tap2_mv", "zf_tap1_mv", "zf_tap2_mv", "zf_tap1_code", "zf_tap2_code",
+        "zf_tap1_saturated", "zf_tap2_saturated", "tap1_over_zf_pct", "tap2_over_zf_pct",
+        "worst_eye_height_mv", "zf_worst_eye_height_mv", "zf_edge_jitter_ui", "zf_edge_jitter_all_ui"}
     assert printed["adapt_timeout"] == "0"
     assert float(printed["model_offset_mv"]) == pytest.approx(0.4)
     assert codes["settle_ui"] == int(printed["pulse_settle_ui"])
     assert 0 < float(printed["model_edge_jitter_ui"]) <= float(printed["model_edge_jitter_all_ui"]) < 1
     assert float(printed["model_eye_height_mv"]) == pytest.approx(codes["model_eye_height_mv"], rel=1e-5)
     assert float(printed["model_noise_sigma_mv"]) == pytest.approx(np.hypot(1.0, 1.0), rel=1e-5)
+
+    # zero forcing of the cursors one and two UI after the chosen phase
+    pulse = pulse_from_step(*load_step(tmp_path / "step.csv"), UI)
+    h1, h2 = np.interp(codes["cki_phase_s"] + UI * np.array([1, 2]), *pulse)
+    assert float(printed["zf_tap1_mv"]) == pytest.approx(h1 * 1e3, rel=1e-5)
+    assert float(printed["zf_tap2_mv"]) == pytest.approx(h2 * 1e3, rel=1e-5)
+    assert (codes["zf_tap1_code"], codes["zf_tap2_code"]) == (round(h1 / 2e-3), round(h2 / 1e-3))
+    assert float(printed["tap1_mv"]) == pytest.approx(2.0 * codes["tap1_code"], rel=1e-5)
+    assert float(printed["tap2_over_zf_pct"]) == pytest.approx(100 * codes["tap2_code"] * 1e-3 / h2, rel=1e-5)
+    assert float(printed["zf_worst_eye_height_mv"]) == pytest.approx(codes["zf_worst_eye_height_mv"], rel=1e-5)
+    assert float(printed["zf_edge_jitter_ui"]) == pytest.approx(codes["zf_edge_jitter_ui"], rel=1e-5)
 
 
 @pytest.mark.parametrize("key", sorted(BLOCKS))
