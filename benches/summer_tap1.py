@@ -75,26 +75,23 @@ def prepare(environ):
 # Measurement
 # ----------------------------------------------------------------------------
 
-def first_crossing(t, v, level, after, what):
+def first_crossing(t, v, level, after, what, directions=(1, -1)):
     """First crossing of level after `after`, as (time, +1 rising or -1 falling)."""
     best = None
-    for direction in (1, -1):
+    for direction in directions:
         times = measure.crossings(t, v, level, direction)
         times = times[times > after]
         if times.size and (best is None or times[0] < best[0]):
             best = (float(times[0]), direction)
     if best is None:
-        raise measure.MeasureError(f"{what}: no crossing of {level:.3f} V after "
+        kind = "rising edge" if directions == (1,) else "crossing"
+        raise measure.MeasureError(f"{what}: no {kind} of {level:.3f} V after "
                                    f"{after * 1e12:.1f} ps")
     return best
 
 
 def first_rise(t, v, level, after, what):
-    times = measure.crossings(t, v, level, 1)
-    times = times[times > after]
-    if times.size == 0:
-        raise measure.MeasureError(f"{what}: no rising edge after {after * 1e12:.1f} ps")
-    return float(times[0])
+    return first_crossing(t, v, level, after, what, directions=(1,))[0]
 
 
 def data_crossing(t, p, n, after, level, what="latch"):

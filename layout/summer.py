@@ -568,6 +568,8 @@ def decoupling(drawing, x, y, size=24.0):
 
 
 def channel_height(pins):
+    # One level a net, the output pair included, where route() puts the pair on one shared
+    # level. The channel keeps that level spare, and the rows stay where the extraction saw them.
     height = 0.0
     for name in {pin.net for pin in pins if pin.kind == "track"}:
         height += (POWER_W if name in ("VSS", "VDD") else TRACK_W) + TRACK_PITCH - TRACK_W
