@@ -325,3 +325,73 @@ summer_tap1 benches now lower their own priority (benches/lane.py, yield_to_lane
 run beside the sign-off. The CI run of commit abe8e89 took 25.1 minutes and 188.7 CPU-minutes with
 that change, but four slicer samples at tt then passed the bench's 5-minute time-out while they
 waited, so the slicer bench has 20 minutes.
+
+28. Circuit faults that the model's convergence row could not catch
+===================================================================
+
+A planted circuit fault reruns its row at every corner, and the blocks bench that prints the
+model's tap_converge_ui costs 9 to 13 CPU-minutes a corner, mostly in the slice's two step runs.
+With the flow bench and two such faults, `signoff run` would have summed about 240 CPU-minutes
+against 200. The row was also a poor catch. Moving only the model's inputs at tt (blocks bench of
+commit 9d8caa0, model rerun), tap1_at_edge scaled by 0.5, 0.3, 0.25 and 0.2 from its 85.7 % gave
+tap_converge_ui of 5232, 130000, 115632 and 19008 UI, because the phase scan and the edge rule
+land on different codes for small changes of the pulse, so a slip that fails the row at one size
+passes it at another. Slicer noise had to rise tenfold, to 4.9 mV, before the row failed at tt,
+and at ss it still passed at that noise.
+
+Both circuit faults therefore break the CKID path that times the tap-1 pairs, and are caught by
+tap1_settle in signoff/summer.toml, where the bench costs about 2 CPU-minutes a corner. A decimal
+slip in the replica's Y-line rppd (22.5 um for 2.25 um) gives tap1_settle of 310, 358 and 277 ps at
+tt, ss and ff, and pull-ups typed 0.8 um wide in the replica latch give 314 ps at tt and 394 at ss
+(summer_tap1 bench of copies of commit 9d8caa0 with each patch). The first also moves the model's
+rows: the blocks bench of the patched copy at tt gave tap1_at_edge of 23.2 % against 85.7 %, codes
+of -20 and -4 against -40 and -21, and tap_converge_ui of 10192 UI against 4624. Two slips tried on
+the same bench were not caught, and are not used: tap-2 pairs typed 60 um wide (221.6 ps at ss),
+and the summer's bias output doubled (215.3 ps at ss). Slicer input pairs typed 160 um wide stopped
+the bench's measurement, which is no catch.
+
+29. Step ripple taken from the step run itself
+==============================================
+
+To save CPU time, the flat run of the step response was replaced by the step run's own record
+before the step arrives, four clock periods averaged and repeated. The two records differ by at
+most 1.9 mV and 0.2 mV rms (blocks bench at tt, commit 9d8caa0), yet the model then chose a data
+phase 39 ps earlier and codes of -6 and -34 instead of -40 and -21 at the same eye height. The
+model's choice among nearly equal phases moves with sub-millivolt changes of the step record, so
+the bench keeps its two runs, and the lane keeps the codes that it was signed off with. A coarser
+residual-offset ramp on the slicer bench (16 cycles instead of 24) saved about 15 % of that bench,
+but it read the worst of four tt samples 0.6 mV lower, so it was not kept either.
+
+30. Logic timing and routing in the stock flow
+==============================================
+
+In the first run of the stock OpenROAD flow, the worst CK100 path after placement took 13.8 ns at
+the slow corner, a slack of -4.0 ns. dfe_adapt added its sixteen votes as a chain of +-1 steps, and
+the settle check waited for the stepped code. The votes are now counted as trees (twice the agreeing
+transitions less the transitions), and the settle span is worked out for the code one down, the same
+and one up before the step selects one. A Yosys equivalence check proved all 287 compared points of
+the old and new dfe_adapt equal, and the model's codes at tt and ss did not move. Placement had also
+put a buffer on the CK100 output port, and the tree builder then skipped the CK100 net, leaving 479
+flops on one unbuffered net, so flow/pre_cts.tcl takes that buffer out. The generated clock sits on a
+kit buffer after the divider register, placed only when the flow defines SG13G2_CELLS (Yosys defines
+SYNTHESIS for every read, which broke the logic bench's RTL read at first).
+
+Routing then cost 46 CPU-minutes and 25 minutes of wall time. Packing at 40 % utilisation, two free
+sites beside every cell, Metal2's routing capacity cut to 0.8, and skipping the flow's own reports
+brought it to 13 CPU-minutes and 7.3 minutes on two threads, with detailed routing alone at about 7.
+That is still above the 8 CPU-minutes that the CI budget set aside for it.
+
+31. Measured Touchstone files refused by the channel tools
+==========================================================
+
+A VNA-measured file cascaded to about 14 dB stopped the pulse check with "S21 needs a uniform grid
+starting at DC", because measured data starts at 10 MHz. With a DC point added by hand, the fit
+missed by 1.7 dB at 800 MHz and 7.6 % of the pulse peak, and fit_channel.py still wrote its netlist.
+A file cut off mid-line gave an unpickling traceback, because scikit-rf tries to unpickle a file
+before it parses it as Touchstone, and a file cut at a line boundary below the 6 GHz fit band was
+accepted. A straight-line extrapolation to DC gives |S21| of 0.817 and S11 of 0.219 there, which is
+not passive, so the fit cannot meet it. channel/touchstone_file.py now reads every file as text,
+refuses one that is garbled or does not reach 6 GHz, and sets the DC point of a DC-coupled trace
+from a fit of |S21| in the square root of frequency below 50 MHz. fit_channel.py tries its settings
+in a fixed order and writes only a netlist that passes the pulse check. The project's own file
+goes through unchanged, and its netlist is byte-identical.
