@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel plots test lane blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
+.PHONY: setup channel plots run-plots test lane blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
 
 # ---- set-up
 setup: build/.setup
@@ -23,6 +23,17 @@ channel: build/.setup
 plots: build/.setup summer
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) layout/plot_layout.py
+
+# ---- plots of a finished sign-off of signoff/lane.toml, named after the run that made them
+SPEC_RUN ?= build/signoff/lane/spec
+RUN_NAME ?= $(SPEC_RUN)
+
+run-plots: build/.setup
+	$(PYTHON) -m model.plot_margin $(SPEC_RUN)/blocks/tt --out doc/img/bathtub.png --run-name "blocks bench at tt, $(RUN_NAME)"
+	$(PYTHON) model/plot_training.py $(SPEC_RUN)/blocks/tt/trace.json doc/img/tap_training.png --title "Tap codes of the logic on the tt model, $(RUN_NAME)"
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/plot_eye.py $(SPEC_RUN)/lane/$$corner doc/img/eye_$$corner.png --title "Summer output, lane at $$corner, $(RUN_NAME)" || exit 1; \
+	done
 
 # ---- tests of the project's own scripts
 test: build/.setup

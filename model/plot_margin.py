@@ -108,7 +108,7 @@ def label(folder):
         return str(folder)
 
 
-def plot(run, result, out):
+def plot(run, result, out, name=None):
     x = result.shifts / UI
     shown, below = clip(result.log10_ber)
     figure, (bathtub, margin) = plt.subplots(2, 1, figsize=(6.4, 5.6), dpi=80, sharex=True,
@@ -135,7 +135,7 @@ def plot(run, result, out):
         axis.axvline(0, color="0.5", lw=0.6, ls=":")
         axis.grid(alpha=0.3)
     codes = run["codes"]
-    bathtub.set_title(f"Bathtub from the model, run {label(run['folder'])}\n"
+    bathtub.set_title(f"Bathtub from the model, run {name or label(run['folder'])}\n"
                       f"codes {codes[0]}, {codes[1]}, phase {run['phase'] * 1e12:.0f} ps, "
                       f"noise {run['noise'] * 1e3:.2f} mV rms, jitter {run['jitter'] * 1e12:.2f} ps rms",
                       fontsize=9)
@@ -151,6 +151,7 @@ def main(argv=None):
                                      description="bathtub and margin scan of a blocks run, from the model")
     parser.add_argument("run", help="run folder with step.csv, blocks.json and codes.json")
     parser.add_argument("--out", default=str(DEFAULT_OUT), help=f"PNG to write (default {DEFAULT_OUT})")
+    parser.add_argument("--run-name", help="name of the run in the title (default: the folder)")
     args = parser.parse_args(argv)
 
     try:
@@ -159,7 +160,7 @@ def main(argv=None):
     except (OSError, ValueError, KeyError) as error:
         print(f"plot_margin: {error}", file=sys.stderr)
         return 1
-    plot(run, result, args.out)
+    plot(run, result, args.out, args.run_name)
     print(f"plot_margin: wrote {args.out}", file=sys.stderr)
     return 0
 
