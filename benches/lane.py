@@ -18,7 +18,6 @@ import re
 import shutil
 import subprocess
 import sys
-import threading
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -40,7 +39,6 @@ BLOCKS_ONLY = ["frontend_tb.sp", "clkbuf_tb.sp"]
 SLICE_FILES = ["header.spice", "cells.spice", ".spiceinit", "rx_slice.spice", "channel.spice"]
 WORKERS = 2
 FIGURES_FILE = "figures.txt"
-EMIT_LOCK = threading.Lock()
 
 
 class BenchError(Exception):
@@ -136,12 +134,11 @@ def parse_figures(text):
 def emit(figures, run=None):
     """Print figures for signoff and keep a copy in the run folder."""
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
-    with EMIT_LOCK:
-        print("\n".join(lines))
-        sys.stdout.flush()
-        if run is not None:
-            with (run / FIGURES_FILE).open("a") as handle:
-                handle.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    sys.stdout.flush()
+    if run is not None:
+        with (run / FIGURES_FILE).open("a") as handle:
+            handle.write("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
@@ -267,12 +264,8 @@ def main(argv=None):
         run = pathlib.Path(os.environ["SIGNOFF_DIR"])
         corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"])}
         prepare(run)
-        # The step runs are the longest decks, so they start beside the block decks.
-        decks = MODEL_DECKS + (BLOCKS_ONLY if args.bench == "blocks" else [])
-        with concurrent.futures.ThreadPoolExecutor(1) as side:
-            step_run = side.submit(step_response, run, corner)
-            blocks = block_benches(run, decks)
-            step = step_run.result()
+        blocks = block_benches(run, MODEL_DECKS + (BLOCKS_ONLY if args.bench == "blocks" else []))
+        step = step_response(run, corner)
         blocks.update(step)
         codes = run_model(run, blocks)
         if args.bench == "lane":

@@ -1,0 +1,735 @@
+============================================
+1.6 Gb/s NRZ receive slice datasheet
+============================================
+
+1. Description
+==============
+
+The slice receives 1.6 Gb/s NRZ data over a board trace between two cards of an AI accelerator and
+is built in IHP SG13G2 1.2 V CMOS. A 100 ohm termination and a one-stage source-degenerated CTLE
+feed a CML summer with two signed tap current DACs. Four StrongARM slicers sample the summer output
+on half-rate 800 MHz I/Q clocks, two for data and two for edges, and a flop-tree deserialiser brings
+data and edges down 1:8 to 200 MHz. The DFE taps are adapted from the edge samples. Each edge sample
+at a transition is compared with the data on either side, and the two taps move sign-sign until the
+crossings sit on the edge clock, which minimises the data jitter (the method of "A minimum
+jitter-based adaptive decision feedback equaliser for Gbps serial links", Section 2.1). A
+SystemVerilog accumulator with a dead zone drives the tap DACs in place of the published charge
+pumps. The same logic trims the offset of each slicer, sequences the training and checks PRBS7 on a
+100 MHz word clock.
+
+1.1 Features
+------------
+
+* 1.6 Gb/s NRZ with half-rate I/Q clocks at 800 MHz from the host
+* pads with ESD diodes, 100 ohm termination and a CTLE with input switches for calibration
+* CML summer with signed 6-bit tap-1 and tap-2 DACs of constant sum, so the output common mode does
+  not move with the codes
+* tap-1 selector clock that follows the data latch, so the tap-1 step starts with the new decision
+* four StrongARM slicers, each with a signed 6-bit offset trim
+* 1:8 flop-tree deserialiser to 200 MHz and a 2:1 gearbox to a 16-bit word at 100 MHz
+* edge-based sign-sign adaptation with a dead zone, offset calibration, a training sequencer with
+  time-outs, a PRBS7 checker, and registers that read back and override the codes
+* summer and tap-1 generator drawn by a script on the PDK's device PCells and simulated from their
+  extracted netlist
+* statistical model built from block simulations at each corner, which trains the real logic and
+  sets the codes that the transistor lane runs
+
+2. Block diagram
+================
+
+The slice and the bench that drives it are shown in the following diagram. Each leaf block is one
+hand-written SPICE subcircuit, the subcircuit rx_slice wires them, and the logic is the
+SystemVerilog module rx_logic.
+
+::
+
+   bench driver 800 mVppd, 50 ohm a side, 80 ps edges -> far pads 200 fF -> channel model
+     -> PADP, PADN -> pad_esd -> term 2 x 50 ohm -> ctle (CAL switches)
+     -> summer + tap-1 generator (drawn) + tap2 -> SUMP, SUMN
+     -> slicer DE on CKI, DO on CKIB, EE on CKQ, EO on CKQB, each with a signed trim
+          (DE and DO also drive the tap-1 and tap-2 selectors)
+     -> slicebuf x4 -> deser 1:8 -> D[7:0], E[7:0], CK200
+     -> rx_logic on CK100 = CK200 / 2: rx_gearbox, dfe_adapt, offset_cal, train_seq,
+          prbs7_chk, regs -> TAP1, TAP2, four trims and CAL back to the slice
+
+   clkbuf  CKIP/N, CKQP/N 800 MHz -> CKI, CKIB, CKQ, CKQB
+           CKID for tap-1, from a replica of the DE latch path
+           CKIE for tap-2, CKI delayed by an inverter chain
+   bias    IREF 100 uA -> replica rppd loop -> CTLE, summer, tap-1 and tap-2 currents
+
+3. Pins
+=======
+
+The pins of rx_slice are listed in the following table. Codes are sign and magnitude at CMOS levels,
+the sign bit high for a negative code. A low TRIMS adds +code x LSB to the slicer's effective input.
+
++----------------------------+--------+---------------------------------------------------------------------+
+| Pin                        | Dir    | Description                                                         |
++============================+========+=====================================================================+
+| PADP, PADN                 | in     | line inputs at the pads, 100 ohm differential                       |
++----------------------------+--------+---------------------------------------------------------------------+
+| CKIP, CKIN                 | in     | 800 MHz data clock from the host, differential                      |
++----------------------------+--------+---------------------------------------------------------------------+
+| CKQP, CKQN                 | in     | 800 MHz edge clock, in quadrature with CKIP and CKIN                |
++----------------------------+--------+---------------------------------------------------------------------+
+| IREF                       | in     | reference current of 100 uA, sourced into the pin                   |
++----------------------------+--------+---------------------------------------------------------------------+
+| CAL                        | in     | high in calibration, opens the CTLE input switches                  |
++----------------------------+--------+---------------------------------------------------------------------+
+| RSTN                       | in     | deserialiser divider reset, low active, retimed by two CKI flops    |
++----------------------------+--------+---------------------------------------------------------------------+
+| TAPnS, TAPn_5 .. TAPn_0    | in     | code of tap n (1, 2)                                                |
++----------------------------+--------+---------------------------------------------------------------------+
+| TRIMSx, TRIMx_5 .. TRIMx_0 | in     | trim code of slicer x (DE, DO, EE, EO)                              |
++----------------------------+--------+---------------------------------------------------------------------+
+| D_7 .. D_0                 | out    | data bits, D_0 the earliest, launched on the falling edge of CK200  |
++----------------------------+--------+---------------------------------------------------------------------+
+| E_7 .. E_0                 | out    | edge bits, E_i the edge between D_i and D_i+1                       |
++----------------------------+--------+---------------------------------------------------------------------+
+| CK200                      | out    | word clock, 200 MHz                                                 |
++----------------------------+--------+---------------------------------------------------------------------+
+| SUMP, SUMN                 | out    | summer output, for the benches that measure eye and crossings       |
++----------------------------+--------+---------------------------------------------------------------------+
+| VDD, VSS                   | supply | 1.2 V supply and ground                                             |
++----------------------------+--------+---------------------------------------------------------------------+
+
+The ports of rx_logic that face the slice are listed in the following table. The register port, the
+status outputs and CK100 are described in the document "Receive slice logic (RTL)".
+
++-----------------------+------+----------------------------+--------------------------------------+
+| rx_logic port         | Dir  | Slice pin                  | Function                             |
++=======================+======+============================+======================================+
+| CK200                 | in   | CK200                      | D and E are captured on its rising   |
+|                       |      |                            | edge                                 |
++-----------------------+------+----------------------------+--------------------------------------+
+| D[7:0], E[7:0]        | in   | D_7 .. D_0, E_7 .. E_0     | data and edge bytes                  |
++-----------------------+------+----------------------------+--------------------------------------+
+| RSTN                  | in   | none                       | logic reset, low active (Section     |
+|                       |      |                            | 8.1)                                 |
++-----------------------+------+----------------------------+--------------------------------------+
+| TAPnS, TAPn[5:0]      | out  | TAPnS, TAPn_5 .. TAPn_0    | tap codes, held at zero in CAL       |
++-----------------------+------+----------------------------+--------------------------------------+
+| TRIMS_x, TRIM_x[5:0]  | out  | TRIMSx, TRIMx_5 .. TRIMx_0 | trim code of slicer x                |
++-----------------------+------+----------------------------+--------------------------------------+
+| CAL                   | out  | CAL                        | high in the CAL state                |
++-----------------------+------+----------------------------+--------------------------------------+
+
+4. Registers
+============
+
+The logic holds 16-bit registers on CK100. They are summarised in the following table, and their
+fields and access are given in the document "Receive slice logic (RTL)", Section 7. Codes read as
+two's complement, and an override holds its enable in bit 15.
+
++--------------+------------------------+-------+--------------------------------------------------------------+
+| Address      | Name                   | Reset | Function                                                     |
++==============+========================+=======+==============================================================+
+| 0x00         | CTRL                   | 0     | RESTART and PRBS_CLEAR, self-clearing                        |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x01         | STATUS                 | n/a   | sequencer state, calibration and adaptation flags, PRBS lock |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x02         | DEAD_ZONE              | 32    | accumulator threshold of the tap loops                       |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x03         | CAL_SAMPLES            | 256   | decisions a trim search step                                 |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x04         | CAL_TIMEOUT            | 128   | search steps before CAL_FAIL                                 |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x05         | BLANK                  | 4     | words skipped at each step start and trim step               |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x06         | ADAPT_LENGTH           | 8192  | words voted in ADAPT (131,072 UI)                            |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x07         | ADAPT_SETTLE           | 4096  | words the codes must hold still (65,536 UI)                  |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x08 .. 0x0D | TAPn_CODE, TRIM_x_CODE | 0     | codes found by the loops, read only                          |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x10 .. 0x15 | TAPn_OVR, TRIM_x_OVR   | 0     | overrides of the same codes                                  |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x18         | PRBS_ERRORS            | 0     | PRBS7 error count, saturating                                |
++--------------+------------------------+-------+--------------------------------------------------------------+
+
+5. Operating conditions
+=======================
+
+The slice is specified under the conditions in the following table. The clocks, the reference
+current and the line signal come from the bench. Clock recovery is in the host, so the phase of CKI
+is chosen by the model's scan of the adapted eye in 1/16 UI steps, and the lane bench delays the
+bench clocks by it.
+
++--------------------------+------------------------------------------------------------------------+
+| Parameter                | Value                                                                  |
++==========================+========================================================================+
+| Supply VDD               | 1.2 V +-5 % (1.14 to 1.26 V)                                           |
++--------------------------+------------------------------------------------------------------------+
+| Temperature              | -40 to 125 C                                                           |
++--------------------------+------------------------------------------------------------------------+
+| Data rate                | 1.6 Gb/s NRZ, UI 625 ps                                                |
++--------------------------+------------------------------------------------------------------------+
+| Data and edge clocks     | 800 MHz I/Q, 0 to VDD through 50 ohm, 40 ps edges (10 to 90 %)         |
++--------------------------+------------------------------------------------------------------------+
+| Reference current IREF   | 100 uA                                                                 |
++--------------------------+------------------------------------------------------------------------+
+| Line driver              | 800 mVppd into 100 ohm, 50 ohm a side, 80 ps edges, common mode 0.9 V  |
++--------------------------+------------------------------------------------------------------------+
+| Pad capacitance          | 200 fF at each end of the channel                                      |
++--------------------------+------------------------------------------------------------------------+
+| Channel                  | board trace with two vias and a connector, 14.0 dB at 800 MHz          |
++--------------------------+------------------------------------------------------------------------+
+| Test pattern             | PRBS7 (PRBS15 in the model only)                                       |
++--------------------------+------------------------------------------------------------------------+
+
+The corners of process, passives, supply and temperature are given in the following table. The
+sign-off runs each bench at all three. The block decks were also run once at four crossed corners,
+which the document "Block benches at crossed corners" reports.
+
++---------+------+------------+----------+-----------+
+| Corner  | MOS  | R, C, HBT  | VDD (V)  | Temp (C)  |
++=========+======+============+==========+===========+
+| tt      | tt   | typical    | 1.20     | 25        |
++---------+------+------------+----------+-----------+
+| ss      | ss   | wcs        | 1.14     | 125       |
++---------+------+------------+----------+-----------+
+| ff      | ff   | bcs        | 1.26     | -40       |
++---------+------+------------+----------+-----------+
+
+The channel is the project's own scikit-rf model of a 3 mil stripline in half-ounce copper with a
+via at each end and a connector, its length solved for 14.0 dB of loss at 800 MHz. It is fitted for
+SPICE with its bulk delay in a lossless line, and one instance is used for each side. No compliance
+with any standard is claimed.
+
+6. Results
+==========
+
+The figures of this section come from one whole CI run on a fresh clone of commit 55f32cb, in which
+``signoff run`` summed 183.5 CPU-minutes. Every lane, block and model figure of that run equals the one
+of the earlier CI run of commit 67e1b49, because no circuit, bench deck of the lane or model input
+changed between them. In that run the summer and tap-1
+generator are simulated from their extracted layout (capacitance only) and every other block from
+its schematic with estimated wire loads. The tap and trim codes are those that the SystemVerilog
+logic found on the model at each corner.
+
+6.1 Rows of the specification
+-----------------------------
+
+Every row of the specification, binding and stretch, is given with its limit in the following table.
+In the source column, lane is the transistor lane through pads and channel, blocks the block decks,
+and slicer the slicer bench, worst of 20 mismatch samples, all three with the extracted summer and
+the other blocks as schematics. Summer is the summer and tap-1 generator alone from their extracted
+layout, model the NumPy model, logic the RTL trained on the model, RTL the logic bench in Icarus,
+and flow the logic's OpenROAD flow. A corner at which the row is not run is marked n/a.
+
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| Row (unit)                 | Limit       | tt       | ss       | ff       | Source       | Run      |
++============================+=============+==========+==========+==========+==============+==========+
+| prbs_tt, prbs_every_corner | 0           | 0        | 0        | 0        | lane         | 55f32cb  |
+| (errors)                   |             |          |          |          |              |          |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| prbs_bits (bits)           | >= 127      | 144      | 138      | 143      | lane         | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| eye_height (mV)            | >= 60       | 358      | 329      | 405      | lane         | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| eye_width (UI)             | >= 0.45     | 0.95     | 0.84     | 0.94     | lane         | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| eye_width_stretch (UI)     | >= 0.55     | 0.95     | 0.84     | 0.94     | lane         | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| edge_jitter (UI pk-pk)     | <= 0.2      | 0.073    | 0.181    | 0.094    | lane         | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| energy (pJ/bit)            | <= 10 at tt | 7.2      | 5.9      | 8.9      | lane         | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| model_agreement (%)        | <= 20       | 4.2      | 6.4      | 4.3      | model, lane  | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| tap1_loop (ps)             | <= 625      | 332      | 419      | 294      | blocks       | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| tap1_at_edge (%)           | >= 90       | 85.7     | 50.9     | 91.5     | blocks       | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| slicer_offset (mV)         | <= 10       | 4.31     | 4.87     | 5.78     | slicer       | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| tap_convergence (UI)       | <= 65,536   | 4,624    | 24,160   | 2,656    | logic, model | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| model_ber (log10)          | <= -12      | -4,814   | -3,042   | -6,382   | model        | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| tap1_settle (ps)           | <= 250      | 210.7    | 216.9    | 186.6    | summer       | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| logic_bench (failures)     | 0           | 0        | n/a      | n/a      | RTL          | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| logic_cases (cases run)    | >= 6        | 8        | n/a      | n/a      | RTL          | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| logic_reset (unknown bits) | 0           | 0        | n/a      | n/a      | RTL          | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| flow_routed (violations)   | 0           | 0        | n/a      | n/a      | flow         | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| flow_derate (%)            | >= 5        | 5        | n/a      | n/a      | flow         | 55f32cb  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| setup_slow, hold_slow (ns) | >= 0        | 0.967,   | n/a      | n/a      | flow         | 55f32cb  |
+|                            |             | 0.287    |          |          |              |          |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| setup_fast, hold_fast (ns) | >= 0        | 2.167,   | n/a      | n/a      | flow         | 55f32cb  |
+|                            |             | 0.122    |          |          |              |          |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+
+The stretch rows eye_width_stretch and model_ber are printed and gate nothing. The energy row binds
+at tt only, and the ss and ff figures are printed without a limit. The flow's six rows run once and
+time the slow and fast Liberty corners themselves. They require no detailed-route violation, a
+derate of at least 5 %, and no negative setup or hold slack at either corner.
+
+The row tap1_at_edge is not met at tt and ss and stands open (Section 14). The model takes the
+measured settled share of the tap-1 step at the edge instant, so the codes that the lane runs allow
+for it. The lane's edge jitter at ss lies 0.13 UI above the model's PRBS7 crossing spread, which
+counts only the channel's ISI with tap-1 at its settled share. The tap-1 step that is only 51 %
+settled at the edge sample is the main circuit effect that the lane adds.
+
+6.2 Lane figures
+----------------
+
+Eye and crossings are measured after a settling preamble, the UI after which the slice's pulse
+response stays under 1 % of its main cursor (6 UI at tt, 4 at ss and 7 at ff). The bits are compared
+from a start set by the channel's delay and the deserialiser latency measured in the run. The codes
+that the logic found on the model and the lane's further figures from the same run are given in the
+following table.
+
++----------------------------------------------------+---------------+---------------+---------------+
+| Figure                                             | tt            | ss            | ff            |
++====================================================+===============+===============+===============+
+| tap codes TAP1 / TAP2 (none saturated)             | -40 / -21     | -37 / -8      | -18 / -15     |
++----------------------------------------------------+---------------+---------------+---------------+
+| trim codes DE / DO / EE / EO                       | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 0 |
++----------------------------------------------------+---------------+---------------+---------------+
+| model crossing spread, PRBS7 / all histories (UI)  | 0.033 / 0.070 | 0.052 / 0.085 | 0.031 / 0.073 |
++----------------------------------------------------+---------------+---------------+---------------+
+| model eye height over PRBS7, noise-free (mV)       | 373           | 308           | 422           |
++----------------------------------------------------+---------------+---------------+---------------+
+| lane mean crossing from the edge clock (UI)        | +0.009        | -0.008        | -0.007        |
++----------------------------------------------------+---------------+---------------+---------------+
+| lane deserialiser latency (UI)                     | 10.3          | 10.9          | 10.0          |
++----------------------------------------------------+---------------+---------------+---------------+
+| lane edge bits checked / disagreeing               | 92 / 10       | 97 / 0        | 88 / 2        |
++----------------------------------------------------+---------------+---------------+---------------+
+| lane deck CPU seconds a bit                        | 4.2           | 4.1           | 5.2           |
++----------------------------------------------------+---------------+---------------+---------------+
+
+The edge-bit check compares each edge sample with the sign of the summer output at the nominal edge
+instant wherever that output lies 20 mV or more from threshold. The disagreements at tt and ff sit
+on transitions whose crossing falls within the edge slicer's own sampling delay of that instant, and
+no row judges the check.
+
+6.3 Block figures
+-----------------
+
+The block figures behind the model are given in the following table, from the block decks of the
+same run (summer extracted, other blocks schematic).
+
++----------------------------------------------------+---------------+---------------+---------------+
+| Figure                                             | tt            | ss            | ff            |
++====================================================+===============+===============+===============+
+| pad capacitance at 1 GHz (fF)                      | 202           | 218           | 185           |
++----------------------------------------------------+---------------+---------------+---------------+
+| termination (ohm differential)                     | 99.6          | 105.8         | 93.6          |
++----------------------------------------------------+---------------+---------------+---------------+
+| CTLE gain at DC / 800 MHz (dB)                     | -9.6 / +4.1   | -10.2 / +4.2  | -9.1 / +3.4   |
++----------------------------------------------------+---------------+---------------+---------------+
+| CTLE / summer output CM (V)                        | 0.89 / 0.85   | 0.85 / 0.81   | 0.93 / 0.87   |
++----------------------------------------------------+---------------+---------------+---------------+
+| summer gain / bandwidth (GHz)                      | 2.06 / 3.90   | 1.77 / 3.59   | 2.27 / 4.24   |
++----------------------------------------------------+---------------+---------------+---------------+
+| summer tail / tap-1 DAC headroom, VDS - VDSAT (mV) | 103 / 152     | 72 / 57       | 130 / 226     |
++----------------------------------------------------+---------------+---------------+---------------+
+| TAP1 / TAP2 LSB at the summer output (mV)          | 2.06 / 1.01   | 1.87 / 0.92   | 2.29 / 1.13   |
++----------------------------------------------------+---------------+---------------+---------------+
+| DE latch output in the loop, 30 mV (ps)            | 165           | 224           | 125           |
++----------------------------------------------------+---------------+---------------+---------------+
+| CKID after the DE latch output, 30 mV (ps)         | 1.1 to 2.7    | 4.0 to 5.2    | 1.9 to 3.1    |
++----------------------------------------------------+---------------+---------------+---------------+
+| CKIE after CKI, worst edge (ps)                    | 61            | 93            | 44            |
++----------------------------------------------------+---------------+---------------+---------------+
+| tap-2 settled at CKQ (%)                           | 101           | 23            | 103           |
++----------------------------------------------------+---------------+---------------+---------------+
+| slicer trim range / LSB at 0.80 V (mV)             | +-98 / 1.56   | +-62 / 0.98   | +-143 / 2.28  |
++----------------------------------------------------+---------------+---------------+---------------+
+
+7. Energy per bit by block
+==========================
+
+The energy at tt is split by block in the following table. Each block figure is the supply current
+or power that the block's deck measures at tt in the blocks bench of the CI run of commit 55f32cb
+(summer extracted, other blocks schematic), converted at 1.2 V and 1.6 Gb/s. Each
+deck runs its block with the loads and in the quiescent or clocked state of that deck, so the sum is
+an estimate. What has no block figure is given as the difference to the lane's total.
+
++----------------------------+----------------------------------------------------+--------+---------+
+| Block                      | Block figure at tt                                 | mW     | pJ/bit  |
++============================+====================================================+========+=========+
+| CTLE                       | ctle_supply_ma 2.372 mA, its VSS current with its  | 2.846  | 1.78    |
+|                            | 0.10 mA bias input                                 |        |         |
++----------------------------+----------------------------------------------------+--------+---------+
+| summer, tap-1 generator    | summer_supply_ma 3.498 mA, their common VDD pin at | 4.198  | 2.62    |
+| and tap2                   | code 0                                             |        |         |
++----------------------------+----------------------------------------------------+--------+---------+
+| four slicers               | slicer_power_uw 328.5 uW each, clocked at 800 MHz  | 1.314  | 0.82    |
++----------------------------+----------------------------------------------------+--------+---------+
+| clock buffer               | clkbuf_power_uw 2205 uW, loaded by four slicers    | 2.205  | 1.38    |
+|                            | and the tap selectors                              |        |         |
++----------------------------+----------------------------------------------------+--------+---------+
+| bias outputs to summer,    | bias_ib_sum_ua, bias_ib_tap1_ua and                | 0.366  | 0.23    |
+| tap-1 and tap-2            | bias_ib_tap2_ua, 304.8 uA drawn from VDD           |        |         |
++----------------------------+----------------------------------------------------+--------+---------+
+| sum of the block figures   |                                                    | 10.93  | 6.83    |
++----------------------------+----------------------------------------------------+--------+---------+
+| lane total                 | energy_pj_per_bit, lane, CI run of 55f32cb         | 11.53  | 7.21    |
++----------------------------+----------------------------------------------------+--------+---------+
+| rest, as the difference    | deserialiser, four slice buffers, reference and    | 0.60   | 0.38    |
+|                            | replica branches of the bias, switching that the   |        |         |
+|                            | block decks do not see                             |        |         |
++----------------------------+----------------------------------------------------+--------+---------+
+
+The lane's total counts the 100 uA of IREF at VDD (0.075 pJ/bit), which the rest therefore holds.
+The logic's power was not computed, because its flow skips the power report, and it is not in the
+figure.
+
+8. Adaptation and calibration
+=============================
+
+After reset the logic calibrates the four slicers, adapts the two taps and then holds the codes. The
+steps run on the 100 MHz word clock, and a word is 16 UI (10 ns).
+
+8.1 Reset and sequence
+----------------------
+
+RSTN of the slice resets the deserialiser's divider and is retimed by two CKI flops. The logic's
+reset asserts asynchronously and is released by two flops in each clock domain, at least four CK200
+cycles after the divider has started. A RESTART write to CTRL returns the sequencer to RESET from
+any state. The states of train_seq are given in the following table, and the state can be read in
+STATUS.
+
++------+--------+----------------------------------+--------------------------------+------------------+
+| Code | State  | Activity                         | Exit                           | Bound            |
++======+========+==================================+================================+==================+
+| 0    | RESET  | words discarded while the        | to CAL                         | 16 words         |
+|      |        | deserialiser output fills, codes |                                |                  |
+|      |        | at zero                          |                                |                  |
++------+--------+----------------------------------+--------------------------------+------------------+
+| 1    | CAL    | CAL high, taps held at zero,     | to ADAPT when all four         | CAL_TIMEOUT      |
+|      |        | four trim searches               | searches have stopped, to FAIL | steps of each    |
+|      |        |                                  | if any failed                  | search           |
++------+--------+----------------------------------+--------------------------------+------------------+
+| 2    | ADAPT  | tap adaptation from zero codes   | to RUN, with adapt_timeout set | ADAPT_LENGTH     |
+|      |        |                                  | if the taps have not settled   | words            |
++------+--------+----------------------------------+--------------------------------+------------------+
+| 3    | RUN    | codes held, PRBS7 checker        | none                           | none             |
+|      |        | counting                         |                                |                  |
++------+--------+----------------------------------+--------------------------------+------------------+
+| 4    | FAIL   | trims held as found              | RESTART only                   | none             |
++------+--------+----------------------------------+--------------------------------+------------------+
+
+8.2 Offset calibration
+----------------------
+
+In CAL the CTLE's input switches open and its gates are tied to VCM, so the trim search covers the
+offset of the whole chain of CTLE, summer and slicer. The taps are held at zero because a tap would
+feed each decision back into the slicer input and bias the search. In offset_cal the ones of each
+slicer are counted over CAL_SAMPLES decisions at its present trim. More than half ones steps the
+trim down one LSB, and fewer steps it up. The search stops after two changes of direction, or at an
+exact tie, and keeps the code measured. It fails and sets its bit of CAL_FAIL if a step would pass
++-63 or if CAL_TIMEOUT steps pass. BLANK words are skipped at the start and after each step, so that
+no word sampled at the old trim is counted. A failed calibration always ends in FAIL and never in
+RUN.
+
+8.3 Tap adaptation
+------------------
+
+For each transition D[i] != D[i+1] of a word, dfe_adapt takes the votes vote1 = E[i] x D[i] and
+vote2 = E[i] x D[i-1], with bits taken as +-1. The gearbox keeps D[15:14] and E[15] of the previous
+word, so the transition between two words is voted on like any other. Each tap has a signed
+accumulator. When it reaches +DEAD_ZONE or -DEAD_ZONE the code moves one LSB that way and the
+accumulator clears. A code that would pass +-63 stays where it is and sets its saturation flag. The
+loop settles where early and late crossings balance, which puts the crossings on the edge clock.
+
+When ADAPT ends, the taps count as settled if neither code has spanned more than three codes over
+the last ADAPT_SETTLE words. Otherwise adapt_timeout is set and the sequencer still enters RUN with
+the codes reached, because they are the best estimate that the loop has, and the host can read the
+flag and retrain. An overridden tap holds its accumulator and code.
+
+8.4 PRBS check
+--------------
+
+The PRBS7 checker (prbs7_chk) takes the 16 data bits of each word, D[0] first, against
+x^7 + x^6 + 1. Out of lock it predicts each bit from the seven before it, and it locks after a word
+with no miss. In lock it runs a generator of its own, so each received error counts once. A word
+with 8 or more misses drops the lock and its misses are not counted. PRBS_ERRORS saturates at 65,535
+and is cleared by PRBS_CLEAR. The transistor lane does not simulate the logic, so the lane bench
+compares its bits with those sent, and the checker is verified by the logic bench.
+
+9. Changes from the published design
+====================================
+
+The adaptation rule is that of "A minimum jitter-based adaptive decision feedback equaliser for Gbps
+serial links" (Section 2.1). That design integrates each error flag on a capacitor through a charge
+pump, and the capacitor voltages set the tail currents of the tap generators, with 1 pF for tap-1
+and 5 pF for tap-2 (Sections 2.1 and 2.2). Its dead zone is a band about the threshold at the
+crossing instant inside which no error is flagged (Section 2.3). In this slice a signed accumulator
+in SystemVerilog counts the votes and steps a 6-bit code that drives a current DAC. The differences
+are given in the following table.
+
++------------------------+------------------------------------+----------------------------------------+
+| Aspect                 | Published design                   | This slice                             |
++========================+====================================+========================================+
+| tap control            | charge pump into a capacitor whose | 12-bit signed accumulator, signed      |
+|                        | voltage biases the tap tail        | 6-bit code, constant-sum current DAC   |
++------------------------+------------------------------------+----------------------------------------+
+| hold between           | capacitor voltage, which droops by | flops, held exactly                    |
+| corrections            | leakage                            |                                        |
++------------------------+------------------------------------+----------------------------------------+
+| dead zone              | voltage band at the crossing       | net votes (DEAD_ZONE) before each step |
+|                        | instant                            |                                        |
++------------------------+------------------------------------+----------------------------------------+
+| step size              | pump charge over capacitance       | one DAC LSB                            |
++------------------------+------------------------------------+----------------------------------------+
+| error detection        | error detect unit of three         | two edge slicers on CKQ and CKQB,      |
+|                        | comparators and gates              | votes in logic                         |
++------------------------+------------------------------------+----------------------------------------+
+| tap-2 timing           | explicit delay units               | the opposite half-rate latch, selected |
+|                        |                                    | by CKIE                                |
++------------------------+------------------------------------+----------------------------------------+
+| adaptation time        | about 20 ns on a 60 mm channel     | thousands of UI (tap_convergence,      |
+|                        | (Section 2.3)                      | Section 6.1)                           |
++------------------------+------------------------------------+----------------------------------------+
+
+The change was made for the following reasons.
+
+* A code in flops holds exactly once adaptation stops, so RUN needs no continuous correction and no
+  tap drifts between votes. A capacitor hold droops by leakage, most at 125 C.
+* The codes are read back in TAP1_CODE and TAP2_CODE and can be forced through TAP1_OVR and
+  TAP2_OVR, so a lane can be run at any code, and the host can hold or retrain the taps.
+* The logic is bit-true with the model's adaptation, so the model trains the real RTL in Icarus at
+  each corner and the transistor lane runs the codes that it finds. An analog loop would have to be
+  trained on transistors, and at the lane's 4.6 to 5.8 CPU seconds a bit the 131,072 UI of ADAPT
+  would take 7 to 9 CPU-days.
+* The step of a charge-pump loop follows the pump current, the capacitor and the tail's
+  transconductance over the corners. Here one step is one LSB per DEAD_ZONE net votes, and the
+  replica bias keeps the tap-1 LSB within 11 % of its typical value (Section 6.3), so the dead zone
+  and the LSB set the loop gain and the dither at each corner.
+* The loops are tested as logic. The self-checking bench closes them around the model, the reset
+  test checks all output bits, and a planted slip in the pairing of edge and data bits is caught.
+
+The change costs the following.
+
+* The taps are quantised to one LSB (Section 6.3). Once settled, a code dithers by one LSB about the
+  balance point, which the dead zone slows but does not stop.
+* The votes of a word reach the DACs two words later, behind about 10 UI of deserialiser latency,
+  and a code moves at most once a word. A dead zone of 16 left the codes dithering over three codes,
+  so the dead zone is 32, and adaptation takes thousands of UI rather than the tens of the published
+  loop.
+* The logic takes 6,363 standard cells with 530 flops, 89,232 um2 of cells placed at 40 %
+  utilisation (the flow bench of the CI run of commit 55f32cb). Its power was not computed.
+
+10. What the technique costs and buys
+=====================================
+
+The edge rule settles the taps where the crossings balance about the edge clock, at
+c1 = p(+T/2) - p(-T/2) and c2 = p(3T/2) of the pulse response p at the summer output, where T is one
+UI and the times are taken from the data instant. Zero forcing would instead cancel the post-cursors
+at the data instants, h1 = p(T) and h2 = p(2T). On the first lane's tt pulse the edge rule's taps
+sat 20 % and 27 % above zero-forcing h1 and h2 and left about 11 % less worst-case eye height.
+
+On the pulses of the signed-off slice the gap is wider. The CTLE's zero at 122 MHz leaves a long
+tail, and the edge rule puts tap-1 at about twice h1 at tt and ss. The worst-case eye height, over
+every pattern, is 21 % lower at tt, 27 % lower at ss and 7 % lower at ff than with zero-forcing
+taps. In exchange the crossing spread over PRBS7 is 38 % smaller at tt and at ff and about the same
+at ss (1 % smaller), and over every history it is about 20 % smaller at tt and ff and 3 % larger at
+ss. The rule
+needs no error slicer with a reference level, because the edge samples carry the error, and its
+crossings are centred on the edge clock for a clock recovery that works from the same samples. It
+depends on a tap-1 step settled at the edge sample (tap1_at_edge) and on the edge slicers' offset,
+which the EE and EO trims remove.
+
+The model's figures for both sets of taps at each corner are given in the following table, from the
+blocks bench of the CI run of commit 55f32cb. The zero-forcing codes are the nearest codes to h1 and
+h2, and none saturates.
+
++----------------------------------------------------+-------------+-------------+-------------+
+| Figure (model)                                     | tt          | ss          | ff          |
++====================================================+=============+=============+=============+
+| tap-1, edge rule / zero forcing (mV)               | 82.5 / 42.2 | 69.1 / 34.3 | 41.3 / 33.5 |
++----------------------------------------------------+-------------+-------------+-------------+
+| tap-2, edge rule / zero forcing (mV)               | 21.2 / 17.3 | 7.3 / 24.2  | 16.9 / 8.4  |
++----------------------------------------------------+-------------+-------------+-------------+
+| edge rule's taps against zero forcing (%)          | 196 / 123   | 201 / 30    | 123 / 201   |
++----------------------------------------------------+-------------+-------------+-------------+
+| codes, edge rule / zero forcing                    | -40, -21 /  | -37, -8 /   | -18, -15 /  |
+|                                                    | -20, -17    | -18, -26    | -15, -7     |
++----------------------------------------------------+-------------+-------------+-------------+
+| worst-case eye height, edge rule (mV)              | 332         | 277         | 379         |
++----------------------------------------------------+-------------+-------------+-------------+
+| worst-case eye height, zero forcing (mV)           | 419         | 378         | 409         |
++----------------------------------------------------+-------------+-------------+-------------+
+| crossing spread over PRBS7, edge rule / zero       | 0.033 /     | 0.052 /     | 0.031 /     |
+| forcing (UI)                                       | 0.054       | 0.053       | 0.050       |
++----------------------------------------------------+-------------+-------------+-------------+
+| crossing spread over every history, edge rule /    | 0.070 /     | 0.085 /     | 0.073 /     |
+| zero forcing (UI)                                  | 0.088       | 0.083       | 0.092       |
++----------------------------------------------------+-------------+-------------+-------------+
+
+The taps' weights are negative codes times the LSB. Both spreads use tap-1 at its settled share at
+the edge sample, as the model does. At ss the edge rule keeps tap-2 small and puts the ISI of the
+second post-cursor into tap-1, which is why its codes there differ most from zero forcing.
+
+11. BER estimate
+================
+
+The model estimates the BER from a statistical eye at the adapted codes and the chosen phase. Every
+residual cursor is taken as an independent, equiprobable symbol, and the eye is convolved with
+Gaussian noise and Gaussian random jitter. The residual offset after trim is included. The slicer
+noise comes from the slicer deck's .noise run, weighted by its integration window, while the
+front-end noise and the random jitter are assumed. The noise and jitter that the estimate uses are
+given in the following table, and the estimate itself is the row model_ber of Section 6.1.
+
++----------------------------+--------+----------+----------+--------------------+--------------------------+
+| Figure                     | tt     | ss       | ff       | Source             | Run                      |
++============================+========+==========+==========+====================+==========================+
+| slicer input noise sigma   | 0.494  | 0.584    | 0.464    | slicer deck        | blocks, 55f32cb          |
+| (mV)                       |        |          |          | .noise, schematic  |                          |
++----------------------------+--------+----------+----------+--------------------+--------------------------+
+| front-end noise (mV rms)   | 1.0    | 1.0      | 1.0      | assumed            | n/a                      |
++----------------------------+--------+----------+----------+--------------------+--------------------------+
+| total noise sigma (mV)     | 1.116  | 1.158    | 1.102    | model              | blocks, 55f32cb          |
++----------------------------+--------+----------+----------+--------------------+--------------------------+
+| random jitter (ps rms)     | 1.0    | 1.0      | 1.0      | assumed            | n/a                      |
++----------------------------+--------+----------+----------+--------------------+--------------------------+
+
+The estimate says only how far the noise-free eye lies above that noise. It leaves out kickback,
+supply and substrate noise, crosstalk, the deterministic jitter of the clocks and mismatch beyond
+the trimmed offset. The devices of ngspice are silent in transient, so the lane's eye contains no
+noise, and a lane run compares about 140 bits. Zero errors in 140 bits bound the error rate only at
+about 2 % (95 % confidence), so the lane proves no low error rate. The BER figure is an estimate
+from the model.
+
+12. Layout of the summer and tap-1 generator
+============================================
+
+The summer and tap-1 generator are drawn by layout/summer.py, a klayout.db script that places the
+PDK's device PCells in rows at coordinates computed in the script and wires them itself. Strips and
+gates rise on Metal2 to Metal3 tracks above their row, nets that span rows run on Metal4 columns,
+and the supplies run down both edges. The input pair and the four tap pairs are interdigitated
+A B B A with a dummy finger at each end whose gate sits on the pair's source. OUTP and OUTN take
+Metal4 columns mirrored about the cell's axis and one track level in each channel. The dump-gate
+divider and its 0.9 pF MIM capacitor are drawn in the cell, the capacitor over the code logic. The
+GDS is drawn by ``make summer`` and is not committed.
+
+The figures of the drawn cell are given in the following table, from the CI run of 55f32cb (DRC with
+the PDK's KLayout deck, LVS against the schematic, extraction of capacitance only). Its tap-1
+settling is the row tap1_settle of Section 6.1.
+
++------------------------------------------+------------------------------------------+
+| Figure                                   | Value                                    |
++==========================================+==========================================+
+| DRC errors                               | 0                                        |
++------------------------------------------+------------------------------------------+
+| LVS against spice/summer.spice           | match                                    |
++------------------------------------------+------------------------------------------+
+| area (um2)                               | 10,243                                   |
++------------------------------------------+------------------------------------------+
+| extracted devices / capacitors           | 230 / 879                                |
++------------------------------------------+------------------------------------------+
+| wiring on OUTP / OUTN (fF)               | 38.0 / 38.4                              |
++------------------------------------------+------------------------------------------+
+| wiring on DEP / DEN / DOP / DON (fF)     | 8.1 / 7.3 / 5.0 / 6.4                    |
++------------------------------------------+------------------------------------------+
+| planted layout fault summer_tap_drains   | caught, LVS finds OUTP shorted to OUTN   |
++------------------------------------------+------------------------------------------+
+
+The tail's twelve 20 um fingers do not match its mirror's single 12 um finger. The narrow-width
+difference raises the tail current and lowers the summer output common mode (Section 6.3), which
+stays open (Section 14).
+
+.. figure:: img/summer_layout.png
+   :width: 45 %
+
+   Summer and tap-1 generator as drawn, plotted by layout/plot_layout.py from the GDS of
+   layout/summer.py, which draws the same cell at commit 55f32cb as at 67e1b49.
+
+13. Plots
+=========
+
+.. figure:: img/channel_loss.png
+   :width: 70 %
+
+   Loss of one line of the channel model and of its SPICE fit (ngspice .ac), drawn by
+   channel/plot_loss.py from the channel files as committed in 3c8df18.
+
+.. figure:: img/tap_training.png
+   :width: 70 %
+
+   Tap codes while the logic adapts in Icarus on the tt model, dead zone 32 (model). Blocks bench at
+   tt of the CI run of commit 55f32cb, drawn by model/plot_training.py (make run-plots).
+
+.. figure:: img/eye_ss.png
+   :width: 70 %
+
+   Eye at the summer output of the transistor lane at ss, summer extracted, other blocks schematic.
+   Lane bench at ss of the CI run of commit 55f32cb, drawn by benches/plot_eye.py (make run-plots).
+
+.. figure:: img/eye_ff.png
+   :width: 70 %
+
+   Eye at the summer output of the transistor lane at ff, summer extracted, other blocks schematic.
+   Lane bench at ff of the CI run of commit 55f32cb, drawn by benches/plot_eye.py (make run-plots).
+
+.. figure:: img/bathtub.png
+   :width: 70 %
+
+   Bathtub and margin scan of the model at the adapted codes, with the noise and jitter of Section 11
+   (model). Blocks bench at tt of the CI run of commit 55f32cb, drawn by model/plot_margin.py
+   (make run-plots). Values below 1e-40 are drawn at 1e-40.
+
+14. Open items and what was not run
+===================================
+
+The rows and parts that stay open are given in the following table. Each open row is still run and
+printed by the sign-off.
+
++----------------------+----------------------------------+------------------------------------------------+
+| Item                 | Best figure                      | Reason                                         |
++======================+==================================+================================================+
+| tap1_at_edge         | 54.4 % at ss, schematic, CKID    | A tap pair selected after its data has changed |
+|                      | not leading the data (50.9 % in  | keeps a slow tail from its floating source     |
+|                      | the CI run)                      | node, and the in-loop latch takes 224 ps at ss |
+|                      |                                  | against its 170 ps share. Eight attempts are   |
+|                      |                                  | recorded.                                      |
++----------------------+----------------------------------+------------------------------------------------+
+| slicer_trim          | trim LSB 1.447 mV at ff at the   | The trim's effect varies 2.2 times from ss to  |
+|                      | summer's common mode, against    | ff, and the trim copies raise the slicer's     |
+|                      | 1.5 mV                           | hysteresis at ss from 2.0 to 3.8 mV.           |
++----------------------+----------------------------------+------------------------------------------------+
+| ckie_window          | 44 to 93 ps after CKI over tt,   | outside the 60 to 80 ps of the clock plan,     |
+|                      | ss and ff                        | kept after the slicer aperture and before the  |
+|                      |                                  | fastest latch output                           |
++----------------------+----------------------------------+------------------------------------------------+
+| crossed_corners      | tap1_at_edge 53.8 % at ss,       | CKID lags the DE latch by up to 16.8 ps at ff, |
+|                      | -40 C, 1.14 V                    | 125 C, 1.14 V, and the deserialiser bench      |
+|                      |                                  | gives no result at ss, -40 C, 1.14 V           |
+|                      |                                  | (schematic, outside CI).                       |
++----------------------+----------------------------------+------------------------------------------------+
+| prbs15_codes         | 3 LSB at ss, 0 at tt and ff      | Adapting on PRBS15 instead of PRBS7 moves the  |
+|                      |                                  | codes by more than 1 LSB at ss.                |
++----------------------+----------------------------------+------------------------------------------------+
+| summer_tail_mirror   | summer output CM 0.81 V at ss,   | A tail matched to its mirror made the ff lane  |
+|                      | against 0.80 to 0.95 V           | stop with "timestep too small" in the channel  |
+|                      |                                  | model, which is not resolved.                  |
++----------------------+----------------------------------+------------------------------------------------+
+
+The following were not run, or not run in CI.
+
+* The block decks at the crossed corners with the extracted summer, and the transistor lane at any
+  crossed corner. The crossed corners were run once on schematics before the summer was drawn.
+* The deserialiser bench in CI. It runs outside CI (``make deser``, 10 to 16 minutes a corner) and
+  gave no data or edge error over 16 words at tt, ss and ff on the first lane's blocks and at three
+  of the four crossed corners.
+* A measurement of the edge slicers' kickback and sampling delay apart from the channel's tail
+  beyond tap-2. The lane's crossings show them together.
+* The logic's power, and the flow's own LVS, which fails as installed.
+* The fault of the model's convergence row. Both circuit faults are caught by tap1_settle, because a
+  fault reruns its row at every corner and the blocks bench would have cost about 40 CPU-minutes
+  more. The first of them moved the model's tap_converge_ui from 4,624 to 10,192 UI at tt in a run
+  outside CI.
+* Mismatch in the lane. Only the slicer bench runs mismatch samples.
+* A long error count on transistors, and PRBS15 outside the model.
+* The sweeps outside CI (``make summer-sweep``, ``make slicer-dnl``, ``make ctle-scan``) are not
+  part of the CI run.

@@ -14,7 +14,9 @@ and finds the tap and trim codes that the transistor lane runs. The summer with 
 drawn by layout/summer.py, a klayout.db script on the kit's device PCells. signoff/summer.toml holds
 it to zero DRC errors, an LVS match and its tap-1 settling, and its extracted netlist (capacitance
 only) takes the schematic's place in every bench of signoff/lane.toml at every corner. The other
-blocks are simulated as schematics with estimated wire loads.
+blocks are simulated as schematics with estimated wire loads. The logic goes through the kit's
+stock OpenROAD flow (flow/), routed and timed at the slow and fast Liberty corners with a 5 % derate.
+doc/datasheet.rst is the slice's datasheet.
 
 ## 1. Block diagram
 
@@ -40,10 +42,13 @@ benches/lane.py writes into the run folder.
 
 ## 2. Results
 
-The figures below come from a whole `.ci/run` on a fresh clone of commit 67e1b49 with an empty
+The figures below come from a whole `.ci/run` on a fresh clone of commit 55f32cb with an empty
 HOME. The summer and tap-1 generator are simulated from their extracted layout (capacitance only),
-every other block from its schematic with wire loads. That run took 25.8 minutes on 8 cores, and
-`signoff run` summed 193.6 CPU-minutes. The tap and trim codes come from the SystemVerilog logic
+every other block from its schematic with wire loads. Every lane, block and model figure of that run
+equals the one of the CI run of commit 67e1b49 before it. That run summed 183.5 CPU-minutes in
+`signoff run` and took 32.1 minutes on 8 cores, because signoff starts its runs in the order of the
+locked rows and the flow started last, after the sixty slicer samples. The step runs now start
+beside the block decks and the flow takes every core (commit 78a81c6). The tap and trim codes come from the SystemVerilog logic
 (rtl/), which calibrates the slicers and adapts the taps in Icarus on the model at each corner;
 the Python rule only scans the phase. The specification's limits are in signoff/lane.limits.toml
 and signoff/summer.limits.toml, and rows not met are listed in signoff/pending.
@@ -67,7 +72,41 @@ deserialiser latency measured in the run. The binding rows are given in the foll
 | tap1_at_edge_pct | >= 90 | 85.7 | 50.9 | 91.5 | blocks, extracted summer (not met) |
 | tap_converge_ui | <= 65,536 | 4,624 | 24,160 | 2,656 | logic on the model |
 | model_log10_ber (stretch) | <= -12 | -4,814 | -3,042 | -6,382 | model estimate |
-| tap1_settle_ps (summer alone) | <= 250 | 211 | 217 | 187 | summer_tap1, extracted summer |
+| tap1_settle_ps (summer alone) | <= 250 | 210.7 | 216.9 | 186.6 | summer_tap1, extracted summer |
+
+The logic's rows come from its bench in Icarus and from flow/run_flow.py, which runs the kit's stock
+OpenROAD flow on rx_logic once and times the routed design with OpenSTA at the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners, one corner at a time, with the flow's extracted parasitics
+and a derate of 0.95 and 1.05 on cell and net delays. They are given in the following table.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| logic_bench failures / logic_cases / logic_reset unknown bits | 0 / >= 6 / 0 | 0 / 8 / 0 | logic bench, RTL |
+| flow_routed, detailed-route violations | 0 | 0 | flow |
+| flow_derate (%) | >= 5 | 5 | flow, read from the SDC |
+| setup / hold slack, slow corner (ns) | >= 0 | 0.967 / 0.287 | flow, OpenSTA on the routed design |
+| setup / hold slack, fast corner (ns) | >= 0 | 2.167 / 0.122 | flow, OpenSTA on the routed design |
+
+The routed logic holds 6,363 standard cells with 530 flops and 89,232 um2 of cells at 40 %
+utilisation. The flow bench costs about 13 CPU-minutes.
+
+Four planted faults, each a patch in tests/faults/ applied to a copy of the project, are caught in
+the same run, as the following table gives.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| logic_edge_slip | dfe_adapt pairs each edge sample with the data bit one later | logic_bench |
+| summer_tap_drains | one tap pair's drains drawn in the other order | LVS of the summer |
+| clkbuf_ckid_rppd | the CKID replica's Y-line rppd typed 22.5 um for 2.25 um | tap1_settle (310 / 358 / 277 ps) |
+| clkbuf_latch_pullup | the CKID replica latch's pull-ups typed 0.8 um for 8 um wide | tap1_settle (314 ps at tt, 394 at ss) |
+
+The two circuit faults are caught by tap1_settle of signoff/summer.toml, whose bench costs about a
+CPU-minute a corner. A fault reruns its row at every corner, and the model's rows come from the
+blocks bench at 9 to 13 CPU-minutes a corner, which the CI budget does not hold. The CKID fault also
+moves the model's rows: the blocks bench of a patched copy at tt gave tap1_at_edge of 23.2 % against
+85.7 %, codes of -20 and -4 against -40 and -21, and tap_converge_ui of 10,192 UI against 4,624 (a
+run outside CI, Design failures, section 28). The tap1_settle figures of the faults come from
+the summer_tap1 bench on patched copies, outside CI.
 
 The lane's own figures, beside the rows, are given in the following table from the same runs.
 
@@ -81,7 +120,7 @@ The lane's own figures, beside the rows, are given in the following table from t
 | bits sent / compared | 161 / 144 | 159 / 138 | 162 / 143 |
 | deserialiser latency measured (UI) | 10.3 | 10.9 | 10.0 |
 | edge bits checked against the summer output / disagreeing | 92 / 10 | 97 / 0 | 88 / 2 |
-| lane deck CPU seconds a bit | 4.6 | 4.8 | 5.8 |
+| lane deck CPU seconds a bit | 4.2 | 4.1 | 5.2 |
 
 The model's crossing spread counts the channel's ISI with tap-1 at its settled share at the edge.
 The lane adds the circuit effects, chiefly the tap-1 step that is only 51 % settled at the edge
@@ -141,7 +180,7 @@ table.
 | extracted devices / capacitors | 230 / 879 |
 | wiring on OUTP / OUTN (fF) | 38.0 / 38.4 |
 | wiring on DEP / DEN / DOP / DON (fF) | 8.1 / 7.3 / 5.0 / 6.4 |
-| tap1_settle_ps at tt / ss / ff (limit 250) | 211 / 217 / 187 |
+| tap1_settle_ps at tt / ss / ff (limit 250) | 210.7 / 216.9 / 186.6 |
 | layout fault summer_tap_drains | caught: LVS finds OUTP shorted to OUTN (faults check pass) |
 
 The summer_tap1 bench drives the tap pairs from two data slicers clocked through clkbuf, loads the
@@ -169,6 +208,7 @@ The main commands are given in the following table (each installs the Python pac
 | `make test` | the tests of the project's own scripts (pytest) |
 | `make logic` | the logic's self-checking bench around the model and its reset test |
 | `make summer` | draws the summer and tap-1 generator into build/layout/summer.gds |
+| `make flow` | the kit's stock OpenROAD flow on rx_logic into build/flow, with its route and slack figures |
 | `make signoff` | every configuration in signoff/, whole |
 
 `make lane` (or `make lane CORNER=ss`) runs the lane bench of signoff/lane.toml at one corner
@@ -183,7 +223,9 @@ not hold the kit, the bench stops with the message that the IHP SG13G2 kit was n
 PDK_ROOT.
 
 Further targets are `make channel` (regenerates the Touchstone file and its SPICE fit and checks the
-fit), `make blocks CORNER=ss`, `make deser CORNER=ss`, `make plots` (the channel loss and the summer
+fit; the channel tools also take a measured Touchstone file, Board trace channel, section 4), `make
+run-plots SPEC_RUN=... RUN_NAME=...` (the bathtub, the training trace and the lane eyes of doc/img
+from a finished sign-off of signoff/lane.toml), `make blocks CORNER=ss`, `make deser CORNER=ss`, `make plots` (the channel loss and the summer
 layout, doc/img/summer_layout.png, drawn by layout/plot_layout.py from the script's GDS), and the
 sweeps outside CI:
 `make summer-sweep` (every tap code), `make slicer-dnl` (every trim code), `make ctle-scan` (the
@@ -194,7 +236,9 @@ side, and prints signoff/pending, its own wall time and the summed CPU time of t
 
 ## 4. Documents
 
-doc/design_review.rst holds the reviews of the plan and of the first lane with the test or run
+doc/datasheet.rst is the slice's datasheet: pins, registers, operating conditions, results, energy
+by block, the training sequences, the changes from the published design, the edge rule against zero
+forcing and the BER estimate. doc/design_review.rst holds the reviews of the plan and of the first lane with the test or run
 that covers each finding, doc/design_failures.rst the failures met during design with their causes
 and fixes, doc/registers.rst the logic's ports, sequence and registers, and doc/crossed_corners.rst
 the block decks at crossed corners. channel/README.md describes the channel model.
