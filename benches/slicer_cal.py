@@ -439,7 +439,7 @@ def simulate(run, netlist_text, vdd, procedure, stop):
 
 
 def main():
-    yield_to_lanes()
+    yield_to_lanes(10)
     run = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:

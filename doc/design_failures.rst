@@ -395,3 +395,18 @@ refuses one that is garbled or does not reach 6 GHz, and sets the DC point of a 
 from a fit of |S21| in the square root of frequency below 50 MHz. fit_channel.py tries its settings
 in a fixed order and writes only a netlist that passes the pulse check. The project's own file
 goes through unchanged, and its netlist is byte-identical.
+
+32. Flow started last in CI
+===========================
+
+The first CI run with the flow bench (a fresh clone of commit 55f32cb) took 32.1 minutes against
+30, with `signoff run` at 183.5 CPU-minutes. signoff starts its runs in the order of the locked
+rows, as many at once as the machine has cores, so the flow waited behind the sixty slicer samples
+and started 21.5 minutes in, when the last lane ended, and then ran alone on two threads for 10
+minutes. Three changes to bring it forward made the lanes later instead, and each run was stopped
+and the change reverted. With 40 runs at once every slicer sample started together at low priority,
+and none had ended 7.5 minutes in (load average 52). With the step runs beside the block decks, the
+lanes started their transients 8.5 to 10 minutes in, and with three runs more than the cores and the
+slicer samples at the blocks' priority 10 to 12 minutes in, against 7.6 minutes in the run of
+55f32cb, because the eight virtual cores give less to each run when every one is busy. The flow now
+takes every core instead, since it runs when the rest of the sign-off has ended.
