@@ -47,8 +47,8 @@ HOME. The summer and tap-1 generator are simulated from their extracted layout (
 every other block from its schematic with wire loads. Every lane, block and model figure of that run
 equals the one of the CI run of commit 67e1b49 before it. That run summed 183.5 CPU-minutes in
 `signoff run` and took 32.1 minutes on 8 cores, because signoff starts its runs in the order of the
-locked rows and the flow started last, after the sixty slicer samples. The step runs now start
-beside the block decks and the flow takes every core (commit 78a81c6). The tap and trim codes come from the SystemVerilog logic
+locked rows and the flow started last, after the sixty slicer samples, and ran alone on two threads.
+The flow now takes every core (Design failures, section 32). The tap and trim codes come from the SystemVerilog logic
 (rtl/), which calibrates the slicers and adapts the taps in Icarus on the model at each corner;
 the Python rule only scans the phase. The specification's limits are in signoff/lane.limits.toml
 and signoff/summer.limits.toml, and rows not met are listed in signoff/pending.
