@@ -715,6 +715,10 @@ printed by the sign-off.
 |                      |                                  | model, which is not resolved.                  |
 +----------------------+----------------------------------+------------------------------------------------+
 
+A release run of the sign-off (``signoff run --release``, fresh clone of commit dbd8a10) passes the
+summer's configuration and fails the lane's, on tap1_at_edge and on the flow bench, which in that
+run had one thread and passed its time-out.
+
 The following were not run, or not run in CI.
 
 * The block decks at the crossed corners with the extracted summer, and the transistor lane at any

@@ -409,4 +409,6 @@ and none had ended 7.5 minutes in (load average 52). With the step runs beside t
 lanes started their transients 8.5 to 10 minutes in, and with three runs more than the cores and the
 slicer samples at the blocks' priority 10 to 12 minutes in, against 7.6 minutes in the run of
 55f32cb, because the eight virtual cores give less to each run when every one is busy. The flow now
-takes every core instead, since it runs when the rest of the sign-off has ended.
+takes every core instead, since it runs when the rest of the sign-off has ended. The sign-off sets
+OMP_NUM_THREADS to 1, so the flow's core count is read with nproc --all. With plain nproc the flow
+of the release run of commit dbd8a10 ran on one thread and passed the bench's 20-minute limit.
