@@ -48,7 +48,9 @@ every other block from its schematic with wire loads. Every lane, block and mode
 equals the one of the CI run of commit 67e1b49 before it. That run summed 183.5 CPU-minutes in
 `signoff run` and took 32.1 minutes on 8 cores, because signoff starts its runs in the order of the
 locked rows and the flow started last, after the sixty slicer samples, and ran alone on two threads.
-The flow now takes every core (Design failures, section 32). `signoff run --release` was tried on a
+The flow now takes every core (Design failures, section 32). The CI run of commit ba81d1a, with the
+same figures, took 43.9 minutes and 251.9 CPU-minutes on a slower day for the machine, over the CI
+budget, and signoff/pending keeps that open as ci_time. `signoff run --release` was tried on a
 fresh clone of commit dbd8a10. It passes signoff/summer.toml and fails signoff/lane.toml, on
 tap1_at_edge, which no release may leave open, and on the flow bench, which in that run had one
 thread and passed its time-out. signoff/pending lists both. The tap and trim codes come from the SystemVerilog logic
