@@ -5,9 +5,13 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel plots run-plots test lane blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
+.PHONY: kit setup channel plots run-plots test lane blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
 
 # ---- set-up
+# The kit is checked before anything that reads it, so that a missing kit says so plainly.
+kit:
+	@$(PYTHON) benches/check_kit.py
+
 setup: build/.setup
 
 build/.setup: requirements.txt
@@ -44,7 +48,7 @@ test: build/.setup
 # recipe prints every figure of the run before it passes that exit on.
 LANE_RUN = build/lane-$(CORNER)
 
-lane: build/.setup
+lane: kit build/.setup summer
 	@status=0; \
 	signoff sim signoff/lane.toml lane --corner $(CORNER) --out $(LANE_RUN) -j 2 || status=$$?; \
 	echo "---- every figure of the lane bench ($(LANE_RUN)/spec/lane/$(CORNER)/figures.txt)"; \
@@ -55,15 +59,15 @@ lane: build/.setup
 	fi; \
 	exit $$status
 
-deser: build/.setup
+deser: kit build/.setup
 	$(PYTHON) benches/run_deck.py benches/deser_tb.sp --corner $(CORNER)
 	$(PYTHON) benches/deser_check.py build/dev/deser_tb-$(CORNER)/deser_tb.dat
 
-blocks: build/.setup
+blocks: kit build/.setup summer
 	signoff sim signoff/lane.toml blocks --corner $(CORNER)
 
 # ---- drawn summer, written to build/layout/summer.gds
-summer:
+summer: kit
 	$(PYTHON) layout/summer.py
 
 # ---- sweeps outside CI: every tap code, every trim code
@@ -83,10 +87,10 @@ slicer-dnl: build/.setup
 # ---- block decks at crossed corners, outside CI
 CROSSED ?= ss_cold,ff_hot_low,ff_rwcs,ss_rbcs
 
-crossed: build/.setup summer
+crossed: kit build/.setup summer
 	signoff sim benches/crossed.toml frontend summer slicer clkbuf tap1_loop --corner $(CROSSED) -j 1 --out build/crossed/blocks
 
-crossed-deser: build/.setup summer
+crossed-deser: kit build/.setup summer
 	signoff sim benches/crossed.toml deser --corner $(CROSSED) -j 1 --out build/crossed/deser
 
 # ---- logic bench around the model, reset test
@@ -98,7 +102,7 @@ flow:
 	$(PYTHON) flow/run_flow.py --out build/flow
 
 # ---- sign-off, every configuration
-signoff: build/.setup
+signoff: kit build/.setup summer
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
