@@ -63,35 +63,35 @@ def with_dc_point(network, length):
 # ----------------------------------------------------------------------------
 # Stripline per unit length
 # ----------------------------------------------------------------------------
-def permittivity(f):
+def permittivity(f, tan_d=TAN_D):
     """Wideband Debye (Djordjevic-Sarkar) permittivity, causal by construction."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
     w1, w2, wr = 2 * np.pi * DEBYE_LOW, 2 * np.pi * DEBYE_HIGH, 2 * np.pi * F_EPS
     shape_ref = np.log((w2 + 1j * wr) / (w1 + 1j * wr))
-    delta = -EPS_R * TAN_D / shape_ref.imag
+    delta = -EPS_R * tan_d / shape_ref.imag
     eps_inf = EPS_R - delta * shape_ref.real
     return eps_inf + delta * np.log((w2 + 1j * w) / (w1 + 1j * w))
 
 
-def series_impedance(f):
+def series_impedance(f, width=TRACE_WIDTH, z0=TRACE_Z0):
     """R + jwL with a DC term and a sqrt(jw) skin term per metre."""
     f = np.asarray(f, dtype=float)
     w = 2 * np.pi * f
-    r_dc = RHO_CU / (TRACE_WIDTH * TRACE_THICKNESS)
-    r_skin = SKIN_SHAPE * np.sqrt(np.pi * MU0 * RHO_CU) / (2 * TRACE_WIDTH)
-    l_ext = TRACE_Z0 * np.sqrt(EPS_R) / C0
+    r_dc = RHO_CU / (width * TRACE_THICKNESS)
+    r_skin = SKIN_SHAPE * np.sqrt(np.pi * MU0 * RHO_CU) / (2 * width)
+    l_ext = z0 * np.sqrt(EPS_R) / C0
     return r_dc + (1 + 1j) * r_skin * np.sqrt(f) + 1j * w * l_ext
 
 
-def shunt_admittance(f):
+def shunt_admittance(f, z0=TRACE_Z0, tan_d=TAN_D):
     w = 2 * np.pi * np.asarray(f, dtype=float)
-    c_line = np.sqrt(EPS_R) / (C0 * TRACE_Z0)
-    return 1j * w * c_line * permittivity(f) / EPS_R
+    c_line = np.sqrt(EPS_R) / (C0 * z0)
+    return 1j * w * c_line * permittivity(f, tan_d) / EPS_R
 
 
-def trace(frequency, length):
-    z = series_impedance(frequency.f)
-    y = shunt_admittance(frequency.f)
+def trace(frequency, length, width=TRACE_WIDTH, z0=TRACE_Z0, tan_d=TAN_D):
+    z = series_impedance(frequency.f, width, z0)
+    y = shunt_admittance(frequency.f, z0, tan_d)
     media = DefinedGammaZ0(frequency, z0_port=Z_REF, z0=np.sqrt(z / y), gamma=np.sqrt(z * y))
     return media.line(length, unit="m")
 

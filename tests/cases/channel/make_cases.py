@@ -2,7 +2,8 @@
 # ----------------------------------------------------------------------------
 # make_cases.py  --  Touchstone test cases for the channel tools
 # ----------------------------------------------------------------------------
-"""Writes the committed Touchstone case files in this folder for tests/test_touchstone.py.
+"""Writes the committed Touchstone case files in this folder for tests/test_touchstone.py, all
+but the long trace cases, which make_long_trace.py writes.
 
 The files must be written again after every change to the channel model, because a test
 compares a fresh run with the committed files byte for byte. Two cases are made by the
