@@ -22,6 +22,7 @@ STEP_MAX = 10e6                # one IFFT period spans the 100 ns pulse window
 STEP_LIMIT = 20e6              # in the fit band, coarser steps cannot follow the S11 echo
 POINTS_MIN = 100
 POINTS_MAX = 200000
+DELAY_BAND = 1e9               # S21 phase steps read up to here, where the through path is strong
 VALUES_PER_LINE = 9            # frequency and four complex S-parameters
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -158,6 +159,22 @@ def check_network(path, network, f_needed):
         raise TouchstoneError(f"{path} has a DC point that is not real, remove it "
                               "to have it extrapolated")
     check_passive(path, network)
+    check_delay(path, network)
+
+
+def check_delay(path, network):
+    """S21 phase falling with frequency, as in a causal trace."""
+    # The median phase step between neighbouring lines gives the sign of the delay without
+    # unwrapping, so noise and the small echoes of a measured trace do not flip it.
+    f = network.f
+    keep = (f > 0.0) & (f <= DELAY_BAND)
+    through = network.s[keep, 1, 0]
+    steps = np.angle(through[1:] * np.conj(through[:-1])) / (2 * np.pi * np.diff(f[keep]))
+    delay = -float(np.median(steps))
+    if delay < 0.0:
+        raise TouchstoneError(f"{path} has an S21 phase that rises with frequency (a delay of "
+                              f"{delay * 1e9:.2f} ns below {DELAY_BAND / 1e9:g} GHz), so the file "
+                              "looks conjugated, as if written for exp(+jwt)")
 
 
 # ----------------------------------------------------------------------------
