@@ -1,3 +1,9 @@
 # ----------------------------------------------------------------------------
-# conftest.py  --  puts the project root on the test path
+# conftest.py  --  project root on the test path, one BLAS thread
 # ----------------------------------------------------------------------------
+import os
+
+# OpenBLAS spins a thread on every core for the channel fits' least squares, which costs
+# about four times the CPU of one thread on this machine, so the tests keep to one. It must
+# be set before numpy is first imported.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")

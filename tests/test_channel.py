@@ -7,6 +7,7 @@ import sys
 import numpy as np
 import pytest
 import skrf
+from skrf.vectorFitting import VectorFitting
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "channel"))
@@ -103,6 +104,18 @@ def test_bulk_delay_known_answer():
     assert found == pytest.approx(delay * fit_channel.DELAY_MARGIN, rel=1e-4)
 
 
+@pytest.mark.parametrize("sign, echo", [(1, 0.1), (-1, 0.0)])
+def test_echo_ahead_known_answer(sign, echo):
+    delay, lead = 5e-9, 2e-9
+    network = synthetic(lambda f: 0.5 * np.exp(-2j * np.pi * f * delay)
+                        * (1 + 0.1 * np.exp(sign * 2j * np.pi * f * lead)))
+    td = fit_channel.bulk_delay(network)
+    found, found_lead = fit_channel.echo_ahead(network, td)
+    assert found == pytest.approx(echo, abs=0.005)
+    if echo:
+        assert found_lead == pytest.approx(td - (delay - lead), abs=0.02e-9)
+
+
 def test_reference_pulse_rejects_gap_at_dc():
     frequency = skrf.Frequency(1e9, 20e9, 1901, unit="Hz")
     network = skrf.Network(frequency=frequency, s=np.zeros((1901, 2, 2)), z0=50)
@@ -170,3 +183,32 @@ def test_fitted_loss_matches_touchstone(figures, label):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         pulse_check.run_deck(tmp_path, tmp_path / "channel.spice")
+
+
+# ----------------------------------------------------------------------------
+# Passivity of a grown fit
+# ----------------------------------------------------------------------------
+def through_model(gain, corner=1e9):
+    """Matched through path gain / (1 + s / 2 pi corner), one real pole."""
+    fitted = VectorFitting(None)
+    pole = 2 * np.pi * corner
+    fitted.poles = np.array([-pole + 0j])
+    fitted.residues = np.array([[0j], [gain * pole + 0j], [gain * pole + 0j], [0j]])
+    fitted.constant_coeff = np.zeros(4)
+    fitted.proportional_coeff = np.zeros(4)
+    return fitted
+
+
+def test_passivity_enforced_on_a_through_gain_above_one():
+    fitted = through_model(1.02)
+    assert len(fitted.passivity_test()) > 0
+    assert fit_channel.enforce_passivity(fitted, np.arange(0.0, 6e9 + 1, 10e6))
+    dc = fit_channel.model_response(fitted, [0.0], 0.0)[0]
+    assert dc[1, 0].real == pytest.approx(fit_channel.SIGMA_TARGET, abs=1e-3)
+    assert abs(dc[0, 0]) < 1e-6
+
+
+def test_passive_model_is_left_alone():
+    fitted = through_model(0.9)
+    assert fit_channel.enforce_passivity(fitted, np.arange(0.0, 6e9 + 1, 10e6))
+    assert fitted.residues[1, 0] == pytest.approx(0.9 * 2 * np.pi * 1e9, rel=1e-12)

@@ -18,12 +18,14 @@ sys.path.insert(0, str(CASES))
 import fit_channel  # noqa: E402
 import make_cases  # noqa: E402
 import make_channel  # noqa: E402
+import make_long_trace  # noqa: E402
 import pulse_check  # noqa: E402
 import touchstone_file  # noqa: E402
 from touchstone_file import TouchstoneError, load_touchstone  # noqa: E402
 
 DC_THROUGH = 0.8537            # exact |S21| at DC of board_trace.s2p
 MEASURED = CASES / "measured.s2p"
+LONG_TRACE = CASES / "long_trace.s2p"
 
 
 @pytest.fixture(scope="module")
@@ -35,7 +37,7 @@ def length():
 # Committed cases
 # ----------------------------------------------------------------------------
 def test_committed_cases_match_their_generator(tmp_path):
-    made = make_cases.write_cases(tmp_path)
+    made = make_cases.write_cases(tmp_path) + make_long_trace.write_cases(tmp_path)
     assert sorted(path.name for path in made) == sorted(path.name for path in CASES.glob("*.s2p"))
     for path in made:
         assert path.read_bytes() == (CASES / path.name).read_bytes(), path.name
@@ -159,6 +161,17 @@ def test_garbled_file_gets_a_clear_error(tmp_path, name, words):
     assert caught.value.__cause__ is None and caught.value.__context__ is None
 
 
+def test_conjugated_file_is_refused(tmp_path, monkeypatch, capsys):
+    path = CASES / "long_trace_conjugated.s2p"
+    with pytest.raises(TouchstoneError, match="looks conjugated"):
+        load_touchstone(path)
+    out = tmp_path / "conjugated.spice"
+    assert run_fit(monkeypatch, path, out, tmp_path / "fit") == 2
+    error = capsys.readouterr().err
+    assert "phase that rises with frequency (a delay of -13." in error
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("script", ["fit_channel.py", "pulse_check.py"])
 def test_scripts_report_a_cut_file_without_traceback(tmp_path, script):
     path = CASES / "cut_mid_line.s2p"
@@ -192,6 +205,7 @@ def only_first_setting(monkeypatch):
     monkeypatch.setattr(fit_channel, "THROUGH_WEIGHTS", (1.0,))
     monkeypatch.setattr(fit_channel, "FIT_STEPS", (10e6,))
     monkeypatch.setattr(fit_channel, "POLE_SETS", ((3, 6),))
+    monkeypatch.setattr(fit_channel, "GROWN_PAIRS", ())
 
 
 def test_fit_that_misses_the_limits_fails(tmp_path, monkeypatch, capsys):
@@ -228,7 +242,74 @@ def test_unfittable_file_fails(tmp_path):
     assert result.returncode == 1
     assert "Traceback" not in result.stderr
     assert f"no fit of {touchstone} passes the pulse check" in result.stderr
+    assert "S21 holds an echo of 10.0 % of its impulse peak 2." in result.stderr
+    assert "grown order" not in result.stderr
     assert not out.exists()
+
+
+# ----------------------------------------------------------------------------
+# Long trace, order grown from the data
+# ----------------------------------------------------------------------------
+def printed(text):
+    return {name: float(value) for name, _, value in
+            (line.partition(" = ") for line in text.splitlines()) if value}
+
+
+def test_long_trace_case_known_answer(length):
+    network = load_touchstone(LONG_TRACE)
+    trace = make_long_trace.solve_length()
+    assert make_channel.loss_db(network, 800e6) == pytest.approx(13.5, abs=0.02)
+    assert 1.9 < trace < 2.2
+
+    # stripline at eps_r 4, the joints add a few tens of ps
+    flight = trace * 2 / make_channel.C0
+    assert fit_channel.bulk_delay(network) == pytest.approx(fit_channel.DELAY_MARGIN * flight,
+                                                            rel=0.01)
+
+
+def test_project_file_fits_at_the_first_setting(tmp_path, monkeypatch, capsys):
+    assert run_fit(monkeypatch, touchstone_file.TOUCHSTONE, tmp_path / "board.spice",
+                   tmp_path / "fit") == 0
+    captured = capsys.readouterr()
+    figures = printed(captured.out)
+    assert figures["poles"] == 15 and figures["through_weight"] == 1
+    assert captured.err == ""
+    assert "Order grown from the data" not in (tmp_path / "board.spice").read_text()
+
+
+def test_long_trace_is_fitted_at_a_grown_order(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "long.spice"
+    assert run_fit(monkeypatch, LONG_TRACE, out, tmp_path / "fit") == 0
+    captured = capsys.readouterr()
+    table = [line for line in captured.err.splitlines() if ": weight " in line]
+    assert len(table) == 12
+    assert "Order grown from the data" in out.read_text()
+
+    figures = printed(captured.out)
+    assert figures["poles"] > 19
+    assert figures["s22_error_max"] <= fit_channel.S22_ERROR_MAX
+    check = pulse_check.check(LONG_TRACE, out, tmp_path / "check")
+    assert pulse_check.passed(check)
+    assert check["loss_s2p_800mhz_db"] == pytest.approx(13.5, abs=0.02)
+    assert check["loss_fit_800mhz_db"] == pytest.approx(13.5, abs=0.1)
+    assert check["peak_fit_mv"] == pytest.approx(check["peak_fft_mv"], rel=0.01)
+    assert check["peak_time_fit_ns"] == pytest.approx(check["peak_time_fft_ns"], abs=0.02)
+
+
+def test_grown_fit_is_stable_and_passive_on_a_dense_grid():
+    network = load_touchstone(LONG_TRACE)
+    td = fit_channel.bulk_delay(network)
+    fitted = fit_channel.grown_fit(network, td, 48)
+    assert fitted is not None
+    assert np.all(fitted.poles.real < 0)
+    assert np.all(fitted.constant_coeff == 0)
+
+    # from 1 Hz, where the series-resistance DC point leaves no margin, to 10 THz
+    f = np.unique(np.concatenate([np.geomspace(1.0, 20e6, 2000), np.arange(0.0, 20e9, 1e6),
+                                  np.geomspace(20e9, 1e13, 2000)]))
+    response = fit_channel.model_response(fitted, f, 0.0)
+    assert np.linalg.svd(response, compute_uv=False).max() <= 1.0
+    assert fit_channel.fit_error(fitted, network, td)[1, 1] <= fit_channel.S22_ERROR_MAX
 
 
 @pytest.mark.parametrize("name, worse", [
