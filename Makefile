@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel plots run-plots test lane blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
+.PHONY: setup channel channel-long plots run-plots test lane blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
 
 # ---- set-up
 setup: build/.setup
@@ -19,6 +19,14 @@ channel: build/.setup
 	$(PYTHON) channel/make_channel.py
 	$(PYTHON) channel/fit_channel.py
 	$(PYTHON) channel/pulse_check.py
+
+# ---- long test trace through the channel tools, outside CI
+LONG_TRACE = tests/cases/channel/long_trace.s2p
+LONG_RUN   = build/dev/channel_long
+
+channel-long: build/.setup
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) channel/fit_channel.py --touchstone $(LONG_TRACE) --out $(LONG_RUN)/long_trace.spice --run-dir $(LONG_RUN)
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) channel/pulse_check.py --touchstone $(LONG_TRACE) --netlist $(LONG_RUN)/long_trace.spice --run-dir $(LONG_RUN)
 
 plots: build/.setup summer
 	$(PYTHON) channel/plot_loss.py
