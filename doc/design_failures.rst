@@ -412,3 +412,37 @@ slicer samples at the blocks' priority 10 to 12 minutes in, against 7.6 minutes 
 takes every core instead, since it runs when the rest of the sign-off has ended. The sign-off sets
 OMP_NUM_THREADS to 1, so the flow's core count is read with nproc --all. With plain nproc the flow
 of the release run of commit dbd8a10 ran on one thread and passed the bench's 20-minute limit.
+
+33. Long measured trace refused by the channel fit
+=================================================
+
+A long trace with a small reflection at every section joint got no fit from the settings of
+fit_channel.py that passed the pulse check. The project's own case (tests/cases/channel,
+long_trace.s2p, 2058 mm of stripline in nine sections of 47.5 to 52.5 ohm with ten via-like joints,
+13.5 dB at 800 MHz, 10 MHz to 8 GHz) showed it: 10 of the 12 settings were not stable and passive,
+and the best missed by 4.08 % of the pulse peak, with 13.96 dB against 13.50 dB at 800 MHz. Three
+ways were tried before the fit passed.
+
+- More poles with skrf's defaults (19 to 99): 19 poles missed by 4.08 % and 35 by 3.73 %. From 51
+  poles on, passivity violations between 0.1 and 10.6 MHz were left after skrf's own enforcement,
+  whose 200 check points from DC step over that band, where the exact series-resistance DC point
+  of a trace leaves no margin.
+- The DC point left free with the constant term kept: 19 and 35 poles passed the pulse check
+  (0.12 %), but S22 missed the file by 0.054 to 0.061, and with 51 to 99 poles violations at 0.2 to
+  3.9 MHz were left.
+- The constant kept with the project's own passivity repair: the constant's gain of 1.33 made the
+  model active at high frequency on two of the files.
+
+The fit now grows its order from the data when no setting of the table passes, with no constant
+term, the DC point free and its own passivity repair, which also checks the band below the first
+fitted sample. A step is kept only when S22 is within 0.03 of the file up to 5 GHz and its netlist
+passes the pulse check. The long trace passes at 99 poles with a worst difference of 0.125 % of the
+peak and 13.51 dB at 800 MHz (`make channel-long`), and its transient costs 1.17 s. The project's
+own file still passes at the first setting of the table.
+
+The vector fit is not the same on every processor. On this machine the fit of the project's own
+file, with today's code and an unchanged Touchstone file, gave other residues in every line (the
+worst pulse difference 0.28 % against 0.31 %, 14.01 dB against 14.03 dB at 800 MHz), and one
+value of about 1e-19 in the Touchstone file changed in its last digit. Both files were rebuilt and
+committed from this machine. The lane's figures move slightly with the channel, so the figures of
+the documents come from runs that rebuilt the channel on the machine that ran them.
