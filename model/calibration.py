@@ -15,9 +15,9 @@ class OffsetSearch:
     """Offset search of one slicer, one update for every group of `samples` decisions.
 
     Every update steps the code one LSB against the majority: more than samples/2 ones
-    steps it down, fewer steps it up. A positive code adds +code LSB to the slicer's
-    effective input offset. An exact tie stops the search at the code measured, since
-    that code sits on the switching point. The search also stops after two changes of
+    steps it down, fewer steps it up. A positive code lowers the slicer's threshold by
+    code LSB, so more ones call for a lower code. An exact tie stops the search at the
+    code measured, since that code sits on the switching point. The search also stops after two changes of
     step direction, keeping the code measured, and fails (CAL_FAIL) if a step would leave
     +-limit or if timeout_steps updates pass. `done` is set whenever the search stops,
     `failed` only when it failed.
@@ -85,18 +85,21 @@ def slicer_of_bit(kind, index):
     raise ValueError("kind must be D or E")
 
 
-def cal_word(offsets_mv, trims, lsb_mv, noise_mv, rng):
-    """D and E bits (0/1) of one CAL word, each slicer deciding on a zero input.
+def cal_word(thresholds_mv, trims, lsb_mv, noise_mv, rng, input_mv=0.0):
+    """D and E bits (0/1) of one CAL word.
 
-    A slicer decides 1 when offset + trim x LSB + noise > 0. The noise draws are taken
-    D[0] .. D[15] then E[0] .. E[15], whatever the codes.
+    A slicer decides 1 when input + noise > threshold - trim x LSB, where threshold is its
+    switching point at trim code 0 (slicer_offset_mv of the slicer deck) and input is the
+    offset at the summer output in CAL. The noise draws are taken D[0] .. D[15] then
+    E[0] .. E[15], whatever the codes.
     """
     noise = noise_mv * rng.standard_normal(2 * WORD_BITS)
     bits = {}
     for row, kind in enumerate(("D", "E")):
-        level = np.array([offsets_mv[slicer_of_bit(kind, i)] + trims[slicer_of_bit(kind, i)] * lsb_mv
-                          for i in range(WORD_BITS)])
-        bits[kind] = (level + noise[row * WORD_BITS:(row + 1) * WORD_BITS] > 0).astype(int)
+        names = [slicer_of_bit(kind, i) for i in range(WORD_BITS)]
+        switching = np.array([thresholds_mv[name] - trims[name] * lsb_mv for name in names])
+        drawn = noise[row * WORD_BITS:(row + 1) * WORD_BITS]
+        bits[kind] = (input_mv + drawn > switching).astype(int)
     return bits["D"], bits["E"]
 
 
@@ -106,9 +109,9 @@ def ones_by_slicer(d, e):
             "EE": int(np.sum(e[0::2])), "EO": int(np.sum(e[1::2]))}
 
 
-def calibrate(offsets_mv, lsb_mv, noise_mv, seed, samples=SAMPLES, limit=TRIM_LIMIT,
+def calibrate(thresholds_mv, lsb_mv, noise_mv, seed, samples=SAMPLES, limit=TRIM_LIMIT,
               timeout_steps=TIMEOUT_STEPS, blank_words=BLANK_WORDS, first_skip=None,
-              max_words=100000):
+              max_words=100000, input_mv=0.0):
     """All four searches on CAL words as offset_cal runs them.
 
     Groups of samples/8 words are counted, every search updates at the end of a group,
@@ -130,7 +133,7 @@ def calibrate(offsets_mv, lsb_mv, noise_mv, seed, samples=SAMPLES, limit=TRIM_LI
             break
         trims = {name: search.code for name, search in searches.items()}
         trace.append(trims)
-        d, e = cal_word(offsets_mv, trims, lsb_mv, noise_mv, rng)
+        d, e = cal_word(thresholds_mv, trims, lsb_mv, noise_mv, rng, input_mv)
         if skip:
             skip -= 1
             continue

@@ -103,9 +103,10 @@ def converge_index(trace1, trace2):
     return int(np.flatnonzero(away)[-1]) + 1
 
 
-def sample_stream(pulse, ui, phase, bits, noise_sigma=0.0, seed=1, offset=0.0, slicer_offsets=None):
-    """Symbols in whole words and the channel part of the summer output at the data and edge
-    instants, with noise and the offsets of the even and odd data and edge slicers."""
+def sample_stream(pulse, ui, phase, bits, noise_sigma=0.0, seed=1, offset=0.0, slicer_thresholds=None):
+    """Symbols in whole words and the summer output at the data and edge instants, with noise,
+    less the thresholds of the even and odd data and edge slicers, so that each slicer decides
+    1 where its sample is above zero."""
     a = symbols(bits)
     words = a.size // WORD_BITS
     if words < 1:
@@ -116,29 +117,30 @@ def sample_stream(pulse, ui, phase, bits, noise_sigma=0.0, seed=1, offset=0.0, s
     rng = np.random.default_rng(seed)
     data = offset + channel_samples(pulse, ui, phase, a) + noise_sigma * rng.standard_normal(n)
     edge = offset + channel_samples(pulse, ui, phase + ui / 2, a) + noise_sigma * rng.standard_normal(n)
-    if slicer_offsets is not None:
-        even_data, odd_data, even_edge, odd_edge = slicer_offsets
-        data[0::2] += even_data
-        data[1::2] += odd_data
-        edge[0::2] += even_edge
-        edge[1::2] += odd_edge
+    if slicer_thresholds is not None:
+        even_data, odd_data, even_edge, odd_edge = slicer_thresholds
+        data[0::2] -= even_data
+        data[1::2] -= odd_data
+        edge[0::2] -= even_edge
+        edge[1::2] -= odd_edge
     return a, data, edge
 
 
 def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0), noise_sigma=0.0,
-          seed=1, offset=0.0, latency=0, slicer_offsets=None):
+          seed=1, offset=0.0, latency=0, slicer_thresholds=None):
     """Sign-sign adaptation of tap-1 and tap-2, bit-true to the logic, words of 16 bits.
 
     latency is the number of whole words between a word and the first word whose
-    decisions see the codes it moved (0: the next word). slicer_offsets gives the
-    residual input offsets of DE, DO, EE and EO in volts (D and E on even bits come
-    from DE and EE), added after the noise draws so that the draws do not change.
+    decisions see the codes it moved (0: the next word). slicer_thresholds gives the
+    switching points of DE, DO, EE and EO at the summer output in volts, trim applied
+    (D and E on even bits come from DE and EE), taken off after the noise draws so that
+    the draws do not change.
     """
     if dead_zone < 1:
         raise ValueError("dead_zone must be at least 1")
     if latency < 0:
         raise ValueError("latency must not be negative")
-    a, data, edge = sample_stream(pulse, ui, phase, bits, noise_sigma, seed, offset, slicer_offsets)
+    a, data, edge = sample_stream(pulse, ui, phase, bits, noise_sigma, seed, offset, slicer_thresholds)
     words = a.size // WORD_BITS
     n = a.size
     data = data.tolist()

@@ -157,6 +157,18 @@ def _open_width(offsets, heights, ui):
     return float(min((stop - start) / ui, 1.0))
 
 
+def mean_log10(values):
+    """log10 of the mean of 10**values over the first axis, for error rates far below 1e-300."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim == 0 or values.shape[0] == 0:
+        raise ValueError("mean_log10 needs at least one value")
+    ln = values * LN10
+    total = ln[0]
+    for value in ln[1:]:
+        total = np.logaddexp(total, value)
+    return (total - np.log(values.shape[0])) / LN10
+
+
 def _check_statistics(noise_sigma, jitter_rms, target_ber):
     if noise_sigma < 0 or jitter_rms < 0:
         raise ValueError("noise and jitter must not be negative")

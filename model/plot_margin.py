@@ -17,9 +17,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from model.eye import TARGET_BER, margin_scan  # noqa: E402
+from model.eye import TARGET_BER, MarginScan, margin_scan, mean_log10  # noqa: E402
 from model.pulse import load_step, pulse_from_step  # noqa: E402
-from model.run import UI, load_blocks, tap_model, threshold_offset  # noqa: E402
+from model.run import DATA_SLICERS, UI, eye_offsets, load_blocks, tap_model  # noqa: E402
 
 ROOT          = pathlib.Path(__file__).resolve().parents[1]
 DEFAULT_OUT   = ROOT / "build" / "margin" / "bathtub.png"
@@ -43,7 +43,7 @@ def _code(path, value, key):
 
 
 def load_run(folder):
-    """Pulse, codes, taps and the noise, jitter and threshold offset that the model used."""
+    """Pulse, codes, taps and the noise, jitter and data slicer thresholds that the model used."""
     folder = pathlib.Path(folder)
     if not folder.is_dir():
         raise FileNotFoundError(f"{folder}: no such run folder")
@@ -63,7 +63,7 @@ def load_run(folder):
     trims = codes.get("trim_codes")
     if not isinstance(trims, dict):
         raise ValueError(f"{path}: trim_codes is missing")
-    trims = {"DE": _code(path, trims.get("DE"), "trim_codes.DE")}
+    trims = {name: _code(path, trims.get(name), f"trim_codes.{name}") for name in DATA_SLICERS}
 
     blocks = load_blocks(folder / "blocks.json")
     return {
@@ -74,16 +74,21 @@ def load_run(folder):
         "taps": tap_model(blocks),
         "noise": numbers["noise_sigma_mv"] * 1e-3,
         "jitter": numbers["jitter_rms_ps"] * 1e-12,
-        "offset": threshold_offset(blocks, trims),
+        "offsets": eye_offsets(blocks, trims),
         "log10_ber": numbers["log10_ber"],
     }
 
 
 def scan(run, steps=STEPS):
-    """Margin scan over one UI centred on the chosen phase, checked against codes.json."""
+    """Margin scan over one UI centred on the chosen phase, checked against codes.json.
+
+    As in the model, the BER is the mean of the two data slicers' and the height the lower.
+    """
     shifts = UI * (np.arange(steps + 1) / steps - 0.5)
-    result = margin_scan(run["pulse"], UI, run["phase"], run["codes"], run["taps"], run["noise"],
-                         run["jitter"], shifts, offset=run["offset"])
+    slicers = [margin_scan(run["pulse"], UI, run["phase"], run["codes"], run["taps"], run["noise"],
+                           run["jitter"], shifts, offset=offset) for offset in run["offsets"].values()]
+    result = MarginScan(shifts=shifts, log10_ber=mean_log10([each.log10_ber for each in slicers]),
+                        heights=np.min([each.heights for each in slicers], axis=0))
 
     # The centre must repeat the model's own figure, or the three files do not belong together.
     centre = result.log10_ber[np.argmin(np.abs(shifts))]

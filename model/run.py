@@ -2,6 +2,7 @@
 # run.py  --  adapt taps, choose phase, write codes.json
 # ---------------------------------------------------------------
 import argparse
+import dataclasses
 import json
 import math
 import pathlib
@@ -11,7 +12,7 @@ import numpy as np
 
 from model.compare import compare
 from model.dfe import Taps, adapt
-from model.eye import crossing_spread, peak_distortion_height, stat_eye
+from model.eye import crossing_spread, mean_log10, peak_distortion_height, stat_eye
 from model.phase import choose_phase
 from model.prbs import prbs
 from model.pulse import load_step, pulse_from_step, sample, settling_ui
@@ -24,6 +25,7 @@ CONVERGE_LIMIT_UI   = 65536
 FRONTEND_NOISE_MV   = 1.0
 JITTER_RMS_PS       = 1.0
 SLICERS             = ("DE", "DO", "EE", "EO")
+DATA_SLICERS        = ("DE", "DO")
 
 REQUIRED = ("tap1_lsb_mv", "tap2_lsb_mv", "tap1_at_edge_pct", "slicer_noise_sigma_mv",
             "slicer_offset_mv", "slicer_trim_lsb_mv", "summer_offset_mv")
@@ -58,17 +60,46 @@ def tap_model(blocks):
                 tap1_edge_fraction=min(blocks["tap1_at_edge_pct"] / 100, 1.0))
 
 
-def threshold_offset(blocks, trims):
-    """Summer offset less the data slicer's offset left after trim, at the summer output (V)."""
-    residual = (blocks["slicer_offset_mv"] + trims["DE"] * blocks["slicer_trim_lsb_mv"]) * 1e-3
-    return blocks["summer_offset_mv"] * 1e-3 - residual
+def slicer_threshold_mv(blocks, code):
+    """Input at which a slicer switches at trim code `code` (mV at the summer output).
+
+    The slicer deck gives slicer_offset_mv as the switching point at code 0, and a positive
+    code lowers it by code x slicer_trim_lsb_mv, so a slicer decides 1 when its input
+    exceeds slicer_offset_mv - code x LSB.
+    """
+    return blocks["slicer_offset_mv"] - code * blocks["slicer_trim_lsb_mv"]
+
+
+def cal_input_mv(blocks):
+    """Summer output in CAL, the input that every slicer sees while its trim is searched."""
+    return blocks["summer_offset_mv"]
+
+
+def eye_offsets(blocks, trims):
+    """Shift of the data eye against each data slicer's trimmed threshold (V).
+
+    The summer output carries summer_offset_mv on top of the signal, so the slicer decides
+    1 when signal + summer_offset_mv exceeds its threshold.
+    """
+    return {name: (blocks["summer_offset_mv"] - slicer_threshold_mv(blocks, trims[name])) * 1e-3
+            for name in DATA_SLICERS}
+
+
+def data_eye(pulse, phase, codes, taps, noise, jitter, offsets):
+    """Statistical eye of the data slicers: BER the mean of DE and DO, height and width the worse."""
+    eyes = [stat_eye(pulse, UI, phase, codes, taps, noise, jitter, offset=offsets[name])
+            for name in DATA_SLICERS]
+    log10_ber = mean_log10([eye.log10_ber for eye in eyes])
+    worst = min(eyes, key=lambda eye: eye.height_at_ber)
+    return dataclasses.replace(worst, log10_ber=log10_ber, width_ui=min(eye.width_ui for eye in eyes))
 
 
 def train_logic(pulse, phase, taps, blocks, args, noise, offset, run_dir):
-    """CAL and ADAPT of the SystemVerilog logic in Icarus, closed around the model."""
-    offsets = dict.fromkeys(SLICERS, blocks["slicer_offset_mv"])
+    """CAL, ADAPT and RUN of the SystemVerilog logic in Icarus, closed around the model."""
+    thresholds = {name: slicer_threshold_mv(blocks, 0) for name in SLICERS}
     logic = run_on_model(pulse, UI, phase, taps, offset=offset, noise_sigma=noise, seed=args.seed,
-                         ui_count=args.ui_count, dead_zone=args.dead_zone, slicer_offsets_mv=offsets,
+                         ui_count=args.ui_count, dead_zone=args.dead_zone,
+                         slicer_thresholds_mv=thresholds, cal_input_mv=cal_input_mv(blocks),
                          trim_lsb_mv=blocks["slicer_trim_lsb_mv"], run_dir=run_dir)
     if logic["cal_fail"] or logic["final_state"] != "RUN":
         raise RuntimeError(f"logic ended in {logic['final_state']} (CAL_FAIL {int(logic['cal_fail'])}), "
@@ -130,7 +161,7 @@ def main(argv=None):
 
     # eyes at the chosen phase and codes
     height = peak_distortion_height(pulse, UI, phase, codes, taps, prbs(7))
-    eye = stat_eye(pulse, UI, phase, codes, taps, noise, jitter, offset=threshold_offset(blocks, trims))
+    eye = data_eye(pulse, phase, codes, taps, noise, jitter, eye_offsets(blocks, trims))
     early, late, second = sample(pulse, phase + UI * np.array([-0.5, 0.5, 1.5]))
     c1, c2 = late - early, second
     spread = crossing_spread(pulse, UI, phase, codes, taps, prbs(7))

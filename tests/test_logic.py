@@ -12,7 +12,7 @@ from verif.closed_loop import LOOP_LATENCY_WORDS, run_on_model
 UI       = 625e-12
 MAIN_AT  = 4 * UI
 SLICERS  = ("DE", "DO", "EE", "EO")
-OFFSETS  = {"DE": 5.0, "DO": -3.0, "EE": 12.0, "EO": -20.0}
+THRESHOLDS = {"DE": 5.0, "DO": -3.0, "EE": 12.0, "EO": -20.0}
 LSB_MV   = 1.5
 
 
@@ -20,18 +20,18 @@ def test_run_on_model_equals_the_model(tmp_path):
     pulse = smooth_pulse()
     taps = Taps(2e-3, 1e-3, tap1_edge_fraction=0.9)
     result = run_on_model(pulse, UI, MAIN_AT, taps, noise_sigma=2e-3, seed=3, ui_count=8192,
-                          dead_zone=32, slicer_offsets_mv=OFFSETS, trim_lsb_mv=LSB_MV,
+                          dead_zone=32, slicer_thresholds_mv=THRESHOLDS, trim_lsb_mv=LSB_MV,
                           run_dir=tmp_path)
     assert result["final_state"] == "RUN" and not result["cal_fail"]
 
-    # trims within one LSB of each offset, with the model's sign
+    # every trimmed threshold within one LSB of the zero CAL input, a positive code lowering it
     for name in SLICERS:
-        assert abs(OFFSETS[name] + result["trims"][name] * LSB_MV) <= LSB_MV
-    assert result["trims"]["EO"] > 0 > result["trims"]["EE"]
+        assert abs(THRESHOLDS[name] - result["trims"][name] * LSB_MV) <= LSB_MV
+    assert result["trims"]["EE"] > 0 > result["trims"]["EO"]
 
-    residual = [(OFFSETS[name] + result["trims"][name] * LSB_MV) * 1e-3 for name in SLICERS]
+    trimmed = [(THRESHOLDS[name] - result["trims"][name] * LSB_MV) * 1e-3 for name in SLICERS]
     record = adapt(pulse, UI, MAIN_AT, taps, prbs(7, 8192), 32, noise_sigma=2e-3, seed=3,
-                   latency=LOOP_LATENCY_WORDS, slicer_offsets=residual)
+                   latency=LOOP_LATENCY_WORDS, slicer_thresholds=trimmed)
     assert np.array_equal(result["tap1_trace"], record.tap1_trace)
     assert np.array_equal(result["tap2_trace"], record.tap2_trace)
     assert (result["tap1_code"], result["tap2_code"]) == (record.tap1_code, record.tap2_code)
@@ -39,19 +39,19 @@ def test_run_on_model_equals_the_model(tmp_path):
     assert result["tap1_code"] > 10 and result["tap2_code"] > 10
 
 
-def test_run_on_model_offset_beyond_range_fails(tmp_path):
-    offsets = dict(OFFSETS, DO=-150.0)
+def test_run_on_model_threshold_beyond_range_fails(tmp_path):
+    thresholds = dict(THRESHOLDS, DO=-150.0)
     result = run_on_model(smooth_pulse(), UI, MAIN_AT, Taps(2e-3, 1e-3), noise_sigma=1e-3,
-                          ui_count=1024, slicer_offsets_mv=offsets, trim_lsb_mv=LSB_MV,
+                          ui_count=1024, slicer_thresholds_mv=thresholds, trim_lsb_mv=LSB_MV,
                           run_dir=tmp_path)
     assert result["cal_fail"] and result["final_state"] == "FAIL"
-    assert result["trims"]["DO"] == 63
+    assert result["trims"]["DO"] == -63
 
 
 @pytest.mark.parametrize("options", [
     dict(ui_count=8),
     dict(ui_count=16 * 65536),
-    dict(slicer_offsets_mv={"DE": 0.0, "DO": 0.0, "EE": 0.0}),
+    dict(slicer_thresholds_mv={"DE": 0.0, "DO": 0.0, "EE": 0.0}),
     dict(trim_lsb_mv=0.0),
 ])
 def test_run_on_model_rejects_bad_arguments(tmp_path, options):

@@ -10,11 +10,12 @@ from scipy.special import ndtr
 from model import dfe, plot_training, run
 from model.compare import compare, ratio_pct, zero_forcing_codes
 from model.dfe import Taps, accumulate, adapt, word_votes
-from model.eye import crossing_spread, peak_distortion_height, stat_eye
+from model.eye import crossing_spread, mean_log10, peak_distortion_height, stat_eye
 from model.phase import best_index, choose_phase, scan_phases
 from model.prbs import prbs
 from model.pulse import load_step, pulse_from_step, settling_ui
 from model.synthetic import behavioural_step, front_end, smooth_pulse, step_from_pulse, write_step
+from verif.closed_loop import run_on_model
 
 UI = 625e-12
 MAIN_AT = 4 * UI
@@ -430,6 +431,65 @@ def test_choose_phase_keeps_the_largest_adapted_eye():
 
 
 # ---------------------------------------------------------------
+# Slicer threshold and trim sign
+# ---------------------------------------------------------------
+
+def deck_threshold_mv(threshold_at_zero, code, lsb):
+    """The slicer deck's switching point: a positive code lowers it by code x LSB."""
+    return threshold_at_zero - code * lsb
+
+
+def test_slicer_threshold_follows_the_deck():
+    blocks = dict(BLOCKS, slicer_offset_mv=2.0, slicer_trim_lsb_mv=1.5)
+    assert run.slicer_threshold_mv(blocks, 0) == 2.0
+    assert run.slicer_threshold_mv(blocks, 4) == pytest.approx(-4.0)
+    assert run.slicer_threshold_mv(blocks, -4) == pytest.approx(8.0)
+
+
+def test_logic_trims_thresholds_of_both_signs_to_zero(tmp_path):
+    # rx_logic in Icarus through the closed loop; a search with the opposite sign ends near
+    # 2 LSB on the wrong side and leaves 6 mV
+    lsb = 1.56
+    thresholds = {"DE": 3.0, "DO": -3.0, "EE": -3.0, "EO": 3.0}
+    result = run_on_model(smooth_pulse(), UI, MAIN_AT, Taps(2e-3, 1e-3), noise_sigma=0.5e-3,
+                          ui_count=1024, slicer_thresholds_mv=thresholds, trim_lsb_mv=lsb,
+                          run_dir=tmp_path)
+    assert result["final_state"] == "RUN" and not result["cal_fail"]
+    for name, threshold in thresholds.items():
+        code = result["trims"][name]
+        assert abs(deck_threshold_mv(threshold, code, lsb)) <= lsb, (name, code)
+        assert np.sign(code) == np.sign(threshold)
+
+
+def test_eye_offsets_follow_the_trimmed_threshold():
+    blocks = dict(BLOCKS, slicer_offset_mv=3.0, slicer_trim_lsb_mv=1.5, summer_offset_mv=0.5)
+    offsets = run.eye_offsets(blocks, {"DE": 2, "DO": -1, "EE": 0, "EO": 0})
+    # DE switches at 3 - 3 = 0 mV, DO at 4.5 mV, against a summer output 0.5 mV high
+    assert offsets["DE"] == pytest.approx(0.5e-3)
+    assert offsets["DO"] == pytest.approx(-4.0e-3)
+
+
+def test_data_eye_averages_the_error_rates_of_de_and_do():
+    pulse = smooth_pulse({-1: 0.0, 0: 0.010, 1: 0.0})
+    taps = Taps(2e-3, 1e-3)
+    eye = run.data_eye(pulse, MAIN_AT, (0, 0), taps, 2e-3, 0.0, {"DE": 0.0, "DO": -4e-3})
+    # a lone 10 mV cursor: DE errs at 5 sigma, DO at 3 sigma on ones and 7 on zeros
+    de = ndtr(-5.0)
+    do = 0.5 * (ndtr(-3.0) + ndtr(-7.0))
+    assert eye.log10_ber == pytest.approx(np.log10(0.5 * (de + do)), abs=0.01)
+    single = stat_eye(pulse, UI, MAIN_AT, (0, 0), taps, 2e-3, 0.0, offset=-4e-3)
+    assert eye.height_at_ber == pytest.approx(single.height_at_ber)
+
+
+def test_mean_log10_far_below_double_range():
+    assert mean_log10([-2.0, -4.0]) == pytest.approx(np.log10(0.5 * (1e-2 + 1e-4)))
+    assert mean_log10([-4000.0, -4000.0]) == pytest.approx(-4000.0)
+    assert mean_log10([-4000.0, -5000.0]) == pytest.approx(-4000.0 - np.log10(2))
+    with pytest.raises(ValueError):
+        mean_log10([])
+
+
+# ---------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------
 
@@ -452,11 +512,12 @@ def test_run_writes_codes_and_figures(tmp_path, capsys):
 
     assert codes["tap1_code"] == pytest.approx(float(printed["c1_target_mv"]) / 2, abs=2)
     assert codes["tap2_code"] == pytest.approx(float(printed["c2_target_mv"]) / 1, abs=2)
-    # the logic's search leaves every slicer within one LSB of its offset
+    # the logic's search leaves every trimmed threshold within one LSB of the CAL input
     assert sorted(codes["trim_codes"]) == ["DE", "DO", "EE", "EO"]
     for code in codes["trim_codes"].values():
-        assert abs(BLOCKS["slicer_offset_mv"] + code * BLOCKS["slicer_trim_lsb_mv"]) <= BLOCKS["slicer_trim_lsb_mv"]
-        assert code > 0
+        left = run.slicer_threshold_mv(BLOCKS, code) - BLOCKS["summer_offset_mv"]
+        assert abs(left) <= BLOCKS["slicer_trim_lsb_mv"]
+        assert code < 0
     assert abs(codes["cki_phase_s"] - MAIN_AT) <= UI / 2
     assert codes["cki_phase_s"] * 1e12 == pytest.approx(float(printed["cki_phase_ps"]), rel=1e-5)
     assert set(printed) == {

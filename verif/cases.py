@@ -72,15 +72,15 @@ def code_path(values):
     return path
 
 
-async def train(dut, knots, taps, words, offsets_mv, noise=2e-3, seed=3, dead_zone=32, extra=None):
+async def train(dut, knots, taps, words, thresholds_mv, noise=2e-3, seed=3, dead_zone=32, extra=None):
     """Reset, configure and run one whole sequence on the model."""
     logic = Logic(dut)
     await logic.reset()
     registers = {DEAD_ZONE: dead_zone, ADAPT_LENGTH: words}
     registers.update(extra or {})
     await configure(logic, registers)
-    cal = CalStream(offsets_mv, LSB_MV, noise * 1e3, CAL_SEED)
-    stream = AdaptAfterCal(logic, offsets_mv, LSB_MV, smooth_pulse(knots), UI, MAIN_AT, taps,
+    cal = CalStream(thresholds_mv, LSB_MV, noise * 1e3, CAL_SEED)
+    stream = AdaptAfterCal(logic, thresholds_mv, LSB_MV, smooth_pulse(knots), UI, MAIN_AT, taps,
                            prbs(7, words * WORD_BITS), noise_sigma=noise, seed=seed)
     seen = await run_sequence(logic, cal=cal, adapt=stream)
     return logic, seen, stream
@@ -89,7 +89,7 @@ async def train(dut, knots, taps, words, offsets_mv, noise=2e-3, seed=3, dead_zo
 def model_record(knots, taps, words, stream, noise=2e-3, seed=3, dead_zone=32):
     return adapt(smooth_pulse(knots), UI, MAIN_AT, taps, prbs(7, words * WORD_BITS), dead_zone,
                  noise_sigma=noise, seed=seed, latency=LOOP_LATENCY_WORDS,
-                 slicer_offsets=stream.residual)
+                 slicer_thresholds=stream.thresholds)
 
 
 def check_equal_traces(seen, record):
@@ -108,9 +108,9 @@ def check_equal_traces(seen, record):
 async def a_adaptation_matches_model(dut):
     """Adaptation from reset, code trace equal to model.dfe.adapt word for word."""
     taps = Taps(2e-3, 1e-3, tap1_edge_fraction=0.9)
-    offsets = {"DE": 4.0, "DO": -2.5, "EE": 6.2, "EO": -9.1}
+    thresholds = {"DE": 4.0, "DO": -2.5, "EE": 6.2, "EO": -9.1}
     words = 2048
-    _, seen, stream = await train(dut, CURSORS, taps, words, offsets)
+    _, seen, stream = await train(dut, CURSORS, taps, words, thresholds)
     assert seen["final_state"] == "RUN"
     record = model_record(CURSORS, taps, words, stream)
     check_equal_traces(seen, record)
@@ -121,9 +121,9 @@ async def a_adaptation_matches_model(dut):
 async def b_negative_targets(dut):
     """Negative edge-rule targets give negative codes, sign pins high, equal to the model."""
     taps = Taps(2e-3, 1e-3)
-    offsets = dict.fromkeys(SLICERS, 0.0)
+    thresholds = dict.fromkeys(SLICERS, 0.0)
     words = 4096
-    logic, seen, stream = await train(dut, NEGATIVE, taps, words, offsets)
+    logic, seen, stream = await train(dut, NEGATIVE, taps, words, thresholds)
     record = model_record(NEGATIVE, taps, words, stream)
     check_equal_traces(seen, record)
     code1, code2 = seen["final_codes"]["TAP1"], seen["final_codes"]["TAP2"]
@@ -163,21 +163,21 @@ async def c_word_boundary_votes(dut):
 @cocotb.test()
 async def d_calibration_of_four_slicers(dut):
     """All four slicers within one LSB, code paths equal to model.calibration.OffsetSearch."""
-    offsets = {"DE": 12.3, "DO": -7.7, "EE": 30.2, "EO": -44.1}
+    thresholds = {"DE": 12.3, "DO": -7.7, "EE": 30.2, "EO": -44.1}
     noise_mv = 1.0
     logic = Logic(dut)
     await logic.reset()
     await configure(logic, {ADAPT_LENGTH: 4})
     blank = int(dut.u_regs.blank.value.to_unsigned())
-    cal = CalStream(offsets, LSB_MV, noise_mv, CAL_SEED)
+    cal = CalStream(thresholds, LSB_MV, noise_mv, CAL_SEED)
     seen = await run_sequence(logic, cal=cal, directed=[])
     assert seen["final_state"] == "RUN" and not seen["cal_fail"]
 
-    searches, trace = calibrate(offsets, LSB_MV, noise_mv, CAL_SEED,
+    searches, trace = calibrate(thresholds, LSB_MV, noise_mv, CAL_SEED,
                                 first_skip=blank - BENCH_LEAD_WORDS)
     for name in SLICERS:
         final = seen["final_codes"][name]
-        assert abs(offsets[name] + final * LSB_MV) <= LSB_MV, f"{name}: trim {final}"
+        assert abs(thresholds[name] - final * LSB_MV) <= LSB_MV, f"{name}: trim {final}"
         ours = code_path([trims[name] for trims in seen["cal_trims"]] + [final])
         theirs = code_path([codes[name] for codes in trace])
         assert ours == theirs, f"{name}: RTL path {ours}, reference {theirs}"
@@ -185,19 +185,19 @@ async def d_calibration_of_four_slicers(dut):
 
 
 @cocotb.test()
-async def e_offset_beyond_range_fails(dut):
-    """An offset beyond the trim range sets CAL_FAIL and ends in FAIL, never RUN."""
-    offsets = {"DE": 3.0, "DO": -2.0, "EE": 120.0, "EO": 1.0}
+async def e_threshold_beyond_range_fails(dut):
+    """A threshold beyond the trim range sets CAL_FAIL and ends in FAIL, never RUN."""
+    thresholds = {"DE": 3.0, "DO": -2.0, "EE": 120.0, "EO": 1.0}
     logic = Logic(dut)
     await logic.reset()
     await configure(logic, {ADAPT_LENGTH: 4})
-    seen = await run_sequence(logic, cal=CalStream(offsets, LSB_MV, 1.0, CAL_SEED), directed=[],
+    seen = await run_sequence(logic, cal=CalStream(thresholds, LSB_MV, 1.0, CAL_SEED), directed=[],
                               tail_words=64)
     assert seen["final_state"] == "FAIL"
     assert "RUN" not in seen["states"] and "ADAPT" not in seen["states"]
     assert seen["cal_fail"] and seen["trim_failed"]["EE"]
-    assert seen["final_codes"]["EE"] == -63
-    searches, _ = calibrate(offsets, LSB_MV, 1.0, CAL_SEED)
+    assert seen["final_codes"]["EE"] == 63
+    searches, _ = calibrate(thresholds, LSB_MV, 1.0, CAL_SEED)
     assert searches["EE"].failed
 
 
@@ -205,9 +205,9 @@ async def e_offset_beyond_range_fails(dut):
 async def f_adaptation_time_out(dut):
     """Codes still moving at the end of ADAPT set the flag and the link goes to RUN."""
     taps = Taps(1e-3, 0.5e-3)
-    offsets = dict.fromkeys(SLICERS, 0.0)
+    thresholds = dict.fromkeys(SLICERS, 0.0)
     extra = {ADAPT_SETTLE: 32} | all_trims_overridden()
-    _, seen, _ = await train(dut, CURSORS, taps, 64, offsets, dead_zone=16, extra=extra)
+    _, seen, _ = await train(dut, CURSORS, taps, 64, thresholds, dead_zone=16, extra=extra)
     late = [codes[0] for codes in seen["adapt_codes"][-32:]]
     assert max(late) - min(late) >= 3, "the case needs codes still moving at the end"
     assert seen["final_state"] == "RUN"
@@ -215,7 +215,7 @@ async def f_adaptation_time_out(dut):
 
     # the same with both taps held still settles in time
     extra |= {OVR_BASE: override_word(0), OVR_BASE + 1: override_word(0)}
-    _, seen, _ = await train(dut, CURSORS, taps, 64, offsets, dead_zone=16, extra=extra)
+    _, seen, _ = await train(dut, CURSORS, taps, 64, thresholds, dead_zone=16, extra=extra)
     assert seen["final_state"] == "RUN"
     assert not seen["adapt_timeout"]
 

@@ -63,18 +63,22 @@ def simulate(runner, build_dir, test_dir, module, testcase=None, extra_env=None)
 
 
 def run_on_model(pulse, ui, phase, taps, *, offset=0.0, noise_sigma=0.0, seed=1, ui_count=131072,
-                 dead_zone=32, slicer_offsets_mv=None, trim_lsb_mv=1.5, run_dir, bits=None):
+                 dead_zone=32, slicer_thresholds_mv=None, cal_input_mv=0.0, trim_lsb_mv=1.5, run_dir,
+                 bits=None):
     """CAL, ADAPT for ui_count UI and RUN of rx_logic in Icarus, closed around the model.
 
-    pulse and taps are as in model.dfe.adapt, bits default to PRBS7. The CAL noise is
-    noise_sigma, drawn from its own generator seeded with (seed, 1).
+    pulse and taps are as in model.dfe.adapt, bits default to PRBS7. slicer_thresholds_mv
+    holds each slicer's switching point at trim code 0, a positive code lowering it by
+    code x trim_lsb_mv. In CAL every slicer sees cal_input_mv and noise of noise_sigma,
+    drawn from its own generator seeded with (seed, 1). offset is the summer output's
+    offset in ADAPT and RUN.
     """
     words = ui_count // WORD_BITS
     if not 1 <= words <= 0xFFFF:
         raise ValueError(f"ui_count must give 1 to 65535 words of {WORD_BITS} UI")
-    offsets = dict.fromkeys(SLICERS, 0.0) if slicer_offsets_mv is None else dict(slicer_offsets_mv)
-    if sorted(offsets) != sorted(SLICERS):
-        raise ValueError(f"slicer_offsets_mv needs exactly {', '.join(SLICERS)}")
+    thresholds = dict.fromkeys(SLICERS, 0.0) if slicer_thresholds_mv is None else dict(slicer_thresholds_mv)
+    if sorted(thresholds) != sorted(SLICERS):
+        raise ValueError(f"slicer_thresholds_mv needs exactly {', '.join(SLICERS)}")
     if trim_lsb_mv <= 0:
         raise ValueError("trim_lsb_mv must be positive")
     bits = prbs(7, words * WORD_BITS) if bits is None else np.asarray(bits)[:words * WORD_BITS]
@@ -84,8 +88,8 @@ def run_on_model(pulse, ui, phase, taps, *, offset=0.0, noise_sigma=0.0, seed=1,
     config = {
         "ui": ui, "phase": phase, "taps": dataclasses.asdict(taps), "offset": offset,
         "noise_sigma": noise_sigma, "seed": seed, "cal_seed": [seed, 1], "dead_zone": dead_zone,
-        "slicer_offsets_mv": {name: float(value) for name, value in offsets.items()},
-        "trim_lsb_mv": trim_lsb_mv, "words": words,
+        "slicer_thresholds_mv": {name: float(value) for name, value in thresholds.items()},
+        "cal_input_mv": float(cal_input_mv), "trim_lsb_mv": trim_lsb_mv, "words": words,
     }
     (run_dir / "config.json").write_text(json.dumps(config, indent=1))
     result_path = run_dir / "result.json"

@@ -134,8 +134,8 @@ class AdaptStream:
     """
 
     def __init__(self, pulse, ui, phase, taps, bits, noise_sigma=0.0, seed=1, offset=0.0,
-                 slicer_offsets=None):
-        a, data, edge = sample_stream(pulse, ui, phase, bits, noise_sigma, seed, offset, slicer_offsets)
+                 slicer_thresholds=None):
+        a, data, edge = sample_stream(pulse, ui, phase, bits, noise_sigma, seed, offset, slicer_thresholds)
         self.words = a.size // WORD_BITS
         self.data = data.tolist()
         self.edge = edge.tolist()
@@ -162,35 +162,36 @@ class AdaptStream:
 class CalStream:
     """CAL words of model.calibration.cal_word, one rng for the whole step."""
 
-    def __init__(self, offsets_mv, lsb_mv, noise_mv, seed):
-        self.offsets_mv = offsets_mv
+    def __init__(self, thresholds_mv, lsb_mv, noise_mv, seed, input_mv=0.0):
+        self.thresholds_mv = thresholds_mv
         self.lsb_mv = lsb_mv
         self.noise_mv = noise_mv
+        self.input_mv = input_mv
         self.rng = np.random.default_rng(seed)
 
     def word(self, trims):
-        d, e = cal_word(self.offsets_mv, trims, self.lsb_mv, self.noise_mv, self.rng)
+        d, e = cal_word(self.thresholds_mv, trims, self.lsb_mv, self.noise_mv, self.rng, self.input_mv)
         return pack(d), pack(e)
 
 
 class AdaptAfterCal:
-    """AdaptStream built at the start of ADAPT, with the residual offsets that the trims leave."""
+    """AdaptStream built at the start of ADAPT, with the slicer thresholds that the trims leave."""
 
-    def __init__(self, logic, offsets_mv, lsb_mv, pulse, ui, phase, taps, bits, **options):
+    def __init__(self, logic, thresholds_mv, lsb_mv, pulse, ui, phase, taps, bits, **options):
         self.logic = logic
-        self.offsets_mv = offsets_mv
+        self.thresholds_mv = thresholds_mv
         self.lsb_mv = lsb_mv
         self.arguments = (pulse, ui, phase, taps, bits)
         self.options = options
         self.stream = None
-        self.residual = None
+        self.thresholds = None
 
     def build(self):
         if self.stream is None:
             trims = self.logic.codes()
-            self.residual = [(self.offsets_mv[name] + trims[name] * self.lsb_mv) * 1e-3
-                             for name in ("DE", "DO", "EE", "EO")]
-            self.stream = AdaptStream(*self.arguments, slicer_offsets=self.residual, **self.options)
+            self.thresholds = [(self.thresholds_mv[name] - trims[name] * self.lsb_mv) * 1e-3
+                               for name in ("DE", "DO", "EE", "EO")]
+            self.stream = AdaptStream(*self.arguments, slicer_thresholds=self.thresholds, **self.options)
         return self.stream
 
     @property

@@ -21,14 +21,15 @@ async def training_sequence(dut):
     pulse = (arrays["pulse_t"], arrays["pulse_v"])
     taps = Taps(**config["taps"])
     lsb_mv = config["trim_lsb_mv"]
-    offsets_mv = config["slicer_offsets_mv"]
+    thresholds_mv = config["slicer_thresholds_mv"]
 
     logic = Logic(dut)
     await logic.reset()
     await configure(logic, {DEAD_ZONE: config["dead_zone"], ADAPT_LENGTH: config["words"]})
 
-    cal = CalStream(offsets_mv, lsb_mv, config["noise_sigma"] * 1e3, config["cal_seed"])
-    adapt = AdaptAfterCal(logic, offsets_mv, lsb_mv, pulse, config["ui"], config["phase"], taps,
+    cal = CalStream(thresholds_mv, lsb_mv, config["noise_sigma"] * 1e3, config["cal_seed"],
+                    config["cal_input_mv"])
+    adapt = AdaptAfterCal(logic, thresholds_mv, lsb_mv, pulse, config["ui"], config["phase"], taps,
                           arrays["bits"], noise_sigma=config["noise_sigma"], seed=config["seed"],
                           offset=config["offset"])
     seen = await run_sequence(logic, cal=cal, adapt=adapt)
