@@ -34,7 +34,7 @@ KIT_INIT = "libs.tech/ngspice/.spiceinit"
 # Decks that the model needs run in both benches, the others in blocks only. The deserialiser's
 # own bench takes 10 to 16 minutes a corner, so it is a make target (make deser); the lane checks
 # the same alignment on its own words at every corner.
-MODEL_DECKS = ["summer_tb.sp", "slicer_tb.sp", "tap1_loop.sp"]
+MODEL_DECKS = ["summer_tb.sp", "slicer_tb.sp", "tap1_loop.sp", "frontend_noise.sp", "clkbuf_jitter.sp"]
 BLOCKS_ONLY = ["frontend_tb.sp", "clkbuf_tb.sp"]
 SLICE_FILES = ["header.spice", "cells.spice", ".spiceinit", "rx_slice.spice", "channel.spice"]
 WORKERS = 2

@@ -5,6 +5,7 @@ import argparse
 import dataclasses
 import json
 import math
+import os
 import pathlib
 import sys
 
@@ -30,6 +31,13 @@ DATA_SLICERS        = ("DE", "DO")
 REQUIRED = ("tap1_lsb_mv", "tap2_lsb_mv", "tap1_at_edge_pct", "slicer_noise_sigma_mv",
             "slicer_offset_mv", "slicer_trim_lsb_mv", "summer_offset_mv")
 
+# Figures of frontend_noise.sp and clkbuf_jitter.sp. A standalone run without them takes
+# the defaults above, but signoff sets SIGNOFF_DIR for every bench, and there each figure
+# must have been measured.
+DESIGN_FIGURES      = ("frontend_noise_mv", "clk_rj_cki_ps", "summer_cal_offset_mv")
+POSITIVE_FIGURES    = ("frontend_noise_mv", "clk_rj_cki_ps")
+SIGNOFF_VARIABLE    = "SIGNOFF_DIR"
+
 
 def load_blocks(path):
     """Block figures as name -> float; every key of REQUIRED must be there."""
@@ -43,12 +51,12 @@ def load_blocks(path):
     figures = {}
     for key, value in blocks.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            if key in REQUIRED:
+            if key in REQUIRED or key in DESIGN_FIGURES:
                 raise ValueError(f"{path}: {key} is not a finite number")
             continue
         figures[key] = float(value)
-    for key in ("tap1_lsb_mv", "tap2_lsb_mv", "slicer_trim_lsb_mv"):
-        if figures[key] <= 0:
+    for key in ("tap1_lsb_mv", "tap2_lsb_mv", "slicer_trim_lsb_mv") + POSITIVE_FIGURES:
+        if key in figures and figures[key] <= 0:
             raise ValueError(f"{path}: {key} must be positive")
     if figures["slicer_noise_sigma_mv"] < 0:
         raise ValueError(f"{path}: slicer_noise_sigma_mv must not be negative")
@@ -71,8 +79,25 @@ def slicer_threshold_mv(blocks, code):
 
 
 def cal_input_mv(blocks):
-    """Summer output in CAL, the input that every slicer sees while its trim is searched."""
-    return blocks["summer_offset_mv"]
+    """Summer output in CAL, the input that every slicer sees while its trim is searched.
+
+    frontend_noise.sp measures it with the CTLE in CAL. Without that figure, in a
+    standalone run only, the summer output at zero line input stands for it.
+    """
+    return blocks.get("summer_cal_offset_mv", blocks["summer_offset_mv"])
+
+
+def design_noise(blocks, frontend_default_mv, jitter_default_ps, signed_off):
+    """Front-end noise (mV rms) and data clock jitter (ps rms), and the deck figures missing."""
+    missing = [key for key in DESIGN_FIGURES if key not in blocks]
+    if missing and signed_off:
+        raise KeyError(f"block figures lack {', '.join(missing)}, which a signed-off run "
+                       f"must take from frontend_noise.sp and clkbuf_jitter.sp")
+    frontend = blocks.get("frontend_noise_mv", frontend_default_mv)
+    jitter = blocks.get("clk_rj_cki_ps", jitter_default_ps)
+    if not (frontend > 0 and jitter > 0):
+        raise ValueError("front-end noise and jitter must be positive")
+    return frontend, jitter, missing
 
 
 def eye_offsets(blocks, trims):
@@ -117,8 +142,12 @@ def main(argv=None):
     parser.add_argument("--logic-dir", help="run folder of the logic in Icarus (default: beside --out)")
     parser.add_argument("--dead-zone", type=int, default=DEAD_ZONE)
     parser.add_argument("--ui-count", type=int, default=ADAPT_UI)
-    parser.add_argument("--frontend-noise-mv", type=float, default=FRONTEND_NOISE_MV)
-    parser.add_argument("--jitter-ps", type=float, default=JITTER_RMS_PS)
+    parser.add_argument("--frontend-noise-mv", type=float, default=FRONTEND_NOISE_MV,
+                        help="front-end noise where the block figures lack frontend_noise_mv "
+                             "(standalone runs only)")
+    parser.add_argument("--jitter-ps", type=float, default=JITTER_RMS_PS,
+                        help="CKI random jitter where the block figures lack clk_rj_cki_ps "
+                             "(standalone runs only)")
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     if args.ui_count < ADAPT_UI:
@@ -131,14 +160,20 @@ def main(argv=None):
     offset = blocks["summer_offset_mv"] * 1e-3
     taps = tap_model(blocks)
 
-    # noise and jitter assumed, block figures preferred
-    frontend_mv = blocks.get("frontend_noise_mv", args.frontend_noise_mv)
-    jitter_ps = blocks.get("jitter_rms_ps", args.jitter_ps)
+    # noise and jitter of the design's own devices
+    signed_off = bool(os.environ.get(SIGNOFF_VARIABLE))
+    frontend_mv, jitter_ps, assumed = design_noise(blocks, args.frontend_noise_mv, args.jitter_ps,
+                                                   signed_off)
     noise_mv = math.hypot(blocks["slicer_noise_sigma_mv"], frontend_mv)
     noise = noise_mv * 1e-3
     jitter = jitter_ps * 1e-12
+    cal_mv = cal_input_mv(blocks)
     print(f"model: noise {noise_mv:.3g} mV rms (slicer {blocks['slicer_noise_sigma_mv']:.3g}, "
-          f"front end {frontend_mv:.3g}), random jitter {jitter_ps:.3g} ps rms", file=sys.stderr)
+          f"front end {frontend_mv:.3g}), random jitter of CKI {jitter_ps:.3g} ps rms, "
+          f"CAL input {cal_mv:.3g} mV", file=sys.stderr)
+    if assumed:
+        print(f"model: no {', '.join(assumed)} in the block figures, so the standalone "
+              f"defaults stand in", file=sys.stderr)
 
     # phase scan with PRBS7 adaptation at every phase
     bits7 = prbs(7, args.ui_count)
@@ -189,7 +224,9 @@ def main(argv=None):
         "eye_width_ui": float(eye.width_ui),
         "log10_ber": float(eye.log10_ber),
         "noise_sigma_mv": float(noise_mv),
+        "frontend_noise_mv": float(frontend_mv),
         "jitter_rms_ps": float(jitter_ps),
+        "cal_input_mv": float(cal_mv),
         "converge_ui": int(logic["converge_ui"]),
         "adapt_timeout": bool(logic["adapt_timeout"]),
         "prbs15_code_delta": int(delta),
@@ -230,7 +267,9 @@ def main(argv=None):
         ("model_eye_width_ui",         eye.width_ui),
         ("model_log10_ber",            eye.log10_ber),
         ("model_noise_sigma_mv",       noise_mv),
+        ("model_frontend_noise_mv",    frontend_mv),
         ("model_jitter_rms_ps",        jitter_ps),
+        ("model_cal_input_mv",         cal_mv),
         ("cki_phase_ps",               phase * 1e12),
         ("model_offset_mv",            offset * 1e3),
         ("pulse_settle_ui",            settle),

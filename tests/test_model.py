@@ -496,6 +496,7 @@ def test_mean_log10_far_below_double_range():
 BLOCKS = {"tap1_lsb_mv": 2.0, "tap2_lsb_mv": 1.0, "tap1_at_edge_pct": 100.0,
           "slicer_noise_sigma_mv": 1.0, "slicer_offset_mv": -3.1, "slicer_trim_lsb_mv": 1.2,
           "summer_offset_mv": 0.4}
+DECKS = {"frontend_noise_mv": 0.8, "clk_rj_cki_ps": 0.15, "summer_cal_offset_mv": 2.0}
 
 
 def write_inputs(tmp_path, blocks):
@@ -505,25 +506,27 @@ def write_inputs(tmp_path, blocks):
             "--out", str(tmp_path / "codes.json")]
 
 
-def test_run_writes_codes_and_figures(tmp_path, capsys):
-    assert run.main(write_inputs(tmp_path, BLOCKS)) == 0
+def test_run_writes_codes_and_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv(run.SIGNOFF_VARIABLE, str(tmp_path))
+    assert run.main(write_inputs(tmp_path, BLOCKS | DECKS)) == 0
     codes = json.loads((tmp_path / "codes.json").read_text())
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
     assert codes["tap1_code"] == pytest.approx(float(printed["c1_target_mv"]) / 2, abs=2)
     assert codes["tap2_code"] == pytest.approx(float(printed["c2_target_mv"]) / 1, abs=2)
-    # the logic's search leaves every trimmed threshold within one LSB of the CAL input
+    # the logic's search leaves every trimmed threshold within one LSB of the CAL input,
+    # the summer output in CAL of the noise deck
     assert sorted(codes["trim_codes"]) == ["DE", "DO", "EE", "EO"]
     for code in codes["trim_codes"].values():
-        left = run.slicer_threshold_mv(BLOCKS, code) - BLOCKS["summer_offset_mv"]
+        left = run.slicer_threshold_mv(BLOCKS, code) - DECKS["summer_cal_offset_mv"]
         assert abs(left) <= BLOCKS["slicer_trim_lsb_mv"]
-        assert code < 0
+        assert code < -2
     assert abs(codes["cki_phase_s"] - MAIN_AT) <= UI / 2
     assert codes["cki_phase_s"] * 1e12 == pytest.approx(float(printed["cki_phase_ps"]), rel=1e-5)
     assert set(printed) == {
         "tap1_code", "tap2_code", "tap1_saturated", "tap2_saturated", "tap_converge_ui",
         "model_eye_height_mv", "model_eye_width_ui", "model_log10_ber", "model_noise_sigma_mv",
-        "model_jitter_rms_ps", "cki_phase_ps", "prbs15_code_delta", "c1_target_mv", "c2_target_mv",
+        "model_frontend_noise_mv", "model_jitter_rms_ps", "model_cal_input_mv", "cki_phase_ps", "prbs15_code_delta", "c1_target_mv", "c2_target_mv",
         "model_offset_mv", "pulse_settle_ui", "model_edge_jitter_ui", "model_edge_jitter_all_ui",
         "adapt_timeout", "trim_de_code", "trim_do_code", "trim_ee_code", "trim_eo_code", "logic_seconds",
         "tap1_mv", "tap2_mv", "zf_tap1_mv", "zf_tap2_mv", "zf_tap1_code", "zf_tap2_code",
@@ -534,7 +537,11 @@ def test_run_writes_codes_and_figures(tmp_path, capsys):
     assert codes["settle_ui"] == int(printed["pulse_settle_ui"])
     assert 0 < float(printed["model_edge_jitter_ui"]) <= float(printed["model_edge_jitter_all_ui"]) < 1
     assert float(printed["model_eye_height_mv"]) == pytest.approx(codes["model_eye_height_mv"], rel=1e-5)
-    assert float(printed["model_noise_sigma_mv"]) == pytest.approx(np.hypot(1.0, 1.0), rel=1e-5)
+    assert float(printed["model_noise_sigma_mv"]) == pytest.approx(np.hypot(1.0, 0.8), rel=1e-5)
+    assert float(printed["model_frontend_noise_mv"]) == pytest.approx(0.8)
+    assert float(printed["model_jitter_rms_ps"]) == pytest.approx(0.15)
+    assert float(printed["model_cal_input_mv"]) == pytest.approx(2.0)
+    assert codes["jitter_rms_ps"] == pytest.approx(0.15)
 
     # zero forcing of the cursors one and two UI after the chosen phase
     pulse = pulse_from_step(*load_step(tmp_path / "step.csv"), UI)
