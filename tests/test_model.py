@@ -567,6 +567,34 @@ def test_run_garbled_block_value_raises(tmp_path):
         run.main(write_inputs(tmp_path, dict(BLOCKS, tap1_lsb_mv="two")))
 
 
+@pytest.mark.parametrize("key", sorted(DECKS))
+def test_signed_off_run_without_a_deck_figure_fails(tmp_path, monkeypatch, key):
+    monkeypatch.setenv(run.SIGNOFF_VARIABLE, str(tmp_path))
+    blocks = {name: value for name, value in (BLOCKS | DECKS).items() if name != key}
+    with pytest.raises(KeyError, match=key):
+        run.main(write_inputs(tmp_path, blocks))
+
+
+@pytest.mark.parametrize("key, value", [("frontend_noise_mv", "0.9"), ("frontend_noise_mv", -0.9),
+                                        ("clk_rj_cki_ps", 0.0), ("clk_rj_cki_ps", None),
+                                        ("summer_cal_offset_mv", "high"), ("clk_rj_cki_ps", float("nan"))])
+def test_garbled_deck_figure_raises(tmp_path, key, value):
+    (tmp_path / "blocks.json").write_text(json.dumps(BLOCKS | DECKS | {key: value}))
+    with pytest.raises(ValueError, match=key):
+        run.load_blocks(tmp_path / "blocks.json")
+
+
+def test_standalone_run_takes_the_defaults_only_where_figures_lack():
+    frontend, jitter, assumed = run.design_noise(BLOCKS, 1.0, 1.0, signed_off=False)
+    assert (frontend, jitter) == (1.0, 1.0)
+    assert sorted(assumed) == sorted(DECKS)
+    frontend, jitter, assumed = run.design_noise(BLOCKS | DECKS, 1.0, 1.0, signed_off=False)
+    assert (frontend, jitter, assumed) == (0.8, 0.15, [])
+    assert run.cal_input_mv(BLOCKS) == 0.4 and run.cal_input_mv(BLOCKS | DECKS) == 2.0
+    with pytest.raises(KeyError):
+        run.design_noise(BLOCKS, 1.0, 1.0, signed_off=True)
+
+
 # ---------------------------------------------------------------
 # Training plot
 # ---------------------------------------------------------------
