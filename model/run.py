@@ -2,8 +2,10 @@
 # run.py  --  adapt taps, choose phase, write codes.json
 # ---------------------------------------------------------------
 import argparse
+import dataclasses
 import json
 import math
+import os
 import pathlib
 import sys
 
@@ -11,7 +13,7 @@ import numpy as np
 
 from model.compare import compare
 from model.dfe import Taps, adapt
-from model.eye import crossing_spread, peak_distortion_height, stat_eye
+from model.eye import crossing_spread, mean_log10, peak_distortion_height, stat_eye
 from model.phase import choose_phase
 from model.prbs import prbs
 from model.pulse import load_step, pulse_from_step, sample, settling_ui
@@ -24,9 +26,17 @@ CONVERGE_LIMIT_UI   = 65536
 FRONTEND_NOISE_MV   = 1.0
 JITTER_RMS_PS       = 1.0
 SLICERS             = ("DE", "DO", "EE", "EO")
+DATA_SLICERS        = ("DE", "DO")
 
 REQUIRED = ("tap1_lsb_mv", "tap2_lsb_mv", "tap1_at_edge_pct", "slicer_noise_sigma_mv",
             "slicer_offset_mv", "slicer_trim_lsb_mv", "summer_offset_mv")
+
+# Figures of frontend_noise.sp and clkbuf_jitter.sp. A standalone run without them takes
+# the defaults above, but signoff sets SIGNOFF_DIR for every bench, and there each figure
+# must have been measured.
+DESIGN_FIGURES      = ("frontend_noise_mv", "clk_rj_cki_ps", "summer_cal_offset_mv")
+POSITIVE_FIGURES    = ("frontend_noise_mv", "clk_rj_cki_ps")
+SIGNOFF_VARIABLE    = "SIGNOFF_DIR"
 
 
 def load_blocks(path):
@@ -41,12 +51,12 @@ def load_blocks(path):
     figures = {}
     for key, value in blocks.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            if key in REQUIRED:
+            if key in REQUIRED or key in DESIGN_FIGURES:
                 raise ValueError(f"{path}: {key} is not a finite number")
             continue
         figures[key] = float(value)
-    for key in ("tap1_lsb_mv", "tap2_lsb_mv", "slicer_trim_lsb_mv"):
-        if figures[key] <= 0:
+    for key in ("tap1_lsb_mv", "tap2_lsb_mv", "slicer_trim_lsb_mv") + POSITIVE_FIGURES:
+        if key in figures and figures[key] <= 0:
             raise ValueError(f"{path}: {key} must be positive")
     if figures["slicer_noise_sigma_mv"] < 0:
         raise ValueError(f"{path}: slicer_noise_sigma_mv must not be negative")
@@ -58,17 +68,63 @@ def tap_model(blocks):
                 tap1_edge_fraction=min(blocks["tap1_at_edge_pct"] / 100, 1.0))
 
 
-def threshold_offset(blocks, trims):
-    """Summer offset less the data slicer's offset left after trim, at the summer output (V)."""
-    residual = (blocks["slicer_offset_mv"] + trims["DE"] * blocks["slicer_trim_lsb_mv"]) * 1e-3
-    return blocks["summer_offset_mv"] * 1e-3 - residual
+def slicer_threshold_mv(blocks, code):
+    """Input at which a slicer switches at trim code `code` (mV at the summer output).
+
+    The slicer deck gives slicer_offset_mv as the switching point at code 0, and a positive
+    code lowers it by code x slicer_trim_lsb_mv, so a slicer decides 1 when its input
+    exceeds slicer_offset_mv - code x LSB.
+    """
+    return blocks["slicer_offset_mv"] - code * blocks["slicer_trim_lsb_mv"]
+
+
+def cal_input_mv(blocks):
+    """Summer output in CAL, the input that every slicer sees while its trim is searched.
+
+    frontend_noise.sp measures it with the CTLE in CAL. Without that figure, in a
+    standalone run only, the summer output at zero line input stands for it.
+    """
+    return blocks.get("summer_cal_offset_mv", blocks["summer_offset_mv"])
+
+
+def design_noise(blocks, frontend_default_mv, jitter_default_ps, signed_off):
+    """Front-end noise (mV rms) and data clock jitter (ps rms), and the deck figures missing."""
+    missing = [key for key in DESIGN_FIGURES if key not in blocks]
+    if missing and signed_off:
+        raise KeyError(f"block figures lack {', '.join(missing)}, which a signed-off run "
+                       f"must take from frontend_noise.sp and clkbuf_jitter.sp")
+    frontend = blocks.get("frontend_noise_mv", frontend_default_mv)
+    jitter = blocks.get("clk_rj_cki_ps", jitter_default_ps)
+    if not (frontend > 0 and jitter > 0):
+        raise ValueError("front-end noise and jitter must be positive")
+    return frontend, jitter, missing
+
+
+def eye_offsets(blocks, trims):
+    """Shift of the data eye against each data slicer's trimmed threshold (V).
+
+    The summer output carries summer_offset_mv on top of the signal, so the slicer decides
+    1 when signal + summer_offset_mv exceeds its threshold.
+    """
+    return {name: (blocks["summer_offset_mv"] - slicer_threshold_mv(blocks, trims[name])) * 1e-3
+            for name in DATA_SLICERS}
+
+
+def data_eye(pulse, phase, codes, taps, noise, jitter, offsets):
+    """Statistical eye of the data slicers: BER the mean of DE and DO, height and width the worse."""
+    eyes = [stat_eye(pulse, UI, phase, codes, taps, noise, jitter, offset=offsets[name])
+            for name in DATA_SLICERS]
+    log10_ber = mean_log10([eye.log10_ber for eye in eyes])
+    worst = min(eyes, key=lambda eye: eye.height_at_ber)
+    return dataclasses.replace(worst, log10_ber=log10_ber, width_ui=min(eye.width_ui for eye in eyes))
 
 
 def train_logic(pulse, phase, taps, blocks, args, noise, offset, run_dir):
-    """CAL and ADAPT of the SystemVerilog logic in Icarus, closed around the model."""
-    offsets = dict.fromkeys(SLICERS, blocks["slicer_offset_mv"])
+    """CAL, ADAPT and RUN of the SystemVerilog logic in Icarus, closed around the model."""
+    thresholds = {name: slicer_threshold_mv(blocks, 0) for name in SLICERS}
     logic = run_on_model(pulse, UI, phase, taps, offset=offset, noise_sigma=noise, seed=args.seed,
-                         ui_count=args.ui_count, dead_zone=args.dead_zone, slicer_offsets_mv=offsets,
+                         ui_count=args.ui_count, dead_zone=args.dead_zone,
+                         slicer_thresholds_mv=thresholds, cal_input_mv=cal_input_mv(blocks),
                          trim_lsb_mv=blocks["slicer_trim_lsb_mv"], run_dir=run_dir)
     if logic["cal_fail"] or logic["final_state"] != "RUN":
         raise RuntimeError(f"logic ended in {logic['final_state']} (CAL_FAIL {int(logic['cal_fail'])}), "
@@ -86,8 +142,12 @@ def main(argv=None):
     parser.add_argument("--logic-dir", help="run folder of the logic in Icarus (default: beside --out)")
     parser.add_argument("--dead-zone", type=int, default=DEAD_ZONE)
     parser.add_argument("--ui-count", type=int, default=ADAPT_UI)
-    parser.add_argument("--frontend-noise-mv", type=float, default=FRONTEND_NOISE_MV)
-    parser.add_argument("--jitter-ps", type=float, default=JITTER_RMS_PS)
+    parser.add_argument("--frontend-noise-mv", type=float, default=FRONTEND_NOISE_MV,
+                        help="front-end noise where the block figures lack frontend_noise_mv "
+                             "(standalone runs only)")
+    parser.add_argument("--jitter-ps", type=float, default=JITTER_RMS_PS,
+                        help="CKI random jitter where the block figures lack clk_rj_cki_ps "
+                             "(standalone runs only)")
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     if args.ui_count < ADAPT_UI:
@@ -100,14 +160,20 @@ def main(argv=None):
     offset = blocks["summer_offset_mv"] * 1e-3
     taps = tap_model(blocks)
 
-    # noise and jitter assumed, block figures preferred
-    frontend_mv = blocks.get("frontend_noise_mv", args.frontend_noise_mv)
-    jitter_ps = blocks.get("jitter_rms_ps", args.jitter_ps)
+    # noise and jitter of the design's own devices
+    signed_off = bool(os.environ.get(SIGNOFF_VARIABLE))
+    frontend_mv, jitter_ps, assumed = design_noise(blocks, args.frontend_noise_mv, args.jitter_ps,
+                                                   signed_off)
     noise_mv = math.hypot(blocks["slicer_noise_sigma_mv"], frontend_mv)
     noise = noise_mv * 1e-3
     jitter = jitter_ps * 1e-12
+    cal_mv = cal_input_mv(blocks)
     print(f"model: noise {noise_mv:.3g} mV rms (slicer {blocks['slicer_noise_sigma_mv']:.3g}, "
-          f"front end {frontend_mv:.3g}), random jitter {jitter_ps:.3g} ps rms", file=sys.stderr)
+          f"front end {frontend_mv:.3g}), random jitter of CKI {jitter_ps:.3g} ps rms, "
+          f"CAL input {cal_mv:.3g} mV", file=sys.stderr)
+    if assumed:
+        print(f"model: no {', '.join(assumed)} in the block figures, so the standalone "
+              f"defaults stand in", file=sys.stderr)
 
     # phase scan with PRBS7 adaptation at every phase
     bits7 = prbs(7, args.ui_count)
@@ -130,7 +196,7 @@ def main(argv=None):
 
     # eyes at the chosen phase and codes
     height = peak_distortion_height(pulse, UI, phase, codes, taps, prbs(7))
-    eye = stat_eye(pulse, UI, phase, codes, taps, noise, jitter, offset=threshold_offset(blocks, trims))
+    eye = data_eye(pulse, phase, codes, taps, noise, jitter, eye_offsets(blocks, trims))
     early, late, second = sample(pulse, phase + UI * np.array([-0.5, 0.5, 1.5]))
     c1, c2 = late - early, second
     spread = crossing_spread(pulse, UI, phase, codes, taps, prbs(7))
@@ -158,7 +224,9 @@ def main(argv=None):
         "eye_width_ui": float(eye.width_ui),
         "log10_ber": float(eye.log10_ber),
         "noise_sigma_mv": float(noise_mv),
+        "frontend_noise_mv": float(frontend_mv),
         "jitter_rms_ps": float(jitter_ps),
+        "cal_input_mv": float(cal_mv),
         "converge_ui": int(logic["converge_ui"]),
         "adapt_timeout": bool(logic["adapt_timeout"]),
         "prbs15_code_delta": int(delta),
@@ -199,7 +267,9 @@ def main(argv=None):
         ("model_eye_width_ui",         eye.width_ui),
         ("model_log10_ber",            eye.log10_ber),
         ("model_noise_sigma_mv",       noise_mv),
+        ("model_frontend_noise_mv",    frontend_mv),
         ("model_jitter_rms_ps",        jitter_ps),
+        ("model_cal_input_mv",         cal_mv),
         ("cki_phase_ps",               phase * 1e12),
         ("model_offset_mv",            offset * 1e3),
         ("pulse_settle_ui",            settle),
