@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # fixture.py  --  lane deck data files and the lane's figures
 # ----------------------------------------------------------------------------
+import math
 import pathlib
 import re
 
@@ -16,8 +17,12 @@ DRIVER_CM     = 0.9
 DRIVER_SWING  = 0.4         # per side, open circuit; 800 mVppd into 100 ohm
 IREF          = 100e-6
 
-STEP_AT       = 3e-9
+STEP_AT       = 3e-9        # earliest driver step; later ones keep its phase to the clock
+STEP_LEAD_UI  = 4           # record before the driver step
 STEP_TAIL_UI  = 40          # record after the channel's delay
+STEP_SETTLED  = 4.2e-9      # slice settled from its operating point, clocks running
+RIPPLE_PERIODS = 8          # clock periods averaged for the ripple before the step arrives
+STEP_FLAT_MV  = 1.0         # rms left on the record before the step arrives
 DATA_START    = 0.5e-9
 RESET_RELEASE = 4e-9
 COMPARED_BITS = 127
@@ -49,8 +54,21 @@ def channel_delay(path):
     return delay
 
 
+def step_launch(delay):
+    """Driver step, whole clock periods after STEP_AT, once the record can start settled.
+
+    The record starts STEP_LEAD_UI before the step, and the clock ripple is averaged over
+    RIPPLE_PERIODS clock periods that end one UI before the step reaches the slice. Both
+    must lie after STEP_SETTLED.
+    """
+    period = 2 * UI
+    lead = STEP_SETTLED + STEP_LEAD_UI * UI - STEP_AT
+    ripple = STEP_SETTLED + UI + RIPPLE_PERIODS * period - delay - STEP_AT
+    return STEP_AT + period * max(0, math.ceil(lead / period), math.ceil(ripple / period))
+
+
 def step_stop(delay):
-    return STEP_AT + delay + STEP_TAIL_UI * UI
+    return step_launch(delay) + delay + STEP_TAIL_UI * UI
 
 
 def lane_bits(settle_ui):
@@ -120,10 +138,9 @@ def write_includes(folder, levels, start, first_clock, stop, codes):
         (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def step_includes(folder, step, delay):
-    """Step (-1 to +1 at STEP_AT) or flat (-1 throughout) run, taps at zero."""
-    levels = [-1, 1] if step else [-1, -1]
-    write_includes(folder, levels, STEP_AT - UI, 0.4e-9, step_stop(delay), {})
+def step_includes(folder, delay):
+    """Driver step from -1 to +1 at step_launch, taps at zero."""
+    write_includes(folder, [-1, 1], step_launch(delay) - UI, 0.4e-9, step_stop(delay), {})
 
 
 def lane_includes(folder, sent, codes, latency):
@@ -158,6 +175,48 @@ def clock_latency(wave, vdd):
     if not 0 < delay < 2 * UI:
         raise measure.MeasureError(f"clock latency {delay} s out of range")
     return delay
+
+
+# ----------------------------------------------------------------------------
+# Step record
+# ----------------------------------------------------------------------------
+
+def step_record(wave, delay):
+    """Step response at the summer output with the clock ripple taken out.
+
+    The slice runs from the -1 level, settled, for RIPPLE_PERIODS clock periods before the
+    step reaches it. Their average is the ripple, repeated over the whole record and
+    subtracted, and its mean is the baseline. Returns time from the driver step on a grid
+    of UI / 64, the record, the baseline and the output common mode, or a MeasureError
+    when the record before the step's arrival is not flat.
+    """
+    launch = step_launch(delay)
+    step = UI / 64
+    period = 128
+    t = wave["time"]
+    if t[-1] < step_stop(delay) - step:
+        raise measure.MeasureError(f"step run ends at {t[-1] * 1e9:.2f} ns, "
+                                   f"before the record's end at {step_stop(delay) * 1e9:.2f} ns")
+    count = int(math.floor((t[-1] - launch) / step + 1e-6))
+    grid = launch + step * np.arange(-64 * STEP_LEAD_UI, count + 1)
+    v = np.interp(grid, t, wave["sump"] - wave["sumn"])
+    cm = np.interp(grid, t, (wave["sump"] + wave["sumn"]) / 2)
+
+    end = int(np.searchsorted(grid, launch + delay - UI))
+    first = end - RIPPLE_PERIODS * period
+    if grid[first] < STEP_SETTLED - step / 2:
+        raise measure.MeasureError("ripple window starts before the slice has settled")
+    periods = v[first:end].reshape(RIPPLE_PERIODS, period)
+    baseline = float(periods.mean())
+    ripple = periods.mean(axis=0) - baseline
+    record = v - ripple[(np.arange(len(grid)) - first) % period]
+
+    flat = record[:end] - baseline
+    flat_rms = float(np.sqrt(np.mean(flat ** 2)))
+    if flat_rms > STEP_FLAT_MV * 1e-3:
+        raise measure.MeasureError(f"summer output not settled before the step arrives: "
+                                   f"{flat_rms * 1e3:.2f} mV rms left once the ripple is out")
+    return grid - launch, record, baseline, float(cm[first:end].mean()), flat_rms
 
 
 # ----------------------------------------------------------------------------

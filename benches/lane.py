@@ -37,6 +37,7 @@ KIT_INIT = "libs.tech/ngspice/.spiceinit"
 MODEL_DECKS = ["summer_tb.sp", "slicer_tb.sp", "tap1_loop.sp"]
 BLOCKS_ONLY = ["frontend_tb.sp", "clkbuf_tb.sp"]
 SLICE_FILES = ["header.spice", "cells.spice", ".spiceinit", "rx_slice.spice", "channel.spice"]
+STEP_DESER = "deser_input"
 WORKERS = 2
 FIGURES_FILE = "figures.txt"
 
@@ -95,12 +96,37 @@ def prepare(run):
 
 
 def subfolder(run, name):
-    """Own folder for a second run of a deck that includes files of fixed names."""
+    """Own folder for a deck that includes files of fixed names."""
     folder = run / name
     folder.mkdir(exist_ok=True)
     for file in SLICE_FILES + ["step_tb.sp"]:
         shutil.copy(run / file, folder / file)
     return folder
+
+
+def step_slice(text):
+    """rx_slice.spice with the deserialiser's input stage in place of the deserialiser.
+
+    The step deck reads only the summer output, and the deserialiser acts on it through
+    the loads on the slicer buffers and the data clocks alone, which its input stage
+    presents. Exactly one instance of deser must be found, or the slice has changed.
+    """
+    lines = text.splitlines()
+    found = []
+    for number, line in enumerate(lines):
+        if line[:1] in "*+" or not line.strip():
+            continue
+        last = number
+        while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+            last += 1
+        fields = lines[last].split()
+        if line.split()[0].lower().startswith("x") and fields and fields[-1].lower() == "deser":
+            found.append(last)
+    if len(found) != 1:
+        raise BenchError(f"rx_slice.spice: expected one instance of deser, found {len(found)}")
+    fields = lines[found[0]].rsplit(None, 1)
+    lines[found[0]] = fields[0] + " " + STEP_DESER
+    return "\n".join(lines) + "\n"
 
 
 def ngspice(run, deck_name):
@@ -163,40 +189,30 @@ def block_benches(run, decks):
 
 def step_response(run, corner):
     """Step response of the whole slice at the summer output, clock ripple removed."""
-    vdd = corner["vdd"]
     delay = fixture.channel_delay(run / "channel.spice")
-    folders = {name: subfolder(run, name) for name in ("step", "flat")}
-    for name, folder in folders.items():
-        fixture.step_includes(folder, name == "step", delay)
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        runs = dict(zip(folders, pool.map(lambda folder: ngspice(folder, "step_tb.sp"), folders.values())))
-    waves = {name: measure.read_wrdata(folder / "step.dat", fixture.STEP_NODES)
-             for name, folder in folders.items()}
-    offsets = [runs[name][0].get("summer_offset_mv") for name in folders]
-    if None in offsets:
+    folder = subfolder(run, "step")
+    (folder / "step_slice.spice").write_text(step_slice((run / "rx_slice.spice").read_text()))
+    fixture.step_includes(folder, delay)
+    figures, cpu = ngspice(folder, "step_tb.sp")
+    if "summer_offset_mv" not in figures:
         raise BenchError("step_tb.sp printed no summer_offset_mv")
-    latency = fixture.clock_latency(waves["flat"], vdd)
 
-    # ripple of the flat run taken out, the flat run's settled level kept
-    step, flat = waves["step"], waves["flat"]
-    grid = np.arange(fixture.STEP_AT - 4 * fixture.UI, step["time"][-1], fixture.UI / 64)
-    ys = np.interp(grid, step["time"], step["sump"] - step["sumn"])
-    yf = np.interp(grid, flat["time"], flat["sump"] - flat["sumn"])
-    settled = (flat["time"] > fixture.STEP_AT) & (flat["time"] < fixture.STEP_AT + 8e-9)
-    baseline = float(np.mean((flat["sump"] - flat["sumn"])[settled]))
-    s = ys - yf + baseline
-    t = grid - fixture.STEP_AT
+    wave = measure.read_wrdata(folder / "step.dat", fixture.STEP_NODES)
+    latency = fixture.clock_latency(wave, corner["vdd"])
+    t, s, baseline, cm, flat_rms = fixture.step_record(wave, delay)
     lines = ["time_s,volts"] + [f"{a:.6e},{b:.6e}" for a, b in zip(t, s)]
     (run / "step.csv").write_text("\n".join(lines) + "\n")
 
     result = {
         "channel_delay_ns": delay * 1e9,
+        "step_launch_ns": fixture.step_launch(delay) * 1e9,
         "step_record_ui": t[-1] / fixture.UI,
         "clock_latency_ps": latency * 1e12,
-        "summer_offset_mv": offsets[1],
+        "summer_offset_mv": figures["summer_offset_mv"],
         "step_baseline_mv": baseline * 1e3,
-        "summer_out_cm_v": float(np.mean((flat["sump"] + flat["sumn"])[settled]) / 2),
-        "step_cpu_s": runs["step"][1] + runs["flat"][1],
+        "step_flat_rms_mv": flat_rms * 1e3,
+        "summer_out_cm_v": cm,
+        "step_cpu_s": cpu,
     }
     emit(result, run)
     return result

@@ -86,7 +86,8 @@ def test_includes_hold_parameters_and_sources(tmp_path):
 def test_channel_delay_known_answer(tmp_path, line, delay):
     (tmp_path / "channel.spice").write_text(f".subckt channel A B\n{line}\nR1 near B 1\n.ends\n")
     assert fixture.channel_delay(tmp_path / "channel.spice") == pytest.approx(delay)
-    assert fixture.step_stop(delay) == pytest.approx(fixture.STEP_AT + delay + fixture.STEP_TAIL_UI * UI)
+    launch = fixture.step_launch(delay)
+    assert fixture.step_stop(delay) == pytest.approx(launch + delay + fixture.STEP_TAIL_UI * UI)
 
 
 @pytest.mark.parametrize("text", ["R1 a b 1\n", "T1 a 0 b 0 td=1n\nT2 b 0 c 0 td=1n\n", "T1 a 0 b 0 td=-1n\n"])
@@ -96,6 +97,63 @@ def test_channel_delay_garbled_fails(tmp_path, text):
         fixture.channel_delay(tmp_path / "channel.spice")
     with pytest.raises(measure.MeasureError):
         fixture.channel_delay(tmp_path / "absent.spice")
+
+
+# ----------------------------------------------------------------------------
+# Step record
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delay, launch", [(8.594667e-9, 6.75e-9), (20e-9, 6.75e-9), (2e-9, 13.0e-9)])
+def test_step_launch_known_answer(delay, launch):
+    # whole clock periods after STEP_AT, with the record start and ripple window settled
+    assert fixture.step_launch(delay) == pytest.approx(launch)
+    assert fixture.step_launch(delay) - fixture.STEP_LEAD_UI * UI >= fixture.STEP_SETTLED
+    window = fixture.step_launch(delay) + delay - UI - fixture.RIPPLE_PERIODS * 2 * UI
+    assert window >= fixture.STEP_SETTLED
+
+
+def step_wave(delay, ripple=0.01, start_up=None, stop=None):
+    """Baseline, a clock ripple of period 2 UI, and a known exponential step at the summer."""
+    launch = fixture.step_launch(delay)
+    t = np.arange(0, stop or fixture.step_stop(delay), 1e-12)
+    phase = np.mod(t, 2 * UI) / (2 * UI)
+    periodic = ripple * (np.sin(2 * np.pi * phase) + 0.5 * np.cos(6 * np.pi * phase))
+    rise = np.clip(t - launch - delay, 0, None)
+    step = 0.4 * (1 - np.exp(-rise / 150e-12))
+    v = -0.2 + periodic + step
+    if start_up is not None:
+        size, end = start_up
+        v = v + size * np.clip(1 - t / end, 0, None)
+    wave = {"time": t, "sump": 0.85 + v / 2, "sumn": 0.85 - v / 2}
+    return wave, launch, step
+
+
+def test_step_record_known_answer():
+    delay = 8.594667e-9
+    wave, launch, step = step_wave(delay)
+    t, record, baseline, cm, flat = fixture.step_record(wave, delay)
+    expected = -0.2 + np.interp(t + launch, wave["time"], step)
+    assert t[0] == pytest.approx(-fixture.STEP_LEAD_UI * UI)
+    assert t[-1] >= delay + fixture.STEP_TAIL_UI * UI - UI / 64
+    assert np.max(np.abs(record - expected)) < 2e-5
+    assert baseline == pytest.approx(-0.2, abs=2e-5)
+    assert cm == pytest.approx(0.85)
+    assert flat < 1e-5
+
+
+def test_step_record_unsettled_fails():
+    # a start-up transient that reaches into the record is not taken for ripple
+    delay = 8.594667e-9
+    wave, _, _ = step_wave(delay, start_up=(0.05, 6e-9))
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        fixture.step_record(wave, delay)
+
+
+def test_step_record_short_run_fails():
+    delay = 8.594667e-9
+    wave, _, _ = step_wave(delay, stop=fixture.step_stop(delay) - 2 * UI)
+    with pytest.raises(measure.MeasureError, match="before the record's end"):
+        fixture.step_record(wave, delay)
 
 
 # ----------------------------------------------------------------------------
@@ -290,3 +348,22 @@ def test_run_deck_without_kit_says_so(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(SystemExit, match="IHP SG13G2 kit was not found under PDK_ROOT"):
         run_deck.prepare(tmp_path / "run", "tt")
+
+
+def test_step_slice_swaps_only_the_deserialiser():
+    from benches import lane
+    text = (fixture.pathlib.Path(lane.ROOT) / "spice" / "rx_slice.spice").read_text()
+    changed = lane.step_slice(text)
+    before, after = text.splitlines(), changed.splitlines()
+    assert len(before) == len(after)
+    differ = [(a, b) for a, b in zip(before, after) if a != b]
+    assert len(differ) == 1
+    assert differ[0][0].split()[-1] == "deser" and differ[0][1].split()[-1] == lane.STEP_DESER
+    assert differ[0][0].split()[:-1] == differ[0][1].split()[:-1]
+
+
+@pytest.mark.parametrize("text", ["XA a b slicer\n", "XA a b deser\nXB c d\n+ e deser\n", ""])
+def test_step_slice_without_one_deserialiser_fails(text):
+    from benches import lane
+    with pytest.raises(lane.BenchError, match="one instance of deser"):
+        lane.step_slice(text)
