@@ -36,6 +36,8 @@ KIT_INIT = "libs.tech/ngspice/.spiceinit"
 # the same alignment on its own words at every corner.
 MODEL_DECKS = ["summer_tb.sp", "slicer_tb.sp", "tap1_loop.sp"]
 BLOCKS_ONLY = ["frontend_tb.sp", "clkbuf_tb.sp"]
+# The lane bench runs these model decks for the model's inputs alone, without the block figures.
+MODEL_ONLY = {"summer_tb.sp": ("set model = 0", "set model = 1")}
 SLICE_FILES = ["header.spice", "cells.spice", ".spiceinit", "rx_slice.spice", "channel.spice"]
 STEP_DESER = "deser_input"
 WORKERS = 2
@@ -171,9 +173,20 @@ def emit(figures, run=None):
 # Block benches
 # ----------------------------------------------------------------------------
 
-def block_benches(run, decks):
+def copy_deck(run, deck, model_only=False):
+    """Copy a block deck into run; model_only sets the deck's switch for the model's inputs alone."""
+    text = (ROOT / "benches" / deck).read_text()
+    if model_only and deck in MODEL_ONLY:
+        old, new = MODEL_ONLY[deck]
+        if len(re.findall(rf"^{re.escape(old)}$", text, re.M)) != 1:
+            raise BenchError(f"{deck}: expected one line '{old}'")
+        text = re.sub(rf"^{re.escape(old)}$", new, text, flags=re.M)
+    (run / deck).write_text(text)
+
+
+def block_benches(run, decks, model_only=False):
     for deck in decks:
-        shutil.copy(ROOT / "benches" / deck, run / deck)
+        copy_deck(run, deck, model_only)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda deck: ngspice(run, deck), decks))
 
@@ -280,7 +293,10 @@ def main(argv=None):
         run = pathlib.Path(os.environ["SIGNOFF_DIR"])
         corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"])}
         prepare(run)
-        blocks = block_benches(run, MODEL_DECKS + (BLOCKS_ONLY if args.bench == "blocks" else []))
+        if args.bench == "blocks":
+            blocks = block_benches(run, MODEL_DECKS + BLOCKS_ONLY)
+        else:
+            blocks = block_benches(run, MODEL_DECKS, model_only=True)
         step = step_response(run, corner)
         blocks.update(step)
         codes = run_model(run, blocks)

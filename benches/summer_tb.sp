@@ -100,10 +100,21 @@ XRB0   rb0    ib_tap1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u
 .control
 set noaskquit
 
-* Codes that the model and the rows use. Setting sweep to 1 runs every
-* code of both taps for monotonicity and DNL (make summer-sweep).
+* every operating point here ends in gmin stepping, so the plain Newton start is skipped
+option noopiter
+
+* Codes of the block figures. Setting sweep to 1 runs every code of both
+* taps for monotonicity and DNL (make summer-sweep). Setting model to 1
+* keeps the end codes alone, whose LSBs are all that the model reads, for
+* the lane bench.
 set sweep = 0
+set model = 0
 set codes = ( -63 -1 0 1 63 )
+set steps = ( 1 2 3 )
+if $model > 0
+  set codes = ( -63 63 )
+  set steps = ( 1 2 )
+end
 if $sweep > 0
   set codes = ( )
   let c = -63
@@ -127,7 +138,7 @@ set list1 = ( )
 set list2 = ( )
 set cm0 = -1
 set fail = 0
-foreach step 1 2 3
+foreach step $steps
   if $step = 3
     set steplist = ( 63 -63 )
   else
@@ -253,14 +264,24 @@ end
 let n2 = i
 let lsb1 = (vd1[0] - vd1[last]) / 126 * 1000
 let lsb2 = (vd2[0] - vd2[last]) / 126 * 1000
-let small1 = (vd1[mid - 1] - vd1[mid + 1]) / 2 * 1000
-let small2 = (vd2[mid - 1] - vd2[mid + 1]) / 2 * 1000
-if (n1 ne ncode) or (n2 ne ncode) or (lsb1 le 0) or (lsb2 le 0) or (small1 le 0) or (small2 le 0)
+if (n1 ne ncode) or (n2 ne ncode) or (lsb1 le 0) or (lsb2 le 0)
   echo "summer_tb: a tap DAC has the wrong sign or a missing code"
   set fail = 1
 end
 echo "tap1_lsb_mv = $&lsb1"
 echo "tap2_lsb_mv = $&lsb2"
+if $model > 0
+  if $fail > 0
+    quit 1
+  end
+  quit 0
+end
+let small1 = (vd1[mid - 1] - vd1[mid + 1]) / 2 * 1000
+let small2 = (vd2[mid - 1] - vd2[mid + 1]) / 2 * 1000
+if (small1 le 0) or (small2 le 0)
+  echo "summer_tb: a tap DAC has the wrong sign about code 0"
+  set fail = 1
+end
 echo "tap1_lsb_small_mv = $&small1"
 echo "tap2_lsb_small_mv = $&small2"
 if $sweep > 0

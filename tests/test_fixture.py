@@ -367,3 +367,22 @@ def test_step_slice_without_one_deserialiser_fails(text):
     from benches import lane
     with pytest.raises(lane.BenchError, match="one instance of deser"):
         lane.step_slice(text)
+
+
+def test_copy_deck_model_only_switch(tmp_path):
+    from benches import lane
+    lane.copy_deck(tmp_path, "summer_tb.sp")
+    full = (tmp_path / "summer_tb.sp").read_text()
+    lane.copy_deck(tmp_path, "summer_tb.sp", model_only=True)
+    model = (tmp_path / "summer_tb.sp").read_text()
+    assert "\nset model = 0\n" in full and "\nset model = 1\n" not in full
+    assert model == full.replace("\nset model = 0\n", "\nset model = 1\n")
+    lane.copy_deck(tmp_path, "tap1_loop.sp", model_only=True)
+    assert (tmp_path / "tap1_loop.sp").read_text() == (lane.ROOT / "benches" / "tap1_loop.sp").read_text()
+
+
+def test_copy_deck_without_its_switch_fails(tmp_path, monkeypatch):
+    from benches import lane
+    monkeypatch.setitem(lane.MODEL_ONLY, "tap1_loop.sp", ("set model = 0", "set model = 1"))
+    with pytest.raises(lane.BenchError, match="expected one line"):
+        lane.copy_deck(tmp_path, "tap1_loop.sp", model_only=True)
