@@ -28,6 +28,7 @@ RESET_RELEASE = 4e-9
 COMPARED_BITS = 127
 MAX_STEP      = 25e-12      # tran limits the step to its 10 ps print step otherwise
 LATENCY_UI    = (2, 28)     # last bit of a word sampled to its capture
+TAIL_UI       = 20          # run after the compared bits, see lane_bits
 EDGE_CHECK_MV = 20.0        # edge samples closer to threshold than this are not judged
 
 WORD_NODES = [f"d_{i}" for i in range(8)] + [f"e_{i}" for i in range(8)]
@@ -72,8 +73,14 @@ def step_stop(delay):
 
 
 def lane_bits(settle_ui):
-    """Bits sampled before the lane stops: preamble, compared bits, deserialiser latency."""
-    return int(settle_ui) + COMPARED_BITS + LATENCY_UI[1]
+    """Bits sampled before the lane stops: preamble, compared bits and a tail.
+
+    The last word captured before the stop holds bits up to the deserialiser's latency
+    and one word's wait before it, so TAIL_UI keeps COMPARED_BITS at every word alignment
+    for a latency of up to 13.8 UI (10.0 to 10.9 UI measured). A slower deserialiser
+    leaves fewer bits compared, which the prbs_bits row catches.
+    """
+    return int(settle_ui) + COMPARED_BITS + TAIL_UI
 
 
 def lane_stop(phase, settle_ui):

@@ -74,7 +74,7 @@ def test_includes_hold_parameters_and_sources(tmp_path):
     fixture.lane_includes(tmp_path, [1, 0, 1, 1], codes, 200e-12)
     text = {name: (tmp_path / name).read_text() for name in ("stimulus.inc", "clocks.inc", "codes.inc")}
     stop = float(re.search(r"stop_time = (\S+)", text["stimulus.inc"]).group(1))
-    assert stop == pytest.approx(fixture.DATA_START + 9.4e-9 + (30 + 127 + fixture.LATENCY_UI[1]) * UI)
+    assert stop == pytest.approx(fixture.DATA_START + 9.4e-9 + (30 + 127 + fixture.TAIL_UI) * UI)
     assert ".param tap1_0 = 1" in text["codes.inc"] and ".param tap1_2 = 0" in text["codes.inc"]
     delay = float(re.search(r"ckip_delay = (\S+)", text["clocks.inc"]).group(1))
     first = fixture.DATA_START + 9.4e-9 - 200e-12
@@ -249,9 +249,26 @@ def test_judge_lane_follows_channel_delay_and_latency(phase, latency):
     # a longer channel or a later deserialiser moves the compare start with it
     figures = run_synthetic(phase, latency)
     assert figures["prbs_errors"] == 0
-    assert figures["prbs_bits"] >= 127
     assert latency / UI <= figures["deser_latency_ui"] < latency / UI + 8
     assert figures["compare_start_ns"] > (fixture.DATA_START + phase + 30 * UI) * 1e9
+
+
+def fewest_compared(latency_ui):
+    """Fewest bits compared over the eight word alignments, the run cut at the lane's stop."""
+    counts = []
+    for start in np.arange(0, 8) * UI:
+        sent = measure.prbs7(fixture.lane_bits(30))
+        wave = synthetic_lane(sent, 9.4e-9 + start, latency_ui * UI)
+        keep = wave["time"] <= fixture.lane_stop(9.4e-9 + start, 30)
+        wave = {name: values[keep] for name, values in wave.items()}
+        counts.append(fixture.judge_lane(wave, sent, lane_codes(9.4e-9 + start), VDD)["prbs_bits"])
+    return min(counts)
+
+
+@pytest.mark.parametrize("latency_ui, fewest", [(3.5, 137), (9.3, 131), (12.9, 127), (14.9, 125)])
+def test_lane_tail_known_answer(latency_ui, fewest):
+    # the deserialiser measures 10.0 to 10.9 UI, and 13.8 UI still leaves 127 bits compared
+    assert fewest_compared(latency_ui) == fewest
 
 
 def test_judge_lane_counts_one_flipped_bit():
