@@ -32,7 +32,8 @@ TAIL_UI       = 20          # run after the compared bits, see lane_bits
 EDGE_CHECK_MV = 20.0        # edge samples closer to threshold than this are not judged
 
 WORD_NODES = [f"d_{i}" for i in range(8)] + [f"e_{i}" for i in range(8)]
-LANE_NODES = ["sump", "sumn", "cki", "ck200", "ivdd"] + WORD_NODES
+LANE_NODES = ["sump", "sumn", "cki", "ck200", "ivdd"] + WORD_NODES + ["ckq", "ckqb"]
+SAMPLING_DELAY = "slicer_sampling_delay_ps"
 STEP_NODES = ["sump", "sumn", "ckip", "cki"]
 
 
@@ -274,22 +275,29 @@ def align_words(captures, received, sent, first_instant, settle):
     return shift, np.arange(count) + shift, (captures - first_instant) / UI - (last + shift)
 
 
-def judge_lane(wave, sent, codes, vdd):
-    t = wave["time"]
-    v = wave["sump"] - wave["sumn"]
-    sent = np.asarray(sent)
-    phase = codes["cki_phase_s"]
+def lane_words(wave, sent, codes, vdd):
+    """Received data and edge bits, the sent index of each and which are compared."""
     settle = int(codes["settle_ui"])
-    first_instant = DATA_START + phase
-    figures = {}
-
-    # ---- words, aligned within the deserialiser's latency
+    first_instant = DATA_START + codes["cki_phase_s"]
     start = first_instant + settle * UI
     captures, data_words, edge_words = capture_words(wave, vdd, start)
     received = measure.bits_from_words(data_words)
     edges = measure.bits_from_words(edge_words)
-    shift, index, latency = align_words(captures, received, sent, first_instant, settle)
+    _, index, latency = align_words(captures, received, sent, first_instant, settle)
     compared = (index >= settle) & (index < len(sent))
+    return captures, received, edges, index, latency, compared
+
+
+def judge_lane(wave, sent, codes, vdd):
+    t = wave["time"]
+    v = wave["sump"] - wave["sumn"]
+    sent = np.asarray(sent)
+    settle = int(codes["settle_ui"])
+    first_instant = DATA_START + codes["cki_phase_s"]
+    figures = {}
+
+    # ---- words, aligned within the deserialiser's latency
+    captures, received, _, index, latency, compared = lane_words(wave, sent, codes, vdd)
     figures["prbs_errors"] = int(np.count_nonzero(received[compared] != sent[index[compared]]))
     figures["prbs_bits"] = int(np.count_nonzero(compared))
     figures["deser_latency_ui"] = float(np.median(latency))
@@ -314,15 +322,6 @@ def judge_lane(wave, sent, codes, vdd):
     figures["edge_jitter_ui"] = measure.edge_jitter_pp(crossings, UI, edge_clock)
     figures["edge_mean_ui"] = measure.edge_mean(crossings, UI, edge_clock)
 
-    # ---- edge bits against the summer output at the edge instants
-    edge_instants = first_instant + (index[compared] + 0.5) * UI
-    keep = edge_instants < t[-1]
-    level = measure.sample(t, v, edge_instants[keep]) * 1e3
-    judged = np.abs(level) > EDGE_CHECK_MV
-    expected = (level > 0).astype(int)
-    figures["edge_bits_checked"] = int(np.count_nonzero(judged))
-    figures["edge_bit_errors"] = int(np.count_nonzero(edges[compared][keep][judged] != expected[judged]))
-
     # ---- energy from VDD and the reference current
     supply = -wave["ivdd"]
     energy = measure.energy_pj_per_bit(t, supply, vdd, instants[0], instants[-1], BITRATE)
@@ -332,3 +331,53 @@ def judge_lane(wave, sent, codes, vdd):
     figures["model_eye_error_pct"] = measure.model_error_pct(codes["model_eye_height_mv"],
                                                              figures["eye_height_mv"])
     return figures
+
+
+def judge_edges(wave, sent, codes, vdd, sampling_delay):
+    """Edge bits against the sign of the summer output where the edge slicers sample it.
+
+    Samples closer to threshold than EDGE_CHECK_MV are not judged. sampling_delay is the
+    slicer's own, from its clock edge (s), and None fails.
+    """
+    if sampling_delay is None:
+        raise measure.MeasureError(f"{SAMPLING_DELAY} is missing from the block figures, "
+                                   f"so the edge bits can't be checked")
+    t = wave["time"]
+    v = wave["sump"] - wave["sumn"]
+    first_instant = DATA_START + codes["cki_phase_s"]
+    _, _, edges, index, _, compared = lane_words(wave, np.asarray(sent), codes, vdd)
+    edge_index = index[compared]
+    keep = first_instant + (edge_index + 1) * UI < t[-1]
+    instants = edge_sampling_instants(wave, first_instant, edge_index[keep], vdd, sampling_delay)
+    level = measure.sample(t, v, instants) * 1e3
+    judged = np.abs(level) > EDGE_CHECK_MV
+    expected = (level > 0).astype(int)
+    return {"edge_bits_checked": int(np.count_nonzero(judged)),
+            "edge_bit_errors": int(np.count_nonzero(edges[compared][keep][judged] != expected[judged]))}
+
+
+def edge_sampling_instants(wave, first_instant, index, vdd, sampling_delay):
+    """Instants at which the edge slicers sample the edge after each data bit.
+
+    The edge after an even bit is taken by EE on CKQ, after an odd bit by EO on CKQB.
+    Each is the clock's own rising edge in this run nearest the nominal edge instant,
+    plus the slicer's sampling delay. An edge more than a quarter UI from its nominal
+    instant means the clocks are not where the lane put them, and fails.
+    """
+    if not (np.isfinite(sampling_delay) and 0 <= sampling_delay < UI / 2):
+        raise measure.MeasureError(f"slicer sampling delay {sampling_delay * 1e12:.4g} ps out of range")
+    nominal = first_instant + (np.asarray(index) + 0.5) * UI
+    instants = np.empty_like(nominal)
+    for parity, node in ((0, "ckq"), (1, "ckqb")):
+        pick = np.asarray(index) % 2 == parity
+        if not np.any(pick):
+            continue
+        rising = rising_edges(wave["time"], wave[node], vdd / 2)
+        if len(rising) == 0:
+            raise measure.MeasureError(f"no rising edge on {node.upper()}")
+        nearest = rising[np.abs(rising[None, :] - nominal[pick][:, None]).argmin(axis=1)]
+        far = np.abs(nearest - nominal[pick])
+        if np.any(far > UI / 4):
+            raise measure.MeasureError(f"{node.upper()} rises {far.max() * 1e12:.0f} ps from an edge instant")
+        instants[pick] = nearest + sampling_delay
+    return instants

@@ -248,7 +248,7 @@ def run_model(run, blocks):
 # Transistor lane
 # ----------------------------------------------------------------------------
 
-def lane(run, corner, codes, latency):
+def lane(run, corner, codes, latency, blocks):
     vdd = corner["vdd"]
     sent = measure.prbs7(fixture.lane_bits(codes["settle_ui"]))
     fixture.lane_includes(run, sent, codes, latency)
@@ -259,6 +259,12 @@ def lane(run, corner, codes, latency):
     result["lane_cpu_s"] = cpu
     result["lane_cpu_s_per_bit"] = cpu / len(sent)
     emit(result, run)
+
+    # the edge check needs the slicer bench's sampling delay, and fails after the rest is out
+    delay = blocks.get(fixture.SAMPLING_DELAY)
+    edges = fixture.judge_edges(wave, sent, codes, vdd, None if delay is None else delay * 1e-12)
+    emit(edges, run)
+    result.update(edges)
     return result
 
 
@@ -301,7 +307,7 @@ def main(argv=None):
         blocks.update(step)
         codes = run_model(run, blocks)
         if args.bench == "lane":
-            lane(run, corner, codes, step["clock_latency_ps"] * 1e-12)
+            lane(run, corner, codes, step["clock_latency_ps"] * 1e-12, blocks)
     except (BenchError, measure.MeasureError, KeyError, ValueError, OSError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         return 1

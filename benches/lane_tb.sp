@@ -110,9 +110,9 @@ set wr_vecnames
 
 * KLU breaks .noise and HBT operating points, and this deck has neither
 option klu
-save sump sumn xslice.cki ck200 vdd#branch d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 e_0 e_1 e_2 e_3 e_4 e_5 e_6 e_7
+save sump sumn xslice.cki ck200 vdd#branch d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 e_0 e_1 e_2 e_3 e_4 e_5 e_6 e_7 xslice.ckq xslice.ckqb
 tran 10p $&stop_time 0 $&max_step
-wrdata lane.dat sump sumn xslice.cki ck200 vdd#branch d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 e_0 e_1 e_2 e_3 e_4 e_5 e_6 e_7
+wrdata lane.dat sump sumn xslice.cki ck200 vdd#branch d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 e_0 e_1 e_2 e_3 e_4 e_5 e_6 e_7 xslice.ckq xslice.ckqb
 rusage all
 .endc
 .end

@@ -181,19 +181,23 @@ def test_clock_latency_without_edges_fails():
 # Whole-lane figures on a synthetic lane
 # ----------------------------------------------------------------------------
 
-def synthetic_lane(sent, phase, latency, flip=None, amplitude=0.2, wander=None):
+def synthetic_lane(sent, phase, latency, flip=None, amplitude=0.2, wander=None, shift=0.0,
+                   skew=0.0, edge_at=None):
     """Summer output as a smoothed NRZ of the sent bits, words as an ideal deserialiser.
 
     Bit n is sampled at DATA_START + phase + n UI and sits in the word whose capture
     edge follows that instant by latency or more. wander = (volts, seconds) adds a
-    decaying offset from the arrival of the first bit, a start-up transient.
+    decaying offset from the arrival of the first bit, a start-up transient. shift
+    delays the summer output, CKQ and CKQB rise skew before the edge instants, and
+    edge_at, when given, makes each edge bit the sign of the summer output edge_at
+    after its clock edge, as an edge slicer with that sampling delay would.
     """
     step = 5e-12
     sent = np.asarray(sent)
     first = fixture.DATA_START + phase
     t = np.arange(0, first + (len(sent) + 2) * UI, step)
     symbols = np.where(sent == 1, 1.0, -1.0)
-    index = np.clip(np.floor((t - first + UI / 2) / UI).astype(int), 0, len(sent) - 1)
+    index = np.clip(np.floor((t - shift - first + UI / 2) / UI).astype(int), 0, len(sent) - 1)
     kernel = np.ones(int(100e-12 / step)) / int(100e-12 / step)
     v = amplitude * np.convolve(symbols[index], kernel, mode="same")
     if wander is not None:
@@ -202,21 +206,26 @@ def synthetic_lane(sent, phase, latency, flip=None, amplitude=0.2, wander=None):
         v = v + np.where(arrival > 0, size * np.exp(-np.clip(arrival, 0, None) / decay), 0.0)
 
     wave = {"time": t, "sump": 0.85 + v / 2, "sumn": 0.85 - v / 2,
-            "ivdd": np.full_like(t, -8e-3), "cki": square(t, first, 2 * UI)}
+            "ivdd": np.full_like(t, -8e-3), "cki": square(t, first, 2 * UI),
+            "ckq": square(t, first + UI / 2 - skew, 2 * UI), "ckqb": square(t, first + 1.5 * UI - skew, 2 * UI)}
     wave["ck200"] = square(t, 1e-9, 8 * UI)
 
     # word m is captured at 1 ns + 8 m UI and changes at the falling edge before it
     received = sent.copy()
     if flip is not None:
         received[flip] ^= 1
+    if edge_at is None:
+        following = np.append(received[1:], received[-1])
+        edge_bits = np.where(received != following, following, received)
+    else:
+        instants = first + (np.arange(len(sent)) + 0.5) * UI - skew + edge_at
+        edge_bits = (np.interp(instants, t, v) > 0).astype(int)
     last0 = int(np.floor((1e-9 - latency - first) / UI))
     word = np.floor((t - 1e-9 + 4 * UI) / (8 * UI)).astype(int)
     for i in range(8):
-        bit = last0 + 8 * word - 7 + i
-        now = received[np.clip(bit, 0, len(sent) - 1)]
-        following = received[np.clip(bit + 1, 0, len(sent) - 1)]
-        wave[f"d_{i}"] = now * VDD
-        wave[f"e_{i}"] = np.where(now != following, following, now) * VDD
+        bit = np.clip(last0 + 8 * word - 7 + i, 0, len(sent) - 1)
+        wave[f"d_{i}"] = received[bit] * VDD
+        wave[f"e_{i}"] = edge_bits[bit] * VDD
     return wave
 
 
@@ -287,6 +296,91 @@ def test_judge_lane_start_up_transient_of_known_length():
     assert late["edge_jitter_ui"] < 0.01
     assert early["edge_jitter_ui"] > 0.05
     assert late["eye_height_mv"] == pytest.approx(400, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Edge bits at the edge slicers' sampling instants
+# ----------------------------------------------------------------------------
+
+def edge_case(shift=0.0, skew=5e-12, edge_at=20e-12, settle=30):
+    sent = measure.prbs7(fixture.lane_bits(settle))
+    wave = synthetic_lane(sent, 9.4e-9, 3e-9, shift=shift, skew=skew, edge_at=edge_at)
+    return wave, sent, lane_codes(9.4e-9, settle)
+
+
+def compared_transitions(wave, sent, codes):
+    """Compared edges whose bits differ on either side, inside the run."""
+    _, _, _, index, _, compared = fixture.lane_words(wave, sent, codes, VDD)
+    index = index[compared]
+    index = index[fixture.DATA_START + codes["cki_phase_s"] + (index + 1) * UI < wave["time"][-1]]
+    return len(index), int(np.count_nonzero(sent[index] != sent[np.minimum(index + 1, len(sent) - 1)]))
+
+
+def test_edge_bits_clean_known_answer():
+    # crossings at the nominal edge instants, sampled 15 ps after them at 4 mV/ps: all judged
+    wave, sent, codes = edge_case()
+    count, _ = compared_transitions(wave, sent, codes)
+    figures = fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+    assert figures == {"edge_bits_checked": count, "edge_bit_errors": 0}
+
+
+def test_edge_bits_at_the_nominal_instant_are_not_judged():
+    # at the crossing itself a transition sits inside the dead band, as in the old check
+    wave, sent, codes = edge_case(skew=0.0, edge_at=0.0)
+    count, transitions = compared_transitions(wave, sent, codes)
+    figures = fixture.judge_edges(wave, sent, codes, VDD, 0.0)
+    assert figures == {"edge_bits_checked": count - transitions, "edge_bit_errors": 0}
+
+
+def test_edge_bits_half_ui_slip_caught():
+    # edge slicers that sample half a UI early return the data bit before each transition
+    wave, sent, codes = edge_case(edge_at=20e-12 - UI / 2)
+    _, transitions = compared_transitions(wave, sent, codes)
+    figures = fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+    assert transitions > 30
+    assert figures["edge_bit_errors"] == transitions
+
+
+def test_edge_bits_swapped_slicers_caught():
+    # EE and EO swapped in the word: every edge bit that differs from its neighbour's is wrong
+    wave, sent, codes = edge_case()
+    count, _ = compared_transitions(wave, sent, codes)
+    _, _, clean, _, _, compared = fixture.lane_words(wave, sent, codes, VDD)
+    for i in range(0, 8, 2):
+        wave[f"e_{i}"], wave[f"e_{i + 1}"] = wave[f"e_{i + 1}"], wave[f"e_{i}"]
+    _, _, swapped, _, _, _ = fixture.lane_words(wave, sent, codes, VDD)
+    moved = int(np.count_nonzero(clean[compared][:count] != swapped[compared][:count]))
+    figures = fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+    assert moved > 20
+    assert figures["edge_bit_errors"] == moved
+
+
+@pytest.mark.parametrize("told, errors", [(20e-12, False), (40e-12, True), (10e-12, False)])
+def test_edge_bits_sampling_delay_known_answer(told, errors):
+    # crossings 25 ps after the nominal instants and slicers that sample 15 ps after them:
+    # twice the delay puts the check past the crossing, half of it stays before
+    wave, sent, codes = edge_case(shift=25e-12)
+    _, transitions = compared_transitions(wave, sent, codes)
+    figures = fixture.judge_edges(wave, sent, codes, VDD, told)
+    assert figures["edge_bit_errors"] == (transitions if errors else 0)
+
+
+def test_edge_bits_without_sampling_delay_fail():
+    wave, sent, codes = edge_case()
+    with pytest.raises(measure.MeasureError, match=fixture.SAMPLING_DELAY):
+        fixture.judge_edges(wave, sent, codes, VDD, None)
+    with pytest.raises(measure.MeasureError, match="out of range"):
+        fixture.judge_edges(wave, sent, codes, VDD, float("nan"))
+
+
+def test_edge_bits_with_clocks_off_their_instants_fail():
+    wave, sent, codes = edge_case(skew=UI / 2)
+    with pytest.raises(measure.MeasureError, match="CKQ"):
+        fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+    wave, sent, codes = edge_case()
+    wave["ckqb"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError, match="no rising edge on CKQB"):
+        fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
 
 
 def test_judge_lane_without_words_fails():
