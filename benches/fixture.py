@@ -9,32 +9,32 @@ import numpy as np
 
 import measure
 
-UI            = 625e-12
-BITRATE       = 1.0 / UI
-DATA_EDGE     = 100e-12     # 80 ps 10-90 %, as a linear ramp
-CLOCK_EDGE    = 50e-12      # 40 ps 10-90 %
-DRIVER_CM     = 0.9
-DRIVER_SWING  = 0.4         # per side, open circuit; 800 mVppd into 100 ohm
-IREF          = 100e-6
+UI             = 625e-12
+BITRATE        = 1.0 / UI
+DATA_EDGE      = 100e-12    # 80 ps 10-90 %, as a linear ramp
+CLOCK_EDGE     = 50e-12     # 40 ps 10-90 %
+DRIVER_CM      = 0.9
+DRIVER_SWING   = 0.4        # per side, open circuit; 800 mVppd into 100 ohm
+IREF           = 100e-6
 
-STEP_AT       = 3e-9        # earliest driver step; later ones keep its phase to the clock
-STEP_LEAD_UI  = 4           # record before the driver step
-STEP_TAIL_UI  = 40          # record after the channel's delay
-STEP_SETTLED  = 4.2e-9      # slice settled from its operating point, clocks running
+STEP_AT        = 3e-9       # earliest driver step; later ones keep its phase to the clock
+STEP_LEAD_UI   = 4          # record before the driver step
+STEP_TAIL_UI   = 40         # record after the channel's delay
+STEP_SETTLED   = 4.2e-9     # slice settled from its operating point, clocks running
 RIPPLE_PERIODS = 8          # clock periods averaged for the ripple before the step arrives
-STEP_FLAT_MV  = 1.0         # rms left on the record before the step arrives
-DATA_START    = 0.5e-9
-RESET_RELEASE = 4e-9
-COMPARED_BITS = 127
-MAX_STEP      = 25e-12      # tran limits the step to its 10 ps print step otherwise
-LATENCY_UI    = (2, 28)     # last bit of a word sampled to its capture
-TAIL_UI       = 20          # run after the compared bits, see lane_bits
-EDGE_CHECK_MV = 20.0        # edge samples closer to threshold than this are not judged
+STEP_FLAT_MV   = 1.0        # rms left on the record before the step arrives
+DATA_START     = 0.5e-9
+RESET_RELEASE  = 4e-9
+COMPARED_BITS  = 127
+MAX_STEP       = 25e-12     # 10 ps print step otherwise; 50 ps rejected three times the steps
+LATENCY_UI     = (2, 28)    # last bit of a word sampled to its capture
+TAIL_UI        = 20         # run after the compared bits, see lane_bits
+EDGE_CHECK_MV  = 20.0       # edge samples closer to threshold than this are not judged
 
-WORD_NODES = [f"d_{i}" for i in range(8)] + [f"e_{i}" for i in range(8)]
-LANE_NODES = ["sump", "sumn", "cki", "ck200", "ivdd"] + WORD_NODES + ["ckq", "ckqb"]
+WORD_NODES     = [f"d_{i}" for i in range(8)] + [f"e_{i}" for i in range(8)]
+LANE_NODES     = ["sump", "sumn", "cki", "ck200", "ivdd"] + WORD_NODES + ["ckq", "ckqb"]
+STEP_NODES     = ["sump", "sumn", "ckip", "cki"]
 SAMPLING_DELAY = "slicer_sampling_delay_ps"
-STEP_NODES = ["sump", "sumn", "ckip", "cki"]
 
 
 # ----------------------------------------------------------------------------

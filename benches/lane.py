@@ -22,8 +22,6 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-import numpy as np  # noqa: E402
-
 import measure  # noqa: E402
 from benches import fixture  # noqa: E402
 
