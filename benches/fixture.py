@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # fixture.py  --  lane deck data files and the lane's figures
 # ----------------------------------------------------------------------------
+import math
 import pathlib
 import re
 
@@ -8,26 +9,32 @@ import numpy as np
 
 import measure
 
-UI            = 625e-12
-BITRATE       = 1.0 / UI
-DATA_EDGE     = 100e-12     # 80 ps 10-90 %, as a linear ramp
-CLOCK_EDGE    = 50e-12      # 40 ps 10-90 %
-DRIVER_CM     = 0.9
-DRIVER_SWING  = 0.4         # per side, open circuit; 800 mVppd into 100 ohm
-IREF          = 100e-6
+UI             = 625e-12
+BITRATE        = 1.0 / UI
+DATA_EDGE      = 100e-12    # 80 ps 10-90 %, as a linear ramp
+CLOCK_EDGE     = 50e-12     # 40 ps 10-90 %
+DRIVER_CM      = 0.9
+DRIVER_SWING   = 0.4        # per side, open circuit; 800 mVppd into 100 ohm
+IREF           = 100e-6
 
-STEP_AT       = 3e-9
-STEP_TAIL_UI  = 40          # record after the channel's delay
-DATA_START    = 0.5e-9
-RESET_RELEASE = 4e-9
-COMPARED_BITS = 127
-MAX_STEP      = 25e-12      # tran limits the step to its 10 ps print step otherwise
-LATENCY_UI    = (2, 28)     # last bit of a word sampled to its capture
-EDGE_CHECK_MV = 20.0        # edge samples closer to threshold than this are not judged
+STEP_AT        = 3e-9       # earliest driver step; later ones keep its phase to the clock
+STEP_LEAD_UI   = 4          # record before the driver step
+STEP_TAIL_UI   = 40         # record after the channel's delay
+STEP_SETTLED   = 4.2e-9     # slice settled from its operating point, clocks running
+RIPPLE_PERIODS = 8          # clock periods averaged for the ripple before the step arrives
+STEP_FLAT_MV   = 1.0        # rms left on the record before the step arrives
+DATA_START     = 0.5e-9
+RESET_RELEASE  = 4e-9
+COMPARED_BITS  = 127
+MAX_STEP       = 25e-12     # 10 ps print step otherwise; 50 ps rejected three times the steps
+LATENCY_UI     = (2, 28)    # last bit of a word sampled to its capture
+TAIL_UI        = 20         # run after the compared bits, see lane_bits
+EDGE_CHECK_MV  = 20.0       # edge samples closer to threshold than this are not judged
 
-WORD_NODES = [f"d_{i}" for i in range(8)] + [f"e_{i}" for i in range(8)]
-LANE_NODES = ["sump", "sumn", "cki", "ck200", "ivdd"] + WORD_NODES
-STEP_NODES = ["sump", "sumn", "ckip", "cki"]
+WORD_NODES     = [f"d_{i}" for i in range(8)] + [f"e_{i}" for i in range(8)]
+LANE_NODES     = ["sump", "sumn", "cki", "ck200", "ivdd"] + WORD_NODES + ["ckq", "ckqb"]
+STEP_NODES     = ["sump", "sumn", "ckip", "cki"]
+SAMPLING_DELAY = "slicer_sampling_delay_ps"
 
 
 # ----------------------------------------------------------------------------
@@ -49,13 +56,32 @@ def channel_delay(path):
     return delay
 
 
+def step_launch(delay):
+    """Driver step, whole clock periods after STEP_AT, once the record can start settled.
+
+    The record starts STEP_LEAD_UI before the step, and the clock ripple is averaged over
+    RIPPLE_PERIODS clock periods that end one UI before the step reaches the slice. Both
+    must lie after STEP_SETTLED.
+    """
+    period = 2 * UI
+    lead = STEP_SETTLED + STEP_LEAD_UI * UI - STEP_AT
+    ripple = STEP_SETTLED + UI + RIPPLE_PERIODS * period - delay - STEP_AT
+    return STEP_AT + period * max(0, math.ceil(lead / period), math.ceil(ripple / period))
+
+
 def step_stop(delay):
-    return STEP_AT + delay + STEP_TAIL_UI * UI
+    return step_launch(delay) + delay + STEP_TAIL_UI * UI
 
 
 def lane_bits(settle_ui):
-    """Bits sampled before the lane stops: preamble, compared bits, deserialiser latency."""
-    return int(settle_ui) + COMPARED_BITS + LATENCY_UI[1]
+    """Bits sampled before the lane stops: preamble, compared bits and a tail.
+
+    The last word captured before the stop holds bits up to the deserialiser's latency
+    and one word's wait before it, so TAIL_UI keeps COMPARED_BITS at every word alignment
+    for a latency of up to 13.8 UI (10.0 to 10.9 UI measured). A slower deserialiser
+    leaves fewer bits compared, which the prbs_bits row catches.
+    """
+    return int(settle_ui) + COMPARED_BITS + TAIL_UI
 
 
 def lane_stop(phase, settle_ui):
@@ -120,10 +146,9 @@ def write_includes(folder, levels, start, first_clock, stop, codes):
         (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def step_includes(folder, step, delay):
-    """Step (-1 to +1 at STEP_AT) or flat (-1 throughout) run, taps at zero."""
-    levels = [-1, 1] if step else [-1, -1]
-    write_includes(folder, levels, STEP_AT - UI, 0.4e-9, step_stop(delay), {})
+def step_includes(folder, delay):
+    """Driver step from -1 to +1 at step_launch, taps at zero."""
+    write_includes(folder, [-1, 1], step_launch(delay) - UI, 0.4e-9, step_stop(delay), {})
 
 
 def lane_includes(folder, sent, codes, latency):
@@ -158,6 +183,48 @@ def clock_latency(wave, vdd):
     if not 0 < delay < 2 * UI:
         raise measure.MeasureError(f"clock latency {delay} s out of range")
     return delay
+
+
+# ----------------------------------------------------------------------------
+# Step record
+# ----------------------------------------------------------------------------
+
+def step_record(wave, delay):
+    """Step response at the summer output with the clock ripple taken out.
+
+    The slice runs from the -1 level, settled, for RIPPLE_PERIODS clock periods before the
+    step reaches it. Their average is the ripple, repeated over the whole record and
+    subtracted, and its mean is the baseline. Returns time from the driver step on a grid
+    of UI / 64, the record, the baseline and the output common mode, or a MeasureError
+    when the record before the step's arrival is not flat.
+    """
+    launch = step_launch(delay)
+    step = UI / 64
+    period = 128
+    t = wave["time"]
+    if t[-1] < step_stop(delay) - step:
+        raise measure.MeasureError(f"step run ends at {t[-1] * 1e9:.2f} ns, "
+                                   f"before the record's end at {step_stop(delay) * 1e9:.2f} ns")
+    count = int(math.floor((t[-1] - launch) / step + 1e-6))
+    grid = launch + step * np.arange(-64 * STEP_LEAD_UI, count + 1)
+    v = np.interp(grid, t, wave["sump"] - wave["sumn"])
+    cm = np.interp(grid, t, (wave["sump"] + wave["sumn"]) / 2)
+
+    end = int(np.searchsorted(grid, launch + delay - UI))
+    first = end - RIPPLE_PERIODS * period
+    if grid[first] < STEP_SETTLED - step / 2:
+        raise measure.MeasureError("ripple window starts before the slice has settled")
+    periods = v[first:end].reshape(RIPPLE_PERIODS, period)
+    baseline = float(periods.mean())
+    ripple = periods.mean(axis=0) - baseline
+    record = v - ripple[(np.arange(len(grid)) - first) % period]
+
+    flat = record[:end] - baseline
+    flat_rms = float(np.sqrt(np.mean(flat ** 2)))
+    if flat_rms > STEP_FLAT_MV * 1e-3:
+        raise measure.MeasureError(f"summer output not settled before the step arrives: "
+                                   f"{flat_rms * 1e3:.2f} mV rms left once the ripple is out")
+    return grid - launch, record, baseline, float(cm[first:end].mean()), flat_rms
 
 
 # ----------------------------------------------------------------------------
@@ -208,22 +275,29 @@ def align_words(captures, received, sent, first_instant, settle):
     return shift, np.arange(count) + shift, (captures - first_instant) / UI - (last + shift)
 
 
-def judge_lane(wave, sent, codes, vdd):
-    t = wave["time"]
-    v = wave["sump"] - wave["sumn"]
-    sent = np.asarray(sent)
-    phase = codes["cki_phase_s"]
+def lane_words(wave, sent, codes, vdd):
+    """Received data and edge bits, the sent index of each and which are compared."""
     settle = int(codes["settle_ui"])
-    first_instant = DATA_START + phase
-    figures = {}
-
-    # ---- words, aligned within the deserialiser's latency
+    first_instant = DATA_START + codes["cki_phase_s"]
     start = first_instant + settle * UI
     captures, data_words, edge_words = capture_words(wave, vdd, start)
     received = measure.bits_from_words(data_words)
     edges = measure.bits_from_words(edge_words)
-    shift, index, latency = align_words(captures, received, sent, first_instant, settle)
+    _, index, latency = align_words(captures, received, sent, first_instant, settle)
     compared = (index >= settle) & (index < len(sent))
+    return captures, received, edges, index, latency, compared
+
+
+def judge_lane(wave, sent, codes, vdd):
+    t = wave["time"]
+    v = wave["sump"] - wave["sumn"]
+    sent = np.asarray(sent)
+    settle = int(codes["settle_ui"])
+    first_instant = DATA_START + codes["cki_phase_s"]
+    figures = {}
+
+    # ---- words, aligned within the deserialiser's latency
+    captures, received, _, index, latency, compared = lane_words(wave, sent, codes, vdd)
     figures["prbs_errors"] = int(np.count_nonzero(received[compared] != sent[index[compared]]))
     figures["prbs_bits"] = int(np.count_nonzero(compared))
     figures["deser_latency_ui"] = float(np.median(latency))
@@ -248,15 +322,6 @@ def judge_lane(wave, sent, codes, vdd):
     figures["edge_jitter_ui"] = measure.edge_jitter_pp(crossings, UI, edge_clock)
     figures["edge_mean_ui"] = measure.edge_mean(crossings, UI, edge_clock)
 
-    # ---- edge bits against the summer output at the edge instants
-    edge_instants = first_instant + (index[compared] + 0.5) * UI
-    keep = edge_instants < t[-1]
-    level = measure.sample(t, v, edge_instants[keep]) * 1e3
-    judged = np.abs(level) > EDGE_CHECK_MV
-    expected = (level > 0).astype(int)
-    figures["edge_bits_checked"] = int(np.count_nonzero(judged))
-    figures["edge_bit_errors"] = int(np.count_nonzero(edges[compared][keep][judged] != expected[judged]))
-
     # ---- energy from VDD and the reference current
     supply = -wave["ivdd"]
     energy = measure.energy_pj_per_bit(t, supply, vdd, instants[0], instants[-1], BITRATE)
@@ -266,3 +331,53 @@ def judge_lane(wave, sent, codes, vdd):
     figures["model_eye_error_pct"] = measure.model_error_pct(codes["model_eye_height_mv"],
                                                              figures["eye_height_mv"])
     return figures
+
+
+def judge_edges(wave, sent, codes, vdd, sampling_delay):
+    """Edge bits against the sign of the summer output where the edge slicers sample it.
+
+    Samples closer to threshold than EDGE_CHECK_MV are not judged. sampling_delay is the
+    slicer's own, from its clock edge (s), and None fails.
+    """
+    if sampling_delay is None:
+        raise measure.MeasureError(f"{SAMPLING_DELAY} is missing from the block figures, "
+                                   f"so the edge bits can't be checked")
+    t = wave["time"]
+    v = wave["sump"] - wave["sumn"]
+    first_instant = DATA_START + codes["cki_phase_s"]
+    _, _, edges, index, _, compared = lane_words(wave, np.asarray(sent), codes, vdd)
+    edge_index = index[compared]
+    keep = first_instant + (edge_index + 1) * UI < t[-1]
+    instants = edge_sampling_instants(wave, first_instant, edge_index[keep], vdd, sampling_delay)
+    level = measure.sample(t, v, instants) * 1e3
+    judged = np.abs(level) > EDGE_CHECK_MV
+    expected = (level > 0).astype(int)
+    return {"edge_bits_checked": int(np.count_nonzero(judged)),
+            "edge_bit_errors": int(np.count_nonzero(edges[compared][keep][judged] != expected[judged]))}
+
+
+def edge_sampling_instants(wave, first_instant, index, vdd, sampling_delay):
+    """Instants at which the edge slicers sample the edge after each data bit.
+
+    The edge after an even bit is taken by EE on CKQ, after an odd bit by EO on CKQB.
+    Each is the clock's own rising edge in this run nearest the nominal edge instant,
+    plus the slicer's sampling delay. An edge more than a quarter UI from its nominal
+    instant means the clocks are not where the lane put them, and fails.
+    """
+    if not (np.isfinite(sampling_delay) and 0 <= sampling_delay < UI / 2):
+        raise measure.MeasureError(f"slicer sampling delay {sampling_delay * 1e12:.4g} ps out of range")
+    nominal = first_instant + (np.asarray(index) + 0.5) * UI
+    instants = np.empty_like(nominal)
+    for parity, node in ((0, "ckq"), (1, "ckqb")):
+        pick = np.asarray(index) % 2 == parity
+        if not np.any(pick):
+            continue
+        rising = rising_edges(wave["time"], wave[node], vdd / 2)
+        if len(rising) == 0:
+            raise measure.MeasureError(f"no rising edge on {node.upper()}")
+        nearest = rising[np.abs(rising[None, :] - nominal[pick][:, None]).argmin(axis=1)]
+        far = np.abs(nearest - nominal[pick])
+        if np.any(far > UI / 4):
+            raise measure.MeasureError(f"{node.upper()} rises {far.max() * 1e12:.0f} ps from an edge instant")
+        instants[pick] = nearest + sampling_delay
+    return instants

@@ -74,7 +74,7 @@ def test_includes_hold_parameters_and_sources(tmp_path):
     fixture.lane_includes(tmp_path, [1, 0, 1, 1], codes, 200e-12)
     text = {name: (tmp_path / name).read_text() for name in ("stimulus.inc", "clocks.inc", "codes.inc")}
     stop = float(re.search(r"stop_time = (\S+)", text["stimulus.inc"]).group(1))
-    assert stop == pytest.approx(fixture.DATA_START + 9.4e-9 + (30 + 127 + fixture.LATENCY_UI[1]) * UI)
+    assert stop == pytest.approx(fixture.DATA_START + 9.4e-9 + (30 + 127 + fixture.TAIL_UI) * UI)
     assert ".param tap1_0 = 1" in text["codes.inc"] and ".param tap1_2 = 0" in text["codes.inc"]
     delay = float(re.search(r"ckip_delay = (\S+)", text["clocks.inc"]).group(1))
     first = fixture.DATA_START + 9.4e-9 - 200e-12
@@ -86,7 +86,8 @@ def test_includes_hold_parameters_and_sources(tmp_path):
 def test_channel_delay_known_answer(tmp_path, line, delay):
     (tmp_path / "channel.spice").write_text(f".subckt channel A B\n{line}\nR1 near B 1\n.ends\n")
     assert fixture.channel_delay(tmp_path / "channel.spice") == pytest.approx(delay)
-    assert fixture.step_stop(delay) == pytest.approx(fixture.STEP_AT + delay + fixture.STEP_TAIL_UI * UI)
+    launch = fixture.step_launch(delay)
+    assert fixture.step_stop(delay) == pytest.approx(launch + delay + fixture.STEP_TAIL_UI * UI)
 
 
 @pytest.mark.parametrize("text", ["R1 a b 1\n", "T1 a 0 b 0 td=1n\nT2 b 0 c 0 td=1n\n", "T1 a 0 b 0 td=-1n\n"])
@@ -96,6 +97,63 @@ def test_channel_delay_garbled_fails(tmp_path, text):
         fixture.channel_delay(tmp_path / "channel.spice")
     with pytest.raises(measure.MeasureError):
         fixture.channel_delay(tmp_path / "absent.spice")
+
+
+# ----------------------------------------------------------------------------
+# Step record
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delay, launch", [(8.594667e-9, 6.75e-9), (20e-9, 6.75e-9), (2e-9, 13.0e-9)])
+def test_step_launch_known_answer(delay, launch):
+    # whole clock periods after STEP_AT, with the record start and ripple window settled
+    assert fixture.step_launch(delay) == pytest.approx(launch)
+    assert fixture.step_launch(delay) - fixture.STEP_LEAD_UI * UI >= fixture.STEP_SETTLED
+    window = fixture.step_launch(delay) + delay - UI - fixture.RIPPLE_PERIODS * 2 * UI
+    assert window >= fixture.STEP_SETTLED
+
+
+def step_wave(delay, ripple=0.01, start_up=None, stop=None):
+    """Baseline, a clock ripple of period 2 UI, and a known exponential step at the summer."""
+    launch = fixture.step_launch(delay)
+    t = np.arange(0, stop or fixture.step_stop(delay), 1e-12)
+    phase = np.mod(t, 2 * UI) / (2 * UI)
+    periodic = ripple * (np.sin(2 * np.pi * phase) + 0.5 * np.cos(6 * np.pi * phase))
+    rise = np.clip(t - launch - delay, 0, None)
+    step = 0.4 * (1 - np.exp(-rise / 150e-12))
+    v = -0.2 + periodic + step
+    if start_up is not None:
+        size, end = start_up
+        v = v + size * np.clip(1 - t / end, 0, None)
+    wave = {"time": t, "sump": 0.85 + v / 2, "sumn": 0.85 - v / 2}
+    return wave, launch, step
+
+
+def test_step_record_known_answer():
+    delay = 8.594667e-9
+    wave, launch, step = step_wave(delay)
+    t, record, baseline, cm, flat = fixture.step_record(wave, delay)
+    expected = -0.2 + np.interp(t + launch, wave["time"], step)
+    assert t[0] == pytest.approx(-fixture.STEP_LEAD_UI * UI)
+    assert t[-1] >= delay + fixture.STEP_TAIL_UI * UI - UI / 64
+    assert np.max(np.abs(record - expected)) < 2e-5
+    assert baseline == pytest.approx(-0.2, abs=2e-5)
+    assert cm == pytest.approx(0.85)
+    assert flat < 1e-5
+
+
+def test_step_record_unsettled_fails():
+    # a start-up transient that reaches into the record is not taken for ripple
+    delay = 8.594667e-9
+    wave, _, _ = step_wave(delay, start_up=(0.05, 6e-9))
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        fixture.step_record(wave, delay)
+
+
+def test_step_record_short_run_fails():
+    delay = 8.594667e-9
+    wave, _, _ = step_wave(delay, stop=fixture.step_stop(delay) - 2 * UI)
+    with pytest.raises(measure.MeasureError, match="before the record's end"):
+        fixture.step_record(wave, delay)
 
 
 # ----------------------------------------------------------------------------
@@ -123,19 +181,23 @@ def test_clock_latency_without_edges_fails():
 # Whole-lane figures on a synthetic lane
 # ----------------------------------------------------------------------------
 
-def synthetic_lane(sent, phase, latency, flip=None, amplitude=0.2, wander=None):
+def synthetic_lane(sent, phase, latency, flip=None, amplitude=0.2, wander=None, shift=0.0,
+                   skew=0.0, edge_at=None):
     """Summer output as a smoothed NRZ of the sent bits, words as an ideal deserialiser.
 
     Bit n is sampled at DATA_START + phase + n UI and sits in the word whose capture
     edge follows that instant by latency or more. wander = (volts, seconds) adds a
-    decaying offset from the arrival of the first bit, a start-up transient.
+    decaying offset from the arrival of the first bit, a start-up transient. shift
+    delays the summer output, CKQ and CKQB rise skew before the edge instants, and
+    edge_at, when given, makes each edge bit the sign of the summer output edge_at
+    after its clock edge, as an edge slicer with that sampling delay would.
     """
     step = 5e-12
     sent = np.asarray(sent)
     first = fixture.DATA_START + phase
     t = np.arange(0, first + (len(sent) + 2) * UI, step)
     symbols = np.where(sent == 1, 1.0, -1.0)
-    index = np.clip(np.floor((t - first + UI / 2) / UI).astype(int), 0, len(sent) - 1)
+    index = np.clip(np.floor((t - shift - first + UI / 2) / UI).astype(int), 0, len(sent) - 1)
     kernel = np.ones(int(100e-12 / step)) / int(100e-12 / step)
     v = amplitude * np.convolve(symbols[index], kernel, mode="same")
     if wander is not None:
@@ -144,21 +206,26 @@ def synthetic_lane(sent, phase, latency, flip=None, amplitude=0.2, wander=None):
         v = v + np.where(arrival > 0, size * np.exp(-np.clip(arrival, 0, None) / decay), 0.0)
 
     wave = {"time": t, "sump": 0.85 + v / 2, "sumn": 0.85 - v / 2,
-            "ivdd": np.full_like(t, -8e-3), "cki": square(t, first, 2 * UI)}
+            "ivdd": np.full_like(t, -8e-3), "cki": square(t, first, 2 * UI),
+            "ckq": square(t, first + UI / 2 - skew, 2 * UI), "ckqb": square(t, first + 1.5 * UI - skew, 2 * UI)}
     wave["ck200"] = square(t, 1e-9, 8 * UI)
 
     # word m is captured at 1 ns + 8 m UI and changes at the falling edge before it
     received = sent.copy()
     if flip is not None:
         received[flip] ^= 1
+    if edge_at is None:
+        following = np.append(received[1:], received[-1])
+        edge_bits = np.where(received != following, following, received)
+    else:
+        instants = first + (np.arange(len(sent)) + 0.5) * UI - skew + edge_at
+        edge_bits = (np.interp(instants, t, v) > 0).astype(int)
     last0 = int(np.floor((1e-9 - latency - first) / UI))
     word = np.floor((t - 1e-9 + 4 * UI) / (8 * UI)).astype(int)
     for i in range(8):
-        bit = last0 + 8 * word - 7 + i
-        now = received[np.clip(bit, 0, len(sent) - 1)]
-        following = received[np.clip(bit + 1, 0, len(sent) - 1)]
-        wave[f"d_{i}"] = now * VDD
-        wave[f"e_{i}"] = np.where(now != following, following, now) * VDD
+        bit = np.clip(last0 + 8 * word - 7 + i, 0, len(sent) - 1)
+        wave[f"d_{i}"] = received[bit] * VDD
+        wave[f"e_{i}"] = edge_bits[bit] * VDD
     return wave
 
 
@@ -191,9 +258,26 @@ def test_judge_lane_follows_channel_delay_and_latency(phase, latency):
     # a longer channel or a later deserialiser moves the compare start with it
     figures = run_synthetic(phase, latency)
     assert figures["prbs_errors"] == 0
-    assert figures["prbs_bits"] >= 127
     assert latency / UI <= figures["deser_latency_ui"] < latency / UI + 8
     assert figures["compare_start_ns"] > (fixture.DATA_START + phase + 30 * UI) * 1e9
+
+
+def fewest_compared(latency_ui):
+    """Fewest bits compared over the eight word alignments, the run cut at the lane's stop."""
+    counts = []
+    for start in np.arange(0, 8) * UI:
+        sent = measure.prbs7(fixture.lane_bits(30))
+        wave = synthetic_lane(sent, 9.4e-9 + start, latency_ui * UI)
+        keep = wave["time"] <= fixture.lane_stop(9.4e-9 + start, 30)
+        wave = {name: values[keep] for name, values in wave.items()}
+        counts.append(fixture.judge_lane(wave, sent, lane_codes(9.4e-9 + start), VDD)["prbs_bits"])
+    return min(counts)
+
+
+@pytest.mark.parametrize("latency_ui, fewest", [(3.5, 137), (9.3, 131), (12.9, 127), (14.9, 125)])
+def test_lane_tail_known_answer(latency_ui, fewest):
+    # the deserialiser measures 10.0 to 10.9 UI, and 13.8 UI still leaves 127 bits compared
+    assert fewest_compared(latency_ui) == fewest
 
 
 def test_judge_lane_counts_one_flipped_bit():
@@ -212,6 +296,91 @@ def test_judge_lane_start_up_transient_of_known_length():
     assert late["edge_jitter_ui"] < 0.01
     assert early["edge_jitter_ui"] > 0.05
     assert late["eye_height_mv"] == pytest.approx(400, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Edge bits at the edge slicers' sampling instants
+# ----------------------------------------------------------------------------
+
+def edge_case(shift=0.0, skew=5e-12, edge_at=20e-12, settle=30):
+    sent = measure.prbs7(fixture.lane_bits(settle))
+    wave = synthetic_lane(sent, 9.4e-9, 3e-9, shift=shift, skew=skew, edge_at=edge_at)
+    return wave, sent, lane_codes(9.4e-9, settle)
+
+
+def compared_transitions(wave, sent, codes):
+    """Compared edges whose bits differ on either side, inside the run."""
+    _, _, _, index, _, compared = fixture.lane_words(wave, sent, codes, VDD)
+    index = index[compared]
+    index = index[fixture.DATA_START + codes["cki_phase_s"] + (index + 1) * UI < wave["time"][-1]]
+    return len(index), int(np.count_nonzero(sent[index] != sent[np.minimum(index + 1, len(sent) - 1)]))
+
+
+def test_edge_bits_clean_known_answer():
+    # crossings at the nominal edge instants, sampled 15 ps after them at 4 mV/ps: all judged
+    wave, sent, codes = edge_case()
+    count, _ = compared_transitions(wave, sent, codes)
+    figures = fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+    assert figures == {"edge_bits_checked": count, "edge_bit_errors": 0}
+
+
+def test_edge_bits_at_the_nominal_instant_are_not_judged():
+    # at the crossing itself a transition sits inside the dead band, as in the old check
+    wave, sent, codes = edge_case(skew=0.0, edge_at=0.0)
+    count, transitions = compared_transitions(wave, sent, codes)
+    figures = fixture.judge_edges(wave, sent, codes, VDD, 0.0)
+    assert figures == {"edge_bits_checked": count - transitions, "edge_bit_errors": 0}
+
+
+def test_edge_bits_half_ui_slip_caught():
+    # edge slicers that sample half a UI early return the data bit before each transition
+    wave, sent, codes = edge_case(edge_at=20e-12 - UI / 2)
+    _, transitions = compared_transitions(wave, sent, codes)
+    figures = fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+    assert transitions > 30
+    assert figures["edge_bit_errors"] == transitions
+
+
+def test_edge_bits_swapped_slicers_caught():
+    # EE and EO swapped in the word: every edge bit that differs from its neighbour's is wrong
+    wave, sent, codes = edge_case()
+    count, _ = compared_transitions(wave, sent, codes)
+    _, _, clean, _, _, compared = fixture.lane_words(wave, sent, codes, VDD)
+    for i in range(0, 8, 2):
+        wave[f"e_{i}"], wave[f"e_{i + 1}"] = wave[f"e_{i + 1}"], wave[f"e_{i}"]
+    _, _, swapped, _, _, _ = fixture.lane_words(wave, sent, codes, VDD)
+    moved = int(np.count_nonzero(clean[compared][:count] != swapped[compared][:count]))
+    figures = fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+    assert moved > 20
+    assert figures["edge_bit_errors"] == moved
+
+
+@pytest.mark.parametrize("told, errors", [(20e-12, False), (40e-12, True), (10e-12, False)])
+def test_edge_bits_sampling_delay_known_answer(told, errors):
+    # crossings 25 ps after the nominal instants and slicers that sample 15 ps after them:
+    # twice the delay puts the check past the crossing, half of it stays before
+    wave, sent, codes = edge_case(shift=25e-12)
+    _, transitions = compared_transitions(wave, sent, codes)
+    figures = fixture.judge_edges(wave, sent, codes, VDD, told)
+    assert figures["edge_bit_errors"] == (transitions if errors else 0)
+
+
+def test_edge_bits_without_sampling_delay_fail():
+    wave, sent, codes = edge_case()
+    with pytest.raises(measure.MeasureError, match=fixture.SAMPLING_DELAY):
+        fixture.judge_edges(wave, sent, codes, VDD, None)
+    with pytest.raises(measure.MeasureError, match="out of range"):
+        fixture.judge_edges(wave, sent, codes, VDD, float("nan"))
+
+
+def test_edge_bits_with_clocks_off_their_instants_fail():
+    wave, sent, codes = edge_case(skew=UI / 2)
+    with pytest.raises(measure.MeasureError, match="CKQ"):
+        fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+    wave, sent, codes = edge_case()
+    wave["ckqb"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError, match="no rising edge on CKQB"):
+        fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
 
 
 def test_judge_lane_without_words_fails():
@@ -290,3 +459,41 @@ def test_run_deck_without_kit_says_so(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(SystemExit, match="IHP SG13G2 kit was not found under PDK_ROOT"):
         run_deck.prepare(tmp_path / "run", "tt")
+
+
+def test_step_slice_swaps_only_the_deserialiser():
+    from benches import lane
+    text = (fixture.pathlib.Path(lane.ROOT) / "spice" / "rx_slice.spice").read_text()
+    changed = lane.step_slice(text)
+    before, after = text.splitlines(), changed.splitlines()
+    assert len(before) == len(after)
+    differ = [(a, b) for a, b in zip(before, after) if a != b]
+    assert len(differ) == 1
+    assert differ[0][0].split()[-1] == "deser" and differ[0][1].split()[-1] == lane.STEP_DESER
+    assert differ[0][0].split()[:-1] == differ[0][1].split()[:-1]
+
+
+@pytest.mark.parametrize("text", ["XA a b slicer\n", "XA a b deser\nXB c d\n+ e deser\n", ""])
+def test_step_slice_without_one_deserialiser_fails(text):
+    from benches import lane
+    with pytest.raises(lane.BenchError, match="one instance of deser"):
+        lane.step_slice(text)
+
+
+def test_copy_deck_model_only_switch(tmp_path):
+    from benches import lane
+    lane.copy_deck(tmp_path, "summer_tb.sp")
+    full = (tmp_path / "summer_tb.sp").read_text()
+    lane.copy_deck(tmp_path, "summer_tb.sp", model_only=True)
+    model = (tmp_path / "summer_tb.sp").read_text()
+    assert "\nset model = 0\n" in full and "\nset model = 1\n" not in full
+    assert model == full.replace("\nset model = 0\n", "\nset model = 1\n")
+    lane.copy_deck(tmp_path, "tap1_loop.sp", model_only=True)
+    assert (tmp_path / "tap1_loop.sp").read_text() == (lane.ROOT / "benches" / "tap1_loop.sp").read_text()
+
+
+def test_copy_deck_without_its_switch_fails(tmp_path, monkeypatch):
+    from benches import lane
+    monkeypatch.setitem(lane.MODEL_ONLY, "tap1_loop.sp", ("set model = 0", "set model = 1"))
+    with pytest.raises(lane.BenchError, match="expected one line"):
+        lane.copy_deck(tmp_path, "tap1_loop.sp", model_only=True)
