@@ -497,3 +497,31 @@ def test_copy_deck_without_its_switch_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(lane.MODEL_ONLY, "tap1_loop.sp", ("set model = 0", "set model = 1"))
     with pytest.raises(lane.BenchError, match="expected one line"):
         lane.copy_deck(tmp_path, "tap1_loop.sp", model_only=True)
+
+
+def test_step_deser_input_matches_the_deserialiser():
+    """Every device of the step deck's input stage is the deserialiser's own, inputs and sizes."""
+    from benches import lane
+
+    def instances(text, cell):
+        body = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.S | re.M | re.I).group(0)
+        found = {}
+        for line in body.splitlines():
+            words = line.split()
+            if words and words[0].upper().startswith("X"):
+                found[words[0].upper()] = words[1:]
+        return found
+
+    stage = instances((fixture.pathlib.Path(lane.ROOT) / "benches" / "step_tb.sp").read_text(),
+                      lane.STEP_DESER)
+    deser = instances((fixture.pathlib.Path(lane.ROOT) / "spice" / "deser.spice").read_text(), "deser")
+    assert len(stage) == 8
+    for name, words in stage.items():
+        assert name in deser
+        cell = [word for word in words if "=" not in word][-1]
+        assert cell == [word for word in deser[name] if "=" not in word][-1]
+        assert [w for w in words if "=" in w] == [w for w in deser[name] if "=" in w]
+        ports = [word for word in words if "=" not in word][:-1]
+        # every port but a retiming flop's output is wired as in the deserialiser
+        same = ports[:-3] if cell == "deser_dff" else ports
+        assert same == [word for word in deser[name] if "=" not in word][:len(same)]
