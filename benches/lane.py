@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 from benches import fixture  # noqa: E402
+from benches.cpu_shares import print_bench_cpu  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 KIT = "ihp-sg13g2"
@@ -309,6 +310,9 @@ def main(argv=None):
     except (BenchError, measure.MeasureError, KeyError, ValueError, OSError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         return 1
+    finally:
+        if args.bench != "figures":
+            print_bench_cpu()
     return 0
 
 

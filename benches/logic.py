@@ -15,6 +15,7 @@ import xml.etree.ElementTree as ElementTree
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.cpu_shares import print_bench_cpu  # noqa: E402
 from verif.closed_loop import TOPLEVEL, build, rtl_sources, simulate  # noqa: E402
 
 TOOLS      = ("iverilog", "vvp", "yosys")
@@ -132,6 +133,7 @@ def main(argv=None):
     print(f"cases_listed = {len(expected)}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"rtl_latches = {latches}")
+    print_bench_cpu()
     return 0
 
 

@@ -12,6 +12,10 @@ import subprocess
 import sys
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.cpu_shares import print_bench_cpu  # noqa: E402
+
 CONFIG    = ROOT / "flow" / "config.mk"
 SDC       = ROOT / "flow" / "rx_logic.sdc"
 STA       = ROOT / "flow" / "sta.tcl"
@@ -247,6 +251,7 @@ def main(argv=None):
         setup, hold = slack[corner]
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
         print(f"hold_slack_{corner}_ns = {hold:.4f}")
+    print_bench_cpu()
     return 0
 
 
