@@ -95,12 +95,25 @@ def first_rise(t, v, level, after, what):
 
 
 def data_crossing(t, p, n, after, level, what="latch"):
-    """Later of the P and N mid-swing crossings after `after`, and the decision (+1 for P high)."""
-    tp, rise_p = first_crossing(t, p, level, after, f"{what} P")
-    tn, rise_n = first_crossing(t, n, level, after, f"{what} N")
-    if rise_p == rise_n:
-        raise measure.MeasureError(f"{what}: P and N cross mid-swing in the same direction")
-    return max(tp, tn), rise_p
+    """Zero crossing of P - N after `after`, the decision (+1 for P high) and the P to N skew.
+
+    The skew is P's mid-swing crossing less N's. Before the crossing the latch must hold the
+    other decision with at least `level` between its outputs.
+    """
+    t = as_time(t)
+    difference = as_vector(p, f"{what} P") - as_vector(n, f"{what} N")
+    try:
+        start, decision = first_crossing(t, difference, 0.0, after, f"{what} P - N")
+    except measure.MeasureError:
+        raise measure.MeasureError(f"{what}: P and N do not cross each other after "
+                                   f"{after * 1e12:.1f} ps") from None
+    held = float(measure.sample(t, difference, [after])[0])
+    if held * decision > -level:
+        raise measure.MeasureError(f"{what}: P - N was {held * 1e3:.0f} mV before the crossing, "
+                                   f"not a held decision")
+    tp, _ = first_crossing(t, p, level, after, f"{what} P")
+    tn, _ = first_crossing(t, n, level, after, f"{what} N")
+    return start, decision, tp - tn
 
 
 def settle_time(t, v, edge, start, final_at, band=BAND):
@@ -148,7 +161,7 @@ def tap1_case(wave, selection, cycle, millivolts, level):
         edge = first_rise(t, wave[clock], level, edge, clock.upper())
 
     label = f"{selection.upper()} cycle {cycle}"
-    start, decision = data_crossing(t, wave[p_name], wave[n_name], edge, level, label)
+    start, decision, skew = data_crossing(t, wave[p_name], wave[n_name], edge, level, label)
     selected = first_rise(t, wave[select], level, edge, select.upper())
     settle, step = settle_time(t, wave["sump"] - wave["sumn"], edge, start, edge + FINAL_AFTER)
 
@@ -162,7 +175,7 @@ def tap1_case(wave, selection, cycle, millivolts, level):
     if abs(step) < MIN_STEP:
         raise measure.MeasureError(f"{label}: tap-1 step of {step * 1e3:.1f} mV, "
                                    f"need {MIN_STEP * 1e3:.0f}")
-    return {"settle": settle, "lag": selected - start, "step": abs(step)}
+    return {"settle": settle, "lag": selected - start, "step": abs(step), "skew": skew}
 
 
 def tap1_figures(wave, steps=STEPS):
@@ -184,6 +197,7 @@ def tap1_figures(wave, steps=STEPS):
         figures[f"tap1_step_{name}_mv"] = min(case["step"] for case in cases) * 1e3
     every = [case for cases in groups.values() for case in cases]
     figures["ckid_lag_max_ps"] = max(case["lag"] for case in every) * 1e12
+    figures["latch_skew_max_ps"] = max(abs(case["skew"]) for case in every) * 1e12
     figures["tap1_settle_ps"] = max(case["settle"] for case in every) * 1e12
     return figures
 

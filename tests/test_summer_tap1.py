@@ -71,26 +71,45 @@ def test_settle_fails_on_a_flat_output():
 # ----------------------------------------------------------------------------
 # data_crossing
 # ----------------------------------------------------------------------------
-def latch(time, at, rising):
-    fraction = np.clip((time - at) / EDGE + 0.5, 0.0, 1.0)
+def latch(time, at, rising, edge=EDGE):
+    fraction = np.clip((time - at) / edge + 0.5, 0.0, 1.0)
     return VDD * (fraction if rising else 1.0 - fraction)
 
 
-@pytest.mark.parametrize("p_at, n_at, later", [(100e-12, 130e-12, 130e-12),
-                                               (130e-12, 100e-12, 130e-12)])
-def test_data_crossing_is_the_later_of_p_and_n(p_at, n_at, later):
+@pytest.mark.parametrize("p_at, n_at", [(100e-12, 130e-12), (130e-12, 100e-12)])
+def test_data_crossing_is_where_p_meets_n(p_at, n_at):
+    # 40 ps ramps 30 ps apart meet halfway, 15 ps before the later mid-swing crossing
     t = np.arange(0, 300e-12, STEP)
-    start, decision = summer_tap1.data_crossing(t, latch(t, p_at, True), latch(t, n_at, False),
-                                                0.0, VDD / 2)
-    assert start == pytest.approx(later, abs=0.1e-12)
+    p, n = latch(t, p_at, True, 40e-12), latch(t, n_at, False, 40e-12)
+    start, decision, skew = summer_tap1.data_crossing(t, p, n, 0.0, VDD / 2)
+    assert start == pytest.approx(115e-12, abs=0.1e-12)
     assert decision == 1
+    assert skew == pytest.approx(p_at - n_at, abs=0.1e-12)
+
+
+def test_data_crossing_of_a_falling_decision():
+    t = np.arange(0, 300e-12, STEP)
+    p, n = latch(t, 100e-12, False, 40e-12), latch(t, 140e-12, True, 40e-12)
+    start, decision, skew = summer_tap1.data_crossing(t, p, n, 0.0, VDD / 2)
+    assert start == pytest.approx(120e-12, abs=0.1e-12)
+    assert decision == -1
+    assert skew == pytest.approx(-40e-12, abs=0.1e-12)
 
 
 def test_data_crossing_fails_when_p_and_n_move_together():
     t = np.arange(0, 300e-12, STEP)
-    with pytest.raises(MeasureError, match="same direction"):
+    with pytest.raises(MeasureError, match="do not cross"):
         summer_tap1.data_crossing(t, latch(t, 100e-12, True), latch(t, 120e-12, True),
                                   0.0, VDD / 2)
+
+
+def test_data_crossing_fails_without_a_held_decision():
+    # both outputs near mid-swing before they part, as a latch that had not decided
+    t = np.arange(0, 300e-12, STEP)
+    p = 0.55 + 0.5 * latch(t, 100e-12, True) / VDD
+    n = 0.60 - 0.5 * latch(t, 100e-12, True) / VDD
+    with pytest.raises(MeasureError, match="not a held decision"):
+        summer_tap1.data_crossing(t, p, n, 0.0, VDD / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -111,8 +130,9 @@ def clock(time, first_rise):
     return ramps(time, changes, [0.0] + [VDD * ((index + 1) % 2) for index in range(16)])
 
 
-def synthetic(taus, lags):
-    """Deck waveforms with a first-order summer: taus and lags by (selection, cycle)."""
+def synthetic(taus, lags, skews=None):
+    """Deck waveforms with a first-order summer: taus, lags and N's skews by (selection, cycle)."""
+    skews = skews or {}
     time = np.arange(0.0, 9.6e-9, STEP)
     wave = {"time": time, "vdd": np.full(time.size, VDD)}
     wave["cki"] = clock(time, FIRST_EDGE)
@@ -124,7 +144,8 @@ def synthetic(taus, lags):
         decisions = SIGNS[first::2]
         _, _, p_name, n_name = summer_tap1.SELECTIONS[selection]
         wave[p_name] = ramps(time, changes, [VDD * (1 + d) / 2 for d in decisions])
-        wave[n_name] = ramps(time, changes, [VDD * (1 - d) / 2 for d in decisions])
+        late = changes + np.array([skews.get((selection, cycle), 0.0) for cycle in range(2, 8)])
+        wave[n_name] = ramps(time, late, [VDD * (1 - d) / 2 for d in decisions])
 
     # select copies, lagging the latch by their own amount in each cycle
     select = np.zeros(time.size)
@@ -178,6 +199,12 @@ def test_figures_known_answer_do_worst_with_select_lag():
                                                             abs=1.5)
     assert figures["tap1_settle_de30_ps"] == pytest.approx(first_order(45e-12) * 1e12, abs=1.5)
     assert figures["tap1_settle_ps"] == pytest.approx(figures["tap1_settle_do150_ps"])
+
+
+@pytest.mark.parametrize("first, second", [(4e-12, -7e-12), (-7e-12, 4e-12)])
+def test_latch_skew_is_the_worst_in_both_orders(first, second):
+    figures = summer_tap1.tap1_figures(synthetic({}, {}, {("de", 3): first, ("do", 6): second}))
+    assert figures["latch_skew_max_ps"] == pytest.approx(7.0, abs=0.1)
 
 
 def test_figures_fail_on_swapped_latch_outputs():
