@@ -38,8 +38,8 @@ BOUNDARY_AT = 0.80          # sources change here, in the precharge phase
 INPUT_READ = -30e-12        # summer output read this long before a rising edge
 
 # ---- search
-SEARCH_SAMPLES = 1          # decisions counted a step
-SEARCH_SETTLE = 0           # cycles not counted after every trim step
+SEARCH_SAMPLES = 2          # decisions counted a step
+SEARCH_SETTLE = 0           # decisions not counted after every trim step
 START_CYCLES = 1
 
 # ---- residual offset in RUN, driver levels open-circuit differential
@@ -376,31 +376,41 @@ def residual(bench, record, zero_output):
     record["offset_v"] = zero_output - far
 
 
-def calibrate(bench, record):
-    """Offset search with the chain in CAL, then the residual offset in RUN."""
+def search(bench, record):
+    """offset_cal's search with the chain in CAL; returns the summer output during it.
+
+    Every step counts two decisions and follows offset_cal's tie, reversal, rail and time-out
+    rules. Once the trim has settled, the decisions at one code repeat with a period of one
+    or two, so two of them decide what a group of 256 decides, an exact tie included. Next to
+    the switching band the trim is still settling for some cycles after a step, and at ss the
+    decisions there can repeat with longer periods, so the walk can end a code away from
+    offset_cal's. A settle cycle before the counted pair does not cure that.
+    """
     bench.set("vcal", bench.vdd)
     bench.set_code(0)
     yield START_CYCLES
 
-    # The devices are silent in a transient, so every decision of a group is the same, and
-    # one decision a step serves. Inside the slicer's memory band the decisions alternate,
-    # so this walk ends on its two reversals at most one code outside the band, where
-    # offset_cal's groups of 256 would stop on a tie inside it.
-    search = OffsetSearch(samples=SEARCH_SAMPLES, start=0)
+    walk = OffsetSearch(samples=SEARCH_SAMPLES, start=0)
     levels = []
-    while not search.done:
-        bench.set_code(search.code)
+    while not walk.done:
+        bench.set_code(walk.code)
         decisions, summer, _ = yield SEARCH_SETTLE + SEARCH_SAMPLES
-        search.update(sum(decisions[SEARCH_SETTLE:]))
+        walk.update(sum(decisions[SEARCH_SETTLE:]))
         levels += summer
-    record["trim_code"] = search.code
-    record["search_steps"] = search.steps
-    record["cal_fail"] = int(search.failed)
-    bench.set_code(search.code)
+    record["trim_code"] = walk.code
+    record["search_steps"] = walk.steps
+    record["cal_fail"] = int(walk.failed)
+    bench.set_code(walk.code)
 
     # The chain is static in CAL, so its summer output during the search is its zero-input level.
+    return sum(levels) / len(levels)
+
+
+def calibrate(bench, record):
+    """Offset search with the chain in CAL, then the residual offset in RUN."""
+    zero_output = yield from search(bench, record)
     bench.set("vcal", 0.0)
-    yield from residual(bench, record, sum(levels) / len(levels))
+    yield from residual(bench, record, zero_output)
 
 
 # ----------------------------------------------------------------------------

@@ -5,9 +5,11 @@ import math
 
 import pytest
 
+from benches import slicer_cal
 from benches.slicer_cal import (BOUNDARY_AT, FIRST_EDGE, INPUT_READ, PERIOD, SAMPLE_AT,
                                 BenchError, NotCrossed, Sequencer, Sources, code_bits,
-                                instance, memory_thresholds, offset_from, subckt_ports)
+                                instance, memory_thresholds, offset_from, search, subckt_ports)
+from model.calibration import BLANK_WORDS, OffsetSearch
 
 VDD = 1.2
 
@@ -225,3 +227,108 @@ def test_netlist_without_a_block_fails():
     from benches.slicer_cal import deck
     with pytest.raises(BenchError, match="ctle"):
         deck(".subckt slicer INP INN CK QP QN VDD VSS\n.ends\n", 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Procedures on a behavioural chain
+# ----------------------------------------------------------------------------
+
+class Chain:
+    """Summer and slicer as equations, driving the bench's sequencer as ngspice would.
+
+    The summer output is cal_level in CAL and gain times the driver plus run_level in RUN.
+    The slicer decides one when the summer output read before its clock edge is above
+    threshold(code) + memory after a one, or threshold(code) - memory after a zero.
+    """
+
+    STEP = 10e-12
+
+    def __init__(self, threshold, memory, cal_level=0.0, run_level=0.4e-3, gain=0.35):
+        self.threshold = threshold
+        self.memory = memory
+        self.cal_level = cal_level
+        self.run_level = run_level
+        self.gain = gain
+
+    def summer(self, sources, moment):
+        if sources.level("vcal", moment) > VDD / 2:
+            return self.cal_level
+        driver = sources.level("vdrvp", moment) - sources.level("vdrvn", moment)
+        return self.gain * driver + self.run_level
+
+    def code(self, sources, moment):
+        magnitude = sum(1 << bit for bit in range(6)
+                        if sources.level(f"vtrim_{bit}", moment) > VDD / 2)
+        return -magnitude if sources.level("vtrims", moment) > VDD / 2 else magnitude
+
+    def run(self, procedure):
+        initial = {"vdrvp": 0.9, "vdrvn": 0.9, "vcal": VDD}
+        initial.update(code_bits(0, VDD))
+        sources = Sources(initial)
+        record = {}
+        sequencer = Sequencer(lambda bench: procedure(bench, record), sources, VDD)
+        decisions = []
+        moment = 0.0
+        while not sequencer.finished:
+            edge = FIRST_EDGE + len(decisions) * PERIOD
+            if moment >= edge:
+                read = edge + INPUT_READ
+                level = self.threshold(self.code(sources, read))
+                level += self.memory if decisions and decisions[-1] else -self.memory
+                decisions.append(int(self.summer(sources, read) > level))
+            held = math.floor((moment - FIRST_EDGE - 150e-12) / PERIOD)
+            latch = decisions[held] if 0 <= held < len(decisions) else 0
+            summer = self.summer(sources, moment)
+            sequencer.accepted(moment, {"dep": VDD * latch, "sump": summer / 2, "sumn": -summer / 2})
+            moment += self.STEP
+        return record
+
+
+def offset_cal_end(threshold, memory, level=0.0):
+    """End of offset_cal's bit-true rule fed by the slicer's own decision sequence."""
+    blank = BLANK_WORDS * 8
+    walk = OffsetSearch(samples=256)
+    previous = 0
+    while not walk.done:
+        counted = []
+        for _ in range(blank + 256):
+            switch = threshold(walk.code) + (memory if previous else -memory)
+            previous = int(level > switch)
+            counted.append(previous)
+        walk.update(sum(counted[blank:]))
+    return walk.code, int(walk.failed)
+
+
+def line(at_zero_mv, lsb_mv=1.5):
+    return lambda code: (at_zero_mv - lsb_mv * code) * 1e-3
+
+
+# threshold at code 0 and memory (mV), with the code where the walk ends
+CURVES = {
+    "positive offset, walks up into the band": (6.2, 2.0, 3),
+    "negative offset, walks down into the band": (-7.1, 2.0, -4),
+    "inside the band at code 0": (0.7, 2.0, 0),
+    "no memory, two reversals": (2.2, 0.0, 1),
+    "memory that holds a decision, two reversals": (3.2, -1.0, 1),
+}
+
+
+@pytest.mark.parametrize("name", CURVES)
+def test_walk_ends_where_offset_cal_ends(name):
+    at_zero, memory, end = CURVES[name]
+    record = Chain(line(at_zero), memory * 1e-3).run(search)
+    assert offset_cal_end(line(at_zero), memory * 1e-3) == (end, 0)
+    assert (record["trim_code"], record["cal_fail"]) == (end, 0)
+
+
+def test_walk_fails_at_the_rail_as_offset_cal_does():
+    record = Chain(line(200.0), 2.0e-3).run(search)
+    assert offset_cal_end(line(200.0), 2.0e-3) == (63, 1)
+    assert (record["trim_code"], record["cal_fail"], record["search_steps"]) == (63, 1, 64)
+
+
+def test_walk_of_a_curve_that_alternates_needs_both_decisions(monkeypatch):
+    # One decision a step sees the alternation as a reversal and ends a code short.
+    monkeypatch.setattr(slicer_cal, "SEARCH_SAMPLES", 1)
+    record = Chain(line(6.2), 2.0e-3).run(search)
+    assert record["trim_code"] == 2 != offset_cal_end(line(6.2), 2.0e-3)[0]
