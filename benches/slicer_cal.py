@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.lane import BenchError, stage, yield_to_lanes  # noqa: E402
 from benches.ngshared import SharedSpice, SpiceError  # noqa: E402
-from model.calibration import OffsetSearch  # noqa: E402
+from model.calibration import TIMEOUT_STEPS, OffsetSearch  # noqa: E402
 
 PERIOD = 1.25e-9            # CKI, 800 MHz
 FIRST_EDGE = 2.0e-9         # first rising CKI edge, 50 % point
@@ -31,7 +31,6 @@ CKID_DELAY = 72e-12
 DRIVER_CM = 0.9
 IREF = 100e-6
 MAX_STEP = 100e-12
-STOP = 600e-9               # transient end, beyond the longest procedure
 
 SAMPLE_AT = 0.75            # share of a period after the rising edge where QP is read
 BOUNDARY_AT = 0.80          # sources change here, in the precharge phase
@@ -44,9 +43,12 @@ START_CYCLES = 1
 
 # ---- residual offset in RUN, driver levels open-circuit differential
 RAMP_SETTLE = 1
-RAMP_HALF = 32e-3
-RAMP_CYCLES = 24
-RAMP_WIDER = 2.5
+RAMP_STEP = 64e-3 / 24      # driver change a cycle
+LEG_CYCLES = 48             # longest leg of the ramp
+
+# transient end, beyond the longest procedure
+STOP = FIRST_EDGE + (START_CYCLES + TIMEOUT_STEPS * (SEARCH_SETTLE + SEARCH_SAMPLES)
+                     + RAMP_SETTLE + 2 * LEG_CYCLES + 2) * PERIOD
 
 
 class NotCrossed(BenchError):
@@ -330,52 +332,6 @@ class Sequencer:
 # Procedures
 # ----------------------------------------------------------------------------
 
-def ramp(bench, first, last):
-    """One slow ramp of the driver; returns (summer outputs, decisions, decision before)."""
-    bench.set_input(first)
-    decisions, _, _ = yield RAMP_SETTLE
-    bench.set_input(last, edge=RAMP_CYCLES * PERIOD)
-    ramped, summer, _ = yield RAMP_CYCLES
-    return summer, ramped, decisions[-1]
-
-
-def residual(bench, record, zero_output):
-    """Residual offset at the slicer input, chain in RUN, at the code now applied.
-
-    The driver ramps up through the switching point, and every decision is taken with the
-    summer output read just before its clock edge. The offset is the summer output at zero
-    input (`zero_output`, read in CAL) less the mean of the summer outputs that switch the
-    slicer after a zero and after a one. Reading the summer output makes the figure
-    independent of the CTLE's slow settling. A rising ramp finds the point after a one only
-    where it lies above the point after a zero, so a falling ramp follows where it does
-    not. Ramps that miss either point are repeated RAMP_WIDER times wider, twice.
-    """
-    for window in (RAMP_HALF, RAMP_WIDER * RAMP_HALF, RAMP_WIDER ** 2 * RAMP_HALF):
-        segments = [(yield from ramp(bench, -window, window))]
-        try:
-            found = memory_thresholds(segments)
-        except NotCrossed:
-            segments.append((yield from ramp(bench, window, -window)))
-            try:
-                found = memory_thresholds(segments)
-            except NotCrossed:
-                continue
-        after_zero, after_one, resolution = found
-        record["beyond_range"] = 0
-        record["offset_v"], record["hysteresis_v"] = offset_from(zero_output, after_zero, after_one)
-        record["resolution_v"] = resolution
-        return
-
-    # Beyond the widest ramps, the figure is the lower bound that they show.
-    summer = segments[0][0] + segments[-1][0]
-    decided = set(segments[0][1]) | set(segments[-1][1])
-    if len(decided) != 1:
-        raise BenchError("the widest ramps switch the slicer after only a zero or a one")
-    record["beyond_range"] = 1
-    far = min(summer) if decided == {1} else max(summer)
-    record["offset_v"] = zero_output - far
-
-
 def search(bench, record):
     """offset_cal's search with the chain in CAL; returns the summer output during it.
 
@@ -406,11 +362,63 @@ def search(bench, record):
     return sum(levels) / len(levels)
 
 
+def leg(bench, direction, previous):
+    """Ramp the driver one way until a decision repeats the one before it in that direction.
+
+    Going down the leg ends on a zero after a zero, going up on a one after a one. Returns
+    the summer outputs and the decisions.
+    """
+    wanted = 1 if direction > 0 else 0
+    present = bench.input_level(max(bench.boundary, bench.now))
+    bench.set_input(present + direction * RAMP_STEP * LEG_CYCLES, edge=LEG_CYCLES * PERIOD)
+    summer, decisions = [], []
+    last = previous
+    for _ in range(LEG_CYCLES):
+        decided, read, _ = yield 1
+        summer += read
+        decisions += decided
+        if decided[-1] == wanted == last:
+            return summer, decisions
+        last = decided[-1]
+    raise NotCrossed(f"the driver ramp {'up' if direction > 0 else 'down'} found no "
+                     f"{('zero after a zero', 'one after a one')[wanted]} in {LEG_CYCLES} cycles")
+
+
+def residual(bench, record, zero_output, first):
+    """Residual offset at the slicer input, chain in RUN, at the code now applied.
+
+    The driver starts at zero and ramps toward one end of the switching band (first = -1
+    down, +1 up) until the slicer leaves it there, then turns and ramps through the band to
+    its far end. Every decision is taken with the summer output read just before its clock
+    edge, so the figure does not depend on the CTLE's slow settling. The offset is the
+    summer output at zero input (`zero_output`, read in CAL) less the mean of the summer
+    outputs that switch the slicer after a zero and after a one.
+    """
+    bench.set("vcal", 0.0)
+    bench.set_input(0.0)
+    decisions, _, _ = yield RAMP_SETTLE
+
+    # the two legs follow each other, so they make one segment
+    before = decisions[-1]
+    summer, ramped = [], []
+    for direction in (first, -first):
+        read, decided = yield from leg(bench, direction, ramped[-1] if ramped else before)
+        summer += read
+        ramped += decided
+    after_zero, after_one, resolution = memory_thresholds([(summer, ramped, before)])
+    record["offset_v"], record["hysteresis_v"] = offset_from(zero_output, after_zero, after_one)
+    record["resolution_v"] = resolution
+    record["ramp_cycles"] = len(ramped)
+
+
 def calibrate(bench, record):
     """Offset search with the chain in CAL, then the residual offset in RUN."""
     zero_output = yield from search(bench, record)
-    bench.set("vcal", 0.0)
-    yield from residual(bench, record, zero_output)
+
+    # A search that walked up ended just above the switching point after a zero, and one
+    # that walked down just below the point after a one, so the ramp visits that end first.
+    first = 1 if record["trim_code"] < 0 else -1
+    yield from residual(bench, record, zero_output, first)
 
 
 # ----------------------------------------------------------------------------
@@ -463,10 +471,9 @@ def main():
     print(f"trim_code = {record['trim_code']}")
     print(f"search_steps = {record['search_steps']}")
     print(f"cal_fail = {record['cal_fail']}")
-    print(f"offset_beyond_range = {record['beyond_range']}")
-    if not record["beyond_range"]:
-        print(f"hysteresis_mv = {record['hysteresis_v'] * 1e3:.4f}")
-        print(f"offset_resolution_mv = {record['resolution_v'] * 1e3:.4f}")
+    print(f"hysteresis_mv = {record['hysteresis_v'] * 1e3:.4f}")
+    print(f"offset_resolution_mv = {record['resolution_v'] * 1e3:.4f}")
+    print(f"ramp_cycles = {record['ramp_cycles']}")
     usage = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cycles_simulated = {record['cycles']}")
     print(f"sample_cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")

@@ -7,8 +7,9 @@ import pytest
 
 from benches import slicer_cal
 from benches.slicer_cal import (BOUNDARY_AT, FIRST_EDGE, INPUT_READ, PERIOD, SAMPLE_AT,
-                                BenchError, NotCrossed, Sequencer, Sources, code_bits,
-                                instance, memory_thresholds, offset_from, search, subckt_ports)
+                                BenchError, NotCrossed, Sequencer, Sources, calibrate,
+                                code_bits, instance, memory_thresholds, offset_from, search,
+                                subckt_ports)
 from model.calibration import BLANK_WORDS, OffsetSearch
 
 VDD = 1.2
@@ -332,3 +333,25 @@ def test_walk_of_a_curve_that_alternates_needs_both_decisions(monkeypatch):
     monkeypatch.setattr(slicer_cal, "SEARCH_SAMPLES", 1)
     record = Chain(line(6.2), 2.0e-3).run(search)
     assert record["trim_code"] == 2 != offset_cal_end(line(6.2), 2.0e-3)[0]
+
+
+@pytest.mark.parametrize("at_zero, memory", [(6.2, 2.0), (-7.1, 2.5), (0.7, 1.5)])
+def test_residual_known_answer(at_zero, memory):
+    # The slicer switches at threshold -+ memory, so its offset is minus the threshold.
+    chain = Chain(line(at_zero), memory * 1e-3, cal_level=0.0, run_level=0.6e-3)
+    record = chain.run(calibrate)
+    threshold = line(at_zero)(record["trim_code"])
+    step = chain.gain * slicer_cal.RAMP_STEP
+    assert record["offset_v"] == pytest.approx(-threshold, abs=step / 2)
+    assert record["hysteresis_v"] == pytest.approx(memory * 1e-3, abs=step / 2)
+    assert record["resolution_v"] <= step * 1.01
+
+    # The near end lies within an LSB and the CAL to RUN shift, so the ramp crosses the band
+    # about once.
+    assert record["ramp_cycles"] <= (2 * memory * 1e-3 + 1.5e-3 + 0.6e-3) / step + 4
+
+
+def test_residual_beyond_the_ramps_fails():
+    chain = Chain(line(6.2), 2.0e-3, cal_level=0.0, run_level=60e-3)
+    with pytest.raises(NotCrossed):
+        chain.run(calibrate)
