@@ -13,12 +13,12 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.cpu_shares import print_bench_cpu  # noqa: E402
 from benches.lane import BenchError, stage, yield_to_lanes  # noqa: E402
 from benches.ngshared import SharedSpice, SpiceError  # noqa: E402
 from model.calibration import TIMEOUT_STEPS, OffsetSearch  # noqa: E402
@@ -474,9 +474,8 @@ def main():
     print(f"hysteresis_mv = {record['hysteresis_v'] * 1e3:.4f}")
     print(f"offset_resolution_mv = {record['resolution_v'] * 1e3:.4f}")
     print(f"ramp_cycles = {record['ramp_cycles']}")
-    usage = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cycles_simulated = {record['cycles']}")
-    print(f"sample_cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
+    print_bench_cpu()
 
     # A failed search ends training in FAIL, so the sample fails whatever offset it left.
     if record["cal_fail"]:

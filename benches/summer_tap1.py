@@ -19,6 +19,7 @@ import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
 from measure.error import as_time, as_vector  # noqa: E402
+from benches.cpu_shares import print_bench_cpu  # noqa: E402
 from benches.lane import BenchError, emit, ngspice, stage, yield_to_lanes  # noqa: E402
 
 NEIGHBOURS = ["bias", "clkbuf", "slicer", "slicebuf", "tap2"]
@@ -212,11 +213,13 @@ def main():
         wave = measure.read_wrdata(run / WAVES, NODES)
         figures = tap1_figures(wave)
         figures["summer_tap1_cpu_s"] = cpu
+        emit(figures, run)
     except (BenchError, measure.MeasureError, OSError) as error:
         print(f"summer_tap1: {error}", file=sys.stderr)
         print("summer_tap1: measurement failed", file=sys.stderr)
         return 1
-    emit(figures, run)
+    finally:
+        print_bench_cpu()
     return 0
 
 
