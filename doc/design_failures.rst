@@ -446,3 +446,79 @@ worst pulse difference 0.28 % against 0.31 %, 14.01 dB against 14.03 dB at 800 M
 value of about 1e-19 in the Touchstone file changed in its last digit. Both files were rebuilt and
 committed from this machine. The lane's figures move slightly with the channel, so the figures of
 the documents come from runs that rebuilt the channel on the machine that ran them.
+
+34. Two decisions a step next to the switching band
+===================================================
+
+The slicer bench's search takes two counted decisions a trim step and stops as offset_cal does, on
+a tie, after two reversals or at the rail. The rule rests on the decisions in CAL repeating with a
+period of one or two, so that two decide what offset_cal's group of 256 decides. Far from the
+switching band the first decision after a step is already the settled one, but next to the band
+the premise fails in three ways (slicer bench, extracted summer, commit 2299717):
+
+- The trim's reference nodes drift after a step. After a step from code 0 to 11, GP and GN moved 11
+  to 14 mV over ten cycles and were still moving.
+- At ss the alternation starts only after 3 to 5 zeros (sample 4).
+- At the edge code the decisions repeat with a period of three (tt sample 4, ss sample 20) or
+  irregularly (ff sample 10, ss sample 3), where a group of 256 gives no tie.
+
+Against a settled search (8 cycles of settling and 12 counted decisions a step, started four codes
+before the end) the bench ends on the same code in 18, 13 and 16 of 20 samples at tt, ss and ff, up
+from 11, 9 and 6 with the earlier one decision a step. The misses are one code, except ss sample
+20 with two, and most step one code into the band, so the residual reads about one LSB low there.
+One settle cycle a step fixed three ss samples and broke two, at 50 % more search cycles, and two
+still left samples 19 and 20 wrong, because the trim drifts for about ten cycles and a period of
+three needs more than two decisions. A bench that matches offset_cal exactly needs long counts at
+the two or three codes next to the band, about 30 more cycles and 18 CPU-s more a sample. The
+difference stays open in signoff/pending as slicer_search_rule.
+
+35. Slicer sample cost
+======================
+
+A slicer sample took 25.6 CPU-s on average (60 samples, sign-off of commit fd3d244). In sample 1
+at tt device evaluation took 22.1 s of a 24.8 s transient, the matrix 1.8 s, parsing and the
+operating point 2.9 s and the Python sequencer 0.02 s. Each cycle costs 0.6 to 0.8 s, and the
+residual ramp took 25 of 35 cycles. The ramp now starts at zero input, runs first to the band's
+end that the search approached from and turns once the slicer has left the band there, so it takes
+10 to 22 cycles at the same 2.67 mV a cycle. Both ramps were run at the same code in one transient
+on 16 samples, and their offsets differed by -0.70 to +0.84 mV (0.38 mV rms), inside one ramp step.
+A sample now takes 20.8 CPU-s on average. A reltol of 2e-3 saved 22 % but moved the end code of tt
+sample 1 from -7 to -6, and a trtol of 20 or a step limit of 50 or 200 ps moved a switching point
+by one ramp step, so the simulator's defaults stay. A trtol of 3 and a reltol of 5e-4 matched the
+defaults within 0.02 mV. Gear integration cost 57 CPU-s.
+
+36. Step record from one settled run
+====================================
+
+The step response took two runs of the whole clocked slice, a step run and a flat run for the clock
+ripple, about 250 CPU-s a bench at tt. The deserialiser holds 792 of the slice's 1,689 transistors
+and acts on the summer output only through the slicer buffers' loads and the data clocks, so the
+step deck replaces it by its own input stage (clock inverters and retiming flops). The settled
+ripple then differs by at most 0.06 mV and the clock latency by 0.08 ps. The ripple is taken from
+the same run, as the mean of eight settled clock periods before the step arrives, and the driver
+step goes out at 6.75 ns, after the slice's start-up, which lasts until about 4.2 ns. A ripple
+taken before a step at 3 ns left 12.9 mV in the record's first UI, which is why the first try of
+entry 29 moved the codes. The run fails if more than 1 mV rms is left before the step arrives
+(0.26, 0.09 and 0.28 mV at tt, ss and ff). A bench now spends 62 to 85 CPU-s on the step. At tt the
+codes went from -41 and -21 to -40 and -22 with the same data phase (blocks bench, commit b833fbb).
+
+Two runs of the same circuit that differ only in their time points differ by up to 2.6 mV (0.35 mV
+rms) at the kickback spikes, and a step launched at 15.5 ns, 0.45 mV rms from the record in use,
+gave tap_converge_ui of 114,672 UI at tt against the limit of 65,536. The model's convergence row
+at tt therefore rests on numerical noise of the step record, with either method. Gear integration
+(89 against 71 CPU-s) and a 50 ps step limit in the lane deck (384 against 350 CPU-s, edge jitter
+0.0789 against 0.0746 UI) were slower. The lane deck's cost a bit is set by device evaluation (219
+Newton iterations a bit), so only its tail of bits after the compared bits was cut, from 28 to 20,
+which still leaves 127 compared bits for a deserialiser latency of up to 13.8 UI.
+
+37. Slicer threshold taken with the wrong sign in the model
+===========================================================
+
+The slicer deck gives slicer_offset_mv as the input at which the slicer switches at trim code 0,
+and a positive code lowers that threshold. The model's CAL words added slicer_offset_mv to the
+input instead, so their search ended near minus the code that the circuit needs, the BER used a
+third convention, and a model test asserted the wrong sign. One convention now runs from the deck
+through the CAL words, the closed loop's thresholds in ADAPT and the BER, with the summer output in
+CAL (summer_cal_offset_mv of frontend_noise.sp) as the CAL input. A test trims thresholds of +3 and
+-3 mV through rx_logic in Icarus to within one LSB. The nominal slicers switch within 0.11 mV of
+zero, so only the trim of EE at ff moved, from 1 to 0 (blocks bench, commit 8edfda3).
