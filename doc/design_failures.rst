@@ -497,8 +497,8 @@ step deck replaces it by its own input stage (clock inverters and retiming flops
 ripple then differs by at most 0.06 mV and the clock latency by 0.08 ps. The ripple is taken from
 the same run, as the mean of eight settled clock periods before the step arrives, and the driver
 step goes out at 6.75 ns, after the slice's start-up, which lasts until about 4.2 ns. A ripple
-taken before a step at 3 ns left 12.9 mV in the record's first UI, which is why the first try of
-entry 29 moved the codes. The run fails if more than 1 mV rms is left before the step arrives
+taken before a step at 3 ns, as in the first try of entry 29, left 12.9 mV in the record's first
+UI. The run fails if more than 1 mV rms is left before the step arrives
 (0.26, 0.09 and 0.28 mV at tt, ss and ff). A bench now spends 62 to 85 CPU-s on the step. At tt the
 codes went from -41 and -21 to -40 and -22 with the same data phase (blocks bench, commit b833fbb).
 
