@@ -81,6 +81,9 @@ HON   NON  0 VHXN 1k
 .control
 set noaskquit
 setplot const
+
+* every operating point here ends in gmin stepping, so the plain Newton start is skipped
+option noopiter
 let vdd = 1.2
 let fail = 0
 
