@@ -41,8 +41,8 @@ run that covers it. The status column says whether that test runs in this projec
      - serious
      - CAL switches between term and CTLE with the gates tied to VCM, no offset pair in the summer,
        constant-sum tap DACs.
-     - slicer row slicer_offset with the chain in CAL and 20 mismatch samples
-     - not built yet
+     - slicer row slicer_offset with the chain in CAL and 20 mismatch samples at each corner
+     - run
    * - 4
      - Common modes drifted out of budget with a fixed bias current and rppd loads.
      - serious
@@ -59,9 +59,9 @@ run that covers it. The status column says whether that test runs in this projec
      - Two edge-index conventions, and bit 0 of a word needs the previous word.
      - serious
      - One convention, E[i] between D[i] and D[i+1]; the gearbox keeps D[15:14] and E[15].
-     - the model adapts in 16-bit words with the previous word's bits; the logic case and the
-       logic fault wait for the logic
-     - model only
+     - the model adapts in 16-bit words with the previous word's bits; the logic bench's cases a
+       and c, and the logic fault logic_edge_slip, which the logic bench catches
+     - run
    * - 7
      - Start-up and the deserialiser hand-off (asynchronous divider reset, same-edge launch and
        capture, edge slicers without a retiming clock).
@@ -70,8 +70,8 @@ run that covers it. The status column says whether that test runs in this projec
        retimed on CKIB, DO and EE on CKI.
      - benches/deser_tb.sp (make deser) at each corner with a swept reset release, run while
        designing and not in CI because of its run time; the lane's edge check at every corner; the
-       flow's hold rows wait for the flow
-     - run (deser)
+       flow's hold rows at the slow and fast corners
+     - run
    * - 8
      - CI time of the transistor lane.
      - moderate
@@ -225,4 +225,134 @@ covers each. L1 to L3, L6 and R1 are serious or worse.
      - Faults aim at rows of short benches, a slicer sample is kept short, and the lane's seconds a
        bit are measured again.
      - .ci/run's printed CPU time; the logic fault reruns the logic bench only
+     - run
+
+4. Review of the logic, the drawn summer and the flow
+=====================================================
+
+The signed-off slice, with the logic in the loop, the summer drawn and extracted and the logic
+routed, was measured from a whole sign-off on a clean clone and from its run folders, and the
+documents were read against the code that makes each figure. The plan's timing and CI sections were
+then revised and read once more by hand. The table below lists the findings with the test or run
+that covers each. S2 and S9 to S14 concern the tap path, the crossed corners and the summer's
+layout, which are redesigned together, so they stay open in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - CI did not fit the smallest machine that may run it: 39.8 minutes on 8 cores and 224
+       CPU-minutes of sign-off on the reviewer's machine.
+     - serious
+     - Each bench's cost was measured and cut where it was: one step run on the deserialiser's
+       input stage instead of two runs of the whole slice, a shorter residual ramp on the slicer
+       bench, the lane bench's summer deck at its end codes alone, and a shorter lane tail. No
+       sample, bit, corner, row or fault was dropped.
+     - .ci/run prints signoff_cpu_minutes, tests_cpu_minutes and ci_wall_minutes, and the CPU of
+       each bench (benches/cpu_shares.py)
+     - run
+   * - S2
+     - The tap path is slow at ss: tap1_at_edge 51 % (33 % for a 10 mV decision), tap-2 23 %
+       settled at CKQ, in-loop latch 224 ps against 170, because a deselected pair's source node
+       floats.
+     - serious
+     - Selection at the pairs' gates with one DAC a tap, so that no node floats, and a latch of at
+       most 170 ps at ss.
+     - tap1_at_edge at tt, ss and ff; blocks prints tap-2's share at CKQ
+     - open (tap path)
+   * - S3
+     - The model's CAL words took the slicer's threshold with the wrong sign, and a test asserted
+       it.
+     - serious
+     - One convention from the slicer deck to the CAL words, the closed loop and the BER, with the
+       summer output in CAL as the CAL input.
+     - test_logic_trims_thresholds_of_both_signs_to_zero (rx_logic in Icarus trims thresholds of
+       +3 and -3 mV to within one LSB)
+     - run
+   * - S4
+     - A long measured trace with many small reflections got no fit that passed the pulse check.
+     - serious
+     - The fit grows its order from the data, with no constant term, a free DC point and the
+       project's own passivity repair; a file it cannot fit is refused with the reason.
+     - tests/test_touchstone.py on long_trace.s2p (nine sections, ten joints); make channel-long
+     - run
+   * - S5
+     - The slicer bench searched with one decision a step and no tie stop, not offset_cal's rule.
+     - moderate
+     - Two counted decisions a step, with offset_cal's tie, reversal, rail and time-out.
+     - slicer_offset, 20 samples at each corner; tests/test_slicer_cal.py, whose walk ends on the
+       same code as offset_cal's rule with groups of 256
+     - run, 47 of 60 samples on the code of a settled search (slicer_search_rule in pending)
+   * - S6
+     - The BER estimate rested on typed constants for the front-end noise and the jitter.
+     - moderate
+     - A .noise run of the front end weighted by the slicer's integration window, and CKI's
+       random jitter from the clock buffer's own noise, at each corner.
+     - frontend_noise.sp and clkbuf_jitter.sp in both benches; model_ber prints the noise and
+       jitter it used
+     - run
+   * - S7
+     - tap1_settle started at the later of the latch's two outputs.
+     - moderate
+     - The step is timed from the zero crossing of the latch's differential output.
+     - tap1_settle at tt, ss and ff; tests/test_summer_tap1.py with skewed outputs
+     - run
+   * - S8
+     - The edge-bit check read the summer output at the nominal edge instant, not where the edge
+       slicers sample.
+     - moderate
+     - Each edge bit is judged at its own CKQ or CKQB edge in the lane plus the slicer's sampling
+       delay from slicer_tb.
+     - edge_bits_checked and edge_bit_errors at tt, ss and ff; tests/test_fixture.py
+     - run
+   * - S9
+     - The lane had not run at the crossed extremes of the supply and temperature range.
+     - moderate
+     - A make target runs the lane there with the logic's codes.
+     - the crossed-corner document
+     - open (crossed_corners in pending)
+   * - S10
+     - The layout script reads as a small router and generator.
+     - minor
+     - A short script for each drawn block, with no shared layout library.
+     - reading
+     - open (summer redrawn with the tap path)
+   * - S11
+     - A 200 ps latch at ss leaves nothing for a deselected node that holds back current.
+     - serious
+     - Latch at most 170 ps at 30 mV, a deselected node at most 5 ps of delay.
+     - tap1_at_edge; blocks prints the latch time and the node's excursion
+     - open (tap path)
+   * - S12
+     - Two always-on tap-1 DACs leave the unused sign's node floating.
+     - serious
+     - One DAC a tap, selected at the pairs' gates.
+     - blocks prints the source node's excursion in both phases
+     - open (tap path)
+   * - S13
+     - A second constant-sum DAC lowers the summer's output CM below its floor.
+     - serious
+     - One DAC a tap.
+     - blocks prints the summer CM at codes 0 and +-63
+     - open (tap path, summer_tail_mirror)
+   * - S14
+     - A wider slicer input pair slows the summer as much as it speeds the latch.
+     - serious
+     - The latch's speed comes from its output side.
+     - the summer's time constant with the slicers; trim range at ss
+     - open (tap path)
+   * - S15
+     - The first CI budget did not add up, and offset_cal's groups of 256 on transistors would
+       cost hours a sample.
+     - serious
+     - 150 CPU-minutes of sign-off, 5 for the tests, 30 minutes on 8 cores; two decisions a step
+       stand for a group of 256.
+     - .ci/run prints the three figures
      - run
