@@ -29,12 +29,13 @@ def print_bench_cpu():
 def shares(signoff_dir):
     """CPU-s and run count by configuration, check and bench, from every command log.
 
-    Every run folder under CONFIG/spec/BENCH/ and CONFIG/faults/FAULT/ holds the log of
-    one command bench. A log without the figure means a bench that did not finish, and
-    fails the count.
+    Every run folder under CONFIG/spec/BENCH/ and CONFIG/faults/FAULT/run/spec/BENCH/ holds
+    the log of one command bench, and a fault's runs are counted under the fault's name. A
+    log without the figure means a bench that did not finish, and fails the count.
     """
     root = pathlib.Path(signoff_dir)
-    logs = sorted(root.glob("*/*/*/*/command.log"))
+    logs = sorted(root.glob("*/spec/*/*/command.log"))
+    logs += sorted(root.glob("*/faults/*/run/spec/*/*/command.log"))
     if not logs:
         raise ValueError(f"{root}: no command log of a finished sign-off")
     found = {}

@@ -22,10 +22,11 @@ def test_known_sums(tmp_path):
     run_folder(tmp_path, "lane/spec/slicer/tt_sample_1", "offset_after_trim_mv = 1\nbench_cpu_s = 10.5\n")
     run_folder(tmp_path, "lane/spec/slicer/ss_sample_2", "bench_cpu_s = 4.5\n")
     run_folder(tmp_path, "lane/spec/lane/tt", "bench_cpu_s = 300\n")
-    run_folder(tmp_path, "summer/faults/clkbuf_ckid_rppd/tt", "bench_cpu_s=60\n")
+    run_folder(tmp_path, "summer/faults/clkbuf_ckid_rppd/run/spec/summer_tap1/tt", "bench_cpu_s=60\n")
+    run_folder(tmp_path, "summer/faults/clkbuf_ckid_rppd/run/spec/summer_tap1/ss", "bench_cpu_s=30\n")
     found = cpu_shares.shares(tmp_path)
     assert found == {("lane", "spec", "slicer"): (15.0, 2), ("lane", "spec", "lane"): (300.0, 1),
-                     ("summer", "faults", "clkbuf_ckid_rppd"): (60.0, 1)}
+                     ("summer", "faults", "clkbuf_ckid_rppd"): (90.0, 2)}
 
 
 def test_table_largest_first(tmp_path, capsys):
