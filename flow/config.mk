@@ -41,10 +41,11 @@ export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # ---- run
 # The flow's own timing and power reports and its power-grid drop analysis are
-# left out, since no row reads them. The sign-off starts the flow after the
-# slicer samples, when most cores are free, so it takes every core. nproc alone
-# would give one, because the sign-off sets OMP_NUM_THREADS to 1.
-export NUM_CORES           = $(shell nproc --all)
+# left out, since no row reads them. Two threads are fixed, because the router
+# summed 647 CPU-s on eight threads against 402 on two, for 3.2 against 3.8
+# minutes of wall time, and nproc would give one under the sign-off, which sets
+# OMP_NUM_THREADS to 1.
+export NUM_CORES           = 2
 export SKIP_REPORT_METRICS = 1
 export PWR_NETS_VOLTAGES   =
 export GND_NETS_VOLTAGES   =
