@@ -33,7 +33,8 @@ KIT_INIT = "libs.tech/ngspice/.spiceinit"
 # Decks that the model needs run in both benches, the others in blocks only. The deserialiser's
 # own bench takes 10 to 16 minutes a corner, so it is a make target (make deser); the lane checks
 # the same alignment on its own words at every corner.
-MODEL_DECKS = ["summer_tb.sp", "slicer_tb.sp", "tap1_loop.sp", "frontend_noise.sp", "clkbuf_jitter.sp"]
+MODEL_DECKS = ["summer_tb.sp", "slicer_tb.sp", "slicer_aperture.sp", "tap1_loop.sp", "frontend_noise.sp",
+               "clkbuf_jitter.sp"]
 BLOCKS_ONLY = ["frontend_tb.sp", "clkbuf_tb.sp"]
 # The lane bench runs these model decks for the model's inputs alone, without the block figures.
 MODEL_ONLY = {"summer_tb.sp": ("set model = 0", "set model = 1")}
@@ -259,7 +260,7 @@ def lane(run, corner, codes, latency, blocks):
     result["lane_cpu_s_per_bit"] = cpu / len(sent)
     emit(result, run)
 
-    # the edge check needs the slicer bench's sampling delay, and fails after the rest is out
+    # the edge check needs the edge slicer's sampling delay, and fails after the rest is out
     delay = blocks.get(fixture.SAMPLING_DELAY)
     edges = fixture.judge_edges(wave, sent, codes, vdd, None if delay is None else delay * 1e-12)
     emit(edges, run)

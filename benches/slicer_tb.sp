@@ -349,84 +349,16 @@ foreach cm 0.80 0.95
 end
 
 * ---------------------------------------------------------------
-* Sampling instant
+* Input capacitance, reset and integration state
 * ---------------------------------------------------------------
-* The input steps between +-75 mV a side (+-150 mV differential, about the
-* lane's data levels) at the 0.85 V common mode of the summer output at tt,
-* with a 100 ps ramp. Its arrival is bisected over 120 ps for the flip of
-* the first decision after the operating point: an early step gives the
-* new level, a late one the old. The instant is the arrival of the flip,
-* taken where the last probe crossed at the slicer pins, after the CK 50 %
-* point. Both step directions are searched and the mean is printed.
-alter @vcmp[dc] = 0.85
-alter @vcmn[dc] = 0.85
-let samp = vector(2)
-let ck_nominal = 0.3n + 17.5p
-let s = 0
-while s < 2
-  let first = 0.075 - 0.15 * s
-  let second = -first
-  let lo = -20p
-  let hi = 100p
-  let seen = vector(2) * 0
-  let pin_delay = 0
-  let k = 0
-  while k < 6
-    let mid = (lo + hi) / 2
-    let td = ck_nominal + mid - 50p
-    alter @vdp[pulse] = [ $&first $&second $&td 100p 100p 2n 5n ]
-    alter @vdn[pulse] = [ $&first $&second $&td 100p 100p 2n 5n ]
-    tran 5p 0.9n 0 10p
-    let q = -100
-    let c50 = -1
-    let x0 = -1
-    let vmid = vdd / 2
-    meas tran q find v(qp) at=0.85n > /dev/null
-    meas tran c50 when v(ck)=vmid rise=1 > /dev/null
-    meas tran x0 when v(inps)=v(inns) cross=1 > /dev/null
-    set q_s = "$&q"
-    set c50_s = "$&c50"
-    set x0_s = "$&x0"
-    destroy all
-    let pin_delay = $x0_s - ck_nominal - mid
-    if ($q_s < -50) | ($c50_s < 0) | ($x0_s < 0) | (abs(pin_delay) > 40p)
-      echo slicer_tb: sampling instant measurement failed
-      let fail = 1
-    end
-    let early = 0
-    if ($q_s > vdd / 2) = (s > 0)
-      let early = 1
-    end
-    if early > 0
-      let lo = mid
-      let seen[0] = 1
-    else
-      let hi = mid
-      let seen[1] = 1
-    end
-    let k = k + 1
-  end
-  if vecmin(seen) < 1
-    echo slicer_tb: sampling instant search did not bracket
-    let fail = 1
-  end
-  let samp[s] = ck_nominal + (lo + hi) / 2 + pin_delay - $c50_s
-  let s = s + 1
-end
-let samp_fall_ps = samp[0] * 1e12
-let samp_rise_ps = samp[1] * 1e12
-let samp_ps = (samp[0] + samp[1]) / 2 * 1e12
+* input at rest on a 0.80 V common mode
 alter @vdp[pulse] = [ 0.005 -0.005 1.2n 50p 50p 1.2n 2.5n ]
 alter @vdn[pulse] = [ 0.005 -0.005 1.2n 50p 50p 1.2n 2.5n ]
-
 alter @vcmp[dc] = 0.80
 alter @vcmn[dc] = 0.80
 alter @vofp[pwl] = [ 0 0 10n 0 ]
 alter @vofn[pwl] = [ 0 0 10n 0 ]
 
-* ---------------------------------------------------------------
-* Input capacitance, reset and integration state
-* ---------------------------------------------------------------
 ac lin 1 1g 1g
 let cin_reset = imag(i(vip) / v(inp)) / (2 * pi * 1e9)
 set cr_s = "$&cin_reset"
@@ -524,9 +456,6 @@ echo "slicer_trim_range_neg_mv = $&range_neg"
 echo "slicer_trim_cover_mv = $&cover"
 echo "slicer_noise_sigma_mv = $&noise_mv"
 echo "slicer_integration_ps = $&tint_ps"
-echo "slicer_sampling_delay_ps = $&samp_ps"
-echo "slicer_sampling_delay_fall_ps = $&samp_fall_ps"
-echo "slicer_sampling_delay_rise_ps = $&samp_rise_ps"
 echo "slicer_input_cap_ff = $&cin_ff"
 echo "slicer_kickback_mv = $&kick_mv"
 echo "slicer_power_uw = $&pwr"
