@@ -96,7 +96,7 @@ slicer-dnl: build/.setup
 CROSSED ?= ss_cold,ff_hot_low,ff_rwcs,ss_rbcs
 
 crossed: kit build/.setup summer
-	signoff sim benches/crossed.toml frontend summer slicer clkbuf tap1_loop --corner $(CROSSED) -j 1 --out build/crossed/blocks
+	signoff sim benches/crossed.toml frontend summer slicer aperture clkbuf tap1_loop --corner $(CROSSED) -j 1 --out build/crossed/blocks
 
 crossed-deser: kit build/.setup summer
 	signoff sim benches/crossed.toml deser --corner $(CROSSED) -j 1 --out build/crossed/deser

@@ -20,8 +20,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches.lane import BenchError, parse_figures, stage  # noqa: E402
 
-DECKS = ["frontend_tb.sp", "summer_tb.sp", "slicer_tb.sp", "clkbuf_tb.sp", "tap1_loop.sp",
-         "deser_tb.sp"]
+DECKS = ["frontend_tb.sp", "summer_tb.sp", "slicer_tb.sp", "slicer_aperture.sp", "clkbuf_tb.sp",
+         "tap1_loop.sp", "deser_tb.sp"]
 FAILURE = re.compile(r"\berror\b|\bfailed\b|no such vector|timestep too small|did not bracket", re.I)
 
 
