@@ -7,6 +7,7 @@ import shutil
 
 import pytest
 
+import stand_in
 from benches.lane import BenchError, ngspice
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
@@ -26,16 +27,7 @@ MID        = 0.6
 
 
 def run_deck(tmp_path, deck, cells, change=None):
-    text = (CASES / cells).read_text()
-    if change:
-        old, new = change
-        assert old in text
-        text = text.replace(old, new)
-    (tmp_path / "cells.spice").write_text(text)
-    shutil.copy(CASES / "header.spice", tmp_path / "header.spice")
-    shutil.copy(ROOT / "benches" / deck, tmp_path / deck)
-    figures, _ = ngspice(tmp_path, deck)
-    return figures
+    return stand_in.run_deck(tmp_path, CASES, deck, cells, [change] if change else [])
 
 
 # ---------------------------------------------------------------

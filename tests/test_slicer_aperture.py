@@ -6,6 +6,7 @@ import shutil
 
 import pytest
 
+import stand_in
 from benches.lane import BenchError, ngspice
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
@@ -14,15 +15,7 @@ DECK  = "slicer_aperture.sp"
 
 
 def run_deck(tmp_path, changes=()):
-    text = (CASES / "cells.spice").read_text()
-    for old, new in changes:
-        assert old in text
-        text = text.replace(old, new)
-    (tmp_path / "cells.spice").write_text(text)
-    shutil.copy(CASES / "header.spice", tmp_path / "header.spice")
-    shutil.copy(ROOT / "benches" / DECK, tmp_path / DECK)
-    figures, _ = ngspice(tmp_path, DECK)
-    return figures
+    return stand_in.run_deck(tmp_path, CASES, DECK, "cells.spice", changes)
 
 
 def test_delay_of_a_known_slicer(tmp_path):

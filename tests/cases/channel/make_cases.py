@@ -135,22 +135,26 @@ def cases(length):
     }
 
 
-def write_cases(folder):
+def write_texts(folder, texts):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name, text in cases(make_channel.solve_length()).items():
+    for name, text in texts.items():
         path = folder / name
         path.write_bytes(text.encode("ascii"))
         paths.append(path)
     return paths
 
 
-def main():
+def write_cases(folder):
+    return write_texts(folder, cases(make_channel.solve_length()))
+
+
+def main(write=write_cases):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(HERE))
     args = parser.parse_args()
-    for path in write_cases(args.out):
+    for path in write(args.out):
         print(f"{path.name} = {path.stat().st_size} bytes")
     return 0
 

@@ -10,7 +10,6 @@ lose 13.5 dB at 800 MHz. Every section has its own impedance, and every joint be
 sections, and each end, is a via-like L-C-L transition, so the file holds many small echoes.
 The conjugated copy is the same trace written for exp(+jwt), a file that the tools must refuse.
 """
-import argparse
 import pathlib
 import sys
 
@@ -132,24 +131,8 @@ def cases(length):
 
 
 def write_cases(folder):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for name, text in cases(solve_length()).items():
-        path = folder / name
-        path.write_bytes(text.encode("ascii"))
-        paths.append(path)
-    return paths
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default=str(HERE))
-    args = parser.parse_args()
-    for path in write_cases(args.out):
-        print(f"{path.name} = {path.stat().st_size} bytes")
-    return 0
+    return make_cases.write_texts(folder, cases(solve_length()))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(make_cases.main(write_cases))
