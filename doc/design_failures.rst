@@ -522,3 +522,23 @@ through the CAL words, the closed loop's thresholds in ADAPT and the BER, with t
 CAL (summer_cal_offset_mv of frontend_noise.sp) as the CAL input. A test trims thresholds of +3 and
 -3 mV through rx_logic in Icarus to within one LSB. The nominal slicers switch within 0.11 mV of
 zero, so only the trim of EE at ff moved, from 1 to 0 (blocks bench, commit 8edfda3).
+
+39. Edge slicer's sampling delay from an ideal clock
+====================================================
+
+The lane's edge-bit check first took the edge slicers' sampling delay from slicer_tb.sp, which
+bisects the arrival of an input step at which the slicer's first decision after the operating
+point flips, on an ideal 35 ps clock edge. It gave 28.6, 32.2 and 22.8 ps at tt, ss and ff, and at
+ss 6 of 102 judged edge bits disagreed with the summer output at that instant, all of them rising
+outputs that had crossed 29 to 45 ps earlier. The first decision after the operating point is
+about 45 ps late at ss, because the slicer's integrating nodes start fully precharged, which they
+never are in steady state, and at ss the flip moves with the input's slope (6.3, 16.1 and 24.4 ps
+at 0.7, 1.4 and 3 mV/ps). The slow CKQ edge from clkbuf (128 ps from 10 to 90 % at ss) was not the
+cause. benches/slicer_aperture.sp now drives an edge slicer from the whole clock buffer, as in the
+lane, lets it decide once before each probe and ramps its input at 0.7 mV/ps, the median slope of
+the lane's crossings at ss. It gives 22.7, 6.3 and 19.4 ps, and the lane's checks agree at every
+judged bit. Judged from the lane's own decisions, the ss edge slicers still flip about 20 ps earlier
+than that (a crossing about 14 ps before CKQ's 50 % point). No judged bit falls in that gap, so the
+check passes, but it would not see an error there. The lane's median transition fed in place of the
+ramp moved the flip 8 ps earlier, and the deck's input common mode sits 31 mV below the lane's at
+that instant, which accounts for about 5 ps more.
