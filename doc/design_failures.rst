@@ -330,7 +330,7 @@ waited, so the slicer bench has 20 minutes.
 ===================================================================
 
 A planted circuit fault reruns its row at every corner, and the blocks bench that prints the
-model's tap_converge_ui costs 9 to 13 CPU-minutes a corner, mostly in the slice's two step runs.
+model's tap_converge_ui cost 9 to 13 CPU-minutes a corner then, mostly in the slice's two step runs.
 With the flow bench and two such faults, `signoff run` would have summed about 240 CPU-minutes
 against 200. The row was also a poor catch. Moving only the model's inputs at tt (blocks bench of
 commit 9d8caa0, model rerun), tap1_at_edge scaled by 0.5, 0.3, 0.25 and 0.2 from its 85.7 % gave
@@ -358,9 +358,10 @@ before the step arrives, four clock periods averaged and repeated. The two recor
 most 1.9 mV and 0.2 mV rms (blocks bench at tt, commit 9d8caa0), yet the model then chose a data
 phase 39 ps earlier and codes of -6 and -34 instead of -40 and -21 at the same eye height. The
 model's choice among nearly equal phases moves with sub-millivolt changes of the step record, so
-the bench keeps its two runs, and the lane keeps the codes that it was signed off with. A coarser
-residual-offset ramp on the slicer bench (16 cycles instead of 24) saved about 15 % of that bench,
-but it read the worst of four tt samples 0.6 mV lower, so it was not kept either.
+the bench kept its two runs, and the lane the codes that it was signed off with (entry 36 takes the
+ripple from one run again, after a settled start). A coarser residual-offset ramp on the slicer
+bench (16 cycles instead of 24) saved about 15 % of that bench, but it read the worst of four tt
+samples 0.6 mV lower, so it was not kept either (entry 35 turns the ramp at the band's end instead).
 
 30. Logic timing and routing in the stock flow
 ==============================================

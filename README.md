@@ -38,7 +38,9 @@ build/layout/summer.gds (`make summer`), which is never committed. The channel i
 SPICE. The model is in model/, the lane's measurement code in measure/, the logic in rtl/ with its
 cocotb benches in verif/, and the benches in benches/. The lane and step decks (benches/lane_tb.sp,
 benches/step_tb.sp) are plain ngspice decks that include the stimulus, clock and code files that
-benches/lane.py writes into the run folder.
+benches/lane.py writes into the run folder. The step deck runs the slice with the deserialiser's own
+input stage (its clock inverters and retiming flops) in place of the whole deserialiser, which acts
+on the summer output only through those loads.
 
 ## 2. Results
 
@@ -205,11 +207,12 @@ requirements.txt. `signoff` is
 the project's sign-off. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF
 OPEN means that every failure is on the pending list.
 
-The main commands are given in the following table (each installs the Python packages first).
+The main commands are given in the following table (each installs the Python packages first, and
+each that simulates or draws checks first that PDK_ROOT holds the kit).
 
 | Command | What it does |
 |---|---|
-| `make lane` | main job: block decks, model, logic and the transistor lane at tt, printing every figure |
+| `make lane` | main job: checks the kit, draws the summer, then block decks, model, logic and the transistor lane at tt, printing every figure |
 | `make test` | the tests of the project's own scripts (pytest) |
 | `make logic` | the logic's self-checking bench around the model and its reset test |
 | `make summer` | draws the summer and tap-1 generator into build/layout/summer.gds |
@@ -223,12 +226,14 @@ that the bench wrote to build/lane-CORNER/spec/lane/CORNER/figures.txt, the tap 
 them, because `signoff sim` lists only part of them. `signoff sim` exits 1 when any row that it
 prints misses its limit, a pending row included, since only `signoff run` reads signoff/pending. A
 run that misses a pending row therefore ends with all its figures, a line naming the exit, and
-`make: *** [...] Error 1`. A lane run at one corner takes about 25 CPU-minutes. When PDK_ROOT does
-not hold the kit, the bench stops with the message that the IHP SG13G2 kit was not found under
-PDK_ROOT.
+`make: *** [...] Error 1`. A lane run at one corner takes about 9 CPU-minutes and 8 to 10 minutes
+on two threads. `make lane` draws the summer first, and before anything else benches/check_kit.py
+checks the kit, so that a PDK_ROOT without the IHP SG13G2 kit stops it with the plain message that
+the kit was not found under PDK_ROOT.
 
 Further targets are `make channel` (regenerates the Touchstone file and its SPICE fit and checks the
 fit; the channel tools also take a measured Touchstone file, Board trace channel, section 4), `make
+channel-long` (the channel tools on the project's long test trace of nine sections), `make
 run-plots SPEC_RUN=... RUN_NAME=...` (the bathtub, the training trace and the lane eyes of doc/img
 from a finished sign-off of signoff/lane.toml), `make blocks CORNER=ss`, `make deser CORNER=ss`, `make plots` (the channel loss and the summer
 layout, doc/img/summer_layout.png, drawn by layout/plot_layout.py from the script's GDS), and the
@@ -236,8 +241,9 @@ sweeps outside CI:
 `make summer-sweep` (every tap code), `make slicer-dnl` (every trim code), `make ctle-scan` (the
 CTLE's degeneration against the model's crossing spread) and `make crossed` and `make
 crossed-deser` (block decks at crossed corners). CI (.ci/run) installs what it uses, regenerates
-the channel, draws the summer, runs `make test` and then `signoff run` on each configuration side by
-side, and prints signoff/pending, its own wall time and the summed CPU time of the sign-off.
+the channel, draws the summer, runs `signoff run` on each configuration side by side with `make
+test`, and prints signoff/pending, the CPU of each command bench, the summed CPU of the sign-off and
+of the tests, and its own wall time.
 
 ## 4. Documents
 
