@@ -199,13 +199,13 @@ with any standard is claimed.
 6. Results
 ==========
 
-The figures of this section come from one whole CI run on a fresh clone of commit 55f32cb, in which
-``signoff run`` summed 183.5 CPU-minutes. Every lane, block and model figure of that run equals the one
-of the earlier CI run of commit 67e1b49, because no circuit, bench deck of the lane or model input
-changed between them. In that run the summer and tap-1
-generator are simulated from their extracted layout (capacitance only) and every other block from
-its schematic with estimated wire loads. The tap and trim codes are those that the SystemVerilog
-logic found on the model at each corner.
+The slice carries PRBS7 through pads and the 14 dB channel without an error at tt, ss and ff on
+transistors, with an eye at the summer output at least 329 mV high and 0.84 UI wide and a crossing
+spread of 0.076 to 0.181 UI after adaptation. Every row of the specification is met except
+tap1_at_edge at tt and ss (Section 14). The summer and tap-1 generator are simulated from their
+extracted layout (capacitance only) and every other block from its schematic with estimated wire
+loads. The tap and trim codes are those that the SystemVerilog logic found on the model at each
+corner. The figures of this section come from one whole CI run on a fresh clone of commit ec496ad.
 
 6.1 Rows of the specification
 -----------------------------
@@ -220,56 +220,57 @@ and flow the logic's OpenROAD flow. A corner at which the row is not run is mark
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 | Row (unit)                 | Limit       | tt       | ss       | ff       | Source       | Run      |
 +============================+=============+==========+==========+==========+==============+==========+
-| prbs_tt, prbs_every_corner | 0           | 0        | 0        | 0        | lane         | 55f32cb  |
+| prbs_tt, prbs_every_corner | 0           | 0        | 0        | 0        | lane         | ec496ad  |
 | (errors)                   |             |          |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| prbs_bits (bits)           | >= 127      | 144      | 138      | 143      | lane         | 55f32cb  |
+| prbs_bits (bits)           | >= 127      | 136      | 130      | 135      | lane         | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| eye_height (mV)            | >= 60       | 358      | 329      | 405      | lane         | 55f32cb  |
+| eye_height (mV)            | >= 60       | 356      | 329      | 405      | lane         | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| eye_width (UI)             | >= 0.45     | 0.95     | 0.84     | 0.94     | lane         | 55f32cb  |
+| eye_width (UI)             | >= 0.45     | 0.95     | 0.84     | 0.94     | lane         | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| eye_width_stretch (UI)     | >= 0.55     | 0.95     | 0.84     | 0.94     | lane         | 55f32cb  |
+| eye_width_stretch (UI)     | >= 0.55     | 0.95     | 0.84     | 0.94     | lane         | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| edge_jitter (UI pk-pk)     | <= 0.2      | 0.073    | 0.181    | 0.094    | lane         | 55f32cb  |
+| edge_jitter (UI pk-pk)     | <= 0.2      | 0.076    | 0.181    | 0.095    | lane         | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| energy (pJ/bit)            | <= 10 at tt | 7.2      | 5.9      | 8.9      | lane         | 55f32cb  |
+| energy (pJ/bit)            | <= 10 at tt | 7.2      | 5.9      | 8.9      | lane         | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| model_agreement (%)        | <= 20       | 4.2      | 6.4      | 4.3      | model, lane  | 55f32cb  |
+| model_agreement (%)        | <= 20       | 4.4      | 6.0      | 4.2      | model, lane  | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap1_loop (ps)             | <= 625      | 332      | 419      | 294      | blocks       | 55f32cb  |
+| tap1_loop (ps)             | <= 625      | 332      | 419      | 294      | blocks       | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap1_at_edge (%)           | >= 90       | 85.7     | 50.9     | 91.5     | blocks       | 55f32cb  |
+| tap1_at_edge (%)           | >= 90       | 85.7     | 50.9     | 91.5     | blocks       | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| slicer_offset (mV)         | <= 10       | 4.31     | 4.87     | 5.78     | slicer       | 55f32cb  |
+| slicer_offset (mV)         | <= 10       | 3.37     | 3.51     | 4.74     | slicer       | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap_convergence (UI)       | <= 65,536   | 4,624    | 24,160   | 2,656    | logic, model | 55f32cb  |
+| tap_convergence (UI)       | <= 65,536   | 5,008    | 25,424   | 2,672    | logic, model | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| model_ber (log10)          | <= -12      | -4,814   | -3,042   | -6,382   | model        | 55f32cb  |
+| model_ber (log10)          | <= -12      | -5,417   | -3,530   | -7,744   | model        | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap1_settle (ps)           | <= 250      | 210.7    | 216.9    | 186.6    | summer       | 55f32cb  |
+| tap1_settle (ps)           | <= 250      | 214.9    | 222.9    | 189.8    | summer       | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| logic_bench (failures)     | 0           | 0        | n/a      | n/a      | RTL          | 55f32cb  |
+| logic_bench (failures)     | 0           | 0        | n/a      | n/a      | RTL          | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| logic_cases (cases run)    | >= 6        | 8        | n/a      | n/a      | RTL          | 55f32cb  |
+| logic_cases (cases run)    | >= 6        | 8        | n/a      | n/a      | RTL          | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| logic_reset (unknown bits) | 0           | 0        | n/a      | n/a      | RTL          | 55f32cb  |
+| logic_reset (unknown bits) | 0           | 0        | n/a      | n/a      | RTL          | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| flow_routed (violations)   | 0           | 0        | n/a      | n/a      | flow         | 55f32cb  |
+| flow_routed (violations)   | 0           | 0        | n/a      | n/a      | flow         | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| flow_derate (%)            | >= 5        | 5        | n/a      | n/a      | flow         | 55f32cb  |
+| flow_derate (%)            | >= 5        | 5        | n/a      | n/a      | flow         | ec496ad  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| setup_slow, hold_slow (ns) | >= 0        | 0.967,   | n/a      | n/a      | flow         | 55f32cb  |
+| setup_slow, hold_slow (ns) | >= 0        | 0.967,   | n/a      | n/a      | flow         | ec496ad  |
 |                            |             | 0.287    |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| setup_fast, hold_fast (ns) | >= 0        | 2.167,   | n/a      | n/a      | flow         | 55f32cb  |
+| setup_fast, hold_fast (ns) | >= 0        | 2.167,   | n/a      | n/a      | flow         | ec496ad  |
 |                            |             | 0.122    |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 
 The stretch rows eye_width_stretch and model_ber are printed and gate nothing. The energy row binds
 at tt only, and the ss and ff figures are printed without a limit. The flow's six rows run once and
 time the slow and fast Liberty corners themselves. They require no detailed-route violation, a
-derate of at least 5 %, and no negative setup or hold slack at either corner.
+derate of at least 5 %, and no negative setup or hold slack at either corner. tap1_settle times
+each tap-1 step from the zero crossing of the latch's differential output.
 
 The row tap1_at_edge is not met at tt and ss and stands open (Section 14). The model takes the
 measured settled share of the tap-1 step at the edge instant, so the codes that the lane runs allow
@@ -289,27 +290,34 @@ following table.
 +----------------------------------------------------+---------------+---------------+---------------+
 | Figure                                             | tt            | ss            | ff            |
 +====================================================+===============+===============+===============+
-| tap codes TAP1 / TAP2 (none saturated)             | -40 / -21     | -37 / -8      | -18 / -15     |
+| tap codes TAP1 / TAP2 (none saturated)             | -40 / -22     | -37 / -8      | -18 / -15     |
 +----------------------------------------------------+---------------+---------------+---------------+
-| trim codes DE / DO / EE / EO                       | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 0 |
+| trim codes DE / DO / EE / EO                       | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 1 | 0 / 0 / 0 / 0 |
 +----------------------------------------------------+---------------+---------------+---------------+
-| model crossing spread, PRBS7 / all histories (UI)  | 0.033 / 0.070 | 0.052 / 0.085 | 0.031 / 0.073 |
+| model crossing spread, PRBS7 / all histories (UI)  | 0.035 / 0.072 | 0.053 / 0.087 | 0.031 / 0.075 |
 +----------------------------------------------------+---------------+---------------+---------------+
-| model eye height over PRBS7, noise-free (mV)       | 373           | 308           | 422           |
+| model eye height over PRBS7, noise-free (mV)       | 371           | 309           | 422           |
 +----------------------------------------------------+---------------+---------------+---------------+
 | lane mean crossing from the edge clock (UI)        | +0.009        | -0.008        | -0.007        |
 +----------------------------------------------------+---------------+---------------+---------------+
+| lane bits sent / compared                          | 153 / 136     | 151 / 130     | 154 / 135     |
++----------------------------------------------------+---------------+---------------+---------------+
 | lane deserialiser latency (UI)                     | 10.3          | 10.9          | 10.0          |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane edge bits checked / disagreeing               | 92 / 10       | 97 / 0        | 88 / 2        |
+| edge slicer's sampling delay after its clock (ps)  | 22.7          | 6.3           | 19.4          |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane deck CPU seconds a bit                        | 4.2           | 4.1           | 5.2           |
+| lane edge bits checked / disagreeing               | 106 / 0       | 92 / 0        | 128 / 0       |
++----------------------------------------------------+---------------+---------------+---------------+
+| lane deck CPU seconds a bit                        | 3.4           | 3.1           | 3.9           |
 +----------------------------------------------------+---------------+---------------+---------------+
 
-The edge-bit check compares each edge sample with the sign of the summer output at the nominal edge
-instant wherever that output lies 20 mV or more from threshold. The disagreements at tt and ff sit
-on transitions whose crossing falls within the edge slicer's own sampling delay of that instant, and
-no row judges the check.
+The edge-bit check compares each edge sample with the sign of the summer output where the edge
+slicer samples it, at the slicer's own CKQ or CKQB edge in the run plus its sampling delay, wherever
+that output lies 20 mV or more from threshold. Every judged edge bit agrees at the three corners.
+The sampling delay comes from benches/slicer_aperture.sp, an edge slicer clocked by the whole clock
+buffer after a decision of its own, its input ramped at 0.7 mV/ps. At ss the lane's own decisions
+put the flip about 20 ps earlier than that delay, and no judged bit falls in the gap (Section 14).
+No row judges the check.
 
 6.3 Block figures
 -----------------
@@ -344,12 +352,32 @@ same run (summer extracted, other blocks schematic).
 +----------------------------------------------------+---------------+---------------+---------------+
 | slicer trim range / LSB at 0.80 V (mV)             | +-98 / 1.56   | +-62 / 0.98   | +-143 / 2.28  |
 +----------------------------------------------------+---------------+---------------+---------------+
+| slicer noise / front-end noise at the slicers (mV) | 0.49 / 0.93   | 0.58 / 0.91   | 0.46 / 0.89   |
++----------------------------------------------------+---------------+---------------+---------------+
+| CKI random jitter from the clock buffer (ps rms)   | 0.15          | 0.26          | 0.09          |
++----------------------------------------------------+---------------+---------------+---------------+
+
+The trim LSB at 0.80 V varies 2.32 times from ss to ff. At the summer's own common mode, where the
+slicers sit in the lane, it varies 1.97 times (0.735 mV at ss and 1.447 mV at ff, slicer decks of
+Design failures, section 11).
+
+6.4 Simulation cost
+-------------------
+
+The same run took 18.0 minutes on 8 cores, with 106.3 CPU-minutes summed over ``signoff run`` of
+both configurations and 1.2 CPU-minutes of tests, against the CI budget of 30 minutes, 150
+CPU-minutes and 5 CPU-minutes. The lane deck cost 3.1 to 3.9 CPU-s a bit, set by device evaluation
+at about 220 Newton iterations a bit, the step response one run of 83 to 111 CPU-s on the
+deserialiser's input stage, and a slicer mismatch sample 34 to 39 CPU-s. The CI run of commit
+d7611a8 an hour before, whose rows and codes are the same, took 11.6 minutes and 77.7 CPU-minutes,
+with 2.3 to 2.9 CPU-s a lane bit and 22 to 23 CPU-s a slicer sample, so the machine's speed varied
+by about 1.4 times between the two runs. The README gives the CPU of each bench.
 
 7. Energy per bit by block
 ==========================
 
 The energy at tt is split by block in the following table. Each block figure is the supply current
-or power that the block's deck measures at tt in the blocks bench of the CI run of commit 55f32cb
+or power that the block's deck measures at tt in the blocks bench of the CI run of commit ec496ad
 (summer extracted, other blocks schematic), converted at 1.2 V and 1.6 Gb/s. Each
 deck runs its block with the loads and in the quiescent or clocked state of that deck, so the sum is
 an estimate. What has no block figure is given as the difference to the lane's total.
@@ -373,7 +401,7 @@ an estimate. What has no block figure is given as the difference to the lane's t
 +----------------------------+----------------------------------------------------+--------+---------+
 | sum of the block figures   |                                                    | 10.93  | 6.83    |
 +----------------------------+----------------------------------------------------+--------+---------+
-| lane total                 | energy_pj_per_bit, lane, CI run of 55f32cb         | 11.53  | 7.21    |
+| lane total                 | energy_pj_per_bit, lane, CI run of ec496ad         | 11.53  | 7.21    |
 +----------------------------+----------------------------------------------------+--------+---------+
 | rest, as the difference    | deserialiser, four slice buffers, reference and    | 0.60   | 0.38    |
 |                            | replica branches of the bias, switching that the   |        |         |
@@ -500,8 +528,8 @@ The change was made for the following reasons.
   TAP2_OVR, so a lane can be run at any code, and the host can hold or retrain the taps.
 * The logic is bit-true with the model's adaptation, so the model trains the real RTL in Icarus at
   each corner and the transistor lane runs the codes that it finds. An analog loop would have to be
-  trained on transistors, and at the lane's 4.6 to 5.8 CPU seconds a bit the 131,072 UI of ADAPT
-  would take 7 to 9 CPU-days.
+  trained on transistors, and at the lane's 2.3 to 2.9 CPU seconds a bit the 131,072 UI of ADAPT
+  would take 3.5 to 4.4 CPU-days.
 * The step of a charge-pump loop follows the pump current, the capacitor and the tail's
   transconductance over the corners. Here one step is one LSB per DEAD_ZONE net votes, and the
   replica bias keeps the tap-1 LSB within 11 % of its typical value (Section 6.3), so the dead zone
@@ -518,7 +546,7 @@ The change costs the following.
   so the dead zone is 32, and adaptation takes thousands of UI rather than the tens of the published
   loop.
 * The logic takes 6,363 standard cells with 530 flops, 89,232 um2 of cells placed at 40 %
-  utilisation (the flow bench of the CI run of commit 55f32cb). Its power was not computed.
+  utilisation (the flow bench of the CI run of commit ec496ad). Its power was not computed.
 
 10. What the technique costs and buys
 =====================================
@@ -532,8 +560,8 @@ sat 20 % and 27 % above zero-forcing h1 and h2 and left about 11 % less worst-ca
 On the pulses of the signed-off slice the gap is wider. The CTLE's zero at 122 MHz leaves a long
 tail, and the edge rule puts tap-1 at about twice h1 at tt and ss. The worst-case eye height, over
 every pattern, is 21 % lower at tt, 27 % lower at ss and 7 % lower at ff than with zero-forcing
-taps. In exchange the crossing spread over PRBS7 is 38 % smaller at tt and at ff and about the same
-at ss (1 % smaller), and over every history it is about 20 % smaller at tt and ff and 3 % larger at
+taps. In exchange the crossing spread over PRBS7 is 35 % smaller at tt and 34 % at ff and about the
+same at ss (1 % smaller), and over every history it is about 20 % smaller at tt and ff and 3 % larger at
 ss. The rule
 needs no error slicer with a reference level, because the edge samples carry the error, and its
 crossings are centred on the edge clock for a clock recovery that works from the same samples. It
@@ -541,30 +569,30 @@ depends on a tap-1 step settled at the edge sample (tap1_at_edge) and on the edg
 which the EE and EO trims remove.
 
 The model's figures for both sets of taps at each corner are given in the following table, from the
-blocks bench of the CI run of commit 55f32cb. The zero-forcing codes are the nearest codes to h1 and
+blocks bench of the CI run of commit ec496ad. The zero-forcing codes are the nearest codes to h1 and
 h2, and none saturates.
 
 +----------------------------------------------------+-------------+-------------+-------------+
 | Figure (model)                                     | tt          | ss          | ff          |
 +====================================================+=============+=============+=============+
-| tap-1, edge rule / zero forcing (mV)               | 82.5 / 42.2 | 69.1 / 34.3 | 41.3 / 33.5 |
+| tap-1, edge rule / zero forcing (mV)               | 82.5 / 42.1 | 69.1 / 34.3 | 41.3 / 33.4 |
 +----------------------------------------------------+-------------+-------------+-------------+
-| tap-2, edge rule / zero forcing (mV)               | 21.2 / 17.3 | 7.3 / 24.2  | 16.9 / 8.4  |
+| tap-2, edge rule / zero forcing (mV)               | 22.2 / 17.3 | 7.3 / 24.2  | 16.9 / 8.5  |
 +----------------------------------------------------+-------------+-------------+-------------+
-| edge rule's taps against zero forcing (%)          | 196 / 123   | 201 / 30    | 123 / 201   |
+| edge rule's taps against zero forcing (%)          | 196 / 129   | 202 / 30    | 124 / 199   |
 +----------------------------------------------------+-------------+-------------+-------------+
-| codes, edge rule / zero forcing                    | -40, -21 /  | -37, -8 /   | -18, -15 /  |
-|                                                    | -20, -17    | -18, -26    | -15, -7     |
+| codes, edge rule / zero forcing                    | -40, -22 /  | -37, -8 /   | -18, -15 /  |
+|                                                    | -20, -17    | -18, -26    | -15, -8     |
 +----------------------------------------------------+-------------+-------------+-------------+
-| worst-case eye height, edge rule (mV)              | 332         | 277         | 379         |
+| worst-case eye height, edge rule (mV)              | 330         | 275         | 378         |
 +----------------------------------------------------+-------------+-------------+-------------+
-| worst-case eye height, zero forcing (mV)           | 419         | 378         | 409         |
+| worst-case eye height, zero forcing (mV)           | 419         | 377         | 408         |
 +----------------------------------------------------+-------------+-------------+-------------+
-| crossing spread over PRBS7, edge rule / zero       | 0.033 /     | 0.052 /     | 0.031 /     |
-| forcing (UI)                                       | 0.054       | 0.053       | 0.050       |
+| crossing spread over PRBS7, edge rule / zero       | 0.035 /     | 0.053 /     | 0.031 /     |
+| forcing (UI)                                       | 0.054       | 0.053       | 0.047       |
 +----------------------------------------------------+-------------+-------------+-------------+
-| crossing spread over every history, edge rule /    | 0.070 /     | 0.085 /     | 0.073 /     |
-| zero forcing (UI)                                  | 0.088       | 0.083       | 0.092       |
+| crossing spread over every history, edge rule /    | 0.072 /     | 0.087 /     | 0.075 /     |
+| zero forcing (UI)                                  | 0.090       | 0.084       | 0.092       |
 +----------------------------------------------------+-------------+-------------+-------------+
 
 The taps' weights are negative codes times the LSB. Both spreads use tap-1 at its settled share at
@@ -576,30 +604,52 @@ second post-cursor into tap-1, which is why its codes there differ most from zer
 
 The model estimates the BER from a statistical eye at the adapted codes and the chosen phase. Every
 residual cursor is taken as an independent, equiprobable symbol, and the eye is convolved with
-Gaussian noise and Gaussian random jitter. The residual offset after trim is included. The slicer
-noise comes from the slicer deck's .noise run, weighted by its integration window, while the
-front-end noise and the random jitter are assumed. The noise and jitter that the estimate uses are
-given in the following table, and the estimate itself is the row model_ber of Section 6.1.
+Gaussian noise and Gaussian random jitter. Each data slicer switches at its own trimmed threshold,
+slicer_offset_mv less its trim code times the trim LSB, against the summer output with its offset,
+and the estimate is the mean of the DE and DO error rates. The noise is the sum in power of the
+slicer's input noise and the front end's output noise, and the jitter is that of CKI. All three are
+simulated at each corner, and a signed-off bench stops when one is missing.
 
-+----------------------------+--------+----------+----------+--------------------+--------------------------+
-| Figure                     | tt     | ss       | ff       | Source             | Run                      |
-+============================+========+==========+==========+====================+==========================+
-| slicer input noise sigma   | 0.494  | 0.584    | 0.464    | slicer deck        | blocks, 55f32cb          |
-| (mV)                       |        |          |          | .noise, schematic  |                          |
-+----------------------------+--------+----------+----------+--------------------+--------------------------+
-| front-end noise (mV rms)   | 1.0    | 1.0      | 1.0      | assumed            | n/a                      |
-+----------------------------+--------+----------+----------+--------------------+--------------------------+
-| total noise sigma (mV)     | 1.116  | 1.158    | 1.102    | model              | blocks, 55f32cb          |
-+----------------------------+--------+----------+----------+--------------------+--------------------------+
-| random jitter (ps rms)     | 1.0    | 1.0      | 1.0      | assumed            | n/a                      |
-+----------------------------+--------+----------+----------+--------------------+--------------------------+
+The front-end noise comes from benches/frontend_noise.sp, a .noise run of the front end as the
+slice has it. The channel stands there as 50 ohm a side at the corner temperature, followed by the
+pads, the termination, the CTLE, the summer and tap-2 at code 0, the four slicers in reset and the
+wire loads. The differential noise at the summer output is weighted by sinc^2(pi f t_int), where
+t_int is the integration time of the DE slicer on the summer, measured in the same deck as the
+slicer deck measures it, and integrated from 1 MHz to 500 GHz. The random jitter comes from
+benches/clkbuf_jitter.sp. Each inverter of the CKI path gathers noise charge on its output between
+its input's crossing and its own, and that charge divided by the drive current at the crossing moves
+the edge. The drive and the noise current come from an operating point and a .noise run with every
+node of the path held at its value at that crossing, and the six stages add in power from 1 MHz to
+1 THz. The noise and jitter that the estimate uses are given in the following table, and the
+estimate itself is the row model_ber of Section 6.1.
 
-The estimate says only how far the noise-free eye lies above that noise. It leaves out kickback,
-supply and substrate noise, crosstalk, the deterministic jitter of the clocks and mismatch beyond
-the trimmed offset. The devices of ngspice are silent in transient, so the lane's eye contains no
-noise, and a lane run compares about 140 bits. Zero errors in 140 bits bound the error rate only at
-about 2 % (95 % confidence), so the lane proves no low error rate. The BER figure is an estimate
-from the model.
++----------------------------+--------+----------+----------+------------------------+-----------------+
+| Figure                     | tt     | ss       | ff       | Source                 | Run             |
++============================+========+==========+==========+========================+=================+
+| slicer input noise sigma   | 0.494  | 0.584    | 0.464    | slicer deck .noise,    | blocks, ec496ad |
+| (mV)                       |        |          |          | schematic              |                 |
++----------------------------+--------+----------+----------+------------------------+-----------------+
+| front-end noise at the     | 0.926  | 0.905    | 0.890    | frontend_noise.sp,     | blocks, ec496ad |
+| slicers (mV rms)           |        |          |          | summer extracted       |                 |
++----------------------------+--------+----------+----------+------------------------+-----------------+
+| total noise sigma (mV)     | 1.050  | 1.077    | 1.004    | model                  | blocks, ec496ad |
++----------------------------+--------+----------+----------+------------------------+-----------------+
+| CKI random jitter (ps rms) | 0.149  | 0.256    | 0.089    | clkbuf_jitter.sp,      | blocks, ec496ad |
+|                            |        |          |          | schematic              |                 |
++----------------------------+--------+----------+----------+------------------------+-----------------+
+
+
+The estimate tells how far the eye lies above the noise of the slice's own devices and of a matched
+line, and nothing more. It leaves out supply and substrate noise, crosstalk, the jitter of the
+host's clock, and the transmitter's noise beyond that of a 50 ohm source. It also leaves out
+deterministic jitter beyond the pulse's ISI (duty cycle, quadrature error and the lane's slower
+tap-1 settling) and mismatch beyond the trim (the slicer bench leaves up to 4.7 mV after trim). The
+slicer's hysteresis and kickback, and flicker noise below 1 MHz, are left out too. The front-end
+noise is taken with both taps at code 0, and the tap DACs at the adapted codes add 1.6 % at tt (a
+run outside the benches). The devices of ngspice are silent in transient, so the lane's eye
+contains no noise, and a lane run compares about 135 bits. Zero errors in 135 bits bound the error
+rate only at about 2 % (95 % confidence), so the lane proves no low error rate. The BER figure is an
+estimate from the model.
 
 12. Layout of the summer and tap-1 generator
 ============================================
@@ -613,7 +663,7 @@ Metal4 columns mirrored about the cell's axis and one track level in each channe
 divider and its 0.9 pF MIM capacitor are drawn in the cell, the capacitor over the code logic. The
 GDS is drawn by ``make summer`` and is not committed.
 
-The figures of the drawn cell are given in the following table, from the CI run of 55f32cb (DRC with
+The figures of the drawn cell are given in the following table, from the CI run of ec496ad (DRC with
 the PDK's KLayout deck, LVS against the schematic, extraction of capacitance only). Its tap-1
 settling is the row tap1_settle of Section 6.1.
 
@@ -652,31 +702,31 @@ stays open (Section 14).
    :width: 70 %
 
    Loss of one line of the channel model and of its SPICE fit (ngspice .ac), drawn by
-   channel/plot_loss.py from the channel files as committed in 3c8df18.
+   channel/plot_loss.py from the channel files as committed in c40f093.
 
 .. figure:: img/tap_training.png
    :width: 70 %
 
    Tap codes while the logic adapts in Icarus on the tt model, dead zone 32 (model). Blocks bench at
-   tt of the CI run of commit 55f32cb, drawn by model/plot_training.py (make run-plots).
+   tt of the CI run of commit ec496ad, drawn by model/plot_training.py (make run-plots).
 
 .. figure:: img/eye_ss.png
    :width: 70 %
 
    Eye at the summer output of the transistor lane at ss, summer extracted, other blocks schematic.
-   Lane bench at ss of the CI run of commit 55f32cb, drawn by benches/plot_eye.py (make run-plots).
+   Lane bench at ss of the CI run of commit ec496ad, drawn by benches/plot_eye.py (make run-plots).
 
 .. figure:: img/eye_ff.png
    :width: 70 %
 
    Eye at the summer output of the transistor lane at ff, summer extracted, other blocks schematic.
-   Lane bench at ff of the CI run of commit 55f32cb, drawn by benches/plot_eye.py (make run-plots).
+   Lane bench at ff of the CI run of commit ec496ad, drawn by benches/plot_eye.py (make run-plots).
 
 .. figure:: img/bathtub.png
    :width: 70 %
 
    Bathtub and margin scan of the model at the adapted codes, with the noise and jitter of Section 11
-   (model). Blocks bench at tt of the CI run of commit 55f32cb, drawn by model/plot_margin.py
+   (model). Blocks bench at tt of the CI run of commit ec496ad, drawn by model/plot_margin.py
    (make run-plots). Values below 1e-40 are drawn at 1e-40.
 
 14. Open items and what was not run
@@ -694,9 +744,16 @@ printed by the sign-off.
 |                      |                                  | against its 170 ps share. Eight attempts are   |
 |                      |                                  | recorded.                                      |
 +----------------------+----------------------------------+------------------------------------------------+
-| slicer_trim          | trim LSB 1.447 mV at ff at the   | The trim's effect varies 2.2 times from ss to  |
-|                      | summer's common mode, against    | ff, and the trim copies raise the slicer's     |
-|                      | 1.5 mV                           | hysteresis at ss from 2.0 to 3.8 mV.           |
+| slicer_trim          | trim LSB 1.447 mV at ff at the   | The trim's effect varies 1.97 times from ss to |
+|                      | summer's common mode, against    | ff at the summer's common mode, and the trim   |
+|                      | 1.5 mV                           | copies raise the slicer's hysteresis at ss     |
+|                      |                                  | from 2.0 to 3.8 mV.                            |
++----------------------+----------------------------------+------------------------------------------------+
+| slicer_search_rule   | the bench's code equals a        | Next to the switching band the trim settles    |
+|                      | settled search in 47 of 60       | over about ten cycles and the decisions can    |
+|                      | samples, the others one code     | repeat with a period of three, so two          |
+|                      | away (one two codes)             | decisions a step do not always decide what     |
+|                      |                                  | offset_cal's 256 decide.                       |
 +----------------------+----------------------------------+------------------------------------------------+
 | ckie_window          | 44 to 93 ps after CKI over tt,   | outside the 60 to 80 ps of the clock plan,     |
 |                      | ss and ff                        | kept after the slicer aperture and before the  |
@@ -717,7 +774,7 @@ printed by the sign-off.
 
 A release run of the sign-off (``signoff run --release``, fresh clone of commit dbd8a10) passes the
 summer's configuration and fails the lane's, on tap1_at_edge and on the flow bench, which in that
-run had one thread and passed its time-out.
+run had one thread and passed its time-out. The flow now runs on two threads.
 
 The following were not run, or not run in CI.
 
@@ -726,11 +783,15 @@ The following were not run, or not run in CI.
 * The deserialiser bench in CI. It runs outside CI (``make deser``, 10 to 16 minutes a corner) and
   gave no data or edge error over 16 words at tt, ss and ff on the first lane's blocks and at three
   of the four crossed corners.
-* A measurement of the edge slicers' kickback and sampling delay apart from the channel's tail
-  beyond tap-2. The lane's crossings show them together.
+* The share of the edge slicers' kickback in the lane's crossing spread, apart from the channel's
+  tail beyond tap-2. Kickback is measured on the slicer deck alone.
+* The edge slicers' sampling instant at ss inside the lane. slicer_aperture.sp gives 6.3 ps after
+  CKQ, while the lane's own decisions put the flip about 20 ps earlier. No judged edge bit falls in
+  that gap, so the edge-bit check passes, but it would not see an error there (Design failures,
+  section 39).
 * The logic's power, and the flow's own LVS, which fails as installed.
 * The fault of the model's convergence row. Both circuit faults are caught by tap1_settle, because a
-  fault reruns its row at every corner and the blocks bench would have cost about 40 CPU-minutes
+  fault reruns its row at every corner and the blocks bench would have cost about 10 CPU-minutes
   more. The first of them moved the model's tap_converge_ui from 4,624 to 10,192 UI at tt in a run
   outside CI.
 * Mismatch in the lane. Only the slicer bench runs mismatch samples.

@@ -160,7 +160,7 @@ covers each. L1 to L3, L6 and R1 are serious or worse.
      - serious
      - CKID follows the DE latch output for a 30 mV decision, at most 10 ps after it.
      - blocks prints CKID minus the latch output at each corner
-     - run, CKID 3 to 7 ps after the latch
+     - run, CKID 1.1 to 5.2 ps after the latch
    * - L4
      - tap2's code logic ran from a divider on the summer outputs, which a code change disturbed for
        about 9 ns.
@@ -184,7 +184,7 @@ covers each. L1 to L3, L6 and R1 are serious or worse.
        delay, and a real offset comes from a DC run.
      - the model prints its offset and phase at each corner; the lane prints its mean crossing phase
        beside its spread
-     - run, mean crossing within 0.011 UI
+     - run, mean crossing within 0.009 UI
    * - R1
      - With CKID after the latch output the tap-1 step cannot start before the latch, and at ss the
        latch alone took 205 ps, so 205 ps plus 100 ps to 90% passed the edge sample at 312.5 ps.

@@ -44,42 +44,38 @@ on the summer output only through those loads.
 
 ## 2. Results
 
-The figures below come from a whole `.ci/run` on a fresh clone of commit 55f32cb with an empty
-HOME. The summer and tap-1 generator are simulated from their extracted layout (capacitance only),
-every other block from its schematic with wire loads. Every lane, block and model figure of that run
-equals the one of the CI run of commit 67e1b49 before it. That run summed 183.5 CPU-minutes in
-`signoff run` and took 32.1 minutes on 8 cores, because signoff starts its runs in the order of the
-locked rows and the flow started last, after the sixty slicer samples, and ran alone on two threads.
-The flow now takes every core (Design failures, section 32). The CI run of commit ba81d1a, with the
-same figures, took 43.9 minutes and 251.9 CPU-minutes on a slower day for the machine, over the CI
-budget, and signoff/pending keeps that open as ci_time. `signoff run --release` was tried on a
-fresh clone of commit dbd8a10. It passes signoff/summer.toml and fails signoff/lane.toml, on
-tap1_at_edge, which no release may leave open, and on the flow bench, which in that run had one
-thread and passed its time-out. signoff/pending lists both. The tap and trim codes come from the SystemVerilog logic
-(rtl/), which calibrates the slicers and adapts the taps in Icarus on the model at each corner;
-the Python rule only scans the phase. The specification's limits are in signoff/lane.limits.toml
-and signoff/summer.limits.toml, and rows not met are listed in signoff/pending.
+The slice carries PRBS7 through pads and the 14 dB channel without an error at tt, ss and ff on
+transistors, with the summer and tap-1 generator simulated from their extracted layout (capacitance
+only) and every other block from its schematic with wire loads. The eye at the summer output is at
+least 329 mV high and 0.84 UI wide, and the edge rule leaves 0.076 to 0.181 UI of crossing spread,
+against 0.2 UI. The tap and trim codes come from the SystemVerilog logic (rtl/), which calibrates the
+slicers and adapts the taps in Icarus on the model at each corner; the Python rule only scans the
+phase. Only tap1_at_edge is not met, at tt and ss, and stands open in signoff/pending with every
+other item not done.
 
-The lane sends PRBS7 through pads and channel. Eye and crossings are measured after a settling
-preamble, the UI after which the slice's pulse response stays under 1 % of its main cursor (6 UI
-at tt, 4 at ss, 7 at ff), and the bits are compared from a start set by the channel's delay and the
-deserialiser latency measured in the run. The binding rows are given in the following table.
+The figures of this section come from a whole `.ci/run` on a fresh clone of commit ec496ad with an
+empty HOME, on this project's 8-core machine. The lane sends PRBS7 through pads and channel. Eye and
+crossings are measured after a settling preamble, the UI after which the slice's pulse response
+stays under 1 % of its main cursor (6 UI at tt, 4 at ss, 7 at ff), and the bits are compared from a
+start set by the channel's delay and the deserialiser latency measured in the run. The binding rows
+are given in the following table. The limits are the specification's, in signoff/lane.limits.toml
+and signoff/summer.limits.toml.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | prbs_errors (bits) | 0 | 0 | 0 | 0 | lane, extracted summer |
-| prbs_bits (bits) | >= 127 | 144 | 138 | 143 | lane, extracted summer |
-| eye_height_mv | >= 60 | 358 | 329 | 405 | lane, extracted summer |
+| prbs_bits (bits) | >= 127 | 136 | 130 | 135 | lane, extracted summer |
+| eye_height_mv | >= 60 | 356 | 329 | 405 | lane, extracted summer |
 | eye_width_ui | >= 0.45 (stretch 0.55) | 0.95 | 0.84 | 0.94 | lane, extracted summer |
-| edge_jitter_ui | <= 0.2 | 0.073 | 0.181 | 0.094 | lane, extracted summer |
+| edge_jitter_ui | <= 0.2 | 0.076 | 0.181 | 0.095 | lane, extracted summer |
 | energy_pj_per_bit | <= 10 at tt | 7.2 | 5.9 | 8.9 | lane, extracted summer |
-| model_eye_error_pct | <= 20 | 4.2 | 6.4 | 4.3 | model against lane |
-| offset_after_trim_mv, worst of 20 samples | <= 10 | 4.31 | 4.87 | 5.78 | slicer bench, extracted summer |
+| model_eye_error_pct | <= 20 | 4.4 | 6.0 | 4.2 | model against lane |
+| offset_after_trim_mv, worst of 20 samples | <= 10 | 3.37 | 3.51 | 4.74 | slicer bench, extracted summer |
 | tap1_loop_ps | <= 625 | 332 | 419 | 294 | blocks, extracted summer |
 | tap1_at_edge_pct | >= 90 | 85.7 | 50.9 | 91.5 | blocks, extracted summer (not met) |
-| tap_converge_ui | <= 65,536 | 4,624 | 24,160 | 2,656 | logic on the model |
-| model_log10_ber (stretch) | <= -12 | -4,814 | -3,042 | -6,382 | model estimate |
-| tap1_settle_ps (summer alone) | <= 250 | 210.7 | 216.9 | 186.6 | summer_tap1, extracted summer |
+| tap_converge_ui | <= 65,536 | 5,008 | 25,424 | 2,672 | logic on the model |
+| model_log10_ber (stretch) | <= -12 | -5,417 | -3,530 | -7,744 | model estimate |
+| tap1_settle_ps (summer alone) | <= 250 | 214.9 | 222.9 | 189.8 | summer_tap1, extracted summer |
 
 The logic's rows come from its bench in Icarus and from flow/run_flow.py, which runs the kit's stock
 OpenROAD flow on rx_logic once and times the routed design with OpenSTA at the slow (1.08 V, 125 C)
@@ -95,50 +91,57 @@ and a derate of 0.95 and 1.05 on cell and net delays. They are given in the foll
 | setup / hold slack, fast corner (ns) | >= 0 | 2.167 / 0.122 | flow, OpenSTA on the routed design |
 
 The routed logic holds 6,363 standard cells with 530 flops and 89,232 um2 of cells at 40 %
-utilisation. The flow bench costs about 13 CPU-minutes.
+utilisation.
 
 Four planted faults, each a patch in tests/faults/ applied to a copy of the project, are caught in
 the same run, as the following table gives.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| logic_edge_slip | dfe_adapt pairs each edge sample with the data bit one later | logic_bench |
-| summer_tap_drains | one tap pair's drains drawn in the other order | LVS of the summer |
-| clkbuf_ckid_rppd | the CKID replica's Y-line rppd typed 22.5 um for 2.25 um | tap1_settle (310 / 358 / 277 ps) |
-| clkbuf_latch_pullup | the CKID replica latch's pull-ups typed 0.8 um for 8 um wide | tap1_settle (314 ps at tt, 394 at ss) |
+| logic_edge_slip | dfe_adapt pairs each edge sample with the data bit one later | logic_bench (3 failures) |
+| summer_tap_drains | one tap pair's drains drawn in the other order | LVS of the summer (OUTP shorted to OUTN) |
+| clkbuf_ckid_rppd | the CKID replica's Y-line rppd typed 22.5 um for 2.25 um | tap1_settle (314 / 364 / 280 ps) |
+| clkbuf_latch_pullup | the CKID replica latch's pull-ups typed 0.8 um for 8 um wide | tap1_settle (318 ps at tt, 400 at ss) |
 
-The two circuit faults are caught by tap1_settle of signoff/summer.toml, whose bench costs about a
-CPU-minute a corner. A fault reruns its row at every corner, and the model's rows come from the
-blocks bench at 9 to 13 CPU-minutes a corner, which the CI budget does not hold. The CKID fault also
-moves the model's rows: the blocks bench of a patched copy at tt gave tap1_at_edge of 23.2 % against
-85.7 %, codes of -20 and -4 against -40 and -21, and tap_converge_ui of 10,192 UI against 4,624 (a
-run outside CI, Design failures, section 28). The tap1_settle figures of the faults come from
-the summer_tap1 bench on patched copies, outside CI.
+The two circuit faults are caught by tap1_settle of signoff/summer.toml, whose bench costs about
+40 CPU-s a corner. A fault reruns its row at every corner, and the model's rows come from the
+blocks bench at about 3.4 CPU-minutes a corner. The CKID fault also moves the model's rows: the
+blocks bench of a patched copy at tt gave tap1_at_edge of 23.2 % against 85.7 %, codes of -20 and
+-4 against -40 and -21, and tap_converge_ui of 10,192 UI against 4,624 (a run outside CI of commit
+9d8caa0, Design failures, section 28).
 
-The lane's own figures, beside the rows, are given in the following table from the same runs.
+The lane's own figures, beside the rows, are given in the following table from the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tap codes TAP1 / TAP2 (logic, none saturated) | -40 / -21 | -37 / -8 | -18 / -15 |
-| trim codes DE / DO / EE / EO (logic) | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 1 | 0 / 0 / 1 / 0 |
-| model edge jitter, PRBS7 / every history (UI) | 0.033 / 0.070 | 0.052 / 0.085 | 0.031 / 0.073 |
+| tap codes TAP1 / TAP2 (logic, none saturated) | -40 / -22 | -37 / -8 | -18 / -15 |
+| trim codes DE / DO / EE / EO (logic) | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 1 | 0 / 0 / 0 / 0 |
+| model edge jitter, PRBS7 / every history (UI) | 0.035 / 0.072 | 0.053 / 0.087 | 0.031 / 0.075 |
 | lane mean crossing from the edge clock (UI) | +0.009 | -0.008 | -0.007 |
-| model eye height over PRBS7 (mV, noise-free) | 373 | 308 | 422 |
-| bits sent / compared | 161 / 144 | 159 / 138 | 162 / 143 |
+| model eye height over PRBS7 (mV, noise-free) | 371 | 309 | 422 |
+| bits sent / compared | 153 / 136 | 151 / 130 | 154 / 135 |
 | deserialiser latency measured (UI) | 10.3 | 10.9 | 10.0 |
-| edge bits checked against the summer output / disagreeing | 92 / 10 | 97 / 0 | 88 / 2 |
-| lane deck CPU seconds a bit | 4.2 | 4.1 | 5.2 |
+| edge slicer's sampling delay after its clock (ps) | 22.7 | 6.3 | 19.4 |
+| edge bits checked at the sampling instant / disagreeing | 106 / 0 | 92 / 0 | 128 / 0 |
+| lane deck CPU seconds a bit | 3.4 | 3.1 | 3.9 |
 
 The model's crossing spread counts the channel's ISI with tap-1 at its settled share at the edge.
 The lane adds the circuit effects, chiefly the tap-1 step that is only 51 % settled at the edge
 sample at ss, so the lane's 0.181 UI at ss is 0.13 UI above the model's PRBS7 figure. The edge-bit
-check compares each edge sample with the sign of the summer output at the nominal edge instant, 20
-mV or more from threshold. Disagreements at tt and ff sit on transitions whose crossing falls within
-the edge slicer's own sampling delay of that instant. No row judges that check.
+check compares each edge sample with the sign of the summer output where the edge slicer samples it,
+the slicer's own CKQ or CKQB edge in the run plus its sampling delay, wherever that output lies 20
+mV or more from threshold. Every judged edge bit agrees at the three corners. The sampling delay
+comes from benches/slicer_aperture.sp, an edge slicer clocked by the whole clock buffer after a
+decision of its own, its input ramped at 0.7 mV/ps. At ss the lane's own decisions put the flip
+about 20 ps earlier than that delay, and no judged bit falls in the gap (Design failures, section
+39). No row judges that check.
 
-The BER estimate assumes the slicer noise of the blocks bench with 1 mV rms of front-end noise and
-1 ps rms random jitter, Gaussian, and no other impairment, so it says only that the noise-free eye
-is far larger than that noise. A run of 138 to 144 bits proves no error rate.
+The BER estimate takes the slicer's input noise, the front end's output noise at the slicer inputs
+(frontend_noise.sp, 0.89 to 0.93 mV rms weighted by the slicer's integration window) and the random
+jitter of CKI from the clock buffer's own devices (clkbuf_jitter.sp, 0.09 to 0.26 ps rms), all
+Gaussian and simulated at each corner, and no other impairment (datasheet, section 11). It says
+only that the noise-free eye is far larger than the slice's own noise. A run of 130 to 136 bits
+proves no error rate.
 
 The block figures behind the model are given in the following table, from the blocks bench of
 the same run (summer extracted, the other blocks schematic).
@@ -158,6 +161,8 @@ the same run (summer extracted, the other blocks schematic).
 | CKIE after CKI, worst edge (ps) | 61 | 93 | 44 |
 | tap-2 settled at CKQ (%) | 101 | 23 | 103 |
 | slicer trim range / LSB at 0.80 V (mV) | +-98 / 1.56 | +-62 / 0.98 | +-143 / 2.28 |
+| slicer noise / front-end noise at the slicers (mV rms) | 0.49 / 0.93 | 0.58 / 0.91 | 0.46 / 0.89 |
+| CKI random jitter from the clock buffer (ps rms) | 0.15 | 0.26 | 0.09 |
 | quadrature error (ps) / duty (%) | 0.1 / 50.1 | 0.2 / 50.4 | 0.1 / 50.2 |
 | summer movement in the slicer window (% of tap step) | 2.2 | 1.1 | 3.3 |
 
@@ -165,7 +170,40 @@ The deserialiser's own bench (`make deser CORNER=...`, schematic) gave 0 data an
 16 words at tt, ss and ff on the first lane's blocks, and at three of the four crossed corners on
 these. It runs outside CI because it takes 10 to 16 minutes a corner.
 
-### 2.1 Drawn summer
+### 2.1 Simulation cost
+
+The same run took 18.0 minutes of wall time on 8 cores, with 106.3 CPU-minutes summed over
+`signoff run` of both configurations and 1.2 CPU-minutes of tests, against the CI budget of 30
+minutes, 150 CPU-minutes and 5 CPU-minutes. .ci/run prints the three figures and the CPU of each
+command bench, which is given in the following table (benches/cpu_shares.py, from each bench's own
+bench_cpu_s).
+
+| Configuration | Check | Bench or fault | Runs | CPU-minutes | Share |
+|---|---|---|---|---|---|
+| lane | spec | lane | 3 | 37.8 | 36 % |
+| lane | spec | slicer | 60 | 36.4 | 34 % |
+| lane | spec | blocks | 3 | 13.7 | 13 % |
+| lane | spec | flow | 1 | 10.5 | 10 % |
+| summer | spec | summer_tap1 | 3 | 2.3 | 2 % |
+| summer | faults | clkbuf_latch_pullup | 3 | 2.2 | 2 % |
+| summer | faults | clkbuf_ckid_rppd | 3 | 2.2 | 2 % |
+| lane | spec | logic | 1 | 0.2 | 0 % |
+| lane | faults | logic_edge_slip | 1 | 0.2 | 0 % |
+| command benches | | | 78 | 105.5 | |
+
+A lane bench at one corner runs the model's block decks (113 to 128 CPU-s in this run), the slice's
+step response (one run of 83 to 111 CPU-s on the deserialiser's input stage), the model with the
+logic in Icarus, and the lane deck (475 to 606 CPU-s, 3.1 to 3.9 CPU-s a bit). The lane deck's cost
+a bit is set by device evaluation, about 220 Newton iterations a bit, and was not brought down
+(Design failures, section 36). A slicer sample cost 34 to 39 CPU-s over about 31 cycles. The lane
+bench at ff is the wall-time path at 13.8 minutes. signoff starts its runs in the order of the
+locked rows, so the flow starts once the last slicer samples have started, 11.7 minutes into the
+lane configuration, beside the last lanes, and it ran alone for its last 3.8 minutes on its two
+threads. The CI run of commit d7611a8 an hour before, whose rows and codes are the same, took 11.6
+minutes and 77.7 CPU-minutes, with 2.3 to 2.9 CPU-s a lane bit and 22 to 23 CPU-s a slicer sample,
+so the machine's speed varied by about 1.4 times between the two runs (Design failures, section 38).
+
+### 2.2 Drawn summer
 
 layout/summer.py places the kit's device PCells in rows at coordinates computed in the script and
 wires them with its own few lines: strips and gates rise on Metal2 to Metal3 tracks above their
@@ -187,14 +225,15 @@ table.
 | extracted devices / capacitors | 230 / 879 |
 | wiring on OUTP / OUTN (fF) | 38.0 / 38.4 |
 | wiring on DEP / DEN / DOP / DON (fF) | 8.1 / 7.3 / 5.0 / 6.4 |
-| tap1_settle_ps at tt / ss / ff (limit 250) | 210.7 / 216.9 / 186.6 |
+| tap1_settle_ps at tt / ss / ff (limit 250) | 214.9 / 222.9 / 189.8 |
 | layout fault summer_tap_drains | caught: LVS finds OUTP shorted to OUTN (faults check pass) |
 
 The summer_tap1 bench drives the tap pairs from two data slicers clocked through clkbuf, loads the
 outputs with tap2 and four slicers and the lane's wire capacitors, and times each tap-1 step from
-the latch output's mid-swing crossing to the last exit of the summer output from the 10 % band
-about its final value, over DE and DO selections and 30 and 150 mV decisions. The worst case is a
-150 mV decision, after which CKID rises 58 ps after the faster latch output at ss.
+the zero crossing of the latch's differential output to the last exit of the summer output from the
+10 % band about its final value, over DE and DO selections and 30 and 150 mV decisions. The worst
+case is a 150 mV decision, after which CKID rises up to 64 ps after that crossing at ss, and the
+latch's two outputs cross mid-swing up to 18 ps apart.
 doc/img/summer_layout.png is drawn by layout/plot_layout.py from the script's GDS.
 
 ## 3. Tools and set-up
