@@ -415,7 +415,7 @@ OMP_NUM_THREADS to 1, so the flow's core count is read with nproc --all. With pl
 of the release run of commit dbd8a10 ran on one thread and passed the bench's 20-minute limit.
 
 33. Long measured trace refused by the channel fit
-=================================================
+==================================================
 
 A long trace with a small reflection at every section joint got no fit from the settings of
 fit_channel.py that passed the pulse check. The project's own case (tests/cases/channel,

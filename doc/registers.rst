@@ -184,7 +184,7 @@ a     adaptation from reset, code trace equal to model.dfe.adapt for 2,048 words
 b     negative edge-rule targets give negative codes and high sign pins              pass
 c     transitions only on word boundaries carry their votes, random words agree      pass
 d     all four slicers trimmed to within one LSB, code paths equal to the reference  pass
-e     a threshold beyond the trim range sets CAL_FAIL and ends in FAIL, never RUN   pass
+e     a threshold beyond the trim range sets CAL_FAIL and ends in FAIL, never RUN    pass
 f     codes still moving when ADAPT ends set adapt_timeout and the state is RUN      pass
 g     PRBS7 lock, exact count of injected errors, loss of lock, saturation           pass
 h     register defaults, overrides of every code, loops held while overridden        pass
