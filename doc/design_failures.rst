@@ -392,8 +392,8 @@ A file cut off mid-line gave an unpickling traceback, because scikit-rf tries to
 before it parses it as Touchstone, and a file cut at a line boundary below the 6 GHz fit band was
 accepted. A straight-line extrapolation to DC gives the magnitude of S21 of 0.817 and S11 of 0.219
 there, which is not passive, so the fit cannot meet it. channel/touchstone_file.py now reads every
-file as text, refuses one that is garbled or does not reach 6 GHz, and sets the DC point of a DC-
-coupled trace from a fit of the magnitude of S21 in the square root of frequency below 50 MHz.
+file as text, refuses one that is garbled or does not reach 6 GHz, and sets the DC point of a
+DC-coupled trace from a fit of the magnitude of S21 in the square root of frequency below 50 MHz.
 fit_channel.py tries its settings in a fixed order and writes only a netlist that passes the pulse
 check. The project's own file goes through unchanged, and its netlist is byte-identical.
 
