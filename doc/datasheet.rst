@@ -371,7 +371,9 @@ at about 220 Newton iterations a bit, the step response one run of 83 to 111 CPU
 deserialiser's input stage, and a slicer mismatch sample 34 to 39 CPU-s. The CI run of commit
 d7611a8 an hour before, whose rows and codes are the same, took 11.6 minutes and 77.7 CPU-minutes,
 with 2.3 to 2.9 CPU-s a lane bit and 22 to 23 CPU-s a slicer sample, so the machine's speed varied
-by about 1.4 times between the two runs. The README gives the CPU of each bench.
+by about 1.4 times between the two runs. A run of commit 9842700, which changed only documents,
+plots and the pending list, gave the same figures in 19.1 minutes and 118.2 CPU-minutes. The README
+gives the CPU of each bench.
 
 7. Energy per bit by block
 ==========================

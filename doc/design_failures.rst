@@ -548,18 +548,20 @@ that instant, which accounts for about 5 ps more.
 ===========================
 
 The CI runs of the signed-off slice before its simulation cost was cut took 32.1 minutes and 183.5
-CPU-minutes of `signoff run` (fresh clone of commit 55f32cb), and 43.9 minutes and 251.9
-CPU-minutes on a slower day for the machine (commit ba81d1a), with every figure equal. The review
-that set the budget measured 39.8 minutes and 224 CPU-minutes for commit fd3d244. On this project's
-machine the same commit took 15.8 minutes and 99.7 CPU-minutes, so the same decks cost about 2.2
-times as much there: a slicer sample took 65 CPU-s against 25.6, a lane bit 4.6 to 5.9 CPU-s
-against 2.3 to 2.8. The cost was then cut bench by bench (entries 34 to 36, and the flow on two
-threads). The CI run of commit d7611a8 took 11.6 minutes and 77.7 CPU-minutes, and the run of commit
-ec496ad an hour later, with the same rows and codes, 18.0 minutes and 106.3 CPU-minutes: the lane
-decks took 3.1 to 3.9 CPU-s a bit against 2.3 to 2.9, and a slicer sample 34 to 39 CPU-s against 22
-to 23, with no other load on the machine. The machine's own speed therefore moves the CPU figures
-by about 1.4 times from one run to the next, and at the rate of the review's machine the run of
-commit d7611a8 would have summed about 170 CPU-minutes, over the budget. Each bench prints its own
-CPU, and .ci/run lists the shares. signoff starts its runs in the order of the locked rows, so the
-flow still starts once the last slicer samples have started, now beside the last lanes, and in the
-run of commit ec496ad it ran alone for its last 3.8 minutes.
+CPU-minutes of `signoff run` (fresh clone of commit 55f32cb), and 43.9 minutes and 251.9 CPU-minutes
+on a slower day for the machine (commit ba81d1a), with every figure equal. The review that set the
+budget measured 39.8 minutes and 224 CPU-minutes for commit fd3d244. On this project's machine the
+same commit took 15.8 minutes and 99.7 CPU-minutes, so the same decks cost about 2.2 times as much
+there: a slicer sample took 65 CPU-s against 25.6, a lane bit 4.6 to 5.9 CPU-s against 2.3 to 2.8.
+The cost was then cut bench by bench (entries 34 to 36, and the flow on two threads). The CI run of
+commit d7611a8 took 11.6 minutes and 77.7 CPU-minutes, and the run of commit ec496ad an hour later,
+with the same rows and codes, 18.0 minutes and 106.3 CPU-minutes: the lane decks took 3.1 to 3.9
+CPU-s a bit against 2.3 to 2.9, and a slicer sample 34 to 39 CPU-s against 22 to 23, with no other
+load on the machine. A run of commit 9842700, which changed only documents, plots and the pending
+list, took 19.1 minutes and 118.2 CPU-minutes with the same figures (3.5 to 4.2 CPU-s a lane bit).
+The machine's own speed therefore moves the CPU figures by about 1.5 times from one run to the next,
+and at the rate of the review's machine the run of commit d7611a8 would have summed about 170
+CPU-minutes, over the budget. Each bench prints its own CPU, and .ci/run lists the shares. signoff
+starts its runs in the order of the locked rows, so the flow still starts once the last slicer
+samples have started, now beside the last lanes, and in the run of commit ec496ad it ran alone for
+its last 3.8 minutes.

@@ -201,7 +201,9 @@ locked rows, so the flow starts once the last slicer samples have started, 11.7 
 lane configuration, beside the last lanes, and it ran alone for its last 3.8 minutes on its two
 threads. The CI run of commit d7611a8 an hour before, whose rows and codes are the same, took 11.6
 minutes and 77.7 CPU-minutes, with 2.3 to 2.9 CPU-s a lane bit and 22 to 23 CPU-s a slicer sample,
-so the machine's speed varied by about 1.4 times between the two runs (Design failures, section 38).
+so the machine's speed varied by about 1.4 times between the two runs. A third run, of commit
+9842700 (documents, plots and the pending list changed), gave the same figures in 19.1 minutes and
+118.2 CPU-minutes, with 3.5 to 4.2 CPU-s a lane bit (Design failures, section 38).
 
 ### 2.2 Drawn summer
 
