@@ -17,9 +17,9 @@ class OffsetSearch:
     Every update steps the code one LSB against the majority: more than samples/2 ones
     steps it down, fewer steps it up. A positive code lowers the slicer's threshold by
     code LSB, so more ones call for a lower code. An exact tie stops the search at the
-    code measured, since that code sits on the switching point. The search also stops after two changes of
-    step direction, keeping the code measured, and fails (CAL_FAIL) if a step would leave
-    +-limit or if timeout_steps updates pass. `done` is set whenever the search stops,
+    code measured, since that code sits on the switching point. The search also stops
+    after two changes of step direction, keeping the code measured, and fails (CAL_FAIL)
+    if a step would leave +-limit or if timeout_steps updates pass. `done` is set whenever the search stops,
     `failed` only when it failed.
     """
 

@@ -162,10 +162,7 @@ def mean_log10(values):
     values = np.asarray(values, dtype=float)
     if values.ndim == 0 or values.shape[0] == 0:
         raise ValueError("mean_log10 needs at least one value")
-    ln = values * LN10
-    total = ln[0]
-    for value in ln[1:]:
-        total = np.logaddexp(total, value)
+    total = np.logaddexp.reduce(values * LN10, axis=0)
     return (total - np.log(values.shape[0])) / LN10
 
 
