@@ -27,7 +27,7 @@ run that covers it. The status column says whether that test runs in this projec
        model takes the measured settled share.
      - blocks rows tap1_loop and tap1_at_edge (benches/tap1_loop.sp); the model's codes and flags;
        prbs15_code_delta from the model
-     - run, tap1_at_edge unmet at ss
+     - run, tap1_at_edge unmet at tt and ss
    * - 2
      - Unsigned taps cannot reach the edge rule's targets c1 = p(+T/2) - p(-T/2) and c2 = p(3T/2).
      - serious
@@ -160,7 +160,8 @@ covers each. L1 to L3, L6 and R1 are serious or worse.
      - serious
      - CKID follows the DE latch output for a 30 mV decision, at most 10 ps after it.
      - blocks prints CKID minus the latch output at each corner
-     - run, CKID 1.1 to 5.2 ps after the latch
+     - run, CKID 1.1 to 5.2 ps after the latch (blocks bench, extracted summer, CI run of
+       ec496ad)
    * - L4
      - tap2's code logic ran from a divider on the summer outputs, which a code change disturbed for
        about 9 ns.
@@ -184,7 +185,7 @@ covers each. L1 to L3, L6 and R1 are serious or worse.
        delay, and a real offset comes from a DC run.
      - the model prints its offset and phase at each corner; the lane prints its mean crossing phase
        beside its spread
-     - run, mean crossing within 0.009 UI
+     - run, mean crossing within 0.009 UI (lane, CI run of ec496ad)
    * - R1
      - With CKID after the latch output the tap-1 step cannot start before the latch, and at ss the
        latch alone took 205 ps, so 205 ps plus 100 ps to 90% passed the edge sample at 312.5 ps.
@@ -217,7 +218,7 @@ covers each. L1 to L3, L6 and R1 are serious or worse.
      - The CTLE is stated by its zero, DC-to-peak ratio and gain at 800 MHz, and the ss eye, the
        in-loop latch time and the CAL offset are checked again at the lower DC gain.
      - blocks prints the CTLE's gain at DC, 400 and 800 MHz and its fitted zero and poles
-     - run, zero at 96 to 156 MHz
+     - run, zero at 96 to 156 MHz (blocks bench, CI run of ec496ad)
    * - R5
      - Three lanes with their preamble at 5.5 CPU-s a bit take 45 to 52 CPU-minutes, a fault aimed at
        a lane row would add as much again, and a fault on slicer_offset reruns all 60 samples.
@@ -289,7 +290,8 @@ layout, which are redesigned together, so they stay open in signoff/pending unti
      - Two counted decisions a step, with offset_cal's tie, reversal, rail and time-out.
      - slicer_offset, 20 samples at each corner; tests/test_slicer_cal.py, whose walk ends on the
        same code as offset_cal's rule with groups of 256
-     - run, 47 of 60 samples on the code of a settled search (slicer_search_rule in pending)
+     - run, 47 of 60 samples on the code of a settled search (slicer bench, extracted
+       summer, commit 2299717; slicer_search_rule in pending)
    * - S6
      - The BER estimate rested on typed constants for the front-end noise and the jitter.
      - moderate
