@@ -276,7 +276,12 @@ def align_words(captures, received, sent, first_instant, settle):
 
 
 def lane_words(wave, sent, codes, vdd):
-    """Received data and edge bits, the sent index of each and which are compared."""
+    """Received data and edge bits, the sent index of each and which are compared.
+
+    Returns (captures, received, edges, index, latency, compared), which judge_lane and
+    judge_edges both take, so that the words are aligned once a run.
+    """
+    sent = np.asarray(sent)
     settle = int(codes["settle_ui"])
     first_instant = DATA_START + codes["cki_phase_s"]
     start = first_instant + settle * UI
@@ -288,7 +293,8 @@ def lane_words(wave, sent, codes, vdd):
     return captures, received, edges, index, latency, compared
 
 
-def judge_lane(wave, sent, codes, vdd):
+def judge_lane(wave, sent, codes, vdd, words):
+    """Lane figures of a run; words is lane_words of the same run."""
     t = wave["time"]
     v = wave["sump"] - wave["sumn"]
     sent = np.asarray(sent)
@@ -297,7 +303,7 @@ def judge_lane(wave, sent, codes, vdd):
     figures = {}
 
     # ---- words, aligned within the deserialiser's latency
-    captures, received, _, index, latency, compared = lane_words(wave, sent, codes, vdd)
+    captures, received, _, index, latency, compared = words
     figures["prbs_errors"] = int(np.count_nonzero(received[compared] != sent[index[compared]]))
     figures["prbs_bits"] = int(np.count_nonzero(compared))
     figures["deser_latency_ui"] = float(np.median(latency))
@@ -333,11 +339,11 @@ def judge_lane(wave, sent, codes, vdd):
     return figures
 
 
-def judge_edges(wave, sent, codes, vdd, sampling_delay):
+def judge_edges(wave, words, codes, vdd, sampling_delay):
     """Edge bits against the sign of the summer output where the edge slicers sample it.
 
-    Samples closer to threshold than EDGE_CHECK_MV are not judged. sampling_delay is the
-    slicer's own, from its clock edge (s), and None fails.
+    words is lane_words of the same run. Samples closer to threshold than EDGE_CHECK_MV are
+    not judged. sampling_delay is the slicer's own, from its clock edge (s), and None fails.
     """
     if sampling_delay is None:
         raise measure.MeasureError(f"{SAMPLING_DELAY} is missing from the block figures, "
@@ -345,7 +351,7 @@ def judge_edges(wave, sent, codes, vdd, sampling_delay):
     t = wave["time"]
     v = wave["sump"] - wave["sumn"]
     first_instant = DATA_START + codes["cki_phase_s"]
-    _, _, edges, index, _, compared = lane_words(wave, np.asarray(sent), codes, vdd)
+    _, _, edges, index, _, compared = words
     edge_index = index[compared]
     keep = first_instant + (edge_index + 1) * UI < t[-1]
     instants = edge_sampling_instants(wave, first_instant, edge_index[keep], vdd, sampling_delay)

@@ -38,7 +38,8 @@ MODEL_DECKS = ["summer_tb.sp", "slicer_tb.sp", "slicer_aperture.sp", "tap1_loop.
 BLOCKS_ONLY = ["frontend_tb.sp", "clkbuf_tb.sp"]
 # The lane bench runs these model decks for the model's inputs alone, without the block figures.
 MODEL_ONLY = {"summer_tb.sp": ("set model = 0", "set model = 1")}
-SLICE_FILES = ["header.spice", "cells.spice", ".spiceinit", "rx_slice.spice", "channel.spice"]
+# what step_tb.sp includes from the run folder; step_slice.spice is written beside them
+STEP_FILES = ["header.spice", "cells.spice", ".spiceinit", "channel.spice", "step_tb.sp"]
 STEP_DESER = "deser_input"
 WORKERS = 2
 FIGURES_FILE = "figures.txt"
@@ -97,11 +98,11 @@ def prepare(run):
     (run / FIGURES_FILE).write_text("")
 
 
-def subfolder(run, name):
-    """Own folder for a deck that includes files of fixed names."""
-    folder = run / name
+def step_folder(run):
+    """Own folder for the step deck, whose includes have the same names as the lane deck's."""
+    folder = run / "step"
     folder.mkdir(exist_ok=True)
-    for file in SLICE_FILES + ["step_tb.sp"]:
+    for file in STEP_FILES:
         shutil.copy(run / file, folder / file)
     return folder
 
@@ -203,7 +204,7 @@ def block_benches(run, decks, model_only=False):
 def step_response(run, corner):
     """Step response of the whole slice at the summer output, clock ripple removed."""
     delay = fixture.channel_delay(run / "channel.spice")
-    folder = subfolder(run, "step")
+    folder = step_folder(run)
     (folder / "step_slice.spice").write_text(step_slice((run / "rx_slice.spice").read_text()))
     fixture.step_includes(folder, delay)
     figures, cpu = ngspice(folder, "step_tb.sp")
@@ -254,7 +255,8 @@ def lane(run, corner, codes, latency, blocks):
     fixture.lane_includes(run, sent, codes, latency)
     _, cpu = ngspice(run, "lane_tb.sp")
     wave = measure.read_wrdata(run / "lane.dat", fixture.LANE_NODES)
-    result = fixture.judge_lane(wave, sent, codes, vdd)
+    words = fixture.lane_words(wave, sent, codes, vdd)
+    result = fixture.judge_lane(wave, sent, codes, vdd, words)
     result["lane_bits_sent"] = len(sent)
     result["lane_cpu_s"] = cpu
     result["lane_cpu_s_per_bit"] = cpu / len(sent)
@@ -262,7 +264,7 @@ def lane(run, corner, codes, latency, blocks):
 
     # the edge check needs the edge slicer's sampling delay, and fails after the rest is out
     delay = blocks.get(fixture.SAMPLING_DELAY)
-    edges = fixture.judge_edges(wave, sent, codes, vdd, None if delay is None else delay * 1e-12)
+    edges = fixture.judge_edges(wave, words, codes, vdd, None if delay is None else delay * 1e-12)
     emit(edges, run)
     result.update(edges)
     return result

@@ -233,10 +233,14 @@ def lane_codes(phase, settle=30, model=300.0):
     return {"cki_phase_s": phase, "settle_ui": settle, "model_eye_height_mv": model}
 
 
+def judge(wave, sent, codes):
+    return fixture.judge_lane(wave, sent, codes, VDD, fixture.lane_words(wave, sent, codes, VDD))
+
+
 def run_synthetic(phase, latency, settle=30, **options):
     sent = measure.prbs7(fixture.lane_bits(settle))
     wave = synthetic_lane(sent, phase, latency, **options)
-    return fixture.judge_lane(wave, sent, lane_codes(phase, settle), VDD)
+    return judge(wave, sent, lane_codes(phase, settle))
 
 
 def test_judge_lane_clean():
@@ -270,7 +274,7 @@ def fewest_compared(latency_ui):
         wave = synthetic_lane(sent, 9.4e-9 + start, latency_ui * UI)
         keep = wave["time"] <= fixture.lane_stop(9.4e-9 + start, 30)
         wave = {name: values[keep] for name, values in wave.items()}
-        counts.append(fixture.judge_lane(wave, sent, lane_codes(9.4e-9 + start), VDD)["prbs_bits"])
+        counts.append(judge(wave, sent, lane_codes(9.4e-9 + start))["prbs_bits"])
     return min(counts)
 
 
@@ -308,6 +312,11 @@ def edge_case(shift=0.0, skew=5e-12, edge_at=20e-12, settle=30):
     return wave, sent, lane_codes(9.4e-9, settle)
 
 
+def judge_edges(wave, sent, codes, sampling_delay):
+    words = fixture.lane_words(wave, sent, codes, VDD)
+    return fixture.judge_edges(wave, words, codes, VDD, sampling_delay)
+
+
 def compared_transitions(wave, sent, codes):
     """Compared edges whose bits differ on either side, inside the run."""
     _, _, _, index, _, compared = fixture.lane_words(wave, sent, codes, VDD)
@@ -320,7 +329,7 @@ def test_edge_bits_clean_known_answer():
     # crossings at the nominal edge instants, sampled 15 ps after them at 4 mV/ps: all judged
     wave, sent, codes = edge_case()
     count, _ = compared_transitions(wave, sent, codes)
-    figures = fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+    figures = judge_edges(wave, sent, codes, 20e-12)
     assert figures == {"edge_bits_checked": count, "edge_bit_errors": 0}
 
 
@@ -328,7 +337,7 @@ def test_edge_bits_at_the_nominal_instant_are_not_judged():
     # at the crossing itself a transition sits inside the dead band, as in the old check
     wave, sent, codes = edge_case(skew=0.0, edge_at=0.0)
     count, transitions = compared_transitions(wave, sent, codes)
-    figures = fixture.judge_edges(wave, sent, codes, VDD, 0.0)
+    figures = judge_edges(wave, sent, codes, 0.0)
     assert figures == {"edge_bits_checked": count - transitions, "edge_bit_errors": 0}
 
 
@@ -336,7 +345,7 @@ def test_edge_bits_half_ui_slip_caught():
     # edge slicers that sample half a UI early return the data bit before each transition
     wave, sent, codes = edge_case(edge_at=20e-12 - UI / 2)
     _, transitions = compared_transitions(wave, sent, codes)
-    figures = fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+    figures = judge_edges(wave, sent, codes, 20e-12)
     assert transitions > 30
     assert figures["edge_bit_errors"] == transitions
 
@@ -350,7 +359,7 @@ def test_edge_bits_swapped_slicers_caught():
         wave[f"e_{i}"], wave[f"e_{i + 1}"] = wave[f"e_{i + 1}"], wave[f"e_{i}"]
     _, _, swapped, _, _, _ = fixture.lane_words(wave, sent, codes, VDD)
     moved = int(np.count_nonzero(clean[compared][:count] != swapped[compared][:count]))
-    figures = fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+    figures = judge_edges(wave, sent, codes, 20e-12)
     assert moved > 20
     assert figures["edge_bit_errors"] == moved
 
@@ -361,26 +370,26 @@ def test_edge_bits_sampling_delay_known_answer(told, errors):
     # twice the delay puts the check past the crossing, half of it stays before
     wave, sent, codes = edge_case(shift=25e-12)
     _, transitions = compared_transitions(wave, sent, codes)
-    figures = fixture.judge_edges(wave, sent, codes, VDD, told)
+    figures = judge_edges(wave, sent, codes, told)
     assert figures["edge_bit_errors"] == (transitions if errors else 0)
 
 
 def test_edge_bits_without_sampling_delay_fail():
     wave, sent, codes = edge_case()
     with pytest.raises(measure.MeasureError, match=fixture.SAMPLING_DELAY):
-        fixture.judge_edges(wave, sent, codes, VDD, None)
+        judge_edges(wave, sent, codes, None)
     with pytest.raises(measure.MeasureError, match="out of range"):
-        fixture.judge_edges(wave, sent, codes, VDD, float("nan"))
+        judge_edges(wave, sent, codes, float("nan"))
 
 
 def test_edge_bits_with_clocks_off_their_instants_fail():
     wave, sent, codes = edge_case(skew=UI / 2)
     with pytest.raises(measure.MeasureError, match="CKQ"):
-        fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+        judge_edges(wave, sent, codes, 20e-12)
     wave, sent, codes = edge_case()
     wave["ckqb"] = np.zeros_like(wave["time"])
     with pytest.raises(measure.MeasureError, match="no rising edge on CKQB"):
-        fixture.judge_edges(wave, sent, codes, VDD, 20e-12)
+        judge_edges(wave, sent, codes, 20e-12)
 
 
 def test_judge_lane_without_words_fails():
@@ -388,14 +397,14 @@ def test_judge_lane_without_words_fails():
     wave = synthetic_lane(sent, 9.4e-9, 3e-9)
     wave["ck200"] = np.zeros_like(wave["time"])
     with pytest.raises(measure.MeasureError):
-        fixture.judge_lane(wave, sent, lane_codes(9.4e-9), VDD)
+        judge(wave, sent, lane_codes(9.4e-9))
 
 
 def test_judge_lane_words_out_of_latency_bounds_fail():
     sent = measure.prbs7(fixture.lane_bits(30))
     wave = synthetic_lane(sent, 9.4e-9, 3e-9)
     with pytest.raises(measure.MeasureError):
-        fixture.judge_lane(wave, sent, lane_codes(9.4e-9 + 45 * UI), VDD)
+        judge(wave, sent, lane_codes(9.4e-9 + 45 * UI))
 
 
 # ----------------------------------------------------------------------------
