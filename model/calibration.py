@@ -19,8 +19,8 @@ class OffsetSearch:
     code LSB, so more ones call for a lower code. An exact tie stops the search at the
     code measured, since that code sits on the switching point. The search also stops
     after two changes of step direction, keeping the code measured, and fails (CAL_FAIL)
-    if a step would leave +-limit or if timeout_steps updates pass. `done` is set whenever the search stops,
-    `failed` only when it failed.
+    if a step would leave +-limit or if timeout_steps updates pass. `done` is set whenever
+    the search stops, `failed` only when it failed.
     """
 
     def __init__(self, samples=SAMPLES, limit=TRIM_LIMIT, timeout_steps=TIMEOUT_STEPS, start=0):
