@@ -55,8 +55,8 @@ def compare(pulse, ui, phase, codes, taps):
 
     Both sets are judged with the same Taps. Tap-1 has settled by the data
     instant, so the zero-forcing weights are the cursors themselves, and the
-    share of tap-1 at the edge enters only through the crossing spreads. The
-    zero-forcing eye and spreads are taken at the nearest codes in range.
+    taps' settled shares at the edge enter only through the crossing spreads.
+    The zero-forcing eye and spreads are taken at the nearest codes in range.
     """
     j, h = cursors(pulse, ui, phase)
     if not (0 in j and 2 in j):

@@ -18,12 +18,15 @@ class Taps:
     tap2_lsb: float
     tap1_edge_fraction: float = 1.0
     code_limit: int = 63
+    # last, so that positional calls keep code_limit in fourth place
+    tap2_edge_fraction: float = 1.0
 
     def __post_init__(self):
         if not (self.tap1_lsb > 0 and self.tap2_lsb > 0):
             raise ValueError("tap LSBs must be positive")
-        if not 0.0 <= self.tap1_edge_fraction <= 1.0:
-            raise ValueError("tap1_edge_fraction must lie in 0..1")
+        for name in ("tap1_edge_fraction", "tap2_edge_fraction"):
+            if not 0.0 <= getattr(self, name) <= 1.0:
+                raise ValueError(f"{name} must lie in 0..1")
         if self.code_limit < 1:
             raise ValueError("code_limit must be at least 1")
 
@@ -126,6 +129,32 @@ def sample_stream(pulse, ui, phase, bits, noise_sigma=0.0, seed=1, offset=0.0, s
     return a, data, edge
 
 
+def slice_word(data, edge, first, weights, taps, d1, d2):
+    """Data decisions (-1/+1) and edge samples of the word that starts at bit first.
+
+    data and edge are the summer output less each slicer's threshold, weights the tap
+    voltages in effect, and d1, d2 the last two decisions before the word. The edge
+    samples include the feedback and are decided by their sign. Also returns d1 and d2
+    after the word.
+    """
+    w1, w2 = weights
+    fraction1, fraction2 = taps.tap1_edge_fraction, taps.tap2_edge_fraction
+    decisions, samples = [], []
+    for k in range(first, first + WORD_BITS):
+        # data instant: tap-1 holds d[k-1], tap-2 holds d[k-2]
+        y = data[k] - w1 * d1 - w2 * d2
+        dk = 1.0 if y > 0 else -1.0
+
+        # Edge instant half a UI later: each tap has settled a share of the step it
+        # took at this bit (tap-1 from d[k-1] to d[k], tap-2 from d[k-2] to d[k-1])
+        # and still carries the old bit for the rest.
+        samples.append(edge[k] - w1 * (fraction1 * dk + (1 - fraction1) * d1)
+                       - w2 * (fraction2 * d1 + (1 - fraction2) * d2))
+        decisions.append(dk)
+        d2, d1 = d1, dk
+    return decisions, samples, d1, d2
+
+
 def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0), noise_sigma=0.0,
           seed=1, offset=0.0, latency=0, slicer_thresholds=None):
     """Sign-sign adaptation of tap-1 and tap-2, bit-true to the logic, words of 16 bits.
@@ -152,7 +181,6 @@ def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0), noise_sigma=0.0
     sampled = np.zeros(n + 1)
 
     limit = taps.code_limit
-    fraction = taps.tap1_edge_fraction
     code1, code2 = int(start[0]), int(start[1])
     if max(abs(code1), abs(code2)) > limit:
         raise ValueError("start codes beyond the code limit")
@@ -166,23 +194,13 @@ def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0), noise_sigma=0.0
 
     for word in range(words):
         trace1[word], trace2[word] = applied[0]
-        w1, w2 = applied[0][0] * taps.tap1_lsb, applied[0][1] * taps.tap2_lsb
-
-        for k in range(word * WORD_BITS, (word + 1) * WORD_BITS):
-            # data instant: tap-1 holds d[k-1], tap-2 holds d[k-2]
-            y = data[k] - w1 * d1 - w2 * d2
-            dk = 1.0 if y > 0 else -1.0
-
-            # Edge instant half a UI later: tap-1 has settled the share f of its step
-            # to d[k] and still carries d[k-1] for 1 - f, while tap-2 already carries
-            # d[k-1] because it switched to the other latch, which holds it.
-            y = edge[k] - w1 * (fraction * dk + (1 - fraction) * d1) - w2 * d1
-            sampled[k + 1] = 1.0 if y > 0 else -1.0
-            decided[k + 2] = dk
-            d2, d1 = d1, dk
+        weights = applied[0][0] * taps.tap1_lsb, applied[0][1] * taps.tap2_lsb
+        first = word * WORD_BITS
+        decisions, samples, d1, d2 = slice_word(data, edge, first, weights, taps, d1, d2)
+        decided[first + 2:first + WORD_BITS + 2] = decisions
+        sampled[first + 1:first + WORD_BITS + 1] = [1.0 if y > 0 else -1.0 for y in samples]
 
         # edges E[-1] .. E[14] of this word, E[-1] kept from the previous word
-        first = word * WORD_BITS
         votes1, votes2 = word_votes(decided[first:first + WORD_BITS + 2],
                                     sampled[first:first + WORD_BITS])
         code1, acc1, moved, clipped = accumulate(code1, acc1, votes1, dead_zone, limit)

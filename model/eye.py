@@ -214,18 +214,22 @@ def stat_eye(pulse, ui, phase, codes, taps, noise_sigma, jitter_rms, offset=0.0,
 def _edge_terms(pulse, ui, phase, codes, taps, tau):
     """Rising edge from bit 0 to bit 1 as z(tau) = base + sum_n a_n q_n(tau).
 
-    Tap-1 holds f d[0] + (1 - f) d[-1] at the edge and tap-2 already holds d[-1],
-    so both fold into the base and into the coefficient of a[-1].
+    At the edge tap-1 holds f1 d[0] + (1 - f1) d[-1] and tap-2 holds
+    f2 d[-1] + (1 - f2) d[-2], so they fold into the base and into the
+    coefficients of a[-1] and a[-2].
     """
     j = cursor_indices(pulse, ui, phase + ui / 2)
     n = -j[(j != 0) & (j != -1)]
+    if not (np.any(n == -1) and np.any(n == -2)):
+        raise ValueError("the pulse record ends before two UI after the edge instant")
     w1, w2 = taps.weights(codes)
-    f = taps.tap1_edge_fraction
+    f1, f2 = taps.tap1_edge_fraction, taps.tap2_edge_fraction
     edge = phase + ui / 2 + tau
 
-    base = sample(pulse, edge - ui) - sample(pulse, edge) + f * w1
+    base = sample(pulse, edge - ui) - sample(pulse, edge) + f1 * w1
     q = sample(pulse, edge[:, None] - n[None, :] * ui)
-    q[:, n == -1] -= (1 - f) * w1 + w2
+    q[:, n == -1] -= (1 - f1) * w1 + f2 * w2
+    q[:, n == -2] -= (1 - f2) * w2
     return base, n, q
 
 
@@ -251,7 +255,7 @@ def crossing_spread(pulse, ui, phase, codes, taps, bits=None):
     """Peak-to-peak spread of the summer output's zero crossings, in UI.
 
     The crossings are searched within half a UI either side of the edge instant,
-    tap-1 held at its settled share there. bits=None takes every history of the
+    each tap held at its settled share there. bits=None takes every history of the
     recorded cursors, bounded by the envelopes base +- sum |q_n|. Given bits, that
     pattern is repeated and each transition's first and last crossing count.
     A crossing outside the search window gives the whole UI.

@@ -28,8 +28,8 @@ JITTER_RMS_PS       = 1.0
 SLICERS             = ("DE", "DO", "EE", "EO")
 DATA_SLICERS        = ("DE", "DO")
 
-REQUIRED = ("tap1_lsb_mv", "tap2_lsb_mv", "tap1_at_edge_pct", "slicer_noise_sigma_mv",
-            "slicer_offset_mv", "slicer_trim_lsb_mv", "summer_offset_mv")
+REQUIRED = ("tap1_lsb_mv", "tap2_lsb_mv", "tap1_at_edge_pct", "tap2_at_edge_pct",
+            "slicer_noise_sigma_mv", "slicer_offset_mv", "slicer_trim_lsb_mv", "summer_offset_mv")
 
 # Figures of frontend_noise.sp and clkbuf_jitter.sp. A standalone run without them takes
 # the defaults above, but signoff sets SIGNOFF_DIR for every bench, and there each figure
@@ -64,8 +64,10 @@ def load_blocks(path):
 
 
 def tap_model(blocks):
+    """Taps of the block figures. A settled share over 100 % is overshoot and counts as 1."""
     return Taps(tap1_lsb=blocks["tap1_lsb_mv"] * 1e-3, tap2_lsb=blocks["tap2_lsb_mv"] * 1e-3,
-                tap1_edge_fraction=min(blocks["tap1_at_edge_pct"] / 100, 1.0))
+                tap1_edge_fraction=min(blocks["tap1_at_edge_pct"] / 100, 1.0),
+                tap2_edge_fraction=min(blocks["tap2_at_edge_pct"] / 100, 1.0))
 
 
 def slicer_threshold_mv(blocks, code):
@@ -232,6 +234,8 @@ def main(argv=None):
         "prbs15_code_delta": int(delta),
         "offset_mv": float(offset * 1e3),
         "settle_ui": int(settle),
+        "tap1_edge_fraction": float(taps.tap1_edge_fraction),
+        "tap2_edge_fraction": float(taps.tap2_edge_fraction),
         "edge_jitter_ui": float(spread),
         "edge_jitter_all_ui": float(spread_all),
         "tap1_mv": rule.weights[0] * 1e3,
@@ -283,6 +287,8 @@ def main(argv=None):
         ("logic_seconds",              logic["seconds"]),
         ("model_edge_jitter_ui",       spread),
         ("model_edge_jitter_all_ui",   spread_all),
+        ("model_tap1_edge_fraction",   taps.tap1_edge_fraction),
+        ("model_tap2_edge_fraction",   taps.tap2_edge_fraction),
         ("tap1_mv",                    rule.weights[0] * 1e3),
         ("tap2_mv",                    rule.weights[1] * 1e3),
         ("zf_tap1_mv",                 zero.weights[0] * 1e3),

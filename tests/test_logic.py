@@ -18,7 +18,7 @@ LSB_MV   = 1.5
 
 def test_run_on_model_equals_the_model(tmp_path):
     pulse = smooth_pulse()
-    taps = Taps(2e-3, 1e-3, tap1_edge_fraction=0.9)
+    taps = Taps(2e-3, 1e-3, tap1_edge_fraction=0.9, tap2_edge_fraction=0.8)
     result = run_on_model(pulse, UI, MAIN_AT, taps, noise_sigma=2e-3, seed=3, ui_count=8192,
                           dead_zone=32, slicer_thresholds_mv=THRESHOLDS, trim_lsb_mv=LSB_MV,
                           run_dir=tmp_path)

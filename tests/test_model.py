@@ -2,6 +2,7 @@
 # test_model.py  --  model pulse, adaptation, eye and phase tests
 # ---------------------------------------------------------------
 import json
+import pathlib
 
 import numpy as np
 import pytest
@@ -9,8 +10,8 @@ from scipy.special import ndtr
 
 from model import dfe, plot_training, run
 from model.compare import compare, ratio_pct, zero_forcing_codes
-from model.dfe import Taps, accumulate, adapt, word_votes
-from model.eye import crossing_spread, mean_log10, peak_distortion_height, stat_eye
+from model.dfe import Taps, accumulate, adapt, slice_word, word_votes
+from model.eye import _edge_terms, crossing_spread, mean_log10, peak_distortion_height, stat_eye
 from model.phase import best_index, choose_phase, scan_phases
 from model.prbs import prbs
 from model.pulse import load_step, pulse_from_step, settling_ui
@@ -19,6 +20,7 @@ from verif.closed_loop import run_on_model
 
 UI = 625e-12
 MAIN_AT = 4 * UI
+CASES = pathlib.Path(__file__).parent / "cases" / "model"
 
 # synthetic pulses on the half-UI grid, volts
 CURSORS = {-4: 0.0, -3: 0.0005, -2: 0.010, -1: 0.090, 0: 0.200, 1: 0.130, 2: 0.060,
@@ -168,6 +170,68 @@ def test_partly_settled_tap1_moves_the_equilibrium():
     assert record.tap2_code == pytest.approx((c2 - (1 - f) * c1 / f) / taps.tap2_lsb, abs=2)
 
 
+@pytest.mark.parametrize("fraction2, expected", [(0.25, -0.012), (1.0, 0.018)])
+def test_edge_sample_carries_the_settled_share_of_tap2(fraction2, expected):
+    # bits d[k-2], d[k-1], d[k] = +1, -1, +1 at bit 2, w1 = 10 mV, w2 = 20 mV, tap-1 60 % settled:
+    # sample = -(w1 (0.6 - 0.4) + w2 (-f2 + (1 - f2)))
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=0.6, tap2_edge_fraction=fraction2)
+    bits = np.array([1, -1, 1, 1, -1, -1, 1, -1, -1, -1, 1, 1, 1, -1, 1, -1], dtype=float)
+    decisions, samples, d1, d2 = slice_word(0.2 * bits, np.zeros(16), 0, (0.010, 0.020), taps, -1.0, 1.0)
+    assert decisions == bits.tolist() and (d1, d2) == (-1.0, 1.0)
+    assert samples[2] == pytest.approx(expected, abs=1e-12)
+
+    # every bit, with the edge slicer 1 mV off the summer output
+    history = np.concatenate([[1.0, -1.0], bits])
+    now, last, before = history[2:], history[1:-1], history[:-2]
+    feedback = 0.010 * (0.6 * now + 0.4 * last) + 0.020 * (fraction2 * last + (1 - fraction2) * before)
+    _, samples, _, _ = slice_word(0.2 * bits, np.full(16, -1e-3), 0, (0.010, 0.020), taps, -1.0, 1.0)
+    assert samples == pytest.approx(-1e-3 - feedback, abs=1e-12)
+
+
+def test_partly_settled_tap2_moves_the_equilibrium():
+    # edge sample carries f w2 d[k-1] + (1 - f) w2 d[k-2], so w2 = c2 / f
+    f = 0.8
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap2_edge_fraction=f)
+    c1, c2 = rule_targets(CURSORS)
+    record = run_adapt(CURSORS, taps)
+    assert record.tap1_code == pytest.approx(c1 / taps.tap1_lsb, abs=2)
+    assert record.tap2_code == pytest.approx(c2 / f / taps.tap2_lsb, abs=2)
+    assert not record.tap2_saturated
+
+
+def settled_tap2_reference():
+    """Codes and spreads of the model of commit a1ff126, in which tap-2 had fully settled at the edge."""
+    return json.loads((CASES / "settled_tap2.json").read_text())
+
+
+def expand(runs):
+    codes, counts = np.array(runs).T
+    return np.repeat(codes, counts)
+
+
+@pytest.mark.parametrize("index", range(8))
+def test_settled_tap2_repeats_the_earlier_adaptation(index):
+    case = settled_tap2_reference()["adapt"][index]
+    knots = {"CURSORS": CURSORS, "NEGATIVE": NEGATIVE}[case["pulse"]]
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=case["tap1_edge_fraction"],
+                tap2_edge_fraction=1.0)
+    record = adapt(smooth_pulse(knots), UI, MAIN_AT, taps, prbs(15, 16384), 16, noise_sigma=2e-3,
+                   seed=3, **case["options"])
+    assert np.array_equal(record.tap1_trace, expand(case["tap1_trace"]))
+    assert np.array_equal(record.tap2_trace, expand(case["tap2_trace"]))
+    assert record.decision_errors == case["decision_errors"]
+
+
+def test_settled_tap2_repeats_the_earlier_spreads():
+    for case in settled_tap2_reference()["crossing_spread"]:
+        pulse = smooth_pulse({"CURSORS": CURSORS, "NEGATIVE": NEGATIVE}[case["pulse"]])
+        taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=case["tap1_edge_fraction"],
+                    tap2_edge_fraction=1.0)
+        codes = tuple(case["codes"])
+        assert crossing_spread(pulse, UI, MAIN_AT, codes, taps, prbs(7)) == case["prbs7"]
+        assert crossing_spread(pulse, UI, MAIN_AT, codes, taps) == case["all"]
+
+
 def test_swapped_vote_sign_runs_away(monkeypatch):
     taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
     monkeypatch.setattr(dfe, "word_votes", lambda d, e: tuple(-v for v in word_votes(d, e)))
@@ -210,11 +274,16 @@ def test_garbled_bits_raise(bits):
         adapt(smooth_pulse(CURSORS), UI, MAIN_AT, Taps(2e-3, 1e-3), bits, 16)
 
 
-def test_taps_reject_bad_values():
+@pytest.mark.parametrize("options", [
+    dict(tap1_edge_fraction=1.2),
+    dict(tap2_edge_fraction=1.2),
+    dict(tap2_edge_fraction=-0.1),
+    dict(tap2_edge_fraction=float("nan")),
+    dict(tap1_lsb=0.0),
+])
+def test_taps_reject_bad_values(options):
     with pytest.raises(ValueError):
-        Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=1.2)
-    with pytest.raises(ValueError):
-        Taps(tap1_lsb=0.0, tap2_lsb=1e-3)
+        Taps(**(dict(tap1_lsb=2e-3, tap2_lsb=1e-3) | options))
 
 
 # ---------------------------------------------------------------
@@ -291,7 +360,7 @@ def ramp_pulse(height=0.2, plateau=0.02, half_width=0.3):
 
     At the edge after bit 0 the ramp gives 2 height tau / UI, and only the bit
     four before bit 0 reaches the plateau, so the crossings sit at
-    tau = -(UI / 2 height) (f w1 - ((1 - f) w1 + w2) a[-1] + plateau a[-4]).
+    tau = -(UI / 2 height) (f1 w1 - ((1 - f1) w1 + f2 w2) a[-1] - (1 - f2) w2 a[-2] + plateau a[-4]).
     """
     dt = UI / 128
     t = dt * np.arange(int(8 * UI / dt) + 1)
@@ -300,15 +369,35 @@ def ramp_pulse(height=0.2, plateau=0.02, half_width=0.3):
     return t, triangle + step
 
 
-@pytest.mark.parametrize("codes, fraction, spread", [
-    ((0, 0), 1.0, 0.10),        # plateau alone, B / A
-    ((10, -10), 0.5, 0.10),     # the unsettled half of tap-1 cancels tap-2
-    ((10, 10), 0.5, 0.20),      # the same with tap-2 of the other sign
-    ((10, -10), 1.0, 0.15),     # tap-2 alone against a[-1]
+@pytest.mark.parametrize("codes, fraction1, fraction2, spread", [
+    ((0, 0), 1.0, 1.0, 0.10),           # plateau alone, B / A
+    ((10, -10), 0.5, 1.0, 0.10),        # the unsettled half of tap-1 cancels tap-2
+    ((10, 10), 0.5, 1.0, 0.20),         # the same with tap-2 of the other sign
+    ((10, -10), 1.0, 1.0, 0.15),        # tap-2 alone against a[-1]
+    ((10, -10), 0.5, 0.25, 0.175),      # a quarter of tap-2 against a[-1], the rest on a[-2]
+    ((0, 10), 1.0, 0.25, 0.15),         # tap-2 split between a[-1] and a[-2], none of it lost
 ])
-def test_crossing_spread_every_history(codes, fraction, spread):
-    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=fraction)
+def test_crossing_spread_every_history(codes, fraction1, fraction2, spread):
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=fraction1, tap2_edge_fraction=fraction2)
     assert crossing_spread(ramp_pulse(), UI, 2 * UI, codes, taps) == pytest.approx(spread, abs=2e-3)
+
+
+@pytest.mark.parametrize("fraction1, fraction2", [(1.0, 0.25), (0.6, 0.25), (1.0, 1.0)])
+def test_edge_sample_splits_tap2_between_its_bits(fraction1, fraction2):
+    # the ramp has no cursor one and two UI after the edge, so only the taps act there
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=fraction1, tap2_edge_fraction=fraction2)
+    base, n, q = _edge_terms(ramp_pulse(), UI, 2 * UI, (10, 20), taps, np.array([0.0]))
+    assert base[0] == pytest.approx(fraction1 * 0.020, abs=1e-12)
+    assert q[0, n == -1][0] == pytest.approx(-(1 - fraction1) * 0.020 - fraction2 * 0.020, abs=1e-12)
+    assert q[0, n == -2][0] == pytest.approx(-(1 - fraction2) * 0.020, abs=1e-12)
+    assert q[0, n == -4][0] == pytest.approx(0.020, abs=1e-12)
+
+
+def test_edge_terms_need_two_ui_after_the_edge():
+    t, p = ramp_pulse()
+    short = (t[t <= 4.4 * UI], p[t <= 4.4 * UI])
+    with pytest.raises(ValueError):
+        crossing_spread(short, UI, 2 * UI, (10, 20), Taps(tap1_lsb=2e-3, tap2_lsb=1e-3))
 
 
 def test_crossing_spread_over_a_pattern():
@@ -493,7 +582,7 @@ def test_mean_log10_far_below_double_range():
 # Command line
 # ---------------------------------------------------------------
 
-BLOCKS = {"tap1_lsb_mv": 2.0, "tap2_lsb_mv": 1.0, "tap1_at_edge_pct": 100.0,
+BLOCKS = {"tap1_lsb_mv": 2.0, "tap2_lsb_mv": 1.0, "tap1_at_edge_pct": 100.0, "tap2_at_edge_pct": 100.0,
           "slicer_noise_sigma_mv": 1.0, "slicer_offset_mv": -3.1, "slicer_trim_lsb_mv": 1.2,
           "summer_offset_mv": 0.4}
 DECKS = {"frontend_noise_mv": 0.8, "clk_rj_cki_ps": 0.15, "summer_cal_offset_mv": 2.0}
@@ -531,7 +620,8 @@ def test_run_writes_codes_and_figures(tmp_path, capsys, monkeypatch):
         "adapt_timeout", "trim_de_code", "trim_do_code", "trim_ee_code", "trim_eo_code", "logic_seconds",
         "tap1_mv", "tap2_mv", "zf_tap1_mv", "zf_tap2_mv", "zf_tap1_code", "zf_tap2_code",
         "zf_tap1_saturated", "zf_tap2_saturated", "tap1_over_zf_pct", "tap2_over_zf_pct",
-        "worst_eye_height_mv", "zf_worst_eye_height_mv", "zf_edge_jitter_ui", "zf_edge_jitter_all_ui"}
+        "worst_eye_height_mv", "zf_worst_eye_height_mv", "zf_edge_jitter_ui", "zf_edge_jitter_all_ui",
+        "model_tap1_edge_fraction", "model_tap2_edge_fraction"}
     assert printed["adapt_timeout"] == "0"
     assert float(printed["model_offset_mv"]) == pytest.approx(0.4)
     assert codes["settle_ui"] == int(printed["pulse_settle_ui"])
@@ -558,8 +648,23 @@ def test_run_writes_codes_and_figures(tmp_path, capsys, monkeypatch):
 @pytest.mark.parametrize("key", sorted(BLOCKS))
 def test_run_missing_block_key_raises(tmp_path, key):
     blocks = {name: value for name, value in BLOCKS.items() if name != key}
-    with pytest.raises(KeyError):
+    with pytest.raises(KeyError, match=key):
         run.main(write_inputs(tmp_path, blocks))
+
+
+@pytest.mark.parametrize("tap1_pct, tap2_pct, fractions", [
+    (85.7, 23.0, (0.857, 0.230)),
+    (100.8, 103.0, (1.0, 1.0)),
+    (91.5, 60.0, (0.915, 0.600)),
+])
+def test_tap_model_takes_each_settled_share(tap1_pct, tap2_pct, fractions):
+    taps = run.tap_model(dict(BLOCKS, tap1_at_edge_pct=tap1_pct, tap2_at_edge_pct=tap2_pct))
+    assert (taps.tap1_edge_fraction, taps.tap2_edge_fraction) == pytest.approx(fractions, abs=1e-12)
+
+
+def test_tap_model_rejects_a_negative_share():
+    with pytest.raises(ValueError, match="tap2_edge_fraction"):
+        run.tap_model(dict(BLOCKS, tap2_at_edge_pct=-5.0))
 
 
 def test_run_garbled_block_value_raises(tmp_path):
@@ -599,9 +704,16 @@ def test_standalone_run_takes_the_defaults_only_where_figures_lack():
 # Training plot
 # ---------------------------------------------------------------
 
-def test_training_plot_from_model_trace(tmp_path):
-    args = write_inputs(tmp_path, BLOCKS) + ["--trace", str(tmp_path / "trace.json")]
+def test_training_plot_from_model_trace(tmp_path, capsys):
+    # the shares differ from the defaults, so the printed fractions show what the model applied
+    blocks = dict(BLOCKS, tap1_at_edge_pct=104.0, tap2_at_edge_pct=95.0)
+    args = write_inputs(tmp_path, blocks) + ["--trace", str(tmp_path / "trace.json")]
     assert run.main(args) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["model_tap1_edge_fraction"]) == 1.0
+    assert float(printed["model_tap2_edge_fraction"]) == pytest.approx(0.95)
+    codes = json.loads((tmp_path / "codes.json").read_text())
+    assert (codes["tap1_edge_fraction"], codes["tap2_edge_fraction"]) == pytest.approx((1.0, 0.95))
     tap1, tap2, dead_zone = plot_training.load_trace(tmp_path / "trace.json")
     assert dead_zone == run.DEAD_ZONE and tap1.size == run.ADAPT_UI // dfe.WORD_BITS + 1
     assert plot_training.main([str(tmp_path / "trace.json"), str(tmp_path / "trace.png")]) == 0

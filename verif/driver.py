@@ -6,7 +6,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
 from model.calibration import cal_word
-from model.dfe import WORD_BITS, sample_stream
+from model.dfe import WORD_BITS, sample_stream, slice_word
 
 CK200_NS = 5
 STATES   = ("RESET", "CAL", "ADAPT", "RUN", "FAIL")
@@ -129,8 +129,8 @@ class Logic:
 class AdaptStream:
     """Words of model.dfe.adapt, built one at a time from the codes in effect.
 
-    The noise draws, their order and every decision's arithmetic are those of adapt(),
-    so the same codes give the same bits.
+    The noise draws, their order and every decision's arithmetic (slice_word) are those
+    of adapt(), so the same codes give the same bits.
     """
 
     def __init__(self, pulse, ui, phase, taps, bits, noise_sigma=0.0, seed=1, offset=0.0,
@@ -143,20 +143,10 @@ class AdaptStream:
         self.d1, self.d2 = a[-1], a[-2]
 
     def word(self, index, code1, code2):
-        taps = self.taps
-        fraction = taps.tap1_edge_fraction
-        w1, w2 = code1 * taps.tap1_lsb, code2 * taps.tap2_lsb
-        d1, d2 = self.d1, self.d2
-        d_bits, e_bits = [], []
-        for k in range(index * WORD_BITS, (index + 1) * WORD_BITS):
-            y = self.data[k] - w1 * d1 - w2 * d2
-            dk = 1.0 if y > 0 else -1.0
-            y = self.edge[k] - w1 * (fraction * dk + (1 - fraction) * d1) - w2 * d1
-            e_bits.append(1 if y > 0 else 0)
-            d_bits.append(1 if dk > 0 else 0)
-            d2, d1 = d1, dk
-        self.d1, self.d2 = d1, d2
-        return pack(d_bits), pack(e_bits)
+        weights = code1 * self.taps.tap1_lsb, code2 * self.taps.tap2_lsb
+        decisions, samples, self.d1, self.d2 = slice_word(self.data, self.edge, index * WORD_BITS,
+                                                          weights, self.taps, self.d1, self.d2)
+        return pack([1 if d > 0 else 0 for d in decisions]), pack([1 if y > 0 else 0 for y in samples])
 
 
 class CalStream:
