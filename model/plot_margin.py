@@ -17,9 +17,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from model.eye import TARGET_BER, MarginScan, margin_scan, mean_log10  # noqa: E402
+from model.eye import TARGET_BER, MarginScan, margin_scan  # noqa: E402
 from model.pulse import load_step, pulse_from_step  # noqa: E402
-from model.run import DATA_SLICERS, UI, eye_offsets, load_blocks, tap_model  # noqa: E402
+from model.run import DATA_SLICERS, UI, eye_offsets, join_data_slicers, load_blocks, tap_model  # noqa: E402
 
 ROOT          = pathlib.Path(__file__).resolve().parents[1]
 DEFAULT_OUT   = ROOT / "build" / "margin" / "bathtub.png"
@@ -82,13 +82,14 @@ def load_run(folder):
 def scan(run, steps=STEPS):
     """Margin scan over one UI centred on the chosen phase, checked against codes.json.
 
-    As in the model, the BER is the mean of the two data slicers' and the height the lower.
+    The data slicers are joined as in the model, by run.join_data_slicers.
     """
     shifts = UI * (np.arange(steps + 1) / steps - 0.5)
     slicers = [margin_scan(run["pulse"], UI, run["phase"], run["codes"], run["taps"], run["noise"],
                            run["jitter"], shifts, offset=offset) for offset in run["offsets"].values()]
-    result = MarginScan(shifts=shifts, log10_ber=mean_log10([each.log10_ber for each in slicers]),
-                        heights=np.min([each.heights for each in slicers], axis=0))
+    log10_ber, heights = join_data_slicers([each.log10_ber for each in slicers],
+                                           [each.heights for each in slicers])
+    result = MarginScan(shifts=shifts, log10_ber=log10_ber, heights=heights)
 
     # The centre must repeat the model's own figure, or the three files do not belong together.
     centre = result.log10_ber[np.argmin(np.abs(shifts))]

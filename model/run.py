@@ -112,13 +112,24 @@ def eye_offsets(blocks, trims):
             for name in DATA_SLICERS}
 
 
+def join_data_slicers(log10_bers, heights):
+    """DE and DO taken as one slicer: the BER the mean of the two, the height the lower.
+
+    Each argument holds an entry for each data slicer, a figure or an array over the phase.
+    """
+    return mean_log10(log10_bers), np.min(heights, axis=0)
+
+
 def data_eye(pulse, phase, codes, taps, noise, jitter, offsets):
-    """Statistical eye of the data slicers: BER the mean of DE and DO, height and width the worse."""
+    """Statistical eye of the data slicers, joined by join_data_slicers, the width the worse."""
     eyes = [stat_eye(pulse, UI, phase, codes, taps, noise, jitter, offset=offsets[name])
             for name in DATA_SLICERS]
-    log10_ber = mean_log10([eye.log10_ber for eye in eyes])
-    worst = min(eyes, key=lambda eye: eye.height_at_ber)
-    return dataclasses.replace(worst, log10_ber=log10_ber, width_ui=min(eye.width_ui for eye in eyes))
+    log10_ber, height = join_data_slicers([eye.log10_ber for eye in eyes],
+                                          [eye.height_at_ber for eye in eyes])
+
+    # The other fields of the eye do not depend on the slicer's offset, so DE's stand.
+    return dataclasses.replace(eyes[0], log10_ber=float(log10_ber), height_at_ber=float(height),
+                               width_ui=min(eye.width_ui for eye in eyes))
 
 
 def train_logic(pulse, phase, taps, blocks, args, noise, offset, run_dir):
