@@ -6,26 +6,44 @@ import os
 import pathlib
 import sys
 
-KIT = "ihp-sg13g2"
+KIT           = "ihp-sg13g2"
+SPICE_INIT    = "libs.tech/ngspice/.spiceinit"
+PCELL_LIBRARY = "libs.tech/klayout/python/sg13g2_pycell_lib"
 
 # what the benches, the layout script and the extraction read from the kit
-PARTS = [
-    ("libs.tech/ngspice/.spiceinit", "ngspice start-up file"),
-    ("libs.tech/ngspice/models/cornerMOSlv.lib", "ngspice device models"),
-    ("libs.tech/klayout/python", "KLayout PCell library"),
-    ("libs.tech/magic", "magic technology files"),
-]
+PARTS = {
+    SPICE_INIT:                                 "ngspice start-up file",
+    "libs.tech/ngspice/models/cornerMOSlv.lib": "ngspice device models",
+    PCELL_LIBRARY:                              "KLayout PCell library",
+    "libs.tech/magic":                          "magic technology files",
+}
 
 
-def missing_parts(pdk_root):
-    """Plain reasons why the kit can't be used, an empty list when it can."""
+class KitError(Exception):
+    pass
+
+
+def _reasons(pdk_root, parts):
     if not pdk_root:
         return ["PDK_ROOT is not set, so the IHP SG13G2 kit can't be found"]
     kit = pathlib.Path(pdk_root) / KIT
     if not kit.is_dir():
         return [f"the IHP SG13G2 kit was not found under PDK_ROOT ({pdk_root}): no folder {KIT}"]
-    return [f"the IHP SG13G2 kit under PDK_ROOT ({pdk_root}) lacks its {what}: no {KIT}/{part}"
-            for part, what in PARTS if not (kit / part).exists()]
+    return [f"the IHP SG13G2 kit under PDK_ROOT ({pdk_root}) lacks its {PARTS[part]}: no {KIT}/{part}"
+            for part in parts if not (kit / part).exists()]
+
+
+def missing_parts(pdk_root):
+    """Plain reasons why the kit can't be used, an empty list when it can."""
+    return _reasons(pdk_root, PARTS)
+
+
+def kit_part(pdk_root, part):
+    """Path of one of PARTS under PDK_ROOT, or a KitError that says what is missing."""
+    reasons = _reasons(pdk_root, [part])
+    if reasons:
+        raise KitError(reasons[0])
+    return pathlib.Path(pdk_root) / KIT / part
 
 
 def main():

@@ -23,12 +23,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
-from benches import fixture  # noqa: E402
+from benches import check_kit, fixture  # noqa: E402
 from benches.cpu_shares import print_bench_cpu  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-KIT = "ihp-sg13g2"
-KIT_INIT = "libs.tech/ngspice/.spiceinit"
 
 # Decks that the model needs run in both benches, the others in blocks only. The deserialiser's
 # own bench takes 10 to 16 minutes a corner, so it is a make target (make deser); the lane checks
@@ -55,13 +53,10 @@ class BenchError(Exception):
 
 def kit_init(pdk_root):
     """The kit's ngspice start-up file under PDK_ROOT, or a BenchError that says what is missing."""
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set, so the IHP SG13G2 kit can't be found")
-    path = pathlib.Path(pdk_root) / KIT / KIT_INIT
-    if not path.is_file():
-        raise BenchError(f"the IHP SG13G2 kit was not found under PDK_ROOT ({pdk_root}): "
-                         f"no {KIT}/{KIT_INIT}")
-    return path
+    try:
+        return check_kit.kit_part(pdk_root, check_kit.SPICE_INIT)
+    except check_kit.KitError as error:
+        raise BenchError(str(error)) from None
 
 
 def yield_to_lanes(step=5):
@@ -134,7 +129,7 @@ def step_slice(text):
 
 def ngspice(run, deck_name):
     """Run one deck in its folder; return its figures and CPU seconds. Any ngspice error fails."""
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK=check_kit.KIT)
     log_path = run / (deck_name + ".log")
     with log_path.open("w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=run, env=env,

@@ -19,17 +19,17 @@ import sys
 import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-KIT = "ihp-sg13g2"
+sys.path.insert(0, str(ROOT))
+
+from benches.check_kit import PCELL_LIBRARY, KitError, kit_part  # noqa: E402
 
 
 def load_kit():
     """Register the kit's PCell library (SG13_dev) with the standalone klayout module."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SystemExit("summer.py: PDK_ROOT is not set, so the IHP SG13G2 kit can't be found")
-    cells = pathlib.Path(pdk_root) / KIT / "libs.tech" / "klayout" / "python"
-    if not (cells / "sg13g2_pycell_lib").is_dir():
-        raise SystemExit(f"summer.py: no {KIT} PCell library under PDK_ROOT ({pdk_root})")
+    try:
+        cells = kit_part(os.environ.get("PDK_ROOT"), PCELL_LIBRARY).parent
+    except KitError as error:
+        raise SystemExit(f"summer.py: {error}") from None
     # The PCells import pya, which klayout.db stands in for outside the GUI.
     sys.modules.setdefault("pya", db)
     sys.path[:0] = [str(cells), str(cells / "pycell4klayout-api" / "source" / "python")]

@@ -49,6 +49,30 @@ def test_partial_kit_names_each_missing_part(tmp_path):
     assert any("magic technology files" in reason for reason in reasons)
 
 
+def test_one_part_named(tmp_path):
+    kit = tmp_path / "ihp-sg13g2"
+    (kit / "libs.tech" / "ngspice").mkdir(parents=True)
+    (kit / check_kit.SPICE_INIT).write_text("* start-up\n")
+    assert check_kit.kit_part(str(tmp_path), check_kit.SPICE_INIT) == kit / check_kit.SPICE_INIT
+    with pytest.raises(check_kit.KitError, match="lacks its KLayout PCell library"):
+        check_kit.kit_part(str(tmp_path), check_kit.PCELL_LIBRARY)
+    with pytest.raises(check_kit.KitError, match="PDK_ROOT is not set"):
+        check_kit.kit_part(None, check_kit.SPICE_INIT)
+
+
+def test_scripts_take_the_kit_from_the_check(tmp_path, monkeypatch):
+    from benches import lane
+    (tmp_path / "ihp-sg13g2").mkdir()
+    with pytest.raises(lane.BenchError, match="lacks its ngspice start-up file"):
+        lane.kit_init(str(tmp_path))
+
+    monkeypatch.syspath_prepend(str(ROOT / "layout"))
+    import summer
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SystemExit, match="summer.py: .* lacks its KLayout PCell library"):
+        summer.load_kit()
+
+
 # ---- through the make targets, which must stop before they draw or simulate
 @pytest.mark.parametrize("target", ["lane", "summer", "blocks"])
 def test_make_target_stops_on_a_missing_kit(target, tmp_path):

@@ -48,7 +48,7 @@ def test_array_needs_one_strip_more_than_fingers():
 
 def test_missing_kit_stops(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(SystemExit, match="no ihp-sg13g2 PCell library"):
+    with pytest.raises(SystemExit, match="IHP SG13G2 kit was not found under PDK_ROOT"):
         summer.load_kit()
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
