@@ -38,7 +38,7 @@ BLOCKS_ONLY = ["frontend_tb.sp", "clkbuf_tb.sp"]
 MODEL_ONLY = {"summer_tb.sp": ("set model = 0", "set model = 1")}
 # what step_tb.sp includes from the run folder; step_slice.spice is written beside them
 STEP_FILES = ["header.spice", "cells.spice", ".spiceinit", "channel.spice", "step_tb.sp"]
-STEP_DESER = "deser_input"
+STEP_DESER = "deser_step"
 WORKERS = 2
 FIGURES_FILE = "figures.txt"
 

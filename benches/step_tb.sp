@@ -16,33 +16,12 @@
 * Deserialiser input stage
 * ----------------------------------------------------------------------------
 * step_slice.spice is rx_slice.spice with this cell in place of the deserialiser.
-* It keeps the deserialiser's clock inverters and retiming flops, so the slicer
-* buffers and CKI, CKIB see their own loads, and drops the 1:8 tree behind them,
-* about half of the slice's transistors, whose outputs never reach the summer.
-.subckt deser_input DE DO EE EO CKI CKIB RSTN D_7 D_6 D_5 D_4 D_3 D_2 D_1 D_0 E_7 E_6 E_5 E_4
+* It holds the deserialiser's own input stage (deser_input of cells.spice), so the
+* slicer buffers and CKI, CKIB see their own loads, and drops the 1:8 tree behind
+* it, about half of the slice's transistors, whose outputs never reach the summer.
+.subckt deser_step DE DO EE EO CKI CKIB RSTN D_7 D_6 D_5 D_4 D_3 D_2 D_1 D_0 E_7 E_6 E_5 E_4
 + E_3 E_2 E_1 E_0 CK200 VDD VSS
-XCI1       CKI       CIN       VDD VSS deser_inv wn=1u wp=2u
-XCI2       CIN       CIP       VDD VSS deser_inv wn=1u wp=2u
-XCB1       CKIB      CBN       VDD VSS deser_inv wn=1u wp=2u
-XCB2       CBN       CBP       VDD VSS deser_inv wn=1.5u wp=3u
-XRDE       DE        CBP CBN   RDE       VDD VSS deser_dff
-XRDO       DO        CIP CIN   RDO       VDD VSS deser_dff
-XREE       EE        CIP CIN   REE       VDD VSS deser_dff
-XREO       EO        CBP CBN   REO       VDD VSS deser_dff
-Ccw_DE     DE        VSS 2f
-Ccw_DO     DO        VSS 2f
-Ccw_EE     EE        VSS 2f
-Ccw_EO     EO        VSS 2f
-Ccw_CKI    CKI       VSS 2f
-Ccw_CKIB   CKIB      VSS 2f
-Ccw_CIN    CIN       VSS 4f
-Ccw_CIP    CIP       VSS 4f
-Ccw_CBN    CBN       VSS 6f
-Ccw_CBP    CBP       VSS 6f
-Ccw_RDE    RDE       VSS 1f
-Ccw_RDO    RDO       VSS 1f
-Ccw_REE    REE       VSS 1f
-Ccw_REO    REO       VSS 1.5f
+XIN        DE DO EE EO CKI CKIB RDE RDO REE REO CIN CIP CBN CBP VDD VSS deser_input
 * outputs not built here, tied low for the operating point
 Rtie_D_7   D_7       VSS 1meg
 Rtie_D_6   D_6       VSS 1meg
@@ -61,7 +40,7 @@ Rtie_E_2   E_2       VSS 1meg
 Rtie_E_1   E_1       VSS 1meg
 Rtie_E_0   E_0       VSS 1meg
 Rtie_CK200 CK200     VSS 1meg
-.ends deser_input
+.ends deser_step
 
 * ----------------------------------------------------------------------------
 * Supplies and static controls

@@ -94,16 +94,49 @@ Ccw_P4   P4  VSS 0.2f
 .ends deser_dffr
 
 * ---------------------------------------------------------------
-* Deserialiser
+* Input stage, local clocks and retiming
 * ---------------------------------------------------------------
-.subckt deser DE DO EE EO CKI CKIB RSTN D_7 D_6 D_5 D_4 D_3 D_2 D_1 D_0 E_7 E_6 E_5 E_4 E_3 E_2 E_1 E_0 CK200 VDD VSS
+* The step deck runs this stage alone in place of the deserialiser, so every
+* load that the slicer buffers and CKI, CKIB see is placed here.
+.subckt deser_input DE DO EE EO CKI CKIB RDE RDO REE REO CIN CIP CBN CBP VDD VSS
 
 * local clocks from CKI and CKIB, one small gate each on the clkbuf
 XCI1     CKI     CIN     VDD VSS deser_inv wn=1u wp=2u
 XCI2     CIN     CIP     VDD VSS deser_inv wn=1u wp=2u
 XCB1     CKIB    CBN     VDD VSS deser_inv wn=1u wp=2u
-* nine flops
+* nine flops in the deserialiser
 XCB2     CBN     CBP     VDD VSS deser_inv wn=1.5u wp=3u
+
+* retiming, DE and EO on CKIB, DO and EE on CKI
+XRDE     DE      CBP   CBN   RDE     VDD VSS deser_dff
+XRDO     DO      CIP   CIN   RDO     VDD VSS deser_dff
+XREE     EE      CIP   CIN   REE     VDD VSS deser_dff
+XREO     EO      CBP   CBN   REO     VDD VSS deser_dff
+
+* wire loads
+Ccw_DE      DE     VSS 2f
+Ccw_DO      DO     VSS 2f
+Ccw_EE      EE     VSS 2f
+Ccw_EO      EO     VSS 2f
+Ccw_CKI     CKI    VSS 2f
+Ccw_CKIB    CKIB   VSS 2f
+Ccw_CIN     CIN    VSS 4f
+Ccw_CIP     CIP    VSS 4f
+Ccw_CBN     CBN    VSS 6f
+Ccw_CBP     CBP    VSS 6f
+Ccw_RDE     RDE    VSS 1f
+Ccw_RDO     RDO    VSS 1f
+Ccw_REE     REE    VSS 1f
+Ccw_REO     REO    VSS 1.5f
+.ends deser_input
+
+* ---------------------------------------------------------------
+* Deserialiser
+* ---------------------------------------------------------------
+.subckt deser DE DO EE EO CKI CKIB RSTN D_7 D_6 D_5 D_4 D_3 D_2 D_1 D_0 E_7 E_6 E_5 E_4 E_3 E_2 E_1 E_0 CK200 VDD VSS
+
+* local clocks and retiming, DE and EO on CKIB, DO and EE on CKI
+XIN      DE DO EE EO CKI CKIB RDE RDO REE S_E1 CIN CIP CBN CBP VDD VSS deser_input
 
 * reset retimer, RSTN clears it at once and is released by two CKI edges
 XRS1     RSTN    RST     VDD VSS deser_inv wn=0.5u wp=1u
@@ -126,12 +159,6 @@ XC22     C2N     C2P     VDD VSS deser_inv wn=1.5u wp=3u
 XC24     C2P     C2O     VDD VSS deser_inv wn=1u wp=2u
 * 50 fF of logic clock plus wire
 XC25     C2O     CK200   VDD VSS deser_inv wn=4u wp=8u
-
-* retiming, DE and EO on CKIB, DO and EE on CKI
-XRDE     DE      CBP   CBN   RDE     VDD VSS deser_dff
-XRDO     DO      CIP   CIN   RDO     VDD VSS deser_dff
-XREE     EE      CIP   CIN   REE     VDD VSS deser_dff
-XREO     EO      CBP   CBN   S_E1    VDD VSS deser_dff
 
 * one more CKIB register on DE, DO and EE
 * Without it the EO of the same CKI cycle would sit beside the next DE, and
@@ -185,12 +212,6 @@ XOE6     W_E2    C2N   C2P   E_6     VDD VSS deser_dff
 XOE7     W_E3    C2N   C2P   E_7     VDD VSS deser_dff
 
 * wire loads
-Ccw_DE      DE     VSS 2f
-Ccw_DO      DO     VSS 2f
-Ccw_EE      EE     VSS 2f
-Ccw_EO      EO     VSS 2f
-Ccw_CKI     CKI    VSS 2f
-Ccw_CKIB    CKIB   VSS 2f
 Ccw_RSTN    RSTN   VSS 2f
 Ccw_D_7     D_7    VSS 4f
 Ccw_D_6     D_6    VSS 4f
@@ -210,10 +231,6 @@ Ccw_E_1     E_1    VSS 4f
 Ccw_E_0     E_0    VSS 4f
 Ccw_CK200   CK200  VSS 10f
 Ccw_VDD     VDD    VSS 2f
-Ccw_CIN     CIN    VSS 4f
-Ccw_CIP     CIP    VSS 4f
-Ccw_CBN     CBN    VSS 6f
-Ccw_CBP     CBP    VSS 6f
 Ccw_RST     RST    VSS 1f
 Ccw_SYN1    SYN1   VSS 1f
 Ccw_SYN2    SYN2   VSS 1f
@@ -225,13 +242,9 @@ Ccw_C4N     C4N    VSS 8f
 Ccw_C4P     C4P    VSS 8f
 Ccw_C2N     C2N    VSS 8f
 Ccw_C2P     C2P    VSS 8f
-Ccw_RDE     RDE    VSS 1f
-Ccw_RDO     RDO    VSS 1f
-Ccw_REE     REE    VSS 1f
 Ccw_S_D0    S_D0   VSS 1.5f
 Ccw_S_D1    S_D1   VSS 1.5f
 Ccw_S_E0    S_E0   VSS 1.5f
-Ccw_S_E1    S_E1   VSS 1.5f
 Ccw_P_D0    P_D0   VSS 1f
 Ccw_P_D1    P_D1   VSS 1f
 Ccw_P_E0    P_E0   VSS 1f

@@ -508,29 +508,50 @@ def test_copy_deck_without_its_switch_fails(tmp_path, monkeypatch):
         lane.copy_deck(tmp_path, "tap1_loop.sp", model_only=True)
 
 
-def test_step_deser_input_matches_the_deserialiser():
-    """Every device of the step deck's input stage is the deserialiser's own, inputs and sizes."""
+def subcircuits(text):
+    """Each subcircuit of a netlist as name -> (ports, instance lines), continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    cells, name = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            cells[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            cells[name][1].append(words)
+    return cells
+
+
+def test_step_deck_uses_the_deserialisers_input_stage():
+    """The step deck's stand-in holds the deserialiser's own input stage and no device of its own."""
     from benches import lane
+    step = subcircuits((lane.ROOT / "benches" / "step_tb.sp").read_text())
+    library = subcircuits((lane.ROOT / "spice" / "deser.spice").read_text())
+    assert "deser_input" in library and "deser_input" not in step
 
-    def instances(text, cell):
-        body = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.S | re.M | re.I).group(0)
-        found = {}
-        for line in body.splitlines():
-            words = line.split()
-            if words and words[0].upper().startswith("X"):
-                found[words[0].upper()] = words[1:]
-        return found
+    deser_ports, deser_lines = library["deser"]
+    step_ports, step_lines = step[lane.STEP_DESER]
+    assert step_ports == deser_ports
+    assert lane.STEP_DESER in lane.step_slice((lane.ROOT / "spice" / "rx_slice.spice").read_text())
 
-    stage = instances((fixture.pathlib.Path(lane.ROOT) / "benches" / "step_tb.sp").read_text(),
-                      lane.STEP_DESER)
-    deser = instances((fixture.pathlib.Path(lane.ROOT) / "spice" / "deser.spice").read_text(), "deser")
-    assert len(stage) == 8
-    for name, words in stage.items():
-        assert name in deser
-        cell = [word for word in words if "=" not in word][-1]
-        assert cell == [word for word in deser[name] if "=" not in word][-1]
-        assert [w for w in words if "=" in w] == [w for w in deser[name] if "=" in w]
-        ports = [word for word in words if "=" not in word][:-1]
-        # every port but a retiming flop's output is wired as in the deserialiser
-        same = ports[:-3] if cell == "deser_dff" else ports
-        assert same == [word for word in deser[name] if "=" not in word][:len(same)]
+    # one instance of the stage in each, inputs, clocks and supplies on the same ports
+    stage_ports = library["deser_input"][0]
+    step_instances = [words for words in step_lines if words[0].upper().startswith("X")]
+    assert len(step_instances) == 1
+    for lines in (deser_lines, step_instances):
+        stages = [words for words in lines if words[-1] == "deser_input"]
+        assert len(stages) == 1 and len(stages[0]) == len(stage_ports) + 2
+        wired = dict(zip(stage_ports, stages[0][1:-1]))
+        for port in ("DE", "DO", "EE", "EO", "CKI", "CKIB", "VDD", "VSS"):
+            assert wired[port] == port
+
+    # the rest of the stand-in only ties the outputs that it does not build
+    others = [words for words in step_lines if not words[0].upper().startswith("X")]
+    assert others and all(words[0].upper().startswith("RTIE_") for words in others)
