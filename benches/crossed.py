@@ -18,6 +18,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import check_kit  # noqa: E402
 from benches.lane import BenchError, parse_figures, stage  # noqa: E402
 
 DECKS = ["frontend_tb.sp", "summer_tb.sp", "slicer_tb.sp", "slicer_aperture.sp", "clkbuf_tb.sp",
@@ -37,7 +38,7 @@ def failures_of(text):
 
 def run_deck(run, deck):
     """Run the deck, print its figures and CPU seconds; return the failure lines."""
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK=check_kit.KIT)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck], cwd=run, env=env,
                             capture_output=True, text=True)

@@ -24,7 +24,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
-from benches import fixture, run_deck  # noqa: E402
+from benches import check_kit, fixture, run_deck  # noqa: E402
 from benches.lane import parse_figures  # noqa: E402
 from model.dfe import Taps  # noqa: E402
 from model.eye import crossing_spread  # noqa: E402
@@ -290,7 +290,7 @@ def run_candidate(out, corner, rs_length, cs_side, load_length):
     ports = slice_ports(slice_text)
     (folder / "scan.sp").write_text(scan_deck(ports, rs_width, rs_length, load_width, load_length))
 
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK=check_kit.KIT)
     result = subprocess.run(["ngspice", "-b", "scan.sp"], cwd=folder, env=env,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr

@@ -18,9 +18,10 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import check_kit  # noqa: E402
 from benches.lane import BenchError, kit_init  # noqa: E402
 
-MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+MODELS = f"$PDK_ROOT/{check_kit.KIT}/libs.tech/ngspice/models"
 
 CORNERS = {
     "tt": dict(mos="tt", res="typ", cap="typ", hbt="typ", dio="tt", vdd=1.2, temp=25),
@@ -86,7 +87,7 @@ def main():
         if (ROOT / extra).exists():
             shutil.copy(ROOT / extra, folder / pathlib.Path(extra).name)
 
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK=check_kit.KIT)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
                             capture_output=True, text=True)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)

@@ -18,6 +18,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import check_kit  # noqa: E402
 from benches.cpu_shares import print_bench_cpu  # noqa: E402
 from benches.lane import BenchError, stage, yield_to_lanes  # noqa: E402
 from benches.ngshared import SharedSpice, SpiceError  # noqa: E402
@@ -439,7 +440,7 @@ def simulate(run, netlist_text, vdd, procedure, stop):
     sequencer = Sequencer(lambda bench: procedure(bench, record), sources, vdd)
 
     os.chdir(run)
-    os.environ["PDK"] = "ihp-sg13g2"
+    os.environ["PDK"] = check_kit.KIT
     spice = SharedSpice(sources.level, sequencer.accepted)
     try:
         spice.command("source slicer_cal.sp")

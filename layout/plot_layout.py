@@ -12,7 +12,11 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LAYER_FILE = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+sys.path.insert(0, str(ROOT))
+
+from benches.check_kit import KIT  # noqa: E402
+
+LAYER_FILE = f"{KIT}/libs.tech/klayout/tech/sg13g2.lyp"
 SHOWN = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "MIM",
          "NWell", "pSD", "PolyRes"}
 

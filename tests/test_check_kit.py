@@ -73,6 +73,14 @@ def test_scripts_take_the_kit_from_the_check(tmp_path, monkeypatch):
         summer.load_kit()
 
 
+def test_kit_name_held_once():
+    sources = [path for folder in sorted(ROOT.iterdir())
+               if folder.is_dir() and folder.name not in {"build", "tests"} and not folder.name.startswith(".")
+               for path in sorted(folder.rglob("*.py"))]
+    holders = [path.relative_to(ROOT).as_posix() for path in sources if check_kit.KIT in path.read_text()]
+    assert holders == ["benches/check_kit.py"]
+
+
 # ---- through the make targets, which must stop before they draw or simulate
 @pytest.mark.parametrize("target", ["lane", "summer", "blocks"])
 def test_make_target_stops_on_a_missing_kit(target, tmp_path):
