@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: kit setup channel channel-long plots run-plots test lane blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser signoff clean
+.PHONY: kit setup channel channel-long plots run-plots test lane blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser crossed-lane signoff clean
 
 # ---- set-up
 # The kit is checked before anything that reads it, so that a missing kit says so plainly.
@@ -100,6 +100,22 @@ crossed: kit build/.setup summer
 
 crossed-deser: kit build/.setup summer
 	signoff sim benches/crossed.toml deser --corner $(CROSSED) -j 1 --out build/crossed/deser
+
+# ---- the lane at the crossed extremes, outside CI
+# One block deck at a time in each lane run, so that the two corners side by side keep to two
+# cores. As in make lane, every figure is printed before the exit status is passed on.
+CROSSED_LANE     ?= ss_cold,ff_hot_low
+CROSSED_LANE_RUN  = build/crossed/lane
+
+crossed-lane: kit build/.setup summer
+	@status=0; \
+	LANE_DECK_WORKERS=1 signoff sim benches/crossed.toml lane --corner $(CROSSED_LANE) -j 2 --out $(CROSSED_LANE_RUN) || status=$$?; \
+	for corner in $$(echo $(CROSSED_LANE) | tr , ' '); do \
+	  echo "---- every figure of the lane bench at $$corner ($(CROSSED_LANE_RUN)/spec/lane/$$corner/figures.txt)"; \
+	  $(PYTHON) benches/lane.py figures $(CROSSED_LANE_RUN)/spec/lane/$$corner || status=1; \
+	done; \
+	if [ $$status -ne 0 ]; then echo "make crossed-lane: exit $$status, a lane bench failed"; fi; \
+	exit $$status
 
 # ---- logic bench around the model, reset test
 logic: build/.setup

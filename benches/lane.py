@@ -39,7 +39,8 @@ MODEL_ONLY = {"summer_tb.sp": ("set model = 0", "set model = 1")}
 # what step_tb.sp includes from the run folder; step_slice.spice is written beside them
 STEP_FILES = ["header.spice", "cells.spice", ".spiceinit", "channel.spice", "step_tb.sp"]
 STEP_DESER = "deser_step"
-WORKERS = 2
+# make crossed-lane sets 1, so that its two corners side by side keep to two cores
+WORKERS = int(os.environ.get("LANE_DECK_WORKERS", "2"))
 FIGURES_FILE = "figures.txt"
 
 
