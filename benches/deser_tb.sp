@@ -175,9 +175,9 @@ CK4 ck200_4 0 50f
 VVAL  valid 0 pwl(0 0 18n 0 18.04n {vdd})
 
 * Full-swing logic only, so a looser relative tolerance keeps the run short.
-* KLU in place of Sparse 1.3, because at ss and -40 C the off devices leave
-* pivots under Sparse's 1e-13 threshold and each factorisation then costs
-* about 200 times as much (a 4 minute operating point against 10 s).
+* KLU in place of Sparse 1.3, because at ss and -40 C some pivots fall under
+* Sparse's 1e-13 threshold and each factorisation then costs about 200 times
+* as much (a 4 minute operating point against 10 s).
 .options interp reltol=2e-3 klu
 .save v(cki) i(VDS1)
 .save v(vref) v(valid) v(ck200_1) v(d_7_1) v(d_6_1) v(d_5_1) v(d_4_1) v(d_3_1) v(d_2_1) v(d_1_1)

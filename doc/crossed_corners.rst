@@ -9,15 +9,21 @@ The locked corners move process, passives, supply and temperature together: ss w
 at 1.14 V and 125 C, ff with bcs passives at 1.26 V and -40 C. The specification allows any supply
 from 1.14 to 1.26 V and any temperature from -40 to 125 C, so a slow device can meet a cold die, a
 fast device a hot die at low supply, and the MOS corner can move against the resistor and capacitor
-corners. The block decks are run once at four such crossings from benches/crossed.toml.
+corners. The block decks are run once at four such crossings from benches/crossed.toml, and the
+whole lane at the two crossed extremes of supply and temperature, ss_cold and ff_hot_low.
 
-benches/crossed.toml is a configuration of kind models for ihp-sg13g2 with its own corners and one
-bench for each block deck. It is kept out of signoff/, so CI does not run it, and it includes no
-limits file. Every bench runs benches/crossed.py, which puts signoff's corner header and leaf
-netlist beside one deck, runs it in ngspice and prints the deck's figures. They are compared by
-hand with the architecture's budgets and the specification's limits in this document. Every figure here is from
-schematic netlists with wire loads, run before the summer was drawn. benches/crossed.toml now takes
-the extracted summer, and the crossings have not been run on it.
+benches/crossed.toml is a configuration of kind models for ihp-sg13g2 with its own corners, one
+bench for each block deck and one for the lane. It is kept out of signoff/, so CI does not run it,
+and it includes no limits file. Every block bench runs benches/crossed.py, which puts signoff's
+corner header and leaf netlist beside one deck, runs it in ngspice and prints the deck's figures.
+The lane bench runs ``python3 benches/lane.py lane``, the command of the lane bench in
+signoff/lane.toml. It builds the model from the block decks at the corner, adapts the logic on it
+and runs the transistor lane with the codes that the logic finds. The figures are compared by hand
+with the architecture's budgets and the specification's limits in this document.
+
+The block figures of Section 4 are from schematic netlists with wire loads, run before the summer
+was drawn, and the block decks have not been rerun on the extracted summer that
+benches/crossed.toml now takes. The lane runs of Section 5 use the extracted summer.
 
 2. Corners
 ==========
@@ -37,15 +43,22 @@ ss_rbcs     ss   bcs          1.20     25
 3. Running
 ==========
 
-Each bench is run at one corner at a time on one core, with the make targets in the following
-table. The run folders are in build/crossed/.
+The benches are run with the make targets in the following table. The run folders are in
+build/crossed/. ``CROSSED`` (default all four) selects the corners of the first two targets, and
+``CROSSED_LANE`` (default ss_cold,ff_hot_low) those of the third.
 
 ================================  ====================================================================
 Command                           Runs
 ================================  ====================================================================
 ``make crossed``                  frontend, summer, slicer, clkbuf and tap1_loop, four corners
 ``make crossed-deser``            the deserialiser bench, four corners, each checked by deser_check.py
+``make crossed-lane``             the lane bench at ss_cold and ff_hot_low, extracted summer
 ================================  ====================================================================
+
+The block decks and the deserialiser run one corner at a time on one core. ``make crossed-lane``
+runs its two corners side by side (``-j 2``) and sets ``LANE_DECK_WORKERS=1``, so that each lane
+run takes its block decks one at a time and the two runs keep to two cores. It then prints every
+figure of each run from build/crossed/lane/spec/lane/CORNER/figures.txt, as ``make lane`` does.
 
 One deck at one corner is run with
 ``signoff sim benches/crossed.toml tap1_loop --corner ss_cold --out build/crossed/tap1_loop-ss_cold``.
@@ -57,7 +70,7 @@ measure in it fails, and a missed budget is seen only in the printed figures bel
 
 The figures below come from one pass of every deck at the four crossed corners and, for
 comparison, the same deck at tt, ss and ff through benches/run_deck.py on the same netlists
-(Section 6). A dash marks a figure that its run did not print. The budgets are the
+(Section 7). A dash marks a figure that its run did not print. The budgets are the
 architecture's, and a budget given for ss only is compared at every corner to show the margin.
 
 4.1 Pads, termination, bias and CTLE
@@ -158,24 +171,136 @@ Movement in slicer window (%)  <= 10         0.1      4.1         4.0      1.1  
 The deserialiser bench (benches/deser_tb.sp, PRBS7 data, its own edge pattern, four reset
 release phases, checked by benches/deser_check.py) gave the figures in the following table. The
 bench places each slicer decision 120 ps after its clock edge minus 1 ns for each volt above
-1.2 V, so the two 1.14 V corners get 180 ps and the two 1.2 V corners 120 ps.
+1.2 V, so the two 1.14 V corners get 180 ps and the two 1.2 V corners 120 ps. The ss_cold column
+comes from a later run than the other three, on the bench that solves with KLU (Section 5.1).
 
-===================  ======  =========  ==========  =======  =======
-Figure               Budget  ss_cold    ff_hot_low  ff_rwcs  ss_rbcs
-===================  ======  =========  ==========  =======  =======
-Data errors          0       no result  0           0        0
-Edge errors          0       no result  0           0        0
-Words checked                no result  16          16       16
-Setup to CK200 (ps)  >= 50   no result  2441        2439     2387
-Power (uW)                   no result  448         485      457
-===================  ======  =========  ==========  =======  =======
+===================  ======  =======  ==========  =======  =======
+Figure               Budget  ss_cold  ff_hot_low  ff_rwcs  ss_rbcs
+===================  ======  =======  ==========  =======  =======
+Data errors          0       0        0           0        0
+Edge errors          0       0        0           0        0
+Words checked                16       16          16       16
+Setup to CK200 (ps)  >= 50   2365     2441        2439     2387
+Power (uW)                   409      448         485      457
+===================  ======  =======  ==========  =======  =======
 
-5. Misses and failures
+5. Lane and deserialiser at the crossed extremes
+================================================
+
+5.1 Deserialiser at ss_cold
+---------------------------
+
+At ss, -40 C and 1.14 V the deserialiser bench gave 0 data and 0 edge errors over 16 words, with
+the four reset releases swept as at the other corners, a setup margin of 2365 ps to CK200 and
+409 uW (``make crossed-deser CROSSED=ss_cold``, commit deae274, schematic deserialiser and clock
+buffer). Its ngspice run took 278 CPU-s.
+
+The bench had stalled in the sparse-matrix solver, not in the circuit. Its operating point falls
+back to dynamic gmin stepping at every corner, tt included, with about the same number of Newton
+iterations at each, but the cost of an iteration differs. The operating points of the bench alone
+gave the figures in the following table (one ngspice thread, netlists of commit a1ff126).
+
+================================  ==========  =============  ============
+Operating point                   Iterations  Factoring (s)  Analysis (s)
+================================  ==========  =============  ============
+tt, Sparse 1.3                    377         1.0            10.7
+ss at 125 C, Sparse 1.3           506         1.0            9.9
+ss_cold, Sparse 1.3               382         202            233
+ss_cold, Sparse 1.3, pivot 1e-30  374         1.0            9.1
+ss_cold, KLU                      620         0.4            10.4
+================================  ==========  =============  ============
+
+At -40 C some pivots fall under Sparse 1.3's absolute threshold of 1e-13, most likely on nodes
+that only off devices hold, and the solver then reorders the matrix with heavy fill-in. Each
+factorisation costs about 200 times as much as at tt, in the operating point and at every time
+step of the bench's two transients, and the earlier pass stopped at its 45 minute limit. The bench
+now solves with KLU, as the lane and step decks do. It has no noise analysis and no HBT, where KLU
+is known to fail.
+
+KLU leaves the figures at tt unchanged. ``python3 benches/run_deck.py benches/deser_tb.sp --corner
+tt`` followed by ``python3 benches/deser_check.py build/dev/deser_tb-tt/deser_tb.dat`` gave the
+figures in the following table on commit a1ff126 (Sparse 1.3) and on commit deae274 (KLU).
+
+=============================  ===================  ============
+Figure                         a1ff126, Sparse 1.3  deae274, KLU
+=============================  ===================  ============
+Data errors                    0                    0
+Edge errors                    0                    0
+Words checked                  16                   16
+Setup to CK200 (ps)            2411.96              2411.96
+Power (uW)                     468.24               468.24
+CKI edge for the latency (ns)  1.740681             1.740681
+User time of run_deck.py (s)   339                  283
+=============================  ===================  ============
+
+5.2 Lane
+--------
+
+The lane bench ran at ss_cold and ff_hot_low with ``make crossed-lane`` on commit faa068f, with
+the extracted summer and the other blocks' schematics. Each run built the model from its block
+decks at the corner, adapted the logic on the model and ran the transistor lane with the codes that
+the logic found. The lane's figures are given in the following table beside the locked ss and ff
+corners of the CI run of commit ec496ad (README, section 2). spice/ and layout/ are the same in
+ec496ad and faa068f.
+
+====================================  ===========  =============  =============  =============  =============
+Figure                                Limit        ss_cold        ff_hot_low     ss             ff
+====================================  ===========  =============  =============  =============  =============
+PRBS7 errors                          0            0              0              0              0
+Bits compared / sent                  >= 127       130 / 151      135 / 154      130 / 151      135 / 154
+Eye height (mV)                       >= 60        413            260            329            405
+Eye width (UI)                        >= 0.45      0.85           0.95           0.84           0.94
+Edge jitter (UI)                      <= 0.2       0.170          0.084          0.181          0.095
+Mean crossing from edge clock (UI)                 0.000          -0.009         -0.008         -0.007
+Edge bits checked / disagreeing                    107 / 0        97 / 0         92 / 0         128 / 0
+Energy (pJ/bit)                       <= 10 at tt  5.74           7.30           5.9            8.9
+Model eye against lane (%)            <= 20        5.2            2.6            6.0            4.2
+TAP1 / TAP2 codes (logic)                          -56 / -1       -10 / -19      -37 / -8       -18 / -15
+Trim codes DE / DO / EE / EO (logic)               0 / 0 / 0 / 0  0 / 0 / 0 / 0  0 / 0 / 1 / 1  0 / 0 / 0 / 0
+Tap convergence (UI)                  <= 65,536    23,904         2,256          25,424         2,672
+Model BER, log10                      <= -12       -6,545         -3,595         -3,530         -7,744
+Deserialiser latency (UI)                          10.8           10.2           10.9           10.0
+Lane deck CPU-s a bit                              2.0            1.9            3.1            3.9
+====================================  ===========  =============  =============  =============  =============
+
+No tap code saturated at either crossed corner. The whole lane bench took 461 CPU-s at ss_cold and
+433 at ff_hot_low, and the target 7.8 minutes of wall time.
+
+5.3 Blocks part of the lane runs
+--------------------------------
+
+The block decks and the step run inside the same lane runs gave the figures in the following
+table. The summer output CM is the mean of the summer outputs in the step run before the step
+arrives. It is not given for the locked corners, for which the README quotes the summer deck's own
+figure.
+
+======================================  ============  ===========  ============  ==========  ==========
+Figure                                  Budget        ss_cold      ff_hot_low    ss          ff
+======================================  ============  ===========  ============  ==========  ==========
+Summer output CM, step run (V)          0.80 to 0.95  0.822        0.791         --          --
+DE latch output, 10 mV (ps)                           275          164           286         141
+DE latch output, 30 mV (ps)             <= 170        217          142           224         125
+DE latch output, 150 mV (ps)                          178          117           172         101
+CKID after the DE latch output (ps)     0 to 10       -3.1 to 0.7  14.9 to 16.2  4.0 to 5.2  1.9 to 3.1
+Tap-1 settled at CKQ (tap1_at_edge, %)  >= 90         53.3         90.9          50.9        91.5
+Tap-1 loop (ps)                         <= 625        409          298           419         294
+Tap-2 settled at CKQ (%)                              58.6         100.1         23          103
+======================================  ============  ===========  ============  ==========  ==========
+
+Both crossed extremes meet every limit that the rows of signoff/lane.toml set on these figures
+except tap1_at_edge at ss_cold, which misses as at the locked ss: tap-1 is 53.3 % settled at CKQ
+against 90 %, and the in-loop latch takes 217 ps at 30 mV against 170 ps. At ss_cold the logic
+settles on TAP1 = -56 and TAP2 = -1, where the zero-forcing codes are -26 and -30, and PRBS15 in
+place of PRBS7 moves the codes by 4 LSB, against 3 at ss. At ff_hot_low CKID lags the DE latch
+output by 14.9 to 16.2 ps against at most 10 ps, and the summer output CM of 0.791 V is under the
+specification's 0.80 V floor.
+
+6. Misses and failures
 ======================
 
-The following table lists every budget or limit that a crossed corner missed, and the closest
-margins among those met. The same deck at the locked corners, on the same netlists, is given for
-comparison.
+The following table lists every budget or limit that a crossed corner missed in the block decks of
+Section 4, and the closest margins among those met. The same deck at the locked corners, on the
+same netlists, is given for comparison. The misses of the lane runs are given in Section 5.3.
 
 ======================================  ===========  =======================  ================
 Figure                                  Budget       Crossed corners          Locked corners
@@ -195,7 +320,6 @@ CKIE after CKI, worst edge (ps)         60 to 80     93.5 ss_cold             93
                                                      82.7 ss_rbcs
                                                      55.2 ff_hot_low
                                                      49.1 ff_rwcs
-Deserialiser bench                      runs         no result at ss_cold     not rerun
 ======================================  ===========  =======================  ================
 
 Tap-1 misses 90 % settled at CKQ at both slow crossings. A cold die does not rescue the slow MOS
@@ -210,15 +334,9 @@ against at most 3.0 ps at the locked ff, so the replica does not track the real 
 fast corners. The slicer trim LSB misses at ff_rwcs as it does at tt and ff. CKIE misses 60 to
 80 ps at all four crossings, as it does at ss and ff.
 
-At ss_cold the deserialiser bench did not finish. Its first transient (3 ns, to measure the clkbuf
-latency) took about 33 CPU minutes, and the second (38 ns) was stopped by the bench's 45 minute
-limit. A separate operating point of the same deck and netlists at ss_cold did not converge by
-plain Newton iteration and needed dynamic gmin stepping, which took 8 to 10 CPU minutes, so each of
-the bench's two transients starts with that cost before any time step. The operating point of the
-bench and netlists of d70c3c5 at ss_cold behaves the same (gmin stepping, 564 s by ngspice's own
-count). The same bench finished in
-10 to 11 CPU minutes at the other three crossings with no data or edge error in 16 words each.
-Whether the deserialiser works at ss, -40 C and 1.14 V is therefore not known.
+The deserialiser gave no data or edge error in 16 words at any of the four crossings. At ss_cold
+the first pass stopped at the bench's 45 minute limit, in the matrix solver rather than the
+circuit, and the bench was run again with KLU (Section 5.1).
 
 The closest margins met are the termination (91.1 ohm at ff_hot_low against 90), the summer gain
 (1.57 at ff_hot_low against 1.5), the summer output CM (0.814 V at ff_hot_low against 0.80 V), the
@@ -227,7 +345,7 @@ ff_rwcs, a ratio of 6.1 against 4 to 6). The CTLE boost and zero and the summer 
 outside the architecture's figures at every corner, tt included, so they belong to the present
 sizing rather than to the crossings.
 
-6. Block state and CPU time
+7. Block state and CPU time
 ===========================
 
 Other blocks were being reworked while these runs were made, so each run is named by the files
@@ -256,24 +374,25 @@ benches/clkbuf_tb.sp    fd7bac
 benches/tap1_loop.sp    b539c6
 ======================  ======
 
-The deserialiser runs read spice/deser.spice, spice/clkbuf.spice and benches/deser_tb.sp as
-committed in fcab6ae (MD5 abe57f, 4729eb and 274fab). The ss_cold run started at 00:47 on that
-tree. The other three started at 01:42, 01:58 and 02:12, when the working tree's clkbuf already
-had the CKIE and CKIEB ports that the committed bench did not wire, so the committed clkbuf
-netlist was put in its place for those runs. The deserialiser bench wires the new ports from
-d70c3c5 on and was not run again.
+The deserialiser runs at ff_hot_low, ff_rwcs and ss_rbcs read spice/deser.spice, spice/clkbuf.spice
+and benches/deser_tb.sp as committed in fcab6ae (MD5 abe57f, 4729eb and 274fab). They started at
+01:42, 01:58 and 02:12, when the working tree's clkbuf already had the CKIE and CKIEB ports that
+the committed bench did not wire, so the committed clkbuf netlist was put in its place for those
+runs. The ss_cold run of Section 5.1 read the files as committed in deae274 (MD5 abe57f, 407e3b
+and 685aa3), whose bench wires the new ports and solves with KLU.
 
 The CPU time of each run is given in the following table in seconds. For the crossed corners it is
 the ngspice time that crossed.py prints, and for the locked corners the user time of
-run_deck.py. Every run used one ngspice thread.
+run_deck.py. Every run used one ngspice thread. The deserialiser at ss_cold is the KLU run of
+Section 5.1, and the first pass had stopped there at 2,670 s.
 
-=========  ==============  ==========  =======  =======  ==  ==  ==
-Deck       ss_cold         ff_hot_low  ff_rwcs  ss_rbcs  tt  ss  ff
-=========  ==============  ==========  =======  =======  ==  ==  ==
-frontend   3               4           4        3        3   4   4
-summer     28              29          33       26       28  28  27
-slicer     50              42          43       43       43  50  56
-clkbuf     25              25          26       23       26  21  21
-tap1_loop  90              85          90       82       79  77  98
-deser      2,670, stopped  627         659      665      --  --  --
-=========  ==============  ==========  =======  =======  ==  ==  ==
+=========  =======  ==========  =======  =======  ==  ==  ==
+Deck       ss_cold  ff_hot_low  ff_rwcs  ss_rbcs  tt  ss  ff
+=========  =======  ==========  =======  =======  ==  ==  ==
+frontend   3        4           4        3        3   4   4
+summer     28       29          33       26       28  28  27
+slicer     50       42          43       43       43  50  56
+clkbuf     25       25          26       23       26  21  21
+tap1_loop  90       85          90       82       79  77  98
+deser      278      627         659      665      --  --  --
+=========  =======  ==========  =======  =======  ==  ==  ==
