@@ -11,6 +11,14 @@ XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps=
 .ends clkbuf_inv
 
 * ---------------------------------------------------------------
+* Two-finger inverter
+* ---------------------------------------------------------------
+.subckt clkbuf_inv2 A Y VDD VSS wn=4u wp=8u
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=2 as={wn*0.34u} ad={wn*0.17u} ps={2*wn+1.36u} pd={wn+0.68u}
+XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=2 as={wp*0.34u} ad={wp*0.17u} ps={2*wp+1.36u} pd={wp+0.68u}
+.ends clkbuf_inv2
+
+* ---------------------------------------------------------------
 * Replica of the slicer core
 * ---------------------------------------------------------------
 * Same devices as the StrongARM core in slicer.spice. The trim copies
@@ -120,17 +128,41 @@ XQ6N  Q5N  CKQB VDD VSS clkbuf_inv wn=8u   wp=16u
 * ---------------------------------------------------------------
 * CKIE delay for tap-2
 * ---------------------------------------------------------------
-* Three inverters from the pre-driver track the slicers' own speed. An RC
-* delay with the main path's delay taken off it came out between 15 and
-* 95 ps over crossed process and resistor corners, inside the slicer's
-* aperture at one end and behind its fastest latch output at the other.
-XE1P  I5P  E1P   VDD VSS clkbuf_inv wn=1u   wp=2u
-XE1N  I5N  E1N   VDD VSS clkbuf_inv wn=1u   wp=2u
-XE2P  E1P  E2P   VDD VSS clkbuf_inv wn=1u   wp=2u
-XE2N  E1N  E2N   VDD VSS clkbuf_inv wn=1u   wp=2u
-* tap-2 selectors, 14 um of gate and wire
-XE3P  E2P  CKIE  VDD VSS clkbuf_inv wn=3u   wp=6u
-XE3N  E2N  CKIEB VDD VSS clkbuf_inv wn=3u   wp=6u
+* Most of the delay is an rppd charging the gate of the second stage. The
+* chain branches from I2, and the main path's four stages from I2 to CKI
+* are taken off the chain's own, so the MOS corner largely cancels and the
+* spread left is mainly the sheet's (+-10 %). Three inverters from the
+* pre-driver gave 44 ps at ff and 93 ps at ss.
+XE0P  I2N  E0P   VDD VSS clkbuf_inv  wn=1u  wp=1.8u          $ ratio sets the rise and fall spread over the corners
+XE0N  I2P  E0N   VDD VSS clkbuf_inv  wn=1u  wp=1.8u
+XERP  E0P  E1P   VSS rppd w=0.5u l=14.5u b=0 m=1             $ 7.5 k, 1 um moves CKIE by about 6 ps
+XERN  E0N  E1N   VSS rppd w=0.5u l=14.5u b=0 m=1
+XE1P  E1P  E2P   VDD VSS clkbuf_inv  wn=2u  wp=3.1u          $ the RC's capacitor, ratio evens rise and fall
+XE1N  E1N  E2N   VDD VSS clkbuf_inv  wn=2u  wp=3.1u
+XE2P  E2P  E3P   VDD VSS clkbuf_inv  wn=2u  wp=4u            $ small, so the slow edge above has little to drive
+XE2N  E2N  E3N   VDD VSS clkbuf_inv  wn=2u  wp=4u
+XE3P  E3P  E4P   VDD VSS clkbuf_inv2 wn=5u  wp=10u           $ fanout of about 2.5 each way
+XE3N  E3N  E4N   VDD VSS clkbuf_inv2 wn=5u  wp=10u
+* tap-2 gating stages, 8 to 15 fF a phase, for under 3 ps of shift at ss
+XE4P  E4P  CKIE  VDD VSS clkbuf_inv2 wn=12u wp=24u
+XE4N  E4N  CKIEB VDD VSS clkbuf_inv2 wn=12u wp=24u
+
+* dummy gates, Q2 against the chain's first stage, I5 against the Q5 dummies
+XQDP  Q2P  QDP   VDD VSS clkbuf_inv  wn=1u  wp=1.8u
+XQDN  Q2N  QDN   VDD VSS clkbuf_inv  wn=1u  wp=1.8u
+XEDP  I5P  EDP   VDD VSS clkbuf_inv  wn=1u  wp=2u
+XEDN  I5N  EDN   VDD VSS clkbuf_inv  wn=1u  wp=2u
+
+Ccw_E0P   E0P   VSS 0.5f
+Ccw_E0N   E0N   VSS 0.5f
+Ccw_E3P   E3P   VSS 1f
+Ccw_E3N   E3N   VSS 1f
+Ccw_E4P   E4P   VSS 1.5f
+Ccw_E4N   E4N   VSS 1.5f
+Ccw_QDP   QDP   VSS 0.5f
+Ccw_QDN   QDN   VSS 0.5f
+Ccw_EDP   EDP   VSS 0.5f
+Ccw_EDN   EDN   VSS 0.5f
 
 * ---------------------------------------------------------------
 * CKID from a replica of the data slicers' latch path
