@@ -43,11 +43,12 @@ XSR1  inp inn ckqb 0 0 0 0 0 0 0 qr1  qnr1  vdds 0 slicer
 CLDI  cki   0 4f
 CLDIB ckib  0 4f
 
-* tap-1 selectors, 28 um of gate a phase, and tap-2 selectors, 14 um
+* tap-1 selectors, 28 um of gate a phase, and tap-2 gating stages, two
+* clock inputs and their wire a phase
 CLD   ckid  0 30f
 CLDB  ckidb 0 30f
-CLE   ckie  0 15f
-CLEB  ckieb 0 15f
+CLE   ckie  0 8f
+CLEB  ckieb 0 8f
 
 .control
 set noaskquit
