@@ -101,9 +101,12 @@ CWEB   ckieb  0     6f
 .control
 set noaskquit
 save v(vdd) v(cki) v(ckib) v(ckq) v(ckqb) v(ckid) v(ckidb) v(ckie) v(ckieb) v(dep) v(den) v(dop) v(don) v(sump) v(sumn) i(vt2p) i(vt2n)
++    v(xsum.tpe) v(xtap2.tp)
 tran 2p 7.1n 0 4p
 let vh = v(vdd)[0] / 2
 let vsum = v(sump) - v(sumn)
+let vde = v(dep) - v(den)
+let vdo = v(dop) - v(don)
 let itap2 = i(vt2p) - i(vt2n)
 compose amps values 30 (-30) 150 (-10) 30
 let fail = 0
@@ -121,9 +124,14 @@ let edge10 = 1e3
 let edge150 = 1e3
 let loop = 0
 let edge2 = 1e3
+let edge2_10 = 1e3
+let edge2_150 = 1e3
 let glitch30 = 0
 let glitch150 = 0
 let window = 0
+let node1 = 0
+let settle1 = 0
+let node2 = 0
 foreach k 2 3 4 5
   let idx = $k - 1
   let amp = amps[idx]
@@ -131,10 +139,8 @@ foreach k 2 3 4 5
   let tb = -1
   let tq = -1
   let tqb = -1
-  let tdp = -1
-  let tdn = -1
-  let top = -1
-  let ton = -1
+  let tde = -1
+  let tdo = -1
   let tid = -1
   let tidb = -1
   let t90 = -1
@@ -152,10 +158,8 @@ foreach k 2 3 4 5
   meas tran tb   when v(ckib)=$&vh  rise=1 td=$&tk > /dev/null
   meas tran tq   when v(ckq)=$&vh   rise=1 td=$&tk > /dev/null
   meas tran tqb  when v(ckqb)=$&vh  rise=1 td=$&tb > /dev/null
-  meas tran tdp  when v(dep)=$&vh   cross=1 td=$&tk > /dev/null
-  meas tran tdn  when v(den)=$&vh   cross=1 td=$&tk > /dev/null
-  meas tran top  when v(dop)=$&vh   cross=1 td=$&tb > /dev/null
-  meas tran ton  when v(don)=$&vh   cross=1 td=$&tb > /dev/null
+  meas tran tde  when vde=0 cross=1 td=$&tk > /dev/null
+  meas tran tdo  when vdo=0 cross=1 td=$&tb > /dev/null
   meas tran tid  when v(ckid)=$&vh  rise=1 td=$&tk > /dev/null
   meas tran tidb when v(ckidb)=$&vh rise=1 td=$&tb > /dev/null
   let ta = tk + 600p
@@ -170,14 +174,12 @@ foreach k 2 3 4 5
   meas tran ia2  find itap2 at=$&ta2 > /dev/null
   let v90 = vb + 0.9 * (va - vb)
   meas tran t90  when vsum=$&v90 cross=1 td=$&tk > /dev/null
-  let tde = max(tdp, tdn)
-  let tdo = max(top, ton)
   meas tran imax max itap2 from=$&tde to=$&ta > /dev/null
   meas tran imin min itap2 from=$&tde to=$&ta > /dev/null
 
   * a failed meas keeps its sentinel
-  let bad = (tk lt 0) + (tb lt 0) + (tq lt 0) + (tqb lt 0) + (tdp lt 0) + (tdn lt 0)
-  let bad = bad + (top lt 0) + (ton lt 0) + (tid lt 0) + (tidb lt 0) + (t90 lt 0)
+  let bad = (tk lt 0) + (tb lt 0) + (tq lt 0) + (tqb lt 0) + (tde lt 0) + (tdo lt 0)
+  let bad = bad + (tid lt 0) + (tidb lt 0) + (t90 lt 0)
   let bad = bad + (vb gt 10) + (va gt 10) + (vq gt 10) + (vb2 gt 10) + (va2 gt 10) + (vq2 gt 10)
   let bad = bad + (ib2 gt 10) + (ia2 gt 10) + (imax gt 10) + (imin lt -10)
   if bad gt 0
@@ -204,21 +206,49 @@ foreach k 2 3 4 5
   if abs(amp) lt 20
     let latch10 = latch
     let edge10 = share
+    let edge2_10 = share2
   end
   if abs(amp) gt 100
     let latch150 = latch
     let edge150 = share
+    let edge2_150 = share2
     let glitch150 = glitch
   end
   if (abs(amp) gt 20) and (abs(amp) lt 100)
     let latch30 = max(latch30, latch)
     let edge30 = min(edge30, share)
+    let edge2 = min(edge2, share2)
     let glitch30 = max(glitch30, glitch)
     let lagmin = min(lagmin, min(tid - tde, tidb - tdo))
     let lagmax = max(lagmax, max(tid - tde, tidb - tdo))
   end
   let loop = max(loop, thisloop)
-  let edge2 = min(edge2, share2)
+
+  * Tap-1's DE source node floats while DO is selected and is pulled
+  * back to its selected level once CKID selects it again. Tap-2's pairs
+  * share their source nodes, which only dip while CKIE hands over.
+  if (abs(amp) gt 20) and (abs(amp) lt 100)
+    let vfl = 1e3
+    let vsl = 1e3
+    let tsl = -1
+    meas tran vfl find v(xsum.tpe) at=$&tid > /dev/null
+    meas tran vsl find v(xsum.tpe) at=$&ta > /dev/null
+    let vth = vsl + 0.1 * (vfl - vsl)
+    meas tran tsl when v(xsum.tpe)=$&vth fall=1 td=$&tid > /dev/null
+    let e2 = tk + 60p
+    let e2b = tk + 400p
+    let tmax = -1e3
+    let tmin = 1e3
+    meas tran tmax max v(xtap2.tp) from=$&e2 to=$&e2b > /dev/null
+    meas tran tmin min v(xtap2.tp) from=$&e2 to=$&e2b > /dev/null
+    if (vfl gt 10) or (vsl gt 10) or (tsl lt 0) or (tmax lt -10) or (tmin gt 10)
+      echo "tap1_loop: cycle $k: a source node measurement failed"
+      let fail = 1
+    end
+    let node1 = max(node1, (vfl - vsl) * 1e3)
+    let settle1 = max(settle1, (tsl - tid) * 1e12)
+    let node2 = max(node2, (tmax - tmin) * 1e3)
+  end
 
   * summer output inside the data slicers' aperture
   let vref = abs(va - vb)
@@ -245,9 +275,14 @@ echo "tap1_at_edge_10mv_pct = $&edge10"
 echo "tap1_at_edge_150mv_pct = $&edge150"
 echo "tap1_loop_ps = $&loop"
 echo "tap2_at_edge_pct = $&edge2"
+echo "tap2_at_edge_10mv_pct = $&edge2_10"
+echo "tap2_at_edge_150mv_pct = $&edge2_150"
 echo "tap2_stale_30mv_pct = $&glitch30"
 echo "tap2_stale_150mv_pct = $&glitch150"
 echo "window_move_pct = $&window"
+echo "tap1_node_excursion_mv = $&node1"
+echo "tap1_node_settle_ps = $&settle1"
+echo "tap2_node_excursion_mv = $&node2"
 if fail gt 0
   echo "tap1_loop: measurement failed"
   quit 1

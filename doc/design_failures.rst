@@ -226,8 +226,13 @@ At the crossed corner ss, -40 C, 1.14 V the deserialiser bench gave no result. I
 does not converge by plain Newton iteration and falls back to dynamic gmin stepping, which took 8 to
 10 CPU minutes, and the bench starts two transients, so it pays that twice before any time step. The
 bench stopped at its 45 minute limit. The deserialiser itself had 0 data and 0 edge errors at the
-other three crossed corners. No fix is in place yet. An initial condition or nodeset for the divider
-and flop nodes is the first thing to try.
+other three crossed corners. The operating point was not the cause: it takes dynamic gmin stepping at
+every corner, tt included, in about as many Newton iterations. At -40 C some pivots fall under Sparse
+1.3's threshold, and each factorisation then cost about 200 times as much (202 s of factoring in a
+233 s operating point of the bench alone, against 1 s at tt), which slowed every time step too. The
+deck now solves with KLU, as the lane and step decks do. At ss, -40 C, 1.14 V it gives 0 data and 0
+edge errors in 16 words in 278 CPU-s (make crossed-deser, commit 09be659), and tt gives the same
+figures as before.
 
 20. Lane crossings early of the edge clock
 ==========================================
@@ -565,3 +570,80 @@ CPU-minutes, over the budget. Each bench prints its own CPU, and .ci/run lists t
 starts its runs in the order of the locked rows, so the flow still starts once the last slicer
 samples have started, now beside the last lanes, and in the run of commit ec496ad it ran alone for
 its last 3.8 minutes.
+
+40. Tap-1 selected at the pair gates
+====================================
+
+The plan's way out of entry 14 was to select tap-1 at the pairs' gates with one DAC a tap, so that
+both phases' pairs share the DAC's source nodes and no node floats. It was built and measured on
+tap1_loop (schematic summer, TAP1 = +63, 30 mV decisions) in the variants below. The gating stage
+sits between each data latch output and its pairs' gates, and CKID was retuned for each so that it
+still follows the latch output.
+
+=====================================================================  ======  ======  ======
+Gating stage at the pair gates                                         tt      ss      ff
+=====================================================================  ======  ======  ======
+Source selection, the drawn summer (reference)                         89.9 %  60.4 %  93.4 %
+NOR of the complementary output and CKIDB, 12 um pairs                         18.3 %
+NAND and inverter, 8 um pairs, CKID from the replica latch             70.7 %   0.9 %
+NAND and inverter, CKID sharpened by two inverters                      2.3 %   1.3 %  75.2 %
+PMOS pass and NMOS hold-down, 8 um pairs                               80.8 %  28.3 %  93.4 %
+Transmission gate and hold-down, 8 um pairs                            82.5 %  30.0 %
+Transmission gate and hold-down, 6 um pairs, 0.75 um CKID rppd         86.1 %  38.0 %  93.9 %
+The same with tap-2 behind buffers, 0.6 um CKID rppd                   85.3 %  51.2 %  91.8 %
+Transmission gate, deselected gates held at 0.6 V instead of 0 V       21.7 %   1.0 %
+=====================================================================  ======  ======  ======
+
+Every gated variant was slower than source selection. A pair carries its full current only once its
+gate is within its overdrive of VDD, so the step completes at the end of the gate's edge, and at ss
+the latch output itself reaches that level about 60 ps after its crossing. A selector at the source
+starts the current at its threshold, early in CKID's edge. In a gated hand-over both phases' pairs
+are partly off in the middle of the edges, so the shared source node dips by 57 to 130 mV and
+recovers through the pair from the output. From the latch's differential crossing to 90 % of the
+step the transmission gate took 198 ps at ss for a 30 mV decision and 246 ps for 150 mV, against
+141 and 193 ps with source selection, and the drawn and extracted summer gave a tap1_settle of
+286 ps at ss, over its locked 250 ps. The ss lane did gain from the gating (schematic summer, the
+model without tap-2's share): edge jitter 0.074 UI, eye 264 mV and codes +6 and -45, against
+0.188 UI, 313 mV, -35 and -11 with source selection. With tap-2's share in the model the gain
+shrank to 0.117 UI against 0.166 UI. Tap-1 keeps its source selectors, so its deselected node still
+floats (tap1_source_node in pending), and tap-2, which has about 200 ps to CKQ, is selected at its
+pairs' gates.
+
+41. CKID against the latch's differential crossing
+==================================================
+
+Timed from the zero crossing of the latch's differential output, the latch reads 7 to 10 ps earlier
+than at the later of its two mid-swing crossings, and CKID's lag grew to 20 ps at ss and 8 to 9 ps
+at tt and ff (tap1_loop, schematic). The replica's lag moves about 11 ps from ss to tt and ff
+whatever its divider step (48, 95 or 190 mV), and a MOS capacitor in place of the Y-line rppd gave
+the same spread, while the window is 10 ps wide. A 30 mV decision regenerates relatively slower at
+ss than the replica's larger one. The rppd went from 2.25 to 1.25 um. CKID now lags by 0.3 to 2.3 ps
+at tt and ff and 10.8 to 13.0 ps at ss (blocks bench, extracted summer), so it never leads, and the
+ss excess stays in pending as ckid_window.
+
+42. NAND latch pull-down against the output's pull-up
+=====================================================
+
+While the winning Y node falls, the slicer's QP is pulled up by XM36 and still pulled down by the
+NAND's series pair XM38 and XM39, whose gate sits on the same falling Y node. At 2 um they cost 10
+ps at ss (tap1_loop, schematic). At 0.5 um the latch takes 207.6 ps at ss instead of 216.8 (mid-swing
+measure), and tap1_at_edge rose from 68.8 to 74.5 % at ss. The latch holds with the 0.5 um PMOS
+keeper. The hysteresis rose from 3.6 to 5.3 mV at ss and from 6.4 to 7.3 mV at ff (slicer_tb,
+schematic), which the slicer bench's residual offset sees. The CKID replica's latch copy changed
+with it.
+
+43. Tap-2 gating stages sized up
+================================
+
+Tap-2's buffers, transmission gates and hold-downs were doubled to speed its hand-over. Tap-2's
+share at CKQ rose from 60 to 68 % at ss, but the larger buffer inputs slowed the data latch and
+tap1_at_edge fell from 78 to 71 % (tap1_loop, schematic). The small stages were kept.
+
+44. Summer tail matched to its mirror
+=====================================
+
+The summer's tail is now drawn as twenty 12 um fingers, as wide as its mirror's one finger (entry
+26). The summer output CM rose from 0.842, 0.812 and 0.866 V to 0.873, 0.837 and 0.903 V at tt, ss
+and ff (blocks bench, extracted summer). The ff lane ran to its end with no time-step failure, 0
+errors in 135 bits (lane bench, extracted summer, run of the tap-path change), so the stop seen with
+twenty fingers in commit abe8e89 did not come back. Its cause was not found.

@@ -506,7 +506,7 @@ def rows():
             pair(3.0, 0.13, ("OUTP", "OUTN"), ("DEN", "DEP"), "TNE", 4)]
     inputs = [pair(7.5, 0.13, ("OUTN", "OUTP"), ("INP", "INN"), "TAIL", 8)]
     tail = [device("nmos", "IB_SUM", "IB_SUM", "VSS", 12, 0.5, 1),
-            device("nmos", "TAIL", "IB_SUM", "VSS", 240, 0.5, 12)]
+            device("nmos", "TAIL", "IB_SUM", "VSS", 240, 0.5, 20)]
     loads = [Resistor("VDD", "VDG", 1.0, 9.0), Resistor("VDG", "RG1", 1.0, 9.5),
              Resistor("RG1", "RG2", 1.0, 9.5), Resistor("VDD", "OUTP", 6.0, 4.7),
              Resistor("VDD", "OUTN", 6.0, 4.7), Resistor("RG2", "RG3", 1.0, 9.5),

@@ -177,8 +177,9 @@ XMG0D  GNB0 TRIM_0 VM   VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p ad=0.
 * Inverters with a threshold near 0.55 V, below the dip of the losing Y
 * node, drive a pull-down on the opposite output. Without them the falling
 * output waits for the slow recovery of the losing Y node. The outputs
-* drive the tap pairs only, and clkbuf holds a copy of this latch for
-* CKID, so a change here must be made there too.
+* drive the tap-1 pairs, tap-2's and the deserialiser's buffers, and
+* clkbuf holds a copy of this latch for CKID, so a change here must be
+* made there too.
 XM30  AP   YP     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XM31  AP   YP     VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 XM32  AN   YN     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
@@ -187,14 +188,14 @@ XM34  QN   AP     VSS  VSS  sg13_lv_nmos w=6u    l=0.13u ng=2 as=2.04p  ad=1.02p
 XM35  QP   AN     VSS  VSS  sg13_lv_nmos w=6u    l=0.13u ng=2 as=2.04p  ad=1.02p  ps=13.36u pd=6.68u
 
 * NAND SR latch, late input (the other output) next to the output node
-XM36  QP   YP     VDD  VDD  sg13_lv_pmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u  $ tap pairs, 36 um of gate
+XM36  QP   YP     VDD  VDD  sg13_lv_pmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u  $ tap-1 pairs, 24 um of gate
 XM37  QP   QN     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XM38  QP   QN     SP   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XM39  SP   YP     VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM38  QP   QN     SP   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ holds only, at 2u it fought XM36 for 10 ps at ss
+XM39  SP   YP     VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM40  QN   YN     VDD  VDD  sg13_lv_pmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u
 XM41  QN   QP     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XM42  QN   QP     SN   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XM43  SN   YN     VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM42  QN   QP     SN   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XM43  SN   YN     VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * ---------------------------------------------------------------
 * Wire loads

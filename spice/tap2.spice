@@ -71,27 +71,50 @@ XB2   TAP2_2 TAP2S SB VDG IB_TAP TP TN OUTP OUTN VDD VSS tap2_bit m=4  ws=1u   w
 XB1   TAP2_1 TAP2S SB VDG IB_TAP TP TN OUTP OUTN VDD VSS tap2_bit m=2  ws=1u   wd=0.3u
 XB0   TAP2_0 TAP2S SB VDG IB_TAP TP TN OUTP OUTN VDD VSS tap2_bit m=1  ws=1u   wd=0.3u
 
-* selectors, DO pairs while CKIE is high
-XMOP  TPO  CKIE  TP   VSS  sg13_lv_nmos w=7u  l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u  $ half the tap-1 selector for half the current
-XMON  TNO  CKIE  TN   VSS  sg13_lv_nmos w=7u  l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMEP  TPE  CKIEB TP   VSS  sg13_lv_nmos w=7u  l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMEN  TNE  CKIEB TN   VSS  sg13_lv_nmos w=7u  l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+* buffers, so the latch outputs see a small gate and no charge sharing
+* when a pass gate opens while the slicer is in reset
+XBEPP BEP  DEN   VDD  VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBEPN BEP  DEN   VSS  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBENP BEN  DEP   VDD  VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBENN BEN  DEP   VSS  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBOPP BOP  DON   VDD  VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBOPN BOP  DON   VSS  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBONP BON  DOP   VDD  VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBONN BON  DOP   VSS  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Gating at the pair gates: the DO pairs take DO while CKIE is high and
+* the DE pairs take DE while CKIEB is high. A transmission gate passes
+* the buffered latch output and an NMOS holds the gate low while its
+* phase is off. Both phases' pairs share TP and TN, so no source node
+* floats.
+XGOPA GOP  CKIEB  BOP  VDD  sg13_lv_pmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XGOPC GOP  CKIE   BOP  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGOPB GOP  CKIEB  VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XGONA GON  CKIEB  BON  VDD  sg13_lv_pmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XGONC GON  CKIE   BON  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGONB GON  CKIEB  VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XGEPA GEP  CKIE   BEP  VDD  sg13_lv_pmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XGEPC GEP  CKIEB  BEP  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGEPB GEP  CKIE   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XGENA GEN  CKIE   BEN  VDD  sg13_lv_pmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XGENC GEN  CKIEB  BEN  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGENB GEN  CKIE   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * tap pairs, d = +1 with a positive weight pulls OUTP down
-XMO1  OUTP DOP   TPO  VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  $ 60 uA/um at full scale, 10 fF on the latch
-XMO2  OUTN DON   TPO  VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
-XMO3  OUTN DOP   TNO  VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
-XMO4  OUTP DON   TNO  VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
-XME1  OUTP DEP   TPE  VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
-XME2  OUTN DEN   TPE  VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
-XME3  OUTN DEP   TNE  VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
-XME4  OUTP DEN   TNE  VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XMO1  OUTP GOP   TP   VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  $ 60 uA/um at full scale
+XMO2  OUTN GON   TP   VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XMO3  OUTN GOP   TN   VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XMO4  OUTP GON   TN   VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XME1  OUTP GEP   TP   VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XME2  OUTN GEN   TP   VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XME3  OUTN GEP   TN   VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XME4  OUTP GEN   TN   VSS  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
 
 * wire loads
-Ccw_DEP    DEP    VSS 3f
-Ccw_DEN    DEN    VSS 3f
-Ccw_DOP    DOP    VSS 3f
-Ccw_DON    DON    VSS 3f
+Ccw_DEP    DEP    VSS 2f
+Ccw_DEN    DEN    VSS 2f
+Ccw_DOP    DOP    VSS 2f
+Ccw_DON    DON    VSS 2f
 Ccw_CKIE   CKIE   VSS 3f
 Ccw_CKIEB  CKIEB  VSS 3f
 Ccw_TAP2S  TAP2S  VSS 2f
@@ -109,8 +132,12 @@ Ccw_VDG    VDG    VSS 2f
 Ccw_SB     SB     VSS 1f
 Ccw_TP     TP     VSS 2f
 Ccw_TN     TN     VSS 2f
-Ccw_TPE    TPE    VSS 1f
-Ccw_TNE    TNE    VSS 1f
-Ccw_TPO    TPO    VSS 1f
-Ccw_TNO    TNO    VSS 1f
+Ccw_BEP    BEP    VSS 1f
+Ccw_BEN    BEN    VSS 1f
+Ccw_BOP    BOP    VSS 1f
+Ccw_BON    BON    VSS 1f
+Ccw_GEP    GEP    VSS 1f
+Ccw_GEN    GEN    VSS 1f
+Ccw_GOP    GOP    VSS 1f
+Ccw_GON    GON    VSS 1f
 .ends tap2
