@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: kit setup channel channel-long plots run-plots test lane blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser crossed-lane signoff clean
+.PHONY: kit setup channel channel-long plots run-plots test lane lane-explain blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser crossed-lane signoff clean
 
 # ---- set-up
 # The kit is checked before anything that reads it, so that a missing kit says so plainly.
@@ -66,6 +66,13 @@ lane: kit build/.setup summer
 	  echo "a pending row included (only signoff run reads signoff/pending), or when the bench failed."; \
 	fi; \
 	exit $$status
+
+# ---- the lane's crossing spread with one effect taken out at a time, outside CI
+# Reruns the lane deck of a finished run (make lane, or a sign-off's run folder in LANE_DONE).
+LANE_DONE ?= $(LANE_RUN)/spec/lane/$(CORNER)
+
+lane-explain: kit build/.setup
+	$(PYTHON) benches/explain_jitter.py $(LANE_DONE) --out build/explain/$(CORNER)
 
 deser: kit build/.setup
 	$(PYTHON) benches/run_deck.py benches/deser_tb.sp --corner $(CORNER)
