@@ -617,9 +617,10 @@ than at the later of its two mid-swing crossings, and CKID's lag grew to 20 ps a
 at tt and ff (tap1_loop, schematic). The replica's lag moves about 11 ps from ss to tt and ff
 whatever its divider step (48, 95 or 190 mV), and a MOS capacitor in place of the Y-line rppd gave
 the same spread, while the window is 10 ps wide. A 30 mV decision regenerates relatively slower at
-ss than the replica's larger one. The rppd went from 2.25 to 1.25 um. CKID now lags by 0.3 to 2.3 ps
-at tt and ff and 10.8 to 13.0 ps at ss (blocks bench, extracted summer), so it never leads, and the
-ss excess stays in pending as ckid_window.
+ss than the replica's larger one. The rppd went from 2.25 to 1.25 um. CKID lagged by 0.3 to 2.3 ps
+at tt and ff and 10.8 to 13.0 ps at ss before the CKIE chain was redrawn (blocks bench, extracted
+summer), and after it by -0.5 to 1.5 ps at tt, 0.2 to 1.6 ps at ff and 10.6 to 12.6 ps at ss
+(sign-off of commit 8895927). Both ends stay in pending as ckid_window.
 
 42. NAND latch pull-down against the output's pull-up
 =====================================================
@@ -629,8 +630,9 @@ NAND's series pair XM38 and XM39, whose gate sits on the same falling Y node. At
 ps at ss (tap1_loop, schematic). At 0.5 um the latch takes 207.6 ps at ss instead of 216.8 (mid-swing
 measure), and tap1_at_edge rose from 68.8 to 74.5 % at ss. The latch holds with the 0.5 um PMOS
 keeper. The hysteresis rose from 3.6 to 5.3 mV at ss and from 6.4 to 7.3 mV at ff (slicer_tb,
-schematic), which the slicer bench's residual offset sees. The CKID replica's latch copy changed
-with it.
+schematic), and the slicer bench's worst residual offset went from 3.51 and 4.74 mV to 5.07 and
+5.34 mV at ss and ff, against 10 mV (sign-off of commit 8895927). The CKID replica's latch copy
+changed with it.
 
 43. Tap-2 gating stages sized up
 ================================
@@ -644,6 +646,6 @@ tap1_at_edge fell from 78 to 71 % (tap1_loop, schematic). The small stages were 
 
 The summer's tail is now drawn as twenty 12 um fingers, as wide as its mirror's one finger (entry
 26). The summer output CM rose from 0.842, 0.812 and 0.866 V to 0.873, 0.837 and 0.903 V at tt, ss
-and ff (blocks bench, extracted summer). The ff lane ran to its end with no time-step failure, 0
-errors in 135 bits (lane bench, extracted summer, run of the tap-path change), so the stop seen with
-twenty fingers in commit abe8e89 did not come back. Its cause was not found.
+and ff (blocks bench, extracted summer, sign-off of commit 8895927). The ff lane ran to its end with
+no time-step failure, 0 errors in 135 bits (lane bench, extracted summer, the same sign-off), so the
+stop seen with twenty fingers in commit abe8e89 did not come back. Its cause was not found.

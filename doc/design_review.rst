@@ -236,7 +236,8 @@ routed, was measured from a whole sign-off on a clean clone and from its run fol
 documents were read against the code that makes each figure. The plan's timing and CI sections were
 then revised and read once more by hand. The table below lists the findings with the test or run
 that covers each. S2 and S9 to S14 concern the tap path, the crossed corners and the summer's
-layout, which are redesigned together, so they stay open in signoff/pending until then.
+layout. Their fixes were built and measured, and what stays unmet is listed in signoff/pending with
+its figures.
 
 .. list-table::
    :header-rows: 1
@@ -264,10 +265,14 @@ layout, which are redesigned together, so they stay open in signoff/pending unti
        settled at CKQ, in-loop latch 224 ps against 170, because a deselected pair's source node
        floats.
      - serious
-     - Selection at the pairs' gates with one DAC a tap, so that no node floats, and a latch of at
-       most 170 ps at ss.
-     - tap1_at_edge at tt, ss and ff; blocks prints tap-2's share at CKQ
-     - open (tap path)
+     - Tap-2 is selected at its pairs' gates behind buffers, so its nodes never float. Tap-1 was
+       built with gate selection in eight variants, and every one was slower than its source
+       selectors (Design failures section 40), so tap-1 keeps them. The latch's output side was
+       lightened.
+     - tap1_at_edge at tt, ss and ff; blocks prints tap-2's share at CKQ and both source nodes'
+       excursions
+     - run, tap1_at_edge 86.2, 64.7 and 90.9 % and the lane's ss edge jitter 0.148 UI
+       (sign-off of commit 8895927); tap1_at_edge, tap1_source_node, tap1_latch and tap2_at_edge in pending
    * - S3
      - The model's CAL words took the slicer's threshold with the wrong sign, and a test asserted
        it.
@@ -317,39 +322,44 @@ layout, which are redesigned together, so they stay open in signoff/pending unti
    * - S9
      - The lane had not run at the crossed extremes of the supply and temperature range.
      - moderate
-     - A make target runs the lane there with the logic's codes.
-     - the crossed-corner document
-     - open (crossed_corners in pending)
+     - A make target runs the lane there with the logic's codes, and the deserialiser bench solves
+       with KLU at -40 C.
+     - make crossed-lane and make crossed-deser, in the crossed-corner document
+     - run, with its misses in crossed_corners in pending
    * - S10
      - The layout script reads as a small router and generator.
      - minor
      - A short script for each drawn block, with no shared layout library.
      - reading
-     - open (summer redrawn with the tap path)
+     - open (layout/summer.py still carries its own column assigner)
    * - S11
      - A 200 ps latch at ss leaves nothing for a deselected node that holds back current.
      - serious
      - Latch at most 170 ps at 30 mV, a deselected node at most 5 ps of delay.
-     - tap1_at_edge; blocks prints the latch time and the node's excursion
-     - open (tap path)
+     - tap1_at_edge; blocks prints the latch time at the differential crossing and the node's
+       excursion and return time
+     - run, latch 203 ps at ss and tap-1's node back in 46 ps (sign-off of commit 8895927); tap1_latch and
+       tap1_source_node in pending
    * - S12
      - Two always-on tap-1 DACs leave the unused sign's node floating.
      - serious
      - One DAC a tap, selected at the pairs' gates.
      - blocks prints the source node's excursion in both phases
-     - open (tap path)
+     - run, tap-2 built so; tap-1 kept two selected source nodes on one DAC (Design failures
+       section 40)
    * - S13
      - A second constant-sum DAC lowers the summer's output CM below its floor.
      - serious
-     - One DAC a tap.
+     - One DAC a tap, and the summer's tail drawn in fingers as wide as its mirror's.
      - blocks prints the summer CM at codes 0 and +-63
-     - open (tap path, summer_tail_mirror)
+     - run, CM 0.837 V at ss (sign-off of commit 8895927)
    * - S14
      - A wider slicer input pair slows the summer as much as it speeds the latch.
      - serious
-     - The latch's speed comes from its output side.
+     - The latch's speed comes from its output side: tap-2 and the deserialiser take the latch
+       outputs through buffers, and the NAND latch's pull-down no longer fights the output.
      - the summer's time constant with the slicers; trim range at ss
-     - open (tap path)
+     - run, trim range +-62 mV at ss (sign-off of commit 8895927)
    * - S15
      - The first CI budget did not add up, and offset_cal's groups of 256 on transistors would
        cost hours a sample.
