@@ -190,10 +190,10 @@ Power (uW)                   409      448         485      457
 5.1 Deserialiser at ss_cold
 ---------------------------
 
-At ss, -40 C and 1.14 V the deserialiser bench gave 0 data and 0 edge errors over 16 words, with
-the four reset releases swept as at the other corners, a setup margin of 2365 ps to CK200 and
-409 uW (``make crossed-deser CROSSED=ss_cold``, commit deae274, schematic deserialiser and clock
-buffer). Its ngspice run took 278 CPU-s.
+At ss, -40 C and 1.14 V the deserialiser bench gave 0 data and 0 edge errors over 16 words, with the
+four reset releases swept as at the other corners, a setup margin of 2365 ps to CK200 and 409 uW
+(``make crossed-deser CROSSED=ss_cold`` with the KLU deck of commit 09be659 on the netlists of
+commit a1ff126, schematic deserialiser and clock buffer). Its ngspice run took 278 CPU-s.
 
 The bench had stalled in the sparse-matrix solver, not in the circuit. Its operating point falls
 back to dynamic gmin stepping at every corner, tt included, with about the same number of Newton
@@ -219,10 +219,11 @@ is known to fail.
 
 KLU leaves the figures at tt unchanged. ``python3 benches/run_deck.py benches/deser_tb.sp --corner
 tt`` followed by ``python3 benches/deser_check.py build/dev/deser_tb-tt/deser_tb.dat`` gave the
-figures in the following table on commit a1ff126 (Sparse 1.3) and on commit deae274 (KLU).
+figures in the following table on commit a1ff126 (Sparse 1.3) and with the KLU deck on the same
+netlists.
 
 =============================  ===================  ============
-Figure                         a1ff126, Sparse 1.3  deae274, KLU
+Figure                         a1ff126, Sparse 1.3  a1ff126, KLU
 =============================  ===================  ============
 Data errors                    0                    0
 Edge errors                    0                    0
@@ -236,64 +237,63 @@ User time of run_deck.py (s)   339                  283
 5.2 Lane
 --------
 
-The lane bench ran at ss_cold and ff_hot_low with ``make crossed-lane`` on commit faa068f, with
+The lane bench ran at ss_cold and ff_hot_low with ``make crossed-lane`` on commit 8895927, with
 the extracted summer and the other blocks' schematics. Each run built the model from its block
 decks at the corner, adapted the logic on the model and ran the transistor lane with the codes that
 the logic found. The lane's figures are given in the following table beside the locked ss and ff
-corners of the CI run of commit ec496ad (README, section 2). spice/ and layout/ are the same in
-ec496ad and faa068f.
+corners of the sign-off of the same commit (README, section 2).
 
 ====================================  ===========  =============  =============  =============  =============
 Figure                                Limit        ss_cold        ff_hot_low     ss             ff
 ====================================  ===========  =============  =============  =============  =============
 PRBS7 errors                          0            0              0              0              0
-Bits compared / sent                  >= 127       130 / 151      135 / 154      130 / 151      135 / 154
-Eye height (mV)                       >= 60        413            260            329            405
-Eye width (UI)                        >= 0.45      0.85           0.95           0.84           0.94
-Edge jitter (UI)                      <= 0.2       0.170          0.084          0.181          0.095
-Mean crossing from edge clock (UI)                 0.000          -0.009         -0.008         -0.007
-Edge bits checked / disagreeing                    107 / 0        97 / 0         92 / 0         128 / 0
-Energy (pJ/bit)                       <= 10 at tt  5.74           7.30           5.9            8.9
-Model eye against lane (%)            <= 20        5.2            2.6            6.0            4.2
-TAP1 / TAP2 codes (logic)                          -56 / -1       -10 / -19      -37 / -8       -18 / -15
-Trim codes DE / DO / EE / EO (logic)               0 / 0 / 0 / 0  0 / 0 / 0 / 0  0 / 0 / 1 / 1  0 / 0 / 0 / 0
-Tap convergence (UI)                  <= 65,536    23,904         2,256          25,424         2,672
-Model BER, log10                      <= -12       -6,545         -3,595         -3,530         -7,744
+Bits compared / sent                  >= 127       130 / 151      136 / 153      130 / 151      135 / 154
+Eye height (mV)                       >= 60        393            253            318            336
+Eye width (UI)                        >= 0.45      0.92           0.94           0.88           0.94
+Edge jitter (UI)                      <= 0.2       0.122          0.097          0.148          0.093
+Mean crossing from edge clock (UI)                 -0.010         0.000          -0.022         0.001
+Edge bits checked / disagreeing                    116 / 0        90 / 0         81 / 0         109 / 0
+Energy (pJ/bit)                       <= 10 at tt  5.73           7.37           5.95           8.83
+TAP1 / TAP2 codes (logic)                          -42 / -23      -12 / -17      -37 / -16      -26 / -10
+Trim codes DE / DO / EE / EO (logic)               0 / 0 / 0 / 0  0 / 0 / 1 / 0  0 / 0 / 1 / 0  0 / 0 / 0 / 0
+Tap convergence (UI)                  <= 65,536    4,544          2,016          5,232          2,560
+Model BER, log10                      <= -12       -8,164         -3,671         -3,493         -5,908
 Deserialiser latency (UI)                          10.8           10.2           10.9           10.0
-Lane deck CPU-s a bit                              2.0            1.9            3.1            3.9
+Lane deck CPU-s a bit                              2.0            1.9            1.8            2.3
 ====================================  ===========  =============  =============  =============  =============
 
-No tap code saturated at either crossed corner. The whole lane bench took 461 CPU-s at ss_cold and
-433 at ff_hot_low, and the target 7.8 minutes of wall time.
+No tap code saturated at either crossed corner. TAP1 at ss_cold moved from -56, seven LSB from its
+rail in the first run on the netlists of commit a1ff126, to -42, and PRBS15 in place of PRBS7
+moves the codes by 1 LSB at ss_cold and 2 LSB at ff_hot_low.
 
 5.3 Blocks part of the lane runs
 --------------------------------
 
 The block decks and the step run inside the same lane runs gave the figures in the following
 table. The summer output CM is the mean of the summer outputs in the step run before the step
-arrives. It is not given for the locked corners, for which the README quotes the summer deck's own
-figure.
+arrives. The in-loop latch is timed to the zero crossing of its differential output.
 
-======================================  ============  ===========  ============  ==========  ==========
-Figure                                  Budget        ss_cold      ff_hot_low    ss          ff
-======================================  ============  ===========  ============  ==========  ==========
-Summer output CM, step run (V)          0.80 to 0.95  0.822        0.791         --          --
-DE latch output, 10 mV (ps)                           275          164           286         141
-DE latch output, 30 mV (ps)             <= 170        217          142           224         125
-DE latch output, 150 mV (ps)                          178          117           172         101
-CKID after the DE latch output (ps)     0 to 10       -3.1 to 0.7  14.9 to 16.2  4.0 to 5.2  1.9 to 3.1
-Tap-1 settled at CKQ (tap1_at_edge, %)  >= 90         53.3         90.9          50.9        91.5
-Tap-1 loop (ps)                         <= 625        409          298           419         294
-Tap-2 settled at CKQ (%)                              58.6         100.1         23          103
-======================================  ============  ===========  ============  ==========  ==========
+======================================  ============  ============  ============  ============  ==========
+Figure                                  Budget        ss_cold       ff_hot_low    ss            ff
+======================================  ============  ============  ============  ============  ==========
+Summer output CM, step run (V)          0.80 to 0.95  0.858         0.814         0.837         0.903
+DE latch output, 10 mV (ps)                           251           150           246           132
+DE latch output, 30 mV (ps)             <= 170        200           130           203           116
+DE latch output, 150 mV (ps)                          163           105           156           92
+CKID after the DE latch output (ps)     0 to 10       -4.6 to -2.1  16.4 to 18.1  10.6 to 12.6  0.2 to 1.6
+Tap-1 settled at CKQ (tap1_at_edge, %)  >= 90         68.0          91.0          64.7          90.9
+Tap-1 loop (ps)                         <= 625        407           297           394           298
+Tap-2 settled at CKQ (%)                >= 90         74.0          104.6         66.1          103.3
+Tap-1 source node excursion (mV)                      472           344           457           438
+======================================  ============  ============  ============  ============  ==========
 
-Both crossed extremes meet every limit that the rows of signoff/lane.toml set on these figures
-except tap1_at_edge at ss_cold, which misses as at the locked ss: tap-1 is 53.3 % settled at CKQ
-against 90 %, and the in-loop latch takes 217 ps at 30 mV against 170 ps. At ss_cold the logic
-settles on TAP1 = -56 and TAP2 = -1, where the zero-forcing codes are -26 and -30, and PRBS15 in
-place of PRBS7 moves the codes by 4 LSB, against 3 at ss. At ff_hot_low CKID lags the DE latch
-output by 14.9 to 16.2 ps against at most 10 ps, and the summer output CM of 0.791 V is under the
-specification's 0.80 V floor.
+At ff_hot_low the summer output CM is now 0.814 V, above its 0.80 V floor, where it was 0.791 V
+before the summer's tail was matched to its mirror. tap1_at_edge misses at ss_cold as at the locked
+ss, with the in-loop latch at 200 ps against 170 ps. CKID lags the DE latch output by 16.4 to 18.1 ps
+at ff_hot_low and leads it by up to 4.6 ps at ss_cold, so the replica does not track the real latch
+across the crossed extremes. CKIE, redesigned after these crossings were first run, comes 90.3 ps
+after CKI at ss_cold and 54.5 ps at ff_hot_low against 60 to 80 ps (clkbuf_tb on the schematic,
+commit 3bea64f). These stay open in signoff/pending as crossed_corners.
 
 6. Misses and failures
 ======================
@@ -378,8 +378,8 @@ The deserialiser runs at ff_hot_low, ff_rwcs and ss_rbcs read spice/deser.spice,
 and benches/deser_tb.sp as committed in fcab6ae (MD5 abe57f, 4729eb and 274fab). They started at
 01:42, 01:58 and 02:12, when the working tree's clkbuf already had the CKIE and CKIEB ports that
 the committed bench did not wire, so the committed clkbuf netlist was put in its place for those
-runs. The ss_cold run of Section 5.1 read the files as committed in deae274 (MD5 abe57f, 407e3b
-and 685aa3), whose bench wires the new ports and solves with KLU.
+runs. The ss_cold run of Section 5.1 read files with MD5 abe57f, 407e3b and 685aa3, a bench that
+wires the new ports and solves with KLU, merged as commit 09be659.
 
 The CPU time of each run is given in the following table in seconds. For the crossed corners it is
 the ngspice time that crossed.py prints, and for the locked corners the user time of

@@ -181,9 +181,11 @@ CKIE taken from an RC less the main path spanned 15 to 95 ps over the crossed co
 slicer aperture at ss with bcs passives and past the fastest latch output at mos ff with wcs
 passives. An inverter chain from the pre-driver replaced it and gave 49 to 94 ps over the same
 corners and 44 to 93 ps at ff, tt and ss, outside the 60 to 80 ps of the plan. It stays after the
-slicer aperture (22 to 27 ps of integration) and ahead of the fastest latch output. With CKIE at
-66 ps at ff, tap-2's current moved 58 % of its step around a 150 mV decision, against 18 % with the
-chain.
+slicer aperture (22 to 27 ps of integration) and ahead of the fastest latch output. With CKIE at 66
+ps at ff, tap-2's current moved 58 % of its step around a 150 mV decision, against 18 % with the
+chain. The chain was later replaced by an rppd stage branched earlier in the main path (entry 45),
+and with CKIE at 64 ps at ff tap1_loop gave 17.3 % with the tap-2 selectors of that time, so the 58
+% above did not reproduce.
 
 17. slicer_tb stopped at ff, 125 C, 1.14 V
 ==========================================
@@ -318,7 +320,7 @@ tt and to 0.81 V at ss (blocks bench, CI run of commit eff3595), inside the 0.80
 but with 11 mV left at ss. Twenty 12 um fingers, as wide as the mirror's, were tried in commit
 abe8e89, and the lane at ff then stopped 87 ns into its transient with "timestep too small" at an
 internal node of the channel model. There was no time to find the cause, so the twelve fingers are
-back, and the mismatch stays open in signoff/pending as summer_tail_mirror.
+back, and the mismatch stayed open until entry 44.
 
 27. Lane benches starved by the shorter benches
 ===============================================
@@ -649,3 +651,34 @@ The summer's tail is now drawn as twenty 12 um fingers, as wide as its mirror's 
 and ff (blocks bench, extracted summer, sign-off of commit 8895927). The ff lane ran to its end with
 no time-step failure, 0 errors in 135 bits (lane bench, extracted summer, the same sign-off), so the
 stop seen with twenty fingers in commit abe8e89 did not come back. Its cause was not found.
+
+45. CKIE delay across the corners
+=================================
+
+An inverter chain's delay doubles from ff to ss, while CKIE's window of 60 to 80 ps allows about 1.3
+to 1. The delay is now an rppd stage branched from the main path at I2, with the main path's four
+stages from I2 to CKI taken off it, so most of the MOS corner cancels and the resistor sets the
+rest. Four steps did not work (clkbuf_tb, schematic, 8 fF a phase).
+
+- Branched at the pre-driver I5, the gate after the resistor took 90 to 110 ps on its slow ramp, more
+  than the 59 ps of driver delay taken off, and the spread stayed about 1.5 to 1.
+- A cross-coupled pair after the resistor, to even the rise and fall, added its own MOS-dependent
+  delay through its hysteresis (84 to 113 ps over the corners).
+- Tapped straight from I3, the resistor gave 64.6 to 68.9 ps, but its load skewed CKI against CKIB
+  by 3.5 ps and moved CKID 0.9 to 3.2 ps later. A 1u/1.8u gate at I2 now isolates it and moves CKID
+  by -0.2 to -0.8 ps.
+- A 3u/6u output stage moved the delay by 5.2 to 7.4 ps between 8 and 15 fF of load, and 8u/16u
+  still by 3.1 ps at ss. The output is now 12u/24u behind a 5u/10u pre-driver.
+
+CKIE comes 64.5 to 70.4 ps after CKI at tt, ss and ff, and 90.3 and 54.5 ps at ss_cold and
+ff_hot_low, for about 350 uW more at tt (clkbuf_tb, schematic, commit 3bea64f).
+
+46. Tap-2 share tested through the adapted code
+===============================================
+
+The first test of tap-2's settled share in the model compared the adapted tap-2 code with c2 over
+the share, and several deliberately broken versions of the model still passed it. With most of tap-2
+still on d[k-2] at the edge, the sign-sign vote for tap-2 is nearly flat, so the code stalls where it
+happens to be. The edge sample is now formed in one function that the adaptation and the logic's
+closed loop both call, and it is tested against known values, which caught a swapped d[k-1] and
+d[k-2], a halved share and an ignored share.

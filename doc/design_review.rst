@@ -160,8 +160,8 @@ covers each. L1 to L3, L6 and R1 are serious or worse.
      - serious
      - CKID follows the DE latch output for a 30 mV decision, at most 10 ps after it.
      - blocks prints CKID minus the latch output at each corner
-     - run, CKID 1.1 to 5.2 ps after the latch (blocks bench, extracted summer, CI run of
-       ec496ad)
+     - run, CKID -0.5 to 12.6 ps after the latch's differential crossing (blocks bench, extracted
+       summer, CI run of b1918eb; ckid_window in pending)
    * - L4
      - tap2's code logic ran from a divider on the summer outputs, which a code change disturbed for
        about 9 ns.
@@ -185,7 +185,7 @@ covers each. L1 to L3, L6 and R1 are serious or worse.
        delay, and a real offset comes from a DC run.
      - the model prints its offset and phase at each corner; the lane prints its mean crossing phase
        beside its spread
-     - run, mean crossing within 0.009 UI (lane, CI run of ec496ad)
+     - run, mean crossing within 0.022 UI (lane, CI run of b1918eb)
    * - R1
      - With CKID after the latch output the tap-1 step cannot start before the latch, and at ss the
        latch alone took 205 ps, so 205 ps plus 100 ps to 90% passed the edge sample at 312.5 ps.
@@ -218,7 +218,7 @@ covers each. L1 to L3, L6 and R1 are serious or worse.
      - The CTLE is stated by its zero, DC-to-peak ratio and gain at 800 MHz, and the ss eye, the
        in-loop latch time and the CAL offset are checked again at the lower DC gain.
      - blocks prints the CTLE's gain at DC, 400 and 800 MHz and its fitted zero and poles
-     - run, zero at 96 to 156 MHz (blocks bench, CI run of ec496ad)
+     - run, zero at 96 to 155 MHz (blocks bench, CI run of b1918eb)
    * - R5
      - Three lanes with their preamble at 5.5 CPU-s a bit take 45 to 52 CPU-minutes, a fault aimed at
        a lane row would add as much again, and a fault on slicer_offset reruns all 60 samples.
@@ -272,7 +272,8 @@ its figures.
      - tap1_at_edge at tt, ss and ff; blocks prints tap-2's share at CKQ and both source nodes'
        excursions
      - run, tap1_at_edge 86.2, 64.7 and 90.9 % and the lane's ss edge jitter 0.148 UI
-       (sign-off of commit 8895927); tap1_at_edge, tap1_source_node, tap1_latch and tap2_at_edge in pending
+       (sign-off of commit 8895927); tap1_at_edge, tap1_source_node, tap1_latch and
+       tap2_at_edge in pending
    * - S3
      - The model's CAL words took the slicer's threshold with the wrong sign, and a test asserted
        it.
@@ -338,8 +339,8 @@ its figures.
      - Latch at most 170 ps at 30 mV, a deselected node at most 5 ps of delay.
      - tap1_at_edge; blocks prints the latch time at the differential crossing and the node's
        excursion and return time
-     - run, latch 203 ps at ss and tap-1's node back in 46 ps (sign-off of commit 8895927); tap1_latch and
-       tap1_source_node in pending
+     - run, latch 203 ps at ss and tap-1's node back in 46 ps (sign-off of commit 8895927);
+       tap1_latch and tap1_source_node in pending
    * - S12
      - Two always-on tap-1 DACs leave the unused sign's node floating.
      - serious

@@ -29,7 +29,7 @@ bench driver 800 mVppd, 50 ohm a side, 80 ps edges
   -> rx_logic (rtl/): gearbox 2:1, dfe_adapt, offset_cal, train_seq, prbs7_chk, regs on CK100
 bias: IREF 100 uA, replica rppd loop for the CTLE and summer tails
 clkbuf: 800 MHz I/Q bench clocks -> CKI, CKIB, CKQ, CKQB; CKID from a replica of the DE latch
-        path for tap-1, CKIE (CKI delayed 44 to 93 ps) for tap-2
+        path for tap-1's source selectors, CKIE (CKI delayed 64 to 70 ps) for tap-2's gating
 ```
 
 Each leaf block is one hand-written SPICE file in spice/, with the reasons for its sizes beside the
@@ -47,16 +47,16 @@ on the summer output only through those loads.
 The slice carries PRBS7 through pads and the 14 dB channel without an error at tt, ss and ff on
 transistors, with the summer and tap-1 generator simulated from their extracted layout (capacitance
 only) and every other block from its schematic with wire loads. The eye at the summer output is at
-least 329 mV high and 0.84 UI wide, and the edge rule leaves 0.076 to 0.181 UI of crossing spread,
+least 318 mV high and 0.88 UI wide, and the edge rule leaves 0.090 to 0.148 UI of crossing spread,
 against 0.2 UI. The tap and trim codes come from the SystemVerilog logic (rtl/), which calibrates the
 slicers and adapts the taps in Icarus on the model at each corner; the Python rule only scans the
 phase. Only tap1_at_edge is not met, at tt and ss, and stands open in signoff/pending with every
 other item not done.
 
-The figures of this section come from a whole `.ci/run` on a fresh clone of commit ec496ad with an
+The figures of this section come from a whole `.ci/run` on a fresh clone of commit b1918eb with an
 empty HOME, on this project's 8-core machine. The lane sends PRBS7 through pads and channel. Eye and
 crossings are measured after a settling preamble, the UI after which the slice's pulse response
-stays under 1 % of its main cursor (6 UI at tt, 4 at ss, 7 at ff), and the bits are compared from a
+stays under 1 % of its main cursor (3 UI at tt, 4 at ss, 7 at ff), and the bits are compared from a
 start set by the channel's delay and the deserialiser latency measured in the run. The binding rows
 are given in the following table. The limits are the specification's, in signoff/lane.limits.toml
 and signoff/summer.limits.toml.
@@ -64,18 +64,18 @@ and signoff/summer.limits.toml.
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | prbs_errors (bits) | 0 | 0 | 0 | 0 | lane, extracted summer |
-| prbs_bits (bits) | >= 127 | 136 | 130 | 135 | lane, extracted summer |
-| eye_height_mv | >= 60 | 356 | 329 | 405 | lane, extracted summer |
-| eye_width_ui | >= 0.45 (stretch 0.55) | 0.95 | 0.84 | 0.94 | lane, extracted summer |
-| edge_jitter_ui | <= 0.2 | 0.076 | 0.181 | 0.095 | lane, extracted summer |
-| energy_pj_per_bit | <= 10 at tt | 7.2 | 5.9 | 8.9 | lane, extracted summer |
-| model_eye_error_pct | <= 20 | 4.4 | 6.0 | 4.2 | model against lane |
-| offset_after_trim_mv, worst of 20 samples | <= 10 | 3.37 | 3.51 | 4.74 | slicer bench, extracted summer |
-| tap1_loop_ps | <= 625 | 332 | 419 | 294 | blocks, extracted summer |
-| tap1_at_edge_pct | >= 90 | 85.7 | 50.9 | 91.5 | blocks, extracted summer (not met) |
-| tap_converge_ui | <= 65,536 | 5,008 | 25,424 | 2,672 | logic on the model |
-| model_log10_ber (stretch) | <= -12 | -5,417 | -3,530 | -7,744 | model estimate |
-| tap1_settle_ps (summer alone) | <= 250 | 214.9 | 222.9 | 189.8 | summer_tap1, extracted summer |
+| prbs_bits (bits) | >= 127 | 131 | 130 | 135 | lane, extracted summer |
+| eye_height_mv | >= 60 | 326 | 318 | 336 | lane, extracted summer |
+| eye_width_ui | >= 0.45 (stretch 0.55) | 0.94 | 0.88 | 0.94 | lane, extracted summer |
+| edge_jitter_ui | <= 0.2 | 0.090 | 0.148 | 0.093 | lane, extracted summer |
+| energy_pj_per_bit | <= 10 at tt | 7.2 | 6.0 | 8.8 | lane, extracted summer |
+| model_eye_error_pct | <= 20 | 6.3 | 7.0 | 5.2 | model against lane |
+| offset_after_trim_mv, worst of 20 samples | <= 10 | 3.94 | 5.07 | 5.34 | slicer bench, extracted summer |
+| tap1_loop_ps | <= 625 | 339 | 394 | 298 | blocks, extracted summer |
+| tap1_at_edge_pct | >= 90 | 86.2 | 64.7 | 90.9 | blocks, extracted summer (not met) |
+| tap_converge_ui | <= 65,536 | 4,208 | 5,232 | 2,560 | logic on the model |
+| model_log10_ber (stretch) | <= -12 | -5,285 | -3,493 | -5,908 | model estimate |
+| tap1_settle_ps (summer alone) | <= 250 | 218.2 | 222.6 | 189.9 | summer_tap1, extracted summer |
 
 The logic's rows come from its bench in Icarus and from flow/run_flow.py, which runs the kit's stock
 OpenROAD flow on rx_logic once and times the routed design with OpenSTA at the slow (1.08 V, 125 C)
@@ -100,13 +100,13 @@ the same run, as the following table gives.
 |---|---|---|
 | logic_edge_slip | dfe_adapt pairs each edge sample with the data bit one later | logic_bench (3 failures) |
 | summer_tap_drains | one tap pair's drains drawn in the other order | LVS of the summer (OUTP shorted to OUTN) |
-| clkbuf_ckid_rppd | the CKID replica's Y-line rppd typed 22.5 um for 2.25 um | tap1_settle (314 / 364 / 280 ps) |
-| clkbuf_latch_pullup | the CKID replica latch's pull-ups typed 0.8 um for 8 um wide | tap1_settle (318 ps at tt, 400 at ss) |
+| clkbuf_ckid_rppd | the CKID replica's Y-line rppd typed 12.5 um for 1.25 um | tap1_settle (245 / 289 / 242 ps, over its limit at ss) |
+| clkbuf_latch_pullup | the CKID replica latch's pull-ups typed 0.8 um for 8 um wide | tap1_settle (297 ps at tt, 396 at ss) |
 
 The two circuit faults are caught by tap1_settle of signoff/summer.toml, whose bench costs about
-40 CPU-s a corner. A fault reruns its row at every corner, and the model's rows come from the
-blocks bench at about 3.4 CPU-minutes a corner. The CKID fault also moves the model's rows: the
-blocks bench of a patched copy at tt gave tap1_at_edge of 23.2 % against 85.7 %, codes of -20 and
+30 CPU-s a corner. A fault reruns its row at every corner, and the model's rows come from the
+blocks bench at about 3.4 CPU-minutes a corner. The CKID fault's earlier form (22.5 um typed for
+2.25 um) also moved the model's rows: the blocks bench of a patched copy at tt gave tap1_at_edge of 23.2 % against 85.7 %, codes of -20 and
 -4 against -40 and -21, and tap_converge_ui of 10,192 UI against 4,624 (a run outside CI of commit
 9d8caa0, Design failures, section 28).
 
@@ -114,20 +114,34 @@ The lane's own figures, beside the rows, are given in the following table from t
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tap codes TAP1 / TAP2 (logic, none saturated) | -40 / -22 | -37 / -8 | -18 / -15 |
-| trim codes DE / DO / EE / EO (logic) | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 1 | 0 / 0 / 0 / 0 |
-| model edge jitter, PRBS7 / every history (UI) | 0.035 / 0.072 | 0.053 / 0.087 | 0.031 / 0.075 |
-| lane mean crossing from the edge clock (UI) | +0.009 | -0.008 | -0.007 |
-| model eye height over PRBS7 (mV, noise-free) | 371 | 309 | 422 |
-| bits sent / compared | 153 / 136 | 151 / 130 | 154 / 135 |
+| tap codes TAP1 / TAP2 (logic, none saturated) | -36 / -19 | -37 / -16 | -26 / -10 |
+| trim codes DE / DO / EE / EO (logic) | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 0 | 0 / 0 / 0 / 0 |
+| model edge jitter, PRBS7 / every history (UI) | 0.032 / 0.067 | 0.038 / 0.069 | 0.029 / 0.073 |
+| lane mean crossing from the edge clock (UI) | +0.006 | -0.022 | +0.001 |
+| model eye height over PRBS7 (mV, noise-free) | 346 | 295 | 354 |
+| bits sent / compared | 150 / 131 | 151 / 130 | 154 / 135 |
 | deserialiser latency measured (UI) | 10.3 | 10.9 | 10.0 |
-| edge slicer's sampling delay after its clock (ps) | 22.7 | 6.3 | 19.4 |
-| edge bits checked at the sampling instant / disagreeing | 106 / 0 | 92 / 0 | 128 / 0 |
-| lane deck CPU seconds a bit | 3.4 | 3.1 | 3.9 |
+| edge slicer's sampling delay after its clock (ps) | 22.2 | 7.7 | 19.0 |
+| edge bits checked at the sampling instant / disagreeing | 102 / 0 | 81 / 0 | 109 / 0 |
+| lane deck CPU seconds a bit | 2.1 | 1.8 | 2.3 |
 
-The model's crossing spread counts the channel's ISI with tap-1 at its settled share at the edge.
-The lane adds the circuit effects, chiefly the tap-1 step that is only 51 % settled at the edge
-sample at ss, so the lane's 0.181 UI at ss is 0.13 UI above the model's PRBS7 figure. The edge-bit
+The model's crossing spread counts the channel's ISI with tap-1 and tap-2 at their settled shares
+at the edge. The lane adds the circuit effects, and `make lane-explain` reruns a finished lane deck
+with one of them taken out at a time, beside the model's spread for the same codes. On the lane
+runs of commit 8895927 it gave the figures in the following table (lane / model, UI).
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| as run | 0.090 / 0.032 | 0.148 / 0.038 | 0.093 / 0.029 |
+| edge slicers held in reset | 0.088 / 0.032 | 0.148 / 0.038 | 0.092 / 0.029 |
+| tap-1 at code 0 | 0.095 / 0.058 | 0.161 / 0.105 | 0.105 / 0.045 |
+| both taps at code 0 | 0.142 / 0.106 | 0.189 / 0.146 | 0.133 / 0.070 |
+
+The edge slicers' kickback adds at most 0.002 UI. With both taps at 0 the lane still lies 0.036 to
+0.062 UI above the model, which is the front end's own departure from the linear pulse that the
+model superposes. Tap-1 adds 0.054 UI more at ss and 0.020 UI at tt, through its deselected source
+node and the step's tail beyond the share that the model applies, and tap-2 at most 0.013 UI. The
+edge-bit
 check compares each edge sample with the sign of the summer output where the edge slicer samples it,
 the slicer's own CKQ or CKQB edge in the run plus its sampling delay, wherever that output lies 20
 mV or more from threshold. Every judged edge bit agrees at the three corners. The sampling delay
@@ -137,8 +151,8 @@ about 20 ps earlier than that delay, and no judged bit falls in the gap (Design 
 39). No row judges that check.
 
 The BER estimate takes the slicer's input noise, the front end's output noise at the slicer inputs
-(frontend_noise.sp, 0.89 to 0.93 mV rms weighted by the slicer's integration window) and the random
-jitter of CKI from the clock buffer's own devices (clkbuf_jitter.sp, 0.09 to 0.26 ps rms), all
+(frontend_noise.sp, 0.83 to 0.86 mV rms weighted by the slicer's integration window) and the random
+jitter of CKI from the clock buffer's own devices (clkbuf_jitter.sp, 0.10 to 0.27 ps rms), all
 Gaussian and simulated at each corner, and no other impairment (datasheet, section 11). It says
 only that the noise-free eye is far larger than the slice's own noise. A run of 130 to 136 bits
 proves no error rate.
@@ -150,60 +164,59 @@ the same run (summer extracted, the other blocks schematic).
 |---|---|---|---|
 | pad capacitance at 1 GHz (fF) | 202 | 218 | 185 |
 | termination (ohm differential) | 99.6 | 105.8 | 93.6 |
-| CTLE gain at DC / 400 MHz / 800 MHz (dB) | -9.6 / +0.2 / +4.1 | -10.2 / +1.0 / +4.2 | -9.1 / -0.9 / +3.4 |
-| CTLE fitted zero / poles (MHz) | 122 / 1061, 2028 | 96 / 777, 1915 | 156 / 1393, 2228 |
-| CTLE and summer output CM (V) | 0.89 / 0.85 | 0.85 / 0.81 | 0.93 / 0.87 |
-| summer gain / bandwidth (GHz) | 2.06 / 3.90 | 1.77 / 3.59 | 2.27 / 4.24 |
-| summer tail / tap-1 DAC headroom VDS - VDSAT (mV) | 103 / 152 | 72 / 57 | 130 / 226 |
-| TAP1 / TAP2 LSB (mV) | 2.06 / 1.01 | 1.87 / 0.92 | 2.29 / 1.13 |
-| in-loop DE latch output at 10 / 30 / 150 mV (ps) | 193 / 165 / 131 | 286 / 224 / 172 | 141 / 125 / 101 |
-| CKID after the DE latch output, 30 mV (ps) | 1.1 to 2.7 | 4.0 to 5.2 | 1.9 to 3.1 |
-| CKIE after CKI, worst edge (ps) | 61 | 93 | 44 |
-| tap-2 settled at CKQ (%) | 101 | 23 | 103 |
-| slicer trim range / LSB at 0.80 V (mV) | +-98 / 1.56 | +-62 / 0.98 | +-143 / 2.28 |
-| slicer noise / front-end noise at the slicers (mV rms) | 0.49 / 0.93 | 0.58 / 0.91 | 0.46 / 0.89 |
-| CKI random jitter from the clock buffer (ps rms) | 0.15 | 0.26 | 0.09 |
-| quadrature error (ps) / duty (%) | 0.1 / 50.1 | 0.2 / 50.4 | 0.1 / 50.2 |
-| summer movement in the slicer window (% of tap step) | 2.2 | 1.1 | 3.3 |
+| CTLE gain at DC / 400 MHz / 800 MHz (dB) | -9.6 / +0.2 / +4.1 | -10.2 / +1.1 / +4.2 | -9.1 / -0.9 / +3.4 |
+| CTLE fitted zero / poles (MHz) | 122 / 1065, 2058 | 96 / 778, 1939 | 155 / 1403, 2258 |
+| CTLE and summer output CM (V) | 0.89 / 0.88 | 0.85 / 0.84 | 0.93 / 0.91 |
+| summer gain / bandwidth (GHz) | 1.89 / 3.87 | 1.65 / 3.56 | 2.08 / 4.20 |
+| summer tail / tap-1 DAC headroom VDS - VDSAT (mV) | 116 / 154 | 84 / 59 | 143 / 228 |
+| TAP1 / TAP2 LSB (mV) | 2.09 / 1.07 | 1.89 / 0.97 | 2.33 / 1.19 |
+| in-loop DE latch at 10 / 30 / 150 mV, differential crossing (ps) | 182 / 153 / 120 | 246 / 203 / 156 | 132 / 116 / 92 |
+| CKID after the DE latch's differential crossing, 30 mV (ps) | -0.5 to 1.5 | 10.6 to 12.6 | 0.2 to 1.6 |
+| tap-1's deselected source node above its selected level / back within 10 % (mV / ps) | 452 / 37 | 457 / 46 | 438 / 29 |
+| CKIE after CKI, worst edge (ps) | 69.6 | 69.0 | 64.5 |
+| tap-2 settled at CKQ, 30 mV (%) | 102 | 66 | 103 |
+| slicer trim range / LSB at 0.80 V (mV) | +99/-95 / 1.57 | +-62 / 0.99 | +-143 / 2.28 |
+| slicer hysteresis (mV) | 4.4 | 5.3 | 7.3 |
+| slicer noise / front-end noise at the slicers (mV rms) | 0.49 / 0.86 | 0.58 / 0.85 | 0.46 / 0.83 |
+| CKI random jitter from the clock buffer (ps rms) | 0.16 | 0.27 | 0.10 |
+| quadrature error (ps) / duty (%) | 0.4 / 50.1 | 0.4 / 50.4 | 0.3 / 50.2 |
+| summer movement in the slicer window (% of tap step) | 2.3 | 1.5 | 4.1 |
 
 The deserialiser's own bench (`make deser CORNER=...`, schematic) gave 0 data and 0 edge errors over
-16 words at tt, ss and ff on the first lane's blocks, and at three of the four crossed corners on
-these. It runs outside CI because it takes 10 to 16 minutes a corner.
+16 words at tt, ss and ff on the first lane's blocks, and at the four crossed corners, ss at -40 C
+and 1.14 V since it solves with KLU (doc/crossed_corners.rst). It runs outside CI because it takes
+5 to 16 minutes a corner.
 
 ### 2.1 Simulation cost
 
-The same run took 18.0 minutes of wall time on 8 cores, with 106.3 CPU-minutes summed over
-`signoff run` of both configurations and 1.2 CPU-minutes of tests, against the CI budget of 30
+The same run took 11.2 minutes of wall time on 8 cores, with 66.3 CPU-minutes summed over
+`signoff run` of both configurations and 0.9 CPU-minutes of tests, against the CI budget of 30
 minutes, 150 CPU-minutes and 5 CPU-minutes. .ci/run prints the three figures and the CPU of each
 command bench, which is given in the following table (benches/cpu_shares.py, from each bench's own
 bench_cpu_s).
 
 | Configuration | Check | Bench or fault | Runs | CPU-minutes | Share |
 |---|---|---|---|---|---|
-| lane | spec | lane | 3 | 37.8 | 36 % |
-| lane | spec | slicer | 60 | 36.4 | 34 % |
-| lane | spec | blocks | 3 | 13.7 | 13 % |
-| lane | spec | flow | 1 | 10.5 | 10 % |
-| summer | spec | summer_tap1 | 3 | 2.3 | 2 % |
-| summer | faults | clkbuf_latch_pullup | 3 | 2.2 | 2 % |
-| summer | faults | clkbuf_ckid_rppd | 3 | 2.2 | 2 % |
+| lane | spec | lane | 3 | 24.4 | 37 % |
+| lane | spec | slicer | 60 | 20.0 | 30 % |
+| lane | spec | blocks | 3 | 9.9 | 15 % |
+| lane | spec | flow | 1 | 6.3 | 10 % |
+| summer | faults | clkbuf_latch_pullup | 3 | 1.7 | 3 % |
+| summer | faults | clkbuf_ckid_rppd | 3 | 1.7 | 3 % |
+| summer | spec | summer_tap1 | 3 | 1.6 | 3 % |
 | lane | spec | logic | 1 | 0.2 | 0 % |
 | lane | faults | logic_edge_slip | 1 | 0.2 | 0 % |
-| command benches | | | 78 | 105.5 | |
+| command benches | | | 78 | 65.8 | |
 
-A lane bench at one corner runs the model's block decks (113 to 128 CPU-s in this run), the slice's
-step response (one run of 83 to 111 CPU-s on the deserialiser's input stage), the model with the
-logic in Icarus, and the lane deck (475 to 606 CPU-s, 3.1 to 3.9 CPU-s a bit). The lane deck's cost
+A lane bench at one corner runs the model's block decks (80 to 93 CPU-s in this run), the slice's
+step response (one run of 53 to 77 CPU-s on the deserialiser's input stage), the model with the
+logic in Icarus, and the lane deck (277 to 381 CPU-s, 1.8 to 2.5 CPU-s a bit). The lane deck's cost
 a bit is set by device evaluation, about 220 Newton iterations a bit, and was not brought down
-(Design failures, section 36). A slicer sample cost 34 to 39 CPU-s over about 31 cycles. The lane
-bench at ff is the wall-time path at 13.8 minutes. signoff starts its runs in the order of the
-locked rows, so the flow starts once the last slicer samples have started, 11.7 minutes into the
-lane configuration, beside the last lanes, and it ran alone for its last 3.8 minutes on its two
-threads. The CI run of commit d7611a8 an hour before, whose rows and codes are the same, took 11.6
-minutes and 77.7 CPU-minutes, with 2.3 to 2.9 CPU-s a lane bit and 22 to 23 CPU-s a slicer sample,
-so the machine's speed varied by about 1.4 times between the two runs. A third run, of commit
-9842700 (documents, plots and the pending list changed), gave the same figures in 19.1 minutes and
-118.2 CPU-minutes, with 3.5 to 4.2 CPU-s a lane bit (Design failures, section 38).
+(Design failures, section 36). A slicer sample cost 13 to 41 CPU-s, 20 on average. The lane bench
+at ff is the wall-time path at 9.0 minutes. signoff started the flow 7.3 minutes into the lane
+configuration, once the last slicer samples had started, and it ran alone for its last 1.9 minutes
+on its two threads. The machine's own speed moves these CPU figures by about 1.5 times from one run
+to the next with the same decks (Design failures, section 38).
 
 ### 2.2 Drawn summer
 
@@ -213,29 +226,28 @@ row, and nets that span rows run on Metal4 columns, with the supplies down both 
 pair and the four tap pairs are interdigitated A B B A with a dummy finger at each end whose gate
 sits on the pair's source. OUTP and OUTN take Metal4 columns mirrored about the cell's axis and one
 track level in each channel, OUTP left of the axis and OUTN right of it. The dump-gate divider and
-its 0.9 pF MIM capacitor are drawn in the cell, the capacitor over the code logic. The tail's
-twelve 20 um fingers do not match its mirror's single 12 um finger, which raises the tail current and
-puts the summer output CM at 0.85 V at tt and 0.81 V at ss. That is open in signoff/pending
-(summer_tail_mirror). The figures of signoff/summer.toml in the same run are given in the following
+its 0.9 pF MIM capacitor are drawn in the cell, the capacitor over the code logic. The tail is
+drawn as twenty 12 um fingers, as wide as its mirror's single finger, so the summer output CM sits
+at 0.84 V at ss. The figures of signoff/summer.toml in the same run are given in the following
 table.
 
 | Figure | Value |
 |---|---|
 | DRC, the kit's KLayout deck | zero errors (check pass) |
 | LVS against spice/summer.spice | match (check pass) |
-| area (um2) | 10243 |
-| extracted devices / capacitors | 230 / 879 |
-| wiring on OUTP / OUTN (fF) | 38.0 / 38.4 |
+| area (um2) | 10346 |
+| extracted devices / capacitors | 238 / 880 |
+| wiring on OUTP / OUTN (fF) | 37.5 / 38.0 |
 | wiring on DEP / DEN / DOP / DON (fF) | 8.1 / 7.3 / 5.0 / 6.4 |
-| tap1_settle_ps at tt / ss / ff (limit 250) | 214.9 / 222.9 / 189.8 |
+| tap1_settle_ps at tt / ss / ff (limit 250) | 218.2 / 222.6 / 189.9 |
 | layout fault summer_tap_drains | caught: LVS finds OUTP shorted to OUTN (faults check pass) |
 
 The summer_tap1 bench drives the tap pairs from two data slicers clocked through clkbuf, loads the
 outputs with tap2 and four slicers and the lane's wire capacitors, and times each tap-1 step from
 the zero crossing of the latch's differential output to the last exit of the summer output from the
 10 % band about its final value, over DE and DO selections and 30 and 150 mV decisions. The worst
-case is a 150 mV decision, after which CKID rises up to 64 ps after that crossing at ss, and the
-latch's two outputs cross mid-swing up to 18 ps apart.
+case is a 150 mV decision, after which CKID rises up to 60 ps after that crossing at ss, and the
+latch's two outputs cross mid-swing up to 26 ps apart.
 doc/img/summer_layout.png is drawn by layout/plot_layout.py from the script's GDS.
 
 ## 3. Tools and set-up
@@ -280,8 +292,10 @@ from a finished sign-off of signoff/lane.toml), `make blocks CORNER=ss`, `make d
 layout, doc/img/summer_layout.png, drawn by layout/plot_layout.py from the script's GDS), and the
 sweeps outside CI:
 `make summer-sweep` (every tap code), `make slicer-dnl` (every trim code), `make ctle-scan` (the
-CTLE's degeneration against the model's crossing spread) and `make crossed` and `make
-crossed-deser` (block decks at crossed corners). CI (.ci/run) installs what it uses, regenerates
+CTLE's degeneration against the model's crossing spread), `make crossed` and `make
+crossed-deser` (block decks at crossed corners), `make crossed-lane` (the lane at ss, -40 C, 1.14 V
+and ff, 125 C, 1.14 V with the logic's codes there) and `make lane-explain CORNER=...` (a finished
+lane deck rerun with the edge slicers held, tap-1 off and both taps off). CI (.ci/run) installs what it uses, regenerates
 the channel, draws the summer, runs `signoff run` on each configuration side by side with `make
 test`, and prints signoff/pending, the CPU of each command bench, the summed CPU of the sign-off and
 of the tests, and its own wall time.
