@@ -800,6 +800,10 @@ printed by the sign-off.
 |                      |                                  | there (outside CI).                            |
 +----------------------+----------------------------------+------------------------------------------------+
 
+A capacitor from the opposite clock onto each of tap-1's source nodes, which pushes a node down by
+its float as its phase is selected, raised tap1_at_edge at tt to 91.8 % on the schematic but not
+at ss, and is not drawn (Design failures, section 47).
+
 A release run of the sign-off (``signoff run --release``, fresh clone of commit dbd8a10) passes the
 summer's configuration and fails the lane's, on tap1_at_edge and on the flow bench, which in that
 run had one thread and passed its time-out. The flow now runs on two threads.

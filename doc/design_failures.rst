@@ -682,3 +682,16 @@ still on d[k-2] at the edge, the sign-sign vote for tap-2 is nearly flat, so the
 happens to be. The edge sample is now formed in one function that the adaptation and the logic's
 closed loop both call, and it is tested against known values, which caught a swapped d[k-1] and
 d[k-2], a halved share and an ignored share.
+
+47. Charge kick on tap-1's floating source node
+===============================================
+
+Tap-1 keeps its source selectors (entry 40), so its deselected source node still floats up and the
+DAC first pulls it back on selection. A capacitor from the opposite clock onto each of the four
+source nodes (CKIDB onto TPE and TNE, CKID onto TPO and TNO) pushes the node down by about its
+float as its phase is selected. On tap1_loop (schematic summer, ideal capacitors, commit a1cae24)
+8 and 16 fF cut the float from 525 to 253 and 116 mV at tt and raised tap1_at_edge at tt from 88.9
+to 90.7 and 91.8 %, although the capacitors loaded CKID, which came 7 and 12 ps later. At ss the
+later CKID outweighed the smaller float, and tap1_at_edge fell from 72.6 to 70.9 and 68.6 %. The
+kick is not built. It needs four MIM capacitors drawn into the summer and the CKID replica
+retimed for the heavier load, and it leaves the node floating in the deselected phase.
