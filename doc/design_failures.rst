@@ -578,9 +578,9 @@ its last 3.8 minutes.
 
 The plan's way out of entry 14 was to select tap-1 at the pairs' gates with one DAC a tap, so that
 both phases' pairs share the DAC's source nodes and no node floats. It was built and measured on
-tap1_loop (schematic summer, TAP1 = +63, 30 mV decisions) in the variants below. The gating stage
-sits between each data latch output and its pairs' gates, and CKID was retuned for each so that it
-still follows the latch output.
+tap1_loop (schematic summer, TAP1 = +63, 30 mV decisions, the other netlists of commits a1ff126 to
+8e43a28) in the variants below. The gating stage sits between each data latch output and its pairs'
+gates, and CKID was retuned for each so that it still follows the latch output.
 
 =====================================================================  ======  ======  ======
 Gating stage at the pair gates                                         tt      ss      ff
@@ -602,11 +602,12 @@ the latch output itself reaches that level about 60 ps after its crossing. A sel
 starts the current at its threshold, early in CKID's edge. In a gated hand-over both phases' pairs
 are partly off in the middle of the edges, so the shared source node dips by 57 to 130 mV and
 recovers through the pair from the output. From the latch's differential crossing to 90 % of the
-step the transmission gate took 198 ps at ss for a 30 mV decision and 246 ps for 150 mV, against
-141 and 193 ps with source selection, and the drawn and extracted summer gave a tap1_settle of
-286 ps at ss, over its locked 250 ps. The ss lane did gain from the gating (schematic summer, the
-model without tap-2's share): edge jitter 0.074 UI, eye 264 mV and codes +6 and -45, against
-0.188 UI, 313 mV, -35 and -11 with source selection. With tap-2's share in the model the gain
+step the transmission gate took 198 ps at ss for a 30 mV decision and 246 ps for 150 mV, against 141
+and 193 ps with source selection, and the drawn and extracted summer gave a tap1_settle of 286 ps at
+ss, over its locked 250 ps. The ss lane did gain from the gating (lane bench at ss on the netlists
+of commit a1ff126 with the summer's schematic, the model without tap-2's share): edge jitter 0.074
+UI, eye 264 mV and codes +6 and -45, against 0.188 UI, 313 mV, -35 and -11 with source selection.
+With tap-2's share in the model and tap-2 behind buffers (netlists of commit 8e43a28) the gain
 shrank to 0.117 UI against 0.166 UI. Tap-1 keeps its source selectors, so its deselected node still
 floats (tap1_source_node in pending), and tap-2, which has about 200 ps to CKQ, is selected at its
 pairs' gates.
