@@ -81,8 +81,7 @@ def run_case(run, out, case, codes, vdd):
     if case == "edge_slicers_held":
         (folder / "rx_slice.spice").write_text(hold_edge_slicers((run / "rx_slice.spice").read_text()))
     changed = case_codes(codes, case)
-    levels = fixture.code_levels(changed)
-    (folder / "codes.inc").write_text("\n".join(f".param {node} = {level}" for node, level in levels.items()) + "\n")
+    fixture.write_codes(folder, changed)
 
     _, cpu = lane.ngspice(folder, "lane_tb.sp")
     sent = measure.prbs7(fixture.lane_bits(codes["settle_ui"]))

@@ -141,9 +141,15 @@ def write_includes(folder, levels, start, first_clock, stop, codes):
               f".param clock_width = {UI - CLOCK_EDGE:.5e}",
               f".param clock_period = {2 * UI:.5e}"]
     clocks += [f".param {name}_delay = {delay:.6e}" for name, delay in clock_delays(first_clock).items()]
-    code = [f".param {node} = {level}" for node, level in code_levels(codes).items()]
-    for name, lines in (("stimulus.inc", stimulus), ("clocks.inc", clocks), ("codes.inc", code)):
+    for name, lines in (("stimulus.inc", stimulus), ("clocks.inc", clocks)):
         (folder / name).write_text("\n".join(lines) + "\n")
+    write_codes(folder, codes)
+
+
+def write_codes(folder, codes):
+    """codes.inc, the tap and trim code bits of codes for lane_tb.sp or step_tb.sp."""
+    lines = [f".param {node} = {level}" for node, level in code_levels(codes).items()]
+    (pathlib.Path(folder) / "codes.inc").write_text("\n".join(lines) + "\n")
 
 
 def step_includes(folder, delay):

@@ -221,13 +221,10 @@ foreach k 2 3 4 5
     let glitch30 = max(glitch30, glitch)
     let lagmin = min(lagmin, min(tid - tde, tidb - tdo))
     let lagmax = max(lagmax, max(tid - tde, tidb - tdo))
-  end
-  let loop = max(loop, thisloop)
 
-  * Tap-1's DE source node floats while DO is selected and is pulled
-  * back to its selected level once CKID selects it again. Tap-2's pairs
-  * share their source nodes, which only dip while CKIE hands over.
-  if (abs(amp) gt 20) and (abs(amp) lt 100)
+    * Tap-1's DE source node floats while DO is selected and is pulled
+    * back to its selected level once CKID selects it again. Tap-2's pairs
+    * share their source nodes, which only dip while CKIE hands over.
     let vfl = 1e3
     let vsl = 1e3
     let tsl = -1
@@ -249,6 +246,7 @@ foreach k 2 3 4 5
     let settle1 = max(settle1, (tsl - tid) * 1e12)
     let node2 = max(node2, (tmax - tmin) * 1e3)
   end
+  let loop = max(loop, thisloop)
 
   * summer output inside the data slicers' aperture
   let vref = abs(va - vb)

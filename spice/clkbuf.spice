@@ -189,7 +189,8 @@ XLD   YPED YPOD CKID CKIDB VDD VSS clkbuf_latch
 * the losing side of each core sees the load of a real latch input
 XLX   YNE  YNO DUP  DUN   VDD VSS clkbuf_latch
 
-* dummy gates on the Q side for the CKIE chain and the deser clock inputs
+* dummy gates on the Q side, Q5 against XEDP and XEDN on I5, CKQ and CKQB
+* against the deser clock inputs
 XQEP  Q5P  QEP  VDD VSS clkbuf_inv wn=1u   wp=2u
 XQEN  Q5N  QEN  VDD VSS clkbuf_inv wn=1u   wp=2u
 XQGP  CKQ  QGP  VDD VSS clkbuf_inv wn=1u   wp=2u
