@@ -277,9 +277,10 @@ The row tap1_at_edge is not met at tt and ss and stands open (Section 14). The m
 measured settled shares of the tap-1 and tap-2 steps at the edge instant, so the codes that the lane
 runs allow for them. The model's crossing spread counts only the channel's ISI with the taps at
 those shares, and the lane's edge jitter lies 0.057, 0.110 and 0.064 UI above it at tt, ss and ff.
-``make lane-explain`` reruns each lane deck of the run with one effect taken out at a time, beside
-the model's spread for the same codes, and gave the figures in the following table (lane / model,
-UI).
+``make lane-explain`` reruns a lane deck with one effect taken out at a time, beside the model's
+spread for the same codes. On the lane runs of the sign-off of commit 8895927 (transistor lane with
+the extracted summer), whose figures equal those of this section, it gave the figures in the
+following table (lane / model, UI).
 
 +----------------------------------+-----------------+-----------------+-----------------+
 | Case                             | tt              | ss              | ff              |

@@ -125,10 +125,12 @@ The lane's own figures, beside the rows, are given in the following table from t
 | edge bits checked at the sampling instant / disagreeing | 102 / 0 | 81 / 0 | 109 / 0 |
 | lane deck CPU seconds a bit | 2.1 | 1.8 | 2.3 |
 
-The model's crossing spread counts the channel's ISI with tap-1 and tap-2 at their settled shares
-at the edge. The lane adds the circuit effects, and `make lane-explain` reruns a finished lane deck
-with one of them taken out at a time, beside the model's spread for the same codes. On the lane
-runs of commit 8895927 it gave the figures in the following table (lane / model, UI).
+The model's crossing spread counts the channel's ISI with tap-1 and tap-2 at their settled shares at
+the edge. The lane adds the circuit effects, and `make lane-explain` reruns a finished lane deck
+with one of them taken out at a time, beside the model's spread for the same codes. On the lane runs
+of the sign-off of commit 8895927 (transistor lane with the extracted summer, and the model of the
+same runs), whose figures equal those of this section, it gave the figures in the following table
+(lane / model, UI).
 
 | Case | tt | ss | ff |
 |---|---|---|---|
@@ -140,15 +142,15 @@ runs of commit 8895927 it gave the figures in the following table (lane / model,
 The edge slicers' kickback adds at most 0.002 UI. With both taps at 0 the lane still lies 0.036 to
 0.062 UI above the model, which is the front end's own departure from the linear pulse that the
 model superposes. Tap-1 adds 0.054 UI more at ss and 0.020 UI at tt, through its deselected source
-node and the step's tail beyond the share that the model applies, and tap-2 at most 0.013 UI. The
-edge-bit
-check compares each edge sample with the sign of the summer output where the edge slicer samples it,
-the slicer's own CKQ or CKQB edge in the run plus its sampling delay, wherever that output lies 20
-mV or more from threshold. Every judged edge bit agrees at the three corners. The sampling delay
-comes from benches/slicer_aperture.sp, an edge slicer clocked by the whole clock buffer after a
-decision of its own, its input ramped at 0.7 mV/ps. At ss the lane's own decisions put the flip
-about 20 ps earlier than that delay, and no judged bit falls in the gap (Design failures, section
-39). No row judges that check.
+node and the step's tail beyond the share that the model applies, and tap-2 at most 0.013 UI.
+
+The edge-bit check compares each edge sample with the sign of the summer output where the edge
+slicer samples it, the slicer's own CKQ or CKQB edge in the run plus its sampling delay, wherever
+that output lies 20 mV or more from threshold. Every judged edge bit agrees at the three corners.
+The sampling delay comes from benches/slicer_aperture.sp, an edge slicer clocked by the whole clock
+buffer after a decision of its own, its input ramped at 0.7 mV/ps. At ss the lane's own decisions
+put the flip about 20 ps earlier than that delay, and no judged bit falls in the gap (Design
+failures, section 39). No row judges that check.
 
 The BER estimate takes the slicer's input noise, the front end's output noise at the slicer inputs
 (frontend_noise.sp, 0.83 to 0.86 mV rms weighted by the slicer's integration window) and the random
