@@ -64,7 +64,7 @@ def compare(pulse, ui, phase, codes, taps):
     h1, h2 = float(h[j == 1][0]), float(h[j == 2][0])
     zf_codes, saturated = zero_forcing_codes(h1, h2, taps)
 
-    rule = tap_set(pulse, ui, phase, codes, taps.weights(codes), taps)
+    rule = tap_set(pulse, ui, phase, codes, taps.weights(codes)[:2], taps)
     zero_forcing = tap_set(pulse, ui, phase, zf_codes, (h1, h2), taps)
     ratios = (ratio_pct(rule.weights[0], h1), ratio_pct(rule.weights[1], h2))
     return Comparison(rule=rule, zero_forcing=zero_forcing, saturated=saturated, ratio_pct=ratios)

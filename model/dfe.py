@@ -18,20 +18,32 @@ class Taps:
     tap2_lsb: float
     tap1_edge_fraction: float = 1.0
     code_limit: int = 63
-    # last, so that positional calls keep code_limit in fourth place
+    # after code_limit, so that positional calls keep code_limit in fourth place
     tap2_edge_fraction: float = 1.0
+    # tap3_lsb 0 is a slice whose tap-3 is held at code 0
+    tap3_lsb: float = 0.0
+    tap3_edge_fraction: float = 1.0
 
     def __post_init__(self):
         if not (self.tap1_lsb > 0 and self.tap2_lsb > 0):
             raise ValueError("tap LSBs must be positive")
-        for name in ("tap1_edge_fraction", "tap2_edge_fraction"):
+        if self.tap3_lsb < 0:
+            raise ValueError("tap3_lsb must not be negative")
+        for name in ("tap1_edge_fraction", "tap2_edge_fraction", "tap3_edge_fraction"):
             if not 0.0 <= getattr(self, name) <= 1.0:
                 raise ValueError(f"{name} must lie in 0..1")
         if self.code_limit < 1:
             raise ValueError("code_limit must be at least 1")
 
+    @property
+    def count(self):
+        """Adapted taps: 3, or 2 while tap-3 is held at zero."""
+        return 3 if self.tap3_lsb > 0 else 2
+
     def weights(self, codes):
-        return codes[0] * self.tap1_lsb, codes[1] * self.tap2_lsb
+        """Tap voltages (w1, w2, w3) of codes (c1, c2) or (c1, c2, c3); a missing c3 is 0."""
+        code3 = codes[2] if len(codes) > 2 else 0
+        return codes[0] * self.tap1_lsb, codes[1] * self.tap2_lsb, code3 * self.tap3_lsb
 
 
 @dataclass

@@ -39,7 +39,7 @@ def residuals(pulse, ui, phase, codes, taps):
     j, h = cursors(pulse, ui, phase)
     if not np.any(j == 0):
         raise ValueError("phase lies outside the pulse record")
-    w1, w2 = taps.weights(codes)
+    w1, w2, _ = taps.weights(codes)
     residual = h.copy()
     residual[j == 1] -= w1
     residual[j == 2] -= w2
@@ -222,7 +222,7 @@ def _edge_terms(pulse, ui, phase, codes, taps, tau):
     n = -j[(j != 0) & (j != -1)]
     if not (np.any(n == -1) and np.any(n == -2)):
         raise ValueError("the pulse record ends before two UI after the edge instant")
-    w1, w2 = taps.weights(codes)
+    w1, w2, _ = taps.weights(codes)
     f1, f2 = taps.tap1_edge_fraction, taps.tap2_edge_fraction
     edge = phase + ui / 2 + tau
 
