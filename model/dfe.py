@@ -50,13 +50,17 @@ class Taps:
 class AdaptRecord:
     tap1_trace: np.ndarray        # code in effect during each word, then the final code
     tap2_trace: np.ndarray
+    tap3_trace: np.ndarray
     tap1_code: int
     tap2_code: int
+    tap3_code: int
     tap1_saturated: bool
     tap2_saturated: bool
+    tap3_saturated: bool
     converge_ui: int
     tap1_moves: int
     tap2_moves: int
+    tap3_moves: int
     decision_errors: int
     ui_count: int
 
@@ -84,16 +88,22 @@ def channel_samples(pulse, ui, instant, a):
 
 
 def word_votes(d, e):
-    """Votes of one word.
+    """Votes (vote1, vote2, vote3) of one word.
 
-    d holds D[-2] .. D[W-1] and e holds E[-1] .. E[W-2], all -1/+1 (E = 0 for no sample).
-    For every transition D[i] != D[i+1]: vote1 = E[i] D[i], vote2 = E[i] D[i-1].
+    d holds D[-3] .. D[W-1] and e holds E[-1] .. E[W-2], all -1/+1 (E = 0 for no sample).
+    For every transition D[i] != D[i+1]: vote1 = E[i] D[i], vote2 = E[i] D[i-1],
+    vote3 = E[i] D[i-2].
     """
-    previous, current, following = d[:-2], d[1:-1], d[2:]
+    d = np.asarray(d)
+    e = np.asarray(e)
+    if d.size != e.size + 3:
+        raise ValueError("d must hold three bits more than e")
+    before, previous, current, following = d[:-3], d[1:-2], d[2:-1], d[3:]
     transition = current != following
     vote1 = int(np.sum(e * current * transition))
     vote2 = int(np.sum(e * previous * transition))
-    return vote1, vote2
+    vote3 = int(np.sum(e * before * transition))
+    return vote1, vote2, vote3
 
 
 def accumulate(code, acc, votes, dead_zone, limit):
@@ -110,9 +120,11 @@ def accumulate(code, acc, votes, dead_zone, limit):
     return code + step, 0, True, False
 
 
-def converge_index(trace1, trace2):
-    """First word from which both codes stay within 1 LSB of their final codes."""
-    away = (np.abs(trace1 - trace1[-1]) > 1) | (np.abs(trace2 - trace2[-1]) > 1)
+def converge_index(*traces):
+    """First word from which every code stays within 1 LSB of its final code."""
+    away = np.zeros(len(traces[0]), dtype=bool)
+    for trace in traces:
+        away |= np.abs(trace - trace[-1]) > 1
     if not away.any():
         return 0
     return int(np.flatnonzero(away)[-1]) + 1
@@ -141,92 +153,98 @@ def sample_stream(pulse, ui, phase, bits, noise_sigma=0.0, seed=1, offset=0.0, s
     return a, data, edge
 
 
-def slice_word(data, edge, first, weights, taps, d1, d2):
+def slice_word(data, edge, first, weights, taps, history):
     """Data decisions (-1/+1) and edge samples of the word that starts at bit first.
 
     data and edge are the summer output less each slicer's threshold, weights the tap
-    voltages in effect, and d1, d2 the last two decisions before the word. The edge
-    samples include the feedback and are decided by their sign. Also returns d1 and d2
-    after the word.
+    voltages (w1, w2, w3) in effect, and history the last three decisions (d1, d2, d3)
+    before the word. The edge samples include the feedback and are decided by their
+    sign. Also returns the history after the word.
     """
-    w1, w2 = weights
-    fraction1, fraction2 = taps.tap1_edge_fraction, taps.tap2_edge_fraction
+    w1, w2, w3 = weights
+    d1, d2, d3 = history
+    fraction1, fraction2, fraction3 = taps.tap1_edge_fraction, taps.tap2_edge_fraction, taps.tap3_edge_fraction
     decisions, samples = [], []
     for k in range(first, first + WORD_BITS):
-        # data instant: tap-1 holds d[k-1], tap-2 holds d[k-2]
-        y = data[k] - w1 * d1 - w2 * d2
+        # data instant: tap-n holds d[k-n]
+        y = data[k] - w1 * d1 - w2 * d2 - w3 * d3
         dk = 1.0 if y > 0 else -1.0
 
         # Edge instant half a UI later: each tap has settled a share of the step it
-        # took at this bit (tap-1 from d[k-1] to d[k], tap-2 from d[k-2] to d[k-1])
-        # and still carries the old bit for the rest.
+        # took at this bit (tap-n from d[k-n] to d[k-n+1]) and still carries the old
+        # bit for the rest.
         samples.append(edge[k] - w1 * (fraction1 * dk + (1 - fraction1) * d1)
-                       - w2 * (fraction2 * d1 + (1 - fraction2) * d2))
+                       - w2 * (fraction2 * d1 + (1 - fraction2) * d2)
+                       - w3 * (fraction3 * d2 + (1 - fraction3) * d3))
         decisions.append(dk)
-        d2, d1 = d1, dk
-    return decisions, samples, d1, d2
+        d3, d2, d1 = d2, d1, dk
+    return decisions, samples, (d1, d2, d3)
 
 
-def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0), noise_sigma=0.0,
+def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0, 0), noise_sigma=0.0,
           seed=1, offset=0.0, latency=0, slicer_thresholds=None):
-    """Sign-sign adaptation of tap-1 and tap-2, bit-true to the logic, words of 16 bits.
+    """Sign-sign adaptation of tap-1, tap-2 and tap-3, bit-true to the logic, words of 16 bits.
 
-    latency is the number of whole words between a word and the first word whose
-    decisions see the codes it moved (0: the next word). slicer_thresholds gives the
-    switching points of DE, DO, EE and EO at the summer output in volts, trim applied
-    (D and E on even bits come from DE and EE), taken off after the noise draws so that
-    the draws do not change.
+    Tap-3 adapts only when taps.tap3_lsb is above zero, otherwise its code stays 0 and
+    start may give two codes. latency is the number of whole words between a word and
+    the first word whose decisions see the codes it moved (0: the next word).
+    slicer_thresholds gives the switching points of DE, DO, EE and EO at the summer
+    output in volts, trim applied (D and E on even bits come from DE and EE), taken off
+    after the noise draws so that the draws do not change.
     """
     if dead_zone < 1:
         raise ValueError("dead_zone must be at least 1")
     if latency < 0:
         raise ValueError("latency must not be negative")
+    if len(start) not in (2, 3):
+        raise ValueError("start needs two or three codes")
     a, data, edge = sample_stream(pulse, ui, phase, bits, noise_sigma, seed, offset, slicer_thresholds)
     words = a.size // WORD_BITS
     n = a.size
     data = data.tolist()
     edge = edge.tolist()
 
-    # decided bits with two bits of history, edges with one
-    decided = np.zeros(n + 2)
-    decided[:2] = a[-2:]
+    # decided bits with three bits of history, edges with one
+    decided = np.zeros(n + 3)
+    decided[:3] = a[-3:]
     sampled = np.zeros(n + 1)
 
     limit = taps.code_limit
-    code1, code2 = int(start[0]), int(start[1])
-    if max(abs(code1), abs(code2)) > limit:
+    adapt3 = taps.tap3_lsb > 0
+    codes = [int(code) for code in start] + [0] * (3 - len(start))
+    if max(abs(code) for code in codes) > limit:
         raise ValueError("start codes beyond the code limit")
-    acc1 = acc2 = 0
-    moves1 = moves2 = 0
-    clipped1 = clipped2 = False
-    trace1 = np.empty(words + 1, dtype=int)
-    trace2 = np.empty(words + 1, dtype=int)
-    d1, d2 = a[-1], a[-2]
-    applied = [(code1, code2)] * (latency + 1)
+    if codes[2] and not adapt3:
+        raise ValueError("tap-3 start code needs tap3_lsb above zero")
+    accumulators = [0, 0, 0]
+    moves = [0, 0, 0]
+    clipped = [False, False, False]
+    traces = np.empty((3, words + 1), dtype=int)
+    history = (a[-1], a[-2], a[-3])
+    applied = [tuple(codes)] * (latency + 1)
 
     for word in range(words):
-        trace1[word], trace2[word] = applied[0]
-        weights = applied[0][0] * taps.tap1_lsb, applied[0][1] * taps.tap2_lsb
+        traces[:, word] = applied[0]
         first = word * WORD_BITS
-        decisions, samples, d1, d2 = slice_word(data, edge, first, weights, taps, d1, d2)
-        decided[first + 2:first + WORD_BITS + 2] = decisions
+        decisions, samples, history = slice_word(data, edge, first, taps.weights(applied[0]), taps, history)
+        decided[first + 3:first + WORD_BITS + 3] = decisions
         sampled[first + 1:first + WORD_BITS + 1] = [1.0 if y > 0 else -1.0 for y in samples]
 
         # edges E[-1] .. E[14] of this word, E[-1] kept from the previous word
-        votes1, votes2 = word_votes(decided[first:first + WORD_BITS + 2],
-                                    sampled[first:first + WORD_BITS])
-        code1, acc1, moved, clipped = accumulate(code1, acc1, votes1, dead_zone, limit)
-        moves1 += moved
-        clipped1 |= clipped
-        code2, acc2, moved, clipped = accumulate(code2, acc2, votes2, dead_zone, limit)
-        moves2 += moved
-        clipped2 |= clipped
-        applied = applied[1:] + [(code1, code2)]
+        votes = word_votes(decided[first:first + WORD_BITS + 3], sampled[first:first + WORD_BITS])
+        for tap in range(3 if adapt3 else 2):
+            codes[tap], accumulators[tap], moved, hit = accumulate(
+                codes[tap], accumulators[tap], votes[tap], dead_zone, limit)
+            moves[tap] += moved
+            clipped[tap] |= hit
+        applied = applied[1:] + [tuple(codes)]
 
-    trace1[words], trace2[words] = code1, code2
-    errors = int(np.count_nonzero(decided[2:] != a))
+    traces[:, words] = codes
+    errors = int(np.count_nonzero(decided[3:] != a))
     return AdaptRecord(
-        tap1_trace=trace1, tap2_trace=trace2, tap1_code=code1, tap2_code=code2,
-        tap1_saturated=bool(clipped1), tap2_saturated=bool(clipped2),
-        converge_ui=converge_index(trace1, trace2) * WORD_BITS,
-        tap1_moves=moves1, tap2_moves=moves2, decision_errors=errors, ui_count=n)
+        tap1_trace=traces[0], tap2_trace=traces[1], tap3_trace=traces[2],
+        tap1_code=codes[0], tap2_code=codes[1], tap3_code=codes[2],
+        tap1_saturated=clipped[0], tap2_saturated=clipped[1], tap3_saturated=clipped[2],
+        converge_ui=converge_index(*traces) * WORD_BITS,
+        tap1_moves=moves[0], tap2_moves=moves[1], tap3_moves=moves[2],
+        decision_errors=errors, ui_count=n)

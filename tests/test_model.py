@@ -113,19 +113,19 @@ def test_missing_step_raises(tmp_path):
 
 def test_late_crossing_votes_tap1_up():
     # D[0] = +1, D[1] = -1, and the edge between them still high: crossing late
-    d = np.array([-1, -1, 1, -1] + [-1] * 14, dtype=float)
+    d = np.array([-1, -1, -1, 1, -1] + [-1] * 14, dtype=float)
     e = np.zeros(16)
     e[1] = 1.0
-    assert word_votes(d, e) == (1, -1)
+    assert word_votes(d, e)[:2] == (1, -1)
 
     e[1] = -1.0
-    assert word_votes(d, e) == (-1, 1)
+    assert word_votes(d, e)[:2] == (-1, 1)
 
 
 def test_votes_count_transitions_only():
-    d = np.ones(18)
+    d = np.ones(19)
     e = np.ones(16)
-    assert word_votes(d, e) == (0, 0)
+    assert word_votes(d, e) == (0, 0, 0)
 
 
 def test_accumulator_steps_and_clears():
@@ -176,15 +176,16 @@ def test_edge_sample_carries_the_settled_share_of_tap2(fraction2, expected):
     # sample = -(w1 (0.6 - 0.4) + w2 (-f2 + (1 - f2)))
     taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=0.6, tap2_edge_fraction=fraction2)
     bits = np.array([1, -1, 1, 1, -1, -1, 1, -1, -1, -1, 1, 1, 1, -1, 1, -1], dtype=float)
-    decisions, samples, d1, d2 = slice_word(0.2 * bits, np.zeros(16), 0, (0.010, 0.020), taps, -1.0, 1.0)
-    assert decisions == bits.tolist() and (d1, d2) == (-1.0, 1.0)
+    decisions, samples, history = slice_word(0.2 * bits, np.zeros(16), 0, (0.010, 0.020, 0.0), taps,
+                                             (-1.0, 1.0, 1.0))
+    assert decisions == bits.tolist() and history[:2] == (-1.0, 1.0)
     assert samples[2] == pytest.approx(expected, abs=1e-12)
 
     # every bit, with the edge slicer 1 mV off the summer output
     history = np.concatenate([[1.0, -1.0], bits])
     now, last, before = history[2:], history[1:-1], history[:-2]
     feedback = 0.010 * (0.6 * now + 0.4 * last) + 0.020 * (fraction2 * last + (1 - fraction2) * before)
-    _, samples, _, _ = slice_word(0.2 * bits, np.full(16, -1e-3), 0, (0.010, 0.020), taps, -1.0, 1.0)
+    _, samples, _ = slice_word(0.2 * bits, np.full(16, -1e-3), 0, (0.010, 0.020, 0.0), taps, (-1.0, 1.0, 1.0))
     assert samples == pytest.approx(-1e-3 - feedback, abs=1e-12)
 
 

@@ -44,17 +44,17 @@ def reference_trace(words, dead_zone, latency=LOOP_LATENCY_WORDS, limit=63):
     code1 = code2 = acc1 = acc2 = 0
     applied = [(0, 0)] * (latency + 1)
     trace = []
-    d_before = [1.0, 1.0]
+    d_before = [1.0, 1.0, 1.0]
     e_before = 0.0
     for d, e in words:
         trace.append(applied[0])
         d_bits = [2.0 * b - 1 for b in unpack(d)]
         e_bits = [2.0 * b - 1 for b in unpack(e)]
-        votes1, votes2 = word_votes(np.array(d_before + d_bits), np.array([e_before] + e_bits[:-1]))
+        votes1, votes2, _ = word_votes(np.array(d_before + d_bits), np.array([e_before] + e_bits[:-1]))
         code1, acc1, _, _ = accumulate(code1, acc1, votes1, dead_zone, limit)
         code2, acc2, _, _ = accumulate(code2, acc2, votes2, dead_zone, limit)
         applied = applied[1:] + [(code1, code2)]
-        d_before, e_before = d_bits[-2:], e_bits[-1]
+        d_before, e_before = d_bits[-3:], e_bits[-1]
     trace.append((code1, code2))
     return trace
 

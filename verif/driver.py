@@ -140,12 +140,12 @@ class AdaptStream:
         self.data = data.tolist()
         self.edge = edge.tolist()
         self.taps = taps
-        self.d1, self.d2 = a[-1], a[-2]
+        self.history = (a[-1], a[-2], a[-3])
 
-    def word(self, index, code1, code2):
-        weights = code1 * self.taps.tap1_lsb, code2 * self.taps.tap2_lsb
-        decisions, samples, self.d1, self.d2 = slice_word(self.data, self.edge, index * WORD_BITS,
-                                                          weights, self.taps, self.d1, self.d2)
+    def word(self, index, code1, code2, code3=0):
+        weights = self.taps.weights((code1, code2, code3))
+        decisions, samples, self.history = slice_word(self.data, self.edge, index * WORD_BITS,
+                                                      weights, self.taps, self.history)
         return pack([1 if d > 0 else 0 for d in decisions]), pack([1 if y > 0 else 0 for y in samples])
 
 
