@@ -182,15 +182,16 @@ def slice_word(data, edge, first, weights, taps, history):
 
 
 def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0, 0), noise_sigma=0.0,
-          seed=1, offset=0.0, latency=0, slicer_thresholds=None):
+          seed=1, offset=0.0, latency=0, slicer_thresholds=None, held=()):
     """Sign-sign adaptation of tap-1, tap-2 and tap-3, bit-true to the logic, words of 16 bits.
 
     Tap-3 adapts only when taps.tap3_lsb is above zero, otherwise its code stays 0 and
-    start may give two codes. latency is the number of whole words between a word and
-    the first word whose decisions see the codes it moved (0: the next word).
-    slicer_thresholds gives the switching points of DE, DO, EE and EO at the summer
-    output in volts, trim applied (D and E on even bits come from DE and EE), taken off
-    after the noise draws so that the draws do not change.
+    start may give two codes. held lists the taps (1 to 3) kept at their start codes, as
+    an override register keeps them in the logic. latency is the number of whole words
+    between a word and the first word whose decisions see the codes it moved (0: the
+    next word). slicer_thresholds gives the switching points of DE, DO, EE and EO at the
+    summer output in volts, trim applied (D and E on even bits come from DE and EE),
+    taken off after the noise draws so that the draws do not change.
     """
     if dead_zone < 1:
         raise ValueError("dead_zone must be at least 1")
@@ -198,6 +199,8 @@ def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0, 0), noise_sigma=
         raise ValueError("latency must not be negative")
     if len(start) not in (2, 3):
         raise ValueError("start needs two or three codes")
+    if not set(held) <= {1, 2, 3}:
+        raise ValueError("held taps are numbered 1 to 3")
     a, data, edge = sample_stream(pulse, ui, phase, bits, noise_sigma, seed, offset, slicer_thresholds)
     words = a.size // WORD_BITS
     n = a.size
@@ -210,11 +213,12 @@ def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0, 0), noise_sigma=
     sampled = np.zeros(n + 1)
 
     limit = taps.code_limit
-    adapt3 = taps.tap3_lsb > 0
+    tap_count = taps.count
+    adapted = [tap for tap in range(tap_count) if tap + 1 not in held]
     codes = [int(code) for code in start] + [0] * (3 - len(start))
     if max(abs(code) for code in codes) > limit:
         raise ValueError("start codes beyond the code limit")
-    if codes[2] and not adapt3:
+    if codes[2] and tap_count < 3:
         raise ValueError("tap-3 start code needs tap3_lsb above zero")
     accumulators = [0, 0, 0]
     moves = [0, 0, 0]
@@ -232,7 +236,7 @@ def adapt(pulse, ui, phase, taps, bits, dead_zone, start=(0, 0, 0), noise_sigma=
 
         # edges E[-1] .. E[14] of this word, E[-1] kept from the previous word
         votes = word_votes(decided[first:first + WORD_BITS + 3], sampled[first:first + WORD_BITS])
-        for tap in range(3 if adapt3 else 2):
+        for tap in adapted:
             codes[tap], accumulators[tap], moved, hit = accumulate(
                 codes[tap], accumulators[tap], votes[tap], dead_zone, limit)
             moves[tap] += moved
