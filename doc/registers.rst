@@ -8,7 +8,7 @@ Receive slice logic (RTL)
 The logic (rtl/, top level rx_logic) takes the deserialiser's two 8-bit words, D[7:0] and E[7:0],
 on CK200 and runs on a 100 MHz word clock CK100, which it makes itself by dividing CK200 by two.
 D and E are launched on the falling edge of CK200 and captured on its rising edge. The gearbox
-(rx_gearbox) joins two bytes into one 16-bit word, the earlier byte in bits 7:0, and keeps D[15:14]
+(rx_gearbox) joins two bytes into one 16-bit word, the earlier byte in bits 7:0, and keeps D[15:13]
 and E[15] of the previous word, so that the transition between two words is voted on like any
 other. D[0] is the earliest bit, and E[i] is the edge sample between D[i] and D[i+1].
 
@@ -50,6 +50,7 @@ reg_wdata[15:0]          in     write data
 reg_rdata[15:0]          out    read data, valid the cycle after reg_read
 TAP1S, TAP1[5:0]         out    tap-1 code, held at zero in CAL
 TAP2S, TAP2[5:0]         out    tap-2 code, held at zero in CAL
+TAP3S, TAP3[5:0]         out    tap-3 code, held at zero in CAL
 TRIMS_x, TRIM_x[5:0]     out    trim code of slicer x (DE, DO, EE, EO)
 CAL                      out    high in the CAL state, opens the CTLE input switches
 state[2:0]               out    sequencer state
@@ -93,15 +94,18 @@ and the deserialiser's latency more on the chip.
 =================
 
 For every transition D[i] != D[i+1] of a word, i from -1 to 14, the votes are
-vote1 = E[i] x D[i] and vote2 = E[i] x D[i-1], with bits taken as +-1. The transition at i = -1
-uses the kept bits of the previous word and is skipped in the first word of ADAPT. Each tap has a
+vote1 = E[i] x D[i], vote2 = E[i] x D[i-1] and vote3 = E[i] x D[i-2], with bits taken as +-1.
+The transition at i = -1 uses the kept bits of the previous word and is skipped in the first word
+of ADAPT. Each tap has a
 signed accumulator. When it reaches +DEAD_ZONE or -DEAD_ZONE the code moves one LSB that way and the
 accumulator clears. A code that would pass +-63 stays where it is, the accumulator still clears, and
 the tap's saturation flag is set. Codes start from zero at the start of ADAPT. This is the rule of
 model.dfe (word_votes and accumulate). A word's votes reach the tap outputs two words later than in
 the model's default, so the closed-loop comparison runs the model with a latency of two words.
 
-While a tap is overridden its accumulator and code hold still.
+While a tap is overridden its accumulator and code hold still. Tap-3 adapts like the other two
+from the start of ADAPT. A slice built without tap-3 must hold it at code 0 through TAP3_OVR, and
+the closed-loop runner does so whenever the model's tap-3 LSB is zero.
 
 5. Offset calibration
 =====================
@@ -146,9 +150,11 @@ Address  Name          Access  Reset   Function
 0x08     TAP1_CODE     R       0       tap-1 loop code
 0x09     TAP2_CODE     R       0       tap-2 loop code
 0x0A     TRIM_DE_CODE  R       0       trim loop code of DE, then DO, EE and EO at 0x0B to 0x0D
+0x0E     TAP3_CODE     R       0       tap-3 loop code
 0x10     TAP1_OVR      RW      0       override of tap-1
 0x11     TAP2_OVR      RW      0       override of tap-2
 0x12     TRIM_DE_OVR   RW      0       override of the DE trim, then DO, EE and EO at 0x13 to 0x15
+0x16     TAP3_OVR      RW      0       override of tap-3
 0x18     PRBS_ERRORS   R       0       PRBS7 error count, saturating
 =======  ============  ======  ======  =========================================================
 
@@ -164,6 +170,7 @@ Bits    Name            Meaning
 6       TAP2_SAT        tap-2 asked to pass +-63 during ADAPT
 7       PRBS_LOCK       the PRBS7 checker is locked
 11:8    CAL_FAIL        failed searches, DE in bit 8, then DO, EE and EO
+12      TAP3_SAT        tap-3 asked to pass +-63 during ADAPT
 ======  ==============  ===========================================================
 
 8. Verification
@@ -188,12 +195,16 @@ e     a threshold beyond the trim range sets CAL_FAIL and ends in FAIL, never RU
 f     codes still moving when ADAPT ends set adapt_timeout and the state is RUN      pass
 g     PRBS7 lock, exact count of injected errors, loss of lock, saturation           pass
 h     register defaults, overrides of every code, loops held while overridden        pass
+i     three taps from reset, code traces equal to model.dfe.adapt for 2,048 words    pass
+j     a negative p(5T/2) gives a negative tap-3 code and a high sign pin             pass
+k     TAP3 held at a written code while tap-1 and tap-2 adapt, equal to the model    pass
 --    reset test, unknown output bits                                                0
 --    inferred latches                                                               0
 ====  =============================================================================  ======
 
-The planted fault logic_edge_slip pairs E[i] with D[i+1] in dfe_adapt. With it applied to a copy
-of the tree the bench reports failures in cases a, b and c.
+The planted fault logic_edge_slip pairs E[i] with the data bit one later for every tap in
+dfe_adapt. With it applied to a copy of the tree the bench reports failures in cases a, b, c, i, j
+and k.
 
 The closed-loop runner verif/closed_loop.py (run_on_model) trains the logic on a model pulse in the
 same way and returns the codes, their traces, the trims and the final state. One call on the

@@ -52,7 +52,7 @@ set_output_delay -clock CK100 -min 0.000 [get_ports {reg_rdata[*]}]
 # ---- codes and status
 # Codes and status settle inside the word in which they change, with 2 ns of
 # it left to the wiring into the analog blocks.
-set code_outputs [get_ports {TAP1S TAP1[*] TAP2S TAP2[*] TRIMS_* TRIM_* CAL \
+set code_outputs [get_ports {TAP1S TAP1[*] TAP2S TAP2[*] TAP3S TAP3[*] TRIMS_* TRIM_* CAL \
                              state[*] cal_fail adapt_timeout prbs_lock}]
 set_output_delay -clock CK100 -max 2.000 $code_outputs
 set_output_delay -clock CK100 -min 0.000 $code_outputs

@@ -18,18 +18,17 @@ module regs (
     output logic [3:0]        blank,
     output logic [15:0]       adapt_length,
     output logic [15:0]       adapt_settle,
-    output logic [5:0]        override,
-    output logic signed [6:0] override_code [6],
+    output logic [6:0]        override,
+    output logic signed [6:0] override_code [7],
 
     input  logic [2:0]        state,
     input  logic [3:0]        cal_stopped,
     input  logic [3:0]        cal_failed,
     input  logic              adapt_timed_out,
-    input  logic              saturated1,
-    input  logic              saturated2,
+    input  logic [2:0]        saturated,
     input  logic              prbs_lock,
     input  logic [15:0]       prbs_errors,
-    input  logic signed [6:0] loop_code [6]
+    input  logic signed [6:0] loop_code [7]
 );
 
     // Addresses
@@ -44,6 +43,9 @@ module regs (
                            CODE_BASE    = 5'h08,
                            OVR_BASE     = 5'h10,
                            PRBS_ERRORS  = 5'h18;
+
+    // Code and override order: TAP1, TAP2, DE, DO, EE, EO, TAP3
+    // TAP3 comes after the trims, so that every older register keeps its address.
 
     // Defaults
     localparam logic [9:0]  DEAD_ZONE_RESET    = 10'd32;
@@ -65,7 +67,7 @@ module regs (
             adapt_length <= ADAPT_LENGTH_RESET;
             adapt_settle <= ADAPT_SETTLE_RESET;
             override     <= '0;
-            for (int i = 0; i < 6; i++)
+            for (int i = 0; i < 7; i++)
                 override_code[i] <= '0;
         end else begin
             restart    <= write && addr == CTRL && wdata[0];
@@ -79,7 +81,7 @@ module regs (
                     ADAPT_LENGTH: adapt_length <= wdata;
                     ADAPT_SETTLE: adapt_settle <= wdata;
                     default:
-                        for (int i = 0; i < 6; i++)
+                        for (int i = 0; i < 7; i++)
                             if (addr == OVR_BASE + 5'(i)) begin
                                 override[i]      <= wdata[15];
                                 override_code[i] <= wdata[6:0];
@@ -89,7 +91,7 @@ module regs (
 
     // Reads
     logic [15:0] status;
-    assign status = {3'b000, cal_failed, prbs_lock, saturated2, saturated1, adapt_timed_out,
+    assign status = {3'b000, saturated[2], cal_failed, prbs_lock, saturated[1:0], adapt_timed_out,
                      cal_stopped == 4'b1111, state};
 
     always_ff @(posedge clk or negedge rst_n)
@@ -107,7 +109,7 @@ module regs (
                 ADAPT_SETTLE: rdata <= adapt_settle;
                 PRBS_ERRORS:  rdata <= prbs_errors;
                 default:
-                    for (int i = 0; i < 6; i++) begin
+                    for (int i = 0; i < 7; i++) begin
                         if (addr == CODE_BASE + 5'(i))
                             rdata <= 16'(loop_code[i]);
                         if (addr == OVR_BASE + 5'(i))

@@ -10,7 +10,7 @@ module rx_gearbox (
     output logic        ck100,
     output logic [15:0] word_d,
     output logic [15:0] word_e,
-    output logic [1:0]  prev_d,
+    output logic [2:0]  prev_d,
     output logic        prev_e
 );
 
@@ -58,7 +58,7 @@ module rx_gearbox (
         end else begin
             word_d <= pair_d;
             word_e <= pair_e;
-            prev_d <= word_d[15:14];
+            prev_d <= word_d[15:13];
             prev_e <= word_e[15];
         end
 

@@ -18,6 +18,8 @@ module rx_logic (
     output logic [5:0]  TAP1,
     output logic        TAP2S,
     output logic [5:0]  TAP2,
+    output logic        TAP3S,
+    output logic [5:0]  TAP3,
     output logic        TRIMS_DE,
     output logic [5:0]  TRIM_DE,
     output logic        TRIMS_DO,
@@ -42,7 +44,7 @@ module rx_logic (
 
     // Gearbox
     logic [15:0] word_d, word_e;
-    logic [1:0]  prev_d;
+    logic [2:0]  prev_d;
     logic        prev_e;
 
     rx_gearbox u_gearbox (
@@ -56,10 +58,10 @@ module rx_logic (
     logic [15:0]       cal_samples, adapt_length, adapt_settle;
     logic [7:0]        cal_timeout;
     logic [3:0]        blank;
-    logic [5:0]        override;
-    logic signed [6:0] override_code [6];
-    logic signed [6:0] loop_code [6];
-    logic              saturated1, saturated2;
+    logic [6:0]        override;
+    logic signed [6:0] override_code [7];
+    logic signed [6:0] loop_code [7];
+    logic [2:0]        saturated;
     logic [15:0]       prbs_errors;
 
     // Sequencer
@@ -73,15 +75,15 @@ module rx_logic (
     );
 
     // Loops
+    logic signed [6:0] tap [3];
     logic signed [6:0] trim [4];
 
     dfe_adapt u_dfe (
         .clk(CK100), .rst_n(rst100_n), .start(adapt_start),
         .word_d, .word_e, .prev_d, .prev_e,
         .dead_zone, .blank, .length(adapt_length), .settle(adapt_settle),
-        .hold1(override[0]), .hold2(override[1]),
-        .code1(loop_code[0]), .code2(loop_code[1]),
-        .saturated1, .saturated2, .finished(adapt_finished), .timed_out(adapt_timeout)
+        .hold({override[6], override[1:0]}), .code(tap), .saturated,
+        .finished(adapt_finished), .timed_out(adapt_timeout)
     );
 
     offset_cal u_cal (
@@ -91,10 +93,13 @@ module rx_logic (
         .trim, .stopped(cal_stopped), .failed(cal_failed)
     );
 
+    assign loop_code[0] = tap[0];
+    assign loop_code[1] = tap[1];
     assign loop_code[2] = trim[0];
     assign loop_code[3] = trim[1];
     assign loop_code[4] = trim[2];
     assign loop_code[5] = trim[3];
+    assign loop_code[6] = tap[2];
 
     prbs7_chk u_prbs (
         .clk(CK100), .rst_n(rst100_n), .clear(prbs_clear), .word_d,
@@ -107,7 +112,7 @@ module rx_logic (
         .restart, .prbs_clear, .dead_zone, .cal_samples, .cal_timeout, .blank,
         .adapt_length, .adapt_settle, .override, .override_code,
         .state, .cal_stopped, .cal_failed, .adapt_timed_out(adapt_timeout),
-        .saturated1, .saturated2, .prbs_lock, .prbs_errors, .loop_code
+        .saturated, .prbs_lock, .prbs_errors, .loop_code
     );
 
     // Code outputs
@@ -117,10 +122,10 @@ module rx_logic (
     assign CAL      = state == 3'd1;
     assign cal_fail = cal_failed != 4'b0000;
 
-    logic signed [6:0] applied [6];
+    logic signed [6:0] applied [7];
 
     always_comb
-        for (int i = 0; i < 6; i++)
+        for (int i = 0; i < 7; i++)
             applied[i] = override[i] ? override_code[i] : loop_code[i];
 
     function automatic logic [6:0] sign_magnitude(input logic signed [6:0] code);
@@ -131,6 +136,7 @@ module rx_logic (
 
     assign {TAP1S, TAP1}       = CAL ? 7'd0 : sign_magnitude(applied[0]);
     assign {TAP2S, TAP2}       = CAL ? 7'd0 : sign_magnitude(applied[1]);
+    assign {TAP3S, TAP3}       = CAL ? 7'd0 : sign_magnitude(applied[6]);
     assign {TRIMS_DE, TRIM_DE} = sign_magnitude(applied[2]);
     assign {TRIMS_DO, TRIM_DO} = sign_magnitude(applied[3]);
     assign {TRIMS_EE, TRIM_EE} = sign_magnitude(applied[4]);

@@ -15,6 +15,10 @@ SLICERS  = ("DE", "DO", "EE", "EO")
 THRESHOLDS = {"DE": 5.0, "DO": -3.0, "EE": 12.0, "EO": -20.0}
 LSB_MV   = 1.5
 
+# p(5T/2) of 18 mV for tap-3
+TAIL = {-4: 0.0, -3: 0.0005, -2: 0.010, -1: 0.090, 0: 0.200, 1: 0.130, 2: 0.060,
+        3: 0.035, 4: 0.025, 5: 0.018, 6: 0.008, 7: 0.002, 8: 0.0}
+
 
 def test_run_on_model_equals_the_model(tmp_path):
     pulse = smooth_pulse()
@@ -37,6 +41,25 @@ def test_run_on_model_equals_the_model(tmp_path):
     assert (result["tap1_code"], result["tap2_code"]) == (record.tap1_code, record.tap2_code)
     assert result["converge_ui"] == converge_index(record.tap1_trace, record.tap2_trace) * 16
     assert result["tap1_code"] > 10 and result["tap2_code"] > 10
+
+    # no tap-3 in the model, so the logic's TAP3 is held at 0
+    assert result["tap3_code"] == 0 and not result["tap3_trace"].any()
+    assert not result["tap3_saturated"]
+
+
+def test_run_on_model_adapts_tap3_as_the_model(tmp_path):
+    pulse = smooth_pulse(TAIL)
+    taps = Taps(2e-3, 1e-3, tap3_lsb=1e-3, tap3_edge_fraction=0.8)
+    result = run_on_model(pulse, UI, MAIN_AT, taps, noise_sigma=2e-3, seed=3, ui_count=16384,
+                          dead_zone=32, run_dir=tmp_path)
+    assert result["final_state"] == "RUN"
+    trimmed = [-result["trims"][name] * 1.5e-3 for name in SLICERS]
+    record = adapt(pulse, UI, MAIN_AT, taps, prbs(7, 16384), 32, noise_sigma=2e-3, seed=3,
+                   latency=LOOP_LATENCY_WORDS, slicer_thresholds=trimmed)
+    for tap in ("tap1", "tap2", "tap3"):
+        assert np.array_equal(result[f"{tap}_trace"], getattr(record, f"{tap}_trace")), tap
+    assert result["converge_ui"] == record.converge_ui
+    assert result["tap3_code"] > 10 and not result["tap3_saturated"]
 
 
 def test_run_on_model_threshold_beyond_range_fails(tmp_path):

@@ -11,8 +11,8 @@ from model.synthetic import smooth_pulse
 from verif.closed_loop import LOOP_LATENCY_WORDS
 from verif.driver import (ADAPT_LENGTH, ADAPT_SETTLE, BENCH_LEAD_WORDS, BLANK, CAL_SAMPLES,
                           CAL_TIMEOUT, CODE_BASE, CODE_NAMES, CTRL, DEAD_ZONE, OVR_BASE, PRBS_CLEAR,
-                          PRBS_ERRORS, AdaptAfterCal, CalStream, Logic, configure, pack,
-                          run_sequence, unpack)
+                          PRBS_ERRORS, STATUS, TAP_NAMES, AdaptAfterCal, CalStream, Logic, configure,
+                          override_word, pack, run_sequence, tap3_hold, unpack)
 
 UI        = 625e-12
 MAIN_AT   = 4 * UI
@@ -26,14 +26,18 @@ CURSORS  = {-4: 0.0, -3: 0.0005, -2: 0.010, -1: 0.090, 0: 0.200, 1: 0.130, 2: 0.
 NEGATIVE = {-4: 0.0, -3: 0.0005, -2: 0.005, -1: 0.140, 0: 0.200, 1: 0.100, 2: 0.020,
             3: -0.015, 4: -0.010, 5: -0.001, 6: 0.0}
 
+# long tails for tap-3, p(5T/2) of +18 and -16 mV
+TAIL          = {-4: 0.0, -3: 0.0005, -2: 0.010, -1: 0.090, 0: 0.200, 1: 0.130, 2: 0.060,
+                 3: 0.035, 4: 0.025, 5: 0.018, 6: 0.008, 7: 0.002, 8: 0.0}
+NEGATIVE_TAIL = {-4: 0.0, -3: 0.0005, -2: 0.005, -1: 0.140, 0: 0.200, 1: 0.100, 2: 0.020,
+                 3: -0.015, 4: -0.018, 5: -0.016, 6: -0.008, 7: -0.002, 8: 0.0}
+TAP3_OVR      = OVR_BASE + CODE_NAMES.index("TAP3")
+TAP3_CODE     = CODE_BASE + CODE_NAMES.index("TAP3")
+
 
 # ---------------------------------------------------------------
 # References
 # ---------------------------------------------------------------
-
-def override_word(code):
-    return 0x8000 | (code & 0x7F)
-
 
 def all_trims_overridden(codes=(0, 0, 0, 0)):
     return {OVR_BASE + 2 + i: override_word(code) for i, code in enumerate(codes)}
@@ -41,27 +45,31 @@ def all_trims_overridden(codes=(0, 0, 0, 0)):
 
 def reference_trace(words, dead_zone, latency=LOOP_LATENCY_WORDS, limit=63):
     """Codes in effect during each directed word, then the final codes, by word_votes and accumulate."""
-    code1 = code2 = acc1 = acc2 = 0
-    applied = [(0, 0)] * (latency + 1)
+    codes = [0, 0, 0]
+    accumulators = [0, 0, 0]
+    applied = [tuple(codes)] * (latency + 1)
     trace = []
-    d_before = [1.0, 1.0, 1.0]
+
+    # the bench's blank words ahead of ADAPT are zeros
+    d_before = [-1.0, -1.0, -1.0]
     e_before = 0.0
     for d, e in words:
         trace.append(applied[0])
         d_bits = [2.0 * b - 1 for b in unpack(d)]
         e_bits = [2.0 * b - 1 for b in unpack(e)]
-        votes1, votes2, _ = word_votes(np.array(d_before + d_bits), np.array([e_before] + e_bits[:-1]))
-        code1, acc1, _, _ = accumulate(code1, acc1, votes1, dead_zone, limit)
-        code2, acc2, _, _ = accumulate(code2, acc2, votes2, dead_zone, limit)
-        applied = applied[1:] + [(code1, code2)]
+        votes = word_votes(np.array(d_before + d_bits), np.array([e_before] + e_bits[:-1]))
+        for tap in range(3):
+            codes[tap], accumulators[tap], _, _ = accumulate(codes[tap], accumulators[tap], votes[tap],
+                                                             dead_zone, limit)
+        applied = applied[1:] + [tuple(codes)]
         d_before, e_before = d_bits[-3:], e_bits[-1]
-    trace.append((code1, code2))
+    trace.append(tuple(codes))
     return trace
 
 
 def rtl_trace(seen):
-    return [tuple(codes) for codes in seen["adapt_codes"]] + [(seen["final_codes"]["TAP1"],
-                                                               seen["final_codes"]["TAP2"])]
+    final = tuple(seen["final_codes"][name] for name in TAP_NAMES)
+    return [tuple(codes) for codes in seen["adapt_codes"]] + [final]
 
 
 def code_path(values):
@@ -76,7 +84,7 @@ async def train(dut, knots, taps, words, thresholds_mv, noise=2e-3, seed=3, dead
     """Reset, configure and run one whole sequence on the model."""
     logic = Logic(dut)
     await logic.reset()
-    registers = {DEAD_ZONE: dead_zone, ADAPT_LENGTH: words}
+    registers = {DEAD_ZONE: dead_zone, ADAPT_LENGTH: words} | tap3_hold(taps)
     registers.update(extra or {})
     await configure(logic, registers)
     cal = CalStream(thresholds_mv, LSB_MV, noise * 1e3, CAL_SEED)
@@ -86,15 +94,15 @@ async def train(dut, knots, taps, words, thresholds_mv, noise=2e-3, seed=3, dead
     return logic, seen, stream
 
 
-def model_record(knots, taps, words, stream, noise=2e-3, seed=3, dead_zone=32):
+def model_record(knots, taps, words, stream, noise=2e-3, seed=3, dead_zone=32, **options):
     return adapt(smooth_pulse(knots), UI, MAIN_AT, taps, prbs(7, words * WORD_BITS), dead_zone,
                  noise_sigma=noise, seed=seed, latency=LOOP_LATENCY_WORDS,
-                 slicer_thresholds=stream.thresholds)
+                 slicer_thresholds=stream.thresholds, **options)
 
 
 def check_equal_traces(seen, record):
     trace = rtl_trace(seen)
-    model = list(zip(record.tap1_trace.tolist(), record.tap2_trace.tolist()))
+    model = list(zip(record.tap1_trace.tolist(), record.tap2_trace.tolist(), record.tap3_trace.tolist()))
     assert len(trace) == len(model), f"{len(trace)} RTL words against {len(model)} in the model"
     for index, (ours, theirs) in enumerate(zip(trace, model)):
         assert ours == theirs, f"word {index}: RTL codes {ours}, model {theirs}"
@@ -157,7 +165,7 @@ async def c_word_boundary_votes(dut):
         finals.append(trace[-1])
 
     # 255 boundary votes of +1 on each tap, one step for every four
-    assert finals[0] == (63, 63), finals[0]
+    assert finals[0] == (63, 63, 63), finals[0]
 
 
 @cocotb.test()
@@ -287,8 +295,8 @@ async def h_register_overrides(dut):
     for address, value in defaults.items():
         assert await logic.read(address) == value, f"register {address:#x}"
 
-    codes = {"TAP1": -20, "TAP2": 7, "DE": 5, "DO": -64, "EE": 0, "EO": -1}
-    pins = {"TAP1": -20, "TAP2": 7, "DE": 5, "DO": -63, "EE": 0, "EO": -1}
+    codes = {"TAP1": -20, "TAP2": 7, "DE": 5, "DO": -64, "EE": 0, "EO": -1, "TAP3": -33}
+    pins = {"TAP1": -20, "TAP2": 7, "DE": 5, "DO": -63, "EE": 0, "EO": -1, "TAP3": -33}
     registers = {OVR_BASE + i: override_word(codes[name]) for i, name in enumerate(CODE_NAMES)}
     registers[ADAPT_LENGTH] = 64
     await configure(logic, registers)
@@ -305,3 +313,55 @@ async def h_register_overrides(dut):
     await logic.write(OVR_BASE, 0)
     await logic.align()
     assert logic.codes()["TAP1"] == 0 and logic.codes()["TAP2"] == 7
+
+
+@cocotb.test()
+async def i_tap3_matches_model(dut):
+    """Three taps from reset, code traces equal to model.dfe.adapt word for word."""
+    taps = Taps(2e-3, 1e-3, tap1_edge_fraction=0.9, tap3_lsb=1e-3, tap3_edge_fraction=0.85)
+    thresholds = {"DE": -3.0, "DO": 5.5, "EE": -7.4, "EO": 10.1}
+    words = 2048
+    _, seen, stream = await train(dut, TAIL, taps, words, thresholds)
+    assert seen["final_state"] == "RUN"
+    record = model_record(TAIL, taps, words, stream)
+    check_equal_traces(seen, record)
+    assert 15 <= seen["final_codes"]["TAP3"] <= 30, seen["final_codes"]
+    assert not seen["tap3_saturated"]
+
+
+@cocotb.test()
+async def j_negative_tap3_target(dut):
+    """A negative p(5T/2) gives a negative tap-3 code, sign pin high, equal to the model."""
+    taps = Taps(2e-3, 1e-3, tap3_lsb=1e-3)
+    thresholds = dict.fromkeys(SLICERS, 0.0)
+    words = 2048
+    logic, seen, stream = await train(dut, NEGATIVE_TAIL, taps, words, thresholds)
+    record = model_record(NEGATIVE_TAIL, taps, words, stream)
+    check_equal_traces(seen, record)
+    code3 = seen["final_codes"]["TAP3"]
+    assert code3 < -10, code3
+    assert not seen["tap3_saturated"]
+    assert int(dut.TAP3S.value) == 1 and int(dut.TAP3.value.to_unsigned()) == -code3
+    assert await logic.read(TAP3_CODE) == code3 & 0xFFFF
+
+
+@cocotb.test()
+async def k_tap3_hold(dut):
+    """TAP3 held at a written code while tap-1 and tap-2 adapt, equal to the model with tap-3 held."""
+    taps = Taps(2e-3, 1e-3, tap3_lsb=1e-3)
+    thresholds = dict.fromkeys(SLICERS, 0.0)
+    words = 1024
+    logic, seen, stream = await train(dut, TAIL, taps, words, thresholds,
+                                      extra={TAP3_OVR: override_word(9)})
+    record = model_record(TAIL, taps, words, stream, start=(0, 0, 9), held=(3,))
+    check_equal_traces(seen, record)
+    assert all(codes[2] == 9 for codes in rtl_trace(seen))
+    assert seen["final_codes"]["TAP1"] > 10 and seen["final_codes"]["TAP2"] > 10
+    assert await logic.read(TAP3_CODE) == 0, "tap-3 loop code moved while overridden"
+    status = await logic.read(STATUS)
+    assert not status >> 12 & 1
+
+    # releasing the override shows the loop's own code, still 0
+    await logic.write(TAP3_OVR, 0)
+    await logic.align()
+    assert logic.code("TAP3") == 0

@@ -71,7 +71,8 @@ def run_on_model(pulse, ui, phase, taps, *, offset=0.0, noise_sigma=0.0, seed=1,
     holds each slicer's switching point at trim code 0, a positive code lowering it by
     code x trim_lsb_mv. In CAL every slicer sees cal_input_mv and noise of noise_sigma,
     drawn from its own generator seeded with (seed, 1). offset is the summer output's
-    offset in ADAPT and RUN.
+    offset in ADAPT and RUN. Without tap-3 (taps.tap3_lsb 0) TAP3 is held at code 0 by
+    its override register, as the model holds it.
     """
     words = ui_count // WORD_BITS
     if not 1 <= words <= 0xFFFF:
@@ -104,19 +105,22 @@ def run_on_model(pulse, ui, phase, taps, *, offset=0.0, noise_sigma=0.0, seed=1,
         raise RuntimeError(f"closed-loop simulation failed, see {run_dir / 'sim.log'}")
     seen = json.loads(result_path.read_text())
 
-    codes = np.array(seen["adapt_codes"] + [[seen["final_codes"]["TAP1"], seen["final_codes"]["TAP2"]]],
-                     dtype=int)
+    final = [seen["final_codes"][name] for name in ("TAP1", "TAP2", "TAP3")]
+    codes = np.array(seen["adapt_codes"] + [final], dtype=int).reshape(-1, 3)
     if seen["final_state"] == "RUN" and seen["adapt_words"] != words:
         raise RuntimeError(f"{seen['adapt_words']} ADAPT words driven against {words}")
-    trace1, trace2 = codes[:, 0], codes[:, 1]
+    trace1, trace2, trace3 = codes.T
     return {
         "tap1_code": int(trace1[-1]),
         "tap2_code": int(trace2[-1]),
+        "tap3_code": int(trace3[-1]),
         "tap1_trace": trace1,
         "tap2_trace": trace2,
-        "converge_ui": converge_index(trace1, trace2) * WORD_BITS,
+        "tap3_trace": trace3,
+        "converge_ui": converge_index(trace1, trace2, trace3) * WORD_BITS,
         "tap1_saturated": seen["tap1_saturated"],
         "tap2_saturated": seen["tap2_saturated"],
+        "tap3_saturated": seen["tap3_saturated"],
         "trims": {name: int(seen["final_codes"][name]) for name in SLICERS},
         "cal_fail": seen["cal_fail"],
         "adapt_timeout": seen["adapt_timeout"],

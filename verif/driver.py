@@ -24,9 +24,11 @@ CODE_BASE     = 0x08
 OVR_BASE      = 0x10
 PRBS_ERRORS   = 0x18
 
-CODE_NAMES    = ("TAP1", "TAP2", "DE", "DO", "EE", "EO")
+CODE_NAMES    = ("TAP1", "TAP2", "DE", "DO", "EE", "EO", "TAP3")
+TAP_NAMES     = ("TAP1", "TAP2", "TAP3")
 RESTART       = 0x0001
 PRBS_CLEAR    = 0x0002
+OVR_ENABLE    = 0x8000
 
 # words of a step's blank that pass before the bench sees the new state
 BENCH_LEAD_WORDS = 1
@@ -52,7 +54,7 @@ class Logic:
     def __init__(self, dut):
         self.dut = dut
         self.pins = {
-            "TAP1": (dut.TAP1S, dut.TAP1), "TAP2": (dut.TAP2S, dut.TAP2),
+            "TAP1": (dut.TAP1S, dut.TAP1), "TAP2": (dut.TAP2S, dut.TAP2), "TAP3": (dut.TAP3S, dut.TAP3),
             "DE": (dut.TRIMS_DE, dut.TRIM_DE), "DO": (dut.TRIMS_DO, dut.TRIM_DO),
             "EE": (dut.TRIMS_EE, dut.TRIM_EE), "EO": (dut.TRIMS_EO, dut.TRIM_EO),
         }
@@ -100,7 +102,6 @@ class Logic:
 
     def codes(self):
         return {name: self.code(name) for name in CODE_NAMES}
-
     def state(self):
         return STATES[int(self.dut.state.value.to_unsigned())]
 
@@ -188,8 +189,17 @@ class AdaptAfterCal:
     def words(self):
         return self.build().words
 
-    def word(self, index, code1, code2):
-        return self.build().word(index, code1, code2)
+    def word(self, index, code1, code2, code3=0):
+        return self.build().word(index, code1, code2, code3)
+
+
+def override_word(code):
+    return OVR_ENABLE | (code & 0x7F)
+
+
+def tap3_hold(taps):
+    """TAP3 override at code 0 for a slice whose tap-3 is held at zero (taps.tap3_lsb 0)."""
+    return {} if taps.count == 3 else {OVR_BASE + CODE_NAMES.index("TAP3"): override_word(0)}
 
 
 async def configure(logic, registers, restart=True):
@@ -226,9 +236,10 @@ async def run_sequence(logic, cal=None, adapt=None, directed=None, tail_words=8,
                 adapt_index = -(blank - BENCH_LEAD_WORDS)
             source = adapt.words if adapt is not None else len(directed or [])
             if 0 <= adapt_index < source:
-                seen["adapt_codes"].append((codes["TAP1"], codes["TAP2"]))
+                tap_codes = tuple(codes[name] for name in TAP_NAMES)
+                seen["adapt_codes"].append(tap_codes)
                 if adapt is not None:
-                    d, e = adapt.word(adapt_index, codes["TAP1"], codes["TAP2"])
+                    d, e = adapt.word(adapt_index, *tap_codes)
                 else:
                     d, e = directed[adapt_index]
                 seen["adapt_words"] += 1
@@ -248,5 +259,6 @@ async def run_sequence(logic, cal=None, adapt=None, directed=None, tail_words=8,
     status = await logic.read(STATUS)
     seen["tap1_saturated"] = bool(status >> 5 & 1)
     seen["tap2_saturated"] = bool(status >> 6 & 1)
+    seen["tap3_saturated"] = bool(status >> 12 & 1)
     seen["trim_failed"] = {name: bool(status >> (8 + i) & 1) for i, name in enumerate(("DE", "DO", "EE", "EO"))}
     return seen

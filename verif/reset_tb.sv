@@ -7,7 +7,7 @@ module reset_tb;
 
     localparam int CK200_HALF_NS = 5;
     localparam int CHECK_CYCLES  = 400;
-    localparam int OUT_BITS      = 1 + 16 + 7 * 6 + 1 + 3 + 3;
+    localparam int OUT_BITS      = 1 + 16 + 7 * 7 + 1 + 3 + 3;
 
     logic        CK200 = 1'b0;
     logic        RSTN;
@@ -18,8 +18,8 @@ module reset_tb;
 
     logic        CK100;
     logic [15:0] reg_rdata;
-    logic        TAP1S, TAP2S, TRIMS_DE, TRIMS_DO, TRIMS_EE, TRIMS_EO, CAL;
-    logic [5:0]  TAP1, TAP2, TRIM_DE, TRIM_DO, TRIM_EE, TRIM_EO;
+    logic        TAP1S, TAP2S, TAP3S, TRIMS_DE, TRIMS_DO, TRIMS_EE, TRIMS_EO, CAL;
+    logic [5:0]  TAP1, TAP2, TAP3, TRIM_DE, TRIM_DO, TRIM_EE, TRIM_EO;
     logic [2:0]  state;
     logic        cal_fail, adapt_timeout, prbs_lock;
 
@@ -29,8 +29,8 @@ module reset_tb;
 
     // every output bit in one vector
     logic [OUT_BITS-1:0] outputs;
-    assign outputs = {CK100, reg_rdata, TAP1S, TAP1, TAP2S, TAP2, TRIMS_DE, TRIM_DE, TRIMS_DO,
-                      TRIM_DO, TRIMS_EE, TRIM_EE, TRIMS_EO, TRIM_EO, CAL, state, cal_fail,
+    assign outputs = {CK100, reg_rdata, TAP1S, TAP1, TAP2S, TAP2, TAP3S, TAP3, TRIMS_DE, TRIM_DE,
+                      TRIMS_DO, TRIM_DO, TRIMS_EE, TRIM_EE, TRIMS_EO, TRIM_EO, CAL, state, cal_fail,
                       adapt_timeout, prbs_lock};
 
     logic [OUT_BITS-1:0] ever_unknown = '0;

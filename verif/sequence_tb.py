@@ -10,7 +10,7 @@ import numpy as np
 
 from model.dfe import Taps
 from verif.driver import (ADAPT_LENGTH, DEAD_ZONE, AdaptAfterCal, CalStream, Logic, configure,
-                          run_sequence)
+                          run_sequence, tap3_hold)
 
 
 @cocotb.test()
@@ -25,7 +25,7 @@ async def training_sequence(dut):
 
     logic = Logic(dut)
     await logic.reset()
-    await configure(logic, {DEAD_ZONE: config["dead_zone"], ADAPT_LENGTH: config["words"]})
+    await configure(logic, {DEAD_ZONE: config["dead_zone"], ADAPT_LENGTH: config["words"]} | tap3_hold(taps))
 
     cal = CalStream(thresholds_mv, lsb_mv, config["noise_sigma"] * 1e3, config["cal_seed"],
                     config["cal_input_mv"])
@@ -34,7 +34,7 @@ async def training_sequence(dut):
                           offset=config["offset"])
     seen = await run_sequence(logic, cal=cal, adapt=adapt)
     result = {key: seen[key] for key in ("final_state", "final_codes", "cal_fail", "adapt_timeout",
-                                         "tap1_saturated", "tap2_saturated", "trim_failed",
+                                         "tap1_saturated", "tap2_saturated", "tap3_saturated", "trim_failed",
                                          "cal_trims", "adapt_codes", "adapt_words")}
     result["states_seen"] = sorted(set(seen["states"]))
     (run_dir / "result.json").write_text(json.dumps(result))
