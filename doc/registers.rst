@@ -182,7 +182,9 @@ and runs the reset test verif/reset_tb.sv, which fails on any unknown or floatin
 the assertion of reset through 400 CK200 cycles after its release. In the closed-loop cases the
 model turns the present codes into each next word with fixed-seed noise, and the logic's codes go
 back into the model. The cases use synthetic pulses, so no ngspice run is needed. The results of
-the RTL in Icarus (`signoff sim signoff/lane.toml logic`) are given in the following table.
+the RTL of commit b478f0e in Icarus (`signoff sim signoff/lane.toml logic`) are given in the
+following table. In cases a, b and f the model has no tap-3, so TAP3 is held at code 0 through
+TAP3_OVR.
 
 ====  =============================================================================  ======
 Case  Check                                                                          Result
