@@ -21,12 +21,21 @@ SHOWN = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "
          "NWell", "pSD", "PolyRes"}
 
 
+def layer_file():
+    """The kit's layer properties under PDK_ROOT; a PDK_ROOT unset or empty stops the plot."""
+    root = os.environ.get("PDK_ROOT", "").strip()
+    if not root:
+        raise SystemExit("plot_layout.py: PDK_ROOT is not set, so the kit's layer properties can't be found")
+    layers = pathlib.Path(root) / LAYER_FILE
+    if not layers.is_file():
+        raise SystemExit(f"plot_layout.py: no layer properties at {layers}")
+    return layers
+
+
 def render(gds, png, width, height):
     if not gds.is_file():
         raise SystemExit(f"plot_layout.py: {gds} is missing; run make summer first")
-    layers = pathlib.Path(os.environ.get("PDK_ROOT", "")) / LAYER_FILE
-    if not layers.is_file():
-        raise SystemExit(f"plot_layout.py: no layer properties at {layers}; is PDK_ROOT set?")
+    layers = layer_file()
 
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
