@@ -10,7 +10,7 @@ from model.pulse import cursors
 
 @dataclass
 class TapSet:
-    codes: tuple                # tap-1, tap-2
+    codes: tuple                # tap-1, tap-2, and tap-3 where it is adapted
     weights: tuple              # V at the summer output
     worst_eye_height: float     # V, peak distortion over every pattern
     edge_jitter: float          # UI pp, one PRBS7 period
@@ -21,14 +21,17 @@ class TapSet:
 class Comparison:
     rule: TapSet
     zero_forcing: TapSet
-    saturated: tuple            # zero-forcing codes clipped, tap-1, tap-2
-    ratio_pct: tuple            # rule weight over zero-forcing weight, tap-1, tap-2
+    saturated: tuple            # zero-forcing codes clipped, as codes
+    ratio_pct: tuple            # rule weight over zero-forcing weight, as codes
 
 
-def zero_forcing_codes(h1, h2, taps):
-    """Nearest codes to h1 and h2 within the code range, and whether each was clipped."""
+def zero_forcing_codes(h1, h2, taps, h3=None):
+    """Nearest codes to h1, h2 (and h3) within the code range, and whether each was clipped."""
+    pairs = [(h1, taps.tap1_lsb), (h2, taps.tap2_lsb)]
+    if h3 is not None:
+        pairs.append((h3, taps.tap3_lsb))
     codes, clipped = [], []
-    for cursor, lsb in ((h1, taps.tap1_lsb), (h2, taps.tap2_lsb)):
+    for cursor, lsb in pairs:
         code = int(round(cursor / lsb))
         clipped.append(abs(code) > taps.code_limit)
         codes.append(max(-taps.code_limit, min(taps.code_limit, code)))
@@ -51,20 +54,24 @@ def tap_set(pulse, ui, phase, codes, weights, taps):
 
 
 def compare(pulse, ui, phase, codes, taps):
-    """Edge-rule codes against zero forcing of h1 and h2 at the data instant.
+    """Edge-rule codes against zero forcing of the data-instant cursors h1, h2 and h3.
 
-    Both sets are judged with the same Taps. Tap-1 has settled by the data
-    instant, so the zero-forcing weights are the cursors themselves, and the
-    taps' settled shares at the edge enter only through the crossing spreads.
-    The zero-forcing eye and spreads are taken at the nearest codes in range.
+    h3 is forced only where tap-3 is adapted (taps.count 3), and codes may then omit
+    tap-3's code, which counts as 0. Both sets are judged with the same Taps. Every tap
+    has settled by the data instant, so the zero-forcing weights are the cursors
+    themselves, and the taps' settled shares at the edge enter only through the
+    crossing spreads. The zero-forcing eye and spreads are taken at the nearest codes
+    in range.
     """
+    count = taps.count
+    codes = (tuple(codes) + (0,) * count)[:count]
     j, h = cursors(pulse, ui, phase)
-    if not (0 in j and 2 in j):
-        raise ValueError("the pulse record does not hold the main cursor and two post-cursors")
-    h1, h2 = float(h[j == 1][0]), float(h[j == 2][0])
-    zf_codes, saturated = zero_forcing_codes(h1, h2, taps)
+    if not all(index in j for index in range(count + 1)):
+        raise ValueError(f"the pulse record does not hold the main cursor and {count} post-cursors")
+    forced = tuple(float(h[j == index][0]) for index in range(1, count + 1))
+    zf_codes, saturated = zero_forcing_codes(*forced[:2], taps, *forced[2:])
 
-    rule = tap_set(pulse, ui, phase, codes, taps.weights(codes)[:2], taps)
-    zero_forcing = tap_set(pulse, ui, phase, zf_codes, (h1, h2), taps)
-    ratios = (ratio_pct(rule.weights[0], h1), ratio_pct(rule.weights[1], h2))
+    rule = tap_set(pulse, ui, phase, codes, taps.weights(codes)[:count], taps)
+    zero_forcing = tap_set(pulse, ui, phase, zf_codes, forced, taps)
+    ratios = tuple(ratio_pct(weight, cursor) for weight, cursor in zip(rule.weights, forced))
     return Comparison(rule=rule, zero_forcing=zero_forcing, saturated=saturated, ratio_pct=ratios)

@@ -35,14 +35,18 @@ class MarginScan:
 
 
 def residuals(pulse, ui, phase, codes, taps):
-    """Main cursor and the residual ISI cursors after the DFE (tap-1 fully settled)."""
+    """Main cursor and the residual ISI cursors after the DFE (every tap settled)."""
     j, h = cursors(pulse, ui, phase)
     if not np.any(j == 0):
         raise ValueError("phase lies outside the pulse record")
-    w1, w2, _ = taps.weights(codes)
+    w1, w2, w3 = taps.weights(codes)
     residual = h.copy()
     residual[j == 1] -= w1
     residual[j == 2] -= w2
+    if w3:
+        if not np.any(j == 3):
+            raise ValueError("the pulse record ends before the third post-cursor")
+        residual[j == 3] -= w3
     return float(h[j == 0][0]), residual[j != 0], j[j != 0]
 
 
@@ -214,22 +218,29 @@ def stat_eye(pulse, ui, phase, codes, taps, noise_sigma, jitter_rms, offset=0.0,
 def _edge_terms(pulse, ui, phase, codes, taps, tau):
     """Rising edge from bit 0 to bit 1 as z(tau) = base + sum_n a_n q_n(tau).
 
-    At the edge tap-1 holds f1 d[0] + (1 - f1) d[-1] and tap-2 holds
-    f2 d[-1] + (1 - f2) d[-2], so they fold into the base and into the
-    coefficients of a[-1] and a[-2].
+    At the edge tap-1 holds f1 d[0] + (1 - f1) d[-1], tap-2 holds
+    f2 d[-1] + (1 - f2) d[-2] and tap-3 holds f3 d[-2] + (1 - f3) d[-3],
+    so they fold into the base and into the coefficients of a[-1] to a[-3].
     """
     j = cursor_indices(pulse, ui, phase + ui / 2)
     n = -j[(j != 0) & (j != -1)]
     if not (np.any(n == -1) and np.any(n == -2)):
         raise ValueError("the pulse record ends before two UI after the edge instant")
-    w1, w2, _ = taps.weights(codes)
-    f1, f2 = taps.tap1_edge_fraction, taps.tap2_edge_fraction
+    w1, w2, w3 = taps.weights(codes)
+    f1, f2, f3 = taps.tap1_edge_fraction, taps.tap2_edge_fraction, taps.tap3_edge_fraction
     edge = phase + ui / 2 + tau
 
     base = sample(pulse, edge - ui) - sample(pulse, edge) + f1 * w1
     q = sample(pulse, edge[:, None] - n[None, :] * ui)
     q[:, n == -1] -= (1 - f1) * w1 + f2 * w2
     q[:, n == -2] -= (1 - f2) * w2
+
+    # tap-3 at zero leaves every term as it was, so a two-tap slice keeps its figures bit for bit
+    if w3:
+        if not np.any(n == -3):
+            raise ValueError("the pulse record ends before three UI after the edge instant")
+        q[:, n == -2] -= f3 * w3
+        q[:, n == -3] -= (1 - f3) * w3
     return base, n, q
 
 

@@ -49,7 +49,7 @@ def choose_phase(pulse, ui, taps, bits, dead_zone, steps=16, noise_sigma=0.0, se
     for phase in phases:
         record = adapt(pulse, ui, phase, taps, bits, dead_zone, noise_sigma=noise_sigma,
                        seed=seed, offset=offset)
-        codes = (record.tap1_code, record.tap2_code)
+        codes = (record.tap1_code, record.tap2_code, record.tap3_code)
         heights.append(peak_distortion_height(pulse, ui, phase, codes, taps, eye_bits))
         records.append(record)
     heights = np.array(heights)

@@ -19,13 +19,14 @@ import numpy as np  # noqa: E402
 
 from model.eye import TARGET_BER, MarginScan, margin_scan  # noqa: E402
 from model.pulse import load_step, pulse_from_step  # noqa: E402
-from model.run import DATA_SLICERS, UI, eye_offsets, join_data_slicers, load_blocks, tap_model  # noqa: E402
+from model.run import DATA_SLICERS, UI, eye_offsets, join_data_slicers, recorded_taps  # noqa: E402
 
 ROOT          = pathlib.Path(__file__).resolve().parents[1]
 DEFAULT_OUT   = ROOT / "build" / "margin" / "bathtub.png"
 STEPS         = 256         # phase steps over the UI
 FLOOR         = -40.0       # lowest log10 BER drawn
-CODE_KEYS     = ("tap1_code", "tap2_code")
+CODE_KEYS     = ("tap1_code", "tap2_code", "tap3_code")
+OPTIONAL_KEYS = {"tap3_code": 0}        # a run from before tap-3
 NUMBER_KEYS   = ("cki_phase_s", "noise_sigma_mv", "jitter_rms_ps", "log10_ber")
 
 
@@ -59,19 +60,19 @@ def load_run(folder):
     if not isinstance(codes, dict):
         raise ValueError(f"{path}: expected a JSON object")
     numbers = {key: _number(path, codes, key) for key in NUMBER_KEYS}
-    taps_codes = tuple(_code(path, codes.get(key), key) for key in CODE_KEYS)
+    taps_codes = tuple(_code(path, codes.get(key, OPTIONAL_KEYS.get(key)), key) for key in CODE_KEYS)
     trims = codes.get("trim_codes")
     if not isinstance(trims, dict):
         raise ValueError(f"{path}: trim_codes is missing")
     trims = {name: _code(path, trims.get(name), f"trim_codes.{name}") for name in DATA_SLICERS}
 
-    blocks = load_blocks(folder / "blocks.json")
+    taps, blocks = recorded_taps(codes, folder / "blocks.json")
     return {
         "folder": folder,
         "pulse": pulse_from_step(*load_step(folder / "step.csv"), UI),
         "phase": numbers["cki_phase_s"],
         "codes": taps_codes,
-        "taps": tap_model(blocks),
+        "taps": taps,
         "noise": numbers["noise_sigma_mv"] * 1e-3,
         "jitter": numbers["jitter_rms_ps"] * 1e-12,
         "offsets": eye_offsets(blocks, trims),
@@ -140,9 +141,9 @@ def plot(run, result, out, name=None):
     for axis in (bathtub, margin):
         axis.axvline(0, color="0.5", lw=0.6, ls=":")
         axis.grid(alpha=0.3)
-    codes = run["codes"]
+    codes = ", ".join(str(code) for code in run["codes"][:run["taps"].count])
     bathtub.set_title(f"Bathtub from the model, run {name or label(run['folder'])}\n"
-                      f"codes {codes[0]}, {codes[1]}, phase {run['phase'] * 1e12:.0f} ps, "
+                      f"codes {codes}, phase {run['phase'] * 1e12:.0f} ps, "
                       f"noise {run['noise'] * 1e3:.2f} mV rms, jitter {run['jitter'] * 1e12:.2f} ps rms",
                       fontsize=9)
     figure.tight_layout()

@@ -28,8 +28,12 @@ JITTER_RMS_PS       = 1.0
 SLICERS             = ("DE", "DO", "EE", "EO")
 DATA_SLICERS        = ("DE", "DO")
 
-REQUIRED = ("tap1_lsb_mv", "tap2_lsb_mv", "tap1_at_edge_pct", "tap2_at_edge_pct",
-            "slicer_noise_sigma_mv", "slicer_offset_mv", "slicer_trim_lsb_mv", "summer_offset_mv")
+# A run folder written before tap-3 holds no tap-3 figures, and its plots need only the rest.
+REQUIRED_TWO_TAP    = ("tap1_lsb_mv", "tap2_lsb_mv", "tap1_at_edge_pct", "tap2_at_edge_pct",
+                       "slicer_noise_sigma_mv", "slicer_offset_mv", "slicer_trim_lsb_mv",
+                       "summer_offset_mv")
+TAP3_FIGURES        = ("tap3_lsb_mv", "tap3_at_edge_pct")
+REQUIRED            = REQUIRED_TWO_TAP + TAP3_FIGURES
 
 # Figures of frontend_noise.sp and clkbuf_jitter.sp. A standalone run without them takes
 # the defaults above, but signoff sets SIGNOFF_DIR for every bench, and there each figure
@@ -39,35 +43,62 @@ POSITIVE_FIGURES    = ("frontend_noise_mv", "clk_rj_cki_ps")
 SIGNOFF_VARIABLE    = "SIGNOFF_DIR"
 
 
-def load_blocks(path):
-    """Block figures as name -> float; every key of REQUIRED must be there."""
+def load_blocks(path, required=REQUIRED):
+    """Block figures as name -> float; every key of required must be there."""
     with pathlib.Path(path).open() as handle:
         blocks = json.load(handle)
     if not isinstance(blocks, dict):
         raise ValueError(f"{path}: expected a JSON object of name -> number")
-    missing = [key for key in REQUIRED if key not in blocks]
+    missing = [key for key in required if key not in blocks]
     if missing:
         raise KeyError(f"{path}: missing {', '.join(missing)}")
     figures = {}
     for key, value in blocks.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            if key in REQUIRED or key in DESIGN_FIGURES:
+            if key in required or key in DESIGN_FIGURES:
                 raise ValueError(f"{path}: {key} is not a finite number")
             continue
         figures[key] = float(value)
-    for key in ("tap1_lsb_mv", "tap2_lsb_mv", "slicer_trim_lsb_mv") + POSITIVE_FIGURES:
+    for key in ("tap1_lsb_mv", "tap2_lsb_mv", "tap3_lsb_mv", "slicer_trim_lsb_mv") + POSITIVE_FIGURES:
         if key in figures and figures[key] <= 0:
             raise ValueError(f"{path}: {key} must be positive")
-    if figures["slicer_noise_sigma_mv"] < 0:
+    if figures.get("slicer_noise_sigma_mv", 0.0) < 0:
         raise ValueError(f"{path}: slicer_noise_sigma_mv must not be negative")
     return figures
 
 
-def tap_model(blocks):
-    """Taps of the block figures. A settled share over 100 % is overshoot and counts as 1."""
+def tap_model(blocks, count=3):
+    """Taps of the block figures. A settled share over 100 % is overshoot and counts as 1.
+
+    count 2 holds tap-3 at code 0 (tap3_lsb 0), and the tap-3 figures may then be absent.
+    """
+    if count not in (2, 3):
+        raise ValueError(f"{count} taps: the slice adapts 2 or 3")
+    tap3 = {}
+    if count == 3:
+        tap3 = dict(tap3_lsb=blocks["tap3_lsb_mv"] * 1e-3,
+                    tap3_edge_fraction=min(blocks["tap3_at_edge_pct"] / 100, 1.0))
+    elif "tap3_at_edge_pct" in blocks:
+        tap3 = dict(tap3_edge_fraction=min(blocks["tap3_at_edge_pct"] / 100, 1.0))
     return Taps(tap1_lsb=blocks["tap1_lsb_mv"] * 1e-3, tap2_lsb=blocks["tap2_lsb_mv"] * 1e-3,
                 tap1_edge_fraction=min(blocks["tap1_at_edge_pct"] / 100, 1.0),
-                tap2_edge_fraction=min(blocks["tap2_at_edge_pct"] / 100, 1.0))
+                tap2_edge_fraction=min(blocks["tap2_at_edge_pct"] / 100, 1.0), **tap3)
+
+
+def recorded_taps(codes, blocks_path):
+    """Taps and block figures of a finished run, from its codes.json (as loaded) and blocks.json.
+
+    A run from before tap-3 has no tap3_code and no tap-3 block figures, and counts as a
+    two-tap run with tap-3 at code 0.
+    """
+    if "tap3_code" not in codes:
+        blocks = load_blocks(blocks_path, REQUIRED_TWO_TAP)
+        return tap_model(blocks, 2), blocks
+    count = codes.get("taps")
+    if isinstance(count, bool) or count not in (2, 3):
+        raise ValueError(f"codes.json: taps is {count!r}, expected 2 or 3")
+    blocks = load_blocks(blocks_path)
+    return tap_model(blocks, count), blocks
 
 
 def slicer_threshold_mv(blocks, code):
@@ -161,6 +192,8 @@ def main(argv=None):
     parser.add_argument("--jitter-ps", type=float, default=JITTER_RMS_PS,
                         help="CKI random jitter where the block figures lack clk_rj_cki_ps "
                              "(standalone runs only)")
+    parser.add_argument("--taps", type=int, choices=(2, 3), default=3,
+                        help="taps adapted; 2 holds tap-3 at code 0 (default 3)")
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     if args.ui_count < ADAPT_UI:
@@ -171,7 +204,7 @@ def main(argv=None):
     t, s = load_step(args.step)
     pulse = pulse_from_step(t, s, UI)
     offset = blocks["summer_offset_mv"] * 1e-3
-    taps = tap_model(blocks)
+    taps = tap_model(blocks, args.taps)
 
     # noise and jitter of the design's own devices
     signed_off = bool(os.environ.get(SIGNOFF_VARIABLE))
@@ -199,25 +232,29 @@ def main(argv=None):
     out = pathlib.Path(args.out)
     logic_dir = pathlib.Path(args.logic_dir) if args.logic_dir else out.parent / "logic"
     logic = train_logic(pulse, phase, taps, blocks, args, noise, offset, logic_dir)
-    codes = (logic["tap1_code"], logic["tap2_code"])
+    codes = (logic["tap1_code"], logic["tap2_code"], logic["tap3_code"])
     trims = logic["trims"]
+    if taps.count == 2 and codes[2] != 0:
+        raise RuntimeError(f"the logic moved tap-3 to {codes[2]} while it was held at 0, see {logic_dir}")
 
     # cross-check on PRBS15 from the same start
     check = adapt(pulse, UI, phase, taps, prbs(15, args.ui_count), args.dead_zone,
                   noise_sigma=noise, seed=args.seed, offset=offset)
-    delta = max(abs(check.tap1_code - codes[0]), abs(check.tap2_code - codes[1]))
+    delta = max(abs(check.tap1_code - codes[0]), abs(check.tap2_code - codes[1]),
+                abs(check.tap3_code - codes[2]))
 
     # eyes at the chosen phase and codes
     height = peak_distortion_height(pulse, UI, phase, codes, taps, prbs(7))
     eye = data_eye(pulse, phase, codes, taps, noise, jitter, eye_offsets(blocks, trims))
-    early, late, second = sample(pulse, phase + UI * np.array([-0.5, 0.5, 1.5]))
-    c1, c2 = late - early, second
+    early, late, second, third = sample(pulse, phase + UI * np.array([-0.5, 0.5, 1.5, 2.5]))
+    c1, c2, c3 = late - early, second, third
     spread = crossing_spread(pulse, UI, phase, codes, taps, prbs(7))
     spread_all = crossing_spread(pulse, UI, phase, codes, taps)
 
-    # zero forcing on the same pulse and phase
+    # zero forcing on the same pulse and phase, of tap-3 too where it is adapted
     versus = compare(pulse, UI, phase, codes, taps)
     rule, zero = versus.rule, versus.zero_forcing
+    tap3_mv = taps.weights(codes)[2] * 1e3
 
     if logic["converge_ui"] > CONVERGE_LIMIT_UI:
         print(f"model: taps settle after {logic['converge_ui']} UI", file=sys.stderr)
@@ -227,8 +264,11 @@ def main(argv=None):
     result = {
         "tap1_code": int(codes[0]),
         "tap2_code": int(codes[1]),
+        "tap3_code": int(codes[2]),
         "tap1_saturated": bool(logic["tap1_saturated"]),
         "tap2_saturated": bool(logic["tap2_saturated"]),
+        "tap3_saturated": bool(logic["tap3_saturated"]),
+        "taps": taps.count,
         "cki_phase_s": float(phase),
         "phase_index": int(scan.index),
         "trim_codes": trims,
@@ -247,10 +287,12 @@ def main(argv=None):
         "settle_ui": int(settle),
         "tap1_edge_fraction": float(taps.tap1_edge_fraction),
         "tap2_edge_fraction": float(taps.tap2_edge_fraction),
+        "tap3_edge_fraction": float(taps.tap3_edge_fraction),
         "edge_jitter_ui": float(spread),
         "edge_jitter_all_ui": float(spread_all),
         "tap1_mv": rule.weights[0] * 1e3,
         "tap2_mv": rule.weights[1] * 1e3,
+        "tap3_mv": tap3_mv,
         "zf_tap1_mv": zero.weights[0] * 1e3,
         "zf_tap2_mv": zero.weights[1] * 1e3,
         "zf_tap1_code": zero.codes[0],
@@ -264,18 +306,28 @@ def main(argv=None):
         "zf_edge_jitter_ui": zero.edge_jitter,
         "zf_edge_jitter_all_ui": zero.edge_jitter_all,
     }
+    if taps.count == 3:
+        result.update({
+            "zf_tap3_mv": zero.weights[2] * 1e3,
+            "zf_tap3_code": zero.codes[2],
+            "zf_tap3_saturated": versus.saturated[2],
+            "tap3_over_zf_pct": versus.ratio_pct[2],
+        })
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
     if args.trace:
         trace = {"dead_zone": args.dead_zone, "tap1_trace": logic["tap1_trace"].tolist(),
-                 "tap2_trace": logic["tap2_trace"].tolist()}
+                 "tap2_trace": logic["tap2_trace"].tolist(), "tap3_trace": logic["tap3_trace"].tolist()}
         pathlib.Path(args.trace).write_text(json.dumps(trace) + "\n")
 
     figures = [
         ("tap1_code",                  codes[0]),
         ("tap2_code",                  codes[1]),
+        ("tap3_code",                  codes[2]),
         ("tap1_saturated",             int(logic["tap1_saturated"])),
         ("tap2_saturated",             int(logic["tap2_saturated"])),
+        ("tap3_saturated",             int(logic["tap3_saturated"])),
+        ("model_taps",                 taps.count),
         ("tap_converge_ui",            logic["converge_ui"]),
         ("adapt_timeout",              int(logic["adapt_timeout"])),
         ("model_eye_height_mv",        height * 1e3),
@@ -291,6 +343,7 @@ def main(argv=None):
         ("prbs15_code_delta",          delta),
         ("c1_target_mv",               c1 * 1e3),
         ("c2_target_mv",               c2 * 1e3),
+        ("c3_target_mv",               c3 * 1e3),
         ("trim_de_code",               trims["DE"]),
         ("trim_do_code",               trims["DO"]),
         ("trim_ee_code",               trims["EE"]),
@@ -300,8 +353,10 @@ def main(argv=None):
         ("model_edge_jitter_all_ui",   spread_all),
         ("model_tap1_edge_fraction",   taps.tap1_edge_fraction),
         ("model_tap2_edge_fraction",   taps.tap2_edge_fraction),
+        ("model_tap3_edge_fraction",   taps.tap3_edge_fraction),
         ("tap1_mv",                    rule.weights[0] * 1e3),
         ("tap2_mv",                    rule.weights[1] * 1e3),
+        ("tap3_mv",                    tap3_mv),
         ("zf_tap1_mv",                 zero.weights[0] * 1e3),
         ("zf_tap2_mv",                 zero.weights[1] * 1e3),
         ("zf_tap1_code",               zero.codes[0]),
@@ -315,6 +370,13 @@ def main(argv=None):
         ("zf_edge_jitter_ui",          zero.edge_jitter),
         ("zf_edge_jitter_all_ui",      zero.edge_jitter_all),
     ]
+    if taps.count == 3:
+        figures += [
+            ("zf_tap3_mv",             zero.weights[2] * 1e3),
+            ("zf_tap3_code",           zero.codes[2]),
+            ("zf_tap3_saturated",      int(versus.saturated[2])),
+            ("tap3_over_zf_pct",       versus.ratio_pct[2]),
+        ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

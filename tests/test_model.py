@@ -11,7 +11,7 @@ from scipy.special import ndtr
 from model import dfe, plot_training, run
 from model.compare import compare, ratio_pct, zero_forcing_codes
 from model.dfe import Taps, accumulate, adapt, slice_word, word_votes
-from model.eye import _edge_terms, crossing_spread, mean_log10, peak_distortion_height, stat_eye
+from model.eye import _edge_terms, crossing_spread, mean_log10, peak_distortion_height, residuals, stat_eye
 from model.phase import best_index, choose_phase, scan_phases
 from model.prbs import prbs
 from model.pulse import load_step, pulse_from_step, settling_ui
@@ -27,6 +27,9 @@ CURSORS = {-4: 0.0, -3: 0.0005, -2: 0.010, -1: 0.090, 0: 0.200, 1: 0.130, 2: 0.0
            3: 0.035, 4: 0.020, 5: 0.001, 6: 0.0}
 NEGATIVE = {-4: 0.0, -3: 0.0005, -2: 0.005, -1: 0.140, 0: 0.200, 1: 0.100, 2: 0.020,
             3: -0.015, 4: -0.010, 5: -0.001, 6: 0.0}
+# h3 12 mV at the data instant, c3 16 mV at the edge instant
+THIRD = {-4: 0.0, -3: 0.0005, -2: 0.010, -1: 0.090, 0: 0.200, 1: 0.130, 2: 0.060,
+         3: 0.035, 4: 0.020, 5: 0.016, 6: 0.012, 7: 0.004, 8: 0.0}
 
 
 def rule_targets(knots):
@@ -352,21 +355,86 @@ def test_stat_eye_rejects_negative_noise():
         stat_eye(smooth_pulse(CURSORS), UI, MAIN_AT, (0, 0), Taps(2e-3, 1e-3), -1e-3, 0.0)
 
 
+TAP3 = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap3_lsb=0.5e-3)
+
+
+@pytest.mark.parametrize("code3, left", [(24, 0.0), (0, 0.012), (48, -0.012), (-24, 0.024)])
+def test_residual_of_the_third_cursor(code3, left):
+    # h3 = 12 mV, so 24 codes of 0.5 mV cancel it; twice that or the other sign leave it
+    main, residual, j = residuals(smooth_pulse(THIRD), UI, MAIN_AT, (30, 20, code3), TAP3)
+    assert main == pytest.approx(0.200, abs=1e-9)
+    assert residual[j == 3][0] == pytest.approx(left, abs=1e-9)
+    assert residual[j == 1][0] == pytest.approx(0.0, abs=1e-9)
+    assert residual[j == 2][0] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("code3, height", [(24, 0.380), (0, 0.356), (48, 0.356), (-24, 0.332)])
+def test_peak_distortion_height_with_tap3(code3, height):
+    # 2 (200 - 10 - |12 - w3|) mVpp, the precursor the only other residual
+    pulse = smooth_pulse(THIRD)
+    assert peak_distortion_height(pulse, UI, MAIN_AT, (30, 20, code3), TAP3) == pytest.approx(height, abs=1e-6)
+    assert peak_distortion_height(pulse, UI, MAIN_AT, (30, 20, code3), TAP3, prbs(7)) == \
+        pytest.approx(height, abs=1e-6)
+
+
+def main_and_third(third):
+    """Triangle of 20 mV at MAIN_AT and a flat third post-cursor of `third` volts."""
+    dt = UI / 128
+    t = dt * np.arange(int(12 * UI / dt))
+    triangle = 0.020 * np.clip(1 - np.abs(t - MAIN_AT) / UI, 0, None)
+    return t, triangle + third * (np.abs(t - MAIN_AT - 3 * UI) <= 0.6 * UI)
+
+
+@pytest.mark.parametrize("code3, left", [(16, 0.0), (0, 0.008), (32, -0.008), (-16, 0.016)])
+def test_stat_eye_with_tap3(code3, left):
+    # an 8 mV third cursor, cancelled by 16 codes of 0.5 mV: BER of a lone 20 mV cursor
+    # (sigma 3.2 mV puts 8 mV on the density's grid of sigma / 8)
+    sigma = 3.2e-3
+    eye = stat_eye(main_and_third(0.008), UI, MAIN_AT, (0, 0, code3), TAP3, sigma, 0.0)
+    ber = 0.5 * (ndtr(-(0.020 - abs(left)) / sigma) + ndtr(-(0.020 + abs(left)) / sigma))
+    assert eye.height_ber0 == pytest.approx(2 * (0.020 - abs(left)), abs=1e-6)
+    assert eye.log10_ber == pytest.approx(np.log10(ber), abs=0.01)
+
+
+def test_residuals_need_the_third_cursor_only_with_tap3():
+    t, p = smooth_pulse(THIRD)
+    short = (t[t < MAIN_AT + 2.5 * UI], p[t < MAIN_AT + 2.5 * UI])
+    with pytest.raises(ValueError, match="third post-cursor"):
+        residuals(short, UI, MAIN_AT, (30, 20, 24), TAP3)
+    residuals(short, UI, MAIN_AT, (30, 20, 0), TAP3)
+
+
+@pytest.mark.parametrize("taps, codes", [(TAP3, (37, 12, 0)), (Taps(2e-3, 1e-3), (37, 12, 9))])
+def test_tap3_at_zero_repeats_the_two_tap_figures(taps, codes):
+    # code 0, or a slice without tap-3 (LSB 0), gives every figure bit for bit as two codes did
+    pulse = smooth_pulse(THIRD)
+    two = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    for phase in (MAIN_AT, MAIN_AT + UI / 8):
+        assert crossing_spread(pulse, UI, phase, codes, taps) == crossing_spread(pulse, UI, phase, (37, 12), two)
+        assert crossing_spread(pulse, UI, phase, codes, taps, prbs(7)) == \
+            crossing_spread(pulse, UI, phase, (37, 12), two, prbs(7))
+        assert peak_distortion_height(pulse, UI, phase, codes, taps) == \
+            peak_distortion_height(pulse, UI, phase, (37, 12), two)
+        assert stat_eye(pulse, UI, phase, codes, taps, 1e-3, 1e-12) == \
+            stat_eye(pulse, UI, phase, (37, 12), two, 1e-3, 1e-12)
+
+
 # ---------------------------------------------------------------
 # Crossing spread
 # ---------------------------------------------------------------
 
-def ramp_pulse(height=0.2, plateau=0.02, half_width=0.3):
-    """Triangle of one UI a side at 2 UI and a flat step of ISI over 6.2 to 6.8 UI.
+def ramp_pulse(height=0.2, plateau=0.02, half_width=0.3, at=6.5):
+    """Triangle of one UI a side at 2 UI and a flat step of ISI about `at` UI (6.2 to 6.8 UI).
 
     At the edge after bit 0 the ramp gives 2 height tau / UI, and only the bit
     four before bit 0 reaches the plateau, so the crossings sit at
     tau = -(UI / 2 height) (f1 w1 - ((1 - f1) w1 + f2 w2) a[-1] - (1 - f2) w2 a[-2] + plateau a[-4]).
+    At 4.5 UI the plateau falls on a[-2] instead.
     """
     dt = UI / 128
     t = dt * np.arange(int(8 * UI / dt) + 1)
     triangle = height * np.clip(1 - np.abs(t - 2 * UI) / UI, 0, None)
-    step = plateau * (np.abs(t - 6.5 * UI) < half_width * UI)
+    step = plateau * (np.abs(t - at * UI) < half_width * UI)
     return t, triangle + step
 
 
@@ -392,6 +460,47 @@ def test_edge_sample_splits_tap2_between_its_bits(fraction1, fraction2):
     assert q[0, n == -1][0] == pytest.approx(-(1 - fraction1) * 0.020 - fraction2 * 0.020, abs=1e-12)
     assert q[0, n == -2][0] == pytest.approx(-(1 - fraction2) * 0.020, abs=1e-12)
     assert q[0, n == -4][0] == pytest.approx(0.020, abs=1e-12)
+
+
+@pytest.mark.parametrize("fraction2, fraction3", [(0.25, 0.75), (0.75, 0.25), (1.0, 1.0)])
+def test_edge_sample_splits_tap3_between_its_bits(fraction2, fraction3):
+    # tap-3 holds f3 d[-2] + (1 - f3) d[-3] at the edge, tap-2 f2 d[-1] + (1 - f2) d[-2]
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=0.6, tap2_edge_fraction=fraction2,
+                tap3_lsb=0.5e-3, tap3_edge_fraction=fraction3)
+    base, n, q = _edge_terms(ramp_pulse(), UI, 2 * UI, (10, 20, 60), taps, np.array([0.0]))
+    assert base[0] == pytest.approx(0.6 * 0.020, abs=1e-12)
+    assert q[0, n == -1][0] == pytest.approx(-0.4 * 0.020 - fraction2 * 0.020, abs=1e-12)
+    assert q[0, n == -2][0] == pytest.approx(-(1 - fraction2) * 0.020 - fraction3 * 0.030, abs=1e-12)
+    assert q[0, n == -3][0] == pytest.approx(-(1 - fraction3) * 0.030, abs=1e-12)
+    assert q[0, n == -4][0] == pytest.approx(0.020, abs=1e-12)
+
+
+@pytest.mark.parametrize("codes, fraction2, fraction3, spread", [
+    ((0, 0, 0), 1.0, 1.0, 0.10),            # plateau on a[-2] alone
+    ((0, 0, 40), 1.0, 1.0, 0.0),            # tap-3 settled cancels it
+    ((0, 0, 80), 1.0, 1.0, 0.10),           # twice the weight
+    ((0, 0, -40), 1.0, 1.0, 0.20),          # the other sign
+    ((0, 0, 40), 1.0, 0.25, 0.15),          # three quarters of tap-3 left on a[-3]
+    ((0, 10, 40), 0.25, 0.75, 0.05),        # a[-1], a[-2], a[-3] of -2.5, -2.5, -5 mV
+    ((0, 10, 40), 0.75, 0.25, 0.175),       # a[-1], a[-2], a[-3] of -7.5, 12.5, -15 mV
+])
+def test_crossing_spread_with_tap3(codes, fraction2, fraction3, spread):
+    # the ramp gives 0.4 V/UI, so the spread over every history is 2 sum |q_n| / 0.4 UI
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap2_edge_fraction=fraction2, tap3_lsb=0.5e-3,
+                tap3_edge_fraction=fraction3)
+    pulse = ramp_pulse(at=4.5)
+    assert crossing_spread(pulse, UI, 2 * UI, codes, taps) == pytest.approx(spread, abs=2e-3)
+    if spread in (0.0, 0.10):
+        assert crossing_spread(pulse, UI, 2 * UI, codes, taps, prbs(7)) == pytest.approx(spread, abs=2e-3)
+
+
+def test_edge_terms_need_three_ui_after_the_edge_only_with_tap3():
+    t, p = ramp_pulse(at=4.5)
+    short = (t[t <= 5.4 * UI], p[t <= 5.4 * UI])
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap3_lsb=0.5e-3)
+    with pytest.raises(ValueError, match="three UI"):
+        crossing_spread(short, UI, 2 * UI, (0, 0, 40), taps)
+    assert crossing_spread(short, UI, 2 * UI, (0, 0, 0), taps) == pytest.approx(0.10, abs=2e-3)
 
 
 def test_edge_terms_need_two_ui_after_the_edge():
@@ -478,6 +587,38 @@ def test_comparison_spreads_share_the_edge_fraction():
         assert result.zero_forcing.edge_jitter == crossing_spread(pulse, UI, MAIN_AT, (30, 20), taps, prbs(7))
         spreads[fraction] = (result.rule.edge_jitter_all, result.zero_forcing.edge_jitter_all)
     assert spreads[1.0][0] != spreads[0.8][0] and spreads[1.0][1] != spreads[0.8][1]
+
+
+def test_zero_forcing_of_three_taps():
+    # h1, h2 and h3 sit on knots 2, 4 and 6, with LSBs of 2, 1 and 0.5 mV
+    result = compare(smooth_pulse(THIRD), UI, MAIN_AT, (40, 25, 30), TAP3)
+    zero = result.zero_forcing
+    assert zero.weights == pytest.approx((0.060, 0.020, 0.012), abs=1e-9)
+    assert zero.codes == (30, 20, 24)
+    assert result.saturated == (False, False, False)
+    assert zero.worst_eye_height == pytest.approx(2 * (0.200 - 0.010), abs=1e-6)
+    assert result.rule.codes == (40, 25, 30)
+    assert result.rule.weights == pytest.approx((0.080, 0.025, 0.015))
+    assert result.ratio_pct == pytest.approx((400 / 3, 125.0, 125.0), abs=0.01)
+    assert result.rule.worst_eye_height == pytest.approx(2 * (0.200 - 0.010 - 0.020 - 0.005 - 0.003), abs=1e-6)
+
+
+def test_two_tap_comparison_leaves_h3():
+    # tap-3 held at 0: two codes as before, h3 stays in both eyes
+    result = compare(smooth_pulse(THIRD), UI, MAIN_AT, (30, 20), Taps(tap1_lsb=2e-3, tap2_lsb=1e-3))
+    assert result.zero_forcing.codes == (30, 20) and len(result.ratio_pct) == 2
+    assert result.zero_forcing.worst_eye_height == pytest.approx(2 * (0.200 - 0.010 - 0.012), abs=1e-6)
+
+
+def test_zero_forcing_codes_clip_tap3_with_flag():
+    assert zero_forcing_codes(0.060, 0.020, TAP3, 0.040) == ((30, 20, 63), (False, False, True))
+    assert zero_forcing_codes(0.060, 0.020, TAP3, -0.0121) == ((30, 20, -24), (False, False, False))
+
+
+def test_three_tap_comparison_needs_the_third_cursor():
+    # the record of smooth_pulse ends at 24 UI, so a phase 2.5 UI before it has no h3
+    with pytest.raises(ValueError, match="3 post-cursors"):
+        compare(smooth_pulse(THIRD), UI, 24 * UI - 2.5 * UI, (0, 0, 0), TAP3)
 
 
 @pytest.mark.parametrize("phase", [-UI, 30 * UI, 24 * UI - 1.5 * UI])
@@ -585,12 +726,12 @@ def test_mean_log10_far_below_double_range():
 
 BLOCKS = {"tap1_lsb_mv": 2.0, "tap2_lsb_mv": 1.0, "tap1_at_edge_pct": 100.0, "tap2_at_edge_pct": 100.0,
           "slicer_noise_sigma_mv": 1.0, "slicer_offset_mv": -3.1, "slicer_trim_lsb_mv": 1.2,
-          "summer_offset_mv": 0.4}
+          "summer_offset_mv": 0.4, "tap3_lsb_mv": 0.5, "tap3_at_edge_pct": 100.0}
 DECKS = {"frontend_noise_mv": 0.8, "clk_rj_cki_ps": 0.15, "summer_cal_offset_mv": 2.0}
 
 
-def write_inputs(tmp_path, blocks):
-    write_step(tmp_path / "step.csv", *step_from_pulse(*smooth_pulse(CURSORS), UI))
+def write_inputs(tmp_path, blocks, knots=CURSORS):
+    write_step(tmp_path / "step.csv", *step_from_pulse(*smooth_pulse(knots), UI))
     (tmp_path / "blocks.json").write_text(json.dumps(blocks))
     return ["--step", str(tmp_path / "step.csv"), "--blocks", str(tmp_path / "blocks.json"),
             "--out", str(tmp_path / "codes.json")]
@@ -598,7 +739,7 @@ def write_inputs(tmp_path, blocks):
 
 def test_run_writes_codes_and_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv(run.SIGNOFF_VARIABLE, str(tmp_path))
-    assert run.main(write_inputs(tmp_path, BLOCKS | DECKS)) == 0
+    assert run.main(write_inputs(tmp_path, BLOCKS | DECKS, THIRD)) == 0
     codes = json.loads((tmp_path / "codes.json").read_text())
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
@@ -622,7 +763,9 @@ def test_run_writes_codes_and_figures(tmp_path, capsys, monkeypatch):
         "tap1_mv", "tap2_mv", "zf_tap1_mv", "zf_tap2_mv", "zf_tap1_code", "zf_tap2_code",
         "zf_tap1_saturated", "zf_tap2_saturated", "tap1_over_zf_pct", "tap2_over_zf_pct",
         "worst_eye_height_mv", "zf_worst_eye_height_mv", "zf_edge_jitter_ui", "zf_edge_jitter_all_ui",
-        "model_tap1_edge_fraction", "model_tap2_edge_fraction"}
+        "model_tap1_edge_fraction", "model_tap2_edge_fraction",
+        "tap3_code", "tap3_saturated", "c3_target_mv", "tap3_mv", "zf_tap3_mv", "zf_tap3_code",
+        "zf_tap3_saturated", "model_tap3_edge_fraction", "tap3_over_zf_pct", "model_taps"}
     assert printed["adapt_timeout"] == "0"
     assert float(printed["model_offset_mv"]) == pytest.approx(0.4)
     assert codes["settle_ui"] == int(printed["pulse_settle_ui"])
@@ -645,12 +788,67 @@ def test_run_writes_codes_and_figures(tmp_path, capsys, monkeypatch):
     assert float(printed["zf_worst_eye_height_mv"]) == pytest.approx(codes["zf_worst_eye_height_mv"], rel=1e-5)
     assert float(printed["zf_edge_jitter_ui"]) == pytest.approx(codes["zf_edge_jitter_ui"], rel=1e-5)
 
+    # tap-3 on the edge-instant cursor 2.5 UI after the phase, zero forcing on h3 three UI after it
+    c3, h3 = np.interp(codes["cki_phase_s"] + UI * np.array([2.5, 3]), *pulse)
+    assert float(printed["c3_target_mv"]) == pytest.approx(c3 * 1e3, rel=1e-5)
+    assert codes["tap3_code"] == pytest.approx(c3 / 0.5e-3, abs=3)
+    assert (printed["model_taps"], codes["taps"]) == ("3", 3)
+    assert printed["tap3_saturated"] == "0" and codes["tap3_saturated"] is False
+    assert codes["tap3_mv"] == pytest.approx(0.5 * codes["tap3_code"], rel=1e-9)
+    assert float(printed["zf_tap3_mv"]) == pytest.approx(h3 * 1e3, rel=1e-5)
+    assert codes["zf_tap3_code"] == round(h3 / 0.5e-3) and codes["zf_tap3_saturated"] is False
+    assert codes["tap3_over_zf_pct"] == pytest.approx(100 * codes["tap3_mv"] * 1e-3 / h3, rel=1e-9)
+    assert float(printed["model_tap3_edge_fraction"]) == codes["tap3_edge_fraction"] == 1.0
+    assert int(printed["prbs15_code_delta"]) == codes["prbs15_code_delta"]
+
+
+def two_tap_reference():
+    """codes.json and traces of the model of commit 5365ca1, before tap-3, on the CURSORS step."""
+    case = json.loads((CASES / "two_tap_run.json").read_text())
+    return case["codes"], expand(case["tap1_trace"]), expand(case["tap2_trace"])
+
+
+def test_two_tap_run_repeats_the_earlier_codes(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv(run.SIGNOFF_VARIABLE, str(tmp_path))
+    args = write_inputs(tmp_path, BLOCKS | DECKS) + ["--taps", "2", "--trace", str(tmp_path / "trace.json")]
+    assert run.main(args) == 0
+    codes = json.loads((tmp_path / "codes.json").read_text())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    reference, tap1_trace, tap2_trace = two_tap_reference()
+
+    # every key of the earlier run, bit for bit
+    assert {key: codes[key] for key in reference} == reference
+    trace = json.loads((tmp_path / "trace.json").read_text())
+    assert trace["tap1_trace"] == tap1_trace.tolist() and trace["tap2_trace"] == tap2_trace.tolist()
+    assert set(trace["tap3_trace"]) == {0}
+
+    # tap-3 held at zero, and no zero forcing of h3
+    assert (codes["taps"], codes["tap3_code"], codes["tap3_saturated"], codes["tap3_mv"]) == (2, 0, False, 0.0)
+    assert (printed["model_taps"], printed["tap3_code"], printed["tap3_mv"]) == ("2", "0", "0")
+    assert not [key for key in codes if key.startswith("zf_tap3") or key == "tap3_over_zf_pct"]
+    assert not [key for key in printed if key.startswith("zf_tap3") or key == "tap3_over_zf_pct"]
+    assert "c3_target_mv" in printed and "model_tap3_edge_fraction" in printed
+
 
 @pytest.mark.parametrize("key", sorted(BLOCKS))
 def test_run_missing_block_key_raises(tmp_path, key):
     blocks = {name: value for name, value in BLOCKS.items() if name != key}
     with pytest.raises(KeyError, match=key):
         run.main(write_inputs(tmp_path, blocks))
+
+
+@pytest.mark.parametrize("key", run.TAP3_FIGURES)
+def test_two_tap_run_still_needs_the_tap3_figures(tmp_path, key):
+    blocks = {name: value for name, value in BLOCKS.items() if name != key}
+    with pytest.raises(KeyError, match=key):
+        run.main(write_inputs(tmp_path, blocks) + ["--taps", "2"])
+
+
+@pytest.mark.parametrize("value", [0.0, -0.5, "half"])
+def test_garbled_tap3_lsb_raises(tmp_path, value):
+    (tmp_path / "blocks.json").write_text(json.dumps(BLOCKS | {"tap3_lsb_mv": value}))
+    with pytest.raises(ValueError, match="tap3_lsb_mv"):
+        run.load_blocks(tmp_path / "blocks.json")
 
 
 @pytest.mark.parametrize("tap1_pct, tap2_pct, fractions", [
@@ -666,6 +864,40 @@ def test_tap_model_takes_each_settled_share(tap1_pct, tap2_pct, fractions):
 def test_tap_model_rejects_a_negative_share():
     with pytest.raises(ValueError, match="tap2_edge_fraction"):
         run.tap_model(dict(BLOCKS, tap2_at_edge_pct=-5.0))
+    with pytest.raises(ValueError, match="tap3_edge_fraction"):
+        run.tap_model(dict(BLOCKS, tap3_at_edge_pct=-5.0))
+
+
+@pytest.mark.parametrize("tap3_pct, fraction", [(64.7, 0.647), (104.0, 1.0)])
+def test_tap_model_of_three_and_two_taps(tap3_pct, fraction):
+    blocks = dict(BLOCKS, tap2_at_edge_pct=23.0, tap3_lsb_mv=0.6, tap3_at_edge_pct=tap3_pct)
+    taps = run.tap_model(blocks)
+    assert (taps.count, taps.tap3_lsb, taps.tap3_edge_fraction) == (3, pytest.approx(0.6e-3), pytest.approx(fraction))
+    assert taps.tap2_edge_fraction == pytest.approx(0.23)
+    two = run.tap_model(blocks, 2)
+    assert (two.count, two.tap3_lsb) == (2, 0.0)
+    assert (two.tap1_lsb, two.tap2_lsb, two.tap2_edge_fraction) == (taps.tap1_lsb, taps.tap2_lsb, taps.tap2_edge_fraction)
+    two_old = run.tap_model({key: value for key, value in blocks.items() if key not in run.TAP3_FIGURES}, 2)
+    assert two_old.count == 2
+    with pytest.raises(ValueError):
+        run.tap_model(blocks, 4)
+
+
+def test_recorded_taps_of_a_run_before_tap3(tmp_path):
+    blocks = {key: value for key, value in BLOCKS.items() if key not in run.TAP3_FIGURES}
+    (tmp_path / "blocks.json").write_text(json.dumps(blocks))
+    taps, figures = run.recorded_taps({"tap1_code": 3, "tap2_code": 4}, tmp_path / "blocks.json")
+    assert taps.count == 2 and figures["tap1_lsb_mv"] == 2.0
+
+    # a run that wrote tap3_code needs the tap-3 figures and a tap count
+    with pytest.raises(KeyError, match="tap3_lsb_mv"):
+        run.recorded_taps({"tap3_code": 0, "taps": 3}, tmp_path / "blocks.json")
+    (tmp_path / "blocks.json").write_text(json.dumps(BLOCKS))
+    assert run.recorded_taps({"tap3_code": 5, "taps": 3}, tmp_path / "blocks.json")[0].count == 3
+    assert run.recorded_taps({"tap3_code": 0, "taps": 2}, tmp_path / "blocks.json")[0].count == 2
+    for count in (None, True, 4, "3"):
+        with pytest.raises(ValueError, match="taps"):
+            run.recorded_taps({"tap3_code": 0, "taps": count}, tmp_path / "blocks.json")
 
 
 def test_run_garbled_block_value_raises(tmp_path):
@@ -707,18 +939,30 @@ def test_standalone_run_takes_the_defaults_only_where_figures_lack():
 
 def test_training_plot_from_model_trace(tmp_path, capsys):
     # the shares differ from the defaults, so the printed fractions show what the model applied
-    blocks = dict(BLOCKS, tap1_at_edge_pct=104.0, tap2_at_edge_pct=95.0)
-    args = write_inputs(tmp_path, blocks) + ["--trace", str(tmp_path / "trace.json")]
+    blocks = dict(BLOCKS, tap1_at_edge_pct=104.0, tap2_at_edge_pct=95.0, tap3_at_edge_pct=80.0)
+    args = write_inputs(tmp_path, blocks, THIRD) + ["--trace", str(tmp_path / "trace.json")]
     assert run.main(args) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["model_tap1_edge_fraction"]) == 1.0
     assert float(printed["model_tap2_edge_fraction"]) == pytest.approx(0.95)
+    assert float(printed["model_tap3_edge_fraction"]) == pytest.approx(0.80)
     codes = json.loads((tmp_path / "codes.json").read_text())
-    assert (codes["tap1_edge_fraction"], codes["tap2_edge_fraction"]) == pytest.approx((1.0, 0.95))
-    tap1, tap2, dead_zone = plot_training.load_trace(tmp_path / "trace.json")
-    assert dead_zone == run.DEAD_ZONE and tap1.size == run.ADAPT_UI // dfe.WORD_BITS + 1
+    assert (codes["tap1_edge_fraction"], codes["tap2_edge_fraction"], codes["tap3_edge_fraction"]) == \
+        pytest.approx((1.0, 0.95, 0.80))
+    traces, dead_zone = plot_training.load_trace(tmp_path / "trace.json")
+    assert sorted(traces) == [1, 2, 3] and dead_zone == run.DEAD_ZONE
+    assert all(trace.size == run.ADAPT_UI // dfe.WORD_BITS + 1 for trace in traces.values())
+    assert traces[3][-1] == codes["tap3_code"] != 0
     assert plot_training.main([str(tmp_path / "trace.json"), str(tmp_path / "trace.png")]) == 0
     assert 0 < (tmp_path / "trace.png").stat().st_size < 100_000
+
+
+def test_training_plot_of_a_trace_before_tap3(tmp_path):
+    (tmp_path / "trace.json").write_text(json.dumps({"tap1_trace": [0, 1, 2], "tap2_trace": [0, -1, -1],
+                                                     "dead_zone": 32}))
+    traces, _ = plot_training.load_trace(tmp_path / "trace.json")
+    assert sorted(traces) == [1, 2] and traces[2].tolist() == [0, -1, -1]
+    assert plot_training.main([str(tmp_path / "trace.json"), str(tmp_path / "trace.png")]) == 0
 
 
 @pytest.mark.parametrize("trace", [
@@ -728,6 +972,10 @@ def test_training_plot_from_model_trace(tmp_path, capsys):
     {"tap1_trace": [1, 2.5], "tap2_trace": [1, 2], "dead_zone": 32},
     {"tap1_trace": [1, 2], "tap2_trace": [1, 2]},
     {"tap2_trace": [1, 2], "dead_zone": 32},
+    {"tap1_trace": [1, 2], "tap2_trace": [1, 2], "tap3_trace": [1], "dead_zone": 32},
+    {"tap1_trace": [1, 2], "tap2_trace": [1, 2], "tap3_trace": [1, -64], "dead_zone": 32},
+    {"tap1_trace": [1, 2], "tap2_trace": [1, 2], "tap3_trace": [], "dead_zone": 32},
+    {"tap1_trace": [1, 2], "tap2_trace": [1, 2], "tap3_trace": None, "dead_zone": 32},
 ])
 def test_training_plot_garbled_trace_raises(tmp_path, trace):
     (tmp_path / "trace.json").write_text(json.dumps(trace))

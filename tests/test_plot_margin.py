@@ -10,16 +10,18 @@ from scipy.special import ndtr, ndtri
 from model import plot_margin, run
 from model.dfe import Taps
 from model.eye import margin_scan
+from model.pulse import load_step, pulse_from_step
 from model.synthetic import smooth_pulse, step_from_pulse, write_step
 
 UI = 625e-12
 MAIN_AT = 4 * UI
 
+# h3 12 mV, so tap-3 has a cursor to adapt to
 CURSORS = {-4: 0.0, -3: 0.0005, -2: 0.010, -1: 0.090, 0: 0.200, 1: 0.130, 2: 0.060,
-           3: 0.035, 4: 0.020, 5: 0.001, 6: 0.0}
+           3: 0.035, 4: 0.020, 5: 0.016, 6: 0.012, 7: 0.004, 8: 0.0}
 BLOCKS = {"tap1_lsb_mv": 2.0, "tap2_lsb_mv": 1.0, "tap1_at_edge_pct": 100.0, "tap2_at_edge_pct": 100.0,
           "slicer_noise_sigma_mv": 1.0, "slicer_offset_mv": -3.1, "slicer_trim_lsb_mv": 1.2,
-          "summer_offset_mv": 0.4}
+          "summer_offset_mv": 0.4, "tap3_lsb_mv": 0.5, "tap3_at_edge_pct": 100.0}
 
 
 def triangle():
@@ -91,7 +93,11 @@ def test_plot_from_a_model_run(model_run, tmp_path):
     assert plot_margin.main([str(model_run), "--out", str(out)]) == 0
     assert 0 < out.stat().st_size < 100_000
 
-    result = plot_margin.scan(plot_margin.load_run(model_run))
+    loaded = plot_margin.load_run(model_run)
+    codes = json.loads((model_run / "codes.json").read_text())
+    assert loaded["codes"] == (codes["tap1_code"], codes["tap2_code"], codes["tap3_code"])
+    assert loaded["taps"].count == 3 and codes["tap3_code"] != 0
+    result = plot_margin.scan(loaded)
     assert result.shifts.size == plot_margin.STEPS + 1
     assert result.shifts[[0, -1]] == pytest.approx([-UI / 2, UI / 2])
     assert result.log10_ber[0] > -1.0 and result.log10_ber[plot_margin.STEPS // 2] < -12
@@ -120,6 +126,9 @@ def test_missing_codes_fails(model_run, tmp_path, capsys):
 @pytest.mark.parametrize("changes, text", [
     ({"tap1_code": "forty"}, "tap1_code"),
     ({"tap2_code": True}, "tap2_code"),
+    ({"tap3_code": 2.5}, "tap3_code"),
+    ({"tap3_code": None}, "tap3_code"),
+    ({"taps": 5}, "taps"),
     ({"cki_phase_s": None}, "cki_phase_s"),
     ({"trim_codes": {"DO": 1}}, "trim_codes.DE"),
     ({"trim_codes": 3}, "trim_codes"),
@@ -140,7 +149,38 @@ def test_garbled_step_fails(model_run, tmp_path, capsys):
     fails_with(capsys, tmp_path, "step.csv")
 
 
-def test_codes_of_another_run_fail(model_run, tmp_path, capsys):
+@pytest.mark.parametrize("key", ["tap1_code", "tap3_code"])
+def test_codes_of_another_run_fail(model_run, tmp_path, capsys, key):
     codes = json.loads((model_run / "codes.json").read_text())
-    copy_run(model_run, tmp_path, tap1_code=codes["tap1_code"] - 5)
+    copy_run(model_run, tmp_path, **{key: codes[key] - 5})
     fails_with(capsys, tmp_path, "log10 BER at the chosen phase")
+
+
+def older_run(source, target):
+    """A run folder as the model wrote it before tap-3: no tap3_code, taps or tap-3 figures."""
+    (target / "step.csv").write_bytes((source / "step.csv").read_bytes())
+    blocks = {key: value for key, value in BLOCKS.items() if key not in run.TAP3_FIGURES}
+    (target / "blocks.json").write_text(json.dumps(blocks))
+    trims = {"DE": 1, "DO": -2, "EE": 0, "EO": 0}
+    pulse = pulse_from_step(*load_step(target / "step.csv"), UI)
+    eye = run.data_eye(pulse, MAIN_AT, (30, 20), run.tap_model(blocks, 2), 1e-3, 1e-12,
+                       run.eye_offsets(blocks, trims))
+    codes = {"tap1_code": 30, "tap2_code": 20, "cki_phase_s": MAIN_AT, "noise_sigma_mv": 1.0,
+             "jitter_rms_ps": 1.0, "log10_ber": eye.log10_ber, "trim_codes": trims}
+    (target / "codes.json").write_text(json.dumps(codes))
+    return target
+
+
+def test_plot_from_a_run_before_tap3(model_run, tmp_path):
+    folder = older_run(model_run, tmp_path)
+    loaded = plot_margin.load_run(folder)
+    assert loaded["codes"] == (30, 20, 0) and loaded["taps"].count == 2
+    assert plot_margin.main([str(folder), "--out", str(tmp_path / "out.png")]) == 0
+
+
+def test_run_with_tap3_code_needs_the_tap3_figures(model_run, tmp_path, capsys):
+    folder = older_run(model_run, tmp_path)
+    codes = json.loads((folder / "codes.json").read_text())
+    (folder / "codes.json").write_text(json.dumps(codes | {"tap3_code": 0, "taps": 2}))
+    assert plot_margin.main([str(folder), "--out", str(folder / "out.png")]) == 1
+    assert "tap3_lsb_mv" in capsys.readouterr().err
