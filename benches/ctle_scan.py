@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# ctle_scan.py  --  CTLE sizing scan on the two-tap crossing spread
+# ctle_scan.py  --  CTLE sizing scan on the three-tap crossing spread
 # ----------------------------------------------------------------------------
-"""CTLE sizes against the crossing spread that the two-tap edge rule leaves.
+"""CTLE sizes against the crossing spread that the three-tap edge rule leaves.
 
 The pulse comes from an AC run, so it misses the summer's large-signal
-behaviour and the slicers' kickback, which only the lane sees.
+behaviour and the slicers' kickback, which only the lane sees. The tap LSBs
+are assumed, and the taps' settled shares at the edge sample are assumed too
+unless --blocks names a block figures file of the lane bench to take them from.
+LSBs and shares are printed before the first row, and the shares are written in
+every row.
 """
 import argparse
 import concurrent.futures
@@ -30,6 +34,7 @@ from model.dfe import Taps  # noqa: E402
 from model.eye import crossing_spread  # noqa: E402
 from model.phase import choose_phase  # noqa: E402
 from model.prbs import prbs  # noqa: E402
+from model.run import load_blocks  # noqa: E402
 
 UI              = 625e-12
 DRIVER_SWING    = 0.8       # V differential, open circuit, for a +1 symbol
@@ -44,7 +49,11 @@ ADAPT_UI        = 131072
 NOISE_SIGMA     = 1.8e-3    # slicer 1.5 mV and front end 1 mV rms
 TAP1_LSB        = 2e-3
 TAP2_LSB        = 1e-3
+TAP3_LSB        = 0.5e-3    # assumed, not a measured LSB
 TAP1_AT_EDGE    = 0.9       # the blocks row's floor, not a measured share
+TAP2_AT_EDGE    = 1.0       # assumed settled
+TAP3_AT_EDGE    = 1.0       # assumed settled
+SHARE_KEYS      = ("tap1_at_edge_pct", "tap2_at_edge_pct", "tap3_at_edge_pct")
 CODE_LIMIT      = 63
 
 
@@ -240,6 +249,30 @@ def pulse_from_response(f, h, ui=UI, swing=DRIVER_SWING, edge=DRIVER_EDGE, grid_
 
 
 # ----------------------------------------------------------------------------
+# Taps of the scan
+# ----------------------------------------------------------------------------
+
+def scan_taps(blocks_path=None):
+    """Taps of the scan, the settled shares taken from a block figures file when one is given.
+
+    A share over 100 % is overshoot and counts as 1, as in the model's run.
+    """
+    shares = (TAP1_AT_EDGE, TAP2_AT_EDGE, TAP3_AT_EDGE)
+    if blocks_path is not None:
+        blocks = load_blocks(blocks_path, SHARE_KEYS)
+        shares = tuple(min(blocks[key] / 100, 1.0) for key in SHARE_KEYS)
+    return Taps(TAP1_LSB, TAP2_LSB, shares[0], CODE_LIMIT, tap2_edge_fraction=shares[1],
+                tap3_lsb=TAP3_LSB, tap3_edge_fraction=shares[2])
+
+
+def describe_taps(taps, blocks_path=None):
+    source = f"from {blocks_path}" if blocks_path else "assumed"
+    return (f"taps: LSBs {taps.tap1_lsb * 1e3:g} / {taps.tap2_lsb * 1e3:g} / {taps.tap3_lsb * 1e3:g} mV "
+            f"(assumed), settled shares at the edge sample {taps.tap1_edge_fraction:.3g} / "
+            f"{taps.tap2_edge_fraction:.3g} / {taps.tap3_edge_fraction:.3g} ({source})")
+
+
+# ----------------------------------------------------------------------------
 # One candidate
 # ----------------------------------------------------------------------------
 
@@ -248,17 +281,21 @@ def evaluate(pulse, taps=None, adapt_ui=ADAPT_UI, record_end=None):
 
     spread_lane_ui takes the cursors up to record_end only, as the lane's step record does.
     """
-    taps = taps or Taps(TAP1_LSB, TAP2_LSB, TAP1_AT_EDGE, CODE_LIMIT)
+    taps = taps or scan_taps()
     scan = choose_phase(pulse, UI, taps, prbs(7, adapt_ui), DEAD_ZONE, noise_sigma=NOISE_SIGMA, seed=1)
     record = scan.records[scan.index]
-    codes = (record.tap1_code, record.tap2_code)
+    codes = (record.tap1_code, record.tap2_code, record.tap3_code)
     t, p = pulse
     main = float(np.interp(scan.phase, t, p))
     short = t < (record_end or t[-1] + UI)
     return {
+        "tap1_at_edge": taps.tap1_edge_fraction,
+        "tap2_at_edge": taps.tap2_edge_fraction,
+        "tap3_at_edge": taps.tap3_edge_fraction,
         "tap1_code": codes[0],
         "tap2_code": codes[1],
-        "saturated": int(record.tap1_saturated or record.tap2_saturated),
+        "tap3_code": codes[2],
+        "saturated": int(record.tap1_saturated or record.tap2_saturated or record.tap3_saturated),
         "main_mv": main * 1e3,
         "eye_mv": float(scan.heights[scan.index]) * 1e3,
         "spread_prbs7_ui": crossing_spread(pulse, UI, scan.phase, codes, taps, prbs(7)),
@@ -272,7 +309,7 @@ def gains(f, h, points=(0.0, 400e6, 800e6)):
             for point in points]
 
 
-def run_candidate(out, corner, rs_length, cs_side, load_length):
+def run_candidate(out, taps, corner, rs_length, cs_side, load_length):
     name = f"{corner}_rs{rs_length:g}_cs{cs_side:g}_rl{load_length:g}"
     folder = out / name
     run_deck.prepare(folder, corner)
@@ -312,7 +349,7 @@ def run_candidate(out, corner, rs_length, cs_side, load_length):
            "ctle_cm_v": figures["ctle_cm_v"], "summer_cm_v": figures["summer_cm_v"],
            "headroom_mv": figures["ctle_headroom_v"] * 1e3}
     delay = fixture.channel_delay(ROOT / "channel" / "channel.spice")
-    row.update(evaluate((t[keep], p[keep]), record_end=delay + fixture.STEP_TAIL_UI * UI))
+    row.update(evaluate((t[keep], p[keep]), taps, record_end=delay + fixture.STEP_TAIL_UI * UI))
     return row
 
 
@@ -320,7 +357,8 @@ def run_candidate(out, corner, rs_length, cs_side, load_length):
 
 COLUMNS = ["corner", "rs_l_um", "cs_side_um", "load_l_um", "rs_ohm", "load_ohm", "ctle_dc_db",
            "ctle_400m_db", "ctle_800m_db", "ctle_cm_v", "summer_cm_v", "headroom_mv", "main_mv",
-           "eye_mv", "tap1_code", "tap2_code", "saturated", "spread_prbs7_ui", "spread_lane_ui", "spread_all_ui"]
+           "eye_mv", "tap1_at_edge", "tap2_at_edge", "tap3_at_edge", "tap1_code", "tap2_code", "tap3_code",
+           "saturated", "spread_prbs7_ui", "spread_lane_ui", "spread_all_ui"]
 
 
 def main(argv=None):
@@ -329,22 +367,33 @@ def main(argv=None):
     parser.add_argument("--rs", nargs="+", type=float, required=True, help="Rs lengths, um")
     parser.add_argument("--cs", nargs="+", type=float, required=True, help="Cs sides, um")
     parser.add_argument("--load", nargs="+", type=float, required=True, help="load lengths, um")
+    parser.add_argument("--blocks", help="block figures JSON of the lane bench, for the taps' settled shares")
     parser.add_argument("--out", default=str(ROOT / "build" / "ctle" / "scan"))
     parser.add_argument("-j", "--jobs", type=int, default=1)
     args = parser.parse_args(argv)
+
+    try:
+        taps = scan_taps(args.blocks)
+    except (OSError, KeyError, ValueError) as error:
+        print(f"ctle_scan.py: {error}", file=sys.stderr)
+        return 1
+    print(describe_taps(taps, args.blocks), flush=True)
 
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     jobs = list(itertools.product(args.corner, args.rs, args.cs, args.load))
     table = out / "scan.csv"
     fresh = not table.exists()
+    if not fresh and table.read_text().splitlines()[:1] != [",".join(COLUMNS)]:
+        print(f"ctle_scan.py: {table} holds other columns, so name a new --out", file=sys.stderr)
+        return 1
     failed = 0
     with table.open("a", newline="") as handle, \
             concurrent.futures.ProcessPoolExecutor(max(1, args.jobs)) as pool:
         writer = csv.DictWriter(handle, COLUMNS)
         if fresh:
             writer.writeheader()
-        futures = {pool.submit(run_candidate, out, *job): job for job in jobs}
+        futures = {pool.submit(run_candidate, out, taps, *job): job for job in jobs}
         for future in concurrent.futures.as_completed(futures):
             try:
                 row = future.result()

@@ -8,7 +8,7 @@ The lane's edge jitter counts every crossing of the summer output, while the mod
 counts the channel's ISI with the taps at their settled shares. Each case here reruns
 the lane deck of a run folder with one change and prints the lane's crossing spread
 beside the model's for the same codes, so the difference can be split between the
-edge slicers' kickback, tap-1 and tap-2. `make lane-explain CORNER=ss`.
+edge slicers' kickback and each tap. `make lane-explain CORNER=ss`.
 """
 import argparse
 import concurrent.futures
@@ -26,12 +26,13 @@ from benches import fixture, lane  # noqa: E402
 from model.eye import crossing_spread  # noqa: E402
 from model.prbs import prbs  # noqa: E402
 from model.pulse import pulse_from_step  # noqa: E402
-from model.run import UI, load_blocks, load_step, tap_model  # noqa: E402
+from model.run import UI, load_step, recorded_taps  # noqa: E402
 
 DECK_FILES = ["lane_tb.sp", "rx_slice.spice", "cells.spice", "header.spice", "channel.spice",
               ".spiceinit", "stimulus.inc", "clocks.inc", "codes.inc"]
 EDGE_SLICERS = {"XSEE": "CKQ", "XSEO": "CKQB"}
-CASES = ["edge_slicers_held", "tap1_off", "taps_off"]
+CASES = ["edge_slicers_held", "tap1_off", "tap3_off", "taps_off"]
+TAP_CODES = ("tap1_code", "tap2_code", "tap3_code")
 
 
 def hold_edge_slicers(text):
@@ -58,9 +59,18 @@ def case_codes(codes, case):
     changed = dict(codes)
     if case in ("tap1_off", "taps_off"):
         changed["tap1_code"] = 0
+    if case in ("tap3_off", "taps_off"):
+        changed["tap3_code"] = 0
     if case == "taps_off":
         changed["tap2_code"] = 0
     return changed
+
+
+def run_cases(codes):
+    """Cases worth a lane deck. tap3_off repeats the run as it was when tap-3 ran at code 0."""
+    if codes.get("tap3_code", 0) == 0:
+        return [case for case in CASES if case != "tap3_off"]
+    return list(CASES)
 
 
 def supply(header):
@@ -101,25 +111,29 @@ def main(argv=None):
     run, out = pathlib.Path(args.run), pathlib.Path(args.out)
     try:
         codes = json.loads((run / "codes.json").read_text())
-        blocks = load_blocks(run / "blocks.json")
+        taps, _ = recorded_taps(codes, run / "blocks.json")
         vdd = supply((run / "header.spice").read_text())
         figures = lane.parse_figures((run / lane.FIGURES_FILE).read_text())
         if "edge_jitter_ui" not in figures:
             raise lane.BenchError(f"{run}: no edge_jitter_ui, so the lane deck did not finish")
         t, s = load_step(run / "step.csv")
         pulse = pulse_from_step(t, s, UI)
-        taps = tap_model(blocks)
         phase = codes["cki_phase_s"]
 
         def model_spread(case_codes_):
-            return crossing_spread(pulse, UI, phase, (case_codes_["tap1_code"], case_codes_["tap2_code"]),
-                                   taps, prbs(7))
+            taps_codes = tuple(case_codes_.get(key, 0) for key in TAP_CODES)
+            return crossing_spread(pulse, UI, phase, taps_codes, taps, prbs(7))
+
+        cases = run_cases(codes)
+        if "tap3_off" not in cases:
+            print("explain_jitter.py: tap-3 ran at code 0, so tap3_off would repeat the run and is "
+                  "not run", file=sys.stderr)
 
         lane.emit({"as_run_lane_edge_jitter_ui": figures["edge_jitter_ui"],
                    "as_run_model_edge_jitter_ui": model_spread(codes)})
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-            jobs = {case: pool.submit(run_case, run, out, case, codes, vdd) for case in CASES}
-            for case in CASES:
+            jobs = {case: pool.submit(run_case, run, out, case, codes, vdd) for case in cases}
+            for case in cases:
                 changed, result, cpu = jobs[case].result()
                 lane.emit({f"{case}_lane_edge_jitter_ui": result["edge_jitter_ui"],
                            f"{case}_model_edge_jitter_ui": model_spread(changed),

@@ -1,11 +1,14 @@
 # ---------------------------------------------------------------
 # test_ctle_scan.py  --  CTLE scan pulse, netlists and files
 # ---------------------------------------------------------------
+import json
+
 import numpy as np
 import pytest
 
 from benches import ctle_scan
 from benches.ctle_scan import ScanError, ctle_variant, pulse_from_response, read_ac
+from model.synthetic import smooth_pulse
 
 UI = 625e-12
 
@@ -111,3 +114,58 @@ def test_read_ac_rejects_bad_files(tmp_path, case):
         path.write_text(path.read_text() + "1.6e8 abc 0 0 0 0 0\n")
     with pytest.raises(ScanError):
         read_ac(path)
+
+
+# ---------------------------------------------------------------
+# Taps of the scan
+# ---------------------------------------------------------------
+
+def test_scan_taps_state_their_assumed_shares():
+    taps = ctle_scan.scan_taps()
+    assert (taps.tap1_edge_fraction, taps.tap2_edge_fraction, taps.tap3_edge_fraction) == (0.9, 1.0, 1.0)
+    assert (taps.tap1_lsb, taps.tap2_lsb, taps.tap3_lsb) == (2e-3, 1e-3, 0.5e-3)
+    assert taps.count == 3
+    text = ctle_scan.describe_taps(taps)
+    assert "0.9 / 1 / 1 (assumed)" in text and "2 / 1 / 0.5 mV" in text
+
+
+def test_scan_taps_take_the_shares_of_a_blocks_file(tmp_path):
+    # unequal shares in both orders of tap-2 and tap-3, overshoot counted as settled
+    path = tmp_path / "blocks.json"
+    for shares in ((86.2, 66.0, 40.0), (64.7, 40.0, 66.0), (90.9, 103.0, 101.0)):
+        path.write_text(json.dumps(dict(zip(ctle_scan.SHARE_KEYS, shares), tap1_lsb_mv=2.1)))
+        taps = ctle_scan.scan_taps(path)
+        expected = tuple(min(share / 100, 1.0) for share in shares)
+        assert (taps.tap1_edge_fraction, taps.tap2_edge_fraction, taps.tap3_edge_fraction) == \
+            pytest.approx(expected, abs=1e-12)
+        assert taps.tap1_lsb == 2e-3
+        assert f"(from {path})" in ctle_scan.describe_taps(taps, path)
+
+
+@pytest.mark.parametrize("blocks", [{"tap1_at_edge_pct": 86.2, "tap2_at_edge_pct": 66.0},
+                                    {"tap1_at_edge_pct": 86.2, "tap2_at_edge_pct": 66.0, "tap3_at_edge_pct": "x"},
+                                    {"tap1_at_edge_pct": 86.2, "tap2_at_edge_pct": -6.0, "tap3_at_edge_pct": 50.0}])
+def test_scan_taps_fail_on_a_missing_or_garbled_share(tmp_path, blocks):
+    (tmp_path / "blocks.json").write_text(json.dumps(blocks))
+    with pytest.raises((KeyError, ValueError)):
+        ctle_scan.scan_taps(tmp_path / "blocks.json")
+    assert ctle_scan.main(["--rs", "1", "--cs", "1", "--load", "1", "--blocks", str(tmp_path / "blocks.json"),
+                           "--out", str(tmp_path / "scan")]) == 1
+
+
+def test_scan_refuses_a_table_of_other_columns(tmp_path, capsys):
+    (tmp_path / "scan.csv").write_text("corner,rs_l_um,tap1_code,tap2_code\n")
+    assert ctle_scan.main(["--rs", "1", "--cs", "1", "--load", "1", "--out", str(tmp_path)]) == 1
+    assert "other columns" in capsys.readouterr().err
+
+
+def test_evaluate_adapts_three_taps():
+    # h3 12 mV at the data instant and 16 mV at the edge instant, within reach of 0.5 mV codes
+    knots = {-4: 0.0, -3: 0.0005, -2: 0.010, -1: 0.090, 0: 0.200, 1: 0.130, 2: 0.060,
+             3: 0.035, 4: 0.020, 5: 0.016, 6: 0.012, 7: 0.004, 8: 0.0}
+    taps = ctle_scan.scan_taps()
+    row = ctle_scan.evaluate(smooth_pulse(knots), taps, adapt_ui=16384)
+    assert set(row) >= {"tap1_at_edge", "tap2_at_edge", "tap3_at_edge", "tap3_code"}
+    assert (row["tap1_at_edge"], row["tap2_at_edge"], row["tap3_at_edge"]) == (0.9, 1.0, 1.0)
+    assert row["tap3_code"] > 10 and not row["saturated"]
+    assert set(row) <= set(ctle_scan.COLUMNS)

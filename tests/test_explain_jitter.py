@@ -40,11 +40,19 @@ def test_missing_or_doubled_edge_slicer_fails():
 
 
 def test_cases_zero_only_their_taps():
-    codes = {"tap1_code": -25, "tap2_code": -41, "trim_de": 3}
+    codes = {"tap1_code": -25, "tap2_code": -41, "tap3_code": 7, "trim_de": 3}
     assert explain_jitter.case_codes(codes, "edge_slicers_held") == codes
-    assert explain_jitter.case_codes(codes, "tap1_off") == {"tap1_code": 0, "tap2_code": -41, "trim_de": 3}
-    assert explain_jitter.case_codes(codes, "taps_off") == {"tap1_code": 0, "tap2_code": 0, "trim_de": 3}
-    assert codes["tap1_code"] == -25
+    assert explain_jitter.case_codes(codes, "tap1_off") == codes | {"tap1_code": 0}
+    assert explain_jitter.case_codes(codes, "tap3_off") == codes | {"tap3_code": 0}
+    assert explain_jitter.case_codes(codes, "taps_off") == codes | {"tap1_code": 0, "tap2_code": 0, "tap3_code": 0}
+    assert codes["tap1_code"] == -25 and codes["tap3_code"] == 7
+
+
+@pytest.mark.parametrize("codes, tap3_case", [({"tap3_code": -3}, True), ({"tap3_code": 0}, False), ({}, False)])
+def test_tap3_case_runs_only_where_tap3_moved(codes, tap3_case):
+    cases = explain_jitter.run_cases(dict(codes, tap1_code=-25, tap2_code=-41))
+    assert ("tap3_off" in cases) == tap3_case
+    assert [case for case in cases if case != "tap3_off"] == ["edge_slicers_held", "tap1_off", "taps_off"]
 
 
 def test_supply_from_the_corner_header():
