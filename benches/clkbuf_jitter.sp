@@ -48,13 +48,13 @@ XYCKQB  vdd ckqb  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2 as=1.36p ad=0.68p ps=
 XXCKQB  vdd ckqb  vdd vdd sg13_lv_pmos w=1.3u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.28u  pd=3.28u
 CWCKQB  ckqb  0 3f
 
-* deserialiser clock inputs, tap-1 and tap-2 selectors
+* deserialiser clock inputs, tap-1 selectors, tap-2 and tap-3 gating
 CLDI  cki   0 4f
 CLDIB ckib  0 4f
 CLD   ckid  0 30f
 CLDB  ckidb 0 30f
-CLE   ckie  0 15f
-CLEB  ckieb 0 15f
+CLE   ckie  0 33f
+CLEB  ckieb 0 33f
 
 * wires of the slice
 Ccw_CKI   cki   0 10f

@@ -44,11 +44,12 @@ CLDI  cki   0 4f
 CLDIB ckib  0 4f
 
 * tap-1 selectors, 28 um of gate a phase, and tap-2 gating stages, two
-* clock inputs and their wire a phase
+* clock inputs and their wire a phase. Tap-3's gating stages and
+* retiming flops draw the charge of 18 fF a phase with their wire.
 CLD   ckid  0 30f
 CLDB  ckidb 0 30f
-CLE   ckie  0 8f
-CLEB  ckieb 0 8f
+CLE   ckie  0 26f
+CLEB  ckieb 0 26f
 
 .control
 set noaskquit

@@ -125,6 +125,7 @@ def code_levels(codes):
 
     word("tap1", "tap1s", codes.get("tap1_code", 0))
     word("tap2", "tap2s", codes.get("tap2_code", 0))
+    word("tap3", "tap3s", codes.get("tap3_code", 0))
     trims = codes.get("trim_codes", {})
     for slicer in ("de", "do", "ee", "eo"):
         word(f"trim{slicer}", f"trims{slicer}", trims.get(slicer.upper(), 0))

@@ -24,7 +24,7 @@ RSN    SRCN  PADN  50
 XPADP  PADP  RXP   VDD 0 pad_esd
 XPADN  PADN  RXN   VDD 0 pad_esd
 XTERM  RXP   RXN   VCM 0 term
-XBIAS  IREF  VDD 0 IB_CTLE IB_SUM IB_TAP1 IB_TAP2 bias
+XBIAS  IREF  VDD 0 IB_CTLE IB_SUM IB_TAP1 IB_TAP2 IB_TAP3 bias
 
 VCAL   CAL   0  {vdd}
 XCTLE  RXP   RXN VCM CAL CTP CTN IB_CTLE VDD 0 ctle
@@ -38,10 +38,13 @@ VDEP   DEP   0  {vdd}
 VDEN   DEN   0  0
 VDOP   DOP   0  0
 VDON   DON   0  {vdd}
+VDEB   DEB   0  {vdd}
+VDOB   DOB   0  0
 VZERO  ZERO  0  0
 XSUM   CTP CTN DEP DEN DOP DON CKID CKIDB ZERO ZERO ZERO ZERO ZERO ZERO ZERO
 +      IB_SUM IB_TAP1 SUMP SUMN VDD 0 summer
 XTAP2  DEP DEN DOP DON CKIE CKIEB ZERO ZERO ZERO ZERO ZERO ZERO ZERO IB_TAP2 SUMP SUMN VDD 0 tap2
+XTAP3  DEB DOB CKIE CKIEB ZERO ZERO ZERO ZERO ZERO ZERO ZERO IB_TAP3 SUMP SUMN VDD 0 tap3
 
 * Four slicers at trim code 0. The DE slicer is clocked for its
 * integration time and held in reset for the noise run, where its input
@@ -66,6 +69,7 @@ Ccw_IBCT   IB_CTLE 0 10f
 Ccw_IBSUM  IB_SUM  0 10f
 Ccw_IBT1   IB_TAP1 0 10f
 Ccw_IBT2   IB_TAP2 0 10f
+Ccw_IBT3   IB_TAP3 0 10f
 Ccw_VCM    VCM     0 4f
 
 .control

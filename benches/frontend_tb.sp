@@ -36,11 +36,12 @@ XTERM  INP   INN   VCM 0 term
 
 VCAL   CAL   0  0
 VSSC   VSSC  0  0
-XBIAS  IREF  VDD 0 BO_CTLE BO_SUM BO_TAP1 BO_TAP2 bias
+XBIAS  IREF  VDD 0 BO_CTLE BO_SUM BO_TAP1 BO_TAP2 BO_TAP3 bias
 VPB1   BO_CTLE IB_CTLE 0
 VPB2   BO_SUM  IB_SUM  0
 VPB3   BO_TAP1 IB_TAP1 0
 VPB4   BO_TAP2 IB_TAP2 0
+VPB5   BO_TAP3 IB_TAP3 0
 XCTLE  INP   INN VCM CAL OUTP OUTN IB_CTLE VDD VSSC ctle
 
 * summer as the load, taps at code 0, clocks and latches held
@@ -61,8 +62,9 @@ Ccw_LOADN OUTN 0 6f
 CSUMP  SUMP  0  40f
 CSUMN  SUMN  0  40f
 
-* tap-2 bias output into a receiver diode
+* tap-2 and tap-3 bias outputs into receiver diodes
 XML4   IB_TAP2 IB_TAP2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML5   IB_TAP3 IB_TAP3 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * -------------------------------------------------------------
 * Second lane front end held in CAL with 200 mV DC on the line
@@ -75,7 +77,7 @@ RSNC   SRCNC CINN  50
 XTERMC CINP  CINN  CVCM 0 term
 VCALC  CALC  0  {vdd}
 IREFC  0     IREFC 100u
-XBIASC IREFC VDD 0 CIB CIB_SUM CIB_TAP1 CIB_TAP2 bias
+XBIASC IREFC VDD 0 CIB CIB_SUM CIB_TAP1 CIB_TAP2 CIB_TAP3 bias
 XCTLEC CINP  CINN CVCM CALC COUTP COUTN CIB VDD 0 ctle
 
 .control
@@ -96,10 +98,12 @@ let ib1 = i(VPB1)*1e6
 let ib2 = i(VPB2)*1e6
 let ib3 = i(VPB3)*1e6
 let ib4 = i(VPB4)*1e6
+let ib5 = i(VPB5)*1e6
 echo "bias_ib_ctle_ua = $&ib1"
 echo "bias_ib_sum_ua = $&ib2"
 echo "bias_ib_tap1_ua = $&ib3"
 echo "bias_ib_tap2_ua = $&ib4"
+echo "bias_ib_tap3_ua = $&ib5"
 let ixr = v(xbias.rep)/v(VDD)
 echo "bias_ixr_over_vdd = $&ixr"
 

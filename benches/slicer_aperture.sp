@@ -55,15 +55,15 @@ XREE  EEB  CIP CIN REE VDD 0 deser_dff
 * The summer's load resistor from a source at its output common mode.
 * 0.70*VDD is within 16 mV of the summer's own at tt, ss and ff, and
 * 10 mV less moves the delay 2 ps later at ss. The capacitor holds the
-* other three slicers, tap2, the summer's drains and the wire.
+* other three slicers, tap2, tap3, the summer's drains and the wire.
 VCMP  CMP  0    dc {vcm}
 VCMN  CMN  0    dc {vcm}
 VDP   SRCP CMP  pwl(0 0 10n 0)
 VDN   CMN  SRCN pwl(0 0 10n 0)
 XRLP  SRCP INP  0 rppd w=6u l=4.7u b=0 m=1
 XRLN  SRCN INN  0 rppd w=6u l=4.7u b=0 m=1
-CLP   INP  0 150f
-CLN   INN  0 150f
+CLP   INP  0 160f
+CLN   INN  0 160f
 
 * ---------------------------------------------------------------
 * Other loads of clkbuf
@@ -87,11 +87,14 @@ CPEO  CKQB 0 3f
 XSD   0   CKID  0  0  sg13_lv_nmos w=14u l=0.13u ng=2 m=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
 XSDB  0   CKIDB 0  0  sg13_lv_nmos w=14u l=0.13u ng=2 m=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
 
-* tap-2 selectors and their wire in tap2
+* tap-2 selectors and their wire in tap2, tap-3 selectors, retiming
+* flops and their wire in tap3
 XSE   0   CKIE  0  0  sg13_lv_nmos w=7u  l=0.13u ng=1 m=2 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XSEB  0   CKIEB 0  0  sg13_lv_nmos w=7u  l=0.13u ng=1 m=2 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-CPE   CKIE  0 3f
-CPEB  CKIEB 0 3f
+XSE3  0   CKIE  0  0  sg13_lv_nmos w=5u  l=0.13u ng=1 m=2 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+XSEB3 0   CKIEB 0  0  sg13_lv_nmos w=5u  l=0.13u ng=1 m=2 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+CPE   CKIE  0 6f
+CPEB  CKIEB 0 6f
 
 * deserialiser wire and the CKIB inverter's load
 CDI   CKI  0 2f

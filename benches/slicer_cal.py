@@ -4,8 +4,8 @@
 # ----------------------------------------------------------------------------
 """Command bench `slicer` of signoff, one mismatch sample a run.
 
-Bias, termination, CTLE, summer, tap-2 and one data slicer with its output
-buffer run in one transient of the shared ngspice library. Python steps the trim
+Bias, termination, CTLE, summer, tap-2, tap-3 and one data slicer with its
+output buffer run in one transient of the shared ngspice library. Python steps the trim
 and input sources at the clock boundaries, so the offset search of offset_cal
 closes around the circuit.
 """
@@ -79,15 +79,16 @@ WIRING = {
     "summer": {"INP": "CTP", "INN": "CTN", "IB_TAP": "IB_TAP1", "OUTP": "SUMP", "OUTN": "SUMN",
                "VSS": "0"},
     "tap2": {"IB_TAP": "IB_TAP2", "OUTP": "SUMP", "OUTN": "SUMN", "VSS": "0"},
+    "tap3": {"IB_TAP": "IB_TAP3", "OUTP": "SUMP", "OUTN": "SUMN", "VSS": "0"},
     "slicer": {"INP": "SUMP", "INN": "SUMN", "CK": "CKI", "QP": "DEP", "QN": "DEN", "VSS": "0"},
     "slicebuf": {"INP": "DEP", "INN": "DEN", "OUT": "DEB", "VSS": "0"},
 }
 
 TRIM_NETS = ["TRIMS"] + [f"TRIM_{bit}" for bit in range(5, -1, -1)]
-TAP_NETS = [f"TAP{n}S" for n in (1, 2)] + [f"TAP{n}_{bit}" for n in (1, 2) for bit in range(6)]
+TAP_NETS = [f"TAP{n}S" for n in (1, 2, 3)] + [f"TAP{n}_{bit}" for n in (1, 2, 3) for bit in range(6)]
 KNOWN_NETS = ({"0", "VDD", "IREF", "RXP", "RXN", "VCM", "CAL", "CTP", "CTN", "SUMP", "SUMN",
-               "IB_CTLE", "IB_SUM", "IB_TAP1", "IB_TAP2", "DEP", "DEN", "DOP", "DON", "DEB",
-               "CKI", "CKID", "CKIDB", "CKIE", "CKIEB"}
+               "IB_CTLE", "IB_SUM", "IB_TAP1", "IB_TAP2", "IB_TAP3", "DEP", "DEN", "DOP", "DON",
+               "DEB", "DOB", "CKI", "CKID", "CKIDB", "CKIE", "CKIEB"}
               | set(TRIM_NETS) | set(TAP_NETS))
 
 def instance(cell, ports):
@@ -143,9 +144,10 @@ def deck(netlist_text, stop):
             lines += clock(name, delay, inverted)
 
     # The DO latch holds a one, so the DO tap pairs and their wire load the summer as in the lane.
-    lines += ["", "* ---- DO latch held, as a latch output",
+    lines += ["", "* ---- DO latch held, as a latch output and its buffer",
               "VDOP DOP_S 0 {vdd}", "RDOP DOP_S DOP 1k",
-              "VDON DON_S 0 0", "RDON DON_S DON 1k"]
+              "VDON DON_S 0 0", "RDON DON_S DON 1k",
+              "VDOB DOB 0 {vdd}"]
 
     lines += ["", "* ---- chain"]
     for cell in WIRING:

@@ -46,7 +46,8 @@ VT0   T0   0 dc 0
 XS    INPS INNS CK TS T5 T4 T3 T2 T1 T0 QP QN VDD 0 slicer
 
 * Outputs loaded as in the slice: the tap-1 and tap-2 pair gates, held
-* near the selected tail level, the deserialiser buffer and the wire.
+* near the selected tail level, the deserialiser buffer and the wire. The
+* buffer drives the deserialiser and tap-3's retiming flop.
 VTS2  TSRC 0 dc 0.3
 XG1P  TSRC QP   TSRC 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XG2P  TSRC QP   TSRC 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
@@ -57,7 +58,7 @@ XG2N  TSRC QN   TSRC 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.3
 XG3N  TSRC QN   TSRC 0 sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
 XG4N  TSRC QN   TSRC 0 sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
 XBUF  QP   QN   QB   VDD 0 slicebuf
-CQB   QB   0 6f
+CQB   QB   0 13f
 CQP   QP   0 14f
 CQN   QN   0 14f
 

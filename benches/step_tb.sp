@@ -67,6 +67,13 @@ Vtap2_2    tap2_2    0 {tap2_2*vdd}
 Vtap2_3    tap2_3    0 {tap2_3*vdd}
 Vtap2_4    tap2_4    0 {tap2_4*vdd}
 Vtap2_5    tap2_5    0 {tap2_5*vdd}
+Vtap3s     tap3s     0 {tap3s*vdd}
+Vtap3_0    tap3_0    0 {tap3_0*vdd}
+Vtap3_1    tap3_1    0 {tap3_1*vdd}
+Vtap3_2    tap3_2    0 {tap3_2*vdd}
+Vtap3_3    tap3_3    0 {tap3_3*vdd}
+Vtap3_4    tap3_4    0 {tap3_4*vdd}
+Vtap3_5    tap3_5    0 {tap3_5*vdd}
 Vtrimsde   trimsde   0 {trimsde*vdd}
 Vtrimde_0  trimde_0  0 {trimde_0*vdd}
 Vtrimde_1  trimde_1  0 {trimde_1*vdd}
@@ -127,6 +134,7 @@ Cckqn      ckqn      0 20f
 * ----------------------------------------------------------------------------
 Xslice padp padn ckip ckin ckqp ckqn iref cal rstn
 + tap1s tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2s tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ tap3s tap3_5 tap3_4 tap3_3 tap3_2 tap3_1 tap3_0
 + trimsde trimde_5 trimde_4 trimde_3 trimde_2 trimde_1 trimde_0
 + trimsdo trimdo_5 trimdo_4 trimdo_3 trimdo_2 trimdo_1 trimdo_0
 + trimsee trimee_5 trimee_4 trimee_3 trimee_2 trimee_1 trimee_0

@@ -22,7 +22,7 @@ from measure.error import as_time, as_vector  # noqa: E402
 from benches.cpu_shares import print_bench_cpu  # noqa: E402
 from benches.lane import BenchError, emit, ngspice, stage, yield_to_lanes  # noqa: E402
 
-NEIGHBOURS = ["bias", "clkbuf", "slicer", "slicebuf", "tap2"]
+NEIGHBOURS = ["bias", "clkbuf", "slicer", "slicebuf", "tap2", "tap3"]
 NEIGHBOURS_FILE = "neighbours.spice"
 DECK = "summer_tap1.sp"
 WAVES = "summer_tap1.dat"

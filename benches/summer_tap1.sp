@@ -11,7 +11,7 @@ summer_tap1  --  tap-1 settling of the summer between its real neighbours
 * ---------------------------------------------------------------
 VDD    vdd    0     {vdd}
 IREF   vdd    iref  100u
-XBIAS  iref vdd 0 ib_ctle ib_sum ib_tap1 ib_tap2 bias
+XBIAS  iref vdd 0 ib_ctle ib_sum ib_tap1 ib_tap2 ib_tap3 bias
 XMCT   ib_ctle ib_ctle 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------
@@ -61,11 +61,11 @@ CDN    dinn   0     20f
 XSDE   dinp dinn cki  0 0 0 0 0 0 0 dep den vdd 0 slicer
 XSDO   dinp dinn ckib 0 0 0 0 0 0 0 dop don vdd 0 slicer
 
-* deserialiser taps the latches through its buffers
+* deserialiser and tap-3 take the latches through their buffers
 XBDE   dep den de vdd 0 slicebuf
 XBDO   dop don do vdd 0 slicebuf
-CDE    de     0     6f
-CDO    do     0     6f
+CDE    de     0     10f
+CDO    do     0     10f
 
 * ---------------------------------------------------------------
 * Summer at zero input, TAP1 = +63
@@ -80,9 +80,10 @@ VHI    hi     0     {vdd}
 XSUM   inp inn dep den dop don ckid ckidb lo hi hi hi hi hi hi ib_sum ib_tap1
 +      sump sumn vdd 0 summer
 
-* Tap-2 loads the outputs at code 0. At +63 its own step, on the
-* falling CKIE edge, would land inside the DO measurement.
+* Tap-2 and tap-3 load the outputs at code 0. At +63 their own steps,
+* on the CKIE edges, would land inside the tap-1 measurement.
 XTAP2  dep den dop don ckie ckieb lo lo lo lo lo lo lo ib_tap2 sump sumn vdd 0 tap2
+XTAP3  de do ckie ckieb lo lo lo lo lo lo lo ib_tap3 sump sumn vdd 0 tap3
 
 * ---------------------------------------------------------------
 * Four slicers on the summer output, as in the slice

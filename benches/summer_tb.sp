@@ -1,6 +1,6 @@
-summer_tb  --  summer and tap2: gain, bandwidth, common mode, tap DACs
+summer_tb  --  summer, tap2 and tap3: gain, bandwidth, common mode, tap DACs
 * ---------------------------------------------------------------
-* summer_tb.sp  --  summer and tap2 small-signal and DAC bench
+* summer_tb.sp  --  summer, tap2 and tap3 small-signal and DAC bench
 * ---------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -11,7 +11,7 @@ summer_tb  --  summer and tap2: gain, bandwidth, common mode, tap DACs
 VDD    vdd    0     {vdd}
 VSUM   vdd    vdds  0
 IREF   vdd    iref  100u
-XBIAS  iref vdd 0 ib_ctle ib_sum ib_tap1 ib_tap2 bias
+XBIAS  iref vdd 0 ib_ctle ib_sum ib_tap1 ib_tap2 ib_tap3 bias
 XMCT   ib_ctle ib_ctle 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------
@@ -28,7 +28,7 @@ CSN    inn    0     20f
 * ---------------------------------------------------------------
 * Tap codes
 * ---------------------------------------------------------------
-* VC1 and VC2 hold the signed codes. Each bit source turns the
+* VC1, VC2 and VC3 hold the signed codes. Each bit source turns the
 * magnitude and sign into the 0 or VDD level the logic would drive.
 .func mag(c) = floor(abs(c) + 0.5)
 .func bit(c, n) = floor(mag(c) / pow(2, n)) - 2 * floor(mag(c) / pow(2, n + 1))
@@ -48,15 +48,26 @@ B23    t2_3   0     v = {vdd} * bit(v(code2), 3)
 B22    t2_2   0     v = {vdd} * bit(v(code2), 2)
 B21    t2_1   0     v = {vdd} * bit(v(code2), 1)
 B20    t2_0   0     v = {vdd} * bit(v(code2), 0)
+VC3    code3  0     0
+BS3    t3s    0     v = {vdd} * (v(code3) < -0.5 ? 1 : 0)
+B35    t3_5   0     v = {vdd} * bit(v(code3), 5)
+B34    t3_4   0     v = {vdd} * bit(v(code3), 4)
+B33    t3_3   0     v = {vdd} * bit(v(code3), 3)
+B32    t3_2   0     v = {vdd} * bit(v(code3), 2)
+B31    t3_1   0     v = {vdd} * bit(v(code3), 1)
+B30    t3_0   0     v = {vdd} * bit(v(code3), 0)
 
 * ---------------------------------------------------------------
-* Decisions and selection held with d = +1 on both taps
+* Decisions and selection held with d = +1 on every tap
 * ---------------------------------------------------------------
-* CKID high selects DE for tap-1, CKIE high selects DO for tap-2.
+* CKID high selects DE for tap-1, CKIE high selects DO for tap-2 and
+* the retimed DE for tap-3.
 VDEP   dep    0     {vdd}
 VDEN   den    0     0
 VDOP   dop    0     {vdd}
 VDON   don    0     0
+VDEB   deb    0     {vdd}
+VDOB   dob    0     {vdd}
 VCKD   ckid   0     {vdd}
 VCKDB  ckidb  0     0
 VCKE   ckie   0     {vdd}
@@ -68,6 +79,12 @@ VCKEB  ckieb  0     0
 XSUM   inp inn dep den dop don ckid ckidb t1s t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 ib_sum ib_tap1
 +      outp outn vdds 0 summer
 XTAP2  dep den dop don ckie ckieb t2s t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 ib_tap2 outp outn vdds 0 tap2
+XTAP3  deb dob ckie ckieb t3s t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 ib_tap3 outp outn vdds 0 tap3
+* With the clocks at rest one latch of each retiming flop holds, and a
+* nodeset did not keep it at ff, so the held decision is forced on the
+* latch node. Its keeper then agrees, and the source carries no current.
+VRE    xtap3.re     0  {vdd}
+VXO    xtap3.xfo.x  0  {vdd}
 * The slicers are held in reset, with CK low, for the small-signal load.
 XL1    outp outn 0 0 0 0 0 0 0 0 q1p q1n vdd 0 slicer
 XL2    outp outn 0 0 0 0 0 0 0 0 q2p q2n vdd 0 slicer
@@ -103,17 +120,17 @@ set noaskquit
 * every operating point here ends in gmin stepping, so the plain Newton start is skipped
 option noopiter
 
-* Codes of the block figures. Setting sweep to 1 runs every code of both
-* taps for monotonicity and DNL (make summer-sweep). Setting model to 1
-* keeps the end codes alone, whose LSBs are all that the model reads, for
-* the lane bench.
+* Codes of the block figures. Setting sweep to 1 runs every code of the
+* three taps for monotonicity and DNL (make summer-sweep). Setting model
+* to 1 keeps the end codes alone, whose LSBs are all that the model
+* reads, for the lane bench.
 set sweep = 0
 set model = 0
 set codes = ( -63 -1 0 1 63 )
-set steps = ( 1 2 3 )
+set steps = ( 1 2 4 3 )
 if $model > 0
   set codes = ( -63 63 )
-  set steps = ( 1 2 )
+  set steps = ( 1 2 4 )
 end
 if $sweep > 0
   set codes = ( )
@@ -127,15 +144,17 @@ end
 * ---------------------------------------------------------------
 * Operating points
 * ---------------------------------------------------------------
-* Tap-1 codes with tap-2 at 0, then tap-2 codes with tap-1 at 0,
-* then both at full scale of each sign, the extremes of the CM.
+* Each tap's codes with the others at 0, then all three at full scale
+* of each sign, the extremes of the CM.
 set cmmin = 10
 set cmmax = -10
 set hsum = 10
 set hdac1 = 10
 set hdac2 = 10
+set hdac3 = 10
 set list1 = ( )
 set list2 = ( )
+set list3 = ( )
 set cm0 = -1
 set fail = 0
 foreach step $steps
@@ -148,22 +167,37 @@ foreach step $steps
     if $step = 1
       alter vc1 $code
       alter vc2 0
+      alter vc3 0
     end
     if $step = 2
       alter vc1 0
       alter vc2 $code
+      alter vc3 0
     end
     if $step = 3
       alter vc1 $code
       alter vc2 $code
+      alter vc3 $code
+    end
+    if $step = 4
+      alter vc1 0
+      alter vc2 0
+      alter vc3 $code
     end
     op
+    if v(xtap3.gep) lt 0.5
+      echo "summer_tb: tap-3's retimed decision was not held at code $code"
+      set fail = 1
+    end
     let vdiff = v(outp) - v(outn)
     if $step = 1
       set list1 = ( $list1 "$&vdiff" )
     end
     if $step = 2
       set list2 = ( $list2 "$&vdiff" )
+    end
+    if $step = 4
+      set list3 = ( $list3 "$&vdiff" )
     end
     let cm = (v(outp) + v(outn)) / 2
     if ($step = 1) and ($code = 0)
@@ -231,11 +265,36 @@ foreach step $steps
     if h lt $hdac2
       set hdac2 = "$&h"
     end
+    let h = @n.xtap3.xb5.xmc.nsg13_lv_nmos[vds] - @n.xtap3.xb5.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac3
+      set hdac3 = "$&h"
+    end
+    let h = @n.xtap3.xb4.xmc.nsg13_lv_nmos[vds] - @n.xtap3.xb4.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac3
+      set hdac3 = "$&h"
+    end
+    let h = @n.xtap3.xb3.xmc.nsg13_lv_nmos[vds] - @n.xtap3.xb3.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac3
+      set hdac3 = "$&h"
+    end
+    let h = @n.xtap3.xb2.xmc.nsg13_lv_nmos[vds] - @n.xtap3.xb2.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac3
+      set hdac3 = "$&h"
+    end
+    let h = @n.xtap3.xb1.xmc.nsg13_lv_nmos[vds] - @n.xtap3.xb1.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac3
+      set hdac3 = "$&h"
+    end
+    let h = @n.xtap3.xb0.xmc.nsg13_lv_nmos[vds] - @n.xtap3.xb0.xmc.nsg13_lv_nmos[vdss]
+    if h lt $hdac3
+      set hdac3 = "$&h"
+    end
     destroy $curplot
   end
 end
 alter vc1 0
 alter vc2 0
+alter vc3 0
 
 * ---------------------------------------------------------------
 * LSB
@@ -250,6 +309,7 @@ let last = ncode - 1
 let mid = (ncode - 1) / 2
 let vd1 = vector(ncode)
 let vd2 = vector(ncode)
+let vd3 = vector(ncode)
 let i = 0
 foreach val $list1
   let vd1[i] = $val
@@ -262,14 +322,22 @@ foreach val $list2
   let i = i + 1
 end
 let n2 = i
+let i = 0
+foreach val $list3
+  let vd3[i] = $val
+  let i = i + 1
+end
+let n3 = i
 let lsb1 = (vd1[0] - vd1[last]) / 126 * 1000
 let lsb2 = (vd2[0] - vd2[last]) / 126 * 1000
-if (n1 ne ncode) or (n2 ne ncode) or (lsb1 le 0) or (lsb2 le 0)
+let lsb3 = (vd3[0] - vd3[last]) / 126 * 1000
+if (n1 ne ncode) or (n2 ne ncode) or (n3 ne ncode) or (lsb1 le 0) or (lsb2 le 0) or (lsb3 le 0)
   echo "summer_tb: a tap DAC has the wrong sign or a missing code"
   set fail = 1
 end
 echo "tap1_lsb_mv = $&lsb1"
 echo "tap2_lsb_mv = $&lsb2"
+echo "tap3_lsb_mv = $&lsb3"
 if $model > 0
   if $fail > 0
     quit 1
@@ -278,28 +346,36 @@ if $model > 0
 end
 let small1 = (vd1[mid - 1] - vd1[mid + 1]) / 2 * 1000
 let small2 = (vd2[mid - 1] - vd2[mid + 1]) / 2 * 1000
-if (small1 le 0) or (small2 le 0)
+let small3 = (vd3[mid - 1] - vd3[mid + 1]) / 2 * 1000
+if (small1 le 0) or (small2 le 0) or (small3 le 0)
   echo "summer_tb: a tap DAC has the wrong sign about code 0"
   set fail = 1
 end
 echo "tap1_lsb_small_mv = $&small1"
 echo "tap2_lsb_small_mv = $&small2"
+echo "tap3_lsb_small_mv = $&small3"
 if $sweep > 0
   let step1 = (vd1[0,last - 1] - vd1[1,last]) / lsb1 * 1000
   let step2 = (vd2[0,last - 1] - vd2[1,last]) / lsb2 * 1000
+  let step3 = (vd3[0,last - 1] - vd3[1,last]) / lsb3 * 1000
   let mono1 = vecmin(step1) gt 0
   let mono2 = vecmin(step2) gt 0
+  let mono3 = vecmin(step3) gt 0
   let dnl1 = vecmax(abs(step1 - 1))
   let dnl2 = vecmax(abs(step2 - 1))
+  let dnl3 = vecmax(abs(step3 - 1))
   echo "tap1_monotonic = $&mono1"
   echo "tap1_dnl_lsb = $&dnl1"
   echo "tap2_monotonic = $&mono2"
   echo "tap2_dnl_lsb = $&dnl2"
+  echo "tap3_monotonic = $&mono3"
+  echo "tap3_dnl_lsb = $&dnl3"
 end
 
 let hsum = $hsum * 1000
 let hdac1 = $hdac1 * 1000
 let hdac2 = $hdac2 * 1000
+let hdac3 = $hdac3 * 1000
 echo "summer_cm_code0_v = $cm0"
 echo "summer_cm_min_v = $cmmin"
 echo "summer_cm_max_v = $cmmax"
@@ -307,6 +383,7 @@ echo "summer_supply_ma = $isup"
 echo "summer_tail_headroom_mv = $&hsum"
 echo "tap1_dac_headroom_mv = $&hdac1"
 echo "tap2_dac_headroom_mv = $&hdac2"
+echo "tap3_dac_headroom_mv = $&hdac3"
 
 * ---------------------------------------------------------------
 * Small-signal gain and bandwidth at code 0

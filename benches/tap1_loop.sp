@@ -1,4 +1,4 @@
-tap1_loop  --  tap-1 and tap-2 timing through clocks, data slicers, summer
+tap1_loop  --  tap-1, tap-2 and tap-3 timing through clocks, data slicers, summer
 * ---------------------------------------------------------------
 * tap1_loop.sp  --  tap timing through slicer latch and summer
 * ---------------------------------------------------------------
@@ -10,7 +10,7 @@ tap1_loop  --  tap-1 and tap-2 timing through clocks, data slicers, summer
 * ---------------------------------------------------------------
 VDD    vdd    0     {vdd}
 IREF   vdd    iref  100u
-XBIAS  iref vdd 0 ib_ctle ib_sum ib_tap1 ib_tap2 bias
+XBIAS  iref vdd 0 ib_ctle ib_sum ib_tap1 ib_tap2 ib_tap3 bias
 XMCT   ib_ctle ib_ctle 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------
@@ -48,14 +48,14 @@ CDN    dinn   0     20f
 XSDE   dinp dinn cki  0 0 0 0 0 0 0 dep den vdd 0 slicer
 XSDO   dinp dinn ckib 0 0 0 0 0 0 0 dop don vdd 0 slicer
 
-* deserialiser taps the latches through its buffers
+* deserialiser and tap-3 take the latches through their buffers
 XBDE   dep den de vdd 0 slicebuf
 XBDO   dop don do vdd 0 slicebuf
-CDE    de     0     6f
-CDO    do     0     6f
+CDE    de     0     10f
+CDO    do     0     10f
 
 * ---------------------------------------------------------------
-* Summer at zero input, TAP1 = +63, TAP2 = +63
+* Summer at zero input, TAP1 = TAP2 = +63 and TAP3 = 0, then TAP3 alone
 * ---------------------------------------------------------------
 VCM    cm     0     {cm}
 RSP    cm     inp   300
@@ -64,6 +64,7 @@ CSP    inp    0     20f
 CSN    inn    0     20f
 VT0    t0     0     0
 VT1    t1     0     {vdd}
+VT3    t3     0     0
 XSUM   inp inn dep den dop don ckid ckidb t0 t1 t1 t1 t1 t1 t1 ib_sum ib_tap1
 +      sump sumn vdd 0 summer
 
@@ -71,6 +72,7 @@ XSUM   inp inn dep den dop don ckid ckidb t0 t1 t1 t1 t1 t1 t1 ib_sum ib_tap1
 XTAP2  dep den dop don ckie ckieb t0 t1 t1 t1 t1 t1 t1 ib_tap2 t2p t2n vdd 0 tap2
 VT2P   sump   t2p   0
 VT2N   sumn   t2n   0
+XTAP3  de do ckie ckieb t0 t3 t3 t3 t3 t3 t3 ib_tap3 sump sumn vdd 0 tap3
 
 * ---------------------------------------------------------------
 * Four slicers on the summer output, as in the slice
@@ -101,7 +103,7 @@ CWEB   ckieb  0     6f
 .control
 set noaskquit
 save v(vdd) v(cki) v(ckib) v(ckq) v(ckqb) v(ckid) v(ckidb) v(ckie) v(ckieb) v(dep) v(den) v(dop) v(don) v(sump) v(sumn) i(vt2p) i(vt2n)
-+    v(xsum.tpe) v(xtap2.tp)
++    v(xsum.tpe) v(xtap2.tp) v(xtap3.re) v(xtap3.reb) v(xtap3.ro) v(xtap3.rob)
 tran 2p 7.1n 0 4p
 let vh = v(vdd)[0] / 2
 let vsum = v(sump) - v(sumn)
@@ -281,6 +283,117 @@ echo "window_move_pct = $&window"
 echo "tap1_node_excursion_mv = $&node1"
 echo "tap1_node_settle_ps = $&settle1"
 echo "tap2_node_excursion_mv = $&node2"
+if fail gt 0
+  echo "tap1_loop: measurement failed"
+  quit 1
+end
+
+* ---------------------------------------------------------------
+* Tap-3 alone, TAP3 = +63
+* ---------------------------------------------------------------
+* Tap-1 and tap-2 go to code 0, so the summer output carries tap-3's
+* step alone. After each CKI edge tap-3 steps to the DE decision of the
+* cycle before, so cycles 3, 4 and 5 carry -30, +150 and -10 mV. Every
+* decision flips, so each retiming flop changes on every edge of its
+* clock: RO on CKIE after CKI, RE on CKIEB after CKIB.
+let vdd0 = v(vdd)[0]
+alter vt1 0
+alter vt3 $&vdd0
+tran 2p 7.1n 0 4p
+let vh = v(vdd)[0] / 2
+let vsum = v(sump) - v(sumn)
+let fail = 0
+compose carried values 30 (-30) 150 (-10)
+let edge3 = 1e3
+let edge3_10 = 1e3
+let edge3_150 = 1e3
+let retime = -1e3
+let margin = 1e3
+let select = -1e3
+foreach k 3 4 5
+  let idx = $k - 2
+  let amp = carried[idx]
+  let tk = -1
+  let tb = -1
+  let tq = -1
+  let tei = -1
+  let teif = -1
+  let teb = -1
+  let tebf = -1
+  let tre = -1
+  let treb = -1
+  let tro = -1
+  let trob = -1
+  let vb = 1e3
+  let va = 1e3
+  let vq = 1e3
+  meas tran tk   when v(cki)=$&vh   rise=$k > /dev/null
+  meas tran tb   when v(ckib)=$&vh  rise=1 td=$&tk > /dev/null
+  meas tran tq   when v(ckq)=$&vh   rise=1 td=$&tk > /dev/null
+  meas tran tei  when v(ckie)=$&vh  rise=1 td=$&tk > /dev/null
+  meas tran tebf when v(ckieb)=$&vh fall=1 td=$&tk > /dev/null
+  meas tran teb  when v(ckieb)=$&vh rise=1 td=$&tb > /dev/null
+  meas tran teif when v(ckie)=$&vh  fall=1 td=$&tb > /dev/null
+  meas tran tro  when v(xtap3.ro)=$&vh  cross=1 td=$&tk > /dev/null
+  meas tran trob when v(xtap3.rob)=$&vh cross=1 td=$&tk > /dev/null
+  meas tran tre  when v(xtap3.re)=$&vh  cross=1 td=$&tb > /dev/null
+  meas tran treb when v(xtap3.reb)=$&vh cross=1 td=$&tb > /dev/null
+  let ta = tk + 600p
+  meas tran vb   find vsum at=$&tk > /dev/null
+  meas tran va   find vsum at=$&ta > /dev/null
+  meas tran vq   find vsum at=$&tq > /dev/null
+
+  let bad = (tk lt 0) + (tb lt 0) + (tq lt 0) + (tei lt 0) + (teif lt 0) + (teb lt 0) + (tebf lt 0)
+  let bad = bad + (tre lt 0) + (treb lt 0) + (tro lt 0) + (trob lt 0)
+  let bad = bad + (vb gt 10) + (va gt 10) + (vq gt 10)
+  if bad gt 0
+    echo "tap1_loop: tap-3 cycle $k: $&bad measurements failed"
+    let fail = 1
+  end
+
+  * A retimed bit that stays put would be read at a later edge.
+  let late = max(max(tro - tei, trob - tei), max(tre - teb, treb - teb))
+  if late gt 300p
+    echo "tap1_loop: tap-3 cycle $k: a retimed bit did not change on its edge"
+    let fail = 1
+  end
+  if (amp gt 0) ne (va lt vb)
+    echo "tap1_loop: tap-3 cycle $k: the tap-3 step has the wrong sign"
+    let fail = 1
+  end
+  if abs(va - vb) lt 0.02
+    echo "tap1_loop: tap-3 cycle $k: the tap-3 step is missing"
+    let fail = 1
+  end
+
+  let share = (vq - vb) / (va - vb) * 100
+  let thisretime = late * 1e12
+  let thismargin = min(min(tro - tebf, trob - tebf), min(tre - teif, treb - teif)) * 1e12
+  let thisselect = max(tei - tk, teb - tb) * 1e12
+  echo "tap-3 cycle $k: carries $&amp mV, at edge $&share %, retimed $&thisretime ps, margin $&thismargin ps"
+  if abs(amp) lt 20
+    let edge3_10 = share
+  end
+  if abs(amp) gt 100
+    let edge3_150 = share
+  end
+  if (abs(amp) gt 20) and (abs(amp) lt 100)
+    let edge3 = min(edge3, share)
+  end
+  let retime = max(retime, thisretime)
+  let margin = min(margin, thismargin)
+  let select = max(select, thisselect)
+end
+echo "tap3_at_edge_pct = $&edge3"
+echo "tap3_at_edge_10mv_pct = $&edge3_10"
+echo "tap3_at_edge_150mv_pct = $&edge3_150"
+echo "tap3_retime_ps = $&retime"
+echo "tap3_select_ps = $&select"
+echo "tap3_retime_margin_ps = $&margin"
+if margin le 0
+  echo "tap1_loop: a retimed tap-3 bit changes before its pairs are deselected"
+end
+
 if fail gt 0
   echo "tap1_loop: measurement failed"
   quit 1

@@ -4,7 +4,7 @@
 * The output current is VREF / RREP with VREF at half of VDD, so the
 * drop of any rppd load fed from it follows VDD and the sheet.
 
-.subckt bias IREF VDD VSS IB_CTLE IB_SUM IB_TAP1 IB_TAP2
+.subckt bias IREF VDD VSS IB_CTLE IB_SUM IB_TAP1 IB_TAP2 IB_TAP3
 
 * -------------------------------------------------------------
 * OTA tail from IREF
@@ -40,6 +40,7 @@ XMP5   IB_CTLE  GATE VDD    VDD  sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p  ad=6.8p
 XMP6   IB_SUM   GATE VDD    VDD  sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 XMP7   IB_TAP1  GATE VDD    VDD  sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 XMP8   IB_TAP2  GATE VDD    VDD  sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XMP9   IB_TAP3  GATE VDD    VDD  sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u  $ the other outputs' device, a 10u one gave 0.65 of this
 
 * -------------------------------------------------------------
 * Wire loads
@@ -55,5 +56,6 @@ Ccw_IB_CTLE  IB_CTLE  VSS  40f
 Ccw_IB_SUM   IB_SUM   VSS  40f
 Ccw_IB_TAP1  IB_TAP1  VSS  40f
 Ccw_IB_TAP2  IB_TAP2  VSS  40f
+Ccw_IB_TAP3  IB_TAP3  VSS  40f
 
 .ends bias

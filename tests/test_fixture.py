@@ -66,7 +66,25 @@ def test_codes_drive_sign_and_magnitude():
     assert levels["tap2s"] == 0 and [levels[f"tap2_{i}"] for i in range(6)] == [0, 1, 1, 0, 0, 0]
     assert levels["trimseo"] == 1 and all(levels[f"trimeo_{i}"] for i in range(6))
     assert levels["trimsde"] == 0 and levels["trimde_0"] == 1
-    assert len(levels) == 6 * 7
+    assert levels["tap3s"] == 0 and not any(levels[f"tap3_{i}"] for i in range(6))
+    assert len(levels) == 7 * 7
+
+
+def test_tap3_code_drives_its_own_bits():
+    levels = fixture.code_levels({"tap2_code": 9, "tap3_code": -34})
+    assert levels["tap3s"] == 1 and [levels[f"tap3_{i}"] for i in range(6)] == [0, 1, 0, 0, 0, 1]
+    assert levels["tap2s"] == 0 and [levels[f"tap2_{i}"] for i in range(6)] == [1, 0, 0, 1, 0, 0]
+
+
+def test_every_code_node_of_the_slice_has_a_source_in_the_lane_decks():
+    text = (fixture.pathlib.Path(__file__).resolve().parents[1] / "spice" / "rx_slice.spice").read_text()
+    ports = " ".join(line.lstrip("+") for line in text.split(".subckt rx_slice")[1].split("\n*")[0].splitlines())
+    codes = [port.lower() for port in ports.split() if port.startswith(("TAP", "TRIM"))]
+    for deck in ("lane_tb.sp", "step_tb.sp"):
+        deck_text = (fixture.pathlib.Path(__file__).resolve().parents[1] / "benches" / deck).read_text()
+        sources = {line.split()[1] for line in deck_text.splitlines() if line.startswith("V")}
+        assert set(codes) <= sources and set(codes) <= set(fixture.code_levels({}))
+        assert "tap3_5" in codes
 
 
 def test_includes_hold_parameters_and_sources(tmp_path):

@@ -2,6 +2,7 @@
 # test_slicer_cal.py  --  slicer calibration bench, measurement and timing
 # ----------------------------------------------------------------------------
 import math
+import pathlib
 
 import pytest
 
@@ -156,6 +157,20 @@ def test_ports_with_continuation_lines():
 def test_instance_wires_by_port_name():
     line = instance("slicer", ["INP", "INN", "CK", "QP", "QN", "VDD", "VSS"])
     assert line == "XSLICER SUMP SUMN CKI DEP DEN VDD 0 slicer"
+
+
+def test_tap3_takes_the_buffered_decisions_and_its_own_bias():
+    line = instance("tap3", ["DEB", "DOB", "CKIE", "CKIEB", "TAP3S", "TAP3_0", "IB_TAP", "OUTP", "OUTN",
+                             "VDD", "VSS"])
+    assert line == "XTAP3 DEB DOB CKIE CKIEB TAP3S TAP3_0 IB_TAP3 SUMP SUMN VDD 0 tap3"
+
+
+def test_deck_drives_every_port_of_the_project_cells():
+    root = pathlib.Path(__file__).resolve().parents[1]
+    cells = "\n".join((root / "spice" / f"{cell}.spice").read_text()
+                      for cell in ("bias", "term", "ctle", "summer", "tap2", "tap3", "slicer", "slicebuf"))
+    text = slicer_cal.deck(cells, 1e-9)
+    assert "XTAP3 DEB DOB CKIE CKIEB" in text and "VDOB DOB 0 {vdd}" in text
 
 
 def test_instance_with_an_undriven_port_fails():

@@ -16,12 +16,13 @@ R2 INN VCM 50 noisy=0
 R3 VCM VSS 1meg noisy=0
 .ends term
 
-.subckt bias IREF VDD VSS IB_CTLE IB_SUM IB_TAP1 IB_TAP2
+.subckt bias IREF VDD VSS IB_CTLE IB_SUM IB_TAP1 IB_TAP2 IB_TAP3
 R1 IREF VSS 1k noisy=0
 R2 IB_CTLE VSS 1k noisy=0
 R3 IB_SUM VSS 1k noisy=0
 R4 IB_TAP1 VSS 1k noisy=0
 R5 IB_TAP2 VSS 1k noisy=0
+R6 IB_TAP3 VSS 1k noisy=0
 .ends bias
 
 .subckt ctle INP INN VCM CAL OUTP OUTN IB VDD VSS
@@ -41,6 +42,11 @@ CN OUTN VSS 1p
 + OUTP OUTN VDD VSS
 R1 OUTP OUTN 1e12 noisy=0
 .ends tap2
+
+.subckt tap3 DEB DOB CKIE CKIEB TAP3S TAP3_5 TAP3_4 TAP3_3 TAP3_2 TAP3_1 TAP3_0 IB_TAP
++ OUTP OUTN VDD VSS
+R1 OUTP OUTN 1e12 noisy=0
+.ends tap3
 
 .subckt slicer INP INN CK TRIMS TRIM_5 TRIM_4 TRIM_3 TRIM_2 TRIM_1 TRIM_0 QP QN VDD VSS
 EB  CKB VSS CK VSS 1
