@@ -26,6 +26,8 @@ pumps. The same logic trims the offset of each slicer, sequences the training an
   not move with the codes
 * tap-1 selector clock that follows the data latch, so the tap-1 step starts with the new decision
 * tap-2 selected at its pairs' gates behind buffers, so no node of its path floats
+* tap-3 from the buffered decisions, each retimed on the edge that deselects its own pairs and
+  selected at the pairs' gates as tap-2
 * four StrongARM slicers, each with a signed 6-bit offset trim
 * 1:8 flop-tree deserialiser to 200 MHz and a 2:1 gearbox to a 16-bit word at 100 MHz
 * edge-based sign-sign adaptation with a dead zone, offset calibration, a training sequencer with
@@ -46,17 +48,19 @@ SystemVerilog module rx_logic.
 
    bench driver 800 mVppd, 50 ohm a side, 80 ps edges -> far pads 200 fF -> channel model
      -> PADP, PADN -> pad_esd -> term 2 x 50 ohm -> ctle (CAL switches)
-     -> summer + tap-1 generator (drawn) + tap2 -> SUMP, SUMN
+     -> summer + tap-1 generator (drawn) + tap2 + tap3 -> SUMP, SUMN
      -> slicer DE on CKI, DO on CKIB, EE on CKQ, EO on CKQB, each with a signed trim
           (DE and DO also drive the tap-1 pairs, and tap-2's gating through buffers)
      -> slicebuf x4 -> deser 1:8 -> D[7:0], E[7:0], CK200
+          (the DE and DO buffers also feed tap-3's retiming flops)
      -> rx_logic on CK100 = CK200 / 2: rx_gearbox, dfe_adapt, offset_cal, train_seq,
           prbs7_chk, regs -> TAP1, TAP2, four trims and CAL back to the slice
 
    clkbuf  CKIP/N, CKQP/N 800 MHz -> CKI, CKIB, CKQ, CKQB
            CKID for tap-1, from a replica of the DE latch path
-           CKIE for tap-2, CKI delayed by an rppd stage with the main path's delay taken off
-   bias    IREF 100 uA -> replica rppd loop -> CTLE, summer, tap-1 and tap-2 currents
+           CKIE for tap-2 and tap-3, CKI delayed by an rppd stage with the main path's delay
+           taken off
+   bias    IREF 100 uA -> replica rppd loop -> CTLE, summer, tap-1, tap-2 and tap-3 currents
 
 3. Pins
 =======
@@ -79,7 +83,7 @@ the sign bit high for a negative code. A low TRIMS adds +code x LSB to the slice
 +----------------------------+--------+---------------------------------------------------------------------+
 | RSTN                       | in     | deserialiser divider reset, low active, retimed by two CKI flops    |
 +----------------------------+--------+---------------------------------------------------------------------+
-| TAPnS, TAPn_5 .. TAPn_0    | in     | code of tap n (1, 2)                                                |
+| TAPnS, TAPn_5 .. TAPn_0    | in     | code of tap n (1, 2, 3)                                             |
 +----------------------------+--------+---------------------------------------------------------------------+
 | TRIMSx, TRIMx_5 .. TRIMx_0 | in     | trim code of slicer x (DE, DO, EE, EO)                              |
 +----------------------------+--------+---------------------------------------------------------------------+
