@@ -41,6 +41,8 @@ CONNECTOR_Z0 = 62.0
 CONNECTOR_DELAY = 35e-12
 CONNECTOR_C = 0.2e-12
 FIRST_SPLIT = 0.4              # share of trace length ahead of the connector
+LENGTH_MIN = 0.05              # bracket of the length solver
+LENGTH_MAX = 5.0
 
 
 def frequency_grid():
@@ -127,9 +129,16 @@ def loss_db(network, f):
 
 
 def solve_length(target_db=LOSS_DB, f=F_LOSS):
+    """Trace length (m) that puts |S21| target_db down at f, vias and connector included."""
     probe = skrf.Frequency(f, f, 1, unit="Hz")
+    lengths = (LENGTH_MIN, LENGTH_MAX)
+    reach = [loss_db(channel(probe, length), f) for length in lengths]
+    if not reach[0] < target_db < reach[1]:
+        raise ValueError(f"a loss of {target_db} dB at {f / 1e6:.0f} MHz lies outside "
+                         f"{reach[0]:.2f} to {reach[1]:.2f} dB, the reach of "
+                         f"{lengths[0] * 1e3:.0f} to {lengths[1] * 1e3:.0f} mm of trace")
     return brentq(lambda length: loss_db(channel(probe, length), f) - target_db,
-                  0.05, 5.0, xtol=1e-7)
+                  *lengths, xtol=1e-7)
 
 
 # ----------------------------------------------------------------------------
@@ -152,12 +161,18 @@ def write_touchstone(network, path, length):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(TOUCHSTONE))
-    args = parser.parse_args()
+    parser.add_argument("--loss", type=float, default=LOSS_DB, metavar="DB",
+                        help=f"|S21| loss at {F_LOSS / 1e6:.0f} MHz (default {LOSS_DB})")
+    args = parser.parse_args(argv)
 
-    length = solve_length()
+    try:
+        length = solve_length(args.loss)
+    except ValueError as error:
+        print(f"make_channel.py: {error}", file=sys.stderr)
+        return 2
     network = with_dc_point(channel(frequency_grid(), length), length)
     write_touchstone(network, args.out, length)
 

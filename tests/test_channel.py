@@ -52,6 +52,36 @@ def test_model_is_reciprocal_and_passive():
     assert gain.max() <= 1.0
 
 
+# ----------------------------------------------------------------------------
+# Channel family
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("losses", [(10.0, 24.0), (24.0, 10.0)])
+def test_loss_solver_meets_the_asked_loss(tmp_path, losses):
+    lengths = []
+    for loss in losses:
+        path = tmp_path / f"loss_{loss:g}.s2p"
+        assert make_channel.main(["--loss", str(loss), "--out", str(path)]) == 0
+        network = make_channel.load_touchstone(path)
+        assert make_channel.loss_db(network, make_channel.F_LOSS) == pytest.approx(loss, abs=0.05)
+        lengths.append(make_channel.solve_length(loss))
+    assert (lengths[0] < lengths[1]) == (losses[0] < losses[1])
+
+
+@pytest.mark.parametrize("argv", [["--loss", "14"], []])
+def test_loss_of_14db_reproduces_the_project_file(tmp_path, argv):
+    path = tmp_path / "board_trace.s2p"
+    assert make_channel.main(argv + ["--out", str(path)]) == 0
+    assert path.read_bytes() == make_channel.TOUCHSTONE.read_bytes()
+
+
+@pytest.mark.parametrize("loss", ["0.1", "80"])
+def test_loss_beyond_the_trace_lengths_is_refused(tmp_path, capsys, loss):
+    path = tmp_path / "out.s2p"
+    assert make_channel.main(["--loss", loss, "--out", str(path)]) == 2
+    assert "lies outside" in capsys.readouterr().err
+    assert not path.exists()
+
+
 def test_missing_touchstone_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
         make_channel.load_touchstone(tmp_path / "absent.s2p")
