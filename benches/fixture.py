@@ -212,7 +212,11 @@ def step_record(wave, delay):
         raise measure.MeasureError(f"step run ends at {t[-1] * 1e9:.2f} ns, "
                                    f"before the record's end at {step_stop(delay) * 1e9:.2f} ns")
     count = int(math.floor((t[-1] - launch) / step + 1e-6))
-    grid = launch + step * np.arange(-64 * STEP_LEAD_UI, count + 1)
+
+    # A channel shorter than about 13 UI brings the step in before STEP_LEAD_UI has passed,
+    # so the record then starts earlier, far enough back to hold the whole ripple window.
+    lead = max(64 * STEP_LEAD_UI, RIPPLE_PERIODS * period - int(math.floor((delay - UI) / step)) + 1)
+    grid = launch + step * np.arange(-lead, count + 1)
     v = np.interp(grid, t, wave["sump"] - wave["sumn"])
     cm = np.interp(grid, t, (wave["sump"] + wave["sumn"]) / 2)
 

@@ -128,12 +128,14 @@ def step_wave(delay, ripple=0.01, start_up=None, stop=None):
     return wave, launch, step
 
 
-def test_step_record_known_answer():
-    delay = 8.594667e-9
+@pytest.mark.parametrize("delay, lead_ui", [(8.594667e-9, fixture.STEP_LEAD_UI), (6.1e-9, 7.24),
+                                             (2e-9, 13.8)])
+def test_step_record_known_answer(delay, lead_ui):
+    # a short channel starts the record early enough for the ripple window of 16 UI
     wave, launch, step = step_wave(delay)
     t, record, baseline, cm, flat = fixture.step_record(wave, delay)
     expected = -0.2 + np.interp(t + launch, wave["time"], step)
-    assert t[0] == pytest.approx(-fixture.STEP_LEAD_UI * UI)
+    assert t[0] == pytest.approx(-lead_ui * UI, abs=UI / 32)
     assert t[-1] >= delay + fixture.STEP_TAIL_UI * UI - UI / 64
     assert np.max(np.abs(record - expected)) < 2e-5
     assert baseline == pytest.approx(-0.2, abs=2e-5)
