@@ -42,6 +42,7 @@ STEP_DESER = "deser_step"
 # make crossed-lane sets 1, so that its two corners side by side keep to two cores
 WORKERS = int(os.environ.get("LANE_DECK_WORKERS", "2"))
 FIGURES_FILE = "figures.txt"
+CHANNEL = ROOT / "channel" / "channel.spice"
 
 
 class BenchError(Exception):
@@ -84,11 +85,13 @@ def stage(run, init_lines=("set num_threads=1",)):
     return netlist
 
 
-def prepare(run):
+def prepare(run, channel=CHANNEL):
     """Put header, cells, start-up file, top level, channel and decks in the run folder."""
     stage(run)
+    if not pathlib.Path(channel).is_file():
+        raise BenchError(f"channel {channel}: no such file")
     shutil.copy(ROOT / "spice" / "rx_slice.spice", run / "rx_slice.spice")
-    shutil.copy(ROOT / "channel" / "channel.spice", run / "channel.spice")
+    shutil.copy(channel, run / "channel.spice")
     for deck in ("lane_tb.sp", "step_tb.sp"):
         shutil.copy(ROOT / "benches" / deck, run / deck)
     (run / FIGURES_FILE).write_text("")
@@ -228,12 +231,15 @@ def step_response(run, corner):
     return result
 
 
-def run_model(run, blocks):
+def run_model(run, blocks, taps=None):
+    """The model on the run's step and blocks; taps, when given, goes to the model's --taps."""
     (run / "blocks.json").write_text(json.dumps(blocks, indent=1, sort_keys=True))
-    result = subprocess.run([sys.executable, "-m", "model.run", "--step", str(run / "step.csv"),
-                             "--blocks", str(run / "blocks.json"), "--out", str(run / "codes.json"),
-                             "--trace", str(run / "trace.json")],
-                            cwd=ROOT, capture_output=True, text=True)
+    command = [sys.executable, "-m", "model.run", "--step", str(run / "step.csv"),
+               "--blocks", str(run / "blocks.json"), "--out", str(run / "codes.json"),
+               "--trace", str(run / "trace.json")]
+    if taps is not None:
+        command += ["--taps", str(taps)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (run / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError("model failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
@@ -283,6 +289,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["blocks", "lane", "figures"])
     parser.add_argument("run", nargs="?", help="run folder, for figures")
+    parser.add_argument("--channel", type=pathlib.Path, default=CHANNEL,
+                        help="fitted SPICE channel (default channel/channel.spice)")
+    parser.add_argument("--taps", type=int, help="passed to the model as --taps (default: none)")
     args = parser.parse_args(argv)
 
     try:
@@ -296,14 +305,14 @@ def main(argv=None):
             yield_to_lanes()
         run = pathlib.Path(os.environ["SIGNOFF_DIR"])
         corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"])}
-        prepare(run)
+        prepare(run, args.channel.resolve())
         if args.bench == "blocks":
             blocks = block_benches(run, MODEL_DECKS + BLOCKS_ONLY)
         else:
             blocks = block_benches(run, MODEL_DECKS, model_only=True)
         step = step_response(run, corner)
         blocks.update(step)
-        codes = run_model(run, blocks)
+        codes = run_model(run, blocks, args.taps)
         if args.bench == "lane":
             lane(run, corner, codes, step["clock_latency_ps"] * 1e-12, blocks)
     except (BenchError, measure.MeasureError, KeyError, ValueError, OSError) as error:
