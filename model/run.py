@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from model.compare import compare
-from model.dfe import Taps, adapt
+from model.dfe import WORD_BITS, Taps, adapt, sample_stream, slice_word
 from model.eye import crossing_spread, mean_log10, peak_distortion_height, stat_eye
 from model.phase import choose_phase
 from model.prbs import prbs
@@ -132,6 +132,24 @@ def data_eye(pulse, phase, codes, taps, noise, jitter, offsets):
                                width_ui=min(eye.width_ui for eye in eyes))
 
 
+def decision_errors(pulse, phase, codes, taps, blocks, trims, offset):
+    """PRBS7 bits that the data slicers decide wrongly at the held codes, noise-free.
+
+    Sixteen periods fill whole words. The feedback is the slicers' own decisions, started
+    from the two sent bits ahead of the first, and every slicer has its trimmed threshold.
+    """
+    bits = prbs(7, 127 * WORD_BITS)
+    thresholds = tuple(slicer_threshold_mv(blocks, trims[name]) * 1e-3 for name in SLICERS)
+    a, data, edge = sample_stream(pulse, UI, phase, bits, offset=offset, slicer_thresholds=thresholds)
+    weights = taps.weights(codes)
+    d1, d2 = a[-1], a[-2]
+    wrong = 0
+    for first in range(0, a.size, WORD_BITS):
+        decided, _, d1, d2 = slice_word(data, edge, first, weights, taps, d1, d2)
+        wrong += int(np.count_nonzero(np.asarray(decided) != a[first:first + WORD_BITS]))
+    return wrong
+
+
 def train_logic(pulse, phase, taps, blocks, args, noise, offset, run_dir):
     """CAL, ADAPT and RUN of the SystemVerilog logic in Icarus, closed around the model."""
     thresholds = {name: slicer_threshold_mv(blocks, 0) for name in SLICERS}
@@ -214,6 +232,7 @@ def main(argv=None):
     c1, c2 = late - early, second
     spread = crossing_spread(pulse, UI, phase, codes, taps, prbs(7))
     spread_all = crossing_spread(pulse, UI, phase, codes, taps)
+    wrong = decision_errors(pulse, phase, codes, taps, blocks, trims, offset)
 
     # zero forcing on the same pulse and phase
     versus = compare(pulse, UI, phase, codes, taps)
@@ -236,6 +255,7 @@ def main(argv=None):
         "stat_eye_height_mv": float(eye.height_at_ber * 1e3),
         "eye_width_ui": float(eye.width_ui),
         "log10_ber": float(eye.log10_ber),
+        "decision_errors": int(wrong),
         "noise_sigma_mv": float(noise_mv),
         "frontend_noise_mv": float(frontend_mv),
         "jitter_rms_ps": float(jitter_ps),
@@ -281,6 +301,7 @@ def main(argv=None):
         ("model_eye_height_mv",        height * 1e3),
         ("model_eye_width_ui",         eye.width_ui),
         ("model_log10_ber",            eye.log10_ber),
+        ("model_decision_errors",      wrong),
         ("model_noise_sigma_mv",       noise_mv),
         ("model_frontend_noise_mv",    frontend_mv),
         ("model_jitter_rms_ps",        jitter_ps),

@@ -570,6 +570,41 @@ def test_data_eye_averages_the_error_rates_of_de_and_do():
     assert eye.height_at_ber == pytest.approx(single.height_at_ber)
 
 
+# main 100 mV, h1 80 mV, h2 60 mV: without feedback 0 0 1 and 1 1 0 are decided wrongly,
+# and h2 alone leaves the eye open
+LONG_TAIL = {-2: 0.0, -1: 0.05, 0: 0.100, 1: 0.090, 2: 0.080, 3: 0.070, 4: 0.060, 5: 0.020, 6: 0.0}
+LEVEL_BLOCKS = dict(slicer_offset_mv=0.0, slicer_trim_lsb_mv=1.0)
+NO_TRIM = {"DE": 0, "DO": 0, "EE": 0, "EO": 0}
+
+
+def test_decision_errors_of_unequalised_isi():
+    a = 2.0 * prbs(7, 127 * dfe.WORD_BITS) - 1
+    y = 0.100 * a + 0.080 * np.roll(a, 1) + 0.060 * np.roll(a, 2)
+    expected = int(np.count_nonzero(np.sign(y) != a))
+    wrong = run.decision_errors(smooth_pulse(LONG_TAIL), MAIN_AT, (0, 0), Taps(2e-3, 1e-3),
+                                LEVEL_BLOCKS, NO_TRIM, 0.0)
+    assert wrong == expected == 32 * 16
+
+
+@pytest.mark.parametrize("codes, errors", [((40, 60), 0), ((40, 0), 0), ((-40, -60), None)])
+def test_decision_errors_follow_the_held_codes(codes, errors):
+    wrong = run.decision_errors(smooth_pulse(LONG_TAIL), MAIN_AT, codes, Taps(2e-3, 1e-3),
+                                LEVEL_BLOCKS, NO_TRIM, 0.0)
+    if errors is None:
+        assert wrong > 32 * 16
+    else:
+        assert wrong == errors
+
+
+def test_decision_errors_see_the_trimmed_threshold():
+    pulse, taps = smooth_pulse(LONG_TAIL), Taps(2e-3, 1e-3)
+    high = dict(LEVEL_BLOCKS, slicer_offset_mv=150.0)
+    assert run.decision_errors(pulse, MAIN_AT, (40, 60), taps, high, NO_TRIM, 0.0) > 0
+    trims = dict(NO_TRIM, DE=150, DO=150)
+    assert run.decision_errors(pulse, MAIN_AT, (40, 60), taps, high, trims, 0.0) == 0
+    assert run.decision_errors(pulse, MAIN_AT, (40, 60), taps, high, NO_TRIM, 0.150) == 0
+
+
 def test_mean_log10_far_below_double_range():
     assert mean_log10([-2.0, -4.0]) == pytest.approx(np.log10(0.5 * (1e-2 + 1e-4)))
     assert mean_log10([-4000.0, -4000.0]) == pytest.approx(-4000.0)
@@ -614,7 +649,8 @@ def test_run_writes_codes_and_figures(tmp_path, capsys, monkeypatch):
     assert codes["cki_phase_s"] * 1e12 == pytest.approx(float(printed["cki_phase_ps"]), rel=1e-5)
     assert set(printed) == {
         "tap1_code", "tap2_code", "tap1_saturated", "tap2_saturated", "tap_converge_ui",
-        "model_eye_height_mv", "model_eye_width_ui", "model_log10_ber", "model_noise_sigma_mv",
+        "model_eye_height_mv", "model_eye_width_ui", "model_log10_ber", "model_decision_errors",
+        "model_noise_sigma_mv",
         "model_frontend_noise_mv", "model_jitter_rms_ps", "model_cal_input_mv", "cki_phase_ps", "prbs15_code_delta", "c1_target_mv", "c2_target_mv",
         "model_offset_mv", "pulse_settle_ui", "model_edge_jitter_ui", "model_edge_jitter_all_ui",
         "adapt_timeout", "trim_de_code", "trim_do_code", "trim_ee_code", "trim_eo_code", "logic_seconds",
@@ -623,6 +659,7 @@ def test_run_writes_codes_and_figures(tmp_path, capsys, monkeypatch):
         "worst_eye_height_mv", "zf_worst_eye_height_mv", "zf_edge_jitter_ui", "zf_edge_jitter_all_ui",
         "model_tap1_edge_fraction", "model_tap2_edge_fraction"}
     assert printed["adapt_timeout"] == "0"
+    assert printed["model_decision_errors"] == "0" and codes["decision_errors"] == 0
     assert float(printed["model_offset_mv"]) == pytest.approx(0.4)
     assert codes["settle_ui"] == int(printed["pulse_settle_ui"])
     assert 0 < float(printed["model_edge_jitter_ui"]) <= float(printed["model_edge_jitter_all_ui"]) < 1
