@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: kit setup channel channel-long plots run-plots test lane lane-explain blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser crossed-lane signoff clean
+.PHONY: kit setup channel channel-long plots run-plots test lane lane-explain blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser crossed-lane margin margin-lane margin-report signoff clean
 
 # ---- set-up
 # The kit is checked before anything that reads it, so that a missing kit says so plainly.
@@ -123,6 +123,25 @@ crossed-lane: kit build/.setup summer
 	done; \
 	if [ $$status -ne 0 ]; then echo "make crossed-lane: exit $$status, a lane bench failed"; fi; \
 	exit $$status
+
+# ---- equalisation margin over the channel family, outside CI
+# Channel fits, one blocks run a corner, then the step deck and the model at every loss, two
+# runs at a time. MARGIN_TAPS=auto runs the model's --taps 2 and 3 once the model takes them.
+MARGIN_LOSSES  ?= 10 12 14 16 18 20 22 24
+MARGIN_CORNERS ?= tt ss
+MARGIN_TAPS    ?= auto
+
+margin: kit build/.setup summer
+	$(PYTHON) benches/margin.py model --corner $(MARGIN_CORNERS) --loss $(MARGIN_LOSSES) --taps $(MARGIN_TAPS)
+
+# the lane at tt at the margin loss of make margin, through benches/margin.toml on two cores
+margin-lane: kit build/.setup summer
+	$(PYTHON) benches/margin.py lane
+
+# doc/img/margin.png and the datasheet's margin table from the recorded results
+margin-report: build/.setup
+	$(PYTHON) benches/margin_report.py plot --out doc/img/margin.png
+	$(PYTHON) benches/margin_report.py table
 
 # ---- logic bench around the model, reset test
 logic: build/.setup
