@@ -4,8 +4,8 @@
 # ----------------------------------------------------------------------------
 """`margin.py model` fits the channel family, runs the blocks bench once a corner, then
 the step deck and the model at every loss. `margin.py lane` runs the transistor lane at
-tt at the margin loss of the model. Results go to build/margin/model.json and lane.json
-with a CSV beside each.
+tt at the margin loss of the model, or at --loss. Results go to build/margin/model.json
+and build/margin/lane/loss_*db/lane.json, with a CSV beside each.
 """
 import argparse
 import concurrent.futures
@@ -391,12 +391,13 @@ def print_record(record):
 
 
 def margins(records):
-    """Margin loss of each corner and tap count."""
+    """Margin loss and first failing loss (None when none fails) of each corner and tap count."""
     groups = {}
     for record in records:
         groups.setdefault((record["corner"], record["taps"]), []).append(
             (record["loss_db"], record["passed"]))
-    return [{"corner": corner, "taps": taps, "margin_db": margin_loss(verdicts)}
+    return [{"corner": corner, "taps": taps, "margin_db": margin_loss(verdicts),
+             "first_failing_db": min((loss for loss, passed in verdicts if not passed), default=None)}
             for (corner, taps), verdicts in sorted(groups.items())]
 
 
@@ -437,8 +438,11 @@ def model_pass(args):
     found = margins(records)
     for entry in found:
         margin = "none" if entry["margin_db"] is None else f"{entry['margin_db']:g} dB"
-        print(f"margin at {entry['corner']} with {entry['taps']} taps: {margin} "
-              f"(the last loss before the first that fails)")
+        if entry["first_failing_db"] is None:
+            margin += ", no loss of the family fails"
+        else:
+            margin += f", the last loss before {entry['first_failing_db']:g} dB, the first that fails"
+        print(f"margin at {entry['corner']} with {entry['taps']} taps: {margin}")
 
     cpu = {"channels": sum(record["cpu_s"] for record in channels.values()), "blocks": blocks_cpu,
            "points": sum(result.get("cpu_s", 0.0) for result in results.values())}
@@ -483,8 +487,9 @@ def lane_pass(args):
     out = pathlib.Path(args.out)
     summary = json.loads((out / "model.json").read_text())
     loss, taps = lane_choice(summary)
+    chosen = "the model's margin at tt"
     if args.loss is not None:
-        loss = args.loss
+        loss, chosen = args.loss, "--loss"
     channel = next((record.get("channel") for record in summary["channels"] if record["loss_db"] == loss), None)
     if not channel or not (ROOT / channel).is_file():
         raise MarginError(f"no fitted channel of {loss:g} dB from the model pass")
@@ -494,12 +499,13 @@ def lane_pass(args):
     else:
         print(f"margin: tap-3 is not in this model, so the lane runs once at {loss:g} dB to prove the path")
         benches = {"lane": 2}
-    folder = out / "lane"
+    folder = out / "lane" / f"loss_{loss:g}db"
     env = dict(os.environ, LANE_DECK_WORKERS="1" if len(benches) > 1 else "2")
     command = ["signoff", "sim", relative(MARGIN_TOML), *benches, "--corner", LANE_CORNER,
                "-j", str(len(benches)), "--out", relative(folder), "-D", f"channel={channel}"]
     print("margin: " + " ".join(command))
-    status, text, cpu = run_command(command, out / "lane.log", env)
+    folder.mkdir(parents=True, exist_ok=True)
+    status, text, cpu = run_command(command, folder / "signoff.log", env)
     print(f"lane: signoff sim exit {status}, {cpu:.0f} CPU-s")
 
     limits = load_limits()
@@ -524,10 +530,11 @@ def lane_pass(args):
             f"{name} {figures[name]:.4g}" for name in LANE_FIGURES if name in figures) + f"  {verdict}")
     result = {"commit": commit(), "source": "transistor lane of benches/margin.toml (summer extracted, "
                                             "other blocks schematic)",
-              "corner": LANE_CORNER, "loss_db": loss, "channel": channel, "cpu_s": cpu, "records": records}
-    (out / "lane.json").write_text(json.dumps(result, indent=1) + "\n")
-    write_csv(out / "lane.csv", records, LANE_FIGURES, ("corner", "loss_db", "taps", "bench", "passed"))
-    print(f"written: {relative(out / 'lane.json')}, {relative(out / 'lane.csv')}")
+              "corner": LANE_CORNER, "loss_db": loss, "chosen_by": chosen, "channel": channel,
+              "cpu_s": cpu, "records": records}
+    (folder / "lane.json").write_text(json.dumps(result, indent=1) + "\n")
+    write_csv(folder / "lane.csv", records, LANE_FIGURES, ("corner", "loss_db", "taps", "bench", "passed"))
+    print(f"written: {relative(folder / 'lane.json')}, {relative(folder / 'lane.csv')}")
     return 0 if all(record["figures"] for record in records) else 1
 
 

@@ -26,7 +26,7 @@ SPREAD      = ("model_edge_jitter_ui", "edge_jitter", "crossing spread, PRBS7 (U
 
 
 def load(folder):
-    """The model pass's results, and the lane's when they exist."""
+    """The model pass's results, and those of every lane run, by loss."""
     folder = pathlib.Path(folder)
     path = folder / "model.json"
     if not path.is_file():
@@ -34,9 +34,8 @@ def load(folder):
     model = json.loads(path.read_text())
     if not model.get("records"):
         raise ValueError(f"{path}: no results")
-    lane_path = folder / "lane.json"
-    lane = json.loads(lane_path.read_text()) if lane_path.is_file() else None
-    return model, lane
+    lanes = [json.loads(path.read_text()) for path in folder.glob("lane/loss_*db/lane.json")]
+    return model, sorted(lanes, key=lambda lane: lane["loss_db"])
 
 
 def number(figures, name, form):
@@ -48,7 +47,7 @@ def number(figures, name, form):
 
 def run_name(model):
     tap3 = "" if model["tap3_in_model"] else ", tap-3 not in the model"
-    return f"make margin of commit {model['commit']}{tap3}"
+    return f"make margin of commit {model['commit']} (model{tap3})"
 
 
 # ----------------------------------------------------------------------------
@@ -73,7 +72,7 @@ def verdict(record):
     return "fails " + ", ".join(sorted({miss.split(":")[0] for miss in record["misses"]}))
 
 
-def margin_table(model, lane):
+def margin_table(model, lanes):
     """The datasheet's tables of the margin, as rst text."""
     records = sorted(model["records"], key=lambda r: (r["corner"] != "tt", r["corner"], r["taps"], r["loss_db"]))
     first_fail = {}
@@ -83,14 +82,19 @@ def margin_table(model, lane):
             first_fail[key] = record
 
     summary = []
-    for entry in model["margins"]:
-        key = (entry["corner"], entry["taps"])
-        margin = "below the family" if entry["margin_db"] is None else f"{entry['margin_db']:g}"
-        failing = first_fail.get(key)
+    for entry in sorted(model["margins"], key=lambda e: (e["corner"] != "tt", e["corner"], e["taps"])):
+        failing = first_fail.get((entry["corner"], entry["taps"]))
+        if entry["margin_db"] is None:
+            margin = "below the family"
+        elif failing is None:
+            margin = f"{entry['margin_db']:g} or more"
+        else:
+            margin = f"{entry['margin_db']:g}"
         summary.append([entry["corner"], entry["taps"], margin,
-                        "none in the family" if failing is None else f"{failing['loss_db']:g} ({verdict(failing)[6:]})"])
+                        f"none up to {entry['margin_db']:g}" if failing is None
+                        else f"{failing['loss_db']:g} ({verdict(failing)[6:]})"])
     text = [f"The margin of each corner and tap count is given in the following table, from "
-            f"{run_name(model)} (model). It is the last loss of the family before the first loss "
+            f"{run_name(model)}. It is the last loss of the family before the first loss "
             f"that fails, the usual convention for a channel sweep, so a pass above a failing "
             f"loss does not count.", "",
             rst_table(["Corner", "Taps", "Margin (dB at 800 MHz)", "First failing loss (dB, rows)"], summary),
@@ -110,17 +114,17 @@ def margin_table(model, lane):
              rst_table(["Loss (dB)", "Corner", "Taps", "Eye PRBS7 / stat / worst (mV)", "Width (UI)",
                         "Spread PRBS7 / all (UI)", "log10 BER", "Codes", "Model rule"], rows)]
 
-    if lane:
-        rows = [[f"{record['loss_db']:g}", record["taps"],
+    if lanes:
+        rows = [[f"{record['loss_db']:g}", record["taps"], lane["chosen_by"], lane["commit"],
                  f"{number(record['figures'], 'prbs_errors', '.0f')} / {number(record['figures'], 'prbs_bits', '.0f')}",
                  number(record["figures"], "eye_height_mv", ".0f"), number(record["figures"], "eye_width_ui", ".2f"),
                  number(record["figures"], "edge_jitter_ui", ".3f"), codes(record), verdict(record)]
-                for record in lane["records"]]
-        text += ["", f"The transistor lane at {lane['corner']} at that loss is given in the following "
-                 f"table, from make margin-lane of commit {lane['commit']} (summer extracted, other "
-                 f"blocks schematic).", "",
-                 rst_table(["Loss (dB)", "Taps", "Errors / bits", "Eye height (mV)", "Width (UI)",
-                            "Edge jitter (UI)", "Codes", "Lane rows"], rows)]
+                for lane in lanes for record in lane["records"]]
+        text += ["", f"The transistor lane at {lanes[0]['corner']} is given in the following table, from "
+                 f"make margin-lane (summer extracted, other blocks schematic), each run at the loss "
+                 f"that the model chose or at one given by --loss.", "",
+                 rst_table(["Loss (dB)", "Taps", "Loss chosen by", "Commit", "Errors / bits",
+                            "Eye height (mV)", "Width (UI)", "Edge jitter (UI)", "Codes", "Lane rows"], rows)]
     return "\n".join(text)
 
 
@@ -128,7 +132,7 @@ def margin_table(model, lane):
 # Plot
 # ----------------------------------------------------------------------------
 
-def plot(model, lane, out):
+def plot(model, lanes, out):
     limits = load_limits(LIMITS)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90)
     series = {}
@@ -146,19 +150,20 @@ def plot(model, lane, out):
         axis.axhline(bound, color="black", linewidth=1.0)
         axis.annotate(f"limit {bound:g}", (0.02, bound), xycoords=("axes fraction", "data"),
                       xytext=(0, 3), textcoords="offset points", fontsize=7)
-        if lane:
-            lane_name = {"stat_eye_height_mv": "eye_height_mv", "model_edge_jitter_ui": "edge_jitter_ui"}[figure_name]
-            for record in lane["records"]:
-                value = record["figures"].get(lane_name)
-                if isinstance(value, (int, float)):
-                    axis.plot(record["loss_db"], value, "x", color="black", markersize=6,
-                              label=f"lane {lane['corner']}, {record['taps']} taps")
+        lane_name = {"stat_eye_height_mv": "eye_height_mv", "model_edge_jitter_ui": "edge_jitter_ui"}[figure_name]
+        for taps in sorted({record["taps"] for lane in lanes for record in lane["records"]}):
+            points = sorted((record["loss_db"], record["figures"][lane_name]) for lane in lanes
+                            for record in lane["records"]
+                            if record["taps"] == taps and isinstance(record["figures"].get(lane_name), (int, float)))
+            if points:
+                axis.plot(*zip(*points), "x", color="black" if taps == 2 else "tab:green", markersize=6,
+                          label=f"lane {lanes[0]['corner']}, {taps} taps")
         axis.set_xlabel("channel loss at 800 MHz (dB)", fontsize=8)
         axis.set_ylabel(label, fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.3)
-    axes[0].set_ylim(bottom=0)
-    axes[1].set_ylim(bottom=0)
+    for axis in axes:
+        axis.set_ylim(0, 1.15 * axis.get_ylim()[1])
     axes[0].legend(fontsize=7)
     figure.suptitle(f"Model over the channel family, {run_name(model)}", fontsize=9)
     figure.tight_layout()
@@ -173,11 +178,11 @@ def main(argv=None):
     parser.add_argument("--out", default=str(FIGURE))
     args = parser.parse_args(argv)
     try:
-        model, lane = load(args.results)
+        model, lanes = load(args.results)
         if args.what == "table":
-            print(margin_table(model, lane))
+            print(margin_table(model, lanes))
         else:
-            plot(model, lane, args.out)
+            plot(model, lanes, args.out)
             print(f"margin_report.py: wrote {args.out}")
     except (FileNotFoundError, ValueError, KeyError) as error:
         print(f"margin_report.py: {error}", file=sys.stderr)

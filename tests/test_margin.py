@@ -132,9 +132,10 @@ def test_margins_group_by_corner_and_taps():
     records = [record("tt", 12, 2, True), record("ss", 10, 2, True), record("tt", 10, 2, True),
                record("ss", 12, 2, False), record("tt", 14, 2, False), record("tt", 10, 3, True),
                record("tt", 14, 3, True), record("tt", 12, 3, True)]
-    assert margin.margins(records) == [{"corner": "ss", "taps": 2, "margin_db": 10},
-                                       {"corner": "tt", "taps": 2, "margin_db": 12},
-                                       {"corner": "tt", "taps": 3, "margin_db": 14}]
+    assert margin.margins(records) == [
+        {"corner": "ss", "taps": 2, "margin_db": 10, "first_failing_db": 12},
+        {"corner": "tt", "taps": 2, "margin_db": 12, "first_failing_db": 14},
+        {"corner": "tt", "taps": 3, "margin_db": 14, "first_failing_db": None}]
 
 
 def test_lane_loss_follows_the_most_taps_at_tt():
@@ -262,11 +263,14 @@ def results(tmp_path, lane_run=True):
              "margins": margin.margins(records)}
     (tmp_path / "model.json").write_text(json.dumps(model))
     if lane_run:
-        lane_result = {"commit": "abc1234", "corner": "tt", "loss_db": 12, "records": [
-            {"corner": "tt", "loss_db": 12, "taps": 2, "passed": True, "misses": [],
-             "figures": {"prbs_errors": 0, "prbs_bits": 131, "eye_height_mv": 250.0, "eye_width_ui": 0.9,
-                         "edge_jitter_ui": 0.12, "tap1_code": -40, "tap2_code": -22}}]}
-        (tmp_path / "lane.json").write_text(json.dumps(lane_result))
+        for loss, jitter, chosen in ((12, 0.12, "the model's margin at tt"), (10, 0.21, "--loss")):
+            lane_result = {"commit": "abc1234", "corner": "tt", "loss_db": loss, "chosen_by": chosen, "records": [
+                {"corner": "tt", "loss_db": loss, "taps": 2, "passed": jitter <= 0.2, "misses": [],
+                 "figures": {"prbs_errors": 0, "prbs_bits": 131, "eye_height_mv": 250.0, "eye_width_ui": 0.9,
+                             "edge_jitter_ui": jitter, "tap1_code": -40, "tap2_code": -22}}]}
+            folder = tmp_path / "lane" / f"loss_{loss}db"
+            folder.mkdir(parents=True)
+            (folder / "lane.json").write_text(json.dumps(lane_result))
     return tmp_path
 
 
@@ -277,7 +281,20 @@ def test_table_states_the_convention_and_the_margin(tmp_path):
     assert summary[0][:3] == ["tt", "2", "12"]
     assert "14 (edge_jitter)" in text
     assert "commit abc1234" in text and "tap-3 not in the model" in text
-    assert "0 / 131" in text
+    lane_rows = [line.split()[:3] for line in text.splitlines() if "0 / 131" in line]
+    assert lane_rows == [["10", "2", "--loss"], ["12", "2", "the"]]
+
+
+def test_table_marks_a_family_that_never_fails(tmp_path):
+    folder = results(tmp_path, lane_run=False)
+    model = json.loads((folder / "model.json").read_text())
+    for entry in model["records"]:
+        entry.update(passed=True, misses=[])
+    model["margins"] = margin.margins(model["records"])
+    (folder / "model.json").write_text(json.dumps(model))
+    text = margin_report.margin_table(*margin_report.load(folder))
+    assert "16 or more" in text and "none up to 16" in text
+    assert "transistor lane" not in text
 
 
 def test_plot_is_written(tmp_path):
