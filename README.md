@@ -296,8 +296,10 @@ sweeps outside CI:
 `make summer-sweep` (every tap code), `make slicer-dnl` (every trim code), `make ctle-scan` (the
 CTLE's degeneration against the model's crossing spread), `make crossed` and `make
 crossed-deser` (block decks at crossed corners), `make crossed-lane` (the lane at ss, -40 C, 1.14 V
-and ff, 125 C, 1.14 V with the logic's codes there) and `make lane-explain CORNER=...` (a finished
-lane deck rerun with the edge slicers held, tap-1 off and both taps off). CI (.ci/run) installs what it uses, regenerates
+and ff, 125 C, 1.14 V with the logic's codes there), `make lane-explain CORNER=...` (a finished
+lane deck rerun with the edge slicers held, tap-1 off and both taps off), and `make margin`, `make
+margin-lane` and `make margin-report` (the model over the channel family of 10 to 24 dB at tt and ss,
+the lane at tt at the largest loss that passes, and their plot and table, doc/margin.rst). CI (.ci/run) installs what it uses, regenerates
 the channel, draws the summer, runs `signoff run` on each configuration side by side with `make
 test`, and prints signoff/pending, the CPU of each command bench, the summed CPU of the sign-off and
 of the tests, and its own wall time.
@@ -308,5 +310,6 @@ doc/datasheet.rst is the slice's datasheet: pins, registers, operating condition
 by block, the training sequences, the changes from the published design, the edge rule against zero
 forcing and the BER estimate. doc/design_review.rst holds the reviews of the plan and of the first lane with the test or run
 that covers each finding, doc/design_failures.rst the failures met during design with their causes
-and fixes, doc/registers.rst the logic's ports, sequence and registers, and doc/crossed_corners.rst
-the block decks at crossed corners. channel/README.md describes the channel model.
+and fixes, doc/registers.rst the logic's ports, sequence and registers, doc/crossed_corners.rst
+the block decks at crossed corners, and doc/margin.rst the equalisation margin over the channel
+family. channel/README.md describes the channel model.

@@ -67,7 +67,10 @@ The files are rebuilt in this order from the project root.
 | 3    | `python3 channel/pulse_check.py`  | figures, exit 1 on a miss     |
 | 4    | `python3 channel/plot_loss.py`    | doc/img/channel_loss.png      |
 
-Steps 2 and 3 run ngspice in build/dev/channel_pulse, step 4 in build/dev/channel_plot. The tests
+Steps 2 and 3 run ngspice in build/dev/channel_pulse, step 4 in build/dev/channel_plot.
+make_channel.py takes `--loss DB` for another loss at 800 MHz, with the vias and connector kept and
+the trace length solved again, and 14.0 dB gives board_trace.s2p byte for byte. The channel family
+of doc/margin.rst (10 to 24 dB) is made this way in build/margin/channels. The tests
 are in tests/test_channel.py and tests/test_touchstone.py. Their cases in tests/cases/channel are
 written by make_cases.py and make_long_trace.py in that folder, and a test compares them byte for
 byte with a fresh run.
