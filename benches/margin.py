@@ -499,19 +499,20 @@ def lane_pass(args):
     else:
         print(f"margin: tap-3 is not in this model, so the lane runs once at {loss:g} dB to prove the path")
         benches = {"lane": 2}
+    # signoff takes only a folder of its own for --out, so the records sit beside it
     folder = out / "lane" / f"loss_{loss:g}db"
+    shutil.rmtree(folder, ignore_errors=True)
     env = dict(os.environ, LANE_DECK_WORKERS="1" if len(benches) > 1 else "2")
     command = ["signoff", "sim", relative(MARGIN_TOML), *benches, "--corner", LANE_CORNER,
-               "-j", str(len(benches)), "--out", relative(folder), "-D", f"channel={channel}"]
+               "-j", str(len(benches)), "--out", relative(folder / "run"), "-D", f"channel={channel}"]
     print("margin: " + " ".join(command))
-    folder.mkdir(parents=True, exist_ok=True)
     status, text, cpu = run_command(command, folder / "signoff.log", env)
     print(f"lane: signoff sim exit {status}, {cpu:.0f} CPU-s")
 
     limits = load_limits()
     records = []
     for bench, count in benches.items():
-        run = folder / "spec" / bench / LANE_CORNER
+        run = folder / "run" / "spec" / bench / LANE_CORNER
         path = run / lane.FIGURES_FILE
         figures = lane.parse_figures(path.read_text()) if path.is_file() else {}
         log = run / "command.log"
