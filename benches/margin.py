@@ -497,7 +497,7 @@ def lane_pass(args):
     if summary["tap3_in_model"]:
         benches = {"lane_2tap": 2, "lane_3tap": 3}
     else:
-        print(f"margin: tap-3 is not in this model, so the lane runs once at {loss:g} dB to prove the path")
+        print(f"margin: tap-3 is not in this model, so the lane runs once at {loss:g} dB, on the bench lane")
         benches = {"lane": 2}
     # signoff takes only a folder of its own for --out, so the records sit beside it
     folder = out / "lane" / f"loss_{loss:g}db"
