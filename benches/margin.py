@@ -46,11 +46,14 @@ MODEL_ROWS = (("eye_height",        "stat_eye_height_mv"),
               ("eye_width",         "model_eye_width_ui"),
               ("edge_jitter",       "model_edge_jitter_ui"),
               ("prbs_every_corner", "model_decision_errors"))
+# every row of the lane bench, energy and the model's agreement among them
 LANE_ROWS  = (("prbs_every_corner", "prbs_errors"),
               ("prbs_bits",         "prbs_bits"),
               ("eye_height",        "eye_height_mv"),
               ("eye_width",         "eye_width_ui"),
-              ("edge_jitter",       "edge_jitter_ui"))
+              ("edge_jitter",       "edge_jitter_ui"),
+              ("energy",            "energy_pj_per_bit"),
+              ("model_agreement",   "model_eye_error_pct"))
 
 # figures recorded for every corner, loss and tap count, in the CSV's order
 MODEL_FIGURES = ("model_eye_height_mv", "stat_eye_height_mv", "worst_eye_height_mv",
@@ -59,7 +62,8 @@ MODEL_FIGURES = ("model_eye_height_mv", "stat_eye_height_mv", "worst_eye_height_
                  "tap1_saturated", "tap2_saturated", "tap3_saturated", "tap_converge_ui",
                  "cki_phase_ps", "pulse_settle_ui", "c1_target_mv", "c2_target_mv")
 LANE_FIGURES  = ("prbs_errors", "prbs_bits", "eye_height_mv", "eye_width_ui", "edge_jitter_ui",
-                 "edge_mean_ui", "edge_bit_errors", "model_eye_height_mv", "model_edge_jitter_ui",
+                 "edge_mean_ui", "edge_bit_errors", "energy_pj_per_bit", "model_eye_error_pct",
+                 "model_eye_height_mv", "model_edge_jitter_ui",
                  "tap1_code", "tap2_code", "tap3_code", "tap1_saturated", "tap2_saturated",
                  "tap3_saturated", "lane_cpu_s", "bench_cpu_s")
 # codes.json keys that the model does not print

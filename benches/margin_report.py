@@ -118,13 +118,16 @@ def margin_table(model, lanes):
         rows = [[f"{record['loss_db']:g}", record["taps"], lane["chosen_by"], lane["commit"],
                  f"{number(record['figures'], 'prbs_errors', '.0f')} / {number(record['figures'], 'prbs_bits', '.0f')}",
                  number(record["figures"], "eye_height_mv", ".0f"), number(record["figures"], "eye_width_ui", ".2f"),
-                 number(record["figures"], "edge_jitter_ui", ".3f"), codes(record), verdict(record)]
+                 number(record["figures"], "edge_jitter_ui", ".3f"),
+                 number(record["figures"], "model_edge_jitter_ui", ".3f"),
+                 number(record["figures"], "model_eye_error_pct", ".1f"), codes(record), verdict(record)]
                 for lane in lanes for record in lane["records"]]
         text += ["", f"The transistor lane at {lanes[0]['corner']} is given in the following table, from "
                  f"make margin-lane (summer extracted, other blocks schematic), each run at the loss "
                  f"that the model chose or at one given by --loss.", "",
                  rst_table(["Loss (dB)", "Taps", "Loss chosen by", "Commit", "Errors / bits",
-                            "Eye height (mV)", "Width (UI)", "Edge jitter (UI)", "Codes", "Lane rows"], rows)]
+                            "Eye height (mV)", "Width (UI)", "Edge jitter (UI)", "Model spread (UI)",
+                            "Model eye error (%)", "Codes", "Lane rows"], rows)]
     return "\n".join(text)
 
 
@@ -165,7 +168,11 @@ def plot(model, lanes, out):
     for axis in axes:
         axis.set_ylim(0, 1.15 * axis.get_ylim()[1])
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"Model over the channel family, {run_name(model)}", fontsize=9)
+    title = f"Model over the channel family, {run_name(model)}"
+    if lanes:
+        title += "\ncrosses: transistor lane of make margin-lane, commit " + ", ".join(
+            sorted({lane["commit"] for lane in lanes}))
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

@@ -96,10 +96,13 @@ def test_two_taps_do_not_ask_for_tap3():
 @pytest.mark.parametrize("figure, inside, outside", [("prbs_errors", 0, 1), ("prbs_bits", 127, 126),
                                                      ("eye_height_mv", 60.0, 59.9),
                                                      ("eye_width_ui", 0.45, 0.449),
-                                                     ("edge_jitter_ui", 0.2, 0.201)])
+                                                     ("edge_jitter_ui", 0.2, 0.2008),
+                                                     ("energy_pj_per_bit", 10.0, 10.01),
+                                                     ("model_eye_error_pct", 20.0, 20.1)])
 def test_lane_rule_bounds(figure, inside, outside):
     figures = {"prbs_errors": 0, "prbs_bits": 131, "eye_height_mv": 326.0, "eye_width_ui": 0.94,
-               "edge_jitter_ui": 0.09, "tap1_saturated": 0, "tap2_saturated": 0}
+               "edge_jitter_ui": 0.09, "energy_pj_per_bit": 7.2, "model_eye_error_pct": 6.3,
+               "tap1_saturated": 0, "tap2_saturated": 0}
     checks = margin.rule(margin.LANE_ROWS, LIMITS, 2)
     assert margin.judge(dict(figures, **{figure: inside}), checks) == []
     assert len(margin.judge(dict(figures, **{figure: outside}), checks)) == 1
