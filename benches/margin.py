@@ -489,6 +489,7 @@ def lane_choice(summary, corner=LANE_CORNER):
 
 def lane_pass(args):
     out = pathlib.Path(args.out)
+    made = commit()
     summary = json.loads((out / "model.json").read_text())
     loss, taps = lane_choice(summary)
     chosen = "the model's margin at tt"
@@ -533,7 +534,7 @@ def lane_pass(args):
         verdict = "pass" if record["passed"] else "FAIL " + "; ".join(record["misses"])
         print(f"lane {record['bench']} at {loss:g} dB: " + ", ".join(
             f"{name} {figures[name]:.4g}" for name in LANE_FIGURES if name in figures) + f"  {verdict}")
-    result = {"commit": commit(), "source": "transistor lane of benches/margin.toml (summer extracted, "
+    result = {"commit": made, "source": "transistor lane of benches/margin.toml (summer extracted, "
                                             "other blocks schematic)",
               "corner": LANE_CORNER, "loss_db": loss, "chosen_by": chosen, "channel": channel,
               "cpu_s": cpu, "records": records}
