@@ -21,8 +21,10 @@ from benches.margin import LIMITS, MARGIN, load_limits  # noqa: E402
 FIGURE      = ROOT / "doc" / "img" / "margin.png"
 COLOURS     = {"tt": "tab:blue", "ss": "tab:red"}
 LINES       = {2: "--", 3: "-"}
-HEIGHT      = ("stat_eye_height_mv", "eye_height", "stat eye height (mV)")
-SPREAD      = ("model_edge_jitter_ui", "edge_jitter", "crossing spread, PRBS7 (UI)")
+HEIGHT      = ("stat_eye_height_mv", "eye_height", "eye height (mV)",
+               "model's stat eye, lane's eye at the summer")
+SPREAD      = ("model_edge_jitter_ui", "edge_jitter", "crossing spread (UI)",
+               "model over PRBS7, lane's edge jitter")
 
 
 def load(folder):
@@ -142,7 +144,7 @@ def plot(model, lanes, out):
     for record in model["records"]:
         series.setdefault((record["corner"], record["taps"]), []).append(record)
 
-    for axis, (figure_name, row, label) in zip(axes, (HEIGHT, SPREAD)):
+    for axis, (figure_name, row, label, caption) in zip(axes, (HEIGHT, SPREAD)):
         for (corner, taps), records in sorted(series.items()):
             points = sorted((r["loss_db"], r["figures"][figure_name]) for r in records
                             if isinstance(r["figures"].get(figure_name), (int, float)))
@@ -163,6 +165,7 @@ def plot(model, lanes, out):
                           label=f"lane {lanes[0]['corner']}, {taps} taps")
         axis.set_xlabel("channel loss at 800 MHz (dB)", fontsize=8)
         axis.set_ylabel(label, fontsize=8)
+        axis.set_title(caption, fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.3)
     for axis in axes:
