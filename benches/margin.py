@@ -2,11 +2,6 @@
 # ----------------------------------------------------------------------------
 # margin.py  --  equalisation margin over the channel family
 # ----------------------------------------------------------------------------
-"""`margin.py model` fits the channel family, runs the blocks bench once a corner, then
-the step deck and the model at every loss. `margin.py lane` runs the transistor lane at
-tt at the margin loss of the model, or at --loss. Results go to build/margin/model.json
-and build/margin/lane/loss_*db/lane.json, with a CSV beside each.
-"""
 import argparse
 import concurrent.futures
 import csv
