@@ -167,16 +167,16 @@ def decision_errors(pulse, phase, codes, taps, blocks, trims, offset):
     """PRBS7 bits that the data slicers decide wrongly at the held codes, noise-free.
 
     Sixteen periods fill whole words. The feedback is the slicers' own decisions, started
-    from the two sent bits ahead of the first, and every slicer has its trimmed threshold.
+    from the three sent bits ahead of the first, and every slicer has its trimmed threshold.
     """
     bits = prbs(7, 127 * WORD_BITS)
     thresholds = tuple(slicer_threshold_mv(blocks, trims[name]) * 1e-3 for name in SLICERS)
     a, data, edge = sample_stream(pulse, UI, phase, bits, offset=offset, slicer_thresholds=thresholds)
     weights = taps.weights(codes)
-    d1, d2 = a[-1], a[-2]
+    history = (a[-1], a[-2], a[-3])
     wrong = 0
     for first in range(0, a.size, WORD_BITS):
-        decided, _, d1, d2 = slice_word(data, edge, first, weights, taps, d1, d2)
+        decided, _, history = slice_word(data, edge, first, weights, taps, history)
         wrong += int(np.count_nonzero(np.asarray(decided) != a[first:first + WORD_BITS]))
     return wrong
 
