@@ -135,22 +135,23 @@ XQ6N  Q5N  CKQB VDD VSS clkbuf_inv wn=8u   wp=16u
 * pre-driver gave 44 ps at ff and 93 ps at ss.
 XE0P  I2N  E0P   VDD VSS clkbuf_inv  wn=1u  wp=1.8u          $ ratio sets the rise and fall spread over the corners
 XE0N  I2P  E0N   VDD VSS clkbuf_inv  wn=1u  wp=1.8u
-XERP  E0P  E1P   VSS rppd w=0.5u l=13.5u b=0 m=1             $ 7.0 k, 1 um moves CKIE by about 6 ps
-XERN  E0N  E1N   VSS rppd w=0.5u l=13.5u b=0 m=1
+XERP  E0P  E1P   VSS rppd w=0.5u l=14.5u b=0 m=1             $ 7.5 k, 1 um moves CKIE by about 6 ps
+XERN  E0N  E1N   VSS rppd w=0.5u l=14.5u b=0 m=1
 XE1P  E1P  E2P   VDD VSS clkbuf_inv  wn=2u  wp=3.1u          $ the RC's capacitor, ratio evens rise and fall
 XE1N  E1N  E2N   VDD VSS clkbuf_inv  wn=2u  wp=3.1u
 XE2P  E2P  E3P   VDD VSS clkbuf_inv  wn=2u  wp=4u            $ small, so the slow edge above has little to drive
 XE2N  E2N  E3N   VDD VSS clkbuf_inv  wn=2u  wp=4u
 XE3P  E3P  E4P   VDD VSS clkbuf_inv2 wn=5u  wp=10u           $ fanout of about 2.5 each way
 XE3N  E3N  E4N   VDD VSS clkbuf_inv2 wn=5u  wp=10u
-* tap-2 and tap-3 gating stages and tap-3's retiming flops, about 40 fF a
-* phase with their wire
+* tap-2 and tap-3 gating stages, about 40 fF a phase with their wire
 XE4P  E4P  CKIE  VDD VSS clkbuf_inv2 wn=12u wp=24u
 XE4N  E4N  CKIEB VDD VSS clkbuf_inv2 wn=12u wp=24u
 
-* dummy gates, Q2 against the chain's first stage
+* dummy gates, Q2 against the chain's first stage, I5 against the Q5 dummies
 XQDP  Q2P  QDP   VDD VSS clkbuf_inv  wn=1u  wp=1.8u
 XQDN  Q2N  QDN   VDD VSS clkbuf_inv  wn=1u  wp=1.8u
+XEDP  I5P  EDP   VDD VSS clkbuf_inv  wn=1u  wp=2u
+XEDN  I5N  EDN   VDD VSS clkbuf_inv  wn=1u  wp=2u
 
 Ccw_E0P   E0P   VSS 0.5f
 Ccw_E0N   E0N   VSS 0.5f
@@ -160,6 +161,8 @@ Ccw_E4P   E4P   VSS 1.5f
 Ccw_E4N   E4N   VSS 1.5f
 Ccw_QDP   QDP   VSS 0.5f
 Ccw_QDN   QDN   VSS 0.5f
+Ccw_EDP   EDP   VSS 0.5f
+Ccw_EDN   EDN   VSS 0.5f
 
 * ---------------------------------------------------------------
 * CKID from a replica of the data slicers' latch path
@@ -186,7 +189,10 @@ XLD   YPED YPOD CKID CKIDB VDD VSS clkbuf_latch
 * the losing side of each core sees the load of a real latch input
 XLX   YNE  YNO DUP  DUN   VDD VSS clkbuf_latch
 
-* dummy gates on CKQ and CKQB against the deser clock inputs
+* dummy gates on the Q side, Q5 against XEDP and XEDN on I5, CKQ and CKQB
+* against the deser clock inputs
+XQEP  Q5P  QEP  VDD VSS clkbuf_inv wn=1u   wp=2u
+XQEN  Q5N  QEN  VDD VSS clkbuf_inv wn=1u   wp=2u
 XQGP  CKQ  QGP  VDD VSS clkbuf_inv wn=1u   wp=2u
 XQGN  CKQB QGN  VDD VSS clkbuf_inv wn=1u   wp=2u
 * dummy gates on CKQ and CKQB for the replica cores' tail and precharge
@@ -242,6 +248,8 @@ Ccw_YPED  YPED  VSS 0.5f
 Ccw_YPOD  YPOD  VSS 0.5f
 Ccw_DUP   DUP   VSS 2f
 Ccw_DUN   DUN   VSS 2f
+Ccw_QEP   QEP   VSS 0.5f
+Ccw_QEN   QEN   VSS 0.5f
 Ccw_QGP   QGP   VSS 0.5f
 Ccw_QGN   QGN   VSS 0.5f
 Ccw_VDD   VDD   VSS 2f
