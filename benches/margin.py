@@ -41,6 +41,11 @@ MODEL_ROWS = (("eye_height",        "stat_eye_height_mv"),
               ("eye_width",         "model_eye_width_ui"),
               ("edge_jitter",       "model_edge_jitter_ui"),
               ("prbs_every_corner", "model_decision_errors"))
+# The model's spread over PRBS7 sits well below the lane's (2.6 to 3.2 times less at tt), so the
+# model also holds the edge rule's budget over every history, the figure that the CTLE was sized
+# for (Architecture, Section 2, ctle), before the lane is run at a loss.
+EDGE_SPREAD_ALL_UI = 0.12
+MODEL_BUDGETS = (("edge_budget", "model_edge_jitter_all_ui", None, EDGE_SPREAD_ALL_UI),)
 # every row of the lane bench, energy and the model's agreement among them
 LANE_ROWS  = (("prbs_every_corner", "prbs_errors"),
               ("prbs_bits",         "prbs_bits"),
@@ -89,6 +94,11 @@ def rule(rows, limits, taps):
     for tap in range(1, taps + 1):
         checks.append(("saturation", f"tap{tap}_saturated", None, 0))
     return checks
+
+
+def model_rule(limits, taps):
+    """The model's checks: its rows of the limits file, the edge budget and saturation."""
+    return rule(MODEL_ROWS, limits, taps) + list(MODEL_BUDGETS)
 
 
 def judge(figures, checks):
@@ -364,7 +374,7 @@ def model_records(corner, loss, result, taps_list, limits):
         count = 2 if taps is None else taps
         figures = dict(entry["figures"]) if entry else {}
         error = result["error"] or (entry and entry["error"]) or (None if entry else "not run")
-        misses = judge(figures, rule(MODEL_ROWS, limits, count))
+        misses = judge(figures, model_rule(limits, count))
         if error:
             misses.insert(0, error)
         records.append({"corner": corner, "loss_db": loss, "taps": count,

@@ -18,12 +18,14 @@ LIMITS = margin.load_limits()
 
 # every figure well inside its bound
 PASSING = {"stat_eye_height_mv": 300.0, "model_eye_width_ui": 0.9, "model_edge_jitter_ui": 0.05,
+           "model_edge_jitter_all_ui": 0.1,
            "model_decision_errors": 0, "tap1_saturated": 0, "tap2_saturated": 0, "tap3_saturated": 0}
 
 # figure, just inside, just outside
 EDGES = [("stat_eye_height_mv", 60.0, 59.99),
          ("model_eye_width_ui", 0.45, 0.4499),
          ("model_edge_jitter_ui", 0.2, 0.2001),
+         ("model_edge_jitter_all_ui", 0.12, 0.1201),
          ("model_decision_errors", 0, 1),
          ("tap1_saturated", 0, 1),
          ("tap2_saturated", False, True),
@@ -31,7 +33,7 @@ EDGES = [("stat_eye_height_mv", 60.0, 59.99),
 
 
 def model_rule(taps=3, limits=LIMITS):
-    return margin.rule(margin.MODEL_ROWS, limits, taps)
+    return margin.model_rule(limits, taps)
 
 
 # ----------------------------------------------------------------------------
