@@ -43,7 +43,7 @@ MODEL_ROWS = (("eye_height",        "stat_eye_height_mv"),
               ("prbs_every_corner", "model_decision_errors"))
 # The model's spread over PRBS7 sits well below the lane's (2.6 to 3.2 times less at tt), so the
 # model also holds the edge rule's budget over every history, the figure that the CTLE was sized
-# for (Architecture, Section 2, ctle), before the lane is run at a loss.
+# for, before the lane is run at a loss.
 EDGE_SPREAD_ALL_UI = 0.12
 MODEL_BUDGETS = (("edge_budget", "model_edge_jitter_all_ui", None, EDGE_SPREAD_ALL_UI),)
 # every row of the lane bench, energy and the model's agreement among them

@@ -696,3 +696,96 @@ to 90.7 and 91.8 %, although the capacitors loaded CKID, which came 7 and 12 ps 
 later CKID outweighed the smaller float, and tap1_at_edge fell from 72.6 to 70.9 and 68.6 %. The
 kick is not built. It needs four MIM capacitors drawn into the summer and the CKID replica
 retimed for the heavier load, and it leaves the node floating in the deselected phase.
+
+48. Tap-3 bias output at half width
+===================================
+
+The first tap-3 DAC took its reference from a bias output with a 10 um PMOS, meant as half of the
+20 um outputs of the other taps. It gave 66.7 uA instead of about 51 uA, because the short device
+does not scale with its width at that drain voltage, and the tap-3 LSB came out 0.68 mV. The
+output now uses the same 20 um device as the others, and the ratio is set in tap-3's own diode
+(30 units of 2u/1u, 3.4 uA a unit).
+
+49. Retiming flop state in the summer deck
+==========================================
+
+summer_tb measures the tap-3 DAC with the retiming flops holding a decision. A .nodeset on the
+flop's latch nodes did not hold at ff, the flop settled the other way, and tap3_lsb_mv read 0. The
+deck's own check stopped the run. Voltage sources now force the held decision on the latch nodes,
+and they carry under 1 nA once the flop agrees with them.
+
+50. Failures lost between two transients
+========================================
+
+tap1_loop.sp runs a second transient for tap-3 alone. A vector made before it cannot be seen in the
+new plot, so the final check of the first version did not see a failure of the first transient. The
+deck now checks and quits after the first transient and again after the second.
+
+51. Clock buffer dummies taken out
+==================================
+
+With tap-3's selectors and retiming flops on CKIE and CKIEB, the dummies XQEP/XQEN (Q5) and
+XEDP/XEDN (I5), which only balance each other, were taken out. CKIE moved to 80.0, 83.3 and 73.7 ps
+at tt, ss and ff, out of its 60 to 80 ps window at ss. A shorter CKIE rppd (13.5 instead of
+14.5 um) brought it back to 73.7, 76.3 and 65.9 ps, but CKID then rose 0.7 to 0.9 ps earlier against
+the DE latch at every corner and led it by 0.10 ps at ff, so the CKID window newly failed. The
+dummies stay, the rppd stays at 14.5 um, and CKIE is 74.3, 76.3 and 67.4 ps with tap-3's 26 fF a
+phase (clkbuf_tb, schematic).
+
+52. Logic fault patch after the gearbox grew
+============================================
+
+Keeping three bits of the previous word renumbered the vote's history vector in dfe_adapt, so the
+hunks of the logic fault patch no longer applied. The first regenerated patch was taken against the
+committed file before the new RTL was committed and carried the whole rewrite. The patch was taken
+again against the finished file, with the same slip, now on every tap: tap-3 pairs the edge with
+D[i-1] instead of D[i-2]. It fails the logic bench in six cases.
+
+53. Statistical-eye test off its grid
+=====================================
+
+The first known-answer test of the statistical eye with a third cursor of 8 mV at a noise of 3 mV
+missed by 0.08 decades, because isi_density rounds each residual to a grid of max(20 uV, sigma/8)
+and 8 mV became 7.875 mV. The test now uses a noise of 3.2 mV, which puts the cursor on the grid.
+The model's BER carries up to sigma/16 of rounding on each residual.
+
+54. Tap-3 against zero forcing
+==============================
+
+tap3_over_zf_pct, the rule's tap-3 weight over the data-instant cursor h3, reads 400 % at tt (h3
+-1.4 mV) and -59 % at ff (h3 +1.7 mV), and it reached 8847 % on a test pulse with h3 near 0.02 mV.
+The rule settles tap-3 on the edge-instant cursor p(2.5 UI), which is four times h3 at tt, so the
+ratio means little while h3 is a few LSB. It is printed and gates nothing.
+
+55. Short channels and the step record
+======================================
+
+At 10 dB (6.2 ns of delay) the step run of the margin sweep stopped while cutting its ripple window,
+because the record always started 4 UI before the step and the 16 UI window began before the record
+on a channel under about 13 UI of delay. The record now starts early enough to hold the window. The
+14 dB record that CI uses is unchanged.
+
+56. Margin chosen on the model's spread over PRBS7
+==================================================
+
+The first pass rule of the margin sweep held the model's crossing spread over PRBS7 to the
+edge_jitter limit. The whole family to 24 dB passed it at tt and ss with two taps, while the lane at
+tt missed edge_jitter from 20 dB (0.201 UI) and carried 18 dB (0.143 UI, make margin-lane, commit
+4d0cf97). The lane's spread is 2.6 to 3.2 times the model's, mostly from the front end's departure
+from the linear pulse and from tap-1's deselected source node, neither of which the model holds.
+The model now also holds the edge rule's budget of 0.12 UI over every history before the lane is
+run at a loss, and the margin itself is read from the lane.
+
+57. Tap-3 code of the model in the lane at tt
+=============================================
+
+At tt the logic on the model settles tap-3 at -9 (about -5.4 mV, against an edge-instant cursor of
+-5.6 mV), and the model's spread over PRBS7 falls from 0.032 to 0.020 UI. On the lane the spread
+rose from 0.091 UI with TAP3 at 0 to 0.105 UI at -9 and 0.124 UI at -18, and stayed at 0.091 UI at
++9 (lane deck of a tt run rerun with the code changed, make lane at commit 4d259ca with an
+intermediate clock buffer). Tap-3 itself works as designed: regressed on the decided bits, the
+difference of the summer output between code -9 and code 0 is +5.8 mV times d[k-3] at the data
+instants and +6.5 mV times d[i-2] at the edge instants, with every other bit under 0.4 mV. The
+lane's widest crossings therefore come from an effect that the model does not hold and that lines
+up with d[i-2] in the direction that a negative tap-3 widens. It was not found. The lane keeps the
+logic's code, so its edge jitter at tt rises with three taps, inside the edge_jitter limit.

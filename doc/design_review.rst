@@ -369,3 +369,64 @@ its figures.
        stand for a group of 256.
      - .ci/run prints the three figures
      - run
+
+5. Review of the third tap
+==========================
+
+The plan for tap-3 (a third signed tap on the summer's loads, its decision retimed on the opposite
+phase's select clock, its vote E[i] D[i-2] in the logic and its cursor in the model) and the
+equalisation margin was reviewed before it was built, by hand and with short runs on the two-tap
+slice's recorded steps. The table below lists the findings with the test or run that covers each.
+The retiming itself (the bit that tap-3 presents in both phases, the flops' setup and hold, a late
+decision, the race at ff), the energy, the three loops' coupling and the CI time were worked
+through and found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - Tap-2's share read at the summer output at CKQ moves with the size of tap-1's decision (48,
+       66 and 72 % at ss for 10, 30 and 150 mV), although tap-2's own pairs switch to a decision
+       settled 400 ps before. The reading carries tap-1's hand-over, and tap-3 steps on the same
+       edge, so its share read the same way would carry it too.
+     - serious
+     - Tap-3's share is read with tap-1 and tap-2 at code 0, so the summer output carries tap-3's
+       step alone. Tap-2's reading is kept as it was, with the cause in its pending row.
+     - tap3_at_edge_pct at 10, 30 and 150 mV at tt, ss and ff (benches/tap1_loop.sp)
+     - run; tap-1's hand-over is not a term of the model (tap2_at_edge in pending)
+   * - T2
+     - Tap-3's constant-sum current lowers the summer's output CM by about 20 mV, from 0.814 V to
+       below the 0.80 V floor at ff, 1.14 V, 125 C.
+     - serious
+     - Not taken in this step. The CM stays inside its window at tt, ss and ff; the crossed
+       corner is recorded and not run again with tap-3.
+     - blocks prints the summer CM at tt, ss and ff; make crossed-lane
+     - open (crossed_corners in pending)
+   * - T3
+     - "The largest loss whose model figures pass" overstates the margin, because the lane's
+       spread is about three times the model's over PRBS7.
+     - serious
+     - The model also holds the edge rule's budget over every history (0.12 UI), the margin is
+       the last loss before the first failing one, and the lane decides it.
+     - make margin and make margin-lane; tests/test_margin.py
+     - run
+   * - T4
+     - Every deck that loads the summer with tap-2 must load it with tap-3 too, or the locked
+       tap1_settle and the CKIE delay are read with too little load.
+     - minor
+     - tap3 in every such deck and cell list, and clkbuf_tb's CKIE load raised to 26 fF a phase.
+     - tap1_settle and ckie_delay_ps at tt, ss and ff
+     - run
+   * - T5
+     - vote3 at a word boundary needs D[13] of the previous word, which the gearbox did not keep.
+     - minor
+     - The gearbox keeps D[15:13], and the model three decisions of history.
+     - logic bench cases i, j and k; tests/test_adapt.py
+     - run

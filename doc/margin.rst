@@ -25,18 +25,23 @@ A loss passes when its figures meet every check of the following table. The limi
 name from signoff/lane.limits.toml. A figure that is missing or not a finite number fails, and so
 does a run that ended in an error.
 
-=================  ======================  ======================  ==========================
-Row                Model figure            Lane figure             Limit
-=================  ======================  ======================  ==========================
-eye_height         stat_eye_height_mv      eye_height_mv           at least 60 mV
-eye_width          model_eye_width_ui      eye_width_ui            at least 0.45 UI
-edge_jitter        model_edge_jitter_ui    edge_jitter_ui          at most 0.2 UI
-prbs_every_corner  model_decision_errors   prbs_errors             0
-prbs_bits                                  prbs_bits               at least 127
-energy                                     energy_pj_per_bit       at most 10 pJ/bit
-model_agreement                            model_eye_error_pct     at most 20 %
-saturation         tap1_saturated ...      tap1_saturated ...      0 for every tap in use
-=================  ======================  ======================  ==========================
+=================  ========================  ======================  ==========================
+Row                Model figure              Lane figure             Limit
+=================  ========================  ======================  ==========================
+eye_height         stat_eye_height_mv        eye_height_mv           at least 60 mV
+eye_width          model_eye_width_ui        eye_width_ui            at least 0.45 UI
+edge_jitter        model_edge_jitter_ui      edge_jitter_ui          at most 0.2 UI
+edge_budget        model_edge_jitter_all_ui                          at most 0.12 UI
+prbs_every_corner  model_decision_errors     prbs_errors             0
+prbs_bits                                    prbs_bits               at least 127
+energy                                       energy_pj_per_bit       at most 10 pJ/bit
+model_agreement                              model_eye_error_pct     at most 20 %
+saturation         tap1_saturated ...        tap1_saturated ...      0 for every tap in use
+=================  ========================  ======================  ==========================
+
+edge_budget is not a row of the limits file. It is the crossing spread over every history that the
+edge rule may leave, to which the CTLE was sized with make ctle-scan. The model holds it because its
+spread over PRBS7 sits two to three times below the lane's.
 
 The model's eye height is its statistical eye at the target BER with the noise and jitter of the
 datasheet's Section 11. model_decision_errors counts the PRBS7 bits that the data slicers decide
