@@ -29,6 +29,7 @@ MARGIN_TOML = ROOT / "benches" / "margin.toml"
 LOSSES      = tuple(range(10, 25, 2))
 CORNERS     = ("tt", "ss")
 LANE_CORNER = "tt"
+DESIGN_LOSS_DB = 14.0
 WORKERS     = 2
 ONE_THREAD  = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
 STEP_COPIES = ("header.spice", "cells.spice", ".spiceinit")
@@ -117,14 +118,16 @@ def judge(figures, checks):
     return misses
 
 
-def margin_loss(verdicts):
-    """Last loss before the first failing one, from (loss, passed) pairs in any order.
+def margin_loss(verdicts, design=DESIGN_LOSS_DB):
+    """Last loss before the first failing one, walking up from the design loss.
 
-    A pass above a failing loss does not count, as is usual for a SerDes channel sweep.
-    None when the lowest loss fails or nothing was run.
+    verdicts are (loss, passed) pairs in any order. A pass above a failing loss does not count,
+    as is usual for a SerDes channel sweep, and losses below the design loss (short channels,
+    which the CTLE over-equalises) are reported apart. None when the design loss fails or no
+    loss at or above it was run.
     """
     best = None
-    for loss, passed in sorted(verdicts):
+    for loss, passed in sorted(verdict for verdict in verdicts if verdict[0] >= design):
         if not passed:
             break
         best = loss
@@ -399,14 +402,18 @@ def print_record(record):
           f"log10 BER {show('model_log10_ber', '.0f')}  codes {codes}  {verdict}")
 
 
-def margins(records):
-    """Margin loss and first failing loss (None when none fails) of each corner and tap count."""
+def margins(records, design=DESIGN_LOSS_DB):
+    """Margin loss, first failing loss above the design loss (None when none fails) and the
+    failing losses below it, of each corner and tap count."""
     groups = {}
     for record in records:
         groups.setdefault((record["corner"], record["taps"]), []).append(
             (record["loss_db"], record["passed"]))
-    return [{"corner": corner, "taps": taps, "margin_db": margin_loss(verdicts),
-             "first_failing_db": min((loss for loss, passed in verdicts if not passed), default=None)}
+    return [{"corner": corner, "taps": taps, "margin_db": margin_loss(verdicts, design),
+             "first_failing_db": min((loss for loss, passed in verdicts
+                                      if not passed and loss >= design), default=None),
+             "short_failing_db": sorted(loss for loss, passed in verdicts
+                                        if not passed and loss < design)}
             for (corner, taps), verdicts in sorted(groups.items())]
 
 

@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.margin import LIMITS, MARGIN, load_limits  # noqa: E402
+from benches.margin import DESIGN_LOSS_DB, LIMITS, MARGIN, load_limits  # noqa: E402
 
 FIGURE      = ROOT / "doc" / "img" / "margin.png"
 COLOURS     = {"tt": "tab:blue", "ss": "tab:red"}
@@ -80,26 +80,29 @@ def margin_table(model, lanes):
     first_fail = {}
     for record in records:
         key = (record["corner"], record["taps"])
-        if not record["passed"] and key not in first_fail:
+        if not record["passed"] and record["loss_db"] >= DESIGN_LOSS_DB and key not in first_fail:
             first_fail[key] = record
 
     summary = []
     for entry in sorted(model["margins"], key=lambda e: (e["corner"] != "tt", e["corner"], e["taps"])):
         failing = first_fail.get((entry["corner"], entry["taps"]))
         if entry["margin_db"] is None:
-            margin = "below the family"
+            margin = f"fails at {DESIGN_LOSS_DB:g}"
         elif failing is None:
             margin = f"{entry['margin_db']:g} or more"
         else:
             margin = f"{entry['margin_db']:g}"
+        short = ", ".join(f"{loss:g}" for loss in entry.get("short_failing_db", [])) or "none"
         summary.append([entry["corner"], entry["taps"], margin,
                         f"none up to {entry['margin_db']:g}" if failing is None
-                        else f"{failing['loss_db']:g} ({verdict(failing)[6:]})"])
+                        else f"{failing['loss_db']:g} ({verdict(failing)[6:]})", short])
     text = [f"The margin of each corner and tap count is given in the following table, from "
             f"{run_name(model)}. It is the last loss of the family before the first loss "
-            f"that fails, the usual convention for a channel sweep, so a pass above a failing "
-            f"loss does not count.", "",
-            rst_table(["Corner", "Taps", "Margin (dB at 800 MHz)", "First failing loss (dB, rows)"], summary),
+            f"that fails, walking up from the design loss of {DESIGN_LOSS_DB:g} dB, the usual "
+            f"convention for a channel sweep, so a pass above a failing loss does not count. "
+            f"Losses below the design loss that fail are listed apart.", "",
+            rst_table(["Corner", "Taps", "Margin (dB at 800 MHz)", "First failing loss (dB, rows)",
+                       f"Failing below {DESIGN_LOSS_DB:g} dB"], summary),
             ""]
 
     rows = [[f"{record['loss_db']:g}", record["corner"], record["taps"],

@@ -7,10 +7,10 @@
 
 The slice receives 1.6 Gb/s NRZ data over a board trace between two cards of an AI accelerator and
 is built in IHP SG13G2 1.2 V CMOS. A 100 ohm termination and a one-stage source-degenerated CTLE
-feed a CML summer with two signed tap current DACs. Four StrongARM slicers sample the summer output
+feed a CML summer with three signed tap current DACs. Four StrongARM slicers sample the summer output
 on half-rate 800 MHz I/Q clocks, two for data and two for edges, and a flop-tree deserialiser brings
 data and edges down 1:8 to 200 MHz. The DFE taps are adapted from the edge samples. Each edge sample
-at a transition is compared with the data on either side, and the two taps move sign-sign until the
+at a transition is compared with the data on either side, and the three taps move sign-sign until the
 crossings sit on the edge clock, which minimises the data jitter (the method of "A minimum
 jitter-based adaptive decision feedback equaliser for Gbps serial links", Section 2.1). A
 SystemVerilog accumulator with a dead zone drives the tap DACs in place of the published charge
@@ -22,8 +22,8 @@ pumps. The same logic trims the offset of each slicer, sequences the training an
 
 * 1.6 Gb/s NRZ with half-rate I/Q clocks at 800 MHz from the host
 * pads with ESD diodes, 100 ohm termination and a CTLE with input switches for calibration
-* CML summer with signed 6-bit tap-1 and tap-2 DACs of constant sum, so the output common mode does
-  not move with the codes
+* CML summer with signed 6-bit tap-1, tap-2 and tap-3 DACs of constant sum, so the output common
+  mode does not move with the codes
 * tap-1 selector clock that follows the data latch, so the tap-1 step starts with the new decision
 * tap-2 selected at its pairs' gates behind buffers, so no node of its path floats
 * tap-3 from the buffered decisions, each retimed on the edge that deselects its own pairs and
@@ -54,7 +54,7 @@ SystemVerilog module rx_logic.
      -> slicebuf x4 -> deser 1:8 -> D[7:0], E[7:0], CK200
           (the DE and DO buffers also feed tap-3's retiming flops)
      -> rx_logic on CK100 = CK200 / 2: rx_gearbox, dfe_adapt, offset_cal, train_seq,
-          prbs7_chk, regs -> TAP1, TAP2, four trims and CAL back to the slice
+          prbs7_chk, regs -> TAP1, TAP2, TAP3, four trims and CAL back to the slice
 
    clkbuf  CKIP/N, CKQP/N 800 MHz -> CKI, CKIB, CKQ, CKQB
            CKID for tap-1, from a replica of the DE latch path
@@ -145,9 +145,13 @@ two's complement, and an override holds its enable in bit 15.
 +--------------+------------------------+-------+--------------------------------------------------------------+
 | 0x07         | ADAPT_SETTLE           | 4096  | words the codes must hold still (65,536 UI)                  |
 +--------------+------------------------+-------+--------------------------------------------------------------+
-| 0x08 .. 0x0D | TAPn_CODE, TRIM_x_CODE | 0     | codes found by the loops, read only                          |
+| 0x08 .. 0x0D | TAPn_CODE, TRIM_x_CODE | 0     | codes of tap-1, tap-2 and the trims, read only               |
 +--------------+------------------------+-------+--------------------------------------------------------------+
-| 0x10 .. 0x15 | TAPn_OVR, TRIM_x_OVR   | 0     | overrides of the same codes                                  |
+| 0x0E         | TAP3_CODE              | 0     | code of tap-3, read only                                     |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x10 .. 0x15 | TAPn_OVR, TRIM_x_OVR   | 0     | overrides of the codes at 0x08 .. 0x0D                       |
++--------------+------------------------+-------+--------------------------------------------------------------+
+| 0x16         | TAP3_OVR               | 0     | override of tap-3, held at zero for a two-tap slice          |
 +--------------+------------------------+-------+--------------------------------------------------------------+
 | 0x18         | PRBS_ERRORS            | 0     | PRBS7 error count, saturating                                |
 +--------------+------------------------+-------+--------------------------------------------------------------+
@@ -447,7 +451,7 @@ figure.
 8. Adaptation and calibration
 =============================
 
-After reset the logic calibrates the four slicers, adapts the two taps and then holds the codes. The
+After reset the logic calibrates the four slicers, adapts the three taps and then holds the codes. The
 steps run on the 100 MHz word clock, and a word is 16 UI (10 ns).
 
 8.1 Reset and sequence
@@ -495,17 +499,18 @@ RUN.
 8.3 Tap adaptation
 ------------------
 
-For each transition D[i] != D[i+1] of a word, dfe_adapt takes the votes vote1 = E[i] x D[i] and
-vote2 = E[i] x D[i-1], with bits taken as +-1. The gearbox keeps D[15:14] and E[15] of the previous
-word, so the transition between two words is voted on like any other. Each tap has a signed
+For each transition D[i] != D[i+1] of a word, dfe_adapt takes the votes vote1 = E[i] x D[i],
+vote2 = E[i] x D[i-1] and vote3 = E[i] x D[i-2], with bits taken as +-1. The gearbox keeps D[15:13]
+and E[15] of the previous word, so the transition between two words is voted on like any other. Each tap has a signed
 accumulator. When it reaches +DEAD_ZONE or -DEAD_ZONE the code moves one LSB that way and the
 accumulator clears. A code that would pass +-63 stays where it is and sets its saturation flag. The
 loop settles where early and late crossings balance, which puts the crossings on the edge clock.
 
-When ADAPT ends, the taps count as settled if neither code has spanned more than three codes over
+When ADAPT ends, the taps count as settled if no code has spanned more than three codes over
 the last ADAPT_SETTLE words. Otherwise adapt_timeout is set and the sequencer still enters RUN with
 the codes reached, because they are the best estimate that the loop has, and the host can read the
-flag and retrain. An overridden tap holds its accumulator and code.
+flag and retrain. An overridden tap holds its accumulator and code, and a two-tap slice is run with
+TAP3_OVR holding tap-3 at zero.
 
 8.4 PRBS check
 --------------

@@ -125,6 +125,19 @@ def test_lane_rule_bounds(figure, inside, outside):
     ([], None),
 ])
 def test_margin_is_the_last_loss_before_the_first_failure(verdicts, expected):
+    assert margin.margin_loss(verdicts, design=10) == expected
+    assert margin.margin_loss(list(reversed(verdicts)), design=10) == expected
+
+
+@pytest.mark.parametrize("verdicts, expected", [
+    # a short channel that fails below the design loss does not end the walk up
+    ([(10, False), (12, True), (14, True), (16, True), (18, False)], 16),
+    ([(18, True), (14, True), (10, False), (16, False)], 14),
+    ([(14, False), (16, True), (10, True)], None),
+    ([(10, True), (12, True)], None),
+])
+def test_margin_walks_up_from_the_design_loss(verdicts, expected):
+    assert margin.DESIGN_LOSS_DB == 14.0
     assert margin.margin_loss(verdicts) == expected
     assert margin.margin_loss(list(reversed(verdicts))) == expected
 
@@ -137,10 +150,17 @@ def test_margins_group_by_corner_and_taps():
     records = [record("tt", 12, 2, True), record("ss", 10, 2, True), record("tt", 10, 2, True),
                record("ss", 12, 2, False), record("tt", 14, 2, False), record("tt", 10, 3, True),
                record("tt", 14, 3, True), record("tt", 12, 3, True)]
-    assert margin.margins(records) == [
-        {"corner": "ss", "taps": 2, "margin_db": 10, "first_failing_db": 12},
-        {"corner": "tt", "taps": 2, "margin_db": 12, "first_failing_db": 14},
-        {"corner": "tt", "taps": 3, "margin_db": 14, "first_failing_db": None}]
+    assert margin.margins(records, design=10) == [
+        {"corner": "ss", "taps": 2, "margin_db": 10, "first_failing_db": 12, "short_failing_db": []},
+        {"corner": "tt", "taps": 2, "margin_db": 12, "first_failing_db": 14, "short_failing_db": []},
+        {"corner": "tt", "taps": 3, "margin_db": 14, "first_failing_db": None, "short_failing_db": []}]
+
+
+def test_margins_report_short_channels_apart():
+    records = [record("ss", 10, 2, False), record("ss", 14, 2, True), record("ss", 12, 2, True),
+               record("ss", 16, 2, True), record("ss", 18, 2, False), record("ss", 20, 2, True)]
+    assert margin.margins(records) == [{"corner": "ss", "taps": 2, "margin_db": 16,
+                                        "first_failing_db": 18, "short_failing_db": [10]}]
 
 
 def test_lane_loss_follows_the_most_taps_at_tt():
@@ -259,7 +279,7 @@ def results(tmp_path, lane_run=True):
     figures = dict(PASSING, model_eye_height_mv=320.0, worst_eye_height_mv=280.0,
                    model_edge_jitter_all_ui=0.07, model_log10_ber=-400.0, tap1_code=-36, tap2_code=-19)
     records = []
-    for loss, passed in ((10, True), (12, True), (14, False), (16, True)):
+    for loss, passed in ((12, False), (14, True), (16, True), (18, False), (20, True)):
         records.append({"corner": "tt", "loss_db": loss, "taps": 2, "tap3_in_model": False,
                         "passed": passed, "error": None, "run": "build/margin/model/tt",
                         "misses": [] if passed else ["edge_jitter: model_edge_jitter_ui 0.21 > 0.2"],
@@ -283,8 +303,9 @@ def test_table_states_the_convention_and_the_margin(tmp_path):
     text = margin_report.margin_table(*margin_report.load(results(tmp_path)))
     assert "last loss of the family before the first loss that fails" in text
     summary = [line.split() for line in text.splitlines() if line.startswith("tt ")]
-    assert summary[0][:3] == ["tt", "2", "12"]
-    assert "14 (edge_jitter)" in text
+    assert summary[0][:3] == ["tt", "2", "16"]
+    assert summary[0][-1] == "12"
+    assert "18 (edge_jitter)" in text
     assert "commit abc1234" in text and "tap-3 not in the model" in text
     lane_rows = [line.split()[:3] for line in text.splitlines() if "0 / 131" in line]
     assert lane_rows == [["10", "2", "--loss"], ["12", "2", "the"]]
@@ -298,7 +319,7 @@ def test_table_marks_a_family_that_never_fails(tmp_path):
     model["margins"] = margin.margins(model["records"])
     (folder / "model.json").write_text(json.dumps(model))
     text = margin_report.margin_table(*margin_report.load(folder))
-    assert "16 or more" in text and "none up to 16" in text
+    assert "20 or more" in text and "none up to 20" in text
     assert "transistor lane" not in text
 
 
