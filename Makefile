@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: kit setup channel channel-long plots run-plots test lane lane-explain blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser crossed-lane margin margin-lane margin-report signoff clean
+.PHONY: kit setup channel channel-long plots run-plots test lane lane-explain blocks deser logic flow summer summer-sweep slicer-dnl ctle-scan crossed crossed-deser crossed-lane lane-2tap margin margin-lane margin-report signoff clean
 
 # ---- set-up
 # The kit is checked before anything that reads it, so that a missing kit says so plainly.
@@ -122,6 +122,18 @@ crossed-lane: kit build/.setup summer
 	  $(PYTHON) benches/lane.py figures $(CROSSED_LANE_RUN)/spec/lane/$$corner || status=1; \
 	done; \
 	if [ $$status -ne 0 ]; then echo "make crossed-lane: exit $$status, a lane bench failed"; fi; \
+	exit $$status
+
+# ---- the lane at one corner with TAP3 held at zero, outside CI
+# The lane_2tap bench of benches/margin.toml on the 14 dB channel: the model's --taps 2, so the
+# logic's override holds tap-3 at 0 while its circuit stays in place.
+LANE2_RUN = build/lane2tap-$(CORNER)
+
+lane-2tap: kit build/.setup summer
+	@status=0; \
+	signoff sim benches/margin.toml lane_2tap --corner $(CORNER) --out $(LANE2_RUN) -j 2 || status=$$?; \
+	echo "---- every figure of the two-tap lane ($(LANE2_RUN)/spec/lane_2tap/$(CORNER)/figures.txt)"; \
+	$(PYTHON) benches/lane.py figures $(LANE2_RUN)/spec/lane_2tap/$(CORNER) || status=1; \
 	exit $$status
 
 # ---- equalisation margin over the channel family, outside CI
