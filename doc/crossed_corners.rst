@@ -295,6 +295,12 @@ across the crossed extremes. CKIE, redesigned after these crossings were first r
 after CKI at ss_cold and 54.5 ps at ff_hot_low against 60 to 80 ps (clkbuf_tb on the schematic,
 commit 3bea64f). These stay open in signoff/pending as crossed_corners.
 
+Tap-3 adds a third constant-sum DAC on the summer's loads. Its summer deck was run again at the
+crossed extremes only (summer_tb through benches/crossed.toml, circuits of commit 695d1fe). The
+output CM at ff_hot_low is 0.787 to 0.791 V over the codes, below the 0.80 V floor that it met
+before tap-3, and 0.840 to 0.842 V at ss_cold. TAP3's LSB is 0.570 and 0.534 mV there. The other
+crossed-corner figures in this document were not run again with tap-3.
+
 6. Misses and failures
 ======================
 
