@@ -405,10 +405,10 @@ through and found sound.
      - Tap-3's constant-sum current lowers the summer's output CM by about 20 mV, from 0.814 V to
        below the 0.80 V floor at ff, 1.14 V, 125 C.
      - serious
-     - Not taken in this step. The CM stays inside its window at tt, ss and ff; the crossed
-       corner is recorded and not run again with tap-3.
-     - blocks prints the summer CM at tt, ss and ff; make crossed-lane
-     - open (crossed_corners in pending)
+     - Not taken in this step. The CM stays inside its window at tt, ss and ff (0.851, 0.817 and
+       0.878 V, CI run of commit fdb50d8).
+     - blocks prints the summer CM at tt, ss and ff; the summer deck of benches/crossed.toml
+     - open, 0.787 V at ff, 1.14 V, 125 C with tap-3 (crossed_corners in pending)
    * - T3
      - "The largest loss whose model figures pass" overstates the margin, because the lane's
        spread is about three times the model's over PRBS7.
