@@ -17,9 +17,8 @@ The search runs on the model first. At each corner the blocks bench of signoff/l
 (summer extracted, the other blocks schematic), and its block figures serve every loss. At each loss
 the step deck (benches/step_tb.sp, through the step machinery of benches/lane.py) simulates the
 slice at that corner through that channel, and the model adapts on the step with the logic in
-Icarus. The transistor lane then runs at tt at the largest loss that the model passes, through
-benches/margin.toml, which runs the lane bench of signoff/lane.toml on the channel given by
-``--channel``.
+Icarus. The transistor lane then runs at tt at the model's margin loss, through benches/margin.toml,
+which runs the lane bench of signoff/lane.toml on the channel given by ``--channel``.
 
 A loss passes when its figures meet every check of the following table. The limits are read by row
 name from signoff/lane.limits.toml. A figure that is missing or not a finite number fails, and so
@@ -44,13 +43,15 @@ edge rule may leave, to which the CTLE was sized with make ctle-scan. The model 
 spread over PRBS7 sits two to three times below the lane's.
 
 The model's eye height is its statistical eye at the target BER with the noise and jitter of the
-datasheet's Section 11. model_decision_errors counts the PRBS7 bits that the data slicers decide
+datasheet's Section 12. model_decision_errors counts the PRBS7 bits that the data slicers decide
 wrongly at the adapted codes, noise-free, with their trimmed thresholds and the DFE fed by its own
 decisions. The lane is held to every row of its bench. Saturation has no row in the limits file,
 and the rule holds every code in use off its end stop.
 
-The margin of a corner and tap count is the last loss before the first loss that fails. A pass above
-a failing loss does not count, which is the usual convention for a channel sweep.
+The margin of a corner and tap count is the last loss before the first loss that fails, walking up
+from the design loss of 14 dB. A pass above a failing loss does not count, which is the usual
+convention for a channel sweep. A loss below 14 dB that fails is listed apart and does not bound
+the margin.
 
 2. Running
 ==========
@@ -83,7 +84,7 @@ tests/test_margin.py fails when they part, so tap3 must be added to both.
 3. Channel family
 =================
 
-The family made by ``make margin`` at commit 96e636c is given in the following table. Each fit passes
+The family made by ``make margin`` at commit 37ab6f6 is given in the following table. Each fit passes
 its pulse check, whose worst pulse difference (in per cent of the peak) must stay under 3 % and
 whose losses must agree with the file within 0.2 dB. The CPU time covers the file, the fit and the
 check.
@@ -91,20 +92,20 @@ check.
 =========  ==========  ==========  =================================  =====  ==========  =====
 Loss (dB)  Trace (mm)  Delay (ns)  Fitted loss, 200 / 800 / 1600 MHz  Order  Pulse (%)   CPU-s
 =========  ==========  ==========  =================================  =====  ==========  =====
-10         934.2       6.16        4.58 / 9.99 / 15.89                15     1.02        2.0
-12         1121.2      7.38        5.52 / 12.03 / 19.08               15     0.95        2.0
+10         934.2       6.16        4.58 / 9.99 / 15.89                15     1.02        2.2
+12         1121.2      7.38        5.52 / 12.03 / 19.08               15     0.95        2.1
 14         1308.2      8.59        6.49 / 14.01 / 22.14               15     0.28        1.9
-16         1495.2      9.81        7.42 / 15.99 / 25.04               17     0.42        3.5
-18         1682.3      11.03       8.32 / 18.05 / 28.54               15     0.50        1.9
-20         1869.3      12.25       9.24 / 20.02 / 31.62               15     0.56        3.4
-22         2056.4      13.47       10.17 / 22.13 / 34.60              19     0.54        5.4
-24         2243.4      14.68       11.11 / 24.01 / 37.78              35     0.10        8.1
+16         1495.2      9.81        7.42 / 15.99 / 25.04               17     0.42        3.6
+18         1682.3      11.03       8.32 / 18.05 / 28.54               15     0.50        2.0
+20         1869.3      12.25       9.24 / 20.02 / 31.62               15     0.56        3.6
+22         2056.4      13.47       10.17 / 22.13 / 34.60              19     0.54        5.5
+24         2243.4      14.68       11.11 / 24.01 / 37.78              35     0.10        8.4
 =========  ==========  ==========  =================================  =====  ==========  =====
 
-The delay is the bulk delay that the fit takes out, and the order is that of the fit that passed. Channels shorter than about 13 UI of delay
-bring the step in before the step record's usual start, so the record now starts early enough to
-hold its whole ripple window (benches/fixture.py). The 10 and 12 dB channels need it, and 14 dB and
-above keep the record that CI uses.
+The delay is the bulk delay that the fit takes out, and the order is that of the fit that passed.
+Channels shorter than about 13 UI of delay bring the step in before the step record's usual start,
+so the record now starts early enough to hold its whole ripple window (benches/fixture.py). The 10
+and 12 dB channels need it, and 14 dB and above keep the record that CI uses.
 
 4. Results
 ==========
@@ -113,114 +114,136 @@ above keep the record that CI uses.
 ---------
 
 The margin of each corner and tap count is given in the following table, from make margin of commit
-96e636c (model, tap-3 not in the model). It is the last loss of the family before the first loss
-that fails, the usual convention for a channel sweep, so a pass above a failing loss does not count.
+37ab6f6 (model, tap-3 in the model). The run's record names commit 37ab6f6+dirty, because document
+edits were not yet committed, and no code was changed. The margins were recomputed at commit fdb50d8
+from the same records, walking up from the design loss of 14 dB. Losses below 14 dB that fail are
+listed apart.
 
-======  ====  ======================  =============================
-Corner  Taps  Margin (dB at 800 MHz)  First failing loss (dB, rows)
-======  ====  ======================  =============================
-tt      2     24 or more              none up to 24
-ss      2     24 or more              none up to 24
-======  ====  ======================  =============================
+======  ====  ======================  =============================  ===================
+Corner  Taps  Margin (dB at 800 MHz)  First failing loss (dB, rows)  Failing below 14 dB
+======  ====  ======================  =============================  ===================
+tt      2     16                      18 (edge_budget)               none
+tt      3     18                      20 (edge_budget)               none
+ss      2     18                      20 (edge_budget)               10
+ss      3     18                      20 (edge_budget)               10
+======  ====  ======================  =============================  ===================
 
 The model's figures at each loss are given in the following table, from the same run. The eye
 heights are over PRBS7, at the target BER with noise and jitter, and over every history, and the
 spread is over PRBS7 and over every history.
 
-=========  ======  ====  =============================  ==========  =======================  =========  =========  ==========
-Loss (dB)  Corner  Taps  Eye PRBS7 / stat / worst (mV)  Width (UI)  Spread PRBS7 / all (UI)  log10 BER  Codes      Model rule
-=========  ======  ====  =============================  ==========  =======================  =========  =========  ==========
-10         tt      2     480 / 446 / 446                0.88        0.017 / 0.032            -10927     -36 / -34  pass
-12         tt      2     398 / 367 / 372                0.89        0.023 / 0.048            -7594      -14 / -35  pass
-14         tt      2     346 / 305 / 309                0.78        0.032 / 0.067            -5285      -36 / -19  pass
-16         tt      2     316 / 271 / 274                0.79        0.043 / 0.094            -4153      -23 / -17  pass
-18         tt      2     274 / 226 / 229                0.82        0.054 / 0.124            -2890      1 / -18    pass
-20         tt      2     250 / 197 / 200                0.78        0.064 / 0.170            -2207      2 / -11    pass
-22         tt      2     215 / 157 / 160                0.75        0.077 / 0.221            -1421      6 / -6     pass
-24         tt      2     171 / 110 / 113                0.70        0.107 / 0.316            -715       11 / -1    pass
-10         ss      2     412 / 385 / 391                0.88        0.017 / 0.031            -7815      -23 / -60  pass
-12         ss      2     414 / 387 / 393                0.87        0.015 / 0.036            -7871      -24 / -45  pass
-14         ss      2     295 / 259 / 262                0.77        0.038 / 0.069            -3493      -37 / -16  pass
-16         ss      2     292 / 259 / 262                0.80        0.037 / 0.081            -3505      -20 / -23  pass
-18         ss      2     225 / 184 / 188                0.76        0.041 / 0.110            -1795      3 / -35    pass
-20         ss      2     224 / 182 / 186                0.75        0.047 / 0.140            -1758      0 / -24    pass
-22         ss      2     170 / 125 / 128                0.74        0.065 / 0.189            -845       -6 / -11   pass
-24         ss      2     152 / 103 / 106                0.72        0.076 / 0.243            -588       1 / -9     pass
-=========  ======  ====  =============================  ==========  =======================  =========  =========  ==========
+=========  ======  ====  =============================  ==========  =======================  =========  ===============  =================
+Loss (dB)  Corner  Taps  Eye PRBS7 / stat / worst (mV)  Width (UI)  Spread PRBS7 / all (UI)  log10 BER  Codes            Model rule
+=========  ======  ====  =============================  ==========  =======================  =========  ===============  =================
+10         tt      2     437 / 411 / 416                0.85        0.017 / 0.032            -9867      -47 / -31        pass
+12         tt      2     388 / 358 / 363                0.89        0.024 / 0.047            -7524      -13 / -35        pass
+14         tt      2     337 / 296 / 300                0.78        0.033 / 0.068            -5147      -36 / -19        pass
+16         tt      2     311 / 271 / 275                0.85        0.041 / 0.089            -4306      -3 / -22         pass
+18         tt      2     267 / 220 / 223                0.82        0.052 / 0.124            -2841      2 / -17          fails edge_budget
+20         tt      2     248 / 197 / 199                0.79        0.062 / 0.171            -2280      2 / -10          fails edge_budget
+22         tt      2     213 / 156 / 158                0.75        0.075 / 0.226            -1442      4 / -5           fails edge_budget
+24         tt      2     175 / 114 / 117                0.70        0.108 / 0.316            -787       9 / -1           fails edge_budget
+10         tt      3     427 / 400 / 405                0.85        0.008 / 0.023            -9365      -47 / -31 / -11  pass
+12         tt      3     384 / 355 / 360                0.89        0.013 / 0.035            -7393      -14 / -35 / -11  pass
+14         tt      3     330 / 291 / 294                0.78        0.020 / 0.055            -4965      -36 / -19 / -9   pass
+16         tt      3     306 / 267 / 270                0.85        0.028 / 0.075            -4170      -3 / -22 / -8    pass
+18         tt      3     264 / 216 / 220                0.82        0.038 / 0.110            -2749      2 / -17 / -6     pass
+20         tt      3     244 / 191 / 193                0.78        0.054 / 0.161            -2144      2 / -11 / -4     fails edge_budget
+22         tt      3     212 / 153 / 156                0.75        0.074 / 0.223            -1398      4 / -5 / -2      fails edge_budget
+24         tt      3     175 / 114 / 117                0.70        0.108 / 0.316            -787       9 / -1 / 0       fails edge_budget
+10         ss      2     395 / 369 / 375                0.87        0.021 / 0.035            -7392      -21 / -63        fails saturation
+12         ss      2     396 / 368 / 374                0.86        0.020 / 0.041            -7354      -22 / -49        pass
+14         ss      2     302 / 267 / 270                0.78        0.034 / 0.065            -3796      -35 / -19        pass
+16         ss      2     286 / 254 / 256                0.81        0.033 / 0.077            -3479      -19 / -25        pass
+18         ss      2     226 / 185 / 189                0.73        0.048 / 0.117            -1886      -21 / -14        pass
+20         ss      2     218 / 175 / 178                0.74        0.051 / 0.149            -1675      1 / -26          fails edge_budget
+22         ss      2     168 / 124 / 127                0.74        0.061 / 0.183            -856       -5 / -12         fails edge_budget
+24         ss      2     140 / 91 / 93                  0.72        0.083 / 0.247            -470       -2 / -6          fails edge_budget
+10         ss      3     377 / 352 / 358                0.86        0.010 / 0.023            -6728      -21 / -63 / 16   fails saturation
+12         ss      3     382 / 354 / 360                0.85        0.014 / 0.034            -6796      -21 / -50 / 8    pass
+14         ss      3     304 / 272 / 275                0.78        0.021 / 0.053            -3941      -36 / -19 / -8   pass
+16         ss      3     288 / 256 / 258                0.81        0.029 / 0.073            -3534      -19 / -25 / -2   pass
+18         ss      3     231 / 191 / 195                0.74        0.036 / 0.100            -2003      -21 / -13 / -7   pass
+20         ss      3     213 / 170 / 173                0.72        0.049 / 0.144            -1577      1 / -26 / 5      fails edge_budget
+22         ss      3     171 / 127 / 130                0.76        0.060 / 0.181            -894       -5 / -11 / -1    fails edge_budget
+24         ss      3     141 / 93 / 95                  0.73        0.074 / 0.238            -492       -2 / -6 / -2     fails edge_budget
+=========  ======  ====  =============================  ==========  =======================  =========  ===============  =================
 
-The whole family passes the model at tt and at ss with two taps, so the model alone does not find
-the margin, which lies at 24 dB or above. The stat eye falls from 446 to 110 mV at tt, and the
-crossing spread over PRBS7 rises from 0.017 to 0.107 UI. Over every history it reaches 0.316 UI at
-24 dB. The first post-cursor (zf_tap1_mv, the zero-forcing tap-1 weight) goes from -69 mV at 10 dB
-to +17 mV at 24 dB at tt and changes sign between 18 and 20 dB, because the CTLE's peaking
-over-equalises the shorter channels and under-equalises the longer ones. The adapted tap-1 code
-follows it through zero between 16 and 18 dB.
+Every loss that fails above 14 dB fails on edge_budget, the model's crossing spread over every
+history, while its eye, its spread over PRBS7 and its decisions stay inside their rows up to 24 dB.
+With two taps at tt the spread over every history reaches 0.124 UI at 18 dB, and tap-3 brings it to
+0.110 UI, so the margin at tt rises from 16 to 18 dB. At ss tap-3 lowers the spread by 0.002 to
+0.017 UI from 16 to 24 dB, and the margin stays at 18 dB. At 14 dB the model repeats the CI run of
+commit fdb50d8 at tt, with codes of -36, -19 and -9 and a spread of 0.020 and 0.055 UI.
+
+At 10 dB at ss the rule drives tap-2 to its end stop at -63 with two and with three taps, so that
+channel fails on saturation. It lies below the design loss and does not bound the margin. The first
+post-cursor at the data instant (zf_tap1_mv) changes sign between 18 and 20 dB at both corners,
+because the CTLE's peaking over-equalises the shorter channels and under-equalises the longer ones.
+The adapted tap-1 code crosses zero between 16 and 18 dB at tt and between 18 and 20 dB at ss.
 
 .. figure:: img/margin.png
 
-   Eye height and crossing spread against loss, model at tt and ss with two taps and transistor
-   lane at tt, with the limits of eye_height and edge_jitter. Model from make margin of commit
-   96e636c, lane from make margin-lane (Section 4.2), drawn by benches/margin_report.py.
+   Eye height and crossing spread against loss, model at tt and ss with two and three taps and
+   transistor lane at tt, with the limits of eye_height and edge_jitter. Model from make margin of
+   commit 37ab6f6 (its record names 37ab6f6+dirty, for documents only), lane from make margin-lane
+   at commit fdb50d8 (Section 4.2), drawn by benches/margin_report.py.
 
 4.2 Lane
 --------
 
-The transistor lane at tt is given in the following table, from make margin-lane (summer extracted,
-other blocks schematic), each run at the loss that the model chose or at one given by --loss.
+The transistor lane at tt is given in the following table, from make margin-lane at commit fdb50d8
+(summer extracted, other blocks schematic). The lane ran at 18 dB, the margin of the three-tap model
+at tt, with the benches lane_2tap (TAP3 held at 0) and lane_3tap side by side, and at 20 dB through
+--loss. The two-tap rows at 18 dB therefore run one loss above the two-tap model's own margin.
 
-=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  =======  =================
-Loss (dB)  Taps  Loss chosen by            Commit   Errors / bits  Eye height (mV)  Width (UI)  Edge jitter (UI)  Model spread (UI)  Model eye error (%)  Codes    Lane rows
-=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  =======  =================
-18         2     --loss                    4d0cf97  0 / 137        256              0.92        0.143             0.054              6.8                  1 / -18  pass
-20         2     --loss                    9650bda  0 / 132        225              0.88        0.201             0.064              10.9                 2 / -11  fails edge_jitter
-22         2     --loss                    9650bda  0 / 136        199              0.87        0.230             0.077              8.0                  6 / -6   fails edge_jitter
-24         2     the model's margin at tt  96e636c  0 / 131        151              0.83        0.287             0.107              13.3                 11 / -1  fails edge_jitter
-=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  =======  =================
+=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  ============  =================
+Loss (dB)  Taps  Loss chosen by            Commit   Errors / bits  Eye height (mV)  Width (UI)  Edge jitter (UI)  Model spread (UI)  Model eye error (%)  Codes         Lane rows
+=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  ============  =================
+18         2     the model's margin at tt  fdb50d8  0 / 137        250              0.91        0.152             0.052              6.8                  2 / -17       pass
+18         3     the model's margin at tt  fdb50d8  0 / 137        243              0.91        0.172             0.038              8.6                  2 / -17 / -6  pass
+20         2     --loss                    fdb50d8  0 / 132        225              0.87        0.209             0.062              10.5                 2 / -10       fails edge_jitter
+20         3     --loss                    fdb50d8  0 / 132        217              0.87        0.220             0.054              12.3                 2 / -11 / -4  fails edge_jitter
+=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  ============  =================
 
-The lane carries every compared bit from 18 to 24 dB and meets every row of its bench at 18 dB. It
-misses edge_jitter at 20, 22 and 24 dB, at 20 dB by 0.0008 UI. The lane's margin at tt with two
-taps is therefore 18 dB, provided that 10, 12 and 16 dB pass as well. Those were not run, and 14 dB
-passes in CI (0.090 UI, commit b1918eb).
+The lane carries every compared bit at 18 and 20 dB. It meets every row of its bench at 18 dB and
+misses edge_jitter at 20 dB with two taps and with three. The lane's margin at tt is therefore
+18 dB with two taps and with three, provided that 16 dB passes as well. 16 dB was not run on the
+lane, and 14 dB passes in CI with three taps (0.105 UI, commit fdb50d8) and in ``make lane-2tap``
+with two (0.090 UI, circuits of commit fdb50d8).
 
-The lane's crossing spread is 2.6 to 3.2 times the model's over PRBS7 in these runs, as it was 2.8
-times at 14 dB in CI (0.090 against 0.032 UI). The lane-explain runs of the README, at 14 dB, put
-most of that gap in the front end's departure from the linear pulse that the model superposes and
-in tap-1's deselected source node, neither of which the model holds. Whether the same parts grow
-with loss was not run. The model's rule therefore chooses a loss that the lane does not carry
-inside edge_jitter, and the margin has to be found on the lane.
+Tap-3 widens the lane's crossings at both losses, from 0.152 to 0.172 UI at 18 dB and from 0.209
+to 0.220 UI at 20 dB, while it narrows the model's. The lane at 14 dB does the same (Design
+failures, section 57). The lane's spread is 2.9 to 3.4 times the model's over PRBS7 with two taps
+and 4.1 to 4.5 times with three. Tap-3 therefore adds no reach on transistors, and the model's rule
+chose a three-tap margin that the two-tap lane also reaches.
+
+Before tap-3 the two-tap circuit ran the lane at 22 and 24 dB (commits 9650bda and 96e636c) and
+missed edge_jitter with 0.230 and 0.287 UI. Those losses were not run on the three-tap circuit.
 
 4.3 Simulation cost
 -------------------
 
 Every run used two cores at most, one thread an ngspice run. The runs are given in the following
-table, with the CPU time of the whole command and its wall time on this machine.
+table with the CPU time of the whole command. Their records hold no wall time.
 
-====================================  ========  =====  ==========
-Run                                   Commit    CPU-s  Wall (min)
-====================================  ========  =====  ==========
-make margin, tt, 10, 14 and 24 dB     8b7d68b+  410    4.7
-make margin, tt and ss, whole family  96e636c   1481   12.7
-lane at 24 dB                         96e636c   535    8.4
-lane at 22 dB                         9650bda   513    8.0
-lane at 20 dB                         9650bda   499    7.8
-lane at 18 dB                         4d0cf97   517    8.0
-====================================  ========  =====  ==========
+=========================================================  ========  =====
+Run                                                        Commit    CPU-s
+=========================================================  ========  =====
+make margin, tt and ss, whole family, two and three taps   37ab6f6   1959
+make margin-lane, 18 dB, lane_2tap and lane_3tap           fdb50d8   1205
+make margin-lane --loss 20, lane_2tap and lane_3tap        fdb50d8   1242
+=========================================================  ========  =====
 
-The first run proved the pipeline on commit 8b7d68b with the margin code not yet committed. It
-stopped at 10 dB on the step record, whose ripple window then reached before the record's start on
-a channel of 6.2 ns (fixed in commit 03f91d9), and passed at 14 and 24 dB with the figures that the
-whole family repeats. In the
-whole family the channels took 28 CPU-s, the blocks bench at both corners 356 CPU-s, and the 16
-step and model runs 1095 CPU-s, 59 to 83 CPU-s each. A lane run took 331 to 361 CPU-s in its lane
-deck, 2.1 to 2.2 CPU-s a bit for 159 to 164 bits.
+In the whole family the channels took 29 CPU-s, the blocks bench at both corners 476 CPU-s, and the
+16 points 1454 CPU-s, 79 to 97 CPU-s each for the step deck and both model runs. A lane bench took
+593 to 620 CPU-s, of which its lane deck 348 to 373 CPU-s, 2.2 to 2.3 CPU-s a bit for 156 to 159
+bits.
 
 5. Not run
 ==========
 
-The model has no tap-3 yet, so every figure of this document is for two taps, and the lane ran
-through the bench lane (the model as it is). The three-tap margin, the lane benches lane_2tap and
-lane_3tap, and a rerun of the whole family with tap-3 wait for the model's ``--taps`` option and
-the circuit's tap3 cell. The lane ran at tt only, at 18 to 24 dB, and not at ss or ff nor at 10, 12
-or 16 dB. The family was not extended above 24 dB, where the model would fail first. No lane run
-was made with a three-tap model, so the lane_2tap and lane_3tap benches and the ``--taps`` path of
-benches/lane.py have not run.
+The lane ran at tt only, at 18 and 20 dB with tap-3 in the circuit, and not at ss or ff nor at 10,
+12, 16, 22 or 24 dB. The family was not extended above 24 dB. ``make lane-explain`` was not run at
+any loss but 14 dB, so the parts of the lane's spread that grow with loss and the effect that makes
+tap-3 widen the lane's crossings were not separated.
