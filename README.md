@@ -2,34 +2,39 @@
 
 This is the receive slice of a 1.6 Gb/s NRZ chip-to-chip link for an AI accelerator's board traces,
 designed at transistor level in IHP SG13G2 1.2 V CMOS. A termination and a one-stage CTLE feed a CML
-summer with two signed tap current DACs. Four StrongARM slicers take data and edge samples on half-rate
-800 MHz I/Q clocks, and a flop-tree deserialiser brings data and edges down 1:8 to 200 MHz. The DFE
-taps are adapted from the edge samples: each edge sample at the threshold crossing is compared with the
-data on either side, and the two taps move sign-sign until the crossings sit on the edge clock (the
-method of "A minimum jitter-based adaptive decision feedback equaliser for Gbps serial links", Section
-2.1, with a dead zone as in its Section 2.3). A NumPy model built from block simulations at each corner
-chooses the data clock phase, and the SystemVerilog logic (gearbox, adaptation with a dead zone,
-offset calibration, training sequencer, PRBS7 checker and registers) trains on that model in Icarus
-and finds the tap and trim codes that the transistor lane runs. The summer with its tap-1 generator is
-drawn by layout/summer.py, a klayout.db script on the kit's device PCells. signoff/summer.toml holds
-it to zero DRC errors, an LVS match and its tap-1 settling, and its extracted netlist (capacitance
-only) takes the schematic's place in every bench of signoff/lane.toml at every corner. The other
-blocks are simulated as schematics with estimated wire loads. The logic goes through the kit's
-stock OpenROAD flow (flow/), routed and timed at the slow and fast Liberty corners with a 5 % derate.
-doc/datasheet.rst is the slice's datasheet.
+summer with three signed tap current DACs. Four StrongARM slicers take data and edge samples on
+half-rate 800 MHz I/Q clocks, and a flop-tree deserialiser brings data and edges down 1:8 to
+200 MHz. The DFE taps are adapted from the edge samples: each edge sample at the threshold crossing is
+compared with the data on either side, and the three taps move sign-sign until the crossings sit on
+the edge clock (the method of "A minimum jitter-based adaptive decision feedback equaliser for Gbps
+serial links", Section 2.1, with a dead zone as in its Section 2.3). Tap-3 takes the buffered DE and
+DO decisions, retimed on the opposite phase's select clock, and is selected at its pairs' gates as
+tap-2. A NumPy model built from block simulations at each corner chooses the data clock phase, and
+the SystemVerilog logic (gearbox, adaptation with a dead zone, offset calibration, training
+sequencer, PRBS7 checker and registers) trains on that model in Icarus and finds the tap and trim
+codes that the transistor lane runs. The summer with its tap-1 generator is drawn by
+layout/summer.py, a klayout.db script on the kit's device PCells. signoff/summer.toml holds it to
+zero DRC errors, an LVS match and its tap-1 settling, and its extracted netlist (capacitance only)
+takes the schematic's place in every bench of signoff/lane.toml at every corner. The other blocks,
+tap3 among them, are simulated as schematics with estimated wire loads. The logic goes through the
+kit's stock OpenROAD flow (flow/), routed and timed at the slow and fast Liberty corners with a 5 %
+derate. doc/datasheet.rst is the slice's datasheet.
 
 ## 1. Block diagram
 
 ```
 bench driver 800 mVppd, 50 ohm a side, 80 ps edges
   -> far pad 200 fF -> channel (trace, 2 vias, connector, 14.0 dB at 800 MHz, one line a side)
-  -> pad_esd -> term 2 x 50 ohm -> ctle (CAL switches) -> summer + tap-1 generator (drawn) | tap2
+  -> pad_esd -> term 2 x 50 ohm -> ctle (CAL switches)
+  -> summer + tap-1 generator (drawn) | tap2 | tap3, all on the summer's loads
   -> slicer x4 (DE on CKI, DO on CKIB, EE on CKQ, EO on CKQB, each with a signed trim DAC)
   -> slicebuf x4 -> deser 1:8 -> D[7:0], E[7:0] launched on the falling edge of CK200
   -> rx_logic (rtl/): gearbox 2:1, dfe_adapt, offset_cal, train_seq, prbs7_chk, regs on CK100
-bias: IREF 100 uA, replica rppd loop for the CTLE and summer tails
+tap3: DE and DO from the slice buffers, retimed on CKIEB and CKIE, selected at the pairs' gates
+bias: IREF 100 uA, replica rppd loop for the CTLE, summer and tap tails (IB_TAP3 for tap-3)
 clkbuf: 800 MHz I/Q bench clocks -> CKI, CKIB, CKQ, CKQB; CKID from a replica of the DE latch
-        path for tap-1's source selectors, CKIE (CKI delayed 64 to 70 ps) for tap-2's gating
+        path for tap-1's source selectors, CKIE (CKI delayed 67 to 76 ps) for tap-2's and
+        tap-3's gating
 ```
 
 Each leaf block is one hand-written SPICE file in spice/, with the reasons for its sizes beside the
@@ -45,37 +50,57 @@ on the summer output only through those loads.
 ## 2. Results
 
 The slice carries PRBS7 through pads and the 14 dB channel without an error at tt, ss and ff on
-transistors, with the summer and tap-1 generator simulated from their extracted layout (capacitance
-only) and every other block from its schematic with wire loads. The eye at the summer output is at
-least 318 mV high and 0.88 UI wide, and the edge rule leaves 0.090 to 0.148 UI of crossing spread,
-against 0.2 UI. The tap and trim codes come from the SystemVerilog logic (rtl/), which calibrates the
-slicers and adapts the taps in Icarus on the model at each corner; the Python rule only scans the
-phase. Only tap1_at_edge is not met, at tt and ss, and stands open in signoff/pending with every
-other item not done.
+transistors with three adapted taps, with the summer and tap-1 generator simulated from their
+extracted layout (capacitance only) and every other block from its schematic with wire loads. The
+eye at the summer output is at least 308 mV high and 0.90 UI wide, and the edge rule leaves 0.099
+to 0.137 UI of crossing spread, against 0.2 UI. The tap and trim codes come from the SystemVerilog
+logic (rtl/), which calibrates the slicers and adapts the three taps in Icarus on the model at each
+corner, and the host reads them back in TAP1_CODE to TAP3_CODE. Only tap1_at_edge is not met, at tt
+and ss, and stands open in signoff/pending with every other item not done. Against the two-tap
+slice some figures moved the wrong way, and each is named below its table. Tap-3 adds no reach on
+transistors, and the lane's equalisation margin at tt is 18 dB with two taps and with three
+(doc/margin.rst).
 
-The figures of this section come from a whole `.ci/run` on a fresh clone of commit b1918eb with an
-empty HOME, on this project's 8-core machine. The lane sends PRBS7 through pads and channel. Eye and
-crossings are measured after a settling preamble, the UI after which the slice's pulse response
-stays under 1 % of its main cursor (3 UI at tt, 4 at ss, 7 at ff), and the bits are compared from a
-start set by the channel's delay and the deserialiser latency measured in the run. The binding rows
-are given in the following table. The limits are the specification's, in signoff/lane.limits.toml
-and signoff/summer.limits.toml.
+The figures of this section come from a whole `.ci/run` on a fresh clone of commit fdb50d8 with an
+empty HOME, on this project's 8-core machine, which other simulations shared during the run. The
+lane sends PRBS7 through pads and channel. Eye and crossings are measured after a settling
+preamble, the UI after which the slice's pulse response stays under 1 % of its main cursor (3 UI at
+tt, 4 at ss, 8 at ff), and the bits are compared from a start set by the channel's delay and the
+deserialiser latency measured in the run. The binding rows are given in the following table. The
+limits are the specification's, in signoff/lane.limits.toml and signoff/summer.limits.toml.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | prbs_errors (bits) | 0 | 0 | 0 | 0 | lane, extracted summer |
-| prbs_bits (bits) | >= 127 | 131 | 130 | 135 | lane, extracted summer |
-| eye_height_mv | >= 60 | 326 | 318 | 336 | lane, extracted summer |
-| eye_width_ui | >= 0.45 (stretch 0.55) | 0.94 | 0.88 | 0.94 | lane, extracted summer |
-| edge_jitter_ui | <= 0.2 | 0.090 | 0.148 | 0.093 | lane, extracted summer |
-| energy_pj_per_bit | <= 10 at tt | 7.2 | 6.0 | 8.8 | lane, extracted summer |
-| model_eye_error_pct | <= 20 | 6.3 | 7.0 | 5.2 | model against lane |
-| offset_after_trim_mv, worst of 20 samples | <= 10 | 3.94 | 5.07 | 5.34 | slicer bench, extracted summer |
-| tap1_loop_ps | <= 625 | 339 | 394 | 298 | blocks, extracted summer |
-| tap1_at_edge_pct | >= 90 | 86.2 | 64.7 | 90.9 | blocks, extracted summer (not met) |
-| tap_converge_ui | <= 65,536 | 4,208 | 5,232 | 2,560 | logic on the model |
-| model_log10_ber (stretch) | <= -12 | -5,285 | -3,493 | -5,908 | model estimate |
-| tap1_settle_ps (summer alone) | <= 250 | 218.2 | 222.6 | 189.9 | summer_tap1, extracted summer |
+| prbs_bits (bits) | >= 127 | 131 | 130 | 134 | lane, extracted summer |
+| eye_height_mv | >= 60 | 309 | 308 | 334 | lane, extracted summer |
+| eye_width_ui | >= 0.45 (stretch 0.55) | 0.94 | 0.90 | 0.94 | lane, extracted summer |
+| edge_jitter_ui | <= 0.2 | 0.105 | 0.137 | 0.099 | lane, extracted summer |
+| energy_pj_per_bit | <= 10 at tt | 7.53 | 6.22 | 9.24 | lane, extracted summer |
+| model_eye_error_pct | <= 20 | 6.9 | 1.4 | 4.1 | model against lane |
+| offset_after_trim_mv, worst of 20 samples | <= 10 | 3.80 | 4.79 | 5.20 | slicer bench, extracted summer |
+| tap1_loop_ps | <= 625 | 340 | 396 | 299 | blocks, extracted summer |
+| tap1_at_edge_pct | >= 90 | 86.2 | 64.9 | 90.7 | blocks, extracted summer (not met) |
+| tap_converge_ui | <= 65,536 | 3,872 | 4,272 | 2,768 | logic on the model |
+| model_log10_ber (stretch) | <= -12 | -4,965 | -3,941 | -5,936 | model estimate |
+| tap1_settle_ps (summer alone) | <= 250 | 219.6 | 225.1 | 191.8 | summer_tap1, extracted summer |
+
+Against the CI run of commit b1918eb, the last of the two-tap slice, these rows moved the wrong way,
+each still inside its limit:
+
+- eye_height from 326, 318 and 336 mV. With TAP3 held at 0 the lane at tt gives 320 mV, so about
+  6 mV at tt comes with the summer's lower CM and bandwidth under tap-3's current and drains, and
+  about 11 mV with tap-3's code.
+- edge_jitter from 0.090 to 0.105 UI at tt, which comes with tap-3's code (0.090 UI with TAP3 held
+  at 0, Design failures, section 57), and from 0.093 to 0.099 UI at ff, not traced. At ss it fell
+  from 0.148 UI.
+- energy from 7.2, 6.0 and 8.8 pJ/bit, with tap-3's DAC and bias current and its retiming flops'
+  clock load (7.55 pJ/bit at tt with TAP3 held at 0).
+- tap1_settle from 218.2, 222.6 and 189.9 ps and tap1_loop by 1 to 2 ps, with tap-3's drains on the
+  summer output.
+- model_eye_error_pct from 6.3 % at tt, model_log10_ber from -5,285 at tt, tap_converge_ui from
+  2,560 UI at ff, tap1_at_edge from 90.9 % at ff, and prbs_bits from 135 at ff, where the pulse now
+  settles in 8 UI instead of 7.
 
 The logic's rows come from its bench in Icarus and from flow/run_flow.py, which runs the kit's stock
 OpenROAD flow on rx_logic once and times the routed design with OpenSTA at the slow (1.08 V, 125 C)
@@ -84,53 +109,81 @@ and a derate of 0.95 and 1.05 on cell and net delays. They are given in the foll
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| logic_bench failures / logic_cases / logic_reset unknown bits | 0 / >= 6 / 0 | 0 / 8 / 0 | logic bench, RTL |
+| logic_bench failures / logic_cases / logic_reset unknown bits | 0 / >= 6 / 0 | 0 / 11 / 0 | logic bench, RTL |
 | flow_routed, detailed-route violations | 0 | 0 | flow |
 | flow_derate (%) | >= 5 | 5 | flow, read from the SDC |
-| setup / hold slack, slow corner (ns) | >= 0 | 0.967 / 0.287 | flow, OpenSTA on the routed design |
-| setup / hold slack, fast corner (ns) | >= 0 | 2.167 / 0.122 | flow, OpenSTA on the routed design |
+| setup / hold slack, slow corner (ns) | >= 0 | 0.905 / 0.288 | flow, OpenSTA on the routed design |
+| setup / hold slack, fast corner (ns) | >= 0 | 2.175 / 0.122 | flow, OpenSTA on the routed design |
 
-The routed logic holds 6,363 standard cells with 530 flops and 89,232 um2 of cells at 40 %
-utilisation.
+The routed logic holds 7,733 standard cells with 572 flops and 104,684 um2 of cells, in a core sized
+for 40 % utilisation and filled to 44 % once routed. Tap-3's accumulator, its registers and the
+gearbox's longer history added 1,370 cells, 42 flops and 15,452 um2, and the setup slack at the slow
+corner fell from 0.967 ns.
 
 Four planted faults, each a patch in tests/faults/ applied to a copy of the project, are caught in
 the same run, as the following table gives.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| logic_edge_slip | dfe_adapt pairs each edge sample with the data bit one later | logic_bench (3 failures) |
+| logic_edge_slip | dfe_adapt pairs each edge sample with the data bit one later, on all three taps | logic_bench (6 failures) |
 | summer_tap_drains | one tap pair's drains drawn in the other order | LVS of the summer (OUTP shorted to OUTN) |
-| clkbuf_ckid_rppd | the CKID replica's Y-line rppd typed 12.5 um for 1.25 um | tap1_settle (245 / 289 / 242 ps, over its limit at ss) |
-| clkbuf_latch_pullup | the CKID replica latch's pull-ups typed 0.8 um for 8 um wide | tap1_settle (297 ps at tt, 396 at ss) |
+| clkbuf_ckid_rppd | the CKID replica's Y-line rppd typed 12.5 um for 1.25 um | tap1_settle (248 / 291 / 243 ps, over its limit at ss) |
+| clkbuf_latch_pullup | the CKID replica latch's pull-ups typed 0.8 um for 8 um wide | tap1_settle (298 ps at tt, 396 at ss) |
 
-The two circuit faults are caught by tap1_settle of signoff/summer.toml, whose bench costs about
-30 CPU-s a corner. A fault reruns its row at every corner, and the model's rows come from the
-blocks bench at about 3.4 CPU-minutes a corner. The CKID fault's earlier form (22.5 um typed for
-2.25 um) also moved the model's rows: the blocks bench of a patched copy at tt gave tap1_at_edge of 23.2 % against 85.7 %, codes of -20 and
--4 against -40 and -21, and tap_converge_ui of 10,192 UI against 4,624 (a run outside CI of commit
-9d8caa0, Design failures, section 28).
+The logic fault fails six of the bench's eleven cases: a, b and c (adaptation against the model,
+negative targets and votes at a word boundary) and i, j and k (tap-3 against the model, a negative
+tap-3 target and tap-3 held at a written code). The two circuit faults are caught by tap1_settle of
+signoff/summer.toml, whose bench costs about 40 CPU-s a corner. A fault reruns its row at every
+corner, and the model's rows come from the blocks bench at about 5 CPU-minutes a corner. The CKID
+fault's earlier form (22.5 um typed for 2.25 um) also moved the model's rows. The blocks bench of a
+patched copy at tt gave tap1_at_edge of 23.2 % against 85.7 %, codes of -20 and -4 against -40 and
+-21, and tap_converge_ui of 10,192 UI against 4,624 (a run outside CI of commit 9d8caa0, two-tap
+slice, Design failures, section 28).
 
 The lane's own figures, beside the rows, are given in the following table from the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tap codes TAP1 / TAP2 (logic, none saturated) | -36 / -19 | -37 / -16 | -26 / -10 |
+| tap codes TAP1 / TAP2 / TAP3 (logic, none saturated) | -36 / -19 / -9 | -36 / -19 / -8 | -24 / -11 / -2 |
 | trim codes DE / DO / EE / EO (logic) | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 0 | 0 / 0 / 0 / 0 |
-| model edge jitter, PRBS7 / every history (UI) | 0.032 / 0.067 | 0.038 / 0.069 | 0.029 / 0.073 |
-| lane mean crossing from the edge clock (UI) | +0.006 | -0.022 | +0.001 |
-| model eye height over PRBS7 (mV, noise-free) | 346 | 295 | 354 |
-| bits sent / compared | 150 / 131 | 151 / 130 | 154 / 135 |
+| model edge jitter, PRBS7 / every history (UI) | 0.020 / 0.055 | 0.021 / 0.053 | 0.030 / 0.075 |
+| lane mean crossing from the edge clock (UI) | +0.008 | -0.017 | -0.002 |
+| model eye height over PRBS7 (mV, noise-free) | 330 | 304 | 347 |
+| bits sent / compared | 150 / 131 | 151 / 130 | 155 / 134 |
 | deserialiser latency measured (UI) | 10.3 | 10.9 | 10.0 |
-| edge slicer's sampling delay after its clock (ps) | 22.2 | 7.7 | 19.0 |
-| edge bits checked at the sampling instant / disagreeing | 102 / 0 | 81 / 0 | 109 / 0 |
-| lane deck CPU seconds a bit | 2.1 | 1.8 | 2.3 |
+| edge slicer's sampling delay after its clock (ps) | 22.4 | 8.1 | 18.9 |
+| edge bits checked at the sampling instant / disagreeing | 101 / 0 | 75 / 0 | 114 / 0 |
+| lane deck CPU seconds a bit (loaded machine) | 2.4 | 1.9 | 2.7 |
 
-The model's crossing spread counts the channel's ISI with tap-1 and tap-2 at their settled shares at
-the edge. The lane adds the circuit effects, and `make lane-explain` reruns a finished lane deck
-with one of them taken out at a time, beside the model's spread for the same codes. On the lane runs
-of the sign-off of commit 8895927 (transistor lane with the extracted summer, and the model of the
-same runs), whose figures equal those of this section, it gave the figures in the following table
-(lane / model, UI).
+The model's eye over PRBS7 fell from 346 to 330 mV at tt (337 mV with TAP3 held at 0) and from 354
+to 347 mV at ff, and its edge jitter at ff rose from 0.029 and 0.073 UI. At tt and ss tap-3 brings
+the model's edge jitter over PRBS7 down from 0.032 and 0.038 UI.
+
+`make lane-2tap` runs the lane with the model adapting two taps and the logic holding TAP3 at 0
+through TAP3_OVR, on the three-tap circuit. Its lane at tt (`make lane-2tap CORNER=tt`, circuits of
+commit fdb50d8, summer extracted) is given beside the CI lane at tt in the following table.
+
+| Figure at tt | TAP3 held at 0 | three taps (CI) |
+|---|---|---|
+| errors / bits compared | 0 / 131 | 0 / 131 |
+| eye height (mV) / eye width (UI) | 319.7 / 0.946 | 308.9 / 0.940 |
+| edge jitter / mean crossing (UI) | 0.0898 / +0.008 | 0.1049 / +0.008 |
+| energy (pJ/bit) | 7.55 | 7.53 |
+| tap codes TAP1 / TAP2 / TAP3 | -36 / -19 / 0 | -36 / -19 / -9 |
+| model edge jitter, PRBS7 / every history (UI) | 0.033 / 0.068 | 0.020 / 0.055 |
+| model eye height (mV) / model_eye_error_pct | 337 / 5.4 | 330 / 6.9 |
+| tap_converge_ui | 4,128 | 3,872 |
+
+Tap-3 at -9 narrows the model's crossings and widens the lane's, although its step at the data and
+edge instants is as designed (Design failures, section 57). The cause in the lane was not found.
+
+The model's crossing spread counts the channel's ISI with the three taps at their settled shares at
+the edge. The lane adds the circuit effects, 0.085, 0.116 and 0.069 UI at tt, ss and ff in this
+run, and `make lane-explain` reruns a finished lane deck with one of them taken out at a time,
+beside the model's spread for the same codes. It was not run with tap-3. On the lane runs of the
+sign-off of commit 8895927, the two-tap slice (transistor lane with the extracted summer, and the
+model of the same runs), whose figures equal those of the CI run of commit b1918eb, it gave the
+figures in the following table (lane / model, UI).
 
 | Case | tt | ss | ff |
 |---|---|---|---|
@@ -139,10 +192,11 @@ same runs), whose figures equal those of this section, it gave the figures in th
 | tap-1 at code 0 | 0.095 / 0.058 | 0.161 / 0.105 | 0.105 / 0.045 |
 | both taps at code 0 | 0.142 / 0.106 | 0.189 / 0.146 | 0.133 / 0.070 |
 
-The edge slicers' kickback adds at most 0.002 UI. With both taps at 0 the lane still lies 0.036 to
-0.062 UI above the model, which is the front end's own departure from the linear pulse that the
-model superposes. Tap-1 adds 0.054 UI more at ss and 0.020 UI at tt, through its deselected source
-node and the step's tail beyond the share that the model applies, and tap-2 at most 0.013 UI.
+On that slice the edge slicers' kickback added at most 0.002 UI. With both taps at 0 the lane still
+lay 0.036 to 0.062 UI above the model, which is the front end's own departure from the linear pulse
+that the model superposes. Tap-1 added 0.054 UI more at ss and 0.020 UI at tt, through its
+deselected source node and the step's tail beyond the share that the model applies, and tap-2 at
+most 0.013 UI.
 
 The edge-bit check compares each edge sample with the sign of the summer output where the edge
 slicer samples it, the slicer's own CKQ or CKQB edge in the run plus its sampling delay, wherever
@@ -153,14 +207,14 @@ put the flip about 20 ps earlier than that delay, and no judged bit falls in the
 failures, section 39). No row judges that check.
 
 The BER estimate takes the slicer's input noise, the front end's output noise at the slicer inputs
-(frontend_noise.sp, 0.83 to 0.86 mV rms weighted by the slicer's integration window) and the random
+(frontend_noise.sp, 0.81 to 0.84 mV rms weighted by the slicer's integration window) and the random
 jitter of CKI from the clock buffer's own devices (clkbuf_jitter.sp, 0.10 to 0.27 ps rms), all
-Gaussian and simulated at each corner, and no other impairment (datasheet, section 11). It says
-only that the noise-free eye is far larger than the slice's own noise. A run of 130 to 136 bits
+Gaussian and simulated at each corner, and no other impairment (datasheet, section 12). It says
+only that the noise-free eye is far larger than the slice's own noise. A run of 130 to 134 bits
 proves no error rate.
 
 The block figures behind the model are given in the following table, from the blocks bench of
-the same run (summer extracted, the other blocks schematic).
+the same run (summer extracted, the other blocks, tap3 among them, schematic).
 
 | Block figure | tt | ss | ff |
 |---|---|---|---|
@@ -168,21 +222,32 @@ the same run (summer extracted, the other blocks schematic).
 | termination (ohm differential) | 99.6 | 105.8 | 93.6 |
 | CTLE gain at DC / 400 MHz / 800 MHz (dB) | -9.6 / +0.2 / +4.1 | -10.2 / +1.1 / +4.2 | -9.1 / -0.9 / +3.4 |
 | CTLE fitted zero / poles (MHz) | 122 / 1065, 2058 | 96 / 778, 1939 | 155 / 1403, 2258 |
-| CTLE and summer output CM (V) | 0.89 / 0.88 | 0.85 / 0.84 | 0.93 / 0.91 |
-| summer gain / bandwidth (GHz) | 1.89 / 3.87 | 1.65 / 3.56 | 2.08 / 4.20 |
-| summer tail / tap-1 DAC headroom VDS - VDSAT (mV) | 116 / 154 | 84 / 59 | 143 / 228 |
-| TAP1 / TAP2 LSB (mV) | 2.09 / 1.07 | 1.89 / 0.97 | 2.33 / 1.19 |
+| CTLE and summer output CM (V) | 0.89 / 0.85 | 0.85 / 0.82 | 0.93 / 0.88 |
+| summer gain / bandwidth (GHz) | 1.86 / 3.71 | 1.63 / 3.41 | 2.05 / 4.03 |
+| summer tail / tap-1 DAC / tap-3 DAC headroom VDS - VDSAT (mV) | 115 / 152 / 155 | 82 / 57 / 72 | 142 / 225 / 232 |
+| TAP1 / TAP2 / TAP3 LSB (mV) | 2.06 / 1.05 / 0.60 | 1.86 / 0.95 / 0.54 | 2.29 / 1.17 / 0.67 |
 | in-loop DE latch at 10 / 30 / 150 mV, differential crossing (ps) | 182 / 153 / 120 | 246 / 203 / 156 | 132 / 116 / 92 |
-| CKID after the DE latch's differential crossing, 30 mV (ps) | -0.5 to 1.5 | 10.6 to 12.6 | 0.2 to 1.6 |
-| tap-1's deselected source node above its selected level / back within 10 % (mV / ps) | 452 / 37 | 457 / 46 | 438 / 29 |
-| CKIE after CKI, worst edge (ps) | 69.6 | 69.0 | 64.5 |
-| tap-2 settled at CKQ, 30 mV (%) | 102 | 66 | 103 |
+| CKID after the DE latch's differential crossing, 30 mV (ps) | -0.6 to 1.6 | 10.6 to 12.5 | 0.2 to 1.6 |
+| tap-1's deselected source node above its selected level / back within 10 % (mV / ps) | 437 / 37 | 443 / 45 | 413 / 29 |
+| CKIE after CKI, worst edge (ps) | 74.3 | 76.3 | 67.4 |
+| tap-2 settled at CKQ, 30 mV (%) | 100.5 | 63.5 | 102.3 |
+| tap3_at_edge_pct, tap-3 settled at CKQ, 30 mV, tap-1 and tap-2 at 0 (%) | 99.6 | 96.0 | 98.3 |
+| tap3_select_ps, CKIE after CKI or CKIEB after CKIB | 67.2 | 67.2 | 65.1 |
+| tap3_retime_ps, retimed bit after its own clock edge | 162.9 | 229.2 | 113.9 |
+| tap3_retime_margin_ps, retimed bit after its pairs are deselected (must be > 0) | 97.2 | 138.6 | 71.7 |
 | slicer trim range / LSB at 0.80 V (mV) | +99/-95 / 1.57 | +-62 / 0.99 | +-143 / 2.28 |
 | slicer hysteresis (mV) | 4.4 | 5.3 | 7.3 |
-| slicer noise / front-end noise at the slicers (mV rms) | 0.49 / 0.86 | 0.58 / 0.85 | 0.46 / 0.83 |
+| slicer noise / front-end noise at the slicers (mV rms) | 0.49 / 0.84 | 0.58 / 0.83 | 0.46 / 0.81 |
 | CKI random jitter from the clock buffer (ps rms) | 0.16 | 0.27 | 0.10 |
 | quadrature error (ps) / duty (%) | 0.4 / 50.1 | 0.4 / 50.4 | 0.3 / 50.2 |
-| summer movement in the slicer window (% of tap step) | 2.3 | 1.5 | 4.1 |
+| summer movement in the slicer window (% of tap step) | 2.1 | 1.4 | 3.8 |
+
+Against the CI run of commit b1918eb, tap-3's constant-sum current lowered the summer output CM
+from 0.88, 0.84 and 0.91 V, and its drains on the summer's loads lowered the summer's bandwidth
+from 3.87, 3.56 and 4.20 GHz and its gain from 1.89, 1.65 and 2.08, with the tap LSBs about 1.5 %
+lower and the tail and tap-1 DAC headroom 1 to 3 mV lower. CKIE came 3 to 7 ps later with tap-3's
+26 fF a phase, 76.3 ps at ss against its window of 60 to 80 ps, tap-2's share at CKQ at ss fell
+from 66 %, and CKID's lead at tt grew from 0.5 to 0.6 ps.
 
 The deserialiser's own bench (`make deser CORNER=...`, schematic) gave 0 data and 0 edge errors over
 16 words at tt, ss and ff on the first lane's blocks, and at the four crossed corners, ss at -40 C
@@ -191,34 +256,36 @@ and 1.14 V since it solves with KLU (doc/crossed_corners.rst). It runs outside C
 
 ### 2.1 Simulation cost
 
-The same run took 11.2 minutes of wall time on 8 cores, with 66.3 CPU-minutes summed over
-`signoff run` of both configurations and 0.9 CPU-minutes of tests, against the CI budget of 30
-minutes, 150 CPU-minutes and 5 CPU-minutes. .ci/run prints the three figures and the CPU of each
+CI-TIME-PENDING: the wall time, the CPU-minutes summed over `signoff run` of both configurations
+and the CPU-minutes of tests, against the CI budget of 30 minutes, 150 CPU-minutes and 5
+CPU-minutes, come from the CI run of the final commit.
+
+The CI run of commit fdb50d8 ran on a loaded machine, so its times are not budget figures, and its
+per-bench shares are given here only to show where the CPU goes. .ci/run prints the CPU of each
 command bench, which is given in the following table (benches/cpu_shares.py, from each bench's own
 bench_cpu_s).
 
 | Configuration | Check | Bench or fault | Runs | CPU-minutes | Share |
 |---|---|---|---|---|---|
-| lane | spec | lane | 3 | 24.4 | 37 % |
-| lane | spec | slicer | 60 | 20.0 | 30 % |
-| lane | spec | blocks | 3 | 9.9 | 15 % |
-| lane | spec | flow | 1 | 6.3 | 10 % |
-| summer | faults | clkbuf_latch_pullup | 3 | 1.7 | 3 % |
-| summer | faults | clkbuf_ckid_rppd | 3 | 1.7 | 3 % |
-| summer | spec | summer_tap1 | 3 | 1.6 | 3 % |
+| lane | spec | lane | 3 | 29.8 | 32 % |
+| lane | spec | slicer | 60 | 29.7 | 32 % |
+| lane | spec | blocks | 3 | 15.4 | 16 % |
+| lane | spec | flow | 1 | 12.5 | 13 % |
+| summer | spec | summer_tap1 | 3 | 2.1 | 2 % |
+| summer | faults | clkbuf_latch_pullup | 3 | 2.1 | 2 % |
+| summer | faults | clkbuf_ckid_rppd | 3 | 2.1 | 2 % |
 | lane | spec | logic | 1 | 0.2 | 0 % |
 | lane | faults | logic_edge_slip | 1 | 0.2 | 0 % |
-| command benches | | | 78 | 65.8 | |
+| command benches | | | 78 | 94.1 | |
 
-A lane bench at one corner runs the model's block decks (80 to 93 CPU-s in this run), the slice's
-step response (one run of 53 to 77 CPU-s on the deserialiser's input stage), the model with the
-logic in Icarus, and the lane deck (277 to 381 CPU-s, 1.8 to 2.5 CPU-s a bit). The lane deck's cost
+A lane bench at one corner runs the model's block decks (139 to 157 CPU-s in this run), the slice's
+step response (one run of 66 to 95 CPU-s on the deserialiser's input stage), the model with the
+logic in Icarus, and the lane deck (288 to 421 CPU-s, 1.9 to 2.7 CPU-s a bit). The lane deck's cost
 a bit is set by device evaluation, about 220 Newton iterations a bit, and was not brought down
-(Design failures, section 36). A slicer sample cost 13 to 41 CPU-s, 20 on average. The lane bench
-at ff is the wall-time path at 9.0 minutes. signoff started the flow 7.3 minutes into the lane
-configuration, once the last slicer samples had started, and it ran alone for its last 1.9 minutes
-on its two threads. The machine's own speed moves these CPU figures by about 1.5 times from one run
-to the next with the same decks (Design failures, section 38).
+(Design failures, section 36). A slicer sample cost 15 to 64 CPU-s, 30 on average. The machine's own
+speed moves these CPU figures by about 1.5 times from one run to the next with the same decks
+(Design failures, section 38), and more on a loaded machine, so the shares of this run are not a
+budget.
 
 ### 2.2 Drawn summer
 
@@ -229,27 +296,29 @@ pair and the four tap pairs are interdigitated A B B A with a dummy finger at ea
 sits on the pair's source. OUTP and OUTN take Metal4 columns mirrored about the cell's axis and one
 track level in each channel, OUTP left of the axis and OUTN right of it. The dump-gate divider and
 its 0.9 pF MIM capacitor are drawn in the cell, the capacitor over the code logic. The tail is
-drawn as twenty 12 um fingers, as wide as its mirror's single finger, so the summer output CM sits
-at 0.84 V at ss. The figures of signoff/summer.toml in the same run are given in the following
-table.
+drawn as twenty 12 um fingers, as wide as its mirror's single finger, so the summer output CM sat
+at 0.84 V at ss with two taps, and sits at 0.82 V with tap-3's current on the same loads. The
+layout script is unchanged since the two-tap slice. The figures of signoff/summer.toml in the same
+run are given in the following table.
 
 | Figure | Value |
 |---|---|
 | DRC, the kit's KLayout deck | zero errors (check pass) |
 | LVS against spice/summer.spice | match (check pass) |
-| area (um2) | 10346 |
+| area (um2), bounding box | 9856 |
 | extracted devices / capacitors | 238 / 880 |
 | wiring on OUTP / OUTN (fF) | 37.5 / 38.0 |
 | wiring on DEP / DEN / DOP / DON (fF) | 8.1 / 7.3 / 5.0 / 6.4 |
-| tap1_settle_ps at tt / ss / ff (limit 250) | 218.2 / 222.6 / 189.9 |
+| tap1_settle_ps at tt / ss / ff (limit 250) | 219.6 / 225.1 / 191.8 |
 | layout fault summer_tap_drains | caught: LVS finds OUTP shorted to OUTN (faults check pass) |
 
 The summer_tap1 bench drives the tap pairs from two data slicers clocked through clkbuf, loads the
-outputs with tap2 and four slicers and the lane's wire capacitors, and times each tap-1 step from
-the zero crossing of the latch's differential output to the last exit of the summer output from the
-10 % band about its final value, over DE and DO selections and 30 and 150 mV decisions. The worst
-case is a 150 mV decision, after which CKID rises up to 60 ps after that crossing at ss, and the
-latch's two outputs cross mid-swing up to 26 ps apart.
+outputs with tap2, tap3 and four slicers and the lane's wire capacitors, and times each tap-1 step
+from the zero crossing of the latch's differential output to the last exit of the summer output from
+the 10 % band about its final value, over DE and DO selections and 30 and 150 mV decisions. The
+worst case is a 150 mV decision, after which CKID rises up to 60 ps after that crossing at ss, and
+the latch's two outputs cross mid-swing up to 26 ps apart. tap1_settle rose by 1.4 to 2.5 ps against
+the CI run of commit b1918eb with tap-3's drains on the summer output.
 doc/img/summer_layout.png is drawn by layout/plot_layout.py from the script's GDS.
 
 ## 3. Tools and set-up
@@ -258,9 +327,8 @@ The project needs the `signoff` command of this machine, ngspice 45 with its sha
 (libngspice), Icarus Verilog 13, Yosys with read_slang, KLayout's Python modules (klayout.db for the
 layout script, klayout.lay for its plot), the IHP SG13G2 kit under PDK_ROOT with its KLayout PCell
 library, Python 3.11 and GNU make; cocotb comes from PyPI with the other packages of
-requirements.txt. `signoff` is
-the project's sign-off. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF
-OPEN means that every failure is on the pending list.
+requirements.txt. `signoff` is the project's sign-off. Only SIGNOFF PASS, the last line of `signoff
+run`, is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 The main commands are given in the following table (each installs the Python packages first, and
 each that simulates or draws checks first that PDK_ROOT holds the kit).
@@ -272,6 +340,10 @@ each that simulates or draws checks first that PDK_ROOT holds the kit).
 | `make logic` | the logic's self-checking bench around the model and its reset test |
 | `make summer` | draws the summer and tap-1 generator into build/layout/summer.gds |
 | `make flow` | the kit's stock OpenROAD flow on rx_logic into build/flow, with its route and slack figures |
+| `make lane-2tap` | the lane at one corner (CORNER, tt by default) with the model adapting two taps and TAP3 held at 0, on the three-tap circuit, into build/lane2tap-CORNER |
+| `make margin` | the channel family of 10 to 24 dB, the blocks bench at tt and ss, and the step deck and model at every loss with two and three taps, into build/margin/model.json |
+| `make margin-lane` | the lane at tt at the model's margin loss with two and three taps side by side, into build/margin/lane/loss_*db |
+| `make margin-report` | doc/img/margin.png and the margin tables of doc/margin.rst, from build/margin |
 | `make signoff` | every configuration in signoff/, whole |
 
 `make lane` (or `make lane CORNER=ss`) runs the lane bench of signoff/lane.toml at one corner
@@ -281,35 +353,35 @@ that the bench wrote to build/lane-CORNER/spec/lane/CORNER/figures.txt, the tap 
 them, because `signoff sim` lists only part of them. `signoff sim` exits 1 when any row that it
 prints misses its limit, a pending row included, since only `signoff run` reads signoff/pending. A
 run that misses a pending row therefore ends with all its figures, a line naming the exit, and
-`make: *** [...] Error 1`. A lane run at one corner takes about 9 CPU-minutes and 8 to 10 minutes
-on two threads. `make lane` draws the summer first, and before anything else benches/check_kit.py
-checks the kit, so that a PDK_ROOT without the IHP SG13G2 kit stops it with the plain message that
-the kit was not found under PDK_ROOT.
+`make: *** [...] Error 1`. A lane run at one corner took 8 to 11 CPU-minutes in the CI run of commit
+fdb50d8, on two threads. `make lane` draws the summer first, and before anything else
+benches/check_kit.py checks the kit, so that a PDK_ROOT without the IHP SG13G2 kit stops it with the
+plain message that the kit was not found under PDK_ROOT.
 
 Further targets are `make channel` (regenerates the Touchstone file and its SPICE fit and checks the
 fit; the channel tools also take a measured Touchstone file, Board trace channel, section 4), `make
-channel-long` (the channel tools on the project's long test trace of nine sections), `make
-run-plots SPEC_RUN=... RUN_NAME=...` (the bathtub, the training trace and the lane eyes of doc/img
-from a finished sign-off of signoff/lane.toml), `make blocks CORNER=ss`, `make deser CORNER=ss`, `make plots` (the channel loss and the summer
-layout, doc/img/summer_layout.png, drawn by layout/plot_layout.py from the script's GDS), and the
-sweeps outside CI:
-`make summer-sweep` (every tap code), `make slicer-dnl` (every trim code), `make ctle-scan` (the
-CTLE's degeneration against the model's crossing spread), `make crossed` and `make
-crossed-deser` (block decks at crossed corners), `make crossed-lane` (the lane at ss, -40 C, 1.14 V
-and ff, 125 C, 1.14 V with the logic's codes there), `make lane-explain CORNER=...` (a finished
-lane deck rerun with the edge slicers held, tap-1 off and both taps off), and `make margin`, `make
-margin-lane` and `make margin-report` (the model over the channel family of 10 to 24 dB at tt and ss,
-the lane at tt at the largest loss that passes, and their plot and table, doc/margin.rst). CI (.ci/run) installs what it uses, regenerates
-the channel, draws the summer, runs `signoff run` on each configuration side by side with `make
-test`, and prints signoff/pending, the CPU of each command bench, the summed CPU of the sign-off and
-of the tests, and its own wall time.
+channel-long` (the channel tools on the project's long test trace of nine sections), `make run-plots
+SPEC_RUN=... RUN_NAME=...` (the bathtub, the training trace and the lane eyes of doc/img from a
+finished sign-off of signoff/lane.toml), `make blocks CORNER=ss`, `make deser CORNER=ss`, `make
+plots` (the channel loss and the summer layout, doc/img/summer_layout.png, drawn by
+layout/plot_layout.py from the script's GDS), and the sweeps outside CI: `make summer-sweep` (every
+tap code), `make slicer-dnl` (every trim code), `make ctle-scan` (the CTLE's degeneration against
+the model's crossing spread), `make crossed` and `make crossed-deser` (block decks at crossed
+corners), `make crossed-lane` (the lane at ss, -40 C, 1.14 V and ff, 125 C, 1.14 V with the logic's
+codes there), and `make lane-explain CORNER=...` (a finished lane deck rerun with the edge slicers
+held, tap-1 off, tap-3 off and every tap off). The margin targets and `make lane-2tap` run outside
+CI, and `benches/margin.py lane --loss DB` runs the margin lane at another loss of the family. CI
+(.ci/run) installs what it uses, regenerates the channel, draws the summer, runs `signoff run` on
+each configuration side by side with `make test`, and prints signoff/pending, the CPU of each
+command bench, the summed CPU of the sign-off and of the tests, and its own wall time.
 
 ## 4. Documents
 
 doc/datasheet.rst is the slice's datasheet: pins, registers, operating conditions, results, energy
 by block, the training sequences, the changes from the published design, the edge rule against zero
-forcing and the BER estimate. doc/design_review.rst holds the reviews of the plan and of the first lane with the test or run
-that covers each finding, doc/design_failures.rst the failures met during design with their causes
-and fixes, doc/registers.rst the logic's ports, sequence and registers, doc/crossed_corners.rst
-the block decks at crossed corners, and doc/margin.rst the equalisation margin over the channel
-family. channel/README.md describes the channel model.
+forcing, the equalisation margin and the BER estimate. doc/design_review.rst holds the reviews of
+the plan and of the first lane with the test or run that covers each finding,
+doc/design_failures.rst the failures met during design with their causes and fixes,
+doc/registers.rst the logic's ports, sequence and registers, doc/crossed_corners.rst the block decks
+at crossed corners, and doc/margin.rst the equalisation margin over the channel family.
+channel/README.md describes the channel model.
