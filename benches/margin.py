@@ -504,7 +504,7 @@ def lane_pass(args):
     made = commit()
     summary = json.loads((out / "model.json").read_text())
     loss, taps = lane_choice(summary)
-    chosen = "the model's margin at tt"
+    chosen = f"the {taps}-tap model's margin at tt"
     if args.loss is not None:
         loss, chosen = args.loss, "--loss"
     channel = next((record.get("channel") for record in summary["channels"] if record["loss_db"] == loss), None)
