@@ -771,7 +771,7 @@ the step deck ran the slice through each channel. Its record names commit 37ab6f
 document edits were not yet committed, and no code was changed. The margins were recomputed at
 commit fdb50d8 from the same records by walking up from 14 dB. ``make margin-lane`` (commit fdb50d8)
 then ran the transistor lane at tt with two taps (TAP3 held at 0) and with three, at 18 dB, the
-three-tap model's margin at tt, and at 20 dB. The margins are given in the following table.
+three-tap model's margin at tt, and at 16 and 20 dB. The margins are given in the following table.
 
 +--------+------+--------+-------------+------------------------------+---------------------+
 | Corner | Taps | Source | Margin (dB) | First failing loss (dB, row) | Failing below 14 dB |
@@ -791,10 +791,10 @@ three-tap model's margin at tt, and at 20 dB. The margins are given in the follo
 
 The two-tap lane at 18 dB has 0 errors in 137 bits, a 250 mV eye and 0.152 UI of edge jitter, and
 the three-tap lane 0 errors, 243 mV and 0.172 UI. At 20 dB both carry every bit (0 errors in 132)
-and miss edge_jitter with 0.209 and 0.220 UI. The lane's margin at tt is therefore 18 dB with two
-taps and with three, provided that 16 dB passes as well. 16 dB was not run on the lane, and 14 dB
-passes in CI with three taps (0.105 UI) and in ``make lane-2tap`` with two (0.090 UI). The lane was
-not run at ss or ff, nor at 10 or 12 dB.
+and miss edge_jitter with 0.209 and 0.220 UI. At 16 dB (make margin-lane --loss 16, commit c0b57c7,
+the same circuits) both pass with 0.109 and 0.114 UI, and 14 dB passes in CI with three taps
+(0.105 UI) and in ``make lane-2tap`` with two (0.090 UI). The lane's margin at tt is therefore 18 dB
+with two taps and with three. The lane was not run at ss or ff, nor at 10 or 12 dB.
 
 Tap-3 lifts the model's margin at tt from 16 to 18 dB, because it lowers the model's spread over
 every history at 18 dB from 0.124 to 0.110 UI, and leaves the model's margin at ss at 18 dB. On

@@ -192,29 +192,31 @@ The adapted tap-1 code crosses zero between 16 and 18 dB at tt and between 18 an
 4.2 Lane
 --------
 
-The transistor lane at tt is given in the following table, from make margin-lane at commit fdb50d8
-(summer extracted, other blocks schematic). The lane ran at 18 dB, the margin of the three-tap model
-at tt, with the benches lane_2tap (TAP3 held at 0) and lane_3tap side by side, and at 20 dB through
---loss. The two-tap rows at 18 dB therefore run one loss above the two-tap model's own margin.
+The transistor lane at tt is given in the following table, from make margin-lane at commits fdb50d8
+and c0b57c7 (summer extracted, other blocks schematic, the same circuits). The lane ran at 18 dB, the
+margin of the three-tap model at tt, with the benches lane_2tap (TAP3 held at 0) and lane_3tap side
+by side, and at 16 and 20 dB through --loss. The two-tap rows at 18 dB therefore run one loss above
+the two-tap model's own margin.
 
-=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  ============  =================
-Loss (dB)  Taps  Loss chosen by            Commit   Errors / bits  Eye height (mV)  Width (UI)  Edge jitter (UI)  Model spread (UI)  Model eye error (%)  Codes         Lane rows
-=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  ============  =================
-18         2     the model's margin at tt  fdb50d8  0 / 137        250              0.91        0.152             0.052              6.8                  2 / -17       pass
-18         3     the model's margin at tt  fdb50d8  0 / 137        243              0.91        0.172             0.038              8.6                  2 / -17 / -6  pass
-20         2     --loss                    fdb50d8  0 / 132        225              0.87        0.209             0.062              10.5                 2 / -10       fails edge_jitter
-20         3     --loss                    fdb50d8  0 / 132        217              0.87        0.220             0.054              12.3                 2 / -11 / -4  fails edge_jitter
-=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  ============  =================
+=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  =============  =================
+Loss (dB)  Taps  Loss chosen by            Commit   Errors / bits  Eye height (mV)  Width (UI)  Edge jitter (UI)  Model spread (UI)  Model eye error (%)  Codes          Lane rows
+=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  =============  =================
+16         2     --loss                    c0b57c7  0 / 133        287              0.93        0.109             0.041              8.4                  -3 / -22       pass
+16         3     --loss                    c0b57c7  0 / 133        277              0.93        0.114             0.028              10.3                 -3 / -22 / -8  pass
+18         2     the model's margin at tt  fdb50d8  0 / 137        250              0.91        0.152             0.052              6.8                  2 / -17        pass
+18         3     the model's margin at tt  fdb50d8  0 / 137        243              0.91        0.172             0.038              8.6                  2 / -17 / -6   pass
+20         2     --loss                    fdb50d8  0 / 132        225              0.87        0.209             0.062              10.5                 2 / -10        fails edge_jitter
+20         3     --loss                    fdb50d8  0 / 132        217              0.87        0.220             0.054              12.3                 2 / -11 / -4   fails edge_jitter
+=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  =============  =================
 
-The lane carries every compared bit at 18 and 20 dB. It meets every row of its bench at 18 dB and
-misses edge_jitter at 20 dB with two taps and with three. The lane's margin at tt is therefore
-18 dB with two taps and with three, provided that 16 dB passes as well. 16 dB was not run on the
-lane, and 14 dB passes in CI with three taps (0.105 UI, commit fdb50d8) and in ``make lane-2tap``
-with two (0.090 UI, circuits of commit fdb50d8).
+The lane carries every compared bit at 16, 18 and 20 dB. It meets every row of its bench at 16 and
+18 dB and misses edge_jitter at 20 dB with two taps and with three. 14 dB passes in CI with three
+taps (0.105 UI, commit fdb50d8) and in ``make lane-2tap`` with two (0.090 UI, circuits of commit
+fdb50d8). The lane's margin at tt is therefore 18 dB with two taps and with three.
 
-Tap-3 widens the lane's crossings at both losses, from 0.152 to 0.172 UI at 18 dB and from 0.209
-to 0.220 UI at 20 dB, while it narrows the model's. The lane at 14 dB does the same (Design
-failures, section 57). The lane's spread is 2.9 to 3.4 times the model's over PRBS7 with two taps
+Tap-3 widens the lane's crossings at every loss run, from 0.109 to 0.114 UI at 16 dB, from 0.152 to
+0.172 UI at 18 dB and from 0.209 to 0.220 UI at 20 dB, while it narrows the model's. The lane at 14 dB does the same (Design
+failures, section 57). The lane's spread is 2.7 to 3.4 times the model's over PRBS7 with two taps
 and 4.1 to 4.5 times with three. Tap-3 therefore adds no reach on transistors, and the model's rule
 chose a three-tap margin that the two-tap lane also reaches.
 
@@ -233,6 +235,7 @@ Run                                                        Commit    CPU-s
 make margin, tt and ss, whole family, two and three taps   37ab6f6   1959
 make margin-lane, 18 dB, lane_2tap and lane_3tap           fdb50d8   1205
 make margin-lane --loss 20, lane_2tap and lane_3tap        fdb50d8   1242
+make margin-lane --loss 16, lane_2tap and lane_3tap        c0b57c7   1057
 =========================================================  ========  =====
 
 In the whole family the channels took 29 CPU-s, the blocks bench at both corners 476 CPU-s, and the
