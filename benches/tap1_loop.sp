@@ -392,6 +392,7 @@ echo "tap3_select_ps = $&select"
 echo "tap3_retime_margin_ps = $&margin"
 if margin le 0
   echo "tap1_loop: a retimed tap-3 bit changes before its pairs are deselected"
+  let fail = 1
 end
 
 if fail gt 0
