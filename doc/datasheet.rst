@@ -365,7 +365,7 @@ following table.
 +----------------------------------------------------+---------------+---------------+---------------+
 | lane edge bits checked / disagreeing               | 101 / 0       | 75 / 0        | 114 / 0       |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane deck CPU seconds a bit (CI run of c0b57c7)    | 2.3           | 1.8           | 2.6           |
+| lane deck CPU seconds a bit (CI run of 235ae6e)    | 2.4           | 2.0           | 2.7           |
 +----------------------------------------------------+---------------+---------------+---------------+
 
 Against the CI run of commit b1918eb the model's eye over PRBS7 fell from 346 to 330 mV at tt and
@@ -490,13 +490,13 @@ higher common mode of the matched tail.
 6.4 Simulation cost
 -------------------
 
-The whole CI run on a fresh clone of commit c0b57c7, alone on the machine, took 15.8 minutes of wall
-time on 8 cores, 88.8 CPU-minutes of ``signoff run`` over both configurations and 1.3 CPU-minutes of
+The whole CI run on a fresh clone of commit 235ae6e, alone on the machine, took 16.4 minutes of wall
+time on 8 cores, 93.4 CPU-minutes of ``signoff run`` over both configurations and 1.3 CPU-minutes of
 tests, against the CI budget of 30 minutes, 150 CPU-minutes and 5 CPU-minutes. Its lane and block
 figures equal those of the CI run of commit fdb50d8 that this datasheet quotes. In that run the lane
-deck cost 1.8 to 2.6 CPU-s a bit, set by device evaluation at about 220 Newton iterations a bit, the
-step response one run of 59 to 87 CPU-s on the deserialiser's input stage, the block decks of a lane
-bench 123 to 147 CPU-s, and a slicer mismatch sample 15 to 59 CPU-s. The machine's speed has varied
+deck cost 2.0 to 2.7 CPU-s a bit, set by device evaluation at about 220 Newton iterations a bit, the
+step response one run of 65 to 94 CPU-s on the deserialiser's input stage, the block decks of a lane
+bench 132 to 148 CPU-s, and a slicer mismatch sample 17 to 63 CPU-s. The machine's speed has varied
 by about 1.5 times between runs of the same decks (Design failures, section 38). The README gives
 the CPU of each bench.
 
@@ -667,8 +667,8 @@ The change was made for the following reasons.
   host can hold or retrain the taps.
 * The logic is bit-true with the model's adaptation, so the model trains the real RTL in Icarus at
   each corner and the transistor lane runs the codes that it finds. An analog loop would have to be
-  trained on transistors, and at the lane's 1.8 to 2.6 CPU seconds a bit the 131,072 UI of ADAPT
-  would take 2.7 to 3.9 CPU-days.
+  trained on transistors, and at the lane's 2.0 to 2.7 CPU seconds a bit the 131,072 UI of ADAPT
+  would take 3.0 to 4.1 CPU-days.
 * The step of a charge-pump loop follows the pump current, the capacitor and the tail's
   transconductance over the corners. Here one step is one LSB per DEAD_ZONE net votes, and the
   replica bias keeps the tap-1 LSB within 11 % of its typical value (Section 6.3), so the dead zone

@@ -153,7 +153,7 @@ The lane's own figures, beside the rows, are given in the following table from t
 | deserialiser latency measured (UI) | 10.3 | 10.9 | 10.0 |
 | edge slicer's sampling delay after its clock (ps) | 22.4 | 8.1 | 18.9 |
 | edge bits checked at the sampling instant / disagreeing | 101 / 0 | 75 / 0 | 114 / 0 |
-| lane deck CPU seconds a bit (CI run of c0b57c7, alone on the machine) | 2.3 | 1.8 | 2.6 |
+| lane deck CPU seconds a bit (CI run of 235ae6e, alone on the machine) | 2.4 | 2.0 | 2.7 |
 
 The model's eye over PRBS7 fell from 346 to 330 mV at tt (337 mV with TAP3 held at 0) and from 354
 to 347 mV at ff, and its edge jitter at ff rose from 0.029 and 0.073 UI. At tt and ss tap-3 brings
@@ -256,37 +256,38 @@ and 1.14 V since it solves with KLU (doc/crossed_corners.rst). It runs outside C
 
 ### 2.1 Simulation cost
 
-The whole `.ci/run` on a fresh clone of commit c0b57c7 (the same circuits, logic and model as
-fdb50d8, with a margin script's label and documents after it), run alone on this project's 8-core
-machine with an empty HOME, took 15.8 minutes of wall time, with 88.8 CPU-minutes summed over
-`signoff run` of both configurations and 1.3 CPU-minutes of tests, against the CI budget of 30
-minutes, 150 CPU-minutes and 5 CPU-minutes. Every lane and blocks figure of that run equals the CI
-run of fdb50d8 that this section quotes, and its verdicts are the same. .ci/run prints the CPU of
-each command bench, which is given in the following table from the run of c0b57c7
+The whole `.ci/run` on a fresh clone of commit 235ae6e (the same circuits, logic and model as
+fdb50d8, with a margin script's label, one check of tap1_loop and documents after it), run alone on
+this project's 8-core machine with an empty HOME, took 16.4 minutes of wall time, with 93.4
+CPU-minutes summed over `signoff run` of both configurations and 1.3 CPU-minutes of tests, against
+the CI budget of 30 minutes, 150 CPU-minutes and 5 CPU-minutes. Every lane and blocks figure of that
+run equals the CI run of fdb50d8 that this section quotes, and its verdicts are the same. .ci/run
+prints the CPU of each command bench, which is given in the following table from the run of 235ae6e
 (benches/cpu_shares.py, from each bench's own bench_cpu_s).
 
 | Configuration | Check | Bench or fault | Runs | CPU-minutes | Share |
 |---|---|---|---|---|---|
-| lane | spec | slicer | 60 | 29.0 | 33 % |
-| lane | spec | lane | 3 | 27.8 | 31 % |
-| lane | spec | blocks | 3 | 13.4 | 15 % |
-| lane | spec | flow | 1 | 12.4 | 14 % |
-| summer | spec | summer_tap1 | 3 | 1.8 | 2 % |
-| summer | faults | clkbuf_latch_pullup | 3 | 1.8 | 2 % |
-| summer | faults | clkbuf_ckid_rppd | 3 | 1.8 | 2 % |
-| lane | faults | logic_edge_slip | 1 | 0.2 | 0 % |
+| lane | spec | slicer | 60 | 30.8 | 33 % |
+| lane | spec | lane | 3 | 29.4 | 32 % |
+| lane | spec | blocks | 3 | 14.1 | 15 % |
+| lane | spec | flow | 1 | 12.4 | 13 % |
+| summer | faults | clkbuf_latch_pullup | 3 | 2.0 | 2 % |
+| summer | faults | clkbuf_ckid_rppd | 3 | 2.0 | 2 % |
+| summer | spec | summer_tap1 | 3 | 1.9 | 2 % |
 | lane | spec | logic | 1 | 0.2 | 0 % |
-| command benches | | | 78 | 88.4 | |
+| lane | faults | logic_edge_slip | 1 | 0.2 | 0 % |
+| command benches | | | 78 | 92.9 | |
 
-A lane bench at one corner runs the model's block decks (123 to 147 CPU-s in that run), the slice's
-step response (one run of 59 to 87 CPU-s on the deserialiser's input stage), the model with the
-logic in Icarus, and the lane deck (275 to 402 CPU-s, 1.8 to 2.6 CPU-s a bit). The lane deck's cost
+A lane bench at one corner runs the model's block decks (132 to 148 CPU-s in that run), the slice's
+step response (one run of 65 to 94 CPU-s on the deserialiser's input stage), the model with the
+logic in Icarus, and the lane deck (296 to 422 CPU-s, 2.0 to 2.7 CPU-s a bit). The lane deck's cost
 a bit is set by device evaluation, about 220 Newton iterations a bit, and was not brought down
-(Design failures, section 36). A slicer sample cost 15 to 59 CPU-s, 29 on average. Against the
-two-tap slice's run of b1918eb (66.3 CPU-minutes) the sign-off grew by 22.5 CPU-minutes: tap1_loop's
+(Design failures, section 36). A slicer sample cost 17 to 63 CPU-s, 31 on average. Against the
+two-tap slice's run of b1918eb (66.3 CPU-minutes) the sign-off grew by 27.1 CPU-minutes: tap1_loop's
 second transient for tap-3 and tap-3's devices in every deck, the larger logic in the flow (12.4
 against 6.3 CPU-minutes), and the machine's own speed, which moves these CPU figures by about 1.5
-times from one run to the next with the same decks (Design failures, section 38).
+times from one run to the next with the same decks (Design failures, section 38). A clean run of
+commit c0b57c7 just before it took 88.8 CPU-minutes and 15.8 minutes.
 
 ### 2.2 Drawn summer
 
