@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from model.compare import compare
-from model.dfe import WORD_BITS, Taps, adapt, sample_stream, slice_word
+from model.dfe import WORD_BITS, Taps, adapt
 from model.eye import crossing_spread, mean_log10, peak_distortion_height, stat_eye
 from model.phase import choose_phase
 from model.prbs import prbs
@@ -169,16 +169,11 @@ def decision_errors(pulse, phase, codes, taps, blocks, trims, offset):
     Sixteen periods fill whole words. The feedback is the slicers' own decisions, started
     from the three sent bits ahead of the first, and every slicer has its trimmed threshold.
     """
-    bits = prbs(7, 127 * WORD_BITS)
     thresholds = tuple(slicer_threshold_mv(blocks, trims[name]) * 1e-3 for name in SLICERS)
-    a, data, edge = sample_stream(pulse, UI, phase, bits, offset=offset, slicer_thresholds=thresholds)
-    weights = taps.weights(codes)
-    history = (a[-1], a[-2], a[-3])
-    wrong = 0
-    for first in range(0, a.size, WORD_BITS):
-        decided, _, history = slice_word(data, edge, first, weights, taps, history)
-        wrong += int(np.count_nonzero(np.asarray(decided) != a[first:first + WORD_BITS]))
-    return wrong
+    # every tap held, so the dead zone moves nothing
+    record = adapt(pulse, UI, phase, taps, prbs(7, 127 * WORD_BITS), dead_zone=1, start=tuple(codes),
+                   offset=offset, slicer_thresholds=thresholds, held=(1, 2, 3))
+    return record.decision_errors
 
 
 def train_logic(pulse, phase, taps, blocks, args, noise, offset, run_dir):
