@@ -102,6 +102,7 @@ class Logic:
 
     def codes(self):
         return {name: self.code(name) for name in CODE_NAMES}
+
     def state(self):
         return STATES[int(self.dut.state.value.to_unsigned())]
 
