@@ -789,3 +789,11 @@ instants and +6.5 mV times d[i-2] at the edge instants, with every other bit und
 lane's widest crossings therefore come from an effect that the model does not hold and that lines
 up with d[i-2] in the direction that a negative tap-3 widens. It was not found. The lane keeps the
 logic's code, so its edge jitter at tt rises with three taps, inside the edge_jitter limit.
+
+58. Two make targets drawing the summer at once
+===============================================
+
+``make margin`` and ``make lane`` started side by side each drew the summer first, and two of the
+three stopped in the kit's PCell library, which writes and removes one fixed file in /tmp
+(via_stack_code_pre.py) while it loads. The runs were started again one after the other once the
+summer was drawn. Targets that draw the summer are run one at a time, or after ``make summer``.
