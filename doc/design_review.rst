@@ -430,3 +430,95 @@ through and found sound.
      - The gearbox keeps D[15:13], and the model three decisions of history.
      - logic bench cases i, j and k; tests/test_adapt.py
      - run
+
+6. Review of the three-tap slice and of the plan for crossings, boost and a drawn slicer
+========================================================================================
+
+The three-tap slice was measured from a whole CI run on a clean clone, and the lane's crossings at
+each corner were regressed on the decided bits. The plan's sections on timing, the model, the CTLE
+boost and the drawn slicer were then revised and read once more by hand. The table below lists the
+findings with the test or run that covers each. V1, V2 and V5 to V9 are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - The lane's crossings spread 3 to 7 times the model's (0.105, 0.137 and 0.099 UI against
+       0.020, 0.021 and 0.030 at tt, ss and ff), beyond even the model's spread over every history
+       at ss, and tap-3's code from the model widens the lane at tt.
+     - serious
+     - Each cause found with a lane run that removes it, the largest cut in the circuit, and the
+       rest held by the model with the taps in time.
+     - edge_jitter_target (at most 0.10 UI) at tt, ss and ff; the cause table of `make
+       lane-explain`; the model's agreement with the lane, which comes with the model's taps in
+       time, not built yet
+     - open; the cause table and the circuit fix are not built yet
+   * - V2
+     - Rising crossings lie after falling ones by 0.021, 0.044 and 0.021 UI. Most of it at tt and
+       ff is baseline wander inside a window that opened during the start-up from the driver's
+       idle level, and a split of 0.02 to 0.05 UI stays.
+     - serious
+     - The window opens once the step has settled, and the split that stays when the data are
+       inverted is traced to its block.
+     - the lane bench prints the mean crossing of rising and of falling transitions and the
+       summer's mean level; the inverted-data cases of `make lane-explain`
+     - open; the lane window still opens at the pulse's settle
+   * - V3
+     - The edge rule settles tap-1 at c1 over its share at the edge sample, so at ss it is -67 mV
+       against a zero-forcing -32 mV and the data eye pays for the hand-over.
+     - moderate
+     - Removing the float (V5) raises the share and brings tap-1 toward zero forcing.
+     - tap1_code and zf_tap1_code printed at each corner by the blocks and lane benches
+     - open, tap-1 at -36 against a zero-forcing -17 at ss
+   * - V4
+     - With one CTLE setting the family's 10 dB channel saturates TAP2 at -63 on the model at ss,
+       below the design loss.
+     - moderate
+     - CTLE boost settings chosen in training, and the slice judged over 6 to 24 dB.
+     - the channel range table that comes with the CTLE's boost settings
+     - open, boost not built yet
+   * - V5
+     - tap1_at_edge is 86.2 % at tt, where the latch meets its budget, because the deselected
+       source node floats 0.44 V and takes 29 to 45 ps to return.
+     - serious
+     - No out_of_reach yet. The float is removed to at most 5 ps of hold-back at the smallest code
+       in use, then the row is judged at each corner.
+     - rows tap1_source_node and tap1_at_edge at tt, ss and ff (benches/tap1_loop.sp)
+     - open (tap1_source_node and tap1_at_edge in pending)
+   * - V6
+     - A model that records each tap's step by rising and falling decision still misses tap-1's
+       current dip at every hand-over, a term in d[k] and d[k-1].
+     - serious
+     - Tap-1's response recorded for all four (d[k-1], d[k]) pairs and superposed by that history.
+     - the model with the taps in time and its agreement row, not built yet
+     - open
+   * - V7
+     - A boost step after calibration leaves the trims stale, since switched degeneration moves
+       the CTLE's DC gain and with it the offset seen at the slicers.
+     - serious
+     - CAL, BOOST, CAL, ADAPT, and an override of CTLE_BOOST starts CAL again.
+     - the logic's boost cases and the slicer bench at the chosen boost, not built yet
+     - open, boost not built yet
+   * - V8
+     - The CI budget has less room than its figure suggests, since the same decks cost 64 to 106
+       CPU-minutes between runs and boost and drawn slicers add to the largest shares.
+     - serious
+     - Each addition costed at one corner before it lands; sweeps as make targets.
+     - .ci/run prints its three figures and each bench's share
+     - run (16.9 minutes and 94.4 CPU-minutes in the review's run)
+   * - V9
+     - A configuration for the drawn slicer cannot pass without a locked limits file, and a trim
+       range read at 0.80 V overstates the lane's.
+     - serious
+     - The lock holds signoff/slicer.limits.toml with trim_cover at 0.80 and 0.90 V of input
+       common mode.
+     - `signoff lock` (the copy is in signoff/); trim_cover of signoff/slicer.toml once the slicer
+       is drawn
+     - copy in place; slicer not drawn yet (slicer_layout in pending)
