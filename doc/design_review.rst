@@ -456,9 +456,8 @@ findings with the test or run that covers each. V1, V2 and V5 to V9 are serious.
      - serious
      - Each cause found with a lane run that removes it, the largest cut in the circuit, and the
        rest held by the model with the taps in time.
-     - edge_jitter_target (at most 0.10 UI) at tt, ss and ff; the cause table of `make
-       lane-explain`; the model's agreement with the lane, which comes with the model's taps in
-       time, not built yet
+     - a row edge_jitter_target (at most 0.10 UI) at tt, ss and ff, the cause table of `make
+       lane-explain` and the model's agreement with the lane, none of them in place yet
      - open; the cause table and the circuit fix are not built yet
    * - V2
      - Rising crossings lie after falling ones by 0.021, 0.044 and 0.021 UI. Most of it at tt and
@@ -467,8 +466,8 @@ findings with the test or run that covers each. V1, V2 and V5 to V9 are serious.
      - serious
      - The window opens once the step has settled, and the split that stays when the data are
        inverted is traced to its block.
-     - the lane bench prints the mean crossing of rising and of falling transitions and the
-       summer's mean level; the inverted-data cases of `make lane-explain`
+     - the mean crossing of rising and of falling transitions and the summer's mean level printed
+       by the lane bench, and inverted-data cases of `make lane-explain`, none of them in place yet
      - open; the lane window still opens at the pulse's settle
    * - V3
      - The edge rule settles tap-1 at c1 over its share at the edge sample, so at ss it is -67 mV
@@ -490,7 +489,8 @@ findings with the test or run that covers each. V1, V2 and V5 to V9 are serious.
      - serious
      - No out_of_reach yet. The float is removed to at most 5 ps of hold-back at the smallest code
        in use, then the row is judged at each corner.
-     - rows tap1_source_node and tap1_at_edge at tt, ss and ff (benches/tap1_loop.sp)
+     - tap1_at_edge at tt, ss and ff (benches/tap1_loop.sp) and a row tap1_source_node, not in
+       place yet
      - open (tap1_source_node and tap1_at_edge in pending)
    * - V6
      - A model that records each tap's step by rising and falling decision still misses tap-1's
@@ -512,7 +512,7 @@ findings with the test or run that covers each. V1, V2 and V5 to V9 are serious.
      - serious
      - Each addition costed at one corner before it lands; sweeps as make targets.
      - .ci/run prints its three figures and each bench's share
-     - run (16.9 minutes and 94.4 CPU-minutes in the review's run)
+     - run (18.3 minutes and 105.0 CPU-minutes, CI run of commit 7cde26a)
    * - V9
      - A configuration for the drawn slicer cannot pass without a locked limits file, and a trim
        range read at 0.80 V overstates the lane's.
