@@ -65,7 +65,14 @@ CSN    inn    0     20f
 VT0    t0     0     0
 VT1    t1     0     {vdd}
 VT3    t3     0     0
-XSUM   inp inn dep den dop don ckid ckidb t0 t1 t1 t1 t1 t1 t1 ib_sum ib_tap1
+VS1    s1     0     0
+VM15   m15    0     {vdd}
+VM14   m14    0     {vdd}
+VM13   m13    0     {vdd}
+VM12   m12    0     {vdd}
+VM11   m11    0     {vdd}
+VM10   m10    0     {vdd}
+XSUM   inp inn dep den dop don ckid ckidb s1 m15 m14 m13 m12 m11 m10 ib_sum ib_tap1
 +      sump sumn vdd 0 summer
 
 * tap-2 output current is read through the two meters
@@ -81,6 +88,22 @@ XL1    sump sumn cki  0 0 0 0 0 0 0 q1p q1n vdd 0 slicer
 XL2    sump sumn ckib 0 0 0 0 0 0 0 q2p q2n vdd 0 slicer
 XL3    sump sumn ckq  0 0 0 0 0 0 0 q3p q3n vdd 0 slicer
 XL4    sump sumn ckqb 0 0 0 0 0 0 0 q4p q4n vdd 0 slicer
+
+* ---------------------------------------------------------------
+* Probes of tap-1's TNE selector and pair
+* ---------------------------------------------------------------
+* Copies of the devices on buffered copies of their terminals carry the
+* same currents as the summer's own, whose names the extraction changes.
+ERCK   rck    0     ckid      0  1
+ERTN   rtn    0     xsum.tn   0  1
+ERTNE  rtne   0     xsum.tne  0  1
+ERDP   rdp    0     dep       0  1
+ERDN   rdn    0     den       0  1
+ERSP   rsp    0     sump      0  1
+ERSN   rsn    0     sumn      0  1
+XRSEL  rtne   rck   rtn   0  sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
+XRP3   rsn    rdp   rtne  0  sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XRP4   rsp    rdn   rtne  0  sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 
 * ---------------------------------------------------------------
 * Wires between blocks
@@ -104,6 +127,7 @@ CWEB   ckieb  0     6f
 set noaskquit
 save v(vdd) v(cki) v(ckib) v(ckq) v(ckqb) v(ckid) v(ckidb) v(ckie) v(ckieb) v(dep) v(den) v(dop) v(don) v(sump) v(sumn) i(vt2p) i(vt2n)
 +    v(xsum.tpe) v(xtap2.tp) v(xtap3.re) v(xtap3.reb) v(xtap3.ro) v(xtap3.rob)
++    @n.xrsel.nsg13_lv_nmos[ids] @n.xrp3.nsg13_lv_nmos[ids] @n.xrp4.nsg13_lv_nmos[ids]
 tran 2p 7.1n 0 4p
 let vh = v(vdd)[0] / 2
 let vsum = v(sump) - v(sumn)
@@ -298,6 +322,12 @@ end
 * clock: RO on CKIE after CKI, RE on CKIEB after CKIB.
 let vdd0 = v(vdd)[0]
 alter vt1 0
+alter vm15 0
+alter vm14 0
+alter vm13 0
+alter vm12 0
+alter vm11 0
+alter vm10 0
 alter vt3 $&vdd0
 tran 2p 7.1n 0 4p
 let vh = v(vdd)[0] / 2
@@ -394,6 +424,47 @@ if margin le 0
   echo "tap1_loop: a retimed tap-3 bit changes before its pairs are deselected"
   let fail = 1
 end
+if fail gt 0
+  echo "tap1_loop: measurement failed"
+  quit 1
+end
+
+* ---------------------------------------------------------------
+* Tap-1 alone at TAP1 = -24, the smallest code in use
+* ---------------------------------------------------------------
+* The charge that the TNE node takes from the DAC once it is selected
+* again, over the settled current, is the time by which the node holds
+* back the tap current. A kick that overshoots gives a negative time,
+* which counts by its size.
+let vdd0 = v(vdd)[0]
+alter vt3 0
+alter vs1 $&vdd0
+alter vm14 $&vdd0
+alter vm13 $&vdd0
+tran 2p 7.1n 0 4p
+let vh = v(vdd)[0] / 2
+let isel = @n.xrsel.nsg13_lv_nmos[ids]
+let ipair = @n.xrp3.nsg13_lv_nmos[ids] + @n.xrp4.nsg13_lv_nmos[ids]
+let inode = isel - ipair
+let hold = -1e3
+foreach k 2 5
+  let tk = -1
+  let iset = -1
+  let qnode = 1e3
+  meas tran tk when v(cki)=$&vh rise=$k > /dev/null
+  let ta = tk + 600p
+  meas tran iset find isel at=$&ta > /dev/null
+  meas tran qnode integ inode from=$&tk to=$&ta > /dev/null
+  if (tk lt 0) or (iset lt 100u) or (qnode gt 10)
+    echo "tap1_loop: TAP1 = -24 cycle $k: a source node measurement failed"
+    let fail = 1
+  else
+    let thishold = qnode / iset * 1e12
+    echo "TAP1 = -24 cycle $k: settled $&iset A, held back $&thishold ps"
+    let hold = max(hold, abs(thishold))
+  end
+end
+echo "tap1_source_node_ps = $&hold"
 
 if fail gt 0
   echo "tap1_loop: measurement failed"

@@ -538,13 +538,16 @@ def draw(path):
     left = min(lo for _, lo, _ in packed) - 0.5
     right = max(hi for _, _, hi in packed) + 0.5
 
-    placed, y = [], 0.0
+    placed, starts, y = [], {}, 0.0
     for row, (items, _, _) in zip(plan, packed):
         row.items = items
+        starts[row.name] = y
         pins, top = place_row(drawing, row, y, left, right)
         placed.append((pins, top))
         y = top + 0.5 + channel_height(pins) + 0.6
     placed[0][0].extend(decoupling(drawing, left - 1.1, 2.0))
+    taps = [row.name for row in plan].index("taps")
+    placed[taps][0].extend(kick_caps(drawing, starts["tail"] + 1.2))
     nets = route(drawing, plan, placed, ["VSS", "VDD"], [("OUTP", "OUTN")], left, right)
     label(drawing, nets)
     drawing.write(path)
@@ -564,6 +567,34 @@ def decoupling(drawing, x, y, size=24.0):
     pins = [Pin("VDG", "column", island + 0.8, middle, stack=("Metal4", "Metal5"))]
     for k in range(6):
         pins.append(Pin("VSS", "column", x - 0.6, y + 2.0 + 4.0 * k, x + 0.2, stack=("Metal4", "Metal5")))
+    return pins
+
+
+KICKS = [  # clock on the top plate, source node on the Metal5 plate, MIM x, clock island x
+    ("CKIDB", [("TPE", -12.3), ("TNE", 8.7)], -0.5),
+    ("CKID", [("TPO", -6.0), ("TNO", 2.4)], 0.5),
+]
+KICK_SIZE = 3.4
+KICK_ROW = 6.0       # between the CKIDB and CKID rows
+
+
+def kick_caps(drawing, y):
+    """Tap-1's kick capacitors over the tail row, one row a clock. Each node's column drops
+    onto its plate below the MIM, and one TopMetal1 strip joins a clock's two top plates to
+    a Metal5 island over the clock's column between the output columns."""
+    pins = []
+    for row, (clock, caps, island) in enumerate(KICKS):
+        y0 = y + row * KICK_ROW
+        middle = y0 + KICK_SIZE / 2
+        for node, x in caps:
+            drawing.pcell("cmim", {"w": f"{KICK_SIZE}u", "l": f"{KICK_SIZE}u"}, x, y0)
+            pins.append(Pin(node, "column", x - 0.3, y0 - 0.3, x + KICK_SIZE + 0.3, stack=("Metal4", "Metal5")))
+        drawing.box("m5", island - 0.8, middle - 0.6, island + 0.8, middle + 0.6)
+        drawing.box("tv1", island - 0.21, middle - 0.21, island + 0.21, middle + 0.21)
+        x0 = min(x for _, x in caps) + 0.54
+        x1 = max(x for _, x in caps) + KICK_SIZE - 0.54
+        drawing.box("tm1", x0, middle - 1.0, x1, middle + 1.0)
+        pins.append(Pin(clock, "column", island, middle, stack=("Metal4", "Metal5")))
     return pins
 
 

@@ -59,11 +59,11 @@ XM32  AN   YN     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p
 XM33  AN   YN     VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 XM34  QN   AP     VSS  VSS  sg13_lv_nmos w=6u    l=0.13u ng=2 as=2.04p  ad=1.02p  ps=13.36u pd=6.68u
 XM35  QP   AN     VSS  VSS  sg13_lv_nmos w=6u    l=0.13u ng=2 as=2.04p  ad=1.02p  ps=13.36u pd=6.68u
-XM36  QP   YP     VDD  VDD  sg13_lv_pmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u
+XM36  QP   YP     VDD  VDD  sg13_lv_pmos w=12u   l=0.13u ng=4 as=3.06p  ad=2.04p  ps=20.04u pd=13.36u
 XM37  QP   QN     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM38  QP   QN     SP   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM39  SP   YP     VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XM40  QN   YN     VDD  VDD  sg13_lv_pmos w=8u    l=0.13u ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u
+XM40  QN   YN     VDD  VDD  sg13_lv_pmos w=12u   l=0.13u ng=4 as=3.06p  ad=2.04p  ps=20.04u pd=13.36u
 XM41  QN   QP     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM42  QN   QP     SN   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM43  SN   YN     VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
@@ -183,8 +183,8 @@ XCRB  RB   VSS  cap_cmim w=10u l=10u
 
 XRE   CKI  RA RB YPE YNE VDD VSS clkbuf_core
 XRO   CKIB RA RB YPO YNO VDD VSS clkbuf_core
-XRYE  YPE  YPED VSS rppd w=1u l=1.25u b=0 m=1                   $ 1 um trims the lag by about 8 ps
-XRYO  YPO  YPOD VSS rppd w=1u l=1.25u b=0 m=1
+XRYE  YPE  YPED VSS rppd w=1u l=0.6u b=0 m=1                    $ 1 um trims the lag by about 8 ps
+XRYO  YPO  YPOD VSS rppd w=1u l=0.6u b=0 m=1
 XLD   YPED YPOD CKID CKIDB VDD VSS clkbuf_latch
 * the losing side of each core sees the load of a real latch input
 XLX   YNE  YNO DUP  DUN   VDD VSS clkbuf_latch

@@ -169,6 +169,16 @@ XMEN  TNE  CKID  TN   VSS  sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=
 XMOP  TPO  CKIDB TP   VSS  sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
 XMON  TNO  CKIDB TN   VSS  sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
 
+* charge kick onto each deselected source node
+* The opposite clock falls as a node is selected again and takes back
+* the charge that the node gained while it floated behind its pair, so
+* the DAC current goes straight to the loads. The clock is on the top
+* plate, the node on the Metal5 plate.
+XCKEP CKIDB TPE cap_cmim w=3.4u l=3.4u                         $ about 18 fF, sized on the float at TAP1 = -24
+XCKEN CKIDB TNE cap_cmim w=3.4u l=3.4u
+XCKOP CKID  TPO cap_cmim w=3.4u l=3.4u
+XCKON CKID  TNO cap_cmim w=3.4u l=3.4u
+
 * tap pairs, driven straight from the slicer latches
 * d = +1 with a positive weight pulls OUTP down.
 XME1  OUTP DEP   TPE  VSS  sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  $ 60 uA/um at full scale, 19 fF on the latch
