@@ -59,7 +59,7 @@ XM32  AN   YN     VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p
 XM33  AN   YN     VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 XM34  QN   AP     VSS  VSS  sg13_lv_nmos w=6u    l=0.13u ng=2 as=2.04p  ad=1.02p  ps=13.36u pd=6.68u
 XM35  QP   AN     VSS  VSS  sg13_lv_nmos w=6u    l=0.13u ng=2 as=2.04p  ad=1.02p  ps=13.36u pd=6.68u
-XM36  QP   YP     VDD  VDD  sg13_lv_pmos w=12u   l=0.13u ng=4 as=3.06p  ad=2.04p  ps=20.04u pd=13.36u
+XM36  QP   YP     VDD  VDD  sg13_lv_pmos w=12u   l=0.13u ng=4 as=3.06p  ad=2.04p  ps=20.04u pd=13.36u  $ 12u: CKID carries the two kick capacitors
 XM37  QP   QN     VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM38  QP   QN     SP   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM39  SP   YP     VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
