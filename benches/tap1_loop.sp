@@ -94,6 +94,8 @@ XL4    sump sumn ckqb 0 0 0 0 0 0 0 q4p q4n vdd 0 slicer
 * ---------------------------------------------------------------
 * Copies of the devices on buffered copies of their terminals carry the
 * same currents as the summer's own, whose names the extraction changes.
+* The pair is copied as drawn, four 3 um fingers a side. The schematic's
+* two 6 um fingers carry about 16 % less at the same bias.
 ERCK   rck    0     ckid      0  1
 ERTN   rtn    0     xsum.tn   0  1
 ERTNE  rtne   0     xsum.tne  0  1
@@ -102,8 +104,8 @@ ERDN   rdn    0     den       0  1
 ERSP   rsp    0     sump      0  1
 ERSN   rsn    0     sumn      0  1
 XRSEL  rtne   rck   rtn   0  sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
-XRP3   rsn    rdp   rtne  0  sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-XRP4   rsp    rdn   rtne  0  sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XRP3   rsn    rdp   rtne  0  sg13_lv_nmos w=12u l=0.13u ng=4 as=2.28p ad=2.28p ps=13.52u pd=13.52u
+XRP4   rsp    rdn   rtne  0  sg13_lv_nmos w=12u l=0.13u ng=4 as=2.28p ad=2.28p ps=13.52u pd=13.52u
 
 * ---------------------------------------------------------------
 * Wires between blocks
@@ -435,7 +437,9 @@ end
 * The charge that the TNE node takes from the DAC once it is selected
 * again, over the settled current, is the time by which the node holds
 * back the tap current. A kick that overshoots gives a negative time,
-* which counts by its size.
+* which counts by its size. The pair's copy is scaled to the selector's
+* once settled, so that a small difference between a copy and its device
+* is not summed over 600 ps.
 let vdd0 = v(vdd)[0]
 alter vt3 0
 alter vs1 $&vdd0
@@ -445,22 +449,25 @@ tran 2p 7.1n 0 4p
 let vh = v(vdd)[0] / 2
 let isel = @n.xrsel.nsg13_lv_nmos[ids]
 let ipair = @n.xrp3.nsg13_lv_nmos[ids] + @n.xrp4.nsg13_lv_nmos[ids]
-let inode = isel - ipair
 let hold = -1e3
 foreach k 2 5
   let tk = -1
   let iset = -1
+  let ipset = -1
   let qnode = 1e3
   meas tran tk when v(cki)=$&vh rise=$k > /dev/null
   let ta = tk + 600p
   meas tran iset find isel at=$&ta > /dev/null
+  meas tran ipset find ipair at=$&ta > /dev/null
+  let inode = isel - ipair * iset / ipset
   meas tran qnode integ inode from=$&tk to=$&ta > /dev/null
-  if (tk lt 0) or (iset lt 100u) or (qnode gt 10)
+  if (tk lt 0) or (iset lt 100u) or (ipset lt 100u) or (abs(ipset / iset - 1) gt 0.25) or (qnode gt 10)
     echo "tap1_loop: TAP1 = -24 cycle $k: a source node measurement failed"
     let fail = 1
   else
     let thishold = qnode / iset * 1e12
-    echo "TAP1 = -24 cycle $k: settled $&iset A, held back $&thishold ps"
+    let scale = ipset / iset
+    echo "TAP1 = -24 cycle $k: settled $&iset A, pair copy $&scale of it, held back $&thishold ps"
     let hold = max(hold, abs(thishold))
   end
 end

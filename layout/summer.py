@@ -538,16 +538,16 @@ def draw(path):
     left = min(lo for _, lo, _ in packed) - 0.5
     right = max(hi for _, _, hi in packed) + 0.5
 
-    placed, starts, y = [], {}, 0.0
+    placed, y = [], 0.0
     for row, (items, _, _) in zip(plan, packed):
         row.items = items
-        starts[row.name] = y
         pins, top = place_row(drawing, row, y, left, right)
         placed.append((pins, top))
         y = top + 0.5 + channel_height(pins) + 0.6
     placed[0][0].extend(decoupling(drawing, left - 1.1, 2.0))
     taps = [row.name for row in plan].index("taps")
-    placed[taps][0].extend(kick_caps(drawing, starts["tail"] + 1.2))
+    straps = [pin.y for pin in placed[taps][0] if pin.net == "TPE" and pin.kind == "column"]
+    placed[taps][0].extend(kick_caps(drawing, straps[0]))
     nets = route(drawing, plan, placed, ["VSS", "VDD"], [("OUTP", "OUTN")], left, right)
     label(drawing, nets)
     drawing.write(path)
@@ -570,29 +570,31 @@ def decoupling(drawing, x, y, size=24.0):
     return pins
 
 
-KICKS = [  # clock on the top plate, source node on the Metal5 plate, MIM x, clock island x
-    ("CKIDB", [("TPE", -12.3), ("TNE", 8.7)], -0.5),
-    ("CKID", [("TPO", -6.0), ("TNO", 2.4)], 0.5),
+KICKS = [  # clock, (source node, MIM x), clock column x, plate edge that the node column meets
+    ("CKIDB", [("TPE", -15.7), ("TNE", 11.8)], -0.5, "top"),
+    ("CKID", [("TPO", -9.2), ("TNO", 4.9)], 0.5, "bottom"),
 ]
-KICK_SIZE = 3.4
-KICK_ROW = 6.0       # between the CKIDB and CKID rows
+KICK_SIZE = 3.95
 
 
 def kick_caps(drawing, y):
-    """Tap-1's kick capacitors over the tail row, one row a clock. Each node's column drops
-    onto its plate below the MIM, and one TopMetal1 strip joins a clock's two top plates to
-    a Metal5 island over the clock's column between the output columns."""
+    """Tap-1's kick capacitors, one row a clock, over the selectors' channel and the tap
+    pairs. Each node's column meets its Metal5 plate beside the MIM, at the end of the column
+    that the node has anyway, so the column runs no further beside the pair gates' columns,
+    whose coupling would push each decision into the node. One TopMetal1 strip joins a
+    clock's two top plates to a Metal5 island over the clock's column between the outputs."""
     pins = []
-    for row, (clock, caps, island) in enumerate(KICKS):
-        y0 = y + row * KICK_ROW
+    for clock, nodes, island, edge in KICKS:
+        level = y - 0.4 if edge == "top" else y + 0.4
+        y0 = level - 0.3 - KICK_SIZE if edge == "top" else level + 0.3
         middle = y0 + KICK_SIZE / 2
-        for node, x in caps:
+        for node, x in nodes:
             drawing.pcell("cmim", {"w": f"{KICK_SIZE}u", "l": f"{KICK_SIZE}u"}, x, y0)
-            pins.append(Pin(node, "column", x - 0.3, y0 - 0.3, x + KICK_SIZE + 0.3, stack=("Metal4", "Metal5")))
+            pins.append(Pin(node, "column", x - 0.3, level, x + KICK_SIZE + 0.3, stack=("Metal4", "Metal5")))
         drawing.box("m5", island - 0.8, middle - 0.6, island + 0.8, middle + 0.6)
         drawing.box("tv1", island - 0.21, middle - 0.21, island + 0.21, middle + 0.21)
-        x0 = min(x for _, x in caps) + 0.54
-        x1 = max(x for _, x in caps) + KICK_SIZE - 0.54
+        x0 = min(x for _, x in nodes) + 0.54
+        x1 = max(x for _, x in nodes) + KICK_SIZE - 0.54
         drawing.box("tm1", x0, middle - 1.0, x1, middle + 1.0)
         pins.append(Pin(clock, "column", island, middle, stack=("Metal4", "Metal5")))
     return pins

@@ -174,10 +174,10 @@ XMON  TNO  CKIDB TN   VSS  sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=
 * the charge that the node gained while it floated behind its pair, so
 * the DAC current goes straight to the loads. The clock is on the top
 * plate, the node on the Metal5 plate.
-XCKEP CKIDB TPE cap_cmim w=3.4u l=3.4u                         $ about 18 fF, sized on the float at TAP1 = -24
-XCKEN CKIDB TNE cap_cmim w=3.4u l=3.4u
-XCKOP CKID  TPO cap_cmim w=3.4u l=3.4u
-XCKON CKID  TNO cap_cmim w=3.4u l=3.4u
+XCKEP CKIDB TPE cap_cmim w=3.95u l=3.95u                         $ about 24 fF, sized on the float at TAP1 = -24
+XCKEN CKIDB TNE cap_cmim w=3.95u l=3.95u
+XCKOP CKID  TPO cap_cmim w=3.95u l=3.95u
+XCKON CKID  TNO cap_cmim w=3.95u l=3.95u
 
 * tap pairs, driven straight from the slicer latches
 * d = +1 with a positive weight pulls OUTP down.
