@@ -94,7 +94,7 @@ def run_case(run, out, case, codes, vdd):
     fixture.write_codes(folder, changed)
 
     _, cpu = lane.ngspice(folder, "lane_tb.sp")
-    sent = measure.prbs7(fixture.lane_bits(codes["settle_ui"]))
+    sent = measure.prbs7(fixture.lane_bits(codes))
     wave = measure.read_wrdata(folder / "lane.dat", fixture.LANE_NODES)
     words = fixture.lane_words(wave, sent, changed, vdd)
     result = fixture.judge_lane(wave, sent, changed, vdd, words)

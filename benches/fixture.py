@@ -23,8 +23,9 @@ STEP_TAIL_UI   = 40         # record after the channel's delay
 STEP_SETTLED   = 4.2e-9     # slice settled from its operating point, clocks running
 RIPPLE_PERIODS = 8          # clock periods averaged for the ripple before the step arrives
 STEP_FLAT_MV   = 1.0        # rms left on the record before the step arrives
-DATA_START     = 0.5e-9
+DATA_START     = 0.5e-9     # driver at electrical idle until then
 RESET_RELEASE  = 4e-9
+PREAMBLE_UI    = 64         # bits sent before the compared window, see window_first_bit
 COMPARED_BITS  = 127
 MAX_STEP       = 25e-12     # 10 ps print step otherwise; 50 ps rejected three times the steps
 LATENCY_UI     = (2, 28)    # last bit of a word sampled to its capture
@@ -73,7 +74,22 @@ def step_stop(delay):
     return step_launch(delay) + delay + STEP_TAIL_UI * UI
 
 
-def lane_bits(settle_ui):
+def window_first_bit(codes):
+    """First bit of the compared window: after the preamble, and after the pulse's tail.
+
+    The slice's step response keeps a tail of about 75 UI from the channel's slowest pole,
+    and the start-up from the driver's idle level decays with it, so the window does not
+    open at the pulse's settle_ui alone. After PREAMBLE_UI bits the start-up left at the
+    summer output is under 1 mV at tt and ss.
+    """
+    settle = codes.get("settle_ui")
+    number = (int, float, np.integer, np.floating)
+    if isinstance(settle, bool) or not isinstance(settle, number) or not 0 <= settle < 1e4:
+        raise measure.MeasureError(f"codes: settle_ui missing or out of range ({settle!r})")
+    return max(PREAMBLE_UI, int(settle))
+
+
+def lane_bits(codes):
     """Bits sampled before the lane stops: preamble, compared bits and a tail.
 
     The last word captured before the stop holds bits up to the deserialiser's latency
@@ -81,20 +97,27 @@ def lane_bits(settle_ui):
     for a latency of up to 13.8 UI (10.0 to 10.9 UI measured). A slower deserialiser
     leaves fewer bits compared, which the prbs_bits row catches.
     """
-    return int(settle_ui) + COMPARED_BITS + TAIL_UI
+    return window_first_bit(codes) + COMPARED_BITS + TAIL_UI
 
 
-def lane_stop(phase, settle_ui):
-    return DATA_START + phase + lane_bits(settle_ui) * UI
+def lane_stop(codes):
+    return DATA_START + codes["cki_phase_s"] + lane_bits(codes) * UI
 
 
 # ----------------------------------------------------------------------------
 # Include files of the decks (data only; the netlist is in the decks)
 # ----------------------------------------------------------------------------
 
-def driver_pwl(levels, start):
-    """Differential driver: symbol levels (+-1) launched at start + n UI."""
-    points = [(0.0, levels[0])]
+def driver_pwl(levels, start, idle=False):
+    """Differential driver: symbol levels (+-1) launched at start + n UI.
+
+    Before start the driver sits at the first symbol's level, or with idle at 0 V
+    differential, both sides at DRIVER_CM.
+    """
+    if idle:
+        points = [(0.0, 0.0), (start, 0.0), (start + DATA_EDGE, levels[0])]
+    else:
+        points = [(0.0, levels[0])]
     for n in range(1, len(levels)):
         if levels[n] != levels[n - 1]:
             t = start + n * UI
@@ -132,18 +155,23 @@ def code_levels(codes):
     return levels
 
 
-def write_includes(folder, levels, start, first_clock, stop, codes):
+def write_stimulus(folder, levels, start, stop, idle=False):
+    """stimulus.inc: run length, print step and the driver."""
+    lines = [f".param stop_time = {stop:.6e}", f".param max_step = {MAX_STEP:.4e}"]
+    lines += driver_pwl(levels, start, idle)
+    (pathlib.Path(folder) / "stimulus.inc").write_text("\n".join(lines) + "\n")
+
+
+def write_includes(folder, levels, start, first_clock, stop, codes, idle=False):
     """stimulus.inc, clocks.inc and codes.inc for lane_tb.sp or step_tb.sp."""
     folder = pathlib.Path(folder)
-    stimulus = [f".param stop_time = {stop:.6e}", f".param max_step = {MAX_STEP:.4e}"]
-    stimulus += driver_pwl(levels, start)
+    write_stimulus(folder, levels, start, stop, idle)
     clocks = [f".param reset_at = {RESET_RELEASE:.4e}",
               f".param clock_edge = {CLOCK_EDGE:.4e}",
               f".param clock_width = {UI - CLOCK_EDGE:.5e}",
               f".param clock_period = {2 * UI:.5e}"]
     clocks += [f".param {name}_delay = {delay:.6e}" for name, delay in clock_delays(first_clock).items()]
-    for name, lines in (("stimulus.inc", stimulus), ("clocks.inc", clocks)):
-        (folder / name).write_text("\n".join(lines) + "\n")
+    (folder / "clocks.inc").write_text("\n".join(clocks) + "\n")
     write_codes(folder, codes)
 
 
@@ -159,11 +187,18 @@ def step_includes(folder, delay):
 
 
 def lane_includes(folder, sent, codes, latency):
-    """PRBS run; CKI rises at the data instants of the even bits."""
-    levels = [1 if b else -1 for b in sent]
+    """PRBS run from electrical idle; CKI rises at the data instants of the even bits."""
     sample = DATA_START + codes["cki_phase_s"]
-    stop = lane_stop(codes["cki_phase_s"], codes["settle_ui"])
-    write_includes(folder, levels, DATA_START, sample - latency, stop, codes)
+    write_includes(folder, symbols(sent), DATA_START, sample - latency, lane_stop(codes), codes, idle=True)
+
+
+def lane_stimulus(folder, sent, codes):
+    """stimulus.inc alone, as lane_includes writes it for the bits sent."""
+    write_stimulus(folder, symbols(sent), DATA_START, lane_stop(codes), idle=True)
+
+
+def symbols(sent):
+    return [1 if bit else -1 for bit in sent]
 
 
 # ----------------------------------------------------------------------------
@@ -254,7 +289,7 @@ def capture_words(wave, vdd, start):
     return edges, bits[0], bits[1]
 
 
-def align_words(captures, received, sent, first_instant, settle):
+def align_words(captures, received, sent, first_instant, first_bit):
     """Shift s (received bit i is sent bit i + s) with the fewest errors over the compared bits.
 
     Only shifts that put every word's last bit between LATENCY_UI before its capture
@@ -274,7 +309,7 @@ def align_words(captures, received, sent, first_instant, settle):
     best = None
     for shift in candidates:
         index = np.arange(count) + shift
-        keep = (index >= settle) & (index < len(sent))
+        keep = (index >= first_bit) & (index < len(sent))
         if np.count_nonzero(keep) < measure.bits.MIN_COMPARED:
             continue
         errors = int(np.count_nonzero(received[keep] != np.asarray(sent)[index[keep]]))
@@ -293,14 +328,14 @@ def lane_words(wave, sent, codes, vdd):
     judge_edges both take, so that the words are aligned once a run.
     """
     sent = np.asarray(sent)
-    settle = int(codes["settle_ui"])
+    first_bit = window_first_bit(codes)
     first_instant = DATA_START + codes["cki_phase_s"]
-    start = first_instant + settle * UI
+    start = first_instant + first_bit * UI
     captures, data_words, edge_words = capture_words(wave, vdd, start)
     received = measure.bits_from_words(data_words)
     edges = measure.bits_from_words(edge_words)
-    _, index, latency = align_words(captures, received, sent, first_instant, settle)
-    compared = (index >= settle) & (index < len(sent))
+    _, index, latency = align_words(captures, received, sent, first_instant, first_bit)
+    compared = (index >= first_bit) & (index < len(sent))
     return captures, received, edges, index, latency, compared
 
 
@@ -309,7 +344,6 @@ def judge_lane(wave, sent, codes, vdd, words):
     t = wave["time"]
     v = wave["sump"] - wave["sumn"]
     sent = np.asarray(sent)
-    settle = int(codes["settle_ui"])
     first_instant = DATA_START + codes["cki_phase_s"]
     figures = {}
 
@@ -324,7 +358,7 @@ def judge_lane(wave, sent, codes, vdd, words):
     instants = first_instant + bits_index * UI
     inside = instants < t[-1] - UI
     instants, bits_index = instants[inside], bits_index[inside]
-    figures["window_first_bit"] = settle
+    figures["window_first_bit"] = window_first_bit(codes)
     figures["window_start_ns"] = instants[0] * 1e9
     figures["window_stop_ns"] = instants[-1] * 1e9
     figures["compare_start_ns"] = captures[np.flatnonzero(compared)[0] // 8] * 1e9

@@ -253,7 +253,7 @@ def run_model(run, blocks, taps=None):
 
 def lane(run, corner, codes, latency, blocks):
     vdd = corner["vdd"]
-    sent = measure.prbs7(fixture.lane_bits(codes["settle_ui"]))
+    sent = measure.prbs7(fixture.lane_bits(codes))
     fixture.lane_includes(run, sent, codes, latency)
     _, cpu = ngspice(run, "lane_tb.sp")
     wave = measure.read_wrdata(run / "lane.dat", fixture.LANE_NODES)

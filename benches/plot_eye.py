@@ -37,10 +37,10 @@ def main():
     t = wave["time"]
     v = (wave["sump"] - wave["sumn"]) * 1e3
 
-    # two UI around each data instant after the preamble
+    # two UI around each data instant of the compared window
     centre = fixture.DATA_START + codes["cki_phase_s"]
     grid = np.linspace(-fixture.UI, fixture.UI, 161)
-    first = int(codes["settle_ui"])
+    first = fixture.window_first_bit(codes)
     last = int((t[-1] - centre) / fixture.UI) - 2
 
     fig, axis = plt.subplots(figsize=(5, 3.4), dpi=80)

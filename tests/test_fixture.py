@@ -45,6 +45,49 @@ def test_driver_sides_are_complementary():
     assert vp[0] - vn[0] == pytest.approx(2 * fixture.DRIVER_SWING)
 
 
+def pwl_points(line):
+    points = [float(x) for x in re.search(r"PWL\((.*)\)", line).group(1).split()]
+    return np.array(points[0::2]), np.array(points[1::2])
+
+
+@pytest.mark.parametrize("first", [1, 0])
+def test_lane_driver_starts_at_electrical_idle(tmp_path, first):
+    # both sides at DRIVER_CM until DATA_START, then the first bit's full level
+    codes = {"cki_phase_s": 9.4e-9, "settle_ui": 5}
+    fixture.lane_includes(tmp_path, [first, 1 - first, 1 - first, first], codes, 200e-12)
+    lines = (tmp_path / "stimulus.inc").read_text().splitlines()
+    (tp, vp), (tn, vn) = [pwl_points(line) for line in lines if line.startswith(("Vdrvp", "Vdrvn"))]
+    assert np.array_equal(tp, tn)
+    differential = vp - vn
+    assert tp[0] == 0.0 and vp[0] == pytest.approx(fixture.DRIVER_CM) and vn[0] == pytest.approx(fixture.DRIVER_CM)
+    assert np.interp(fixture.DATA_START, tp, differential) == pytest.approx(0.0)
+    sign = 1 if first else -1
+    assert np.interp(fixture.DATA_START + fixture.DATA_EDGE, tp, differential) == \
+        pytest.approx(sign * 2 * fixture.DRIVER_SWING)
+    assert np.interp(fixture.DATA_START + 1.5 * UI, tp, differential) == pytest.approx(-sign * 2 * fixture.DRIVER_SWING)
+
+
+def test_step_driver_still_starts_at_the_low_level(tmp_path):
+    fixture.step_includes(tmp_path, 8.594667e-9)
+    lines = (tmp_path / "stimulus.inc").read_text().splitlines()
+    (tp, vp), (_, vn) = [pwl_points(line) for line in lines if line.startswith(("Vdrvp", "Vdrvn"))]
+    assert vp[0] - vn[0] == pytest.approx(-2 * fixture.DRIVER_SWING)
+    assert vp[-1] - vn[-1] == pytest.approx(2 * fixture.DRIVER_SWING)
+
+
+@pytest.mark.parametrize("settle, first", [(3, 64), (8, 64), (64, 64), (90, 90), (90.0, 90)])
+def test_window_first_bit_known_answer(settle, first):
+    assert fixture.window_first_bit({"settle_ui": settle}) == first
+    assert fixture.lane_bits({"settle_ui": settle}) == first + fixture.COMPARED_BITS + fixture.TAIL_UI
+
+
+@pytest.mark.parametrize("codes", [{}, {"settle_ui": None}, {"settle_ui": "8"}, {"settle_ui": -1},
+                                   {"settle_ui": float("nan")}, {"settle_ui": True}])
+def test_window_first_bit_without_settle_fails(codes):
+    with pytest.raises(measure.MeasureError, match="settle_ui"):
+        fixture.window_first_bit(codes)
+
+
 def test_clock_phases_in_quadrature():
     delays = fixture.clock_delays(3.3e-9)
     half = fixture.CLOCK_EDGE / 2
@@ -92,7 +135,7 @@ def test_includes_hold_parameters_and_sources(tmp_path):
     fixture.lane_includes(tmp_path, [1, 0, 1, 1], codes, 200e-12)
     text = {name: (tmp_path / name).read_text() for name in ("stimulus.inc", "clocks.inc", "codes.inc")}
     stop = float(re.search(r"stop_time = (\S+)", text["stimulus.inc"]).group(1))
-    assert stop == pytest.approx(fixture.DATA_START + 9.4e-9 + (30 + 127 + fixture.TAIL_UI) * UI)
+    assert stop == pytest.approx(fixture.DATA_START + 9.4e-9 + (64 + 127 + fixture.TAIL_UI) * UI)
     assert ".param tap1_0 = 1" in text["codes.inc"] and ".param tap1_2 = 0" in text["codes.inc"]
     delay = float(re.search(r"ckip_delay = (\S+)", text["clocks.inc"]).group(1))
     first = fixture.DATA_START + 9.4e-9 - 200e-12
@@ -258,9 +301,10 @@ def judge(wave, sent, codes):
 
 
 def run_synthetic(phase, latency, settle=30, **options):
-    sent = measure.prbs7(fixture.lane_bits(settle))
+    codes = lane_codes(phase, settle)
+    sent = measure.prbs7(fixture.lane_bits(codes))
     wave = synthetic_lane(sent, phase, latency, **options)
-    return judge(wave, sent, lane_codes(phase, settle))
+    return judge(wave, sent, codes)
 
 
 def test_judge_lane_clean():
@@ -273,8 +317,8 @@ def test_judge_lane_clean():
     assert abs(figures["edge_mean_ui"]) < 0.005
     assert figures["energy_pj_per_bit"] == pytest.approx(8e-3 * VDD * UI * 1e12 + 100e-6 * VDD * UI * 1e12,
                                                          rel=1e-3)
-    assert figures["window_first_bit"] == 30
-    assert figures["window_start_ns"] == pytest.approx((fixture.DATA_START + 9.4e-9 + 30 * UI) * 1e9)
+    assert figures["window_first_bit"] == 64
+    assert figures["window_start_ns"] == pytest.approx((fixture.DATA_START + 9.4e-9 + 64 * UI) * 1e9)
 
 
 @pytest.mark.parametrize("phase, latency", [(9.4e-9, 3e-9), (14.1e-9, 3e-9), (14.1e-9, 12e-9), (3.2e-9, 6e-9)])
@@ -283,18 +327,19 @@ def test_judge_lane_follows_channel_delay_and_latency(phase, latency):
     figures = run_synthetic(phase, latency)
     assert figures["prbs_errors"] == 0
     assert latency / UI <= figures["deser_latency_ui"] < latency / UI + 8
-    assert figures["compare_start_ns"] > (fixture.DATA_START + phase + 30 * UI) * 1e9
+    assert figures["compare_start_ns"] > (fixture.DATA_START + phase + 64 * UI) * 1e9
 
 
 def fewest_compared(latency_ui):
     """Fewest bits compared over the eight word alignments, the run cut at the lane's stop."""
     counts = []
     for start in np.arange(0, 8) * UI:
-        sent = measure.prbs7(fixture.lane_bits(30))
+        codes = lane_codes(9.4e-9 + start)
+        sent = measure.prbs7(fixture.lane_bits(codes))
         wave = synthetic_lane(sent, 9.4e-9 + start, latency_ui * UI)
-        keep = wave["time"] <= fixture.lane_stop(9.4e-9 + start, 30)
+        keep = wave["time"] <= fixture.lane_stop(codes)
         wave = {name: values[keep] for name, values in wave.items()}
-        counts.append(judge(wave, sent, lane_codes(9.4e-9 + start))["prbs_bits"])
+        counts.append(judge(wave, sent, codes)["prbs_bits"])
     return min(counts)
 
 
@@ -308,18 +353,28 @@ def test_judge_lane_counts_one_flipped_bit():
     assert run_synthetic(9.4e-9, 3e-9, flip=120)["prbs_errors"] == 1
 
 
-def test_judge_lane_ignores_errors_in_the_preamble():
-    assert run_synthetic(9.4e-9, 3e-9, flip=10)["prbs_errors"] == 0
+@pytest.mark.parametrize("flip, errors", [(10, 0), (63, 0), (64, 1)])
+def test_judge_lane_ignores_errors_in_the_preamble(flip, errors):
+    # bits 0 to 63 are the preamble, whatever the pulse's settle_ui
+    assert run_synthetic(9.4e-9, 3e-9, settle=5, flip=flip)["prbs_errors"] == errors
+
+
+def test_judge_lane_late_settle_moves_the_window():
+    figures = run_synthetic(9.4e-9, 3e-9, settle=90, flip=80)
+    assert figures["window_first_bit"] == 90 and figures["prbs_errors"] == 0
+    assert figures["window_start_ns"] == pytest.approx((fixture.DATA_START + 9.4e-9 + 90 * UI) * 1e9)
 
 
 def test_judge_lane_start_up_transient_of_known_length():
-    # 300 mV decaying over 6 UI is under 4 mV (1 ps of crossing at 4 mV/ps) from 26 UI on,
-    # but moves the crossings near 3 UI by about 45 ps, early on rising and late on falling edges
-    late = run_synthetic(9.4e-9, 3e-9, settle=26, wander=(0.3, 6 * UI))
-    early = run_synthetic(9.4e-9, 3e-9, settle=2, wander=(0.3, 6 * UI))
-    assert late["edge_jitter_ui"] < 0.01
-    assert early["edge_jitter_ui"] > 0.05
-    assert late["eye_height_mv"] == pytest.approx(400, rel=0.02)
+    # 300 mV decaying over 6 UI is gone by the end of the preamble even where the pulse
+    # settles at 2 UI; decaying over 30 UI it leaves about 35 mV at bit 64, which moves
+    # rising crossings early and falling ones late by about 9 ps
+    fast = run_synthetic(9.4e-9, 3e-9, settle=2, wander=(0.3, 6 * UI))
+    slow = run_synthetic(9.4e-9, 3e-9, settle=2, wander=(0.3, 30 * UI))
+    assert fast["window_first_bit"] == 64
+    assert fast["edge_jitter_ui"] < 0.01
+    assert fast["eye_height_mv"] == pytest.approx(400, rel=0.02)
+    assert slow["edge_jitter_ui"] > 0.02
 
 
 # ----------------------------------------------------------------------------
@@ -327,9 +382,10 @@ def test_judge_lane_start_up_transient_of_known_length():
 # ----------------------------------------------------------------------------
 
 def edge_case(shift=0.0, skew=5e-12, edge_at=20e-12, settle=30):
-    sent = measure.prbs7(fixture.lane_bits(settle))
+    codes = lane_codes(9.4e-9, settle)
+    sent = measure.prbs7(fixture.lane_bits(codes))
     wave = synthetic_lane(sent, 9.4e-9, 3e-9, shift=shift, skew=skew, edge_at=edge_at)
-    return wave, sent, lane_codes(9.4e-9, settle)
+    return wave, sent, codes
 
 
 def judge_edges(wave, sent, codes, sampling_delay):
@@ -413,7 +469,7 @@ def test_edge_bits_with_clocks_off_their_instants_fail():
 
 
 def test_judge_lane_without_words_fails():
-    sent = measure.prbs7(fixture.lane_bits(30))
+    sent = measure.prbs7(fixture.lane_bits(lane_codes(9.4e-9)))
     wave = synthetic_lane(sent, 9.4e-9, 3e-9)
     wave["ck200"] = np.zeros_like(wave["time"])
     with pytest.raises(measure.MeasureError):
@@ -421,7 +477,7 @@ def test_judge_lane_without_words_fails():
 
 
 def test_judge_lane_words_out_of_latency_bounds_fail():
-    sent = measure.prbs7(fixture.lane_bits(30))
+    sent = measure.prbs7(fixture.lane_bits(lane_codes(9.4e-9)))
     wave = synthetic_lane(sent, 9.4e-9, 3e-9)
     with pytest.raises(measure.MeasureError):
         judge(wave, sent, lane_codes(9.4e-9 + 45 * UI))
