@@ -372,6 +372,11 @@ def judge_lane(wave, sent, codes, vdd, words):
     edge_clock = first_instant + UI / 2
     figures["edge_jitter_ui"] = measure.edge_jitter_pp(crossings, UI, edge_clock)
     figures["edge_mean_ui"] = measure.edge_mean(crossings, UI, edge_clock)
+    rise, fall, split = measure.edge_split(t[window], v[window], UI, edge_clock)
+    figures["edge_mean_rise_ui"] = rise
+    figures["edge_mean_fall_ui"] = fall
+    figures["edge_rise_minus_fall_ui"] = split
+    figures["summer_mean_mv"] = measure.sampled_mean(t, v, instants) * 1e3
 
     # ---- energy from VDD and the reference current
     supply = -wave["ivdd"]

@@ -87,6 +87,38 @@ def edge_mean(cross_times, ui, t_ref=0.0):
     return float(np.mod(np.angle(resultant) / (2 * np.pi) + 0.5, 1.0) - 0.5)
 
 
+def edge_split(t, v, ui, t_ref=0.0, level=0.0):
+    """Mean phase of the rising and of the falling crossings, and rising minus falling.
+
+    Each mean is taken as edge_mean against t_ref, in UI. The difference is wrapped
+    to [-0.5, 0.5), and positive means that the rising crossings come later.
+    """
+    rise = edge_mean(crossings(t, v, level, direction=1), ui, t_ref)
+    fall = edge_mean(crossings(t, v, level, direction=-1), ui, t_ref)
+    return rise, fall, float(np.mod(rise - fall + 0.5, 1.0) - 0.5)
+
+
+def edge_phases(t, v, ui, t_ref=0.0, level=0.0):
+    """Every crossing as its edge number, phase and direction.
+
+    Edge k is the instant t_ref + k ui nearest the crossing, and the phase is the
+    crossing's distance from it in UI, within [-0.5, 0.5). Direction is +1 for a
+    rising crossing and -1 for a falling one. Arrays are in time order.
+    """
+    ui = as_positive(ui, "ui")
+    rising = crossings(t, v, level, direction=1)
+    falling = crossings(t, v, level, direction=-1)
+    times = np.concatenate([rising, falling])
+    if times.size < MIN_CROSSINGS:
+        raise MeasureError(f"edge_phases: {times.size} crossings, need {MIN_CROSSINGS}")
+    direction = np.concatenate([np.ones(rising.size, int), -np.ones(falling.size, int)])
+    order = np.argsort(times, kind="stable")
+    times, direction = times[order], direction[order]
+    position = (times - float(t_ref)) / ui
+    edge = np.floor(position + 0.5).astype(int)
+    return edge, position - edge, direction
+
+
 def edge_jitter_pp(cross_times, ui, t_ref=0.0):
     """Peak-to-peak spread of the crossing phases, in UI."""
     phases = crossing_phases(cross_times, ui, t_ref)
@@ -102,6 +134,11 @@ def sample(t, v, instants):
         raise MeasureError(f"sample: {int(outside.sum())} instants outside "
                            f"[{t[0]:.6g}, {t[-1]:.6g}]")
     return np.interp(instants, t, v)
+
+
+def sampled_mean(t, v, instants):
+    """Mean of v at instants, which must lie within t."""
+    return float(np.mean(sample(t, v, as_vector(instants, "instants", MIN_CLASS))))
 
 
 def _classes(instants, bits):

@@ -365,6 +365,16 @@ def test_judge_lane_late_settle_moves_the_window():
     assert figures["window_start_ns"] == pytest.approx((fixture.DATA_START + 9.4e-9 + 90 * UI) * 1e9)
 
 
+def window_mean(phase, settle, wander):
+    """Mean of the start-up term at the data instants of the compared bits."""
+    codes = lane_codes(phase, settle)
+    sent = measure.prbs7(fixture.lane_bits(codes))
+    wave = synthetic_lane(sent, phase, 3e-9)
+    _, _, _, index, _, compared = fixture.lane_words(wave, sent, codes, VDD)
+    size, decay = wander
+    return 1e3 * size * np.mean(np.exp(-(index[compared] + 0.5) * UI / decay))
+
+
 def test_judge_lane_start_up_transient_of_known_length():
     # 300 mV decaying over 6 UI is gone by the end of the preamble even where the pulse
     # settles at 2 UI; decaying over 30 UI it leaves about 35 mV at bit 64, which moves
@@ -375,6 +385,24 @@ def test_judge_lane_start_up_transient_of_known_length():
     assert fast["edge_jitter_ui"] < 0.01
     assert fast["eye_height_mv"] == pytest.approx(400, rel=0.02)
     assert slow["edge_jitter_ui"] > 0.02
+    assert slow["summer_mean_mv"] - fast["summer_mean_mv"] == \
+        pytest.approx(window_mean(9.4e-9, 2, (0.3, 30 * UI)), rel=0.01)
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_judge_lane_rise_and_fall_known_answer(offset):
+    # a steady 20 mV offset on 4 mV/ps edges: rising crossings 5 ps early, falling 5 ps late
+    codes = lane_codes(9.4e-9)
+    sent = measure.prbs7(fixture.lane_bits(codes))
+    wave = synthetic_lane(sent, 9.4e-9, 3e-9, wander=(offset, 1.0))
+    figures = judge(wave, sent, codes)
+    _, _, _, index, _, compared = fixture.lane_words(wave, sent, codes, VDD)
+    symbols = 2.0 * sent[index[compared]] - 1
+    sign = np.sign(offset)
+    assert figures["edge_rise_minus_fall_ui"] == pytest.approx(-sign * 10e-12 / UI, abs=1e-3)
+    assert figures["edge_mean_rise_ui"] - figures["edge_mean_ui"] == pytest.approx(-sign * 5e-12 / UI, abs=1e-3)
+    assert figures["edge_mean_fall_ui"] - figures["edge_mean_ui"] == pytest.approx(sign * 5e-12 / UI, abs=1e-3)
+    assert figures["summer_mean_mv"] == pytest.approx(1e3 * offset + 200 * np.mean(symbols), abs=0.01)
 
 
 # ----------------------------------------------------------------------------

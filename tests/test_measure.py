@@ -8,9 +8,9 @@ import pytest
 
 from measure import (MeasureError, align, bits_from_words, crossings,
                      drawn_current, edge_errors, edge_jitter_pp, edge_mean,
-                     energy_pj_per_bit, eye_height, eye_width,
-                     levels_to_bits, model_error_pct, prbs7, read_wrdata,
-                     sample)
+                     edge_phases, edge_split, energy_pj_per_bit, eye_height,
+                     eye_width, levels_to_bits, model_error_pct, prbs7,
+                     read_wrdata, sample, sampled_mean)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 UI = 625e-12
@@ -302,6 +302,70 @@ def test_edge_mean_bad():
         edge_mean(np.arange(7) * UI, UI)
 
 
+# ---- rising and falling crossings apart
+def offset_nrz():
+    """PRBS7 between +0.3 and -0.2 with 0.4 UI edges: rising crossings 0.04 UI early, falling 0.04 UI late."""
+    bits = prbs7(127)
+    t, v = nrz(bits, UI, 0.4 * UI, 0.3, -0.2)
+    return bits, t, v
+
+
+def test_edge_split_known_answer():
+    _, t, v = offset_nrz()
+    rise, fall, split = edge_split(t, v, UI)
+    assert rise == pytest.approx(-0.04, abs=1e-6)
+    assert fall == pytest.approx(0.04, abs=1e-6)
+    assert split == pytest.approx(-0.08, abs=1e-6)
+
+    # inverted data swaps the two, and an edge clock 0.25 UI late moves both early
+    assert edge_split(t, -v, UI) == pytest.approx((0.04, -0.04, 0.08), abs=1e-6)
+    assert edge_split(t, v, UI, t_ref=0.25 * UI) == pytest.approx((-0.29, -0.21, -0.08), abs=1e-6)
+
+
+def test_edge_split_wraps_across_the_half_ui():
+    # rising at -0.46 UI and falling at +0.46 UI are 0.08 UI apart across the wrap
+    _, t, v = offset_nrz()
+    rise, fall, split = edge_split(t, v, UI, t_ref=0.5 * UI)
+    assert rise == pytest.approx(0.46, abs=1e-6) and fall == pytest.approx(-0.46, abs=1e-6)
+    assert split == pytest.approx(-0.08, abs=1e-6)
+
+
+def test_edge_split_bad():
+    t = np.linspace(0, 20 * UI, 401)
+    with pytest.raises(MeasureError):
+        edge_split(t, np.tanh((t - 10 * UI) / UI), UI)
+    with pytest.raises(MeasureError):
+        edge_split(t, np.sin(2 * np.pi * t / (2 * UI)), 0.0)
+    _, t, v = offset_nrz()
+    v[40] = np.nan
+    with pytest.raises(MeasureError):
+        edge_split(t, v, UI)
+
+
+def test_edge_phases_known_answer():
+    bits, t, v = offset_nrz()
+    edge, phase, direction = edge_phases(t, v, UI)
+    changes = np.flatnonzero(bits[1:] != bits[:-1]) + 1
+    assert np.array_equal(edge, changes)
+    assert np.array_equal(direction, np.where(bits[changes] == 1, 1, -1))
+    assert np.allclose(phase, -0.04 * direction, atol=1e-6)
+
+    # a clock 0.75 UI late names each crossing after the edge before it
+    edge, phase, direction = edge_phases(t, v, UI, t_ref=0.75 * UI)
+    assert np.array_equal(edge, changes - 1)
+    assert np.allclose(phase, 0.25 - 0.04 * direction, atol=1e-6)
+
+
+def test_edge_phases_bad():
+    t = np.linspace(0, 20 * UI, 401)
+    with pytest.raises(MeasureError):
+        edge_phases(t, np.ones_like(t), UI)
+    with pytest.raises(MeasureError):
+        edge_phases(t, np.sin(np.pi * t / UI), -UI)
+    with pytest.raises(MeasureError):
+        edge_phases(t[:-1], np.sin(np.pi * t / UI), UI)
+
+
 def test_jitter_bad():
     with pytest.raises(MeasureError):
         edge_jitter_pp(np.arange(7) * UI, UI)
@@ -324,6 +388,28 @@ def test_sample():
         sample(t, v, [-0.1])
     with pytest.raises(MeasureError):
         sample(t, v, [])
+
+
+def test_sampled_mean_known_answer():
+    # 64 ones at +0.3 and 63 zeros at -0.2
+    bits, t, v = offset_nrz()
+    centres = (np.arange(127) + 0.5) * UI
+    assert sampled_mean(t, v, centres) == pytest.approx((64 * 0.3 - 63 * 0.2) / 127, abs=1e-12)
+    assert sampled_mean(t, -v, centres) == pytest.approx(-(64 * 0.3 - 63 * 0.2) / 127, abs=1e-12)
+    assert sampled_mean(t, v, centres[bits == 1]) == pytest.approx(0.3)
+
+
+def test_sampled_mean_bad():
+    _, t, v = offset_nrz()
+    with pytest.raises(MeasureError):
+        sampled_mean(t, v, [])
+    with pytest.raises(MeasureError):
+        sampled_mean(t, v, (np.arange(8) + 0.5) * UI + t[-1])
+    with pytest.raises(MeasureError):
+        sampled_mean(t, v, [0.5 * UI, np.nan, 2.5 * UI, 3.5 * UI])
+    v[:] = np.nan
+    with pytest.raises(MeasureError):
+        sampled_mean(t, v, (np.arange(8) + 0.5) * UI)
 
 
 def test_eye_height_two_levels():
