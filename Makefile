@@ -68,11 +68,14 @@ lane: kit build/.setup summer
 	exit $$status
 
 # ---- the lane's crossing spread with one effect taken out at a time, outside CI
-# Reruns the lane deck of a finished run (make lane, or a sign-off's run folder in LANE_DONE).
-LANE_DONE ?= $(LANE_RUN)/spec/lane/$(CORNER)
+# Reruns the lane deck of a finished run (make lane, or a sign-off's run folder in LANE_DONE)
+# once a case, EXPLAIN_JOBS at a time. EXPLAIN_CASES empty runs every case.
+LANE_DONE     ?= $(LANE_RUN)/spec/lane/$(CORNER)
+EXPLAIN_CASES ?=
+EXPLAIN_JOBS  ?= 4
 
 lane-explain: kit build/.setup
-	$(PYTHON) benches/explain_jitter.py $(LANE_DONE) --out build/explain/$(CORNER)
+	$(PYTHON) benches/explain_jitter.py $(LANE_DONE) --out build/explain/$(CORNER) -j $(EXPLAIN_JOBS) $(if $(strip $(EXPLAIN_CASES)),--cases $(EXPLAIN_CASES))
 
 deser: kit build/.setup
 	$(PYTHON) benches/run_deck.py benches/deser_tb.sp --corner $(CORNER)

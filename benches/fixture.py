@@ -155,17 +155,17 @@ def code_levels(codes):
     return levels
 
 
-def write_stimulus(folder, levels, start, stop, idle=False):
+def stimulus_text(levels, start, stop, idle=False):
     """stimulus.inc: run length, print step and the driver."""
     lines = [f".param stop_time = {stop:.6e}", f".param max_step = {MAX_STEP:.4e}"]
     lines += driver_pwl(levels, start, idle)
-    (pathlib.Path(folder) / "stimulus.inc").write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
 def write_includes(folder, levels, start, first_clock, stop, codes, idle=False):
     """stimulus.inc, clocks.inc and codes.inc for lane_tb.sp or step_tb.sp."""
     folder = pathlib.Path(folder)
-    write_stimulus(folder, levels, start, stop, idle)
+    (folder / "stimulus.inc").write_text(stimulus_text(levels, start, stop, idle))
     clocks = [f".param reset_at = {RESET_RELEASE:.4e}",
               f".param clock_edge = {CLOCK_EDGE:.4e}",
               f".param clock_width = {UI - CLOCK_EDGE:.5e}",
@@ -192,9 +192,9 @@ def lane_includes(folder, sent, codes, latency):
     write_includes(folder, symbols(sent), DATA_START, sample - latency, lane_stop(codes), codes, idle=True)
 
 
-def lane_stimulus(folder, sent, codes):
-    """stimulus.inc alone, as lane_includes writes it for the bits sent."""
-    write_stimulus(folder, symbols(sent), DATA_START, lane_stop(codes), idle=True)
+def lane_stimulus(sent, codes):
+    """Text of the lane's stimulus.inc for the bits sent, as lane_includes writes it."""
+    return stimulus_text(symbols(sent), DATA_START, lane_stop(codes), idle=True)
 
 
 def symbols(sent):
