@@ -240,7 +240,7 @@ def print_table(rows, split):
                ("cpu_s", "CPU s", 6, ".0f")]
     print(f"{'case':<18}" + "".join(f" {title:>{width}}" for _, title, width, _ in columns))
     for case, figures in rows.items():
-        print(f"{case:<18}" + "".join(f" {figures[key]:>{width}{form}}" for key, _, width, form in columns))
+        print(f"{case:<18}" + "".join(f" {format(figures[key], form):>{width}}" for key, _, width, form in columns))
     if split is not None:
         print(f"split kept by the circuit {split[0]:+.4f} UI, by the pattern {split[1]:+.4f} UI")
 

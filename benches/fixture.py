@@ -77,10 +77,10 @@ def step_stop(delay):
 def window_first_bit(codes):
     """First bit of the compared window: after the preamble, and after the pulse's tail.
 
-    The slice's step response keeps a tail of about 75 UI from the channel's slowest pole,
-    and the start-up from the driver's idle level decays with it, so the window does not
-    open at the pulse's settle_ui alone. After PREAMBLE_UI bits the start-up left at the
-    summer output is under 1 mV at tt and ss.
+    The slice's step response keeps a tail of about 75 UI (the channel fit's 46.8 ns pole)
+    that settle_ui does not see. The driver's idle level is the mean of the data, so the
+    operating point puts no step into that tail, and the preamble lets the part that
+    follows the first bits decay before the window opens.
     """
     settle = codes.get("settle_ui")
     number = (int, float, np.integer, np.floating)

@@ -266,3 +266,17 @@ def test_run_of_another_window_fails(tmp_path):
     (tmp_path / "lane.dat").unlink()
     with pytest.raises(lane.BenchError, match="lane.dat: no such file"):
         explain_jitter.check_run(tmp_path, codes, sent)
+
+
+def test_table_holds_every_case(capsys):
+    row = {"lane_edge_jitter_ui": 0.0311, "model_edge_jitter_ui": 0.0198, "edge_mean_rise_ui": 0.0088,
+           "edge_mean_fall_ui": -0.0069, "edge_rise_minus_fall_ui": 0.0157, "summer_mean_mv": -4.19,
+           "wander_correlation": -0.89, "wander_slope_ui": -0.0264, "wander_removed_jitter_ui": 0.0164,
+           "prbs_errors": 0, "cpu_s": 541.0}
+    explain_jitter.print_table({"as_run": row, "taps_off": row | {"prbs_errors": 2}}, (0.0004, -0.0014))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split()[0] == "case" and len(lines) == 4
+    assert lines[1].split() == ["as_run", "0.031", "0.020", "+0.0088", "-0.0069", "+0.0157", "-4.19",
+                                "-0.89", "-0.0264", "0.016", "0", "541"]
+    assert lines[2].split()[0] == "taps_off" and lines[2].split()[-2] == "2"
+    assert lines[3] == "split kept by the circuit +0.0004 UI, by the pattern -0.0014 UI"
