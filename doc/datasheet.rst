@@ -309,39 +309,58 @@ limit.
 The row tap1_at_edge is not met at tt and ss and stands open (Section 15). The model takes the
 measured settled shares of the tap-1, tap-2 and tap-3 steps at the edge instant, so the codes that
 the lane runs allow for them. The model's crossing spread counts only the channel's ISI with the
-taps at those shares, and the lane's edge jitter lies 0.085, 0.116 and 0.069 UI above it at tt, ss
-and ff. ``make lane-explain`` reruns a lane deck with one effect taken out at a time, beside the
-model's spread for the same codes. It was not run again with tap-3. On the lane runs of the
-sign-off of commit 8895927 (two-tap slice, transistor lane with the extracted summer), whose
-figures equal those of the CI run of commit b1918eb, it gave the figures in the following table
-(lane / model, UI).
+taps at those shares, and in this CI run the lane's edge jitter lies 0.085, 0.116 and 0.069 UI above
+it at tt, ss and ff, inside a window that still held the slice's start-up (Design failures, section
+59). ``make lane-explain`` reruns a finished lane deck once for each case, beside the model's spread
+for the same codes and bits: the data inverted, the edge slicers held, each tap at code 0 and every
+tap at code 0. The lane as run is judged on its own waveform. Each case also gives the mean crossing
+of rising and of falling transitions and a fit of each crossing's phase to the mean of the last 16
+decided bits (a baseline wander).
 
-+----------------------------------+-----------------+-----------------+-----------------+
-| Case                             | tt              | ss              | ff              |
-+==================================+=================+=================+=================+
-| as run                           | 0.090 / 0.032   | 0.148 / 0.038   | 0.093 / 0.029   |
-+----------------------------------+-----------------+-----------------+-----------------+
-| edge slicers held in reset       | 0.088 / 0.032   | 0.148 / 0.038   | 0.092 / 0.029   |
-+----------------------------------+-----------------+-----------------+-----------------+
-| tap-1 at code 0                  | 0.095 / 0.058   | 0.161 / 0.105   | 0.105 / 0.045   |
-+----------------------------------+-----------------+-----------------+-----------------+
-| both taps at code 0              | 0.142 / 0.106   | 0.189 / 0.146   | 0.133 / 0.070   |
-+----------------------------------+-----------------+-----------------+-----------------+
+The lane bench of signoff/lane.toml was run alone at tt and at ss on commit 2daab90 (transistor
+lane with the extracted summer, window after the 64-bit preamble), and ``make lane-explain
+CORNER=tt`` and ``CORNER=ss`` of the same commit gave the figures in the following table. Each cell
+holds the lane's edge jitter, the model's spread and the lane's rising-minus-falling split, in UI.
 
-On that slice the edge slicers' kickback added at most 0.002 UI. With both taps at code 0 the lane
-still lay 0.036, 0.043 and 0.062 UI above the model, the front end's own departure from the linear
-pulse that the model superposes. Tap-1 added 0.020 UI at tt and 0.054 UI at ss, through its
-deselected source node and the step's tail beyond the share that the model applies, and nothing at
-ff, and tap-2 at most 0.013 UI.
++----------------------------------+----------------------------+----------------------------+
+| Case                             | tt                         | ss                         |
++==================================+============================+============================+
+| as run                           | 0.031 / 0.020 / +0.0019    | 0.081 / 0.021 / +0.0034    |
++----------------------------------+----------------------------+----------------------------+
+| data inverted                    | 0.031 / 0.020 / -0.0010    | 0.079 / 0.021 / +0.0007    |
++----------------------------------+----------------------------+----------------------------+
+| edge slicers held                | 0.031 / 0.020 / +0.0018    | 0.079 / 0.021 / +0.0035    |
++----------------------------------+----------------------------+----------------------------+
+| tap-1 at code 0                  | 0.061 / 0.048 / -0.0009    | 0.121 / 0.086 / -0.0044    |
++----------------------------------+----------------------------+----------------------------+
+| tap-2 at code 0                  | 0.085 / 0.066 / -0.0021    | 0.152 / 0.069 / -0.0041    |
++----------------------------------+----------------------------+----------------------------+
+| tap-3 at code 0                  | 0.036 / 0.033 / +0.0015    | 0.108 / 0.033 / +0.0016    |
++----------------------------------+----------------------------+----------------------------+
+| every tap at code 0              | 0.117 / 0.105 / -0.0043    | 0.162 / 0.146 / -0.0068    |
++----------------------------------+----------------------------+----------------------------+
+
+Every case ran without a bit error. Inverting the data reverses a split made by the pattern and
+keeps one made by the circuit, so half the sum of the splits as run and inverted, 0.0004 UI at tt
+and 0.0020 UI at ss, stays with the circuit. The edge slicers' kickback adds nothing measurable.
+At tt the lane lies 0.011 UI above the model, and the wander fit of the lane as run has a
+correlation of -0.89 and a slope of -0.026 UI per unit of the bits' mean, and leaves 0.016 UI. At
+ss the lane lies 0.059 UI above the model and the fit (correlation -0.14) leaves 0.078 UI, so that
+excess is not wander. With tap-1 at code 0 the excess falls to 0.035 UI and with every tap at 0 to
+0.016 UI, while tap-2 or tap-3 alone at 0 leaves 0.083 and 0.074 UI, so most of it at ss comes with
+tap-1's step.
 
 6.2 Lane figures
 ----------------
 
-Eye and crossings are measured after a settling preamble, the UI after which the slice's pulse
-response stays under 1 % of its main cursor (3 UI at tt, 4 at ss and 8 at ff). The bits are compared
-from a start set by the channel's delay and the deserialiser latency measured in the run. The codes
-that the logic found on the model and the lane's further figures from the same run are given in the
-following table.
+In the CI run of this section eye and crossings were measured after a settling preamble, the UI
+after which the slice's pulse response stays under 1 % of its main cursor (3 UI at tt, 4 at ss and 8
+at ff), with the driver at the first bit's level before the data. That window held the slice's
+start-up (Design failures, section 59). From commit 2daab90 the driver holds electrical idle until
+the data start, and eye and crossings are measured from bit 64 of the PRBS7 data, or from the
+pulse's settling UI where that is later. The bits are compared from a start set by the channel's
+delay and the deserialiser latency measured in the run. The codes that the logic found on the model
+and the lane's further figures from the CI run are given in the following table.
 
 +----------------------------------------------------+---------------+---------------+---------------+
 | Figure                                             | tt            | ss            | ff            |
@@ -374,6 +393,38 @@ circuit (the summer's lower gain and bandwidth, Section 6.3) and the rest with t
 model's crossing spread over PRBS7 fell from 0.032 to 0.020 UI at tt and from 0.038 to 0.021 UI at
 ss with tap-3 in the rule. At ff, where tap-3 settles at -2 and tap-1 moved from -26 to -24, it
 rose from 0.029 to 0.030 UI, and over every history from 0.073 to 0.075 UI.
+
+The lane with the window after the preamble is given beside the same lane with the earlier window
+in the following table. Each column is the lane bench of signoff/lane.toml run alone at one corner
+(transistor lane, extracted summer) on a shared machine. The crossing means and the summer mean of
+commit 09ddd97 were measured afterwards on its waveform with the functions of commit 2daab90.
+
++----------------------------------------------------+---------------+---------------+---------------+
+| Figure                                             | tt, 09ddd97   | tt, 2daab90   | ss, 2daab90   |
++====================================================+===============+===============+===============+
+| first compared bit / bits sent                     | 3 / 150       | 64 / 211      | 64 / 211      |
++----------------------------------------------------+---------------+---------------+---------------+
+| errors / bits compared                             | 0 / 131       | 0 / 134       | 0 / 134       |
++----------------------------------------------------+---------------+---------------+---------------+
+| eye height (mV) / eye width (UI)                   | 308.9 / 0.940 | 328.2 / 0.972 | 321.0 / 0.922 |
++----------------------------------------------------+---------------+---------------+---------------+
+| edge jitter (UI)                                   | 0.1049        | 0.0311        | 0.0805        |
++----------------------------------------------------+---------------+---------------+---------------+
+| mean crossing, rising / falling (UI)               | +0.021 /      | +0.0088 /     | -0.0131 /     |
+|                                                    | -0.005        | +0.0069       | -0.0165       |
++----------------------------------------------------+---------------+---------------+---------------+
+| rising minus falling (UI)                          | +0.0255       | +0.0019       | +0.0034       |
++----------------------------------------------------+---------------+---------------+---------------+
+| summer output's mean at the data instants (mV)     | -11.2         | -4.2          | -4.0          |
++----------------------------------------------------+---------------+---------------+---------------+
+| energy (pJ/bit)                                    | 7.53          | 7.55          | 6.26          |
++----------------------------------------------------+---------------+---------------+---------------+
+| model agreement (%)                                | 6.9           | 0.6           | 5.4           |
++----------------------------------------------------+---------------+---------------+---------------+
+| lane deck (CPU-s)                                  | 404           | 541           | 508           |
++----------------------------------------------------+---------------+---------------+---------------+
+
+The tap codes are those of the CI run, -36 / -19 / -9 at tt and -36 / -19 / -8 at ss.
 
 The two-tap slice is run on the three-tap circuit by ``make lane-2tap``, in which the model adapts
 two taps and the logic holds TAP3 at 0 through TAP3_OVR. Its lane at tt is given beside the CI
@@ -1023,8 +1074,8 @@ The following were not run, or not run in CI.
 * The deserialiser bench in CI. It runs outside CI (``make deser``, 5 to 16 minutes a corner) and
   gave no data or edge error over 16 words at tt, ss and ff on the first lane's blocks and at the
   four crossed corners.
-* ``make lane-explain`` in CI, and with tap-3. Its cases of the two-tap lane of commit 8895927 are
-  given in Section 6.1.
+* ``make lane-explain`` in CI, and at ff. Its cases at tt and ss with the window after the
+  preamble are given in Section 6.1.
 * The edge slicers' sampling instant at ss inside the lane. slicer_aperture.sp gives 6.3 ps after
   CKQ, while the lane's own decisions put the flip about 20 ps earlier. No judged edge bit falls in
   that gap, so the edge-bit check passes, but it would not see an error there (Design failures,

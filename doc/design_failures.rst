@@ -797,3 +797,27 @@ logic's code, so its edge jitter at tt rises with three taps, inside the edge_ji
 three stopped in the kit's PCell library, which writes and removes one fixed file in /tmp
 (via_stack_code_pre.py) while it loads. The runs were started again one after the other once the
 summer was drawn. Targets that draw the summer are run one at a time, or after ``make summer``.
+
+59. Lane window inside the slice's start-up
+===========================================
+
+The lane's driver sat at the first bit's full level at the operating point, and the compared window
+opened at the model's settle_ui, 3 to 8 UI into the data. The slice's step response keeps a slow
+tail from the 46.8 ns real pole of the channel fit (about 75 UI), which settle_ui does not see, so
+the PRBS7 data, whose mean is near zero, started with a full step of its mean that was still
+decaying through the window. The crossings followed it. At tt the lane gave 0.105 UI of edge
+jitter, with rising crossings 0.025 UI after falling ones, and a fit of each crossing's phase to the
+mean of the last 16 decided bits had a correlation of -0.89, a slope of -0.043 UI per unit of that
+mean and 0.042 UI left once the fitted wander was taken out (lane bench at tt, commit 09ddd97,
+extracted summer, its waveform measured afterwards with the functions of commit 2daab90).
+
+The driver now holds electrical idle (0 V differential, both sides at the driver's common mode)
+until the data start, so the operating point sits at the data's mean, and the window opens after a
+PRBS7 preamble of 64 bits, or at settle_ui where that is later. The lane sends 211 bits instead of
+150. At tt it gives 0 errors in 134 bits, 0.031 UI of edge jitter, rising crossings 0.002 UI after
+falling ones and a 328 mV eye, and the lane deck takes 541 CPU-s instead of 404 (lane bench at tt,
+commit 2daab90, extracted summer). The same wander fit still gives a correlation of -0.89, with a
+slope of -0.026 UI and 0.016 UI left, which is the data's own baseline wander through that tail.
+At ss the lane gives 0 errors in 134 bits and 0.081 UI of edge jitter, against 0.137 UI in the CI
+run of commit fdb50d8. The cases of ``make lane-explain`` at tt and ss on these runs are given in
+the datasheet, Section 6.1.

@@ -63,11 +63,13 @@ transistors, and the lane's equalisation margin at tt is 18 dB with two taps and
 
 The figures of this section come from a whole `.ci/run` on a fresh clone of commit fdb50d8 with an
 empty HOME, on this project's 8-core machine, which other simulations shared during the run. The
-lane sends PRBS7 through pads and channel. Eye and crossings are measured after a settling
-preamble, the UI after which the slice's pulse response stays under 1 % of its main cursor (3 UI at
-tt, 4 at ss, 8 at ff), and the bits are compared from a start set by the channel's delay and the
-deserialiser latency measured in the run. The binding rows are given in the following table. The
-limits are the specification's, in signoff/lane.limits.toml and signoff/summer.limits.toml.
+lane sends PRBS7 through pads and channel. In that run eye and crossings were measured after a
+settling preamble, the UI after which the slice's pulse response stays under 1 % of its main cursor
+(3 UI at tt, 4 at ss, 8 at ff), and the bits are compared from a start set by the channel's delay
+and the deserialiser latency measured in the run. That window held the slice's start-up, and from
+commit 2daab90 the driver holds electrical idle until the data start and the window opens at bit 64
+(Design failures, section 59). The binding rows are given in the following table. The limits are
+the specification's, in signoff/lane.limits.toml and signoff/summer.limits.toml.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -179,24 +181,39 @@ edge instants is as designed (Design failures, section 57). The cause in the lan
 
 The model's crossing spread counts the channel's ISI with the three taps at their settled shares at
 the edge. The lane adds the circuit effects, 0.085, 0.116 and 0.069 UI at tt, ss and ff in this
-run, and `make lane-explain` reruns a finished lane deck with one of them taken out at a time,
-beside the model's spread for the same codes. It was not run with tap-3. On the lane runs of the
-sign-off of commit 8895927, the two-tap slice (transistor lane with the extracted summer, and the
-model of the same runs), whose figures equal those of the CI run of commit b1918eb, it gave the
-figures in the following table (lane / model, UI).
+run, whose window still held the slice's start-up (Design failures, section 59). `make lane-explain
+CORNER=...` takes a finished lane run and reruns its deck once for each case, beside the model's
+spread for the same codes and bits. The cases are the lane as run (its own waveform, not rerun),
+every sent bit inverted, the edge slicers held, each tap at code 0 and every tap at code 0.
+EXPLAIN_CASES picks cases and EXPLAIN_JOBS sets the decks run at once (4). For each case it prints
+the edge jitter, the mean crossing of rising and of falling transitions, their split, the summer
+output's mean at the data instants, and a fit of each crossing's phase to the mean of the last 16
+decided bits (a baseline wander), with its correlation, its slope and the spread left without it.
 
-| Case | tt | ss | ff |
-|---|---|---|---|
-| as run | 0.090 / 0.032 | 0.148 / 0.038 | 0.093 / 0.029 |
-| edge slicers held in reset | 0.088 / 0.032 | 0.148 / 0.038 | 0.092 / 0.029 |
-| tap-1 at code 0 | 0.095 / 0.058 | 0.161 / 0.105 | 0.105 / 0.045 |
-| both taps at code 0 | 0.142 / 0.106 | 0.189 / 0.146 | 0.133 / 0.070 |
+The lane bench of signoff/lane.toml, run alone at tt and at ss on commit 2daab90 (transistor lane
+with the extracted summer, window after the 64-bit preamble), gave the figures in the following
+table under `make lane-explain CORNER=tt` and `CORNER=ss` of the same commit. Each cell holds the
+lane's edge jitter / the model's spread / the lane's rising-minus-falling split, in UI.
 
-On that slice the edge slicers' kickback added at most 0.002 UI. With both taps at 0 the lane still
-lay 0.036 to 0.062 UI above the model, which is the front end's own departure from the linear pulse
-that the model superposes. Tap-1 added 0.054 UI more at ss and 0.020 UI at tt, through its
-deselected source node and the step's tail beyond the share that the model applies, and tap-2 at
-most 0.013 UI.
+| Case | tt | ss |
+|---|---|---|
+| as run | 0.031 / 0.020 / +0.0019 | 0.081 / 0.021 / +0.0034 |
+| data inverted | 0.031 / 0.020 / -0.0010 | 0.079 / 0.021 / +0.0007 |
+| edge slicers held | 0.031 / 0.020 / +0.0018 | 0.079 / 0.021 / +0.0035 |
+| tap-1 at code 0 | 0.061 / 0.048 / -0.0009 | 0.121 / 0.086 / -0.0044 |
+| tap-2 at code 0 | 0.085 / 0.066 / -0.0021 | 0.152 / 0.069 / -0.0041 |
+| tap-3 at code 0 | 0.036 / 0.033 / +0.0015 | 0.108 / 0.033 / +0.0016 |
+| every tap at code 0 | 0.117 / 0.105 / -0.0043 | 0.162 / 0.146 / -0.0068 |
+
+Every case ran without a bit error. The split that stays with the circuit is half the sum of the
+splits with the data as run and inverted, since inverting the data reverses a split made by the
+pattern. It is 0.0004 UI at tt and 0.0020 UI at ss. The edge slicers' kickback adds nothing
+measurable. At tt the lane lies 0.011 UI above the model, and the wander fit of the lane as run
+has a correlation of -0.89 with a slope of -0.026 UI per unit of the bits' mean, leaving 0.016 UI.
+At ss the lane lies 0.059 UI above the model, and the fit (correlation -0.14) leaves 0.078 UI, so
+that excess is not wander. With tap-1 at code 0 the excess falls to 0.035 UI, and with every tap at
+0 to 0.016 UI, while tap-2 or tap-3 alone at 0 leaves 0.083 and 0.074 UI, so most of it at ss comes
+with tap-1's step.
 
 The edge-bit check compares each edge sample with the sign of the summer output where the edge
 slicer samples it, the slicer's own CKQ or CKQB edge in the run plus its sampling delay, wherever
@@ -289,6 +306,12 @@ against 6.3 CPU-minutes), and the machine's own speed, which moves these CPU fig
 times from one run to the next with the same decks (Design failures, section 38). A clean run of
 commit c0b57c7 just before it took 88.8 CPU-minutes and 15.8 minutes.
 
+From commit 2daab90 the lane sends 211 bits instead of 150 to 155 (Design failures, section 59).
+Run alone at tt on a shared machine, the lane bench took 799 CPU-s with a lane deck of 541 CPU-s,
+against 660 and 404 CPU-s on commit 09ddd97 before the change, and 780 and 508 CPU-s at ss. At 2.0
+to 2.7 CPU-s a bit the 56 to 61 further bits add about 6 to 8 CPU-minutes to a sign-off's three
+lane benches.
+
 ### 2.2 Drawn summer
 
 layout/summer.py places the kit's device PCells in rows at coordinates computed in the script and
@@ -370,12 +393,13 @@ layout/plot_layout.py from the script's GDS), and the sweeps outside CI: `make s
 tap code), `make slicer-dnl` (every trim code), `make ctle-scan` (the CTLE's degeneration against
 the model's crossing spread), `make crossed` and `make crossed-deser` (block decks at crossed
 corners), `make crossed-lane` (the lane at ss, -40 C, 1.14 V and ff, 125 C, 1.14 V with the logic's
-codes there), and `make lane-explain CORNER=...` (a finished lane deck rerun with the edge slicers
-held, tap-1 off, tap-3 off and every tap off). The margin targets and `make lane-2tap` run outside
-CI, and `benches/margin.py lane --loss DB` runs the margin lane at another loss of the family. CI
-(.ci/run) installs what it uses, regenerates the channel, draws the summer, runs `signoff run` on
-each configuration side by side with `make test`, and prints signoff/pending, the CPU of each
-command bench, the summed CPU of the sign-off and of the tests, and its own wall time.
+codes there), and `make lane-explain CORNER=...` (a finished lane deck rerun with the data
+inverted, the edge slicers held, each tap off and every tap off). The margin targets and `make
+lane-2tap` run outside CI, and `benches/margin.py lane --loss DB` runs the margin lane at another
+loss of the family. CI (.ci/run) installs what it uses, regenerates the channel, draws the summer,
+runs `signoff run` on each configuration side by side with `make test`, and prints signoff/pending,
+the CPU of each command bench, the summed CPU of the sign-off and of the tests, and its own wall
+time.
 
 ## 4. Documents
 
