@@ -432,7 +432,7 @@ if fail gt 0
 end
 
 * ---------------------------------------------------------------
-* Tap-1 alone at TAP1 = -24, the smallest code in use
+* Tap-1 alone at TAP1 = -23, the smallest code in use
 * ---------------------------------------------------------------
 * The charge that the TNE node takes from the DAC once it is selected
 * again, over the settled current, is the time by which the node holds
@@ -444,7 +444,9 @@ let vdd0 = v(vdd)[0]
 alter vt3 0
 alter vs1 $&vdd0
 alter vm14 $&vdd0
-alter vm13 $&vdd0
+alter vm12 $&vdd0
+alter vm11 $&vdd0
+alter vm10 $&vdd0
 tran 2p 7.1n 0 4p
 let vh = v(vdd)[0] / 2
 let isel = @n.xrsel.nsg13_lv_nmos[ids]
@@ -462,12 +464,12 @@ foreach k 2 5
   let inode = isel - ipair * iset / ipset
   meas tran qnode integ inode from=$&tk to=$&ta > /dev/null
   if (tk lt 0) or (iset lt 100u) or (ipset lt 100u) or (abs(ipset / iset - 1) gt 0.25) or (qnode gt 10)
-    echo "tap1_loop: TAP1 = -24 cycle $k: a source node measurement failed"
+    echo "tap1_loop: TAP1 = -23 cycle $k: a source node measurement failed"
     let fail = 1
   else
     let thishold = qnode / iset * 1e12
     let scale = ipset / iset
-    echo "TAP1 = -24 cycle $k: settled $&iset A, pair copy $&scale of it, held back $&thishold ps"
+    echo "TAP1 = -23 cycle $k: settled $&iset A, pair copy $&scale of it, held back $&thishold ps"
     let hold = max(hold, abs(thishold))
   end
 end

@@ -821,3 +821,48 @@ slope of -0.026 UI and 0.016 UI left, which is the data's own baseline wander th
 At ss the lane gives 0 errors in 134 bits and 0.081 UI of edge jitter, against 0.137 UI in the CI
 run of commit fdb50d8. The cases of ``make lane-explain`` at tt and ss on these runs are given in
 the datasheet, Section 6.1.
+
+60. Kick capacitors drawn beside the pair gates' columns
+=======================================================
+
+Tap-1's float is removed by a MIM capacitor from the opposite clock onto each source node (CKIDB
+onto TPE and TNE, CKID onto TPO and TNO), with the clock on the top plate and the node on the Metal5
+plate. The CKID replica latch's pull-ups went from 8 to 12 um and its Y-line resistors from 1.25 to
+0.6 um long, so that CKID keeps its place behind the DE latch with the heavier load. tap1_loop.sp
+measures the hold-back at TAP1 = -24 from copies of the TNE selector and pair on buffered copies of
+their terminals: the charge that the node takes from the DAC once selected, over the settled
+current. With no capacitor it is 53 and 58 ps for the two decisions (schematic, tt).
+
+The first drawing placed the capacitors over the tail row, so the four node columns ran about 6 um
+further up beside the columns of the pair gates. The extraction then gave 0.94 fF from DEP to TNE
+against 0.34 fF from DEN, and each decision pushed its own charge into the node. The hold-back came
+out 7 to 10 ps apart between a rising and a falling decision, and no capacitor size kept both under
+5 ps at ss. The capacitors now sit over the selectors' channel and the tap pairs, each node's
+column meets its plate at the end that the column has anyway, and TNE's couplings are 0.30 and 0.28
+fF. The two decisions then lie 2 to 5 ps apart.
+
+The copies of the pair first had the schematic's two 6 um fingers and carried 19 % more than the
+drawn four 3 um fingers at the same bias, so the hold-back summed that difference over 600 ps. The
+copies follow the drawn fingers and are scaled to the selector's copy once settled.
+
+On tap1_loop.sp with the extracted summer (runs outside CI, circuits of commit d502100 with the
+size changed), 3.4 um squares held back 12 ps at tt, and the squares were sized between the
+hold-back and tap1_at_edge at tt, which both rise with the size.
+
++------------+----------------------------+----------------------------+----------------------------+
+| Side (um)  | tt hold-back (ps) / share  | ss hold-back (ps) / share  | ff hold-back (ps) / share  |
++============+============================+============================+============================+
+| 3.6        | 3.5, 4.8 / 89.35 %         | 5.8, 9.6 / 69.01 %         | 4.5, 5.6 / 92.43 %         |
++------------+----------------------------+----------------------------+----------------------------+
+| 3.8        | -1.2, 0.7 / 89.78 %        | 1.3, 5.8 / 69.05 %         | -0.5, 1.5 / 92.73 %        |
++------------+----------------------------+----------------------------+----------------------------+
+| 3.9        | -3.2, -1.0 / 89.97 %       | -0.6, 4.2 / 69.14 %        | -2.7, -0.2 / 92.88 %       |
++------------+----------------------------+----------------------------+----------------------------+
+| 3.95       | -4.1, -1.8 / 90.07 %       | -1.5, 3.4 / 69.18 %        | -3.8, -1.0 / 92.95 %       |
++------------+----------------------------+----------------------------+----------------------------+
+| 4.0        | -5.0, -2.5 / 90.16 %       | -2.4, 2.6 / 69.23 %        |                            |
++------------+----------------------------+----------------------------+----------------------------+
+
+The share is tap1_at_edge. With the float gone, tt stays at 90 % because the latch's output edge
+and the summer's own step are what is left, and ss at 69 % because the latch takes 203 ps there.
+CKID lags the DE latch by 12.7 to 14.7 ps at ss, about 2 ps more than before the capacitors.

@@ -129,8 +129,8 @@ the same run, as the following table gives.
 |---|---|---|
 | logic_edge_slip | dfe_adapt pairs each edge sample with the data bit one later, on all three taps | logic_bench (6 failures) |
 | summer_tap_drains | one tap pair's drains drawn in the other order | LVS of the summer (OUTP shorted to OUTN) |
-| clkbuf_ckid_rppd | the CKID replica's Y-line rppd typed 12.5 um for 1.25 um | tap1_settle (248 / 291 / 243 ps, over its limit at ss) |
-| clkbuf_latch_pullup | the CKID replica latch's pull-ups typed 0.8 um for 8 um wide | tap1_settle (298 ps at tt, 396 at ss) |
+| clkbuf_ckid_rppd | the CKID replica's Y-line rppd typed 6 um for 0.6 um | tap1_settle (221.0 / 251.1 / 193.6 ps at tt / ss / ff, over its limit at ss by 1.1 ps) |
+| clkbuf_latch_pullup | the CKID replica latch's pull-ups typed 1.2 um for 12 um wide | tap1_settle (354.8 ps at tt, 419.8 at ss) |
 
 The logic fault fails six of the bench's eleven cases: a, b and c (adaptation against the model,
 negative targets and votes at a word boundary) and i, j and k (tap-3 against the model, a negative
