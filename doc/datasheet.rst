@@ -25,6 +25,8 @@ pumps. The same logic trims the offset of each slicer, sequences the training an
 * CML summer with signed 6-bit tap-1, tap-2 and tap-3 DACs of constant sum, so the output common
   mode does not move with the codes
 * tap-1 selector clock that follows the data latch, so the tap-1 step starts with the new decision
+* a drawn MIM capacitor from the opposite clock onto each tap-1 source node, which takes back the
+  charge that a deselected node gains, so the tap current is not held back on selection
 * tap-2 selected at its pairs' gates behind buffers, so no node of its path floats
 * tap-3 from the buffered decisions, each retimed on the edge that deselects its own pairs and
   selected at the pairs' gates as tap-2
@@ -209,15 +211,17 @@ with any standard is claimed.
 ==========
 
 The slice carries PRBS7 through pads and the 14 dB channel without an error at tt, ss and ff on
-transistors, with an eye at the summer output at least 308 mV high and 0.90 UI wide and a crossing
-spread of 0.099 to 0.137 UI after adaptation of the three taps. Every row of the specification is
-met except tap1_at_edge at tt and ss (Section 15). The summer and tap-1 generator are simulated from
-their extracted layout (capacitance only) and every other block, tap3 included, from its schematic
-with estimated wire loads. The tap and trim codes are those that the SystemVerilog logic found on
-the model at each corner. The figures of this section come from one whole CI run on a fresh clone
-of commit fdb50d8, which shared the machine with other simulations. Where a figure moved the wrong
-way against the CI run of commit b1918eb, the last one of the two-tap slice, the text below its
-table says so.
+transistors, with an eye at the summer output at least 314 mV high and 0.93 UI wide and a crossing
+spread of 0.029 to 0.080 UI after adaptation of the three taps. Every row of the specification is
+met except tap1_at_edge at ss (Section 15), and the slice's own rows edge_jitter_target (at most
+0.10 UI) and tap1_source_node (at most 5 ps) are met at every corner. The summer and tap-1
+generator are simulated from their extracted layout (capacitance only) and every other block, tap3
+included, from its schematic with estimated wire loads. The tap and trim codes are those that the
+SystemVerilog logic found on the model at each corner. The figures of this section come from one
+release run of the sign-off (``signoff run --release`` on both configurations) on a fresh clone of
+commit 2b230e1, which shared the machine with other simulations. Its benches are those of CI. Where
+a figure moved the wrong way against the CI run of commit fdb50d8, the last before tap-1's kick
+capacitors and the lane window after the preamble, the text below its table says so.
 
 6.1 Rows of the specification
 -----------------------------
@@ -232,167 +236,173 @@ and flow the logic's OpenROAD flow. A corner at which the row is not run is mark
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 | Row (unit)                 | Limit       | tt       | ss       | ff       | Source       | Run      |
 +============================+=============+==========+==========+==========+==============+==========+
-| prbs_tt, prbs_every_corner | 0           | 0        | 0        | 0        | lane         | fdb50d8  |
+| prbs_tt, prbs_every_corner | 0           | 0        | 0        | 0        | lane         | 2b230e1  |
 | (errors)                   |             |          |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| prbs_bits (bits)           | >= 127      | 131      | 130      | 134      | lane         | fdb50d8  |
+| prbs_bits (bits)           | >= 127      | 134      | 134      | 134      | lane         | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| eye_height (mV)            | >= 60       | 309      | 308      | 334      | lane         | fdb50d8  |
+| eye_height (mV)            | >= 60       | 331      | 314      | 359      | lane         | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| eye_width (UI)             | >= 0.45     | 0.94     | 0.90     | 0.94     | lane         | fdb50d8  |
+| eye_width (UI)             | >= 0.45     | 0.97     | 0.93     | 0.97     | lane         | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| eye_width_stretch (UI)     | >= 0.55     | 0.94     | 0.90     | 0.94     | lane         | fdb50d8  |
+| eye_width_stretch (UI)     | >= 0.55     | 0.97     | 0.93     | 0.97     | lane         | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| edge_jitter (UI pk-pk)     | <= 0.2      | 0.105    | 0.137    | 0.099    | lane         | fdb50d8  |
+| edge_jitter (UI pk-pk)     | <= 0.2      | 0.029    | 0.080    | 0.039    | lane         | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| energy (pJ/bit)            | <= 10 at tt | 7.53     | 6.22     | 9.24     | lane         | fdb50d8  |
+| energy (pJ/bit)            | <= 10 at tt | 7.64     | 6.34     | 9.34     | lane         | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| model_agreement (%)        | <= 20       | 6.9      | 1.4      | 4.1      | model, lane  | fdb50d8  |
+| model_agreement (%)        | <= 20       | 1.1      | 0.9      | 3.1      | model, lane  | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap1_loop (ps)             | <= 625      | 340      | 396      | 299      | blocks       | fdb50d8  |
+| tap1_loop (ps)             | <= 625      | 305      | 386      | 273      | blocks       | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap1_at_edge (%)           | >= 90       | 86.2     | 64.9     | 90.7     | blocks       | fdb50d8  |
+| tap1_at_edge (%)           | >= 90       | 90.07    | 69.2     | 92.95    | blocks       | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| slicer_offset (mV)         | <= 10       | 3.80     | 4.79     | 5.20     | slicer       | fdb50d8  |
+| slicer_offset (mV)         | <= 10       | 3.47     | 5.42     | 5.12     | slicer       | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap_convergence (UI)       | <= 65,536   | 3,872    | 4,272    | 2,768    | logic, model | fdb50d8  |
+| tap_convergence (UI)       | <= 65,536   | 4,016    | 5,072    | 2,624    | logic, model | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| model_ber (log10)          | <= -12      | -4,965   | -3,941   | -5,936   | model        | fdb50d8  |
+| model_ber (log10)          | <= -12      | -4,892   | -4,061   | -5,822   | model        | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap1_settle (ps)           | <= 250      | 219.6    | 225.1    | 191.8    | summer       | fdb50d8  |
+| tap1_settle (ps)           | <= 250      | 179.4    | 211.4    | 170.0    | summer       | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| logic_bench (failures)     | 0           | 0        | n/a      | n/a      | RTL          | fdb50d8  |
+| edge_jitter_target (UI)    | <= 0.10     | 0.029    | 0.080    | 0.039    | lane         | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| logic_cases (cases run)    | >= 6        | 11       | n/a      | n/a      | RTL          | fdb50d8  |
+| tap1_source_node (ps)      | <= 5        | 4.6      | 3.3      | 4.5      | blocks       | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| logic_reset (unknown bits) | 0           | 0        | n/a      | n/a      | RTL          | fdb50d8  |
+| logic_bench (failures)     | 0           | 0        | n/a      | n/a      | RTL          | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| flow_routed (violations)   | 0           | 0        | n/a      | n/a      | flow         | fdb50d8  |
+| logic_cases (cases run)    | >= 6        | 11       | n/a      | n/a      | RTL          | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| flow_derate (%)            | >= 5        | 5        | n/a      | n/a      | flow         | fdb50d8  |
+| logic_reset (unknown bits) | 0           | 0        | n/a      | n/a      | RTL          | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| setup_slow, hold_slow (ns) | >= 0        | 0.905,   | n/a      | n/a      | flow         | fdb50d8  |
+| flow_routed (violations)   | 0           | 0        | n/a      | n/a      | flow         | 2b230e1  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| flow_derate (%)            | >= 5        | 5        | n/a      | n/a      | flow         | 2b230e1  |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
+| setup_slow, hold_slow (ns) | >= 0        | 0.905,   | n/a      | n/a      | flow         | 2b230e1  |
 |                            |             | 0.288    |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| setup_fast, hold_fast (ns) | >= 0        | 2.175,   | n/a      | n/a      | flow         | fdb50d8  |
+| setup_fast, hold_fast (ns) | >= 0        | 2.175,   | n/a      | n/a      | flow         | 2b230e1  |
 |                            |             | 0.122    |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 
-The stretch rows eye_width_stretch and model_ber are printed and gate nothing. The energy row binds
+The rows edge_jitter_target and tap1_source_node are the slice's own, in signoff/lane.toml, and
+tighter than the specification asks. tap1_source_node is the charge that TNE takes from the DAC
+once selected again, over the settled current, at TAP1 = -23 for the worse of a rising and a
+falling decision. The stretch rows eye_width_stretch and model_ber are printed and gate nothing. The energy row binds
 at tt only, and the ss and ff figures are printed without a limit. The flow's six rows run once and
 time the slow and fast Liberty corners themselves. They require no detailed-route violation, a
 derate of at least 5 %, and no negative setup or hold slack at either corner. tap1_settle times
 each tap-1 step from the zero crossing of the latch's differential output.
 
-Against the CI run of commit b1918eb the following rows moved the wrong way, each still inside its
+Against the CI run of commit fdb50d8 the following rows moved the wrong way, each still inside its
 limit.
 
-* eye_height fell from 326, 318 and 336 mV to 309, 308 and 334 mV. With TAP3 held at 0 the lane
-  at tt gives 320 mV (make lane-2tap, Section 6.2), so about 6 mV comes from the summer's lower
-  common mode and bandwidth with tap-3's current and drains on its loads (Section 6.3), and about
-  11 mV from tap-3's code at tt.
-* edge_jitter rose from 0.090 to 0.105 UI at tt and from 0.093 to 0.099 UI at ff, and fell from
-  0.148 to 0.137 UI at ss. At tt the rise comes with tap-3's code from the model's rule, since the
-  lane with TAP3 held at 0 gives 0.090 UI (Design failures, section 57). The cause at ff was not
-  traced.
-* energy rose from 7.2, 6.0 and 8.8 pJ/bit, through tap-3's DAC current, its bias output and its
-  retiming flops with their load on CKIE and CKIEB (Section 7). With TAP3 held at 0 the lane at tt
-  takes 7.55 pJ/bit, so the cost is the circuit's and not the code's.
-* tap1_settle rose from 218.2, 222.6 and 189.9 ps, and tap1_loop by 1 to 2 ps, with tap-3's drains
-  on the summer output.
-* model_agreement rose from 6.3 to 6.9 % at tt, model_ber from -5,285 to -4,965 at tt, and
-  tap_convergence from 2,560 to 2,768 UI at ff.
-* tap1_at_edge fell from 90.9 to 90.7 % at ff, and prbs_bits from 135 to 134 at ff, where the pulse
-  now takes 8 UI to settle instead of 7.
-* setup_slow fell from 0.967 to 0.905 ns with the larger logic (Section 9).
+* energy rose from 7.53, 6.22 and 9.24 pJ/bit to 7.64, 6.34 and 9.34 pJ/bit. The kick capacitors,
+  48 fF on each of CKID and CKIDB at 800 MHz, take about 0.07 pJ/bit, and the CKID replica latch's
+  wider pull-ups some more. The window alone moved the lane at tt from 7.53 to 7.55 pJ/bit (Design
+  failures, section 59).
+* tap_convergence rose from 3,872 and 4,272 UI to 4,016 and 5,072 UI at tt and ss, and model_ber
+  from -4,965 and -5,936 to -4,892 and -5,822 at tt and ff. Both are the model's, on the tap shares
+  at the edge that the blocks now measure with the float gone.
+* slicer_offset rose from 4.79 to 5.42 mV at ss, worst of the same 20 mismatch samples, with the
+  slicer bench's summer now carrying the kick capacitors. It was not traced further.
 
-The row tap1_at_edge is not met at tt and ss and stands open (Section 15). The model takes the
-measured settled shares of the tap-1, tap-2 and tap-3 steps at the edge instant, so the codes that
-the lane runs allow for them. The model's crossing spread counts only the channel's ISI with the
-taps at those shares, and in this CI run the lane's edge jitter lies 0.085, 0.116 and 0.069 UI above
-it at tt, ss and ff, inside a window that still held the slice's start-up (Design failures, section
-59). ``make lane-explain`` reruns a finished lane deck once for each case, beside the model's spread
+The row tap1_at_edge is not met at ss and stands open (Section 15). The model takes the measured
+settled shares of the tap-1, tap-2 and tap-3 steps at the edge instant, so the codes that the lane
+runs allow for them. The model's crossing spread counts only the channel's ISI with the taps at
+those shares, and in this run the lane's edge jitter lies 0.007, 0.053 and 0.007 UI above it at tt,
+ss and ff (0.085, 0.116 and 0.069 UI in the CI run of commit fdb50d8, inside a window that still
+held the slice's start-up, Design failures, section 59). ``make lane-explain`` reruns a finished lane deck once for each case, beside the model's spread
 for the same codes and bits: the data inverted, the edge slicers held, each tap at code 0 and every
 tap at code 0. The lane as run is judged on its own waveform. Each case also gives the mean crossing
 of rising and of falling transitions and a fit of each crossing's phase to the mean of the last 16
 decided bits (a baseline wander).
 
-The lane bench of signoff/lane.toml was run alone at tt and at ss on commit 2daab90 (transistor
-lane with the extracted summer, window after the 64-bit preamble), and ``make lane-explain
-CORNER=tt`` and ``CORNER=ss`` of the same commit gave the figures in the following table. Each cell
-holds the lane's edge jitter, the model's spread and the lane's rising-minus-falling split, in UI.
+The lane runs of commit 09ffd55 (transistor lane with the extracted summer and its kick capacitors,
+window after the 64-bit preamble), whose circuits and lane figures equal those of this section's
+run, gave the figures in the following table under benches/explain_jitter.py at tt and ss (``make
+lane-explain`` on those runs). The tt run printed every figure and then stopped on the closing
+table's number format, which commit fde1659 mends. Each cell holds the lane's edge jitter, the model's spread and the lane's
+rising-minus-falling split, in UI.
 
 +----------------------------------+----------------------------+----------------------------+
 | Case                             | tt                         | ss                         |
 +==================================+============================+============================+
-| as run                           | 0.031 / 0.020 / +0.0019    | 0.081 / 0.021 / +0.0034    |
+| as run                           | 0.029 / 0.022 / +0.0014    | 0.080 / 0.027 / +0.0012    |
 +----------------------------------+----------------------------+----------------------------+
-| data inverted                    | 0.031 / 0.020 / -0.0010    | 0.079 / 0.021 / +0.0007    |
+| data inverted                    | 0.029 / 0.022 / -0.0008    | 0.071 / 0.027 / +0.0009    |
 +----------------------------------+----------------------------+----------------------------+
-| edge slicers held                | 0.031 / 0.020 / +0.0018    | 0.079 / 0.021 / +0.0035    |
+| edge slicers held                | 0.028 / 0.022 / +0.0013    | 0.081 / 0.027 / +0.0013    |
 +----------------------------------+----------------------------+----------------------------+
-| tap-1 at code 0                  | 0.061 / 0.048 / -0.0009    | 0.121 / 0.086 / -0.0044    |
+| tap-1 at code 0                  | 0.055 / 0.042 / -0.0006    | 0.119 / 0.079 / -0.0038    |
 +----------------------------------+----------------------------+----------------------------+
-| tap-2 at code 0                  | 0.085 / 0.066 / -0.0021    | 0.152 / 0.069 / -0.0041    |
+| tap-2 at code 0                  | 0.092 / 0.073 / -0.0028    | 0.182 / 0.093 / -0.0062    |
 +----------------------------------+----------------------------+----------------------------+
-| tap-3 at code 0                  | 0.036 / 0.033 / +0.0015    | 0.108 / 0.033 / +0.0016    |
+| tap-3 at code 0                  | 0.031 / 0.033 / +0.0011    | 0.091 / 0.032 / +0.0010    |
 +----------------------------------+----------------------------+----------------------------+
-| every tap at code 0              | 0.117 / 0.105 / -0.0043    | 0.162 / 0.146 / -0.0068    |
+| every tap at code 0              | 0.115 / 0.106 / -0.0043    | 0.163 / 0.150 / -0.0065    |
 +----------------------------------+----------------------------+----------------------------+
 
 Every case ran without a bit error. Inverting the data reverses a split made by the pattern and
-keeps one made by the circuit, so half the sum of the splits as run and inverted, 0.0004 UI at tt
-and 0.0020 UI at ss, stays with the circuit. The edge slicers' kickback adds nothing measurable.
-At tt the lane lies 0.011 UI above the model, and the wander fit of the lane as run has a
-correlation of -0.89 and a slope of -0.026 UI per unit of the bits' mean, and leaves 0.016 UI. At
-ss the lane lies 0.059 UI above the model and the fit (correlation -0.14) leaves 0.078 UI, so that
-excess is not wander. With tap-1 at code 0 the excess falls to 0.035 UI and with every tap at 0 to
-0.016 UI, while tap-2 or tap-3 alone at 0 leaves 0.083 and 0.074 UI, so most of it at ss comes with
-tap-1's step.
+keeps one made by the circuit, so half the sum of the splits as run and inverted, 0.0003 UI at tt
+and 0.0011 UI at ss, stays with the circuit. The edge slicers' kickback adds nothing measurable.
+At tt the lane lies 0.007 UI above the model, and the wander fit of the lane as run has a
+correlation of -0.81 and a slope of -0.022 UI per unit of the bits' mean and leaves 0.018 UI, the
+data's own baseline wander through the step's slow tail. Each tap narrows the lane at tt, tap-3
+included. At ss the lane lies 0.053 UI above the model, and the fit (correlation +0.06) removes
+nothing, so that excess is not wander. With every tap at code 0 it falls to 0.013 UI, the front
+end's own departure from the linear pulse. It is 0.040 UI with tap-1 at 0, 0.059 UI with tap-3 at 0
+and 0.089 UI with tap-2 at 0, so it comes with the taps' steps at the edge, which the model holds at
+a constant share while at ss tap-1 and tap-2 are still ramping at CKQ (69 and 66 %). Inverted data
+narrow the lane at ss by 0.009 UI, an effect of the pattern on the widest crossings. Before the kick
+capacitors (lane runs of commit 2daab90, same window) the lane gave 0.031 and 0.081 UI as run at tt
+and ss.
 
 6.2 Lane figures
 ----------------
 
-In the CI run of this section eye and crossings were measured after a settling preamble, the UI
-after which the slice's pulse response stays under 1 % of its main cursor (3 UI at tt, 4 at ss and 8
-at ff), with the driver at the first bit's level before the data. That window held the slice's
-start-up (Design failures, section 59). From commit 2daab90 the driver holds electrical idle until
-the data start, and eye and crossings are measured from bit 64 of the PRBS7 data, or from the
-pulse's settling UI where that is later. The bits are compared from a start set by the channel's
-delay and the deserialiser latency measured in the run. The codes that the logic found on the model
-and the lane's further figures from the CI run are given in the following table.
+The driver holds electrical idle (0 V differential) until the data start, and eye and crossings are
+measured from bit 64 of the PRBS7 data, or from the pulse's settling UI where that is later (Design
+failures, section 59). The bits are compared from a start set by the channel's delay and the
+deserialiser latency measured in the run. The codes that the logic found on the model and the
+lane's further figures from the run of this section are given in the following table.
 
 +----------------------------------------------------+---------------+---------------+---------------+
 | Figure                                             | tt            | ss            | ff            |
 +====================================================+===============+===============+===============+
-| tap codes TAP1 / TAP2 / TAP3 (none saturated)      | -36 / -19 /   | -36 / -19 /   | -24 / -11 /   |
-|                                                    | -9            | -8            | -2            |
+| tap codes TAP1 / TAP2 / TAP3 (none saturated)      | -34 / -22 /   | -33 / -26 /   | -23 / -12 /   |
+|                                                    | -8            | -3            | 0             |
 +----------------------------------------------------+---------------+---------------+---------------+
 | trim codes DE / DO / EE / EO                       | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 0 | 0 / 0 / 0 / 0 |
 +----------------------------------------------------+---------------+---------------+---------------+
-| model crossing spread, PRBS7 / all histories (UI)  | 0.020 / 0.055 | 0.021 / 0.053 | 0.030 / 0.075 |
+| model crossing spread, PRBS7 / all histories (UI)  | 0.022 / 0.058 | 0.027 / 0.058 | 0.032 / 0.081 |
 +----------------------------------------------------+---------------+---------------+---------------+
-| model eye height over PRBS7, noise-free (mV)       | 330           | 304           | 347           |
+| model eye height over PRBS7, noise-free (mV)       | 328           | 311           | 348           |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane mean crossing from the edge clock (UI)        | +0.008        | -0.017        | -0.002        |
+| lane mean crossing from the edge clock (UI)        | +0.010        | +0.007        | -0.003        |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane bits sent / compared                          | 150 / 131     | 151 / 130     | 155 / 134     |
+| lane mean crossing, rising / falling (UI)          | +0.011/+0.009 | +0.007/+0.006 | -0.003/-0.003 |
++----------------------------------------------------+---------------+---------------+---------------+
+| lane rising minus falling (UI)                     | +0.0014       | +0.0012       | +0.0009       |
++----------------------------------------------------+---------------+---------------+---------------+
+| summer output's mean at the data instants (mV)     | -4.2          | -4.0          | -3.8          |
++----------------------------------------------------+---------------+---------------+---------------+
+| lane bits sent / compared                          | 211 / 134     | 211 / 134     | 211 / 134     |
 +----------------------------------------------------+---------------+---------------+---------------+
 | lane deserialiser latency (UI)                     | 10.3          | 10.9          | 10.0          |
 +----------------------------------------------------+---------------+---------------+---------------+
 | edge slicer's sampling delay after its clock (ps)  | 22.4          | 8.1           | 18.9          |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane edge bits checked / disagreeing               | 101 / 0       | 75 / 0        | 114 / 0       |
+| lane edge bits checked / disagreeing               | 102 / 0       | 66 / 0        | 127 / 0       |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane deck CPU seconds a bit (CI run of 235ae6e)    | 2.4           | 2.0           | 2.7           |
+| lane deck CPU seconds a bit (this run)             | 2.8           | 2.4           | 3.2           |
 +----------------------------------------------------+---------------+---------------+---------------+
 
-Against the CI run of commit b1918eb the model's eye over PRBS7 fell from 346 to 330 mV at tt and
-from 354 to 347 mV at ff. At tt it is 337 mV with TAP3 held at 0, so most of the fall comes with the
-circuit (the summer's lower gain and bandwidth, Section 6.3) and the rest with tap-3's code. The
-model's crossing spread over PRBS7 fell from 0.032 to 0.020 UI at tt and from 0.038 to 0.021 UI at
-ss with tap-3 in the rule. At ff, where tap-3 settles at -2 and tap-1 moved from -26 to -24, it
-rose from 0.029 to 0.030 UI, and over every history from 0.073 to 0.075 UI.
+Against the CI run of commit fdb50d8 the model's eye over PRBS7 moved from 330, 304 and 347 mV to
+328, 311 and 348 mV, and its crossing spread over PRBS7 rose from 0.020, 0.021 and 0.030 UI to
+0.022, 0.027 and 0.032 UI, with tap-1's larger share at the edge sample and its codes moved from
+-36, -36 and -24 to -34, -33 and -23.
 
 The lane with the window after the preamble is given beside the same lane with the earlier window
 in the following table. Each column is the lane bench of signoff/lane.toml run alone at one corner
@@ -428,8 +438,8 @@ The tap codes are those of the CI run, -36 / -19 / -9 at tt and -36 / -19 / -8 a
 
 The two-tap slice is run on the three-tap circuit by ``make lane-2tap``, in which the model adapts
 two taps and the logic holds TAP3 at 0 through TAP3_OVR. Its lane at tt is given beside the CI
-lane at tt in the following table (``make lane-2tap CORNER=tt``, circuits of commit fdb50d8, summer
-extracted, other blocks schematic).
+lane at tt of that commit in the following table (``make lane-2tap CORNER=tt``, circuits of commit
+fdb50d8, summer extracted, other blocks schematic, the earlier window).
 
 +----------------------------------------------------+-------------------+-------------------+
 | Figure at tt                                       | TAP3 held at 0    | three taps (CI)   |
@@ -451,9 +461,10 @@ extracted, other blocks schematic).
 | tap convergence (UI)                               | 4,128             | 3,872             |
 +----------------------------------------------------+-------------------+-------------------+
 
-Tap-3 at -9 narrows the model's crossings and widens the lane's, although its step at the data and
-edge instants is as designed. The effect in the lane lines up with d[i-2] and is not held by the
-model, and its cause was not found (Design failures, section 57).
+On that window tap-3 at -9 narrowed the model's crossings and widened the lane's, although its step
+at the data and edge instants is as designed (Design failures, section 57). With the window after
+the preamble tap-3 narrows the lane's crossings too (Section 6.1), so the widening came with the
+start-up inside the earlier window.
 
 The edge-bit check compares each edge sample with the sign of the summer output where the edge
 slicer samples it, at the slicer's own CKQ or CKQB edge in the run plus its sampling delay, wherever
@@ -480,7 +491,7 @@ same run (summer extracted, other blocks schematic).
 +----------------------------------------------------+---------------+---------------+---------------+
 | CTLE / summer output CM (V)                        | 0.89 / 0.85   | 0.85 / 0.82   | 0.93 / 0.88   |
 +----------------------------------------------------+---------------+---------------+---------------+
-| summer gain / bandwidth (GHz)                      | 1.86 / 3.71   | 1.63 / 3.41   | 2.05 / 4.03   |
+| summer gain / bandwidth (GHz)                      | 1.86 / 3.70   | 1.63 / 3.40   | 2.05 / 4.02   |
 +----------------------------------------------------+---------------+---------------+---------------+
 | summer tail / tap-1 DAC / tap-3 DAC headroom,      | 115 / 152 /   | 82 / 57 / 72  | 142 / 225 /   |
 | VDS - VDSAT (mV)                                   | 155           |               | 232           |
@@ -491,15 +502,17 @@ same run (summer extracted, other blocks schematic).
 | DE latch in the loop, 30 mV, differential crossing | 153           | 203           | 116           |
 | (ps)                                               |               |               |               |
 +----------------------------------------------------+---------------+---------------+---------------+
-| CKID after the DE latch's crossing, 30 mV (ps)     | -0.6 to 1.6   | 10.6 to 12.5  | 0.2 to 1.6    |
+| CKID after the DE latch's crossing, 30 mV (ps)     | 0.2 to 2.9    | 12.7 to 14.7  | -0.4 to 1.1   |
 +----------------------------------------------------+---------------+---------------+---------------+
-| tap-1 source node float / return to 10 % (mV / ps) | 437 / 37      | 443 / 45      | 413 / 29      |
+| tap-1 source node float / return to 10 % (mV / ps) | 217 / 24      | 213 / 34      | 185 / 16      |
++----------------------------------------------------+---------------+---------------+---------------+
+| tap-1 current held back at TAP1 = -23 (ps)         | 4.6           | 3.3           | 4.5           |
 +----------------------------------------------------+---------------+---------------+---------------+
 | CKIE after CKI, worst edge (ps)                    | 74.3          | 76.3          | 67.4          |
 +----------------------------------------------------+---------------+---------------+---------------+
-| tap-2 settled at CKQ, 30 mV (%)                    | 100.5         | 63.5          | 102.3         |
+| tap-2 settled at CKQ, 30 mV (%)                    | 101.4         | 66.3          | 102.4         |
 +----------------------------------------------------+---------------+---------------+---------------+
-| tap-3 settled at CKQ, 30 mV, tap-1 and tap-2 at 0  | 99.6          | 96.0          | 98.3          |
+| tap-3 settled at CKQ, 30 mV, tap-1 and tap-2 at 0  | 99.4          | 95.2          | 98.4          |
 | (%)                                                |               |               |               |
 +----------------------------------------------------+---------------+---------------+---------------+
 | tap-3 select clock after CKI or CKIB (ps)          | 67.2          | 67.2          | 65.1          |
@@ -525,13 +538,11 @@ bit changes after the rising edge of its own clock, and that change must come af
 edge of the other select clock, which deselects the pairs that the bit drives. That margin is the
 last tap-3 row, and it must stay positive.
 
-Against the CI run of commit b1918eb, tap-3's constant-sum current lowered the summer output CM
-from 0.88, 0.84 and 0.91 V, and tap-3's drains on the summer's loads lowered its bandwidth from
-3.87, 3.56 and 4.20 GHz and its gain from 1.89, 1.65 and 2.08. The tap LSBs fell by about 1.5 %
-with the gain, and the tail and tap-1 DAC headroom by 1 to 3 mV. CKIE came 4.7, 7.3 and 2.9 ps
-later with tap-3's load of 26 fF a phase, 76.3 ps at ss against its window of 60 to 80 ps. Tap-2's
-share at CKQ at ss fell from 66 to 63.5 %, and CKID's lead at tt grew from 0.5 to 0.6 ps. The
-front-end noise at the slicers fell by about 2 %, and tap-1's source node floats 14 to 25 mV less.
+Against the CI run of commit fdb50d8, the kick capacitors cut tap-1's source node float from 437,
+443 and 413 mV to 217, 213 and 185 mV and its return from 37, 45 and 29 ps to 24, 34 and 16 ps.
+CKID, retimed for their load, moved from -0.6 to 1.6 ps after the DE latch at tt to 0.2 to 2.9 ps,
+and from 10.6 to 12.5 ps at ss to 12.7 to 14.7 ps. Tap-2's share at CKQ at ss rose from 63.5 to
+66.3 %, tap-3's fell from 96.0 to 95.2 %, and the summer's bandwidth fell by 0.01 GHz.
 
 The trim LSB at 0.80 V varies 2.31 times from ss to ff. At the summer's own common mode, where the
 slicers sit in the lane, it varied 1.97 times with the summer's earlier tail (0.735 mV at ss and
@@ -762,45 +773,46 @@ settled at the edge sample (tap1_at_edge) and on the edge slicers' offset, which
 trims remove.
 
 The model's figures for both sets of taps at each corner are given in the following table, from the
-blocks bench of the CI run of commit fdb50d8. The zero-forcing weights are the cursors h1, h2 and h3
+blocks bench of this run (Section 6). The zero-forcing weights are the cursors h1, h2 and h3
 themselves, and its codes are the nearest codes to them, none saturated.
 
 +----------------------------------------------------+---------------+---------------+---------------+
 | Figure (model)                                     | tt            | ss            | ff            |
 +====================================================+===============+===============+===============+
-| tap-1, edge rule / zero forcing (mV)               | -74.1 / -38.5 | -67.0 / -31.7 | -54.9 / -30.6 |
+| tap-1, edge rule / zero forcing (mV)               | -70.0 / -38.1 | -61.4 / -32.6 | -52.6 / -30.2 |
 +----------------------------------------------------+---------------+---------------+---------------+
-| tap-2, edge rule / zero forcing (mV)               | -19.9 / -15.3 | -18.1 / -22.2 | -12.9 / -7.3  |
+| tap-2, edge rule / zero forcing (mV)               | -23.1 / -14.9 | -24.7 / -21.0 | -14.1 / -7.0  |
 +----------------------------------------------------+---------------+---------------+---------------+
-| tap-3, edge rule / zero forcing (mV)               | -5.4 / -1.4   | -4.3 / -4.7   | -1.3 / +1.8   |
+| tap-3, edge rule / zero forcing (mV)               | -4.8 / -1.4   | -1.6 / -5.4   | 0.0 / +1.8    |
 +----------------------------------------------------+---------------+---------------+---------------+
-| edge rule's taps against zero forcing, tap-1 /     | 192 / 130 /   | 211 / 81 / 92 | 179 / 177 /   |
-| tap-2 / tap-3 (%)                                  | 398           |               | -76           |
+| edge rule's taps against zero forcing, tap-1 /     | 183 / 155 /   | 188 / 118 /   | 174 / 200 /   |
+| tap-2 / tap-3 (%)                                  | 351           | 30            | 0             |
 +----------------------------------------------------+---------------+---------------+---------------+
-| codes, edge rule                                   | -36, -19, -9  | -36, -19, -8  | -24, -11, -2  |
+| codes, edge rule                                   | -34, -22, -8  | -33, -26, -3  | -23, -12, 0   |
 +----------------------------------------------------+---------------+---------------+---------------+
-| codes, zero forcing                                | -19, -15, -2  | -17, -23, -9  | -13, -6, +3   |
+| codes, zero forcing                                | -19, -14, -2  | -18, -22, -10 | -13, -6, +3   |
 +----------------------------------------------------+---------------+---------------+---------------+
-| worst-case eye height, edge rule (mV)              | 294           | 275           | 308           |
+| worst-case eye height, edge rule (mV)              | 292           | 279           | 304           |
 +----------------------------------------------------+---------------+---------------+---------------+
-| worst-case eye height, zero forcing (mV)           | 381           | 353           | 371           |
+| worst-case eye height, zero forcing (mV)           | 377           | 350           | 366           |
 +----------------------------------------------------+---------------+---------------+---------------+
-| crossing spread over PRBS7, edge rule / zero       | 0.020 /       | 0.021 /       | 0.030 /       |
-| forcing (UI)                                       | 0.049         | 0.045         | 0.051         |
+| crossing spread over PRBS7, edge rule / zero       | 0.022 /       | 0.027 /       | 0.032 /       |
+| forcing (UI)                                       | 0.056         | 0.053         | 0.052         |
 +----------------------------------------------------+---------------+---------------+---------------+
-| crossing spread over every history, edge rule /    | 0.055 /       | 0.053 /       | 0.075 /       |
-| zero forcing (UI)                                  | 0.084         | 0.079         | 0.098         |
+| crossing spread over every history, edge rule /    | 0.058 /       | 0.058 /       | 0.081 /       |
+| zero forcing (UI)                                  | 0.091         | 0.088         | 0.099         |
 +----------------------------------------------------+---------------+---------------+---------------+
 
 The weights are signed, the code times its LSB for the edge rule. Both spreads use the taps at
-their settled shares at the edge sample, as the model does. At ss the edge rule keeps tap-2 below
-zero forcing and puts more of the second post-cursor's ISI into tap-1, which is why its codes there
-differ most from zero forcing. Tap-3's ratio means little while h3 is a few LSB, and at ff h3 and
+their settled shares at the edge sample, as the model does. The edge rule sets each tap so that the
+crossings sit on the edge clock, so tap-1 settles near twice its zero-forcing weight at every corner.
+Tap-3's ratio means little while h3 is a few LSB, and at ff h3 and
 the edge-instant cursor c3 have opposite signs (Design failures, section 54).
 
-Against the CI run of commit b1918eb, the two-tap slice, the edge rule's worst-case eye height fell
-from 309 to 294 mV at tt and from 313 to 308 mV at ff, and rose from 262 to 275 mV at ss. Its
-crossing spread over PRBS7 fell at tt and ss and rose from 0.029 to 0.030 UI at ff (Section 6.2).
+Against the CI run of commit fdb50d8, before the kick capacitors, tap-1's edge-rule weight moved from
+-74.1, -67.0 and -54.9 mV toward zero forcing, to the values above, because the blocks now measure a
+larger share of tap-1 at the edge sample. At ss it is still about twice the zero-forcing weight
+(Design review, finding V3).
 
 11. Equalisation margin
 =======================
@@ -843,8 +855,11 @@ The two-tap lane at 18 dB has 0 errors in 137 bits, a 250 mV eye and 0.152 UI of
 the three-tap lane 0 errors, 243 mV and 0.172 UI. At 20 dB both carry every bit (0 errors in 132)
 and miss edge_jitter with 0.209 and 0.220 UI. At 16 dB (make margin-lane --loss 16, commit c0b57c7,
 the same circuits) both pass with 0.109 and 0.114 UI, and 14 dB passes in CI with three taps
-(0.105 UI) and in ``make lane-2tap`` with two (0.090 UI). The lane's margin at tt is therefore 18 dB
-with two taps and with three. The lane was not run at ss or ff, nor at 10 or 12 dB.
+(0.105 UI, CI run of commit fdb50d8) and in ``make lane-2tap`` with two (0.090 UI). The lane's
+margin at tt is therefore 18 dB with two taps and with three. The lane was not run at ss or ff, nor
+at 10 or 12 dB. These margin runs use the circuits before tap-1's kick capacitors and the lane
+window that still held the slice's start-up, and were not run again with either, so the lane's
+margin with the window after the preamble is not known.
 
 Tap-3 lifts the model's margin at tt from 16 to 18 dB, because it lowers the model's spread over
 every history at 18 dB from 0.124 to 0.110 UI, and leaves the model's margin at ss at 18 dB. On
@@ -925,12 +940,17 @@ gates rise on Metal2 to Metal3 tracks above their row, nets that span rows run o
 and the supplies run down both edges. The input pair and the four tap pairs are interdigitated
 A B B A with a dummy finger at each end whose gate sits on the pair's source. OUTP and OUTN take
 Metal4 columns mirrored about the cell's axis and one track level in each channel. The dump-gate
-divider and its 0.9 pF MIM capacitor are drawn in the cell, the capacitor over the code logic. The
-GDS is drawn by ``make summer`` and is not committed.
+divider and its 0.9 pF MIM capacitor are drawn in the cell, the capacitor over the code logic. Tap-1's
+four kick capacitors, 3.95 um squares of MIM, sit in two rows over the selectors' channel and the tap
+pairs, one row a clock. Each source node's Metal4 column meets its capacitor's Metal5 plate within
+0.4 um of the end that the column has anyway, 1.2 to 2.0 um from the pair gates' columns, and a
+TopMetal1 strip joins each clock's two top plates to an island over the clock's column between
+the output columns (Design failures, section 60). The GDS is drawn by ``make summer`` and is not
+committed.
 
-The figures of the drawn cell are given in the following table, from the CI run of fdb50d8 (DRC with
-the PDK's KLayout deck, LVS against the schematic, extraction of capacitance only). Its tap-1
-settling is the row tap1_settle of Section 6.1.
+The figures of the drawn cell are given in the following table, from the release run of commit
+2b230e1 (DRC with the PDK's KLayout deck, LVS against the schematic, extraction of capacitance
+only). Its tap-1 settling is the row tap1_settle of Section 6.1.
 
 +------------------------------------------+------------------------------------------+
 | Figure                                   | Value                                    |
@@ -941,11 +961,15 @@ settling is the row tap1_settle of Section 6.1.
 +------------------------------------------+------------------------------------------+
 | area (um2), bounding box                 | 9,856                                    |
 +------------------------------------------+------------------------------------------+
-| extracted devices / capacitors           | 238 / 880                                |
+| extracted devices / capacitors           | 242 / 896                                |
 +------------------------------------------+------------------------------------------+
-| wiring on OUTP / OUTN (fF)               | 37.5 / 38.0                              |
+| wiring on OUTP / OUTN (fF)               | 38.1 / 38.6                              |
 +------------------------------------------+------------------------------------------+
-| wiring on DEP / DEN / DOP / DON (fF)     | 8.1 / 7.3 / 5.0 / 6.4                    |
+| wiring on DEP / DEN / DOP / DON (fF)     | 8.4 / 7.8 / 5.1 / 6.6                    |
++------------------------------------------+------------------------------------------+
+| wiring on TPE / TNE / TPO / TNO (fF)     | 11.4 / 11.0 / 11.3 / 11.9                |
++------------------------------------------+------------------------------------------+
+| wiring on CKID / CKIDB (fF)              | 8.3 / 9.2                                |
 +------------------------------------------+------------------------------------------+
 | planted layout fault summer_tap_drains   | caught, LVS finds OUTP shorted to OUTN   |
 +------------------------------------------+------------------------------------------+
@@ -958,7 +982,7 @@ taps, and tap-3's constant-sum current on the same loads takes it to 0.82 V (Sec
    :width: 45 %
 
    Summer and tap-1 generator as drawn, plotted by layout/plot_layout.py from the GDS of
-   layout/summer.py at commit b1918eb, whose layout script is unchanged at fdb50d8.
+   layout/summer.py at commit 2b230e1, with the kick capacitors over the tap pairs.
 
 14. Plots
 =========
@@ -976,28 +1000,28 @@ Section 11, and the drawn summer in Section 13.
    :width: 70 %
 
    Tap codes of tap-1, tap-2 and tap-3 while the logic adapts in Icarus on the tt model, dead zone
-   32 (model). Blocks bench at tt of the CI run of commit fdb50d8, drawn by model/plot_training.py
+   32 (model). Blocks bench at tt of the release run of commit 2b230e1, drawn by model/plot_training.py
    (make run-plots).
 
 .. figure:: img/eye_ss.png
    :width: 70 %
 
    Eye at the summer output of the transistor lane at ss with three taps, summer extracted, other
-   blocks schematic. Lane bench at ss of the CI run of commit fdb50d8, drawn by benches/plot_eye.py
+   blocks schematic. Lane bench at ss of the release run of commit 2b230e1, drawn by benches/plot_eye.py
    (make run-plots).
 
 .. figure:: img/eye_ff.png
    :width: 70 %
 
    Eye at the summer output of the transistor lane at ff with three taps, summer extracted, other
-   blocks schematic. Lane bench at ff of the CI run of commit fdb50d8, drawn by benches/plot_eye.py
+   blocks schematic. Lane bench at ff of the release run of commit 2b230e1, drawn by benches/plot_eye.py
    (make run-plots).
 
 .. figure:: img/bathtub.png
    :width: 70 %
 
    Bathtub and margin scan of the model at the adapted codes, with the noise and jitter of Section 12
-   (model). Blocks bench at tt of the CI run of commit fdb50d8, drawn by model/plot_margin.py
+   (model). Blocks bench at tt of the release run of commit 2b230e1, drawn by model/plot_margin.py
    (make run-plots). Values below 1e-40 are drawn at 1e-40.
 
 15. Open items and what was not run
@@ -1009,26 +1033,27 @@ printed by the sign-off.
 +----------------------+----------------------------------+------------------------------------------------+
 | Item                 | Best figure                      | Reason                                         |
 +======================+==================================+================================================+
-| tap1_at_edge         | 86.2 % at tt, 64.9 % at ss (90.7 | The in-loop latch takes 203 ps at ss against   |
-|                      | % at ff, met)                    | its 170 ps share, and tap-1's deselected       |
-|                      |                                  | source node floats 0.44 V. Selection at the    |
-|                      |                                  | pairs' gates was built in eight variants and   |
-|                      |                                  | each was slower (Design failures, section 40). |
-+----------------------+----------------------------------+------------------------------------------------+
-| tap1_source_node     | 413 to 443 mV above the selected | Tap-1 keeps its source selectors, because gate |
-|                      | level, back in 29 to 45 ps       | selection made tap1_settle miss at ss.         |
+| tap1_at_edge         | 69.2 % at ss (90.07 and 92.95 %  | The in-loop latch takes 203 ps at ss against   |
+|                      | at tt and ff, met)               | its 170 ps share and CKID lags it by up to     |
+|                      |                                  | 14.7 ps, which leaves 96 ps to CKQ, and the    |
+|                      |                                  | step reaches 69 % in that time. The float is   |
+|                      |                                  | gone (tap1_source_node at most 4.6 ps).        |
+|                      |                                  | Selection at the pairs' gates was built in     |
+|                      |                                  | eight variants and each was slower (Design     |
+|                      |                                  | failures, sections 40 and 60).                 |
 +----------------------+----------------------------------+------------------------------------------------+
 | tap1_latch           | 203 ps at ss for 30 mV           | The output side was lightened, and the         |
 |                      |                                  | StrongARM core's own regeneration at ss is     |
 |                      |                                  | left.                                          |
 +----------------------+----------------------------------+------------------------------------------------+
-| tap2_at_edge         | 63.5 % at ss (100.5 and 102.3 %  | The reading includes tap-1's hand-over of the  |
-|                      | at tt and ff)                    | same decision at the edge, and it moves with   |
-|                      |                                  | the size of tap-1's decision (Design review    |
-|                      |                                  | T1).                                           |
+| tap2_at_edge         | 66.3 % at ss (101.4 and 102.4 %  | The reading includes tap-1's hand-over of the  |
+|                      | at tt and ff)                    | same decision, still ramping at CKQ at ss, and |
+|                      |                                  | it moves with the size of tap-1's decision     |
+|                      |                                  | (Design review T1).                            |
 +----------------------+----------------------------------+------------------------------------------------+
-| ckid_window          | 10.6 to 12.5 ps at ss, -0.6 ps   | The replica's lag moves about 11 ps from ss to |
-|                      | at tt                            | tt and ff, against a 10 ps window.             |
+| ckid_window          | 12.7 to 14.7 ps at ss, -0.4 ps   | The replica's lag moves about 12 ps from ss to |
+|                      | at ff                            | tt and ff, against a 10 ps window, and the     |
+|                      |                                  | kick capacitors added about 2 ps at ss.        |
 +----------------------+----------------------------------+------------------------------------------------+
 | slicer_trim          | trim LSB 1.57 mV at tt and 2.28  | The trim's effect varies about 2 times from ss |
 |                      | mV at ff at 0.80 V               | to ff, and the hysteresis reaches 7.3 mV at    |
@@ -1048,21 +1073,23 @@ printed by the sign-off.
 |                      |                                  | there. Only the summer deck was run again with |
 |                      |                                  | tap-3 (outside CI).                            |
 +----------------------+----------------------------------+------------------------------------------------+
-| three_tap_rows       | edge jitter 0.105 UI at tt with  | Tap-3's code from the model's rule widens the  |
-|                      | three taps, 0.090 UI with TAP3   | lane's crossings at tt, although its step is   |
-|                      | held at 0                        | as designed, and the cause was not found       |
-|                      |                                  | (Design failures, section 57). The lane's      |
+| three_tap_rows       | energy 7.64, 6.34 and 9.34       | Tap-3's DAC, bias and retiming flops and       |
+|                      | pJ/bit against 7.2, 6.0 and 8.8  | tap-1's kick capacitors add energy, and the    |
+|                      | with two taps, eye 314 mV at ss  | eye at ss stays 4 mV under the two-tap         |
+|                      | against 318                      | slice's. Tap-3 now narrows the lane's          |
+|                      |                                  | crossings at tt (Section 6.1). The lane's      |
 |                      |                                  | margin at tt is 18 dB with two taps and with   |
-|                      |                                  | three (Section 11).                            |
+|                      |                                  | three on the earlier window (Section 11).      |
 +----------------------+----------------------------------+------------------------------------------------+
 
-A capacitor from the opposite clock onto each of tap-1's source nodes, which pushes a node down by
-its float as its phase is selected, raised tap1_at_edge at tt to 91.8 % on the schematic but not
-at ss, and is not drawn (Design failures, section 47).
+A capacitor from the opposite clock onto each of tap-1's source nodes (Design failures, sections 47
+and 60) now takes back the charge that a node gains while it floats, so the row tap1_source_node of
+signoff/lane.toml is met, 4.6, 3.3 and 4.5 ps at tt, ss and ff. It raised tap1_at_edge from 86.2 to
+90.07 % at tt, from 90.7 to 92.95 % at ff and from 64.9 to 69.2 % at ss.
 
-A release run of the sign-off (``signoff run --release``, fresh clone of commit dbd8a10) passes the
-summer's configuration and fails the lane's, on tap1_at_edge and on the flow bench, which in that
-run had one thread and passed its time-out. The flow now runs on two threads.
+A release run of the sign-off (``signoff run --release`` on both configurations, fresh clone of
+commit 2b230e1, empty HOME) passes the summer's configuration and fails the lane's on tap1_at_edge
+at ss alone, which is open. Every other row of both configurations passed in that run.
 
 The following were not run, or not run in CI.
 

@@ -823,7 +823,7 @@ run of commit fdb50d8. The cases of ``make lane-explain`` at tt and ss on these 
 the datasheet, Section 6.1.
 
 60. Kick capacitors drawn beside the pair gates' columns
-=======================================================
+========================================================
 
 Tap-1's float is removed by a MIM capacitor from the opposite clock onto each source node (CKIDB
 onto TPE and TNE, CKID onto TPO and TNO), with the clock on the top plate and the node on the Metal5
@@ -838,8 +838,9 @@ further up beside the columns of the pair gates. The extraction then gave 0.94 f
 against 0.34 fF from DEN, and each decision pushed its own charge into the node. The hold-back came
 out 7 to 10 ps apart between a rising and a falling decision, and no capacitor size kept both under
 5 ps at ss. The capacitors now sit over the selectors' channel and the tap pairs, each node's
-column meets its plate at the end that the column has anyway, and TNE's couplings are 0.30 and 0.28
-fF. The two decisions then lie 2 to 5 ps apart.
+column meets its plate within 0.4 um of the end that it has anyway and 1.2 to 2.0 um from the gate
+columns, and TNE's couplings are 0.30 and 0.28 fF. The two decisions then lie 2 to 5 ps apart. The
+hold-back is now measured at TAP1 = -23, the smallest code in use (ff).
 
 The copies of the pair first had the schematic's two 6 um fingers and carried 19 % more than the
 drawn four 3 um fingers at the same bias, so the hold-back summed that difference over 600 ps. The

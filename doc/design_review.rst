@@ -456,9 +456,11 @@ findings with the test or run that covers each. V1, V2 and V5 to V9 are serious.
      - serious
      - Each cause found with a lane run that removes it, the largest cut in the circuit, and the
        rest held by the model with the taps in time.
-     - a row edge_jitter_target (at most 0.10 UI) at tt, ss and ff, the cause table of `make
-       lane-explain` and the model's agreement with the lane, none of them in place yet
-     - open; the cause table and the circuit fix are not built yet
+     - the row edge_jitter_target (at most 0.10 UI) at tt, ss and ff, the cause table of `make
+       lane-explain` at tt and ss (datasheet, Section 6.1), and the model's agreement with the
+       lane, which the model's taps in time are to bring
+     - edge_jitter_target met (0.029, 0.080 and 0.039 UI at tt, ss and ff, release run of
+       commit 2b230e1); the model's spread still lies 0.053 UI under the lane at ss, open for the model
    * - V2
      - Rising crossings lie after falling ones by 0.021, 0.044 and 0.021 UI. Most of it at tt and
        ff is baseline wander inside a window that opened during the start-up from the driver's
@@ -467,15 +469,18 @@ findings with the test or run that covers each. V1, V2 and V5 to V9 are serious.
      - The window opens once the step has settled, and the split that stays when the data are
        inverted is traced to its block.
      - the mean crossing of rising and of falling transitions and the summer's mean level printed
-       by the lane bench, and inverted-data cases of `make lane-explain`, none of them in place yet
-     - open; the lane window still opens at the pulse's settle
+       by the lane bench at each corner, and the inverted-data case of `make lane-explain`
+     - run; the window opens after a 64-bit preamble from electrical idle (Design failures,
+       section 59), the split is 0.0014, 0.0012 and 0.0009 UI at tt, ss and ff, and the share
+       that stays with the circuit when the data are inverted is under 0.002 UI
    * - V3
      - The edge rule settles tap-1 at c1 over its share at the edge sample, so at ss it is -67 mV
        against a zero-forcing -32 mV and the data eye pays for the hand-over.
      - moderate
      - Removing the float (V5) raises the share and brings tap-1 toward zero forcing.
      - tap1_code and zf_tap1_code printed at each corner by the blocks and lane benches
-     - open, tap-1 at -36 against a zero-forcing -17 at ss
+     - open, tap-1 at -33 against a zero-forcing -18 at ss with the float removed, because the
+       step at ss is still ramping at the edge sample (tap1_at_edge 69.2 %)
    * - V4
      - With one CTLE setting the family's 10 dB channel saturates TAP2 at -63 on the model at ss,
        below the design loss.
@@ -489,9 +494,10 @@ findings with the test or run that covers each. V1, V2 and V5 to V9 are serious.
      - serious
      - No out_of_reach yet. The float is removed to at most 5 ps of hold-back at the smallest code
        in use, then the row is judged at each corner.
-     - tap1_at_edge at tt, ss and ff (benches/tap1_loop.sp) and a row tap1_source_node, not in
-       place yet
-     - open (tap1_source_node and tap1_at_edge in pending)
+     - tap1_at_edge at tt, ss and ff and the row tap1_source_node (benches/tap1_loop.sp)
+     - float removed by drawn kick capacitors (Design failures, section 60): tap1_source_node at
+       most 4.6 ps, tap1_at_edge met at tt and ff (90.07 and 92.95 %) and open at ss (69.2 %),
+       where the latch and the step bound it
    * - V6
      - A model that records each tap's step by rising and falling decision still misses tap-1's
        current dip at every hand-over, a term in d[k] and d[k-1].

@@ -52,58 +52,56 @@ on the summer output only through those loads.
 The slice carries PRBS7 through pads and the 14 dB channel without an error at tt, ss and ff on
 transistors with three adapted taps, with the summer and tap-1 generator simulated from their
 extracted layout (capacitance only) and every other block from its schematic with wire loads. The
-eye at the summer output is at least 308 mV high and 0.90 UI wide, and the edge rule leaves 0.099
-to 0.137 UI of crossing spread, against 0.2 UI. The tap and trim codes come from the SystemVerilog
-logic (rtl/), which calibrates the slicers and adapts the three taps in Icarus on the model at each
-corner, and the host reads them back in TAP1_CODE to TAP3_CODE. Only tap1_at_edge is not met, at tt
-and ss, and stands open in signoff/pending with every other item not done. Against the two-tap
-slice some figures moved the wrong way, and each is named below its table. Tap-3 adds no reach on
-transistors, and the lane's equalisation margin at tt is 18 dB with two taps and with three
-(doc/margin.rst).
+eye at the summer output is at least 314 mV high and 0.93 UI wide, and the edge rule leaves 0.029
+to 0.080 UI of crossing spread, under the slice's own target of 0.10 UI and against the
+specification's 0.2 UI. The tap and trim codes come from the SystemVerilog logic (rtl/), which
+calibrates the slicers and adapts the three taps in Icarus on the model at each corner, and the host
+reads them back in TAP1_CODE to TAP3_CODE. Only tap1_at_edge is not met, at ss, and stands open in
+signoff/pending with every other item not done. Tap-1's deselected source nodes take their charge
+back from the opposite clock through four drawn kick capacitors (Design failures, section 60), and
+the lane's window opens after a 64-bit preamble sent from electrical idle (Design failures, section
+59). The lane's equalisation margin at tt is 18 dB with two taps and with three (doc/margin.rst,
+on the circuits and window of commit fdb50d8).
 
-The figures of this section come from a whole `.ci/run` on a fresh clone of commit fdb50d8 with an
-empty HOME, on this project's 8-core machine, which other simulations shared during the run. The
-lane sends PRBS7 through pads and channel. In that run eye and crossings were measured after a
-settling preamble, the UI after which the slice's pulse response stays under 1 % of its main cursor
-(3 UI at tt, 4 at ss, 8 at ff), and the bits are compared from a start set by the channel's delay
-and the deserialiser latency measured in the run. That window held the slice's start-up, and from
-commit 2daab90 the driver holds electrical idle until the data start and the window opens at bit 64
-(Design failures, section 59). The binding rows are given in the following table. The limits are
-the specification's, in signoff/lane.limits.toml and signoff/summer.limits.toml.
+The figures of this section come from `signoff run --release` on both configurations on a fresh
+clone of commit 2b230e1 with shared/ beside it and an empty HOME, on this project's 8-core machine,
+which other simulations shared during the run. Its benches are those of the CI run, which prints
+the same figures. The lane sends PRBS7 through pads and channel from electrical idle. Eye and
+crossings are measured from bit 64 of the data, or from the pulse's settling UI where that is
+later, and the bits are compared from a start set by the channel's delay and the deserialiser
+latency measured in the run. The binding rows are given in the following table. The limits are the
+specification's, in signoff/lane.limits.toml and signoff/summer.limits.toml, and the slice's own
+rows edge_jitter_target and tap1_source_node are in signoff/lane.toml.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | prbs_errors (bits) | 0 | 0 | 0 | 0 | lane, extracted summer |
-| prbs_bits (bits) | >= 127 | 131 | 130 | 134 | lane, extracted summer |
-| eye_height_mv | >= 60 | 309 | 308 | 334 | lane, extracted summer |
-| eye_width_ui | >= 0.45 (stretch 0.55) | 0.94 | 0.90 | 0.94 | lane, extracted summer |
-| edge_jitter_ui | <= 0.2 | 0.105 | 0.137 | 0.099 | lane, extracted summer |
-| energy_pj_per_bit | <= 10 at tt | 7.53 | 6.22 | 9.24 | lane, extracted summer |
-| model_eye_error_pct | <= 20 | 6.9 | 1.4 | 4.1 | model against lane |
-| offset_after_trim_mv, worst of 20 samples | <= 10 | 3.80 | 4.79 | 5.20 | slicer bench, extracted summer |
-| tap1_loop_ps | <= 625 | 340 | 396 | 299 | blocks, extracted summer |
-| tap1_at_edge_pct | >= 90 | 86.2 | 64.9 | 90.7 | blocks, extracted summer (not met) |
-| tap_converge_ui | <= 65,536 | 3,872 | 4,272 | 2,768 | logic on the model |
-| model_log10_ber (stretch) | <= -12 | -4,965 | -3,941 | -5,936 | model estimate |
-| tap1_settle_ps (summer alone) | <= 250 | 219.6 | 225.1 | 191.8 | summer_tap1, extracted summer |
+| prbs_bits (bits) | >= 127 | 134 | 134 | 134 | lane, extracted summer |
+| eye_height_mv | >= 60 | 331 | 314 | 359 | lane, extracted summer |
+| eye_width_ui | >= 0.45 (stretch 0.55) | 0.97 | 0.93 | 0.97 | lane, extracted summer |
+| edge_jitter_ui | <= 0.2 | 0.029 | 0.080 | 0.039 | lane, extracted summer |
+| edge_jitter_target (slice's own row) | <= 0.10 | 0.029 | 0.080 | 0.039 | lane, extracted summer |
+| energy_pj_per_bit | <= 10 at tt | 7.64 | 6.34 | 9.34 | lane, extracted summer |
+| model_eye_error_pct | <= 20 | 1.1 | 0.9 | 3.1 | model against lane |
+| offset_after_trim_mv, worst of 20 samples | <= 10 | 3.47 | 5.42 | 5.12 | slicer bench, extracted summer |
+| tap1_loop_ps | <= 625 | 305 | 386 | 273 | blocks, extracted summer |
+| tap1_at_edge_pct | >= 90 | 90.07 | 69.2 | 92.95 | blocks, extracted summer (not met at ss) |
+| tap1_source_node_ps (slice's own row) | <= 5 | 4.6 | 3.3 | 4.5 | blocks, extracted summer |
+| tap_converge_ui | <= 65,536 | 4,016 | 5,072 | 2,624 | logic on the model |
+| model_log10_ber (stretch) | <= -12 | -4,892 | -4,061 | -5,822 | model estimate |
+| tap1_settle_ps (summer alone) | <= 250 | 179.4 | 211.4 | 170.0 | summer_tap1, extracted summer |
 
-Against the CI run of commit b1918eb, the last of the two-tap slice, these rows moved the wrong way,
-each still inside its limit:
+Against the CI run of commit fdb50d8, the last before the kick capacitors and the new window, these
+rows moved the wrong way, each still inside its limit:
 
-- eye_height from 326, 318 and 336 mV. With TAP3 held at 0 the lane at tt gives 320 mV, so about
-  6 mV at tt comes with the summer's lower CM and bandwidth under tap-3's current and drains, and
-  about 11 mV with tap-3's code.
-- edge_jitter from 0.090 to 0.105 UI at tt, which comes with tap-3's code (0.090 UI with TAP3 held
-  at 0, Design failures, section 57), and from 0.093 to 0.099 UI at ff, not traced. At ss it fell
-  from 0.148 UI.
-- energy from 7.2, 6.0 and 8.8 pJ/bit, with tap-3's DAC and bias current and its retiming flops'
-  clock load (7.55 pJ/bit at tt with TAP3 held at 0).
-- tap1_settle from 218.2, 222.6 and 189.9 ps and tap1_loop by 1 to 2 ps, with tap-3's drains on the
-  summer output.
-- model_eye_error_pct from 6.3 % at tt, model_log10_ber from -5,285 at tt, tap_converge_ui from
-  2,560 UI at ff, tap1_at_edge from 90.9 % at ff, and prbs_bits from 135 at ff, where the pulse now
-  settles in 8 UI instead of 7.
-
+- energy from 7.53, 6.22 and 9.24 pJ/bit. The kick capacitors, 48 fF on each of CKID and CKIDB at
+  800 MHz, take about 0.07 pJ/bit, and the replica latch's wider pull-ups some more. The window
+  alone moved the lane at tt from 7.53 to 7.55 pJ/bit (Design failures, section 59).
+- tap_converge_ui from 3,872 and 4,272 UI at tt and ss, and model_log10_ber from -4,965 and -5,936
+  at tt and ff. Both are the model's, on the shares of the taps at the edge that the blocks now
+  measure with the float gone.
+- offset_after_trim_mv from 4.79 to 5.42 mV at ss, worst of the same 20 mismatch samples, with the
+  slicer bench's summer now carrying the kick capacitors. It was not traced further.
 The logic's rows come from its bench in Icarus and from flow/run_flow.py, which runs the kit's stock
 OpenROAD flow on rx_logic once and times the routed design with OpenSTA at the slow (1.08 V, 125 C)
 and fast (1.32 V, -40 C) Liberty corners, one corner at a time, with the flow's extracted parasitics
@@ -146,16 +144,18 @@ The lane's own figures, beside the rows, are given in the following table from t
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tap codes TAP1 / TAP2 / TAP3 (logic, none saturated) | -36 / -19 / -9 | -36 / -19 / -8 | -24 / -11 / -2 |
+| tap codes TAP1 / TAP2 / TAP3 (logic, none saturated) | -34 / -22 / -8 | -33 / -26 / -3 | -23 / -12 / 0 |
 | trim codes DE / DO / EE / EO (logic) | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 0 | 0 / 0 / 0 / 0 |
-| model edge jitter, PRBS7 / every history (UI) | 0.020 / 0.055 | 0.021 / 0.053 | 0.030 / 0.075 |
-| lane mean crossing from the edge clock (UI) | +0.008 | -0.017 | -0.002 |
-| model eye height over PRBS7 (mV, noise-free) | 330 | 304 | 347 |
-| bits sent / compared | 150 / 131 | 151 / 130 | 155 / 134 |
+| model edge jitter, PRBS7 / every history (UI) | 0.022 / 0.058 | 0.027 / 0.058 | 0.032 / 0.081 |
+| lane mean crossing from the edge clock (UI) | +0.010 | +0.007 | -0.003 |
+| lane mean crossing, rising / falling / split (UI) | +0.0106 / +0.0091 / +0.0014 | +0.0072 / +0.0060 / +0.0012 | -0.0025 / -0.0034 / +0.0009 |
+| summer output's mean at the data instants (mV) | -4.2 | -4.0 | -3.8 |
+| model eye height over PRBS7 (mV, noise-free) | 328 | 311 | 348 |
+| bits sent / compared | 211 / 134 | 211 / 134 | 211 / 134 |
 | deserialiser latency measured (UI) | 10.3 | 10.9 | 10.0 |
 | edge slicer's sampling delay after its clock (ps) | 22.4 | 8.1 | 18.9 |
-| edge bits checked at the sampling instant / disagreeing | 101 / 0 | 75 / 0 | 114 / 0 |
-| lane deck CPU seconds a bit (CI run of 235ae6e, alone on the machine) | 2.4 | 2.0 | 2.7 |
+| edge bits checked at the sampling instant / disagreeing | 102 / 0 | 66 / 0 | 127 / 0 |
+| lane deck CPU seconds a bit (this run, shared machine) | 2.8 | 2.4 | 3.2 |
 
 The model's eye over PRBS7 fell from 346 to 330 mV at tt (337 mV with TAP3 held at 0) and from 354
 to 347 mV at ff, and its edge jitter at ff rose from 0.029 and 0.073 UI. At tt and ss tap-3 brings
@@ -163,7 +163,8 @@ the model's edge jitter over PRBS7 down from 0.032 and 0.038 UI.
 
 `make lane-2tap` runs the lane with the model adapting two taps and the logic holding TAP3 at 0
 through TAP3_OVR, on the three-tap circuit. Its lane at tt (`make lane-2tap CORNER=tt`, circuits of
-commit fdb50d8, summer extracted) is given beside the CI lane at tt in the following table.
+commit fdb50d8, summer extracted, the earlier window) is given beside the CI lane at tt of that
+commit in the following table.
 
 | Figure at tt | TAP3 held at 0 | three taps (CI) |
 |---|---|---|
@@ -176,12 +177,15 @@ commit fdb50d8, summer extracted) is given beside the CI lane at tt in the follo
 | model eye height (mV) / model_eye_error_pct | 337 / 5.4 | 330 / 6.9 |
 | tap_converge_ui | 4,128 | 3,872 |
 
-Tap-3 at -9 narrows the model's crossings and widens the lane's, although its step at the data and
-edge instants is as designed (Design failures, section 57). The cause in the lane was not found.
+On that window tap-3 at -9 narrowed the model's crossings and widened the lane's, although its step
+at the data and edge instants is as designed (Design failures, section 57). With the window after
+the preamble tap-3 narrows the lane's crossings too (the cause table below), so the widening came
+with the start-up inside the earlier window.
 
 The model's crossing spread counts the channel's ISI with the three taps at their settled shares at
-the edge. The lane adds the circuit effects, 0.085, 0.116 and 0.069 UI at tt, ss and ff in this
-run, whose window still held the slice's start-up (Design failures, section 59). `make lane-explain
+the edge. The lane adds the circuit effects, 0.007, 0.053 and 0.007 UI at tt, ss and ff in this
+run (0.085, 0.116 and 0.069 UI in the CI run of commit fdb50d8, whose window still held the slice's
+start-up, Design failures, section 59). `make lane-explain
 CORNER=...` takes a finished lane run and reruns its deck once for each case, beside the model's
 spread for the same codes and bits. The cases are the lane as run (its own waveform, not rerun),
 every sent bit inverted, the edge slicers held, each tap at code 0 and every tap at code 0.
@@ -190,30 +194,37 @@ the edge jitter, the mean crossing of rising and of falling transitions, their s
 output's mean at the data instants, and a fit of each crossing's phase to the mean of the last 16
 decided bits (a baseline wander), with its correlation, its slope and the spread left without it.
 
-The lane bench of signoff/lane.toml, run alone at tt and at ss on commit 2daab90 (transistor lane
-with the extracted summer, window after the 64-bit preamble), gave the figures in the following
-table under `make lane-explain CORNER=tt` and `CORNER=ss` of the same commit. Each cell holds the
-lane's edge jitter / the model's spread / the lane's rising-minus-falling split, in UI.
+The lane runs of commit 09ffd55 (transistor lane with the extracted summer and its kick capacitors,
+window after the 64-bit preamble), whose circuits and lane figures equal those of the release run
+of 2b230e1, gave the figures in the following table under benches/explain_jitter.py at tt and ss
+(`make lane-explain` on those runs, three cases at a time). The tt run printed every figure and
+then stopped on the closing table's number format, which commit fde1659 mends. Each cell holds the lane's edge jitter / the model's spread / the lane's
+rising-minus-falling split, in UI.
 
 | Case | tt | ss |
 |---|---|---|
-| as run | 0.031 / 0.020 / +0.0019 | 0.081 / 0.021 / +0.0034 |
-| data inverted | 0.031 / 0.020 / -0.0010 | 0.079 / 0.021 / +0.0007 |
-| edge slicers held | 0.031 / 0.020 / +0.0018 | 0.079 / 0.021 / +0.0035 |
-| tap-1 at code 0 | 0.061 / 0.048 / -0.0009 | 0.121 / 0.086 / -0.0044 |
-| tap-2 at code 0 | 0.085 / 0.066 / -0.0021 | 0.152 / 0.069 / -0.0041 |
-| tap-3 at code 0 | 0.036 / 0.033 / +0.0015 | 0.108 / 0.033 / +0.0016 |
-| every tap at code 0 | 0.117 / 0.105 / -0.0043 | 0.162 / 0.146 / -0.0068 |
+| as run | 0.029 / 0.022 / +0.0014 | 0.080 / 0.027 / +0.0012 |
+| data inverted | 0.029 / 0.022 / -0.0008 | 0.071 / 0.027 / +0.0009 |
+| edge slicers held | 0.028 / 0.022 / +0.0013 | 0.081 / 0.027 / +0.0013 |
+| tap-1 at code 0 | 0.055 / 0.042 / -0.0006 | 0.119 / 0.079 / -0.0038 |
+| tap-2 at code 0 | 0.092 / 0.073 / -0.0028 | 0.182 / 0.093 / -0.0062 |
+| tap-3 at code 0 | 0.031 / 0.033 / +0.0011 | 0.091 / 0.032 / +0.0010 |
+| every tap at code 0 | 0.115 / 0.106 / -0.0043 | 0.163 / 0.150 / -0.0065 |
 
 Every case ran without a bit error. The split that stays with the circuit is half the sum of the
 splits with the data as run and inverted, since inverting the data reverses a split made by the
-pattern. It is 0.0004 UI at tt and 0.0020 UI at ss. The edge slicers' kickback adds nothing
-measurable. At tt the lane lies 0.011 UI above the model, and the wander fit of the lane as run
-has a correlation of -0.89 with a slope of -0.026 UI per unit of the bits' mean, leaving 0.016 UI.
-At ss the lane lies 0.059 UI above the model, and the fit (correlation -0.14) leaves 0.078 UI, so
-that excess is not wander. With tap-1 at code 0 the excess falls to 0.035 UI, and with every tap at
-0 to 0.016 UI, while tap-2 or tap-3 alone at 0 leaves 0.083 and 0.074 UI, so most of it at ss comes
-with tap-1's step.
+pattern. It is 0.0003 UI at tt and 0.0011 UI at ss, and the edge slicers' kickback adds nothing
+measurable. At tt the lane lies 0.007 UI above the model, and the wander fit of the lane as run has
+a correlation of -0.81 with a slope of -0.022 UI per unit of the bits' mean, leaving 0.018 UI, so
+what is left at tt is the data's own baseline wander through the step's slow tail. Each tap
+narrows the lane at tt, tap-3 included. At ss the lane lies 0.053 UI above the model and the fit
+(correlation +0.06) removes nothing, so that excess is not wander. With every tap at 0 it falls to
+0.013 UI, the front end's own departure from the linear pulse. It is 0.040 UI with tap-1 at 0, 0.059
+UI with tap-3 at 0 and 0.089 UI with tap-2 at 0, so it comes with the taps' steps at the edge, which
+the model holds at a constant share while at ss tap-1 and tap-2 are still ramping at CKQ (69 and
+66 %). The data inverted narrow the lane at ss by 0.009 UI, an effect of the pattern on the widest
+crossings. Before the kick capacitors (lane runs of commit 2daab90, same window) the lane gave 0.031
+and 0.081 UI as run at tt and ss.
 
 The edge-bit check compares each edge sample with the sign of the summer output where the edge
 slicer samples it, the slicer's own CKQ or CKQB edge in the run plus its sampling delay, wherever
@@ -238,33 +249,33 @@ the same run (summer extracted, the other blocks, tap3 among them, schematic).
 | pad capacitance at 1 GHz (fF) | 202 | 218 | 185 |
 | termination (ohm differential) | 99.6 | 105.8 | 93.6 |
 | CTLE gain at DC / 400 MHz / 800 MHz (dB) | -9.6 / +0.2 / +4.1 | -10.2 / +1.1 / +4.2 | -9.1 / -0.9 / +3.4 |
-| CTLE fitted zero / poles (MHz) | 122 / 1065, 2058 | 96 / 778, 1939 | 155 / 1403, 2258 |
+| CTLE fitted zero / poles (MHz) | 122 / 1065, 2059 | 96 / 778, 1940 | 155 / 1402, 2260 |
 | CTLE and summer output CM (V) | 0.89 / 0.85 | 0.85 / 0.82 | 0.93 / 0.88 |
-| summer gain / bandwidth (GHz) | 1.86 / 3.71 | 1.63 / 3.41 | 2.05 / 4.03 |
+| summer gain / bandwidth (GHz) | 1.86 / 3.70 | 1.63 / 3.40 | 2.05 / 4.02 |
 | summer tail / tap-1 DAC / tap-3 DAC headroom VDS - VDSAT (mV) | 115 / 152 / 155 | 82 / 57 / 72 | 142 / 225 / 232 |
 | TAP1 / TAP2 / TAP3 LSB (mV) | 2.06 / 1.05 / 0.60 | 1.86 / 0.95 / 0.54 | 2.29 / 1.17 / 0.67 |
-| in-loop DE latch at 10 / 30 / 150 mV, differential crossing (ps) | 182 / 153 / 120 | 246 / 203 / 156 | 132 / 116 / 92 |
-| CKID after the DE latch's differential crossing, 30 mV (ps) | -0.6 to 1.6 | 10.6 to 12.5 | 0.2 to 1.6 |
-| tap-1's deselected source node above its selected level / back within 10 % (mV / ps) | 437 / 37 | 443 / 45 | 413 / 29 |
+| in-loop DE latch at 10 / 30 / 150 mV, differential crossing (ps) | 182 / 153 / 120 | 247 / 203 / 156 | 132 / 116 / 92 |
+| CKID after the DE latch's differential crossing, 30 mV (ps) | 0.2 to 2.9 | 12.7 to 14.7 | -0.4 to 1.1 |
+| tap-1's deselected source node above its selected level / back within 10 % (mV / ps) | 217 / 24 | 213 / 34 | 185 / 16 |
+| tap-1 current held back by the selected source node at TAP1 = -23 (tap1_source_node, ps) | 4.6 | 3.3 | 4.5 |
 | CKIE after CKI, worst edge (ps) | 74.3 | 76.3 | 67.4 |
-| tap-2 settled at CKQ, 30 mV (%) | 100.5 | 63.5 | 102.3 |
-| tap3_at_edge_pct, tap-3 settled at CKQ, 30 mV, tap-1 and tap-2 at 0 (%) | 99.6 | 96.0 | 98.3 |
+| tap-2 settled at CKQ, 30 mV (%) | 101.4 | 66.3 | 102.4 |
+| tap3_at_edge_pct, tap-3 settled at CKQ, 30 mV, tap-1 and tap-2 at 0 (%) | 99.4 | 95.2 | 98.4 |
 | tap3_select_ps, CKIE after CKI or CKIEB after CKIB | 67.2 | 67.2 | 65.1 |
 | tap3_retime_ps, retimed bit after its own clock edge | 162.9 | 229.2 | 113.9 |
 | tap3_retime_margin_ps, retimed bit after its pairs are deselected (must be > 0) | 97.2 | 138.6 | 71.7 |
-| slicer trim range / LSB at 0.80 V (mV) | +99/-95 / 1.57 | +-62 / 0.99 | +-143 / 2.28 |
+| slicer trim range / LSB at 0.80 V (mV) | +99/-95 / 1.57 | +-62 / 0.99 | +143/-144 / 2.28 |
 | slicer hysteresis (mV) | 4.4 | 5.3 | 7.3 |
 | slicer noise / front-end noise at the slicers (mV rms) | 0.49 / 0.84 | 0.58 / 0.83 | 0.46 / 0.81 |
 | CKI random jitter from the clock buffer (ps rms) | 0.16 | 0.27 | 0.10 |
 | quadrature error (ps) / duty (%) | 0.4 / 50.1 | 0.4 / 50.4 | 0.3 / 50.2 |
 | summer movement in the slicer window (% of tap step) | 2.1 | 1.4 | 3.8 |
 
-Against the CI run of commit b1918eb, tap-3's constant-sum current lowered the summer output CM
-from 0.88, 0.84 and 0.91 V, and its drains on the summer's loads lowered the summer's bandwidth
-from 3.87, 3.56 and 4.20 GHz and its gain from 1.89, 1.65 and 2.08, with the tap LSBs about 1.5 %
-lower and the tail and tap-1 DAC headroom 1 to 3 mV lower. CKIE came 3 to 7 ps later with tap-3's
-26 fF a phase, 76.3 ps at ss against its window of 60 to 80 ps, tap-2's share at CKQ at ss fell
-from 66 %, and CKID's lead at tt grew from 0.5 to 0.6 ps.
+Against the CI run of commit fdb50d8, the kick capacitors cut tap-1's source node float from 437,
+443 and 413 mV to 217, 213 and 185 mV and its return from 37, 45 and 29 ps to 24, 34 and 16 ps.
+CKID, retimed for their load, moved from -0.6 to 1.6 ps after the DE latch at tt to 0.2 to 2.9 ps,
+and from 10.6 to 12.5 ps at ss to 12.7 to 14.7 ps. Tap-2's share at CKQ at ss rose from 63.5 to
+66.3 %, and tap-3's fell from 96.0 to 95.2 %.
 
 The deserialiser's own bench (`make deser CORNER=...`, schematic) gave 0 data and 0 edge errors over
 16 words at tt, ss and ff on the first lane's blocks, and at the four crossed corners, ss at -40 C
@@ -320,21 +331,24 @@ row, and nets that span rows run on Metal4 columns, with the supplies down both 
 pair and the four tap pairs are interdigitated A B B A with a dummy finger at each end whose gate
 sits on the pair's source. OUTP and OUTN take Metal4 columns mirrored about the cell's axis and one
 track level in each channel, OUTP left of the axis and OUTN right of it. The dump-gate divider and
-its 0.9 pF MIM capacitor are drawn in the cell, the capacitor over the code logic. The tail is
-drawn as twenty 12 um fingers, as wide as its mirror's single finger, so the summer output CM sat
-at 0.84 V at ss with two taps, and sits at 0.82 V with tap-3's current on the same loads. The
-layout script is unchanged since the two-tap slice. The figures of signoff/summer.toml in the same
-run are given in the following table.
+its 0.9 pF MIM capacitor are drawn in the cell, the capacitor over the code logic. Tap-1's four kick
+capacitors, 3.95 um squares of MIM, sit in two rows over the selectors' channel and the tap pairs,
+each source node's column meeting its Metal5 plate 1.2 to 2.0 um from the pair gates' columns and
+each clock joining its two top plates on TopMetal1 (Design failures, section 60). The tail is drawn
+as twenty 12 um fingers, as wide as its mirror's single finger, so the summer output CM sat at 0.84
+V at ss with two taps, and sits at 0.82 V with tap-3's current on the same loads. The figures of
+signoff/summer.toml in the same run are given in the following table.
 
 | Figure | Value |
 |---|---|
 | DRC, the kit's KLayout deck | zero errors (check pass) |
 | LVS against spice/summer.spice | match (check pass) |
 | area (um2), bounding box | 9856 |
-| extracted devices / capacitors | 238 / 880 |
-| wiring on OUTP / OUTN (fF) | 37.5 / 38.0 |
-| wiring on DEP / DEN / DOP / DON (fF) | 8.1 / 7.3 / 5.0 / 6.4 |
-| tap1_settle_ps at tt / ss / ff (limit 250) | 219.6 / 225.1 / 191.8 |
+| extracted devices / capacitors | 242 / 896 |
+| wiring on OUTP / OUTN (fF) | 38.1 / 38.6 |
+| wiring on DEP / DEN / DOP / DON (fF) | 8.4 / 7.8 / 5.1 / 6.6 |
+| wiring on TPE / TNE / TPO / TNO / CKID / CKIDB (fF) | 11.4 / 11.0 / 11.3 / 11.9 / 8.3 / 9.2 |
+| tap1_settle_ps at tt / ss / ff (limit 250) | 179.4 / 211.4 / 170.0 |
 | layout fault summer_tap_drains | caught: LVS finds OUTP shorted to OUTN (faults check pass) |
 
 The summer_tap1 bench drives the tap pairs from two data slicers clocked through clkbuf, loads the
@@ -342,8 +356,9 @@ outputs with tap2, tap3 and four slicers and the lane's wire capacitors, and tim
 from the zero crossing of the latch's differential output to the last exit of the summer output from
 the 10 % band about its final value, over DE and DO selections and 30 and 150 mV decisions. The
 worst case is a 150 mV decision, after which CKID rises up to 60 ps after that crossing at ss, and
-the latch's two outputs cross mid-swing up to 26 ps apart. tap1_settle rose by 1.4 to 2.5 ps against
-the CI run of commit b1918eb with tap-3's drains on the summer output.
+the latch's two outputs cross mid-swing up to 26 ps apart. tap1_settle fell from 219.6, 225.1 and
+191.8 ps in the CI run of commit fdb50d8, since the kick capacitors take back the float that the
+DAC used to pull down first.
 doc/img/summer_layout.png is drawn by layout/plot_layout.py from the script's GDS.
 
 ## 3. Tools and set-up
