@@ -346,7 +346,8 @@ rising-minus-falling split, in UI.
 
 Every case ran without a bit error. Inverting the data reverses a split made by the pattern and
 keeps one made by the circuit, so half the sum of the splits as run and inverted, 0.0003 UI at tt
-and 0.0011 UI at ss, stays with the circuit. The edge slicers' kickback adds nothing measurable.
+and 0.0011 UI at ss (0.2 and 0.7 ps), stays with the circuit, too small to trace to a block. The
+edge slicers' kickback adds nothing measurable.
 At tt the lane lies 0.007 UI above the model, and the wander fit of the lane as run has a
 correlation of -0.81 and a slope of -0.022 UI per unit of the bits' mean and leaves 0.018 UI, the
 data's own baseline wander through the step's slow tail. Each tap narrows the lane at tt, tap-3
@@ -552,15 +553,17 @@ higher common mode of the matched tail.
 6.4 Simulation cost
 -------------------
 
-The whole CI run on a fresh clone of commit 235ae6e, alone on the machine, took 16.4 minutes of wall
-time on 8 cores, 93.4 CPU-minutes of ``signoff run`` over both configurations and 1.3 CPU-minutes of
-tests, against the CI budget of 30 minutes, 150 CPU-minutes and 5 CPU-minutes. Its lane and block
-figures equal those of the CI run of commit fdb50d8 that this datasheet quotes. In that run the lane
-deck cost 2.0 to 2.7 CPU-s a bit, set by device evaluation at about 220 Newton iterations a bit, the
-step response one run of 65 to 94 CPU-s on the deserialiser's input stage, the block decks of a lane
-bench 132 to 148 CPU-s, and a slicer mismatch sample 17 to 63 CPU-s. The machine's speed has varied
-by about 1.5 times between runs of the same decks (Design failures, section 38). The README gives
-the CPU of each bench.
+The whole CI run on a fresh clone of commit 347b127, alone on the machine, took 21.6 minutes of wall
+time on 8 cores, 132.9 CPU-minutes of ``signoff run`` over both configurations and 1.7 CPU-minutes
+of tests, against the CI budget of 30 minutes, 150 CPU-minutes and 5 CPU-minutes. Its lane, block
+and summer figures equal those of the release run of commit 2b230e1 that this datasheet quotes. In
+that run the lane deck cost 2.5 to 3.1 CPU-s a bit over 211 bits, set by device evaluation at about
+220 Newton iterations a bit, the step response one run of 83 to 126 CPU-s on the deserialiser's
+input stage, the block decks of a lane bench 251 to 277 CPU-s with tap1_loop's third transient for
+tap1_source_node, and a slicer mismatch sample 20 to 101 CPU-s. Against the CI run of commit
+235ae6e (93.4 CPU-minutes) the lane window's 61 further bits, the third transient and the machine's
+own speed, which has varied by about 1.5 times between runs of the same decks (Design failures,
+section 38), add 39.5 CPU-minutes. The README gives the CPU of each bench.
 
 7. Energy per bit by block
 ==========================

@@ -213,8 +213,8 @@ rising-minus-falling split, in UI.
 
 Every case ran without a bit error. The split that stays with the circuit is half the sum of the
 splits with the data as run and inverted, since inverting the data reverses a split made by the
-pattern. It is 0.0003 UI at tt and 0.0011 UI at ss, and the edge slicers' kickback adds nothing
-measurable. At tt the lane lies 0.007 UI above the model, and the wander fit of the lane as run has
+pattern. It is 0.0003 UI at tt and 0.0011 UI at ss (0.2 and 0.7 ps), too small to trace to a
+block, and the edge slicers' kickback adds nothing measurable. At tt the lane lies 0.007 UI above the model, and the wander fit of the lane as run has
 a correlation of -0.81 with a slope of -0.022 UI per unit of the bits' mean, leaving 0.018 UI, so
 what is left at tt is the data's own baseline wander through the step's slow tail. Each tap
 narrows the lane at tt, tap-3 included. At ss the lane lies 0.053 UI above the model and the fit
@@ -284,44 +284,39 @@ and 1.14 V since it solves with KLU (doc/crossed_corners.rst). It runs outside C
 
 ### 2.1 Simulation cost
 
-The whole `.ci/run` on a fresh clone of commit 235ae6e (the same circuits, logic and model as
-fdb50d8, with a margin script's label, one check of tap1_loop and documents after it), run alone on
-this project's 8-core machine with an empty HOME, took 16.4 minutes of wall time, with 93.4
-CPU-minutes summed over `signoff run` of both configurations and 1.3 CPU-minutes of tests, against
-the CI budget of 30 minutes, 150 CPU-minutes and 5 CPU-minutes. Every lane and blocks figure of that
-run equals the CI run of fdb50d8 that this section quotes, and its verdicts are the same. .ci/run
-prints the CPU of each command bench, which is given in the following table from the run of 235ae6e
-(benches/cpu_shares.py, from each bench's own bench_cpu_s).
+The whole `.ci/run` on a fresh clone of commit 347b127, run alone on this project's 8-core machine
+with an empty HOME, took 21.6 minutes of wall time, with 132.9 CPU-minutes summed over `signoff run`
+of both configurations and 1.7 CPU-minutes of tests (776 passed), against the CI budget of 30
+minutes, 150 CPU-minutes and 5 CPU-minutes. Every lane, blocks and summer figure of that run equals
+the release run of 2b230e1 that this section quotes, and its verdicts are SIGNOFF OPEN for the lane
+(tap1_at_edge at ss alone) and SIGNOFF PASS for the summer. .ci/run prints the CPU of each command
+bench, which is given in the following table from that run (benches/cpu_shares.py, from each bench's
+own bench_cpu_s).
 
 | Configuration | Check | Bench or fault | Runs | CPU-minutes | Share |
 |---|---|---|---|---|---|
-| lane | spec | slicer | 60 | 30.8 | 33 % |
-| lane | spec | lane | 3 | 29.4 | 32 % |
-| lane | spec | blocks | 3 | 14.1 | 15 % |
-| lane | spec | flow | 1 | 12.4 | 13 % |
-| summer | faults | clkbuf_latch_pullup | 3 | 2.0 | 2 % |
-| summer | faults | clkbuf_ckid_rppd | 3 | 2.0 | 2 % |
-| summer | spec | summer_tap1 | 3 | 1.9 | 2 % |
-| lane | spec | logic | 1 | 0.2 | 0 % |
+| lane | spec | lane | 3 | 48.7 | 37 % |
+| lane | spec | slicer | 60 | 39.3 | 30 % |
+| lane | spec | blocks | 3 | 21.9 | 17 % |
+| lane | spec | flow | 1 | 13.9 | 11 % |
+| summer | spec | summer_tap1 | 3 | 2.8 | 2 % |
+| summer | faults | clkbuf_ckid_rppd | 3 | 2.5 | 2 % |
+| summer | faults | clkbuf_latch_pullup | 3 | 2.5 | 2 % |
+| lane | spec | logic | 1 | 0.3 | 0 % |
 | lane | faults | logic_edge_slip | 1 | 0.2 | 0 % |
-| command benches | | | 78 | 92.9 | |
+| command benches | | | 78 | 132.1 | |
 
-A lane bench at one corner runs the model's block decks (132 to 148 CPU-s in that run), the slice's
-step response (one run of 65 to 94 CPU-s on the deserialiser's input stage), the model with the
-logic in Icarus, and the lane deck (296 to 422 CPU-s, 2.0 to 2.7 CPU-s a bit). The lane deck's cost
-a bit is set by device evaluation, about 220 Newton iterations a bit, and was not brought down
-(Design failures, section 36). A slicer sample cost 17 to 63 CPU-s, 31 on average. Against the
-two-tap slice's run of b1918eb (66.3 CPU-minutes) the sign-off grew by 27.1 CPU-minutes: tap1_loop's
-second transient for tap-3 and tap-3's devices in every deck, the larger logic in the flow (12.4
-against 6.3 CPU-minutes), and the machine's own speed, which moves these CPU figures by about 1.5
-times from one run to the next with the same decks (Design failures, section 38). A clean run of
-commit c0b57c7 just before it took 88.8 CPU-minutes and 15.8 minutes.
-
-From commit 2daab90 the lane sends 211 bits instead of 150 to 155 (Design failures, section 59).
-Run alone at tt on a shared machine, the lane bench took 799 CPU-s with a lane deck of 541 CPU-s,
-against 660 and 404 CPU-s on commit 09ddd97 before the change, and 780 and 508 CPU-s at ss. At 2.0
-to 2.7 CPU-s a bit the 56 to 61 further bits add about 6 to 8 CPU-minutes to a sign-off's three
-lane benches.
+A lane bench at one corner runs the model's block decks (251 to 277 CPU-s in that run), the slice's
+step response (one run of 83 to 126 CPU-s on the deserialiser's input stage), the model with the
+logic in Icarus, and the lane deck (523 to 664 CPU-s, 2.5 to 3.1 CPU-s a bit over 211 bits). The
+lane deck's cost a bit is set by device evaluation, about 220 Newton iterations a bit, and was not
+brought down (Design failures, section 36). A slicer sample cost 20 to 101 CPU-s. Against the CI run
+of commit 235ae6e (93.4 CPU-minutes, 16.4 minutes) the sign-off grew by 39.5 CPU-minutes: the lane
+window's 61 further bits (Design failures, section 59), tap1_loop's third transient for
+tap1_source_node in every blocks and lane bench, and the machine's own speed, which moves these CPU
+figures by about 1.5 times from one run to the next with the same decks (Design failures, section
+38). The 17 CPU-minutes left under the budget are less than that spread, so the next addition is
+costed at one corner before it lands.
 
 ### 2.2 Drawn summer
 
