@@ -579,10 +579,11 @@ KICK_SIZE = 3.95
 
 def kick_caps(drawing, y):
     """Tap-1's kick capacitors, one row a clock, over the selectors' channel and the tap
-    pairs. Each node's column meets its Metal5 plate beside the MIM, at the end of the column
-    that the node has anyway, so the column runs no further beside the pair gates' columns,
-    whose coupling would push each decision into the node. One TopMetal1 strip joins a
-    clock's two top plates to a Metal5 island over the clock's column between the outputs."""
+    pairs. Each node's column meets its Metal5 plate beside the MIM, within 0.4 um of the end
+    of the column that the node has anyway, so the column runs little further beside the pair
+    gates' columns, whose coupling would push each decision into the node. One TopMetal1 strip
+    joins a clock's two top plates to a Metal5 island over the clock's column between the
+    outputs."""
     pins = []
     for clock, nodes, island, edge in KICKS:
         level = y - 0.4 if edge == "top" else y + 0.4

@@ -174,7 +174,7 @@ XMON  TNO  CKIDB TN   VSS  sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.38p ps=
 * the charge that the node gained while it floated behind its pair, so
 * the DAC current goes straight to the loads. The clock is on the top
 * plate, the node on the Metal5 plate.
-XCKEP CKIDB TPE cap_cmim w=3.95u l=3.95u                         $ about 24 fF, sized on the float at TAP1 = -23
+XCKEP CKIDB TPE cap_cmim w=3.95u l=3.95u                         $ about 24 fF, sized between hold-back and tap1_at_edge
 XCKEN CKIDB TNE cap_cmim w=3.95u l=3.95u
 XCKOP CKID  TPO cap_cmim w=3.95u l=3.95u
 XCKON CKID  TNO cap_cmim w=3.95u l=3.95u
