@@ -30,6 +30,7 @@ from measure.error import as_bits, as_vector, same_length  # noqa: E402
 from model.eye import crossing_spread  # noqa: E402
 from model.prbs import prbs  # noqa: E402
 from model.pulse import pulse_from_step  # noqa: E402
+from model.responses import load_responses  # noqa: E402
 from model.run import UI, load_step, recorded_taps  # noqa: E402
 
 DECK_FILES = ["lane_tb.sp", "rx_slice.spice", "cells.spice", "header.spice", "channel.spice",
@@ -258,7 +259,14 @@ def main(argv=None):
         codes = json.loads((run / "codes.json").read_text())
         sent = measure.prbs7(fixture.lane_bits(codes))
         check_run(run, codes, sent)
-        taps, _ = recorded_taps(codes, run / "blocks.json")
+        taps, blocks = recorded_taps(codes, run / "blocks.json")
+        offset = blocks["summer_offset_mv"] * 1e-3
+        responses = None
+        if (run / lane.RESPONSES_FILE).is_file():
+            responses = load_responses(run / lane.RESPONSES_FILE)
+        else:
+            print(f"explain_jitter.py: {run} holds no {lane.RESPONSES_FILE}, so the model's taps "
+                  f"hold their settled shares at the edge", file=sys.stderr)
         vdd = supply((run / "header.spice").read_text())
         t, s = load_step(run / "step.csv")
         pulse = pulse_from_step(t, s, UI)
@@ -266,7 +274,8 @@ def main(argv=None):
 
         def model_spread(changed, case):
             taps_codes = tuple(changed.get(key, 0) for key in TAP_CODES)
-            return crossing_spread(pulse, UI, phase, taps_codes, taps, case_bits(prbs(7), case))
+            return crossing_spread(pulse, UI, phase, taps_codes, taps, case_bits(prbs(7), case),
+                                   responses, offset)
 
         cases = run_cases(codes, args.cases or None)
         skipped = [case for case in (args.cases or CASES) if case not in cases]

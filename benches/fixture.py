@@ -386,6 +386,7 @@ def judge_lane(wave, sent, codes, vdd, words):
     # ---- model against transistors
     figures["model_eye_error_pct"] = measure.model_error_pct(codes["model_eye_height_mv"],
                                                              figures["eye_height_mv"])
+    figures["model_jitter_error_ui"] = abs(codes["edge_jitter_ui"] - figures["edge_jitter_ui"])
     return figures
 
 

@@ -42,6 +42,7 @@ STEP_DESER = "deser_step"
 # make crossed-lane sets 1, so that its two corners side by side keep to two cores
 WORKERS = int(os.environ.get("LANE_DECK_WORKERS", "2"))
 FIGURES_FILE = "figures.txt"
+RESPONSES_FILE = "tap_responses.json"
 CHANNEL = ROOT / "channel" / "channel.spice"
 
 
@@ -236,7 +237,7 @@ def run_model(run, blocks, taps=None):
     (run / "blocks.json").write_text(json.dumps(blocks, indent=1, sort_keys=True))
     command = [sys.executable, "-m", "model.run", "--step", str(run / "step.csv"),
                "--blocks", str(run / "blocks.json"), "--out", str(run / "codes.json"),
-               "--trace", str(run / "trace.json")]
+               "--trace", str(run / "trace.json"), "--tap-responses", str(run / RESPONSES_FILE)]
     if taps is not None:
         command += ["--taps", str(taps)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -287,7 +287,8 @@ def blocks_runs(corners, out):
         log = run / "command.log"
         failed = [line for line in (log.read_text(errors="replace").splitlines() if log.is_file() else [])
                   if line.startswith("lane.py:")]
-        missing = [name for name in ("blocks.json", "codes.json") if not (run / name).is_file()]
+        missing = [name for name in ("blocks.json", "codes.json", lane.RESPONSES_FILE)
+                   if not (run / name).is_file()]
         if failed or missing:
             raise MarginError(f"blocks bench at {corner} failed in {relative(run)}: "
                               + "; ".join(failed + [f"no {name}" for name in missing]))
@@ -322,6 +323,7 @@ def point(corner, blocks_run, channel, folder, taps_list):
     shutil.copy(ROOT / "spice" / "rx_slice.spice", folder / "rx_slice.spice")
     shutil.copy(ROOT / "benches" / "step_tb.sp", folder / "step_tb.sp")
     shutil.copy(channel, folder / "channel.spice")
+    shutil.copy(pathlib.Path(blocks_run) / lane.RESPONSES_FILE, folder / lane.RESPONSES_FILE)
     (folder / lane.FIGURES_FILE).write_text("")
 
     result = {"corner": corner, "step": None, "models": [], "error": None}
@@ -338,7 +340,7 @@ def point(corner, blocks_run, channel, folder, taps_list):
         label = "model" if taps is None else f"taps{taps}"
         command = [sys.executable, "-m", "model.run", "--step", folder / "step.csv",
                    "--blocks", folder / "blocks.json", "--out", folder / f"codes-{label}.json",
-                   "--logic-dir", folder / f"logic-{label}"]
+                   "--logic-dir", folder / f"logic-{label}", "--tap-responses", folder / lane.RESPONSES_FILE]
         if taps is not None:
             command += ["--taps", taps]
         status, text, cpu = run_command(command, folder / f"{label}.log", one_thread_env())

@@ -45,23 +45,24 @@ def ratio_pct(weight, reference):
     return 100.0 * weight / reference
 
 
-def tap_set(pulse, ui, phase, codes, weights, taps):
+def tap_set(pulse, ui, phase, codes, weights, taps, responses=None, offset=0.0):
+    spread = dict(responses=responses, offset=offset)
     return TapSet(codes=tuple(int(code) for code in codes),
                   weights=tuple(float(weight) for weight in weights),
                   worst_eye_height=float(peak_distortion_height(pulse, ui, phase, codes, taps)),
-                  edge_jitter=crossing_spread(pulse, ui, phase, codes, taps, prbs(7)),
-                  edge_jitter_all=crossing_spread(pulse, ui, phase, codes, taps))
+                  edge_jitter=crossing_spread(pulse, ui, phase, codes, taps, prbs(7), **spread),
+                  edge_jitter_all=crossing_spread(pulse, ui, phase, codes, taps, **spread))
 
 
-def compare(pulse, ui, phase, codes, taps):
+def compare(pulse, ui, phase, codes, taps, responses=None, offset=0.0):
     """Edge-rule codes against zero forcing of the data-instant cursors h1, h2 and h3.
 
     h3 is forced only where tap-3 is adapted (taps.count 3), and codes may then omit
     tap-3's code, which counts as 0. Both sets are judged with the same Taps. Every tap
     has settled by the data instant, so the zero-forcing weights are the cursors
     themselves, and the taps' settled shares at the edge enter only through the
-    crossing spreads. The zero-forcing eye and spreads are taken at the nearest codes
-    in range.
+    crossing spreads, with the taps' responses in time where given. The zero-forcing
+    eye and spreads are taken at the nearest codes in range.
     """
     count = taps.count
     codes = (tuple(codes) + (0,) * count)[:count]
@@ -71,7 +72,7 @@ def compare(pulse, ui, phase, codes, taps):
     forced = tuple(float(h[j == index][0]) for index in range(1, count + 1))
     zf_codes, saturated = zero_forcing_codes(*forced[:2], taps, *forced[2:])
 
-    rule = tap_set(pulse, ui, phase, codes, taps.weights(codes)[:count], taps)
-    zero_forcing = tap_set(pulse, ui, phase, zf_codes, forced, taps)
+    rule = tap_set(pulse, ui, phase, codes, taps.weights(codes)[:count], taps, responses, offset)
+    zero_forcing = tap_set(pulse, ui, phase, zf_codes, forced, taps, responses, offset)
     ratios = tuple(ratio_pct(weight, cursor) for weight, cursor in zip(rule.weights, forced))
     return Comparison(rule=rule, zero_forcing=zero_forcing, saturated=saturated, ratio_pct=ratios)

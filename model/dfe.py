@@ -23,6 +23,9 @@ class Taps:
     # tap3_lsb 0 is a slice whose tap-3 is held at code 0
     tap3_lsb: float = 0.0
     tap3_edge_fraction: float = 1.0
+    # g of each tap and pair (previous, new) at the edge sample, [tap][previous][new] with index 0
+    # for -1, from the measured responses; None holds each tap at its edge fraction
+    edge_levels: tuple = None
 
     def __post_init__(self):
         if not (self.tap1_lsb > 0 and self.tap2_lsb > 0):
@@ -34,6 +37,12 @@ class Taps:
                 raise ValueError(f"{name} must lie in 0..1")
         if self.code_limit < 1:
             raise ValueError("code_limit must be at least 1")
+        if self.edge_levels is not None:
+            table = np.asarray(self.edge_levels, dtype=float)
+            if table.shape != (3, 2, 2) or not np.all(np.isfinite(table)):
+                raise ValueError("edge_levels must hold 3 x 2 x 2 finite values")
+            object.__setattr__(self, "edge_levels", tuple(tuple(tuple(float(value) for value in row)
+                                                                for row in tap) for tap in table))
 
     @property
     def count(self):
@@ -164,18 +173,23 @@ def slice_word(data, edge, first, weights, taps, history):
     w1, w2, w3 = weights
     d1, d2, d3 = history
     fraction1, fraction2, fraction3 = taps.tap1_edge_fraction, taps.tap2_edge_fraction, taps.tap3_edge_fraction
+    levels = taps.edge_levels
     decisions, samples = [], []
     for k in range(first, first + WORD_BITS):
         # data instant: tap-n holds d[k-n]
         y = data[k] - w1 * d1 - w2 * d2 - w3 * d3
         dk = 1.0 if y > 0 else -1.0
 
-        # Edge instant half a UI later: each tap has settled a share of the step it
-        # took at this bit (tap-n from d[k-n] to d[k-n+1]) and still carries the old
-        # bit for the rest.
-        samples.append(edge[k] - w1 * (fraction1 * dk + (1 - fraction1) * d1)
-                       - w2 * (fraction2 * d1 + (1 - fraction2) * d2)
-                       - w3 * (fraction3 * d2 + (1 - fraction3) * d3))
+        # Edge instant half a UI later: tap-n is stepping from d[k-n] to d[k-n+1]. Its
+        # measured response gives its level for that pair, dips of repeated bits included;
+        # without one it has settled a share of the step and carries the old bit for the rest.
+        if levels is None:
+            samples.append(edge[k] - w1 * (fraction1 * dk + (1 - fraction1) * d1)
+                           - w2 * (fraction2 * d1 + (1 - fraction2) * d2)
+                           - w3 * (fraction3 * d2 + (1 - fraction3) * d3))
+        else:
+            i1, i2, i3, ik = int(d1 > 0), int(d2 > 0), int(d3 > 0), int(dk > 0)
+            samples.append(edge[k] - w1 * levels[0][i1][ik] - w2 * levels[1][i2][i1] - w3 * levels[2][i3][i2])
         decisions.append(dk)
         d3, d2, d1 = d2, d1, dk
     return decisions, samples, (d1, d2, d3)

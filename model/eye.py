@@ -215,33 +215,32 @@ def stat_eye(pulse, ui, phase, codes, taps, noise_sigma, jitter_rms, offset=0.0,
 # Crossing spread at the summer output
 # ---------------------------------------------------------------
 
-def _edge_terms(pulse, ui, phase, codes, taps, tau):
-    """Rising edge from bit 0 to bit 1 as z(tau) = base + sum_n a_n q_n(tau).
+@dataclass
+class Crossings:
+    spread_ui: float            # peak to peak, first and last crossing of every transition
+    rise_mean_ui: float         # mean first crossing of rising transitions, from the edge instant
+    fall_mean_ui: float
 
-    At the edge tap-1 holds f1 d[0] + (1 - f1) d[-1], tap-2 holds
-    f2 d[-1] + (1 - f2) d[-2] and tap-3 holds f3 d[-2] + (1 - f3) d[-3],
-    so they fold into the base and into the coefficients of a[-1] to a[-3].
-    """
-    j = cursor_indices(pulse, ui, phase + ui / 2)
-    n = -j[(j != 0) & (j != -1)]
-    if not (np.any(n == -1) and np.any(n == -2)):
-        raise ValueError("the pulse record ends before two UI after the edge instant")
-    w1, w2, w3 = taps.weights(codes)
-    f1, f2, f3 = taps.tap1_edge_fraction, taps.tap2_edge_fraction, taps.tap3_edge_fraction
+
+def _bit_terms(pulse, ui, phase, tau):
+    """Bits n around the edge from bit 0 to bit 1 and their pulses there, P[:, n] = p(edge - n ui)."""
+    n = -cursor_indices(pulse, ui, phase + ui / 2)
+    for needed in (1, 0, -1, -2):
+        if not np.any(n == needed):
+            raise ValueError("the pulse record ends before two UI after the edge instant")
     edge = phase + ui / 2 + tau
+    return n, sample(pulse, edge[:, None] - n[None, :] * ui)
 
-    base = sample(pulse, edge - ui) - sample(pulse, edge) + f1 * w1
-    q = sample(pulse, edge[:, None] - n[None, :] * ui)
-    q[:, n == -1] -= (1 - f1) * w1 + f2 * w2
-    q[:, n == -2] -= (1 - f2) * w2
 
-    # tap-3 at zero leaves every term as it was, so a two-tap slice keeps its figures bit for bit
-    if w3:
-        if not np.any(n == -3):
-            raise ValueError("the pulse record ends before three UI after the edge instant")
-        q[:, n == -2] -= f3 * w3
-        q[:, n == -3] -= (1 - f3) * w3
-    return base, n, q
+def _tap_curves(responses, taps, codes, ui, tau):
+    """-w g(tau) of each tap for every pair, as {(tap, previous, new): curve} on the window."""
+    weights = taps.weights(codes)
+    if responses is None:
+        from model.responses import held
+        responses = held((taps.tap1_edge_fraction, taps.tap2_edge_fraction, taps.tap3_edge_fraction), ui)
+    after_clock = ui / 2 + tau
+    return {(tap, previous, new): -weights[tap - 1] * responses.level(tap, previous, new, after_clock)
+            for tap in (1, 2, 3) for previous in (-1, 1) for new in (-1, 1)}
 
 
 def _first_rise(tau, z):
@@ -262,33 +261,66 @@ def _last_rise(tau, z):
     return tau[k] + (tau[k + 1] - tau[k]) * (-z[k]) / (z[k + 1] - z[k])
 
 
-def crossing_spread(pulse, ui, phase, codes, taps, bits=None):
-    """Peak-to-peak spread of the summer output's zero crossings, in UI.
+def crossings(pulse, ui, phase, codes, taps, bits=None, responses=None, offset=0.0):
+    """Zero crossings of the summer output around the edge instant, in UI from it.
 
-    The crossings are searched within half a UI either side of the edge instant,
-    each tap held at its settled share there. bits=None takes every history of the
-    recorded cursors, bounded by the envelopes base +- sum |q_n|. Given bits, that
-    pattern is repeated and each transition's first and last crossing count.
-    A crossing outside the search window gives the whole UI.
+    Every tap enters as its own response in time after the data clock of bit 0, taken by
+    the pair of decisions that it steps between (tap-1 from d[-1] to d[0], tap-2 from d[-2]
+    to d[-1], tap-3 from d[-3] to d[-2]); without responses each tap holds its settled share
+    at the edge over the whole window. Rising and falling transitions are searched on their
+    own, within half a UI either side of the edge instant, with the summer's offset added.
+    bits=None takes every history: d[-3] to d[-1] are enumerated and the other bits bound
+    the waveform by base +- sum |p_n|. Given bits, that pattern is repeated. A crossing outside
+    the window gives a spread of the whole UI.
     """
     steps = CROSSING_STEPS // 2
     tau = ui * np.arange(-steps, steps + 1) / CROSSING_STEPS
-    base, n, q = _edge_terms(pulse, ui, phase, codes, taps, tau)
+    n, terms = _bit_terms(pulse, ui, phase, tau)
+    weights = taps.weights(codes)
+    if weights[2] and not np.any(n == -3):
+        raise ValueError("the pulse record ends before three UI after the edge instant")
+    curves = _tap_curves(responses, taps, codes, ui, tau)
 
+    # signed waveforms, rising when multiplied by the direction of their transition
+    waves, directions = [], []
     if bits is None:
-        bound = np.sum(np.abs(q), axis=1)
-        envelopes = [base + bound, base - bound]
+        known = [index for index in (1, 0, -1, -2, -3) if np.any(n == index)]
+        rest = ~np.isin(n, known)
+        bound = np.sum(np.abs(terms[:, rest]), axis=1)
+        column = {index: np.flatnonzero(n == index)[0] for index in known}
+        for direction in (1, -1):
+            for history in np.ndindex(2, 2, 2):
+                a = {1: direction, 0: -direction, -1: 2 * history[0] - 1, -2: 2 * history[1] - 1,
+                     -3: 2 * history[2] - 1}
+                base = offset + sum(a[index] * terms[:, column[index]] for index in known)
+                base = base + curves[(1, a[-1], a[0])] + curves[(2, a[-2], a[-1])] + curves[(3, a[-3], a[-2])]
+                for envelope in (base + direction * bound, base - direction * bound):
+                    waves.append(direction * envelope)
+                    directions.append(direction)
     else:
         a = symbols(bits)
         if a.min() == a.max():
             raise ValueError("pattern holds ones only or zeros only")
-        envelopes = []
         for k in np.flatnonzero(a != np.roll(a, -1)):
-            # falling edges mirrored onto rising ones
-            sign = a[(k + 1) % a.size]
-            envelopes.append(base + q @ (sign * a[(k + n) % a.size]))
+            bit = lambda index: int(a[(k + index) % a.size])
+            z = offset + terms @ a[(k + n) % a.size]
+            z = z + curves[(1, bit(-1), bit(0))] + curves[(2, bit(-2), bit(-1))] + curves[(3, bit(-3), bit(-2))]
+            direction = bit(1)
+            waves.append(direction * z)
+            directions.append(direction)
 
-    times = [_first_rise(tau, z) for z in envelopes] + [_last_rise(tau, z) for z in envelopes]
-    if any(time is None for time in times):
-        return 1.0
-    return float((max(times) - min(times)) / ui)
+    first = [_first_rise(tau, y) for y in waves]
+    last = [_last_rise(tau, y) for y in waves]
+    if any(time is None for time in first + last):
+        return Crossings(spread_ui=1.0, rise_mean_ui=float("nan"), fall_mean_ui=float("nan"))
+    times = np.array(first + last) / ui
+    first = np.array(first) / ui
+    directions = np.array(directions)
+    return Crossings(spread_ui=float(times.max() - times.min()),
+                     rise_mean_ui=float(first[directions > 0].mean()),
+                     fall_mean_ui=float(first[directions < 0].mean()))
+
+
+def crossing_spread(pulse, ui, phase, codes, taps, bits=None, responses=None, offset=0.0):
+    """Peak-to-peak spread of the summer output's zero crossings, in UI (see crossings)."""
+    return crossings(pulse, ui, phase, codes, taps, bits, responses, offset).spread_ui

@@ -27,7 +27,10 @@ STEPS         = 256         # phase steps over the UI
 FLOOR         = -40.0       # lowest log10 BER drawn
 CODE_KEYS     = ("tap1_code", "tap2_code", "tap3_code")
 OPTIONAL_KEYS = {"tap3_code": 0}        # a run from before tap-3
-NUMBER_KEYS   = ("cki_phase_s", "noise_sigma_mv", "jitter_rms_ps", "log10_ber")
+NUMBER_KEYS   = ("cki_phase_s", "noise_sigma_mv", "jitter_rms_ps")
+# The scan holds the random jitter and the noise alone. A run that also took the crossings'
+# deterministic jitter keeps this figure as log10_ber_random, an earlier run as log10_ber.
+BER_KEYS      = ("log10_ber_random", "log10_ber")
 
 
 def _number(path, codes, key):
@@ -60,6 +63,8 @@ def load_run(folder):
     if not isinstance(codes, dict):
         raise ValueError(f"{path}: expected a JSON object")
     numbers = {key: _number(path, codes, key) for key in NUMBER_KEYS}
+    ber_key = next((key for key in BER_KEYS if key in codes), BER_KEYS[-1])
+    numbers["log10_ber"] = _number(path, codes, ber_key)
     taps_codes = tuple(_code(path, codes.get(key, OPTIONAL_KEYS.get(key)), key) for key in CODE_KEYS)
     trims = codes.get("trim_codes")
     if not isinstance(trims, dict):

@@ -13,10 +13,11 @@ import numpy as np
 
 from model.compare import compare
 from model.dfe import WORD_BITS, Taps, adapt
-from model.eye import crossing_spread, mean_log10, peak_distortion_height, stat_eye
+from model.eye import crossings, margin_scan, mean_log10, peak_distortion_height, stat_eye
 from model.phase import choose_phase
 from model.prbs import prbs
 from model.pulse import load_step, pulse_from_step, sample, settling_ui
+from model.responses import load_responses
 from verif.closed_loop import run_on_model
 
 UI                  = 625e-12
@@ -163,6 +164,21 @@ def data_eye(pulse, phase, codes, taps, noise, jitter, offsets):
                                width_ui=min(eye.width_ui for eye in eyes))
 
 
+def ber_with_dj(pulse, phase, codes, taps, noise, jitter, offsets, dj):
+    """log10 BER of the data slicers with deterministic jitter dj (s, peak to peak) as a dual Dirac.
+
+    The host's clock recovery follows the edge slicers, so the data clock inherits the
+    crossings' spread: half of the time it sits dj / 2 early and half of the time dj / 2
+    late, with the random jitter and the noise about each.
+    """
+    if not (np.isfinite(dj) and dj >= 0):
+        raise ValueError("deterministic jitter must be finite and not negative")
+    shifts = np.array([-dj / 2, dj / 2])
+    bers = [mean_log10(margin_scan(pulse, UI, phase, codes, taps, noise, jitter, shifts,
+                                   offset=offsets[name]).log10_ber) for name in DATA_SLICERS]
+    return float(mean_log10(bers))
+
+
 def decision_errors(pulse, phase, codes, taps, blocks, trims, offset):
     """PRBS7 bits that the data slicers decide wrongly at the held codes, noise-free.
 
@@ -205,6 +221,10 @@ def main(argv=None):
     parser.add_argument("--jitter-ps", type=float, default=JITTER_RMS_PS,
                         help="CKI random jitter where the block figures lack clk_rj_cki_ps "
                              "(standalone runs only)")
+    parser.add_argument("--tap-responses",
+                        help="tap responses in time (tap_responses.json of the block benches); "
+                             "without it every tap holds its settled share at the edge (standalone "
+                             "runs only)")
     parser.add_argument("--taps", type=int, choices=(2, 3), default=3,
                         help="taps adapted; 2 holds tap-3 at code 0 (default 3)")
     parser.add_argument("--seed", type=int, default=1)
@@ -221,6 +241,17 @@ def main(argv=None):
 
     # noise and jitter of the design's own devices
     signed_off = bool(os.environ.get(SIGNOFF_VARIABLE))
+
+    # taps in time, which a signed-off run must have measured
+    responses = None
+    if args.tap_responses:
+        responses = load_responses(args.tap_responses)
+        taps = dataclasses.replace(taps, edge_levels=responses.edge_levels())
+    elif signed_off:
+        raise KeyError("a signed-off run needs --tap-responses from tap1_loop.sp")
+    else:
+        print("model: no tap responses, so every tap holds its settled share at the edge",
+              file=sys.stderr)
     frontend_mv, jitter_ps, assumed = design_noise(blocks, args.frontend_noise_mv, args.jitter_ps,
                                                    signed_off)
     noise_mv = math.hypot(blocks["slicer_noise_sigma_mv"], frontend_mv)
@@ -261,12 +292,17 @@ def main(argv=None):
     eye = data_eye(pulse, phase, codes, taps, noise, jitter, eye_offsets(blocks, trims))
     early, late, second, third = sample(pulse, phase + UI * np.array([-0.5, 0.5, 1.5, 2.5]))
     c1, c2, c3 = late - early, second, third
-    spread = crossing_spread(pulse, UI, phase, codes, taps, prbs(7))
-    spread_all = crossing_spread(pulse, UI, phase, codes, taps)
+    lane_like = crossings(pulse, UI, phase, codes, taps, prbs(7), responses, offset)
+    spread = lane_like.spread_ui
+    spread_all = crossings(pulse, UI, phase, codes, taps, None, responses, offset).spread_ui
     wrong = decision_errors(pulse, phase, codes, taps, blocks, trims, offset)
 
+    # the BER estimate's deterministic jitter is the crossing spread over every history
+    dj_ui = min(spread_all, 1.0)
+    log10_ber = ber_with_dj(pulse, phase, codes, taps, noise, jitter, eye_offsets(blocks, trims), dj_ui * UI)
+
     # zero forcing on the same pulse and phase, of tap-3 too where it is adapted
-    versus = compare(pulse, UI, phase, codes, taps)
+    versus = compare(pulse, UI, phase, codes, taps, responses, offset)
     rule, zero = versus.rule, versus.zero_forcing
     tap3_mv = taps.weights(codes)[2] * 1e3
 
@@ -289,7 +325,9 @@ def main(argv=None):
         "model_eye_height_mv": float(height * 1e3),
         "stat_eye_height_mv": float(eye.height_at_ber * 1e3),
         "eye_width_ui": float(eye.width_ui),
-        "log10_ber": float(eye.log10_ber),
+        "log10_ber": float(log10_ber),
+        "log10_ber_random": float(eye.log10_ber),
+        "dj_ui": float(dj_ui),
         "decision_errors": int(wrong),
         "noise_sigma_mv": float(noise_mv),
         "frontend_noise_mv": float(frontend_mv),
@@ -305,6 +343,9 @@ def main(argv=None):
         "tap3_edge_fraction": float(taps.tap3_edge_fraction),
         "edge_jitter_ui": float(spread),
         "edge_jitter_all_ui": float(spread_all),
+        "edge_rise_ui": lane_like.rise_mean_ui,
+        "edge_fall_ui": lane_like.fall_mean_ui,
+        "tap_responses": responses is not None,
         "tap1_mv": rule.weights[0] * 1e3,
         "tap2_mv": rule.weights[1] * 1e3,
         "tap3_mv": tap3_mv,
@@ -347,7 +388,9 @@ def main(argv=None):
         ("adapt_timeout",              int(logic["adapt_timeout"])),
         ("model_eye_height_mv",        height * 1e3),
         ("model_eye_width_ui",         eye.width_ui),
-        ("model_log10_ber",            eye.log10_ber),
+        ("model_log10_ber",            log10_ber),
+        ("model_log10_ber_random",     eye.log10_ber),
+        ("model_dj_ui",                dj_ui),
         ("model_decision_errors",      wrong),
         ("model_noise_sigma_mv",       noise_mv),
         ("model_frontend_noise_mv",    frontend_mv),
@@ -367,6 +410,10 @@ def main(argv=None):
         ("logic_seconds",              logic["seconds"]),
         ("model_edge_jitter_ui",       spread),
         ("model_edge_jitter_all_ui",   spread_all),
+        ("model_edge_rise_ui",         lane_like.rise_mean_ui),
+        ("model_edge_fall_ui",         lane_like.fall_mean_ui),
+        ("model_edge_rise_minus_fall_ui", lane_like.rise_mean_ui - lane_like.fall_mean_ui),
+        ("model_tap_responses",        int(responses is not None)),
         ("model_tap1_edge_fraction",   taps.tap1_edge_fraction),
         ("model_tap2_edge_fraction",   taps.tap2_edge_fraction),
         ("model_tap3_edge_fraction",   taps.tap3_edge_fraction),

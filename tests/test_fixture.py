@@ -292,16 +292,16 @@ def synthetic_lane(sent, phase, latency, flip=None, amplitude=0.2, wander=None, 
     return wave
 
 
-def lane_codes(phase, settle=30, model=300.0):
-    return {"cki_phase_s": phase, "settle_ui": settle, "model_eye_height_mv": model}
+def lane_codes(phase, settle=30, model=300.0, spread=0.05):
+    return {"cki_phase_s": phase, "settle_ui": settle, "model_eye_height_mv": model, "edge_jitter_ui": spread}
 
 
 def judge(wave, sent, codes):
     return fixture.judge_lane(wave, sent, codes, VDD, fixture.lane_words(wave, sent, codes, VDD))
 
 
-def run_synthetic(phase, latency, settle=30, **options):
-    codes = lane_codes(phase, settle)
+def run_synthetic(phase, latency, settle=30, spread=0.05, **options):
+    codes = lane_codes(phase, settle, spread=spread)
     sent = measure.prbs7(fixture.lane_bits(codes))
     wave = synthetic_lane(sent, phase, latency, **options)
     return judge(wave, sent, codes)
@@ -314,11 +314,18 @@ def test_judge_lane_clean():
     assert figures["eye_height_mv"] == pytest.approx(400, rel=0.02)
     assert figures["model_eye_error_pct"] == pytest.approx(25, rel=0.05)
     assert figures["edge_jitter_ui"] < 0.01
+    assert figures["model_jitter_error_ui"] == pytest.approx(0.05 - figures["edge_jitter_ui"], abs=1e-12)
     assert abs(figures["edge_mean_ui"]) < 0.005
     assert figures["energy_pj_per_bit"] == pytest.approx(8e-3 * VDD * UI * 1e12 + 100e-6 * VDD * UI * 1e12,
                                                          rel=1e-3)
     assert figures["window_first_bit"] == 64
     assert figures["window_start_ns"] == pytest.approx((fixture.DATA_START + 9.4e-9 + 64 * UI) * 1e9)
+
+
+def test_model_jitter_error_counts_either_side():
+    lane = run_synthetic(9.4e-9, 3e-9, spread=0.0)["edge_jitter_ui"]
+    assert run_synthetic(9.4e-9, 3e-9, spread=0.0)["model_jitter_error_ui"] == pytest.approx(lane, abs=1e-12)
+    assert run_synthetic(9.4e-9, 3e-9, spread=lane + 0.03)["model_jitter_error_ui"] == pytest.approx(0.03, abs=1e-12)
 
 
 @pytest.mark.parametrize("phase, latency", [(9.4e-9, 3e-9), (14.1e-9, 3e-9), (14.1e-9, 12e-9), (3.2e-9, 6e-9)])

@@ -11,10 +11,11 @@ from scipy.special import ndtr
 from model import dfe, plot_training, run
 from model.compare import compare, ratio_pct, zero_forcing_codes
 from model.dfe import Taps, accumulate, adapt, slice_word, word_votes
-from model.eye import _edge_terms, crossing_spread, mean_log10, peak_distortion_height, residuals, stat_eye
+from model.eye import crossing_spread, mean_log10, peak_distortion_height, residuals, stat_eye
 from model.phase import best_index, choose_phase, scan_phases
 from model.prbs import prbs
 from model.pulse import load_step, pulse_from_step, settling_ui
+from model.responses import as_json, held
 from model.synthetic import behavioural_step, front_end, smooth_pulse, step_from_pulse, write_step
 from verif.closed_loop import run_on_model
 
@@ -232,8 +233,9 @@ def test_settled_tap2_repeats_the_earlier_spreads():
         taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=case["tap1_edge_fraction"],
                     tap2_edge_fraction=1.0)
         codes = tuple(case["codes"])
-        assert crossing_spread(pulse, UI, MAIN_AT, codes, taps, prbs(7)) == case["prbs7"]
-        assert crossing_spread(pulse, UI, MAIN_AT, codes, taps) == case["all"]
+        # the search sums its terms in another order now, so the last digits may differ
+        assert crossing_spread(pulse, UI, MAIN_AT, codes, taps, prbs(7)) == pytest.approx(case["prbs7"], rel=1e-12)
+        assert crossing_spread(pulse, UI, MAIN_AT, codes, taps) == pytest.approx(case["all"], rel=1e-12)
 
 
 def test_swapped_vote_sign_runs_away(monkeypatch):
@@ -451,28 +453,16 @@ def test_crossing_spread_every_history(codes, fraction1, fraction2, spread):
     assert crossing_spread(ramp_pulse(), UI, 2 * UI, codes, taps) == pytest.approx(spread, abs=2e-3)
 
 
-@pytest.mark.parametrize("fraction1, fraction2", [(1.0, 0.25), (0.6, 0.25), (1.0, 1.0)])
-def test_edge_sample_splits_tap2_between_its_bits(fraction1, fraction2):
-    # the ramp has no cursor one and two UI after the edge, so only the taps act there
-    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=fraction1, tap2_edge_fraction=fraction2)
-    base, n, q = _edge_terms(ramp_pulse(), UI, 2 * UI, (10, 20), taps, np.array([0.0]))
-    assert base[0] == pytest.approx(fraction1 * 0.020, abs=1e-12)
-    assert q[0, n == -1][0] == pytest.approx(-(1 - fraction1) * 0.020 - fraction2 * 0.020, abs=1e-12)
-    assert q[0, n == -2][0] == pytest.approx(-(1 - fraction2) * 0.020, abs=1e-12)
-    assert q[0, n == -4][0] == pytest.approx(0.020, abs=1e-12)
-
-
-@pytest.mark.parametrize("fraction2, fraction3", [(0.25, 0.75), (0.75, 0.25), (1.0, 1.0)])
-def test_edge_sample_splits_tap3_between_its_bits(fraction2, fraction3):
-    # tap-3 holds f3 d[-2] + (1 - f3) d[-3] at the edge, tap-2 f2 d[-1] + (1 - f2) d[-2]
-    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3, tap1_edge_fraction=0.6, tap2_edge_fraction=fraction2,
-                tap3_lsb=0.5e-3, tap3_edge_fraction=fraction3)
-    base, n, q = _edge_terms(ramp_pulse(), UI, 2 * UI, (10, 20, 60), taps, np.array([0.0]))
-    assert base[0] == pytest.approx(0.6 * 0.020, abs=1e-12)
-    assert q[0, n == -1][0] == pytest.approx(-0.4 * 0.020 - fraction2 * 0.020, abs=1e-12)
-    assert q[0, n == -2][0] == pytest.approx(-(1 - fraction2) * 0.020 - fraction3 * 0.030, abs=1e-12)
-    assert q[0, n == -3][0] == pytest.approx(-(1 - fraction3) * 0.030, abs=1e-12)
-    assert q[0, n == -4][0] == pytest.approx(0.020, abs=1e-12)
+@pytest.mark.parametrize("fractions", [(1.0, 0.25, 1.0), (0.6, 0.25, 0.75), (1.0, 1.0, 0.25)])
+def test_held_responses_split_each_tap_between_its_bits(fractions):
+    # tap-n holds f d[new] + (1 - f) d[previous] over the whole window
+    responses = held(fractions, UI)
+    for tap, fraction in enumerate(fractions, start=1):
+        for previous in (-1, 1):
+            for new in (-1, 1):
+                level = responses.level(tap, previous, new, np.array([0.0, UI / 2, UI]))
+                assert level == pytest.approx([fraction * new + (1 - fraction) * previous] * 3, abs=1e-15)
+    assert responses.edge_levels()[1][0][1] == pytest.approx(2 * fractions[1] - 1, abs=1e-15)
 
 
 @pytest.mark.parametrize("codes, fraction2, fraction3, spread", [
@@ -766,10 +756,14 @@ DECKS = {"frontend_noise_mv": 0.8, "clk_rj_cki_ps": 0.15, "summer_cal_offset_mv"
 
 
 def write_inputs(tmp_path, blocks, knots=CURSORS):
+    """Step, block figures and tap responses that hold the blocks' settled shares."""
     write_step(tmp_path / "step.csv", *step_from_pulse(*smooth_pulse(knots), UI))
     (tmp_path / "blocks.json").write_text(json.dumps(blocks))
+    shares = [min(blocks.get(f"tap{tap}_at_edge_pct", 100) / 100, 1.0) if isinstance(
+        blocks.get(f"tap{tap}_at_edge_pct", 100), (int, float)) else 1.0 for tap in (1, 2, 3)]
+    (tmp_path / "tap_responses.json").write_text(as_json(held(shares, UI)))
     return ["--step", str(tmp_path / "step.csv"), "--blocks", str(tmp_path / "blocks.json"),
-            "--out", str(tmp_path / "codes.json")]
+            "--out", str(tmp_path / "codes.json"), "--tap-responses", str(tmp_path / "tap_responses.json")]
 
 
 def test_run_writes_codes_and_figures(tmp_path, capsys, monkeypatch):
@@ -801,7 +795,14 @@ def test_run_writes_codes_and_figures(tmp_path, capsys, monkeypatch):
         "worst_eye_height_mv", "zf_worst_eye_height_mv", "zf_edge_jitter_ui", "zf_edge_jitter_all_ui",
         "model_tap1_edge_fraction", "model_tap2_edge_fraction",
         "tap3_code", "tap3_saturated", "c3_target_mv", "tap3_mv", "zf_tap3_mv", "zf_tap3_code",
-        "zf_tap3_saturated", "model_tap3_edge_fraction", "tap3_over_zf_pct", "model_taps"}
+        "zf_tap3_saturated", "model_tap3_edge_fraction", "tap3_over_zf_pct", "model_taps",
+        "model_log10_ber_random", "model_dj_ui", "model_edge_rise_ui", "model_edge_fall_ui",
+        "model_edge_rise_minus_fall_ui", "model_tap_responses"}
+    assert printed["model_tap_responses"] == "1"
+
+    # the BER's deterministic jitter is the spread over every history, and it costs
+    assert float(printed["model_dj_ui"]) == pytest.approx(float(printed["model_edge_jitter_all_ui"]), rel=1e-5)
+    assert codes["log10_ber"] > codes["log10_ber_random"]
     assert printed["adapt_timeout"] == "0"
     assert printed["model_decision_errors"] == "0" and codes["decision_errors"] == 0
     assert float(printed["model_offset_mv"]) == pytest.approx(0.4)
@@ -853,8 +854,14 @@ def test_two_tap_run_repeats_the_earlier_codes(tmp_path, capsys, monkeypatch):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     reference, tap1_trace, tap2_trace = two_tap_reference()
 
-    # every key of the earlier run, bit for bit
-    assert {key: codes[key] for key in reference} == reference
+    # every key of the earlier run, bit for bit but the spreads, which take the summer's
+    # offset of 0.4 mV since, and the BER, which has taken the deterministic jitter since
+    spreads = {key for key in reference if "edge_jitter" in key}
+    assert {key: codes[key] for key in reference if key not in spreads | {"log10_ber"}} == \
+        {key: value for key, value in reference.items() if key not in spreads | {"log10_ber"}}
+    for key in spreads:
+        assert codes[key] == pytest.approx(reference[key], abs=0.005)
+    assert codes["log10_ber_random"] == reference["log10_ber"]
     trace = json.loads((tmp_path / "trace.json").read_text())
     assert trace["tap1_trace"] == tap1_trace.tolist() and trace["tap2_trace"] == tap2_trace.tolist()
     assert set(trace["tap3_trace"]) == {0}
