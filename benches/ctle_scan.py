@@ -279,7 +279,8 @@ def describe_taps(taps, blocks_path=None):
 def evaluate(pulse, taps=None, adapt_ui=ADAPT_UI, record_end=None):
     """Adapt, choose the phase, and measure the crossing spread on one pulse.
 
-    spread_lane_ui takes the cursors up to record_end only, as the lane's step record does.
+    spread_lane_ui takes the cursors up to record_end only, where the transistor part of the
+    lane's step record ends.
     """
     taps = taps or scan_taps()
     scan = choose_phase(pulse, UI, taps, prbs(7, adapt_ui), DEAD_ZONE, noise_sigma=NOISE_SIGMA, seed=1)

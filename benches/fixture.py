@@ -19,7 +19,7 @@ IREF           = 100e-6
 
 STEP_AT        = 3e-9       # earliest driver step; later ones keep its phase to the clock
 STEP_LEAD_UI   = 4          # record before the driver step
-STEP_TAIL_UI   = 40         # record after the channel's delay
+STEP_TAIL_UI   = 40         # transistor record after the channel's delay
 STEP_SETTLED   = 4.2e-9     # slice settled from its operating point, clocks running
 RIPPLE_PERIODS = 8          # clock periods averaged for the ripple before the step arrives
 STEP_FLAT_MV   = 1.0        # rms left on the record before the step arrives
@@ -32,9 +32,16 @@ LATENCY_UI     = (2, 28)    # last bit of a word sampled to its capture
 TAIL_UI        = 20         # run after the compared bits, see lane_bits
 EDGE_CHECK_MV  = 20.0       # edge samples closer to threshold than this are not judged
 
+CHANNEL_STEP_AT  = 1e-9     # driver step of channel_step.sp
+CHANNEL_STEP_RUN = 600e-9   # channel_step.sp after its driver step, 13 times the fit's slowest pole
+CHANNEL_SETTLED  = 1e-3     # largest move over the channel run's last fifth, of its final value
+TAIL_FIT_UI      = 20       # record end fitted to the channel's step, whole clock periods
+TAIL_FRACTION    = 0.01     # of the main cursor, left between the written record's end and its final value
+
 WORD_NODES     = [f"d_{i}" for i in range(8)] + [f"e_{i}" for i in range(8)]
 LANE_NODES     = ["sump", "sumn", "cki", "ck200", "ivdd"] + WORD_NODES + ["ckq", "ckqb"]
 STEP_NODES     = ["sump", "sumn", "ckip", "cki"]
+CHANNEL_NODES  = ["pad"]
 SAMPLING_DELAY = "slicer_sampling_delay_ps"
 
 
@@ -77,10 +84,11 @@ def step_stop(delay):
 def window_first_bit(codes):
     """First bit of the compared window: after the preamble, and after the pulse's tail.
 
-    The slice's step response keeps a tail of about 75 UI (the channel fit's 46.8 ns pole)
-    that settle_ui does not see. The driver's idle level is the mean of the data, so the
-    operating point puts no step into that tail, and the preamble lets the part that
-    follows the first bits decay before the window opens.
+    The slice's step response keeps a low-frequency tail of about 75 UI (the channel fit's
+    46.8 ns pole). The step record holds it, but in every UI it stays under the share of
+    the main cursor that settle_ui looks for. The driver's idle level is the mean of the
+    data, so the operating point puts no step into that tail, and the preamble lets the
+    part that follows the first bits decay before the window opens.
     """
     settle = codes.get("settle_ui")
     number = (int, float, np.integer, np.floating)
@@ -186,6 +194,16 @@ def step_includes(folder, delay):
     write_includes(folder, [-1, 1], step_launch(delay) - UI, 0.4e-9, step_stop(delay), {})
 
 
+def channel_step_includes(folder):
+    """channel_step.inc: one driver side's step at CHANNEL_STEP_AT and the run length."""
+    lines = [f".param launch = {CHANNEL_STEP_AT:.6e}",
+             f".param edge = {DATA_EDGE:.4e}",
+             f".param swing = {DRIVER_SWING:.4f}",
+             f".param stop_time = {CHANNEL_STEP_AT + CHANNEL_STEP_RUN:.6e}",
+             f".param max_step = {MAX_STEP:.4e}"]
+    (pathlib.Path(folder) / "channel_step.inc").write_text("\n".join(lines) + "\n")
+
+
 def lane_includes(folder, sent, codes, latency):
     """PRBS run from electrical idle; CKI rises at the data instants of the even bits."""
     sample = DATA_START + codes["cki_phase_s"]
@@ -271,6 +289,80 @@ def step_record(wave, delay):
         raise measure.MeasureError(f"summer output not settled before the step arrives: "
                                    f"{flat_rms * 1e3:.2f} mV rms left once the ripple is out")
     return grid - launch, record, baseline, float(cm[first:end].mean()), flat_rms
+
+
+def channel_step(path):
+    """Differential step of the channel at the receiver pads, time from the driver step.
+
+    path is the waveform of channel_step.sp, which drives one side, so the differential
+    step is twice its pad voltage. Over the run's last fifth the step may move by
+    CHANNEL_SETTLED of its final value at most, or the tail taken from it would be cut short.
+    """
+    wave = measure.read_wrdata(path, CHANNEL_NODES)
+    t = wave["time"] - CHANNEL_STEP_AT
+    c = 2 * wave["pad"]
+    if t[0] > 0 or t[-1] < CHANNEL_STEP_RUN - UI / 64:
+        raise measure.MeasureError(f"channel step run covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns from "
+                                   f"the driver step, short of 0 to {CHANNEL_STEP_RUN * 1e9:.0f} ns")
+    final = float(c[-1])
+    if not final > 0:
+        raise measure.MeasureError(f"channel step ends at {final * 1e3:.4g} mV, not above zero")
+    moved = float(np.ptp(c[t >= 0.8 * t[-1]]))
+    if moved > CHANNEL_SETTLED * final:
+        raise measure.MeasureError(f"channel step not settled: it moves {moved / final:.3%} of its final "
+                                   f"value over the run's last fifth")
+    return t, c
+
+
+def main_cursor(record):
+    """Largest value of the pulse (s(t) - s(t - UI)) / 2 of a record on the grid of UI / 64."""
+    before = np.concatenate([np.full(64, record[0]), record[:-64]])
+    return float(np.max(record - before)) / 2
+
+
+def extend_step(t, s, channel):
+    """The transistor step record carried on by the channel's own step.
+
+    Below a few MHz the CTLE, summer and termination are flat, so there the slice's step is
+    alpha + G c(t), with c the channel's step from channel_step. alpha and G are fitted to
+    the means of the clock periods in the record's last TAIL_FIT_UI, so that the 2-UI ripple
+    from the slicers' kickback drops out. A fit to the samples themselves lets that ripple
+    pull G by several percent. Beyond the record, alpha + G c(t) is written on the same
+    grid until it stays within TAIL_FRACTION of the main cursor of its final value.
+    Returns the extended time and record, G and the final value.
+
+    The ripple's phase at the record's end is left as a step of a few mV at the junction.
+    The pulse shows it for one UI, about 40 UI after the main cursor, and settle_ui counts it.
+    """
+    step = UI / 64
+    tc, c = channel
+    if len(t) < 2 or np.max(np.abs(np.diff(t) - step)) > 1e-3 * step:
+        raise measure.MeasureError("step record is not on a grid of UI / 64")
+    count = TAIL_FIT_UI * 64
+    if len(t) <= count or t[-count] <= 0:
+        raise measure.MeasureError(f"step record holds less than {TAIL_FIT_UI} UI after the driver step")
+    if tc[0] > t[-count] or tc[-1] < t[-1]:
+        raise measure.MeasureError("channel step does not cover the end of the step record")
+
+    periods = count // 128
+    window = np.interp(t[-count:], tc, c).reshape(periods, 128).mean(axis=1)
+    if np.ptp(window) < CHANNEL_SETTLED * abs(c[-1]):
+        raise measure.MeasureError("channel step flat over the fit, so the slice's gain to it is not defined")
+    design = np.column_stack([np.ones(periods), window])
+    (alpha, gain), *_ = np.linalg.lstsq(design, s[-count:].reshape(periods, 128).mean(axis=1), rcond=None)
+    if not (np.isfinite(gain) and gain > 0):
+        raise measure.MeasureError(f"slice gain over the channel's step is {gain:.4g}, not positive")
+    final = alpha + gain * c[-1]
+
+    grid = t[-1] + step * np.arange(1, int(np.floor((tc[-1] - t[-1]) / step)) + 1)
+    tail = alpha + gain * np.interp(grid, tc, c)
+    far = np.flatnonzero(np.abs(final - tail) >= TAIL_FRACTION * main_cursor(s))
+    if far.size and grid[far[-1]] >= 0.8 * tc[-1]:
+        raise measure.MeasureError(f"step still further than {TAIL_FRACTION:.0%} of the main cursor from its "
+                                   f"final value in the channel run's last fifth")
+    keep = far[-1] + 2 if far.size else 0
+    return (np.concatenate([t, grid[:keep]]), np.concatenate([s, tail[:keep]]),
+            float(gain), float(final))
 
 
 # ----------------------------------------------------------------------------

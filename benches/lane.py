@@ -39,6 +39,7 @@ MODEL_ONLY = {"summer_tb.sp": ("set model = 0", "set model = 1")}
 # what step_tb.sp includes from the run folder; step_slice.spice is written beside them
 STEP_FILES = ["header.spice", "cells.spice", ".spiceinit", "channel.spice", "step_tb.sp"]
 STEP_DESER = "deser_step"
+CHANNEL_DECK = "channel_step.sp"
 # make crossed-lane sets 1, so that its two corners side by side keep to two cores
 WORKERS = int(os.environ.get("LANE_DECK_WORKERS", "2"))
 FIGURES_FILE = "figures.txt"
@@ -201,9 +202,20 @@ def block_benches(run, decks, model_only=False):
 
 
 def step_response(run, corner):
-    """Step response of the whole slice at the summer output, clock ripple removed."""
+    """Step response of the whole slice at the summer output, clock ripple removed.
+
+    The transistor record ends STEP_TAIL_UI after the channel's delay, and the channel's own
+    step, run long in channel_step.sp, carries it on through the slow tail.
+    """
     delay = fixture.channel_delay(run / "channel.spice")
     folder = step_folder(run)
+
+    # channel alone first, so that a failure there costs a fraction of a second
+    shutil.copy(ROOT / "benches" / CHANNEL_DECK, folder / CHANNEL_DECK)
+    fixture.channel_step_includes(folder)
+    _, channel_cpu = ngspice(folder, CHANNEL_DECK)
+    channel = fixture.channel_step(folder / "channel_step.dat")
+
     (folder / "step_slice.spice").write_text(step_slice((run / "rx_slice.spice").read_text()))
     fixture.step_includes(folder, delay)
     figures, cpu = ngspice(folder, "step_tb.sp")
@@ -212,7 +224,8 @@ def step_response(run, corner):
 
     wave = measure.read_wrdata(folder / "step.dat", fixture.STEP_NODES)
     latency = fixture.clock_latency(wave, corner["vdd"])
-    t, s, baseline, cm, flat_rms = fixture.step_record(wave, delay)
+    measured, record, baseline, cm, flat_rms = fixture.step_record(wave, delay)
+    t, s, gain, final = fixture.extend_step(measured, record, channel)
     lines = ["time_s,volts"] + [f"{a:.6e},{b:.6e}" for a, b in zip(t, s)]
     (run / "step.csv").write_text("\n".join(lines) + "\n")
 
@@ -220,12 +233,17 @@ def step_response(run, corner):
         "channel_delay_ns": delay * 1e9,
         "step_launch_ns": fixture.step_launch(delay) * 1e9,
         "step_record_ui": t[-1] / fixture.UI,
+        "step_measured_ui": measured[-1] / fixture.UI,
         "clock_latency_ps": latency * 1e12,
         "summer_offset_mv": figures["summer_offset_mv"],
         "step_baseline_mv": baseline * 1e3,
         "step_flat_rms_mv": flat_rms * 1e3,
+        "step_tail_gain": gain,
+        "step_final_mv": final * 1e3,
+        "step_final_symmetric_mv": 2 * figures["summer_offset_mv"] - baseline * 1e3,
         "summer_out_cm_v": cm,
         "step_cpu_s": cpu,
+        "channel_step_cpu_s": channel_cpu,
     }
     emit(result, run)
     return result
