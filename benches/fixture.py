@@ -36,6 +36,7 @@ CHANNEL_STEP_AT  = 1e-9     # driver step of channel_step.sp
 CHANNEL_STEP_RUN = 600e-9   # channel_step.sp after its driver step, 13 times the fit's slowest pole
 CHANNEL_SETTLED  = 1e-3     # largest move over the channel run's last fifth, of its final value
 TAIL_FIT_UI      = 20       # record end fitted to the channel's step, whole clock periods
+TAIL_FADE_UI     = 8        # record end over which the ripple gives way to the fit
 TAIL_FRACTION    = 0.01     # of the main cursor, left between the written record's end and its final value
 
 WORD_NODES     = [f"d_{i}" for i in range(8)] + [f"e_{i}" for i in range(8)]
@@ -331,8 +332,8 @@ def extend_step(t, s, channel):
     grid until it stays within TAIL_FRACTION of the main cursor of its final value.
     Returns the extended time and record, G and the final value.
 
-    The ripple's phase at the record's end is left as a step of a few mV at the junction.
-    The pulse shows it for one UI, about 40 UI after the main cursor, and settle_ui counts it.
+    The ripple is faded out over the record's last TAIL_FADE_UI, so that the junction leaves
+    no step that the pulse would carry for a UI and settle_ui would count.
     """
     step = UI / 64
     tc, c = channel
@@ -353,10 +354,17 @@ def extend_step(t, s, channel):
     if not (np.isfinite(gain) and gain > 0):
         raise measure.MeasureError(f"slice gain over the channel's step is {gain:.4g}, not positive")
     final = alpha + gain * c[-1]
+    main = main_cursor(s)
+
+    # ripple faded into the fit
+    fade = TAIL_FADE_UI * 64
+    weight = np.linspace(1.0, 0.0, fade)
+    fitted = alpha + gain * np.interp(t[-fade:], tc, c)
+    s = np.concatenate([s[:-fade], weight * s[-fade:] + (1 - weight) * fitted])
 
     grid = t[-1] + step * np.arange(1, int(np.floor((tc[-1] - t[-1]) / step)) + 1)
     tail = alpha + gain * np.interp(grid, tc, c)
-    far = np.flatnonzero(np.abs(final - tail) >= TAIL_FRACTION * main_cursor(s))
+    far = np.flatnonzero(np.abs(final - tail) >= TAIL_FRACTION * main)
     if far.size and grid[far[-1]] >= 0.8 * tc[-1]:
         raise measure.MeasureError(f"step still further than {TAIL_FRACTION:.0%} of the main cursor from its "
                                    f"final value in the channel run's last fifth")

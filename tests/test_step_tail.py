@@ -44,6 +44,15 @@ def transistor_record(channel, alpha, gain, size=0.0, end_ui=53.75):
 # Fit and extension
 # ----------------------------------------------------------------------------
 
+def assert_faded(t, s, record, channel, alpha, gain):
+    """The record as it was up to its last TAIL_FADE_UI, then blended linearly into the fit."""
+    fade = fixture.TAIL_FADE_UI * 64
+    assert np.array_equal(record[:len(s) - fade], s[:-fade])
+    weight = np.linspace(1.0, 0.0, fade)
+    fitted = alpha + gain * np.interp(t[-fade:], *channel)
+    assert np.allclose(record[len(s) - fade:len(s)], weight * s[-fade:] + (1 - weight) * fitted, atol=0.3e-3)
+
+
 @pytest.mark.parametrize("alpha, gain", [(0.002, 0.52), (-0.004, 0.85)])
 def test_extend_step_known_answer(alpha, gain):
     # a ripple of 27 mV pp against a tail that moves 4 to 7 mV over the fit would pull a fit
@@ -53,7 +62,8 @@ def test_extend_step_known_answer(alpha, gain):
     extended, record, fitted, final = fixture.extend_step(t, s, channel)
     assert fitted == pytest.approx(gain, rel=0.01)
     assert final == pytest.approx(alpha + gain * 0.3, abs=0.3e-3)
-    assert np.array_equal(extended[:len(t)], t) and np.array_equal(record[:len(s)], s)
+    assert np.array_equal(extended[:len(t)], t)
+    assert_faded(t, s, record, channel, alpha, gain)
     assert np.allclose(np.diff(extended), STEP)
     beyond = extended[len(t):]
     assert np.allclose(record[len(s):], alpha + gain * np.interp(beyond, *channel), atol=0.2e-3)
@@ -80,7 +90,7 @@ def test_extend_step_leaves_a_settled_record_alone():
     t, s = transistor_record(channel, 0.001, 0.6)
     extended, record, gain, _ = fixture.extend_step(t, s, channel)
     assert gain == pytest.approx(0.6, rel=1e-6)
-    assert np.array_equal(extended, t) and np.array_equal(record, s)
+    assert np.array_equal(extended, t) and np.allclose(record, s, atol=1e-9)
 
 
 def test_extend_step_flat_channel_fails():
