@@ -140,18 +140,22 @@ lane-2tap: kit build/.setup summer
 	exit $$status
 
 # ---- equalisation margin over the channel family, outside CI
-# Channel fits, one blocks run a corner, then the step deck and the model at every loss, two
-# runs at a time. MARGIN_TAPS=auto runs the model's --taps 2 and 3 once the model takes them.
+# Channel fits, one blocks run a corner, then the step deck and the model at every loss,
+# MARGIN_JOBS runs at a time. MARGIN_TAPS=auto runs the model's --taps 2 and 3 once the model
+# takes them.
 MARGIN_LOSSES  ?= 10 12 14 16 18 20 22 24
 MARGIN_CORNERS ?= tt ss
 MARGIN_TAPS    ?= auto
+MARGIN_JOBS    ?= 2
 
 margin: kit build/.setup summer
-	$(PYTHON) benches/margin.py model --corner $(MARGIN_CORNERS) --loss $(MARGIN_LOSSES) --taps $(MARGIN_TAPS)
+	$(PYTHON) benches/margin.py model --corner $(MARGIN_CORNERS) --loss $(MARGIN_LOSSES) --taps $(MARGIN_TAPS) \
+	    --jobs $(MARGIN_JOBS)
 
-# the lane at tt at the margin loss of make margin, through benches/margin.toml on two cores
+# the lane at tt and ss at the margin loss of make margin and one step above, through
+# benches/margin.toml, MARGIN_JOBS signoff runs at a time on two cores each
 margin-lane: kit build/.setup summer
-	$(PYTHON) benches/margin.py lane
+	$(PYTHON) benches/margin.py lane --jobs $(MARGIN_JOBS)
 
 # doc/img/margin.png and the datasheet's margin table from the recorded results
 margin-report: build/.setup

@@ -22,17 +22,18 @@ import measure  # noqa: E402
 from benches import lane  # noqa: E402
 from model.run import DESIGN_FIGURES  # noqa: E402
 
-MARGIN      = ROOT / "build" / "margin"
-LIMITS      = ROOT / "signoff" / "lane.limits.toml"
-LANE_TOML   = ROOT / "signoff" / "lane.toml"
-MARGIN_TOML = ROOT / "benches" / "margin.toml"
-LOSSES      = tuple(range(10, 25, 2))
-CORNERS     = ("tt", "ss")
-LANE_CORNER = "tt"
+MARGIN         = ROOT / "build" / "margin"
+LIMITS         = ROOT / "signoff" / "lane.limits.toml"
+LANE_TOML      = ROOT / "signoff" / "lane.toml"
+MARGIN_TOML    = ROOT / "benches" / "margin.toml"
+LOSSES         = tuple(range(10, 25, 2))
+CORNERS        = ("tt", "ss")
+LANE_CORNERS   = ("tt", "ss")
 DESIGN_LOSS_DB = 14.0
-WORKERS     = 2
-ONE_THREAD  = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
-STEP_COPIES = ("header.spice", "cells.spice", ".spiceinit")
+MODEL_JOBS     = 2
+LANE_JOBS      = 4
+ONE_THREAD     = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
+STEP_COPIES    = ("header.spice", "cells.spice", ".spiceinit")
 
 # ----------------------------------------------------------------------------
 # Pass rule
@@ -248,7 +249,7 @@ def make_channel(loss, out):
     return record
 
 
-def channel_family(losses, out, workers=WORKERS):
+def channel_family(losses, out, workers=MODEL_JOBS):
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         records = list(pool.map(lambda loss: make_channel(loss, out), losses))
     for record in records:
@@ -426,12 +427,12 @@ def model_pass(args):
     taps_list = tap_counts(args.taps, model_takes_taps())
     made = commit()
 
-    channels = channel_family(args.loss, out)
+    channels = channel_family(args.loss, out, args.jobs)
     blocks, blocks_cpu = blocks_runs(args.corner, out)
 
     jobs = [(corner, loss) for corner in args.corner for loss in args.loss]
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         futures = {}
         for corner, loss in jobs:
             channel = channels[loss]
@@ -483,11 +484,16 @@ def model_pass(args):
 
 
 # ----------------------------------------------------------------------------
-# Transistor lane at the margin loss
+# Transistor lane at the margin loss and one step above
 # ----------------------------------------------------------------------------
 
-def lane_choice(summary, corner=LANE_CORNER):
-    """Loss and tap counts of the lane runs, from the model pass's results.
+def margin_corners(path=MARGIN_TOML):
+    with pathlib.Path(path).open("rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
+def lane_choice(summary, corner):
+    """Loss and tap count of the lane at a corner, from the model pass's results.
 
     The loss is the margin of the largest tap count that the model ran at the corner.
     """
@@ -501,37 +507,53 @@ def lane_choice(summary, corner=LANE_CORNER):
     return loss, taps
 
 
-def lane_pass(args):
-    out = pathlib.Path(args.out)
-    made = commit()
-    summary = json.loads((out / "model.json").read_text())
-    loss, taps = lane_choice(summary)
-    chosen = f"the {taps}-tap model's margin at tt"
-    if args.loss is not None:
-        loss, chosen = args.loss, "--loss"
+def lane_losses(summary, corner):
+    """(loss, chosen by) of the lane runs at a corner: the margin loss and the next loss above it.
+
+    The next loss is the smallest of the model pass's losses above the margin, and there is none
+    when the margin is the family's highest loss.
+    """
+    loss, taps = lane_choice(summary, corner)
+    chosen = f"the {taps}-tap model's margin at {corner}"
+    above = [float(step) for step in summary["losses"] if float(step) > loss]
+    runs = [(loss, chosen)]
+    if above:
+        runs.append((min(above), f"one step above {chosen}"))
+    return runs
+
+
+def lane_folder(out, corner, loss):
+    return pathlib.Path(out) / "lane" / corner / f"loss_{loss:g}db"
+
+
+def lane_benches(tap3_in_model):
+    """Benches of margin.toml with the tap count of each."""
+    return {"lane_2tap": 2, "lane_3tap": 3} if tap3_in_model else {"lane": 2}
+
+
+def lane_run(summary, corner, loss, chosen, out, limits, made):
+    """The lane benches at one corner and loss through signoff, judged and recorded.
+
+    Returns the exit status and the lines to print.
+    """
     channel = next((record.get("channel") for record in summary["channels"] if record["loss_db"] == loss), None)
     if not channel or not (ROOT / channel).is_file():
         raise MarginError(f"no fitted channel of {loss:g} dB from the model pass")
+    benches = lane_benches(summary["tap3_in_model"])
 
-    if summary["tap3_in_model"]:
-        benches = {"lane_2tap": 2, "lane_3tap": 3}
-    else:
-        print(f"margin: tap-3 is not in this model, so the lane runs once at {loss:g} dB, on the bench lane")
-        benches = {"lane": 2}
     # signoff takes only a folder of its own for --out, so the records sit beside it
-    folder = out / "lane" / f"loss_{loss:g}db"
+    folder = lane_folder(out, corner, loss)
     shutil.rmtree(folder, ignore_errors=True)
     env = dict(os.environ, LANE_DECK_WORKERS="1" if len(benches) > 1 else "2")
-    command = ["signoff", "sim", relative(MARGIN_TOML), *benches, "--corner", LANE_CORNER,
+    command = ["signoff", "sim", relative(MARGIN_TOML), *benches, "--corner", corner,
                "-j", str(len(benches)), "--out", relative(folder / "run"), "-D", f"channel={channel}"]
-    print("margin: " + " ".join(command))
-    status, text, cpu = run_command(command, folder / "signoff.log", env)
-    print(f"lane: signoff sim exit {status}, {cpu:.0f} CPU-s")
+    lines = ["margin: " + " ".join(command)]
+    status, _, cpu = run_command(command, folder / "signoff.log", env)
+    lines.append(f"lane at {corner}, {loss:g} dB: signoff sim exit {status}, {cpu:.0f} CPU-s")
 
-    limits = load_limits()
     records = []
     for bench, count in benches.items():
-        run = folder / "run" / "spec" / bench / LANE_CORNER
+        run = folder / "run" / "spec" / bench / corner
         path = run / lane.FIGURES_FILE
         figures = lane.parse_figures(path.read_text()) if path.is_file() else {}
         log = run / "command.log"
@@ -539,26 +561,78 @@ def lane_pass(args):
             figures.update({key: value for key, value in lane.parse_figures(log.read_text()).items()
                             if key == "bench_cpu_s"})
         misses = judge(figures, rule(LANE_ROWS, limits, count))
-        records.append({"corner": LANE_CORNER, "loss_db": loss, "taps": count,
+        records.append({"corner": corner, "loss_db": loss, "taps": count,
                         "tap3_in_model": summary["tap3_in_model"], "bench": bench,
                         "passed": not misses, "misses": misses, "figures": figures, "run": relative(run)})
 
     for record in records:
         figures = record["figures"]
         verdict = "pass" if record["passed"] else "FAIL " + "; ".join(record["misses"])
-        print(f"lane {record['bench']} at {loss:g} dB: " + ", ".join(
+        lines.append(f"lane {record['bench']} at {corner}, {loss:g} dB: " + ", ".join(
             f"{name} {figures[name]:.4g}" for name in LANE_FIGURES if name in figures) + f"  {verdict}")
     result = {"commit": made, "source": "transistor lane of benches/margin.toml (summer extracted, "
-                                            "other blocks schematic)",
-              "corner": LANE_CORNER, "loss_db": loss, "chosen_by": chosen, "channel": channel,
+                                        "other blocks schematic)",
+              "corner": corner, "loss_db": loss, "chosen_by": chosen, "channel": channel,
               "cpu_s": cpu, "records": records}
     (folder / "lane.json").write_text(json.dumps(result, indent=1) + "\n")
     write_csv(folder / "lane.csv", records, LANE_FIGURES, ("corner", "loss_db", "taps", "bench", "passed"))
-    print(f"written: {relative(folder / 'lane.json')}, {relative(folder / 'lane.csv')}")
-    return 0 if all(record["figures"] for record in records) else 1
+    lines.append(f"written: {relative(folder / 'lane.json')}, {relative(folder / 'lane.csv')}")
+    return (0 if all(record["figures"] for record in records) else 1), lines
+
+
+def lane_pass(args):
+    out = pathlib.Path(args.out)
+    made = commit()
+    summary = json.loads((out / "model.json").read_text())
+    limits = load_limits()
+    if not summary["tap3_in_model"]:
+        print("margin: tap-3 is not in this model, so the lane runs once a loss, on the bench lane")
+
+    # losses of every corner
+    runs, failed = [], []
+    for corner in dict.fromkeys(args.corner):
+        if args.loss is not None:
+            runs.append((corner, args.loss, "--loss"))
+            continue
+        try:
+            chosen = lane_losses(summary, corner)
+        except MarginError as error:
+            print(f"margin.py: {error}, so the lane does not run at {corner}", file=sys.stderr)
+            failed.append(corner)
+            continue
+        if len(chosen) == 1:
+            print(f"margin: {chosen[0][0]:g} dB at {corner} is the family's highest loss, so the lane "
+                  f"runs there alone, with no step above")
+        runs += [(corner, loss, source) for loss, source in chosen]
+
+    # signoff runs side by side
+    status = 1 if failed else 0
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        futures = {pool.submit(lane_run, summary, corner, loss, chosen, out, limits, made): (corner, loss)
+                   for corner, loss, chosen in runs}
+        for future in concurrent.futures.as_completed(futures):
+            corner, loss = futures[future]
+            try:
+                code, lines = future.result()
+                print("\n".join(lines))
+            except (MarginError, OSError, KeyError, ValueError) as error:
+                code = 1
+                print(f"margin.py: lane at {corner}, {loss:g} dB: {error}", file=sys.stderr)
+            sys.stdout.flush()
+            status = max(status, code)
+    if failed:
+        print(f"margin: no lane run at {', '.join(failed)}; the lane pass exits 1")
+    return status
 
 
 # ----------------------------------------------------------------------------
+
+def job_count(text):
+    count = int(text)
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{text}: at least one job")
+    return count
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="margin.py")
@@ -569,10 +643,14 @@ def main(argv=None):
     model.add_argument("--loss", nargs="+", type=float, default=list(LOSSES))
     model.add_argument("--taps", nargs="+", default=["auto"],
                        help="tap counts for the model's --taps, or auto (default)")
+    model.add_argument("--jobs", type=job_count, default=MODEL_JOBS, help="points run at once")
     model.add_argument("--out", default=str(MARGIN))
 
-    transistor = sub.add_parser("lane", help="transistor lane at tt at the model's margin loss")
-    transistor.add_argument("--loss", type=float, help="another loss of the family")
+    transistor = sub.add_parser("lane", help="transistor lane at each corner's margin loss and one step above")
+    transistor.add_argument("--corner", nargs="+", default=list(LANE_CORNERS))
+    transistor.add_argument("--loss", type=float, help="this loss of the family at every corner given")
+    transistor.add_argument("--jobs", type=job_count, default=LANE_JOBS,
+                            help="signoff sim runs at once, two cores each")
     transistor.add_argument("--out", default=str(MARGIN))
 
     single = sub.add_parser("point", help="one corner and loss, run by model")
@@ -590,6 +668,9 @@ def main(argv=None):
                 raise MarginError(f"corners {', '.join(unknown)} are not in {LIMITS.name}")
             return model_pass(args)
         if args.command == "lane":
+            unknown = sorted(set(args.corner) - set(margin_corners()))
+            if unknown:
+                raise MarginError(f"corners {', '.join(unknown)} are not in {MARGIN_TOML.name}")
             return lane_pass(args)
         taps_list = [None if taps == "none" else int(taps) for taps in args.taps]
         result = point(args.corner, args.blocks_run, args.channel, args.folder, taps_list)

@@ -7,6 +7,7 @@ import json
 import math
 import pathlib
 import sys
+import textwrap
 
 import matplotlib
 
@@ -21,14 +22,50 @@ from benches.margin import DESIGN_LOSS_DB, LIMITS, MARGIN, load_limits  # noqa: 
 FIGURE      = ROOT / "doc" / "img" / "margin.png"
 COLOURS     = {"tt": "tab:blue", "ss": "tab:red"}
 LINES       = {2: "--", 3: "-"}
+MARKERS     = {"tt": "x", "ss": "^", "ff": "s"}
+LANE_KEYS   = ("commit", "loss_db", "chosen_by", "records")
+RECORD_KEYS = ("taps", "passed", "misses", "figures")
 HEIGHT      = ("stat_eye_height_mv", "eye_height", "eye height (mV)",
                "model's stat eye, lane's eye at the summer")
 SPREAD      = ("model_edge_jitter_ui", "edge_jitter", "crossing spread (UI)",
                "model over PRBS7, lane's edge jitter")
 
 
+def load_lane(path, corner):
+    """One lane run's record, checked against the corner and loss of its folder."""
+    path = pathlib.Path(path)
+    try:
+        lane = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON ({error})") from None
+    if not isinstance(lane, dict):
+        raise ValueError(f"{path}: not a lane record")
+    lacking = [key for key in LANE_KEYS if key not in lane]
+    if lacking:
+        raise ValueError(f"{path}: no {', '.join(lacking)}")
+    loss = lane["loss_db"]
+    if isinstance(loss, bool) or not isinstance(loss, (int, float)) or path.parent.name != f"loss_{loss:g}db":
+        raise ValueError(f"{path}: loss_db {loss!r} is not that of its folder")
+    if lane.get("corner", corner) != corner:
+        raise ValueError(f"{path}: corner {lane['corner']} in the folder of {corner}")
+    if not isinstance(lane["commit"], str) or not lane["commit"]:
+        raise ValueError(f"{path}: commit {lane['commit']!r}")
+    if not isinstance(lane["records"], list) or not lane["records"]:
+        raise ValueError(f"{path}: no records")
+    for record in lane["records"]:
+        if not isinstance(record, dict) or any(key not in record for key in RECORD_KEYS) \
+                or not isinstance(record["figures"], dict) or isinstance(record["taps"], bool) \
+                or not isinstance(record["taps"], int):
+            raise ValueError(f"{path}: garbled record {record!r:.80}")
+        if record.get("corner", corner) != corner:
+            raise ValueError(f"{path}: a record at {record['corner']} in the folder of {corner}")
+        record["corner"] = corner
+    lane["corner"] = corner
+    return lane
+
+
 def load(folder):
-    """The model pass's results, and those of every lane run, by loss."""
+    """The model pass's results, and those of every lane run, by corner and loss."""
     folder = pathlib.Path(folder)
     path = folder / "model.json"
     if not path.is_file():
@@ -36,8 +73,11 @@ def load(folder):
     model = json.loads(path.read_text())
     if not model.get("records"):
         raise ValueError(f"{path}: no results")
-    lanes = [json.loads(path.read_text()) for path in folder.glob("lane/loss_*db/lane.json")]
-    return model, sorted(lanes, key=lambda lane: lane["loss_db"])
+    lanes = [load_lane(path, path.parent.parent.name) for path in folder.glob("lane/*/loss_*db/lane.json")]
+    # runs made before the lane took corners sit directly under lane/ and were all at tt
+    lanes += [load_lane(path, "tt") for path in folder.glob("lane/loss_*db/lane.json")]
+    return model, sorted(lanes, key=lambda lane: (lane["corner"] != "tt", lane["corner"], lane["loss_db"],
+                                                   lane["commit"]))
 
 
 def number(figures, name, form):
@@ -50,6 +90,19 @@ def number(figures, name, form):
 def run_name(model):
     tap3 = "" if model["tap3_in_model"] else ", tap-3 not in the model"
     return f"make margin of commit {model['commit']} (model{tap3})"
+
+
+def lane_commits(lanes):
+    """Corners and losses of the lane runs of each commit, as in 'tt 18 and 20 dB and at ss 18 dB'."""
+    runs = {}
+    for lane in lanes:
+        runs.setdefault(lane["commit"], {}).setdefault(lane["corner"], []).append(f"{lane['loss_db']:g}")
+    return {made: " and at ".join(f"{corner} {' and '.join(losses)} dB" for corner, losses in corners.items())
+            for made, corners in runs.items()}
+
+
+def lane_runs(lanes):
+    return ", ".join(f"commit {made} at {places}" for made, places in lane_commits(lanes).items())
 
 
 # ----------------------------------------------------------------------------
@@ -113,26 +166,31 @@ def margin_table(model, lanes):
                         for name in ("model_edge_jitter_ui", "model_edge_jitter_all_ui")),
              number(record["figures"], "model_log10_ber", ".0f"), codes(record), verdict(record)]
             for record in records]
-    text += [f"The model's figures at each loss are given in the following table, from the same run. "
+    text += [f"The model's figures at each loss are given in the following table, from {run_name(model)}. "
              f"The eye heights are over PRBS7, at the target BER with noise and jitter, and over every "
              f"history, and the spread is over PRBS7 and over every history.", "",
              rst_table(["Loss (dB)", "Corner", "Taps", "Eye PRBS7 / stat / worst (mV)", "Width (UI)",
                         "Spread PRBS7 / all (UI)", "log10 BER", "Codes", "Model rule"], rows)]
 
     if lanes:
-        rows = [[f"{record['loss_db']:g}", record["taps"], lane["chosen_by"], lane["commit"],
+        rows = [[f"{record['loss_db']:g}", lane["corner"], record["taps"], lane["chosen_by"], lane["commit"],
                  f"{number(record['figures'], 'prbs_errors', '.0f')} / {number(record['figures'], 'prbs_bits', '.0f')}",
                  number(record["figures"], "eye_height_mv", ".0f"), number(record["figures"], "eye_width_ui", ".2f"),
                  number(record["figures"], "edge_jitter_ui", ".3f"),
                  number(record["figures"], "model_edge_jitter_ui", ".3f"),
                  number(record["figures"], "model_eye_error_pct", ".1f"), codes(record), verdict(record)]
                 for lane in lanes for record in lane["records"]]
-        text += ["", f"The transistor lane at {lanes[0]['corner']} is given in the following table, from "
-                 f"make margin-lane (summer extracted, other blocks schematic), each run at the loss "
-                 f"that the model chose or at one given by --loss.", "",
-                 rst_table(["Loss (dB)", "Taps", "Loss chosen by", "Commit", "Errors / bits",
+        text += ["", f"The transistor lane is given in the following table, from make margin-lane "
+                 f"({lane_runs(lanes)}), summer extracted and other blocks schematic. "
+                 f"Each run is at the margin that the model chose at its corner, one step of the family "
+                 f"above it, or at a loss given by --loss.", "",
+                 rst_table(["Loss (dB)", "Corner", "Taps", "Loss chosen by", "Commit", "Errors / bits",
                             "Eye height (mV)", "Width (UI)", "Edge jitter (UI)", "Model spread (UI)",
                             "Model eye error (%)", "Codes", "Lane rows"], rows)]
+        for made, places in lane_commits(lanes).items():
+            if made.endswith("+dirty"):
+                text += ["", f"The lane runs of commit {made} (at {places}) were made from a tree with "
+                             f"uncommitted changes."]
     return "\n".join(text)
 
 
@@ -140,9 +198,18 @@ def margin_table(model, lanes):
 # Plot
 # ----------------------------------------------------------------------------
 
+def lane_series(lanes):
+    """Lane records by corner and tap count."""
+    series = {}
+    for lane in lanes:
+        for record in lane["records"]:
+            series.setdefault((lane["corner"], record["taps"]), []).append(record)
+    return series
+
+
 def plot(model, lanes, out):
     limits = load_limits(LIMITS)
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90)
+    figure, axes = plt.subplots(1, 2, figsize=(9.5, 3.6), dpi=90)
     series = {}
     for record in model["records"]:
         series.setdefault((record["corner"], record["taps"]), []).append(record)
@@ -159,13 +226,13 @@ def plot(model, lanes, out):
         axis.annotate(f"limit {bound:g}", (0.02, bound), xycoords=("axes fraction", "data"),
                       xytext=(0, 3), textcoords="offset points", fontsize=7)
         lane_name = {"stat_eye_height_mv": "eye_height_mv", "model_edge_jitter_ui": "edge_jitter_ui"}[figure_name]
-        for taps in sorted({record["taps"] for lane in lanes for record in lane["records"]}):
-            points = sorted((record["loss_db"], record["figures"][lane_name]) for lane in lanes
-                            for record in lane["records"]
-                            if record["taps"] == taps and isinstance(record["figures"].get(lane_name), (int, float)))
+        for (corner, taps), records in sorted(lane_series(lanes).items(),
+                                              key=lambda item: (item[0][0] != "tt", item[0])):
+            points = sorted((record["loss_db"], record["figures"][lane_name]) for record in records
+                            if isinstance(record["figures"].get(lane_name), (int, float)))
             if points:
-                axis.plot(*zip(*points), "x", color="black" if taps == 2 else "tab:green", markersize=6,
-                          label=f"lane {lanes[0]['corner']}, {taps} taps")
+                axis.plot(*zip(*points), LINES.get(taps, ":"), marker=MARKERS.get(corner, "D"), color="black",
+                          markersize=6, markerfacecolor="none", linewidth=0.8, label=f"lane {corner}, {taps} taps")
         axis.set_xlabel("channel loss at 800 MHz (dB)", fontsize=8)
         axis.set_ylabel(label, fontsize=8)
         axis.set_title(caption, fontsize=8)
@@ -173,13 +240,13 @@ def plot(model, lanes, out):
         axis.grid(True, linewidth=0.3)
     for axis in axes:
         axis.set_ylim(0, 1.15 * axis.get_ylim()[1])
-    axes[0].legend(fontsize=7)
-    title = f"Model over the channel family, {run_name(model)}"
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="center right", fontsize=7)
+    title = [f"Model over the channel family, {run_name(model)}"]
     if lanes:
-        title += "\ncrosses: transistor lane of make margin-lane, commit " + ", ".join(
-            sorted({lane["commit"] for lane in lanes}))
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
+        title += textwrap.wrap(f"black: transistor lane of make margin-lane, {lane_runs(lanes)}", 120)
+    figure.suptitle("\n".join(title), fontsize=8)
+    figure.tight_layout(rect=(0, 0, 0.86, 1))
     figure.savefig(out)
     plt.close(figure)
 

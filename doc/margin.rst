@@ -63,23 +63,46 @@ under build/margin.
 Command                   Runs
 ========================  ================================================================
 ``make margin``           channel family, blocks bench at tt and ss, step deck and model at
-                          every loss, two runs at a time, into model.json and model.csv
-``make margin-lane``      the lane at tt at the model's margin loss, through
-                          benches/margin.toml, into lane/loss_*db/lane.json
+                          every loss, ``MARGIN_JOBS`` runs at a time, into model.json and
+                          model.csv
+``make margin-lane``      the lane at tt and ss, at each corner's margin loss and one step
+                          of the family above it, through benches/margin.toml, into
+                          lane/CORNER/loss_*db/lane.json
 ``make margin-report``    doc/img/margin.png and this document's tables, printed as rst
 ========================  ================================================================
 
 ``MARGIN_LOSSES``, ``MARGIN_CORNERS`` and ``MARGIN_TAPS`` set the losses, corners and tap counts of
-``make margin``. ``benches/margin.py lane --loss DB`` runs the lane at another loss of the family,
-each loss in its own folder.
+``make margin``. ``MARGIN_JOBS`` (2 by default) sets how many points ``make margin`` runs at once and
+how many signoff runs ``make margin-lane`` keeps going at once. The options of ``benches/margin.py
+lane`` are given in the following table.
+
+===============  ===========  ================================================================
+Option           Default      Effect
+===============  ===========  ================================================================
+``--corner``     tt ss        corners of benches/margin.toml at which the lane runs
+``--loss DB``    the margin   this loss of the family at every corner given, in place of the
+                              margin loss and the step above it
+``--jobs N``     4            signoff runs at once, each on two cores
+===============  ===========  ================================================================
+
+At each corner the lane runs at the margin of the largest tap count that the model ran there, and
+at the next loss of the model pass's channel list. A margin at the family's highest loss has no
+step above, so the script says so and runs the lane there alone. A corner at which no loss passes
+the model fails with a message naming it, while the other corners still run, and the pass then
+exits 1. Each signoff run takes its two benches with ``-j 2`` and one deck worker each
+(``LANE_DECK_WORKERS=1``), so ``--jobs N`` uses up to 2N cores. Every corner and loss has its own
+folder, lane/CORNER/loss_*db, whose lane.json names its corner and the commit that ran it. The
+report still reads the lane runs made before the lane took corners, in lane/loss_*db, as tt. It
+names each run's commit in the plot's title and the lane table, and notes the runs of a commit that
+ends in +dirty, which were made from a tree with uncommitted changes.
 
 ``MARGIN_TAPS=auto`` asks ``python3 -m model.run --help`` for a ``--taps`` option. When the model has
 one, every loss runs with ``--taps 2`` (tap-3 held at zero) and ``--taps 3``, and the lane runs the
 benches lane_2tap and lane_3tap side by side. The lane's TAP3 code is then the one that the model
 writes, 0 for two taps. Without the option, the model runs as it is, the script prints that tap-3 is
-not in this model, and the lane runs once on the bench lane. The lane runs at the margin of the
-model's largest tap count. The cell lists of benches/margin.toml follow signoff/lane.toml, and
-tests/test_margin.py fails when they part, so tap3 must be added to both.
+not in this model, and the lane runs once on the bench lane. The cell lists of benches/margin.toml
+follow signoff/lane.toml, and tests/test_margin.py fails when they part, so tap3 must be added to
+both.
 
 3. Channel family
 =================
