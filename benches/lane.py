@@ -23,7 +23,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
-from benches import check_kit, fixture  # noqa: E402
+from benches import check_kit, fixture, tap_response  # noqa: E402
 from benches.cpu_shares import print_bench_cpu  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -310,6 +310,7 @@ def main(argv=None):
             blocks = block_benches(run, MODEL_DECKS + BLOCKS_ONLY)
         else:
             blocks = block_benches(run, MODEL_DECKS, model_only=True)
+        emit(tap_response.write(run), run)
         step = step_response(run, corner)
         blocks.update(step)
         codes = run_model(run, blocks, args.taps)

@@ -55,7 +55,7 @@ CDE    de     0     10f
 CDO    do     0     10f
 
 * ---------------------------------------------------------------
-* Summer at zero input, TAP1 = TAP2 = +63 and TAP3 = 0, then TAP3 alone
+* Summer at zero input, TAP1 = TAP2 = +63 and TAP3 = 0, then each tap alone
 * ---------------------------------------------------------------
 VCM    cm     0     {cm}
 RSP    cm     inp   300
@@ -63,8 +63,13 @@ RSN    cm     inn   300
 CSP    inp    0     20f
 CSN    inn    0     20f
 VT0    t0     0     0
-VT1    t1     0     {vdd}
 VT3    t3     0     0
+VM25   m25    0     {vdd}
+VM24   m24    0     {vdd}
+VM23   m23    0     {vdd}
+VM22   m22    0     {vdd}
+VM21   m21    0     {vdd}
+VM20   m20    0     {vdd}
 VS1    s1     0     0
 VM15   m15    0     {vdd}
 VM14   m14    0     {vdd}
@@ -76,7 +81,7 @@ XSUM   inp inn dep den dop don ckid ckidb s1 m15 m14 m13 m12 m11 m10 ib_sum ib_t
 +      sump sumn vdd 0 summer
 
 * tap-2 output current is read through the two meters
-XTAP2  dep den dop don ckie ckieb t0 t1 t1 t1 t1 t1 t1 ib_tap2 t2p t2n vdd 0 tap2
+XTAP2  dep den dop don ckie ckieb t0 m25 m24 m23 m22 m21 m20 ib_tap2 t2p t2n vdd 0 tap2
 VT2P   sump   t2p   0
 VT2N   sumn   t2n   0
 XTAP3  de do ckie ckieb t0 t3 t3 t3 t3 t3 t3 ib_tap3 sump sumn vdd 0 tap3
@@ -127,6 +132,8 @@ CWEB   ckieb  0     6f
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 save v(vdd) v(cki) v(ckib) v(ckq) v(ckqb) v(ckid) v(ckidb) v(ckie) v(ckieb) v(dep) v(den) v(dop) v(don) v(sump) v(sumn) i(vt2p) i(vt2n)
 +    v(xsum.tpe) v(xtap2.tp) v(xtap3.re) v(xtap3.reb) v(xtap3.ro) v(xtap3.rob)
 +    @n.xrsel.nsg13_lv_nmos[ids] @n.xrp3.nsg13_lv_nmos[ids] @n.xrp4.nsg13_lv_nmos[ids]
@@ -323,7 +330,12 @@ end
 * decision flips, so each retiming flop changes on every edge of its
 * clock: RO on CKIE after CKI, RE on CKIEB after CKIB.
 let vdd0 = v(vdd)[0]
-alter vt1 0
+alter vm25 0
+alter vm24 0
+alter vm23 0
+alter vm22 0
+alter vm21 0
+alter vm20 0
 alter vm15 0
 alter vm14 0
 alter vm13 0
@@ -332,6 +344,7 @@ alter vm11 0
 alter vm10 0
 alter vt3 $&vdd0
 tran 2p 7.1n 0 4p
+wrdata tap3_wave.dat v(sump)-v(sumn) v(cki) v(ckib) v(ckq) v(ckqb)
 let vh = v(vdd)[0] / 2
 let vsum = v(sump) - v(sumn)
 let fail = 0
@@ -448,6 +461,7 @@ alter vm12 $&vdd0
 alter vm11 $&vdd0
 alter vm10 $&vdd0
 tran 2p 7.1n 0 4p
+wrdata tap1_wave.dat v(sump)-v(sumn) v(cki) v(ckib) v(ckq) v(ckqb)
 let vh = v(vdd)[0] / 2
 let isel = @n.xrsel.nsg13_lv_nmos[ids]
 let ipair = @n.xrp3.nsg13_lv_nmos[ids] + @n.xrp4.nsg13_lv_nmos[ids]
@@ -474,6 +488,66 @@ foreach k 2 5
   end
 end
 echo "tap1_source_node_ps = $&hold"
+
+if fail gt 0
+  echo "tap1_loop: measurement failed"
+  quit 1
+end
+
+* ---------------------------------------------------------------
+* Tap-2 alone at TAP2 = -23
+* ---------------------------------------------------------------
+* Tap-2 repeats after CKI edges 2 and 3 and takes the new DE decision
+* after the CKIB edges that follow them, down after edge 2 and up after
+* edge 3. These four responses are all that the model needs, so the
+* transient stops about 0.35 ns after the model's window of the last one
+* closes at ss. The sign input is shared with tap-3, which stays at
+* code 0.
+let vdd0 = v(vdd)[0]
+alter vs1 0
+alter vm14 0
+alter vm12 0
+alter vm11 0
+alter vm10 0
+alter vt0 $&vdd0
+alter vm24 $&vdd0
+alter vm22 $&vdd0
+alter vm21 $&vdd0
+alter vm20 $&vdd0
+tran 2p 4.8n 0 4p
+wrdata tap2_wave.dat v(sump)-v(sumn) v(cki) v(ckib) v(ckq) v(ckqb)
+let vh = v(vdd)[0] / 2
+let vsum = v(sump) - v(sumn)
+compose taken values (-30) 150
+foreach k 2 3
+  let idx = $k - 2
+  let amp = taken[idx]
+  let tk = -1
+  let tb = -1
+  let vb = 1e3
+  let va = 1e3
+  meas tran tk when v(cki)=$&vh  rise=$k > /dev/null
+  meas tran tb when v(ckib)=$&vh rise=1 td=$&tk > /dev/null
+  let ta = tb + 600p
+  meas tran vb find vsum at=$&tb > /dev/null
+  meas tran va find vsum at=$&ta > /dev/null
+  if (tk lt 0) or (tb lt 0) or (vb gt 10) or (va gt 10)
+    echo "tap1_loop: TAP2 = -23 cycle $k: a measurement failed"
+    let fail = 1
+  else
+    * d = +1 with negative codes pulls OUTP - OUTN up
+    if (amp gt 0) ne (va gt vb)
+      echo "tap1_loop: TAP2 = -23 cycle $k: the tap-2 step has the wrong sign"
+      let fail = 1
+    end
+    if abs(va - vb) lt 0.02
+      echo "tap1_loop: TAP2 = -23 cycle $k: the tap-2 step is missing"
+      let fail = 1
+    end
+    let step = (va - vb) * 1e3
+    echo "TAP2 = -23 cycle $k: step after CKIB $&step mV"
+  end
+end
 
 if fail gt 0
   echo "tap1_loop: measurement failed"
