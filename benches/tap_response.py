@@ -38,8 +38,13 @@ TAPS = {
     "tap3": ("tap3_wave.dat",  63, 3, [3, 4]),
 }
 
-# Tap-1's latch time follows the input, so only the 30 mV cycles are read.
-TAP1_INPUT_MV = 30
+# Tap-1's latch time follows the input. The lane's data samples lie beyond the eye's
+# half height (157 to 180 mV), so the model takes tap-1 at the deck's 150 mV decision,
+# CKI cycle 3 and the DO repeat after it. The deck has no falling 150 mV decision, so the
+# fall and the low repeat are the 30 mV ones moved by what the larger input moves the
+# rise and the high repeat, mirrored.
+TAP1_INPUT_MV = 150
+TAP1_LARGE_CYCLE = 3
 
 # A settled step under |code| times this is missing. It is half the step at a little
 # under the least LSB of the three corners.
@@ -181,7 +186,17 @@ def tap_response(wave, tap, code, lag, cycles, what):
     pairs = {}
     for pair, edge in edges.items():
         pairs[pair] = (sample(wave, edge + TAU, what) - middle) / (high - middle)
-    return step * 1e3, pairs
+    return step * 1e3, pairs, (middle, high)
+
+
+def large_decision(wave, pairs, levels, what):
+    """Tap-1's pairs for the 150 mV decision, from the 30 mV pairs and levels of tap_response."""
+    middle, high = levels
+    rise = (sample(wave, edge_time(wave, "cki", TAP1_LARGE_CYCLE, what) + TAU, what) - middle) / (high - middle)
+    repeat = (sample(wave, edge_time(wave, "ckib", TAP1_LARGE_CYCLE, what) + TAU, what) - middle) / (high - middle)
+    return {(-1, 1): rise, (1, 1): repeat,
+            (1, -1): pairs[(1, -1)] - (rise - pairs[(-1, 1)]),
+            (-1, -1): pairs[(-1, -1)] - (repeat - pairs[(1, 1)])}
 
 
 def value_at(tau, curve, instant):
@@ -206,9 +221,12 @@ def responses(run):
     figures = {"ckq_after_cki_ps": ckq * 1e12, "ckqb_after_ckib_ps": ckqb * 1e12}
 
     for tap, (file, code, lag, cycles) in TAPS.items():
-        step, pairs = tap_response(waves[tap], tap, code, lag, cycles, file)
+        step, pairs, levels = tap_response(waves[tap], tap, code, lag, cycles, file)
         entry = {"code": code}
         if tap == "tap1":
+            for pair in PAIRS:
+                figures[f"tap1_{PAIR_NAMES[pair]}_30mv_at_ckq"] = value_at(TAU, pairs[pair], ckq)
+            pairs = large_decision(waves[tap], pairs, levels, file)
             entry["input_mv"] = TAP1_INPUT_MV
         entry["step_mv"] = step
         entry["pairs"] = {f"{a},{b}": [float(value) for value in pairs[(a, b)]] for a, b in PAIRS}

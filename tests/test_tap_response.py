@@ -71,8 +71,11 @@ def edges():
     return [FIRST_CKI + (m // 2) * PERIOD + (m % 2) * UI for m in range(len(BITS))]
 
 
-def tap_wave(lag, volts, stop, dips=((DIP, DIP_TIME),)):
-    """Summer output of one tap on the stream, each UI's response starting DELAY after its edge."""
+def tap_wave(lag, volts, stop, dips=((DIP, DIP_TIME),), large_delay=0.0):
+    """Summer output of one tap on the stream, each UI's response starting DELAY after its edge.
+
+    large_delay moves the responses of CKI cycle 3 (the deck's 150 mV decision and its repeat).
+    """
     t = np.arange(0.0, stop + STEP / 2, STEP)
     value = np.full_like(t, float(BITS[0]))
     instants = edges()
@@ -81,7 +84,8 @@ def tap_wave(lag, volts, stop, dips=((DIP, DIP_TIME),)):
             continue
         pair = (BITS[m - lag], BITS[m - lag + 1])
         inside = t >= edge
-        value[inside] = shape(pair, t[inside] - edge - DELAY, dips)
+        late = large_delay if m in (4, 5) else 0.0
+        value[inside] = shape(pair, t[inside] - edge - DELAY - late, dips)
     return t, volts * value
 
 
@@ -98,11 +102,12 @@ def write_wave(path, t, columns, names=None):
 
 
 def write_run(folder, clock_shift=0.0, volts=None, dips=((DIP, DIP_TIME),), names=None, stops=None,
-              swap_clocks=False):
+              swap_clocks=False, large_delay=0.0):
     volts = volts or {}
     stops = stops or {}
     for tap, (file, default, stop) in TAPS.items():
-        t, v = tap_wave(LAGS[tap], volts.get(tap, default), stops.get(tap, stop), dips)
+        t, v = tap_wave(LAGS[tap], volts.get(tap, default), stops.get(tap, stop), dips,
+                        large_delay if tap == "tap1" else 0.0)
         cki = clock(t, FIRST_CKI, clock_shift)
         ckib = clock(t, FIRST_CKI + UI, clock_shift)
         ckq = clock(t, FIRST_CKI + CKQ_DELAY, clock_shift)
@@ -154,7 +159,7 @@ def test_known_responses(tmp_path):
             float(expected((1, -1), np.array([CKQ_DELAY]))[0]), abs=0.01)
         assert figures[f"{tap}_repeat_high_dip_pct"] == pytest.approx(100 * DIP, abs=1)
         assert figures[f"{tap}_repeat_low_dip_pct"] == pytest.approx(100 * DIP, abs=1)
-    assert result["tap1"]["code"] == -23 and result["tap1"]["input_mv"] == 30
+    assert result["tap1"]["code"] == -23 and result["tap1"]["input_mv"] == 150
     assert result["tap3"]["code"] == 63 and "input_mv" not in result["tap3"]
 
 
@@ -303,3 +308,20 @@ def test_a_bench_without_wave_files_fails(tmp_path, monkeypatch, capsys):
     assert lane.main(["blocks"]) == 1
     assert "tap1_wave.dat: no such file" in capsys.readouterr().err
     assert calls == ["block_benches"]
+
+
+def test_tap1_takes_the_large_decision(tmp_path):
+    # a 150 mV decision 20 ps earlier: the rise and the high repeat are its own, and the fall
+    # and the low repeat are the 30 mV ones moved by the same amount, mirrored
+    result, figures = tap_response.responses(write_run(tmp_path, large_delay=-20e-12))
+    tau = tap_response.TAU
+    pairs = {pair: np.array(result["tap1"]["pairs"][f"{pair[0]},{pair[1]}"]) for pair in tap_response.PAIRS}
+    for pair in ((-1, 1), (1, 1)):
+        assert np.allclose(pairs[pair], expected(pair, tau, shift=20e-12), atol=0.01)
+    for pair in ((1, -1), (-1, -1)):
+        mirror = (-pair[0], -pair[1])
+        moved = expected(pair, tau) - (expected(mirror, tau, shift=20e-12) - expected(mirror, tau))
+        assert np.allclose(pairs[pair], moved, atol=0.01)
+    assert figures["tap1_rise_30mv_at_ckq"] == pytest.approx(
+        float(np.interp(figures["ckq_after_cki_ps"] * 1e-12, tau, expected((-1, 1), tau))), abs=0.01)
+    assert figures["tap1_rise_at_ckq"] > figures["tap1_rise_30mv_at_ckq"]
