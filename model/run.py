@@ -27,6 +27,7 @@ CONVERGE_LIMIT_UI   = 65536
 FRONTEND_NOISE_MV   = 1.0
 JITTER_RMS_PS       = 1.0
 SLICERS             = ("DE", "DO", "EE", "EO")
+DJ_STEPS            = 9         # instants across the deterministic jitter, the centre among them
 DATA_SLICERS        = ("DE", "DO")
 
 # A run folder written before tap-3 holds no tap-3 figures, and its plots need only the rest.
@@ -164,19 +165,19 @@ def data_eye(pulse, phase, codes, taps, noise, jitter, offsets):
                                width_ui=min(eye.width_ui for eye in eyes))
 
 
-def ber_with_dj(pulse, phase, codes, taps, noise, jitter, offsets, dj):
-    """log10 BER of the data slicers with deterministic jitter dj (s, peak to peak) as a dual Dirac.
+def ber_with_dj(pulse, phase, codes, taps, noise, jitter, offsets, dj, steps=DJ_STEPS):
+    """log10 BER of the data slicers with deterministic jitter dj (s, peak to peak).
 
-    The host's clock recovery follows the edge slicers, so the data clock inherits the
-    crossings' spread: half of the time it sits dj / 2 early and half of the time dj / 2
-    late, with the random jitter and the noise about each.
+    The host's clock recovery follows the edge slicers, so the data clock may sit anywhere
+    within the crossings' spread about the chosen phase. The estimate is the worst of steps
+    instants across it, each with the random jitter and the noise.
     """
     if not (np.isfinite(dj) and dj >= 0):
         raise ValueError("deterministic jitter must be finite and not negative")
-    shifts = np.array([-dj / 2, dj / 2])
-    bers = [mean_log10(margin_scan(pulse, UI, phase, codes, taps, noise, jitter, shifts,
-                                   offset=offsets[name]).log10_ber) for name in DATA_SLICERS]
-    return float(mean_log10(bers))
+    shifts = np.linspace(-dj / 2, dj / 2, steps)
+    scans = [margin_scan(pulse, UI, phase, codes, taps, noise, jitter, shifts, offset=offsets[name]).log10_ber
+             for name in DATA_SLICERS]
+    return float(np.max(mean_log10(np.array(scans))))
 
 
 def decision_errors(pulse, phase, codes, taps, blocks, trims, offset):

@@ -11,7 +11,7 @@ from scipy.special import ndtr
 from model import dfe, plot_training, run
 from model.compare import compare, ratio_pct, zero_forcing_codes
 from model.dfe import Taps, accumulate, adapt, slice_word, word_votes
-from model.eye import crossing_spread, mean_log10, peak_distortion_height, residuals, stat_eye
+from model.eye import crossing_spread, margin_scan, mean_log10, peak_distortion_height, residuals, stat_eye
 from model.phase import best_index, choose_phase, scan_phases
 from model.prbs import prbs
 from model.pulse import load_step, pulse_from_step, settling_ui
@@ -1025,3 +1025,23 @@ def test_training_plot_garbled_trace_raises(tmp_path, trace):
     (tmp_path / "trace.json").write_text(json.dumps(trace))
     with pytest.raises(ValueError):
         plot_training.load_trace(tmp_path / "trace.json")
+
+
+def test_ber_with_dj_takes_the_worst_instant_across_the_spread():
+    pulse = smooth_pulse(THIRD)
+    taps = Taps(tap1_lsb=2e-3, tap2_lsb=1e-3)
+    offsets = {"DE": 1e-3, "DO": -2e-3}
+    codes = (20, 8)
+    centre = run.data_eye(pulse, MAIN_AT, codes, taps, 1e-3, 1e-12, offsets).log10_ber
+    assert run.ber_with_dj(pulse, MAIN_AT, codes, taps, 1e-3, 1e-12, offsets, 0.0) == pytest.approx(centre, abs=1e-9)
+
+    # the worse end of a 0.3 UI spread, found whichever side it lies on
+    dj = 0.3 * UI
+    ends = [run.join_data_slicers([margin_scan(pulse, UI, MAIN_AT, codes, taps, 1e-3, 1e-12, [shift],
+                                               offset=offset).log10_ber for offset in offsets.values()],
+                                  [[0.0], [0.0]])[0][0] for shift in (-dj / 2, dj / 2)]
+    assert ends[0] != pytest.approx(ends[1], abs=0.5)
+    assert run.ber_with_dj(pulse, MAIN_AT, codes, taps, 1e-3, 1e-12, offsets, dj) >= max(ends) - 1e-9
+    assert run.ber_with_dj(pulse, MAIN_AT, codes, taps, 1e-3, 1e-12, offsets, dj) > centre
+    with pytest.raises(ValueError):
+        run.ber_with_dj(pulse, MAIN_AT, codes, taps, 1e-3, 1e-12, offsets, -dj)
