@@ -43,11 +43,9 @@ MODEL_ROWS = (("eye_height",        "stat_eye_height_mv"),
               ("eye_width",         "model_eye_width_ui"),
               ("edge_jitter",       "model_edge_jitter_ui"),
               ("prbs_every_corner", "model_decision_errors"))
-# The model's spread over PRBS7 sits well below the lane's (2.6 to 3.2 times less at tt), so the
-# model also holds the edge rule's budget over every history, the figure that the CTLE was sized
-# for, before the lane is run at a loss.
-EDGE_SPREAD_ALL_UI = 0.12
-MODEL_BUDGETS = (("edge_budget", "model_edge_jitter_all_ui", None, EDGE_SPREAD_ALL_UI),)
+# With each tap's response in time the model's spread over PRBS7 follows the lane's, so the
+# edge_jitter row judges it as it judges the lane. Its spread over every history, the budget
+# that the CTLE was sized to, is recorded beside it and judges nothing.
 # every row of the lane bench, energy and the model's agreement among them
 LANE_ROWS  = (("prbs_every_corner", "prbs_errors"),
               ("prbs_bits",         "prbs_bits"),
@@ -99,8 +97,8 @@ def rule(rows, limits, taps):
 
 
 def model_rule(limits, taps):
-    """The model's checks: its rows of the limits file, the edge budget and saturation."""
-    return rule(MODEL_ROWS, limits, taps) + list(MODEL_BUDGETS)
+    """The model's checks: its rows of the limits file and saturation."""
+    return rule(MODEL_ROWS, limits, taps)
 
 
 def judge(figures, checks):

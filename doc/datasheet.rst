@@ -888,8 +888,13 @@ residual cursor is taken as an independent, equiprobable symbol, and the eye is 
 Gaussian noise and Gaussian random jitter. Each data slicer switches at its own trimmed threshold,
 slicer_offset_mv less its trim code times the trim LSB, against the summer output with its offset,
 and the estimate is the mean of the DE and DO error rates. The noise is the sum in power of the
-slicer's input noise and the front end's output noise, and the jitter is that of CKI. All three are
-simulated at each corner, and a signed-off bench stops when one is missing.
+slicer's input noise and the front end's output noise, and the random jitter is that of CKI. All
+three are simulated at each corner, and a signed-off bench stops when one is missing. The
+deterministic jitter is the model's crossing spread over every history, with each tap's response in
+time (Section 6.2). The host's clock recovery follows the edge slicers, so the data clock may sit
+anywhere within that spread about the chosen phase, and the estimate is the worst of nine instants
+across it. The bench prints it as model_dj_ui, and the estimate without it as
+model_log10_ber_random.
 
 The front-end noise comes from benches/frontend_noise.sp, a .noise run of the front end as the
 slice has it. The channel stands there as 50 ohm a side at the corner temperature, followed by the
@@ -922,8 +927,8 @@ estimate itself is the row model_ber of Section 6.1.
 The estimate tells how far the eye lies above the noise of the slice's own devices and of a matched
 line, and nothing more. It leaves out supply and substrate noise, crosstalk, the jitter of the
 host's clock, and the transmitter's noise beyond that of a 50 ohm source. It also leaves out
-deterministic jitter beyond the pulse's ISI (duty cycle, quadrature error and the lane's slower
-tap-1 settling) and mismatch beyond the trim (the slicer bench leaves up to 5.2 mV after trim). The
+deterministic jitter beyond the crossings' spread (duty cycle and quadrature error) and mismatch
+beyond the trim (the slicer bench leaves up to 5.2 mV after trim). The
 slicer's hysteresis and kickback, and flicker noise below 1 MHz, are left out too. The front-end
 noise is taken with the taps at code 0, and on the two-tap slice the tap DACs at the adapted codes
 added 1.6 % at tt (a run outside the benches). The devices of ngspice are silent in transient, so the lane's eye

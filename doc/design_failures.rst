@@ -867,3 +867,47 @@ hold-back and tap1_at_edge at tt, which both rise with the size.
 The share is tap1_at_edge. With the float gone, tt stays at 90 % because the latch's output edge
 and the summer's own step are what is left, and ss at 69 % because the latch takes 203 ps there.
 CKID lags the DE latch by 12.7 to 14.7 ps at ss, about 2 ps more than before the capacitors.
+
+61. Model's taps held at a settled share over the crossing window
+=================================================================
+
+The model took each tap at its settled share at the edge sample and held that share over the
+whole crossing search, half a UI either side of the edge, and its step record ended 40 UI after
+the channel's delay. On the codes, step and block figures of the CI run of commit cce5b69 its
+spread over PRBS7 was 0.022, 0.027 and 0.032 UI at tt, ss and ff against the lane's 0.029, 0.080
+and 0.039 UI. Carried on by the channel's own step to within 1 % of the main cursor of its final
+value, the same record gives 0.022, 0.034 and 0.045 UI (model alone, outside CI), so the slow tail
+accounts for some of the wander but not for the gap at ss. There tap-1 and tap-2 are still ramping
+at CKQ (69 and 66 % settled), and their hand-overs pass through the crossings, which a constant
+share does not hold.
+
+Each tap now enters as its own response in time at the summer output, measured by
+benches/tap1_loop.sp at the corner for every pair of decisions it steps between (tap-1 at
+TAP1 = -23, tap-2 at TAP2 = -23 in a fourth transient, tap-3 at TAP3 = +63), and the edge samples
+on which the logic trains take each tap's level for its pair at the CKQ instant. The repeats dip by
+50 to 75 % of the tap at their hand-over, tap-2's and tap-3's as deep as tap-1's (tt and ss, circuits
+of commit 97a8ef0, extracted summer).
+
+62. Tap-1's response taken at a 30 mV decision
+===============================================
+
+The first responses of tap-1 came from the deck's 30 mV decisions, the input at which tap1_at_edge
+is judged. On the codes of the CI run of commit cce5b69 the model's spread over PRBS7 at ss then
+rose to 0.114 UI against the lane's 0.080 UI. The DE latch takes 203 ps for 30 mV at ss but 156 ps
+for 150 mV, and the lane's data samples lie beyond half its eye height, 145 to 185 mV, so in the
+lane tap-1 has finished most of its hand-over by the time the crossings come. Tap-1 is now taken
+at the deck's 150 mV decision (its rise and the DO repeat after it). The deck has no falling 150 mV
+decision, so the fall and the low repeat are the 30 mV ones moved by what the larger input moves
+the rise and the high repeat, mirrored. On the same codes the spread at ss is then 0.097 UI, and
+with the codes that the logic trains on it the lane bench gives 0.039 UI against the lane's
+0.060 UI (lane bench at ss, commit bb1a8ba, extracted summer).
+
+63. Junction of the measured step and the channel's tail
+========================================================
+
+The transistor step record carries a 2-UI ripple of about 27 mV pp after the step, the slicers'
+kickback once they decide the other way, which the ripple taken before the step does not cancel.
+Carried on by the channel's step from the record's last sample, the junction left a step of up to
+10 mV, which the pulse holds for one UI about 40 UI after the main cursor, and settle_ui read 40 at
+tt against 3. The ripple now fades into the fitted tail over the record's last 8 UI, and settle_ui
+is 3 again at tt.

@@ -17,8 +17,9 @@ The search runs on the model first. At each corner the blocks bench of signoff/l
 (summer extracted, the other blocks schematic), and its block figures serve every loss. At each loss
 the step deck (benches/step_tb.sp, through the step machinery of benches/lane.py) simulates the
 slice at that corner through that channel, and the model adapts on the step with the logic in
-Icarus. The transistor lane then runs at tt at the model's margin loss, through benches/margin.toml,
-which runs the lane bench of signoff/lane.toml on the channel given by ``--channel``.
+Icarus. The transistor lane then runs at tt and ss at the model's margin loss and one step above,
+through benches/margin.toml, which runs the lane bench of signoff/lane.toml on the channel given by
+``--channel``.
 
 A loss passes when its figures meet every check of the following table. The limits are read by row
 name from signoff/lane.limits.toml. A figure that is missing or not a finite number fails, and so
@@ -30,7 +31,6 @@ Row                Model figure              Lane figure             Limit
 eye_height         stat_eye_height_mv        eye_height_mv           at least 60 mV
 eye_width          model_eye_width_ui        eye_width_ui            at least 0.45 UI
 edge_jitter        model_edge_jitter_ui      edge_jitter_ui          at most 0.2 UI
-edge_budget        model_edge_jitter_all_ui                          at most 0.12 UI
 prbs_every_corner  model_decision_errors     prbs_errors             0
 prbs_bits                                    prbs_bits               at least 127
 energy                                       energy_pj_per_bit       at most 10 pJ/bit
@@ -38,9 +38,11 @@ model_agreement                              model_eye_error_pct     at most 20 
 saturation         tap1_saturated ...        tap1_saturated ...      0 for every tap in use
 =================  ========================  ======================  ==========================
 
-edge_budget is not a row of the limits file. It is the crossing spread over every history that the
-edge rule may leave, to which the CTLE was sized with make ctle-scan. The model holds it because its
-spread over PRBS7 sits two to three times below the lane's.
+The model's crossing spread over PRBS7 takes each tap's response in time (datasheet, Section 6.2)
+and follows the lane's, so edge_jitter judges it as it judges the lane. Its spread over every
+history, to which the CTLE was sized with make ctle-scan, is recorded beside it and judges nothing.
+Before the taps were taken in time the model also held that spread to 0.12 UI (edge_budget),
+because its spread over PRBS7 sat two to three times below the lane's.
 
 The model's eye height is its statistical eye at the target BER with the noise and jitter of the
 datasheet's Section 12. model_decision_errors counts the PRBS7 bits that the data slicers decide

@@ -20,14 +20,12 @@ LIMITS = margin.load_limits()
 
 # every figure well inside its bound
 PASSING = {"stat_eye_height_mv": 300.0, "model_eye_width_ui": 0.9, "model_edge_jitter_ui": 0.05,
-           "model_edge_jitter_all_ui": 0.1,
            "model_decision_errors": 0, "tap1_saturated": 0, "tap2_saturated": 0, "tap3_saturated": 0}
 
 # figure, just inside, just outside
 EDGES = [("stat_eye_height_mv", 60.0, 59.99),
          ("model_eye_width_ui", 0.45, 0.4499),
          ("model_edge_jitter_ui", 0.2, 0.2001),
-         ("model_edge_jitter_all_ui", 0.12, 0.1201),
          ("model_decision_errors", 0, 1),
          ("tap1_saturated", 0, 1),
          ("tap2_saturated", False, True),
@@ -646,3 +644,7 @@ def test_plot_is_written(tmp_path):
 def test_report_without_results_fails(tmp_path, capsys):
     assert margin_report.main(["table", "--results", str(tmp_path)]) == 1
     assert "make margin has not run" in capsys.readouterr().err
+
+
+def test_spread_over_every_history_judges_nothing():
+    assert margin.judge(dict(PASSING, model_edge_jitter_all_ui=0.5), model_rule()) == []
