@@ -400,10 +400,47 @@ lane's further figures from the run of this section are given in the following t
 | lane deck CPU seconds a bit (this run)             | 2.8           | 2.4           | 3.2           |
 +----------------------------------------------------+---------------+---------------+---------------+
 
-Against the CI run of commit fdb50d8 the model's eye over PRBS7 moved from 330, 304 and 347 mV to
-328, 311 and 348 mV, and its crossing spread over PRBS7 rose from 0.020, 0.021 and 0.030 UI to
-0.022, 0.027 and 0.032 UI, with tap-1's larger share at the edge sample and its codes moved from
--36, -36 and -24 to -34, -33 and -23.
+The model takes each tap as its own response in time at the summer output. benches/tap1_loop.sp
+records it at the corner for every pair of decisions (previous, new) that the tap steps between, from
+the deciding data clock's edge: tap-1 alone at TAP1 = -23 and a 150 mV decision, tap-3 alone at
+TAP3 = +63, and tap-2 alone at TAP2 = -23 in a fourth transient. The responses are normalised to
+the tap's settled level, so that the model scales them by its own LSB and code. In the crossing
+search the taps enter by the pairs of the decided bits, tap-1 by (d[-1], d[0]), tap-2 by (d[-2],
+d[-1]) and tap-3 by (d[-3], d[-2]), rising and falling transitions are searched on their own, and
+the summer's offset is added. The step record is carried on by the channel's own step, scaled to
+the record's last 20 UI, until it lies within 1 % of the main cursor of its final value, about 220
+UI. The model against the lane is given in the following table, from the lane bench of
+signoff/lane.toml at each corner on commit bb1a8ba (transistor lane, extracted summer), whose
+circuits, codes and lane figures are those of the run of this section.
+
++----------------------------------------------------+---------------+---------------+---------------+
+| Figure                                             | tt            | ss            | ff            |
++====================================================+===============+===============+===============+
+| lane edge jitter (UI)                              | 0.027         | 0.060         | 0.037         |
++----------------------------------------------------+---------------+---------------+---------------+
+| model spread over PRBS7 / every history (UI)       | 0.021 / 0.078 | 0.039 / 0.155 | 0.032 / 0.104 |
++----------------------------------------------------+---------------+---------------+---------------+
+| model_jitter_error_ui (at most 0.02, own row)      | 0.006         | 0.022 (open)  | 0.005         |
++----------------------------------------------------+---------------+---------------+---------------+
+| rising minus falling, lane / model (UI)            | +0.0013 /     | +0.0031 /     | +0.0006 /     |
+|                                                    | +0.0004       | +0.0027       | -0.0001       |
++----------------------------------------------------+---------------+---------------+---------------+
+| tap-1 / tap-2 / tap-3 at CKQ, rising (g, -1 to +1) | 0.93 / 1.07 / | 0.41 / 0.80 / | 0.97 / 1.05 / |
+|                                                    | 1.00          | 0.91          | 0.97          |
++----------------------------------------------------+---------------+---------------+---------------+
+| deepest dip of a repeat, tap-1 / tap-2 / tap-3 (%) | 40 / 73 / 55  | 45 / 75 / 55  | 36 / 70 / 52  |
++----------------------------------------------------+---------------+---------------+---------------+
+| step tail gain / final value, fitted / symmetric   | 0.52 / 193.3  | 0.47 / 167.5  | 0.56 / 213.9  |
+| (mV)                                               | / 192.9       | / 166.8       | / 213.9       |
++----------------------------------------------------+---------------+---------------+---------------+
+
+Before the taps were taken in time the model held each tap at its settled share over the whole
+search, and gave 0.022, 0.027 and 0.032 UI against the lane's 0.029, 0.080 and 0.039 UI (CI run of
+commit cce5b69). With the trained codes of this model the lane's edge jitter at ss fell to 0.060 UI
+and its eye to 290 mV, and the eye rose at tt and ff. At ss the model lies 0.022 UI under the lane
+and model_jitter_agreement stays open (Section 15). Tap-1's response at the 30 mV decision at which
+tap1_at_edge is judged made the model overshoot the lane at ss (Design failures, section 62). The
+repeats dip deeply at the hand-over of every tap, not only tap-1's.
 
 The lane with the window after the preamble is given beside the same lane with the earlier window
 in the following table. Each column is the lane bench of signoff/lane.toml run alone at one corner

@@ -459,8 +459,11 @@ findings with the test or run that covers each. V1, V2 and V5 to V9 are serious.
      - the row edge_jitter_target (at most 0.10 UI) at tt, ss and ff, the cause table of `make
        lane-explain` at tt and ss (datasheet, Section 6.1), and the model's agreement with the
        lane, which the model's taps in time are to bring
-     - edge_jitter_target met (0.029, 0.080 and 0.039 UI at tt, ss and ff, release run of
-       commit 2b230e1); the model's spread still lies 0.053 UI under the lane at ss, open for the model
+     - edge_jitter_target met (0.027, 0.060 and 0.037 UI at tt, ss and ff with the codes of the
+       model with the taps in time, lane bench of commit bb1a8ba); the model's spread lies within
+       0.006 UI of the lane at tt and ff and 0.022 UI under it at ss, where
+       model_jitter_agreement stays open (Design failures, sections 61 and 62); tap-3's code
+       narrows the lane at tt and ss (0.031 and 0.076 UI with TAP3 at 0)
    * - V2
      - Rising crossings lie after falling ones by 0.021, 0.044 and 0.021 UI. Most of it at tt and
        ff is baseline wander inside a window that opened during the start-up from the driver's
@@ -503,8 +506,11 @@ findings with the test or run that covers each. V1, V2 and V5 to V9 are serious.
        current dip at every hand-over, a term in d[k] and d[k-1].
      - serious
      - Tap-1's response recorded for all four (d[k-1], d[k]) pairs and superposed by that history.
-     - the model with the taps in time and its agreement row, not built yet
-     - open
+     - the model with the taps in time and the row model_jitter_agreement at tt, ss and ff;
+       model tests on known responses (tests/test_responses.py)
+     - built: every tap's response at the summer output for all four pairs, from
+       benches/tap1_loop.sp at each corner, superposed by the decided bits; the repeats dip by 36
+       to 75 % of the tap at their hand-over; agreement met at tt and ff, open at ss (0.022 UI)
    * - V7
      - A boost step after calibration leaves the trims stale, since switched degeneration moves
        the CTLE's DC gain and with it the offset seen at the slicers.

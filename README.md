@@ -161,6 +161,36 @@ The model's eye over PRBS7 fell from 346 to 330 mV at tt (337 mV with TAP3 held 
 to 347 mV at ff, and its edge jitter at ff rose from 0.029 and 0.073 UI. At tt and ss tap-3 brings
 the model's edge jitter over PRBS7 down from 0.032 and 0.038 UI.
 
+The model takes each tap as its own response in time at the summer output, measured by
+benches/tap1_loop.sp at the corner for every pair of decisions that the tap steps between (tap-1 at
+a 150 mV decision, the size of the lane's data samples), and its step record is carried on by the
+channel's own step until it lies within 1 % of the main cursor of its final value (about 220 UI),
+so that its pulse holds the slow tail that makes the lane's baseline wander. Rising and falling
+crossings are found on their own, with the summer's offset, and the logic trains on edge samples
+that take each tap's level for its pair at the CKQ instant. The model against the lane is given in
+the following table, from the lane bench of signoff/lane.toml at tt, ss and ff on commit bb1a8ba
+(transistor lane, extracted summer), whose circuits, codes and lane figures are those of the CI run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lane edge jitter (UI) | 0.027 | 0.060 | 0.037 |
+| model spread over PRBS7 / every history (UI) | 0.021 / 0.078 | 0.039 / 0.155 | 0.032 / 0.104 |
+| model_jitter_error_ui, at most 0.02 (slice's own row) | 0.006 | 0.022 (open) | 0.005 |
+| rising minus falling, lane / model (UI) | +0.0013 / +0.0004 | +0.0031 / +0.0027 | +0.0006 / -0.0001 |
+| tap codes TAP1 / TAP2 / TAP3 | -31 / -22 / -7 | -36 / -28 / -18 | -21 / -12 / +2 |
+| lane eye height (mV) / model eye over PRBS7 (mV) | 345 / 342 | 290 / 296 | 370 / 357 |
+| tap-1 / tap-2 / tap-3 at CKQ, rising, g from -1 to +1 | 0.93 / 1.07 / 1.00 | 0.41 / 0.80 / 0.91 | 0.97 / 1.05 / 0.97 |
+| deepest dip of a repeat, tap-1 / tap-2 / tap-3 (% of the tap) | 40 / 73 / 55 | 45 / 75 / 55 | 36 / 70 / 52 |
+
+Before the taps were taken in time the model gave 0.022, 0.027 and 0.032 UI against the lane's
+0.029, 0.080 and 0.039 UI on the codes of that time (CI run of commit cce5b69). The model's codes now
+differ, most at ss, where TAP3 went from -3 to -18. The lane's edge jitter at ss fell from 0.080 to
+0.060 UI and its eye from 314 to 290 mV. At tt and ff the eye rose from 331 and 359 mV to 345 and
+370 mV. At ss the model lies 0.022 UI under the lane, just outside the slice's own row, which stays
+open in signoff/pending with its three attempts (Design failures, sections 61 and 62). Tap-3 at the
+model's code narrows the lane's crossings at tt and at ss: with TAP3 at 0 the lane gives 0.031 and
+0.076 UI (`make lane-explain EXPLAIN_CASES=tap3_off` on those runs, model 0.031 and 0.096 UI).
+
 `make lane-2tap` runs the lane with the model adapting two taps and the logic holding TAP3 at 0
 through TAP3_OVR, on the three-tap circuit. Its lane at tt (`make lane-2tap CORNER=tt`, circuits of
 commit fdb50d8, summer extracted, the earlier window) is given beside the CI lane at tt of that
@@ -182,11 +212,11 @@ at the data and edge instants is as designed (Design failures, section 57). With
 the preamble tap-3 narrows the lane's crossings too (the cause table below), so the widening came
 with the start-up inside the earlier window.
 
-The model's crossing spread counts the channel's ISI with the three taps at their settled shares at
-the edge. The lane adds the circuit effects, 0.007, 0.053 and 0.007 UI at tt, ss and ff in this
-run (0.085, 0.116 and 0.069 UI in the CI run of commit fdb50d8, whose window still held the slice's
-start-up, Design failures, section 59). `make lane-explain
-CORNER=...` takes a finished lane run and reruns its deck once for each case, beside the model's
+Before the taps were taken in time, the model's crossing spread counted the channel's ISI with the
+three taps at their settled shares at the edge, and the lane added the circuit effects, 0.007,
+0.053 and 0.007 UI at tt, ss and ff in the release run of commit 2b230e1 (0.085, 0.116 and 0.069 UI
+in the CI run of commit fdb50d8, whose window still held the slice's start-up, Design failures,
+section 59). `make lane-explain CORNER=...` takes a finished lane run and reruns its deck once for each case, beside the model's
 spread for the same codes and bits. The cases are the lane as run (its own waveform, not rerun),
 every sent bit inverted, the edge slicers held, each tap at code 0 and every tap at code 0.
 EXPLAIN_CASES picks cases and EXPLAIN_JOBS sets the decks run at once (4). For each case it prints
