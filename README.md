@@ -406,8 +406,8 @@ each that simulates or draws checks first that PDK_ROOT holds the kit).
 | `make summer` | draws the summer and tap-1 generator into build/layout/summer.gds |
 | `make flow` | the kit's stock OpenROAD flow on rx_logic into build/flow, with its route and slack figures |
 | `make lane-2tap` | the lane at one corner (CORNER, tt by default) with the model adapting two taps and TAP3 held at 0, on the three-tap circuit, into build/lane2tap-CORNER |
-| `make margin` | the channel family of 10 to 24 dB, the blocks bench at tt and ss, and the step deck and model at every loss with two and three taps, into build/margin/model.json |
-| `make margin-lane` | the lane at tt at the model's margin loss with two and three taps side by side, into build/margin/lane/loss_*db |
+| `make margin` | the channel family of 10 to 24 dB, the blocks bench at tt and ss, and the step deck and model at every loss with two and three taps, MARGIN_JOBS points at a time, into build/margin/model.json |
+| `make margin-lane` | the lane at tt and ss at each corner's model margin loss and one step above, with two and three taps side by side, MARGIN_JOBS runs at a time, into build/margin/lane/CORNER/loss_*db |
 | `make margin-report` | doc/img/margin.png and the margin tables of doc/margin.rst, from build/margin |
 | `make signoff` | every configuration in signoff/, whole |
 
@@ -435,8 +435,8 @@ the model's crossing spread), `make crossed` and `make crossed-deser` (block dec
 corners), `make crossed-lane` (the lane at ss, -40 C, 1.14 V and ff, 125 C, 1.14 V with the logic's
 codes there), and `make lane-explain CORNER=...` (a finished lane deck rerun with the data
 inverted, the edge slicers held, each tap off and every tap off). The margin targets and `make
-lane-2tap` run outside CI, and `benches/margin.py lane --loss DB` runs the margin lane at another
-loss of the family. CI (.ci/run) installs what it uses, regenerates the channel, draws the summer,
+lane-2tap` run outside CI, and `benches/margin.py lane --corner CORNER --loss DB` runs the margin
+lane at another corner and loss of the family. CI (.ci/run) installs what it uses, regenerates the channel, draws the summer,
 runs `signoff run` on each configuration side by side with `make test`, and prints signoff/pending,
 the CPU of each command bench, the summed CPU of the sign-off and of the tests, and its own wall
 time.
