@@ -18,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.margin import DESIGN_LOSS_DB, LIMITS, MARGIN, load_limits  # noqa: E402
+from model.records import json_object  # noqa: E402
 
 FIGURE      = ROOT / "doc" / "img" / "margin.png"
 COLOURS     = {"tt": "tab:blue", "ss": "tab:red"}
@@ -34,12 +35,7 @@ SPREAD      = ("model_edge_jitter_ui", "edge_jitter", "crossing spread (UI)",
 def load_lane(path, corner):
     """One lane run's record, checked against the corner and loss of its folder."""
     path = pathlib.Path(path)
-    try:
-        lane = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: not JSON ({error})") from None
-    if not isinstance(lane, dict):
-        raise ValueError(f"{path}: not a lane record")
+    lane = json_object(path)
     lacking = [key for key in LANE_KEYS if key not in lane]
     if lacking:
         raise ValueError(f"{path}: no {', '.join(lacking)}")

@@ -6,7 +6,6 @@
 RUN_FOLDER is a blocks run of the lane bench (it holds step.csv, blocks.json and codes.json).
 """
 import argparse
-import json
 import math
 import pathlib
 import sys
@@ -19,6 +18,7 @@ import numpy as np  # noqa: E402
 
 from model.eye import TARGET_BER, MarginScan, margin_scan  # noqa: E402
 from model.pulse import load_step, pulse_from_step  # noqa: E402
+from model.records import json_object  # noqa: E402
 from model.run import DATA_SLICERS, UI, eye_offsets, join_data_slicers, recorded_taps  # noqa: E402
 
 ROOT          = pathlib.Path(__file__).resolve().parents[1]
@@ -56,12 +56,7 @@ def load_run(folder):
             raise FileNotFoundError(f"{folder}: no {name}, so the model has not run there")
 
     path = folder / "codes.json"
-    try:
-        codes = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if not isinstance(codes, dict):
-        raise ValueError(f"{path}: expected a JSON object")
+    codes = json_object(path)
     numbers = {key: _number(path, codes, key) for key in NUMBER_KEYS}
     ber_key = next((key for key in BER_KEYS if key in codes), BER_KEYS[-1])
     numbers["log10_ber"] = _number(path, codes, ber_key)

@@ -8,6 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.records import json_object
+
 PAIRS       = ((-1, -1), (-1, 1), (1, -1), (1, 1))
 TAPS        = ("tap1", "tap2", "tap3")
 GRID_POINTS = 81
@@ -73,12 +75,7 @@ def _curve(values, path, name):
 def load_responses(path):
     """Tap responses written by the block benches (tap_responses.json)."""
     path = pathlib.Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if not isinstance(data, dict):
-        raise ValueError(f"{path}: expected a JSON object")
+    data = json_object(path)
     missing = [key for key in ("ui_s", "tau_s", "ckq_after_cki_s", "ckqb_after_ckib_s") + TAPS
                if key not in data]
     if missing:

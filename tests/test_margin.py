@@ -589,7 +589,7 @@ def test_plot_of_both_layouts_names_each_commit(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("garble, text", [
     (lambda path: path.write_text("{\"commit\": \"abc1234\", "), "not JSON"),
-    (lambda path: path.write_text("[]"), "not a lane record"),
+    (lambda path: path.write_text("[]"), "expected a JSON object"),
     (lambda path: edit(path, lambda lane: lane.pop("records")), "no records"),
     (lambda path: edit(path, lambda lane: lane.update(records=[])), "no records"),
     (lambda path: edit(path, lambda lane: lane.update(commit=None)), "commit None"),
