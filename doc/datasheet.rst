@@ -269,6 +269,9 @@ and flow the logic's OpenROAD flow. A corner at which the row is not run is mark
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 | tap1_source_node (ps)      | <= 5        | 4.6      | 3.3      | 4.5      | blocks       | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
+| model_jitter_agreement     | <= 0.02     | 0.006    | 0.022    | 0.005    | model, lane  | 2b230e1  |
+| (UI)                       |             |          |          |          |              |          |
++----------------------------+-------------+----------+----------+----------+--------------+----------+
 | logic_bench (failures)     | 0           | 0        | n/a      | n/a      | RTL          | 2b230e1  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 | logic_cases (cases run)    | >= 6        | 11       | n/a      | n/a      | RTL          | 2b230e1  |
@@ -286,8 +289,9 @@ and flow the logic's OpenROAD flow. A corner at which the row is not run is mark
 |                            |             | 0.122    |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 
-The rows edge_jitter_target and tap1_source_node are the slice's own, in signoff/lane.toml, and
-tighter than the specification asks. tap1_source_node is the charge that TNE takes from the DAC
+The rows edge_jitter_target, tap1_source_node and model_jitter_agreement are the slice's own, in
+signoff/lane.toml, and tighter than the specification asks. model_jitter_agreement is the model's
+crossing spread over PRBS7 against the lane's edge jitter, either way. tap1_source_node is the charge that TNE takes from the DAC
 once selected again, over the settled current, at TAP1 = -23 for the worse of a rising and a
 falling decision. The stretch rows eye_width_stretch and model_ber are printed and gate nothing. The energy row binds
 at tt only, and the ss and ff figures are printed without a limit. The flow's six rows run once and
@@ -1075,57 +1079,66 @@ Section 11, and the drawn summer in Section 13.
 The rows and parts that stay open are given in the following table. Each open row is still run and
 printed by the sign-off.
 
-+----------------------+----------------------------------+------------------------------------------------+
-| Item                 | Best figure                      | Reason                                         |
-+======================+==================================+================================================+
-| tap1_at_edge         | 69.2 % at ss (90.07 and 92.95 %  | The in-loop latch takes 203 ps at ss against   |
-|                      | at tt and ff, met)               | its 170 ps share and CKID lags it by up to     |
-|                      |                                  | 14.7 ps, which leaves 96 ps to CKQ, and the    |
-|                      |                                  | step reaches 69 % in that time. The float is   |
-|                      |                                  | gone (tap1_source_node at most 4.6 ps).        |
-|                      |                                  | Selection at the pairs' gates was built in     |
-|                      |                                  | eight variants and each was slower (Design     |
-|                      |                                  | failures, sections 40 and 60).                 |
-+----------------------+----------------------------------+------------------------------------------------+
-| tap1_latch           | 203 ps at ss for 30 mV           | The output side was lightened, and the         |
-|                      |                                  | StrongARM core's own regeneration at ss is     |
-|                      |                                  | left.                                          |
-+----------------------+----------------------------------+------------------------------------------------+
-| tap2_at_edge         | 66.3 % at ss (101.4 and 102.4 %  | The reading includes tap-1's hand-over of the  |
-|                      | at tt and ff)                    | same decision, still ramping at CKQ at ss, and |
-|                      |                                  | it moves with the size of tap-1's decision     |
-|                      |                                  | (Design review T1).                            |
-+----------------------+----------------------------------+------------------------------------------------+
-| ckid_window          | 12.7 to 14.7 ps at ss, -0.4 ps   | The replica's lag moves about 12 ps from ss to |
-|                      | at ff                            | tt and ff, against a 10 ps window, and the     |
-|                      |                                  | kick capacitors added about 2 ps at ss.        |
-+----------------------+----------------------------------+------------------------------------------------+
-| slicer_trim          | trim LSB 1.57 mV at tt and 2.28  | The trim's effect varies about 2 times from ss |
-|                      | mV at ff at 0.80 V               | to ff, and the hysteresis reaches 7.3 mV at    |
-|                      |                                  | ff.                                            |
-+----------------------+----------------------------------+------------------------------------------------+
-| slicer_search_rule   | the bench's code equals a        | Next to the switching band the trim settles    |
-|                      | settled search in 47 of 60       | over about ten cycles and the decisions can    |
-|                      | samples, the others one code     | repeat with a period of three, so two          |
-|                      | away (one two codes)             | decisions a step do not always decide what     |
-|                      |                                  | offset_cal's 256 decide.                       |
-+----------------------+----------------------------------+------------------------------------------------+
-| crossed_corners      | summer CM 0.787 to 0.791 V at    | Tap-3's current lowers the CM below its 0.80 V |
-|                      | ff, 125 C, 1.14 V with tap-3,    | floor at that corner (Design review T2). The   |
-|                      | CKID 16.4 to 18.1 ps after the   | replica does not track the latch across the    |
-|                      | latch there                      | crossed corners, tap1_at_edge is 68.0 % at ss, |
-|                      |                                  | -40 C, 1.14 V, and CKIE misses its window      |
-|                      |                                  | there. Only the summer deck was run again with |
-|                      |                                  | tap-3 (outside CI).                            |
-+----------------------+----------------------------------+------------------------------------------------+
-| three_tap_rows       | energy 7.64, 6.34 and 9.34       | Tap-3's DAC, bias and retiming flops and       |
-|                      | pJ/bit against 7.2, 6.0 and 8.8  | tap-1's kick capacitors add energy, and the    |
-|                      | with two taps, eye 314 mV at ss  | eye at ss stays 4 mV under the two-tap         |
-|                      | against 318                      | slice's. Tap-3 now narrows the lane's          |
-|                      |                                  | crossings at tt (Section 6.1). The lane's      |
-|                      |                                  | margin at tt is 18 dB with two taps and with   |
-|                      |                                  | three on the earlier window (Section 11).      |
-+----------------------+----------------------------------+------------------------------------------------+
++------------------------+----------------------------------+------------------------------------------------+
+| Item                   | Best figure                      | Reason                                         |
++========================+==================================+================================================+
+| tap1_at_edge           | 69.2 % at ss (90.07 and 92.95 %  | The in-loop latch takes 203 ps at ss against   |
+|                        | at tt and ff, met)               | its 170 ps share and CKID lags it by up to     |
+|                        |                                  | 14.7 ps, which leaves 96 ps to CKQ, and the    |
+|                        |                                  | step reaches 69 % in that time. The float is   |
+|                        |                                  | gone (tap1_source_node at most 4.6 ps).        |
+|                        |                                  | Selection at the pairs' gates was built in     |
+|                        |                                  | eight variants and each was slower (Design     |
+|                        |                                  | failures, sections 40 and 60).                 |
++------------------------+----------------------------------+------------------------------------------------+
+| model_jitter_agreement | 0.022 UI at ss (0.006 and        | The model's spread over PRBS7 is 0.039 UI      |
+|                        | 0.005 at tt and ff, met)         | against the lane's 0.060 UI. Three attempts    |
+|                        |                                  | are recorded (Design failures, sections 61 and |
+|                        |                                  | 62, and tap-1 at 150 mV). Each tap's response  |
+|                        |                                  | is measured alone, while in the lane the three |
+|                        |                                  | hand-overs and the slicers' kickback meet at   |
+|                        |                                  | the summer output together.                    |
++------------------------+----------------------------------+------------------------------------------------+
+| tap1_latch             | 203 ps at ss for 30 mV           | The output side was lightened, and the         |
+|                        |                                  | StrongARM core's own regeneration at ss is     |
+|                        |                                  | left.                                          |
++------------------------+----------------------------------+------------------------------------------------+
+| tap2_at_edge           | 66.3 % at ss (101.4 and 102.4 %  | The reading includes tap-1's hand-over of the  |
+|                        | at tt and ff)                    | same decision, still ramping at CKQ at ss, and |
+|                        |                                  | it moves with the size of tap-1's decision     |
+|                        |                                  | (Design review T1). Tap-2 alone reaches 90 %   |
+|                        |                                  | of its step at CKQ at ss (Section 6.2).        |
++------------------------+----------------------------------+------------------------------------------------+
+| ckid_window            | 12.7 to 14.7 ps at ss, -0.4 ps   | The replica's lag moves about 12 ps from ss to |
+|                        | at ff                            | tt and ff, against a 10 ps window, and the     |
+|                        |                                  | kick capacitors added about 2 ps at ss.        |
++------------------------+----------------------------------+------------------------------------------------+
+| slicer_trim            | trim LSB 1.57 mV at tt and 2.28  | The trim's effect varies about 2 times from ss |
+|                        | mV at ff at 0.80 V               | to ff, and the hysteresis reaches 7.3 mV at    |
+|                        |                                  | ff.                                            |
++------------------------+----------------------------------+------------------------------------------------+
+| slicer_search_rule     | the bench's code equals a        | Next to the switching band the trim settles    |
+|                        | settled search in 47 of 60       | over about ten cycles and the decisions can    |
+|                        | samples, the others one code     | repeat with a period of three, so two          |
+|                        | away (one two codes)             | decisions a step do not always decide what     |
+|                        |                                  | offset_cal's 256 decide.                       |
++------------------------+----------------------------------+------------------------------------------------+
+| crossed_corners        | summer CM 0.787 to 0.791 V at    | Tap-3's current lowers the CM below its 0.80 V |
+|                        | ff, 125 C, 1.14 V with tap-3,    | floor at that corner (Design review T2). The   |
+|                        | CKID 16.4 to 18.1 ps after the   | replica does not track the latch across the    |
+|                        | latch there                      | crossed corners, tap1_at_edge is 68.0 % at ss, |
+|                        |                                  | -40 C, 1.14 V, and CKIE misses its window      |
+|                        |                                  | there. Only the summer deck was run again with |
+|                        |                                  | tap-3 (outside CI).                            |
++------------------------+----------------------------------+------------------------------------------------+
+| three_tap_rows         | energy 7.64, 6.34 and 9.34       | Tap-3's DAC, bias and retiming flops and       |
+|                        | pJ/bit against 7.2, 6.0 and 8.8  | tap-1's kick capacitors add energy, and the    |
+|                        | with two taps, eye 314 mV at ss  | eye at ss stays 4 mV under the two-tap         |
+|                        | against 318                      | slice's. Tap-3 now narrows the lane's          |
+|                        |                                  | crossings at tt (Section 6.1). The lane's      |
+|                        |                                  | margin at tt is 18 dB with two taps and with   |
+|                        |                                  | three on the earlier window (Section 11).      |
++------------------------+----------------------------------+------------------------------------------------+
 
 A capacitor from the opposite clock onto each of tap-1's source nodes (Design failures, sections 47
 and 60) now takes back the charge that a node gains while it floats, so the row tap1_source_node of

@@ -52,56 +52,61 @@ on the summer output only through those loads.
 The slice carries PRBS7 through pads and the 14 dB channel without an error at tt, ss and ff on
 transistors with three adapted taps, with the summer and tap-1 generator simulated from their
 extracted layout (capacitance only) and every other block from its schematic with wire loads. The
-eye at the summer output is at least 314 mV high and 0.93 UI wide, and the edge rule leaves 0.029
-to 0.080 UI of crossing spread, under the slice's own target of 0.10 UI and against the
+eye at the summer output is at least 290 mV high and 0.94 UI wide, and the edge rule leaves 0.027
+to 0.060 UI of crossing spread, under the slice's own target of 0.10 UI and against the
 specification's 0.2 UI. The tap and trim codes come from the SystemVerilog logic (rtl/), which
 calibrates the slicers and adapts the three taps in Icarus on the model at each corner, and the host
-reads them back in TAP1_CODE to TAP3_CODE. Only tap1_at_edge is not met, at ss, and stands open in
+reads them back in TAP1_CODE to TAP3_CODE. The model takes each tap's response in time at the summer output and the
+step's slow tail, and its crossing spread lies within 0.006 UI of the lane's at tt and ff and
+0.022 UI under it at ss. tap1_at_edge at ss and that agreement at ss are not met and stand open in
 signoff/pending with every other item not done. Tap-1's deselected source nodes take their charge
 back from the opposite clock through four drawn kick capacitors (Design failures, section 60), and
 the lane's window opens after a 64-bit preamble sent from electrical idle (Design failures, section
-59). The lane's equalisation margin at tt is 18 dB with two taps and with three (doc/margin.rst,
-on the circuits and window of commit fdb50d8).
+59). MARGINSENTENCE
 
-The figures of this section come from `signoff run --release` on both configurations on a fresh
-clone of commit 2b230e1 with shared/ beside it and an empty HOME, on this project's 8-core machine,
-which other simulations shared during the run. Its benches are those of the CI run, which prints
-the same figures. The lane sends PRBS7 through pads and channel from electrical idle. Eye and
+The figures of this section come from the CI run (.ci/run) of commit CIHASH on a fresh clone with
+shared/ beside it and an empty HOME, on this project's 8-core machine. The lane sends PRBS7 through pads and channel from electrical idle. Eye and
 crossings are measured from bit 64 of the data, or from the pulse's settling UI where that is
 later, and the bits are compared from a start set by the channel's delay and the deserialiser
 latency measured in the run. The binding rows are given in the following table. The limits are the
 specification's, in signoff/lane.limits.toml and signoff/summer.limits.toml, and the slice's own
-rows edge_jitter_target and tap1_source_node are in signoff/lane.toml.
+rows edge_jitter_target, tap1_source_node and model_jitter_agreement are in signoff/lane.toml.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | prbs_errors (bits) | 0 | 0 | 0 | 0 | lane, extracted summer |
 | prbs_bits (bits) | >= 127 | 134 | 134 | 134 | lane, extracted summer |
-| eye_height_mv | >= 60 | 331 | 314 | 359 | lane, extracted summer |
-| eye_width_ui | >= 0.45 (stretch 0.55) | 0.97 | 0.93 | 0.97 | lane, extracted summer |
-| edge_jitter_ui | <= 0.2 | 0.029 | 0.080 | 0.039 | lane, extracted summer |
-| edge_jitter_target (slice's own row) | <= 0.10 | 0.029 | 0.080 | 0.039 | lane, extracted summer |
-| energy_pj_per_bit | <= 10 at tt | 7.64 | 6.34 | 9.34 | lane, extracted summer |
-| model_eye_error_pct | <= 20 | 1.1 | 0.9 | 3.1 | model against lane |
+| eye_height_mv | >= 60 | 345 | 290 | 370 | lane, extracted summer |
+| eye_width_ui | >= 0.45 (stretch 0.55) | 0.97 | 0.95 | 0.97 | lane, extracted summer |
+| edge_jitter_ui | <= 0.2 | 0.027 | 0.060 | 0.037 | lane, extracted summer |
+| edge_jitter_target (slice's own row) | <= 0.10 | 0.027 | 0.060 | 0.037 | lane, extracted summer |
+| model_jitter_error_ui (model_jitter_agreement, slice's own row) | <= 0.02 | 0.006 | 0.022 | 0.005 | model against lane (not met at ss) |
+| energy_pj_per_bit | <= 10 at tt | 7.64 | 6.33 | 9.34 | lane, extracted summer |
+| model_eye_error_pct | <= 20 | 0.8 | 2.2 | 3.5 | model against lane |
 | offset_after_trim_mv, worst of 20 samples | <= 10 | 3.47 | 5.42 | 5.12 | slicer bench, extracted summer |
 | tap1_loop_ps | <= 625 | 305 | 386 | 273 | blocks, extracted summer |
 | tap1_at_edge_pct | >= 90 | 90.07 | 69.2 | 92.95 | blocks, extracted summer (not met at ss) |
 | tap1_source_node_ps (slice's own row) | <= 5 | 4.6 | 3.3 | 4.5 | blocks, extracted summer |
-| tap_converge_ui | <= 65,536 | 4,016 | 5,072 | 2,624 | logic on the model |
-| model_log10_ber (stretch) | <= -12 | -4,892 | -4,061 | -5,822 | model estimate |
+| tap_converge_ui | <= 65,536 | 3,760 | 4,304 | 2,432 | logic on the model |
+| model_log10_ber (stretch) | <= -12 | -4,773 | -3,240 | -5,680 | model estimate, with the crossing spread as deterministic jitter |
 | tap1_settle_ps (summer alone) | <= 250 | 179.4 | 211.4 | 170.0 | summer_tap1, extracted summer |
 
-Against the CI run of commit fdb50d8, the last before the kick capacitors and the new window, these
+Against the release run of commit 2b230e1, the last before the model took the taps in time, these
 rows moved the wrong way, each still inside its limit:
 
-- energy from 7.53, 6.22 and 9.24 pJ/bit. The kick capacitors, 48 fF on each of CKID and CKIDB at
-  800 MHz, take about 0.07 pJ/bit, and the replica latch's wider pull-ups some more. The window
-  alone moved the lane at tt from 7.53 to 7.55 pJ/bit (Design failures, section 59).
-- tap_converge_ui from 3,872 and 4,272 UI at tt and ss, and model_log10_ber from -4,965 and -5,936
-  at tt and ff. Both are the model's, on the shares of the taps at the edge that the blocks now
-  measure with the float gone.
-- offset_after_trim_mv from 4.79 to 5.42 mV at ss, worst of the same 20 mismatch samples, with the
-  slicer bench's summer now carrying the kick capacitors. It was not traced further.
+- eye_height_mv at ss from 314 to 290 mV, with the codes that the logic now trains at ss
+  (-36 / -28 / -18 against -33 / -26 / -3). The lane's edge jitter at ss fell from 0.080 to
+  0.060 UI with the new codes, and the eye rose at tt and ff.
+- model_log10_ber from -4,892, -4,061 and -5,822, because the estimate now takes the crossing
+  spread over every history as deterministic jitter (-4,933 and -5,744 at tt and ff without it,
+  and at ss the chosen phase is itself the worst instant), and at ss with the lower eye.
+- model_eye_error_pct from 0.9 and 3.1 % at ss and ff.
+
+Against the CI run of commit fdb50d8, before the kick capacitors and the new window, energy rose
+from 7.53, 6.22 and 9.24 pJ/bit. The kick capacitors, 48 fF on each of CKID and CKIDB at 800 MHz,
+take about 0.07 pJ/bit, and the replica latch's wider pull-ups some more, and offset_after_trim_mv
+rose from 4.79 to 5.42 mV at ss, worst of the same 20 mismatch samples, which was not traced.
+
 The logic's rows come from its bench in Icarus and from flow/run_flow.py, which runs the kit's stock
 OpenROAD flow on rx_logic once and times the routed design with OpenSTA at the slow (1.08 V, 125 C)
 and fast (1.32 V, -40 C) Liberty corners, one corner at a time, with the flow's extracted parasitics
@@ -144,22 +149,22 @@ The lane's own figures, beside the rows, are given in the following table from t
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tap codes TAP1 / TAP2 / TAP3 (logic, none saturated) | -34 / -22 / -8 | -33 / -26 / -3 | -23 / -12 / 0 |
+| tap codes TAP1 / TAP2 / TAP3 (logic, none saturated) | -31 / -22 / -7 | -36 / -28 / -18 | -21 / -12 / 2 |
 | trim codes DE / DO / EE / EO (logic) | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 0 | 0 / 0 / 0 / 0 |
-| model edge jitter, PRBS7 / every history (UI) | 0.022 / 0.058 | 0.027 / 0.058 | 0.032 / 0.081 |
-| lane mean crossing from the edge clock (UI) | +0.010 | +0.007 | -0.003 |
-| lane mean crossing, rising / falling / split (UI) | +0.0106 / +0.0091 / +0.0014 | +0.0072 / +0.0060 / +0.0012 | -0.0025 / -0.0034 / +0.0009 |
-| summer output's mean at the data instants (mV) | -4.2 | -4.0 | -3.8 |
-| model eye height over PRBS7 (mV, noise-free) | 328 | 311 | 348 |
+| model edge jitter, PRBS7 / every history (UI) | 0.021 / 0.078 | 0.039 / 0.155 | 0.032 / 0.104 |
+| lane mean crossing from the edge clock (UI) | +0.002 | +0.019 | -0.008 |
+| lane mean crossing, rising / falling / split (UI) | +0.0025 / +0.0013 / +0.0013 | +0.0202 / +0.0171 / +0.0031 | -0.0078 / -0.0085 / +0.0006 |
+| summer output's mean at the data instants (mV) | -4.1 | -4.1 | -3.9 |
+| model eye height over PRBS7 (mV, noise-free) | 342 | 296 | 357 |
 | bits sent / compared | 211 / 134 | 211 / 134 | 211 / 134 |
 | deserialiser latency measured (UI) | 10.3 | 10.9 | 10.0 |
 | edge slicer's sampling delay after its clock (ps) | 22.4 | 8.1 | 18.9 |
-| edge bits checked at the sampling instant / disagreeing | 102 / 0 | 66 / 0 | 127 / 0 |
-| lane deck CPU seconds a bit (this run, shared machine) | 2.8 | 2.4 | 3.2 |
+| edge bits checked at the sampling instant / disagreeing | 127 / 0 | 66 / 0 | 132 / 0 |
+| lane deck CPU seconds a bit (this run, shared machine) | 2.5 | 2.2 | 2.9 |
 
-The model's eye over PRBS7 fell from 346 to 330 mV at tt (337 mV with TAP3 held at 0) and from 354
-to 347 mV at ff, and its edge jitter at ff rose from 0.029 and 0.073 UI. At tt and ss tap-3 brings
-the model's edge jitter over PRBS7 down from 0.032 and 0.038 UI.
+With the taps in time the model's spread over PRBS7 is 0.021, 0.039 and 0.032 UI at tt, ss and ff,
+and tap-3 brings it down at 14 dB from 0.031 and 0.096 UI with two taps at tt and ss (make margin of
+commit a22d385).
 
 The model takes each tap as its own response in time at the summer output, measured by
 benches/tap1_loop.sp at the corner for every pair of decisions that the tap steps between (tap-1 at
