@@ -808,9 +808,10 @@ worst-case eye height.
 
 On the pulses of the signed-off slice the gap is wider. The CTLE's zero at 122 MHz leaves a long
 tail, and the edge rule puts tap-1 at about twice h1 at every corner. The worst-case eye height,
-over every pattern, is 23 % lower at tt, 22 % lower at ss and 17 % lower at ff than with
-zero-forcing taps. In exchange the crossing spread over PRBS7 is 60 %, 53 % and 40 % smaller at tt,
-ss and ff, and over every history 34 %, 33 % and 23 % smaller. The rule needs no error slicer with
+over every pattern, is 20 % lower at tt, 26 % lower at ss and 14 % lower at ff than with
+zero-forcing taps. In exchange the crossing spread over PRBS7 is 63 %, 61 % and 41 % smaller at tt,
+ss and ff, and over every history 33 %, 2 % and 16 % smaller, each with the taps' responses in
+time. The rule needs no error slicer with
 a reference level, because the edge samples carry the error, and its crossings are centred on the
 edge clock for a clock recovery that works from the same samples. It depends on a tap-1 step
 settled at the edge sample (tap1_at_edge) and on the edge slicers' offset, which the EE and EO
@@ -823,40 +824,41 @@ themselves, and its codes are the nearest codes to them, none saturated.
 +----------------------------------------------------+---------------+---------------+---------------+
 | Figure (model)                                     | tt            | ss            | ff            |
 +====================================================+===============+===============+===============+
-| tap-1, edge rule / zero forcing (mV)               | -70.0 / -38.1 | -61.4 / -32.6 | -52.6 / -30.2 |
+| tap-1, edge rule / zero forcing (mV)               | -63.8 / -38.1 | -67.0 / -32.6 | -48.1 / -30.2 |
 +----------------------------------------------------+---------------+---------------+---------------+
-| tap-2, edge rule / zero forcing (mV)               | -23.1 / -14.9 | -24.7 / -21.0 | -14.1 / -7.0  |
+| tap-2, edge rule / zero forcing (mV)               | -23.1 / -14.9 | -26.6 / -21.0 | -14.1 / -7.0  |
 +----------------------------------------------------+---------------+---------------+---------------+
-| tap-3, edge rule / zero forcing (mV)               | -4.8 / -1.4   | -1.6 / -5.4   | 0.0 / +1.8    |
+| tap-3, edge rule / zero forcing (mV)               | -4.2 / -1.4   | -9.8 / -5.4   | 1.3 / 1.8     |
 +----------------------------------------------------+---------------+---------------+---------------+
-| edge rule's taps against zero forcing, tap-1 /     | 183 / 155 /   | 188 / 118 /   | 174 / 200 /   |
-| tap-2 / tap-3 (%)                                  | 351           | 30            | 0             |
+| edge rule's taps against zero forcing, tap-1 /     | 167 / 155 /   | 206 / 127 /   | 159 / 200 /   |
+| tap-2 / tap-3 (%)                                  | 307           | 181           | 73            |
 +----------------------------------------------------+---------------+---------------+---------------+
-| codes, edge rule                                   | -34, -22, -8  | -33, -26, -3  | -23, -12, 0   |
+| codes, edge rule                                   | -31, -22, -7  | -36, -28, -18 | -21, -12, +2  |
 +----------------------------------------------------+---------------+---------------+---------------+
 | codes, zero forcing                                | -19, -14, -2  | -18, -22, -10 | -13, -6, +3   |
 +----------------------------------------------------+---------------+---------------+---------------+
-| worst-case eye height, edge rule (mV)              | 292           | 279           | 304           |
+| worst-case eye height, edge rule (mV)              | 290           | 245           | 299           |
 +----------------------------------------------------+---------------+---------------+---------------+
-| worst-case eye height, zero forcing (mV)           | 377           | 350           | 366           |
+| worst-case eye height, zero forcing (mV)           | 361           | 331           | 348           |
 +----------------------------------------------------+---------------+---------------+---------------+
-| crossing spread over PRBS7, edge rule / zero       | 0.022 /       | 0.027 /       | 0.032 /       |
-| forcing (UI)                                       | 0.056         | 0.053         | 0.052         |
+| crossing spread over PRBS7, edge rule / zero       | 0.021 /       | 0.039 /       | 0.032 /       |
+| forcing (UI)                                       | 0.057         | 0.100         | 0.055         |
 +----------------------------------------------------+---------------+---------------+---------------+
-| crossing spread over every history, edge rule /    | 0.058 /       | 0.058 /       | 0.081 /       |
-| zero forcing (UI)                                  | 0.091         | 0.088         | 0.099         |
+| crossing spread over every history, edge rule /    | 0.078 /       | 0.155 /       | 0.104 /       |
+| zero forcing (UI)                                  | 0.117         | 0.158         | 0.124         |
 +----------------------------------------------------+---------------+---------------+---------------+
 
-The weights are signed, the code times its LSB for the edge rule. Both spreads use the taps at
-their settled shares at the edge sample, as the model does. The edge rule sets each tap so that the
+The weights are signed, the code times its LSB for the edge rule. Both spreads take each tap's
+response in time, as the model does. The edge rule sets each tap so that the
 crossings sit on the edge clock, so tap-1 settles near twice its zero-forcing weight at every corner.
 Tap-3's ratio means little while h3 is a few LSB, and at ff h3 and
 the edge-instant cursor c3 have opposite signs (Design failures, section 54).
 
 Against the CI run of commit fdb50d8, before the kick capacitors, tap-1's edge-rule weight moved from
--74.1, -67.0 and -54.9 mV toward zero forcing, to the values above, because the blocks now measure a
-larger share of tap-1 at the edge sample. At ss it is still about twice the zero-forcing weight
-(Design review, finding V3).
+-74.1, -67.0 and -54.9 mV to the values above, -70.0, -61.4 and -52.6 mV in the release run of
+commit 2b230e1 before the taps were taken in time. At ss it is still about twice the zero-forcing
+weight (Design review, finding V3), and with the taps in time the rule at ss also trains tap-3 to
+-18 against a zero-forcing -10.
 
 11. Equalisation margin
 =======================
