@@ -211,17 +211,17 @@ with any standard is claimed.
 ==========
 
 The slice carries PRBS7 through pads and the 14 dB channel without an error at tt, ss and ff on
-transistors, with an eye at the summer output at least 314 mV high and 0.93 UI wide and a crossing
-spread of 0.029 to 0.080 UI after adaptation of the three taps. Every row of the specification is
-met except tap1_at_edge at ss (Section 15), and the slice's own rows edge_jitter_target (at most
-0.10 UI) and tap1_source_node (at most 5 ps) are met at every corner. The summer and tap-1
+transistors, with an eye at the summer output at least 290 mV high and 0.94 UI wide and a crossing
+spread of 0.027 to 0.060 UI after adaptation of the three taps. Every row of the specification is
+met except tap1_at_edge at ss (Section 15). The slice's own rows edge_jitter_target (at most
+0.10 UI) and tap1_source_node (at most 5 ps) are met at every corner, and model_jitter_agreement
+(at most 0.02 UI) at tt and ff. The summer and tap-1
 generator are simulated from their extracted layout (capacitance only) and every other block, tap3
 included, from its schematic with estimated wire loads. The tap and trim codes are those that the
-SystemVerilog logic found on the model at each corner. The figures of this section come from one
-release run of the sign-off (``signoff run --release`` on both configurations) on a fresh clone of
-commit 2b230e1, which shared the machine with other simulations. Its benches are those of CI. Where
-a figure moved the wrong way against the CI run of commit fdb50d8, the last before tap-1's kick
-capacitors and the lane window after the preamble, the text below its table says so.
+SystemVerilog logic found on the model at each corner. The figures of this section come from the CI run
+(.ci/run) of commit CIHASH on a fresh clone with an empty HOME, unless a table names another run.
+Where a figure moved the wrong way against the release run of commit 2b230e1, the last before the
+model took the taps in time, the text below its table says so.
 
 6.1 Rows of the specification
 -----------------------------
@@ -444,7 +444,9 @@ commit cce5b69). With the trained codes of this model the lane's edge jitter at 
 and its eye to 290 mV, and the eye rose at tt and ff. At ss the model lies 0.022 UI under the lane
 and model_jitter_agreement stays open (Section 15). Tap-1's response at the 30 mV decision at which
 tap1_at_edge is judged made the model overshoot the lane at ss (Design failures, section 62). The
-repeats dip deeply at the hand-over of every tap, not only tap-1's.
+repeats dip deeply at the hand-over of every tap, not only tap-1's. Tap-3 at the model's code
+narrows the lane's crossings at tt and ss: with TAP3 at 0 the lane gives 0.031 and 0.076 UI and the
+model 0.031 and 0.096 UI (``make lane-explain EXPLAIN_CASES=tap3_off`` on those lane runs).
 
 The lane with the window after the preamble is given beside the same lane with the earlier window
 in the following table. Each column is the lane bench of signoff/lane.toml run alone at one corner
@@ -867,61 +869,55 @@ The equalisation margin is the largest loss of the project's channel family that
 without an error and with its crossing spread inside the edge_jitter limit. The family is the board
 trace of Section 5 with its vias and connector kept and its length solved for each loss at
 800 MHz, from 10 to 24 dB in 2 dB steps. The margin of a corner and tap count is the last loss
-before the first failing one, walking up from the design loss of 14 dB. A shorter channel that
-fails is listed apart and does not bound the margin. The model must also hold its crossing spread
-over every history to the edge rule's budget of 0.12 UI (edge_budget), because its spread over
-PRBS7 sits well below the lane's. The rule and the runs are described in the document
-"Equalisation margin over the channel family".
+before the first failing one, walking up from the design loss of 14 dB. The rule and the runs are
+described in the document "Equalisation margin over the channel family".
 
-``make margin`` ran the model at tt and ss with two and with three taps at every loss of the family
-(commit 37ab6f6). The blocks bench ran once a corner (summer extracted, other blocks schematic), and
-the step deck ran the slice through each channel. Its record names commit 37ab6f6+dirty, because
-document edits were not yet committed, and no code was changed. The margins were recomputed at
-commit fdb50d8 from the same records by walking up from 14 dB. ``make margin-lane`` (commit fdb50d8)
-then ran the transistor lane at tt with two taps (TAP3 held at 0) and with three, at 18 dB, the
-three-tap model's margin at tt, and at 16 and 20 dB. The margins are given in the following table.
+``make margin`` ran the model with the taps in time at tt and ss with two and with three taps at
+every loss of the family (commit a22d385). The blocks bench ran once a corner (summer extracted,
+other blocks schematic), and the step deck ran the slice through each channel. Every loss passes,
+so the model's margin is the family's highest loss, 24 dB, at both corners with either tap count.
+``make margin-lane`` (commit f17212e) then ran the transistor lane at tt and ss with two taps (TAP3
+held at 0) and with three, at 24 dB and, through --loss, at 22 and 20 dB, since the family has no
+step above 24 dB. The lane's figures are given in the following table.
 
-+--------+------+--------+-------------+------------------------------+---------------------+
-| Corner | Taps | Source | Margin (dB) | First failing loss (dB, row) | Failing below 14 dB |
-+========+======+========+=============+==============================+=====================+
-| tt     | 2    | model  | 16          | 18 (edge_budget)             | none                |
-+--------+------+--------+-------------+------------------------------+---------------------+
-| tt     | 3    | model  | 18          | 20 (edge_budget)             | none                |
-+--------+------+--------+-------------+------------------------------+---------------------+
-| ss     | 2    | model  | 18          | 20 (edge_budget)             | 10 (saturation)     |
-+--------+------+--------+-------------+------------------------------+---------------------+
-| ss     | 3    | model  | 18          | 20 (edge_budget)             | 10 (saturation)     |
-+--------+------+--------+-------------+------------------------------+---------------------+
-| tt     | 2    | lane   | 18          | 20 (edge_jitter)             | not run             |
-+--------+------+--------+-------------+------------------------------+---------------------+
-| tt     | 3    | lane   | 18          | 20 (edge_jitter)             | not run             |
-+--------+------+--------+-------------+------------------------------+---------------------+
++--------+------+-----------+---------------+------------------+------------------+--------------+
+| Corner | Loss | Taps      | Errors / bits | Eye height (mV)  | Edge jitter, lane| Codes        |
+|        | (dB) |           |               |                  | / model (UI)     |              |
++========+======+===========+===============+==================+==================+==============+
+| tt     | 20   | 2 / 3     | 0 / 136       | 244 / 244        | 0.055 / 0.060,   | 2, -10 /     |
+|        |      |           |               |                  | 0.054 / 0.052    | 2, -9, -3    |
++--------+------+-----------+---------------+------------------+------------------+--------------+
+| tt     | 22   | 2 / 3     | 0 / 134       | 216 / 211        | 0.073 / 0.081,   | 3, -5 /      |
+|        |      |           |               |                  | 0.085 / 0.074    | 3, -4, -2    |
++--------+------+-----------+---------------+------------------+------------------+--------------+
+| tt     | 24   | 2 / 3     | 0 / 132       | 167 / 170        | 0.107 / 0.097,   | 9, 0 /       |
+|        |      |           |               |                  | 0.108 / 0.099    | 8, 0, 0      |
++--------+------+-----------+---------------+------------------+------------------+--------------+
+| ss     | 20   | 2 / 3     | 0 / 136       | 224 / 216        | 0.101 / 0.087,   | 1, -19 /     |
+|        |      |           |               |                  | 0.068 / 0.055    | 2, -20, -11  |
++--------+------+-----------+---------------+------------------+------------------+--------------+
+| ss     | 22   | 2 / 3     | 0 / 134       | 163 / 163        | 0.081 / 0.082,   | 12, -17 /    |
+|        |      |           |               |                  | 0.063 / 0.058    | 12, -17, -8  |
++--------+------+-----------+---------------+------------------+------------------+--------------+
+| ss     | 24   | 2 / 3     | 0 / 132       | 147 / 149        | 0.083 / 0.085,   | 12, -11 /    |
+|        |      |           |               |                  | 0.073 / 0.067    | 12, -11, -5  |
++--------+------+-----------+---------------+------------------+------------------+--------------+
 
-The two-tap lane at 18 dB has 0 errors in 137 bits, a 250 mV eye and 0.152 UI of edge jitter, and
-the three-tap lane 0 errors, 243 mV and 0.172 UI. At 20 dB both carry every bit (0 errors in 132)
-and miss edge_jitter with 0.209 and 0.220 UI. At 16 dB (make margin-lane --loss 16, commit c0b57c7,
-the same circuits) both pass with 0.109 and 0.114 UI, and 14 dB passes in CI with three taps
-(0.105 UI, CI run of commit fdb50d8) and in ``make lane-2tap`` with two (0.090 UI). The lane's
-margin at tt is therefore 18 dB with two taps and with three. The lane was not run at ss or ff, nor
-at 10 or 12 dB. These margin runs use the circuits before tap-1's kick capacitors and the lane
-window that still held the slice's start-up, and were not run again with either, so the lane's
-margin with the window after the preamble is not known.
-
-Tap-3 lifts the model's margin at tt from 16 to 18 dB, because it lowers the model's spread over
-every history at 18 dB from 0.124 to 0.110 UI, and leaves the model's margin at ss at 18 dB. On
-transistors it adds no reach, and at 18 and 20 dB it widens the lane's crossings as it does at
-14 dB (Design failures, section 57). At 10 dB at ss the model drives TAP2 to its end stop at -63
-with two and with three taps, so that channel fails on saturation. It lies below the design loss
-and does not bound the margin.
+Every run meets every row of the lane bench, so the lane's margin at tt and ss is at least 24 dB,
+the top of the family, with two taps and with three. The model's spread over PRBS7 lies within
+0.014 UI of the lane's edge jitter in every run. On the circuits and model of commit fdb50d8 the
+lane's margin at tt was 18 dB, and at 20 dB it missed edge_jitter with 0.209 and 0.220 UI. Tap-3
+narrows the lane's crossings at ss at every loss run, by 0.010 to 0.033 UI, and leaves them within
+0.012 UI at tt. The lane was not run at ff over the family, nor at 10 to 18 dB, and the family was
+not extended above 24 dB, so the margin's upper bound is not known.
 
 .. figure:: img/margin.png
    :width: 90 %
 
    Eye height and crossing spread against loss, model at tt and ss with two and three taps and the
-   transistor lane at tt, with the limits of eye_height and edge_jitter. Model from make margin of
-   commit 37ab6f6 (its record names 37ab6f6+dirty, for documents only), lane from make margin-lane
-   at commit fdb50d8 (summer extracted, other blocks schematic), drawn by
-   benches/margin_report.py.
+   transistor lane at tt and ss at 20, 22 and 24 dB, with the limits of eye_height and edge_jitter.
+   Model from make margin of commit a22d385, lane from make margin-lane at commit f17212e (summer
+   extracted, other blocks schematic), drawn by benches/margin_report.py.
 
 12. BER estimate
 ================
@@ -1133,13 +1129,13 @@ printed by the sign-off.
 |                        |                                  | there. Only the summer deck was run again with |
 |                        |                                  | tap-3 (outside CI).                            |
 +------------------------+----------------------------------+------------------------------------------------+
-| three_tap_rows         | energy 7.64, 6.34 and 9.34       | Tap-3's DAC, bias and retiming flops and       |
+| three_tap_rows         | energy 7.64, 6.33 and 9.34       | Tap-3's DAC, bias and retiming flops and       |
 |                        | pJ/bit against 7.2, 6.0 and 8.8  | tap-1's kick capacitors add energy, and the    |
-|                        | with two taps, eye 314 mV at ss  | eye at ss stays 4 mV under the two-tap         |
-|                        | against 318                      | slice's. Tap-3 now narrows the lane's          |
-|                        |                                  | crossings at tt (Section 6.1). The lane's      |
-|                        |                                  | margin at tt is 18 dB with two taps and with   |
-|                        |                                  | three on the earlier window (Section 11).      |
+|                        | with two taps, eye 290 mV at ss  | eye at ss lies under the two-tap slice's with  |
+|                        | against 318                      | the codes of the model with the taps in time.  |
+|                        |                                  | Tap-3 narrows the lane's crossings at tt and   |
+|                        |                                  | ss (Section 6.2), and the lane carries 24 dB   |
+|                        |                                  | at tt and ss with three taps (Section 11).     |
 +------------------------+----------------------------------+------------------------------------------------+
 
 A capacitor from the opposite clock onto each of tap-1's source nodes (Design failures, sections 47
@@ -1148,8 +1144,9 @@ signoff/lane.toml is met, 4.6, 3.3 and 4.5 ps at tt, ss and ff. It raised tap1_a
 90.07 % at tt, from 90.7 to 92.95 % at ff and from 64.9 to 69.2 % at ss.
 
 A release run of the sign-off (``signoff run --release`` on both configurations, fresh clone of
-commit 2b230e1, empty HOME) passes the summer's configuration and fails the lane's on tap1_at_edge
-at ss alone, which is open. Every other row of both configurations passed in that run.
+commit 2b230e1, empty HOME) passed the summer's configuration and failed the lane's on tap1_at_edge
+at ss alone. It was not run again with the taps in time, and model_jitter_agreement is now open at
+ss as well.
 
 The following were not run, or not run in CI.
 
@@ -1162,7 +1159,8 @@ The following were not run, or not run in CI.
   gave no data or edge error over 16 words at tt, ss and ff on the first lane's blocks and at the
   four crossed corners.
 * ``make lane-explain`` in CI, and at ff. Its cases at tt and ss with the window after the
-  preamble are given in Section 6.1.
+  preamble are given in Section 6.1, from the model that held the taps at their settled shares,
+  and with the taps in time only the case of tap-3 at code 0 was run (Section 6.2).
 * The edge slicers' sampling instant at ss inside the lane. slicer_aperture.sp gives 6.3 ps after
   CKQ, while the lane's own decisions put the flip about 20 ps earlier. No judged edge bit falls in
   that gap, so the edge-bit check passes, but it would not see an error there (Design failures,
@@ -1174,7 +1172,6 @@ The following were not run, or not run in CI.
   outside CI.
 * Mismatch in the lane. Only the slicer bench runs mismatch samples.
 * A long error count on transistors, and PRBS15 outside the model.
-* The lane over the channel family at 10, 12, 16, 22 and 24 dB with tap-3, and at ss and ff at any
-  loss other than 14 dB (Section 11).
+* The lane over the channel family at ff, and at 10 to 18 dB at tt and ss (Section 11).
 * The sweeps outside CI (``make summer-sweep``, ``make slicer-dnl``, ``make ctle-scan``) are not
   part of the CI run.

@@ -109,7 +109,8 @@ both.
 3. Channel family
 =================
 
-The family made by ``make margin`` at commit 37ab6f6 is given in the following table. Each fit passes
+The family made by ``make margin`` at commit 37ab6f6, and made again with the same orders and pulse
+differences at commit a22d385, is given in the following table. Each fit passes
 its pulse check, whose worst pulse difference (in per cent of the peak) must stay under 3 % and
 whose losses must agree with the file within 0.2 dB. The CPU time covers the file, the fit and the
 check.
@@ -139,139 +140,139 @@ and 12 dB channels need it, and 14 dB and above keep the record that CI uses.
 ---------
 
 The margin of each corner and tap count is given in the following table, from make margin of commit
-37ab6f6 (model, tap-3 in the model). The run's record names commit 37ab6f6+dirty, because document
-edits were not yet committed, and no code was changed. The margins were recomputed at commit fdb50d8
-from the same records, walking up from the design loss of 14 dB. Losses below 14 dB that fail are
-listed apart.
+a22d385 (model). It is the last loss of the family before the first loss that fails, walking up from
+the design loss of 14 dB, the usual convention for a channel sweep, so a pass above a failing loss
+does not count. Losses below the design loss that fail are listed apart.
 
 ======  ====  ======================  =============================  ===================
 Corner  Taps  Margin (dB at 800 MHz)  First failing loss (dB, rows)  Failing below 14 dB
 ======  ====  ======================  =============================  ===================
-tt      2     16                      18 (edge_budget)               none
-tt      3     18                      20 (edge_budget)               none
-ss      2     18                      20 (edge_budget)               10
-ss      3     18                      20 (edge_budget)               10
+tt      2     24 or more              none up to 24                  none
+tt      3     24 or more              none up to 24                  none
+ss      2     24 or more              none up to 24                  none
+ss      3     24 or more              none up to 24                  none
 ======  ====  ======================  =============================  ===================
 
-The model's figures at each loss are given in the following table, from the same run. The eye
-heights are over PRBS7, at the target BER with noise and jitter, and over every history, and the
-spread is over PRBS7 and over every history.
+The model's figures at each loss are given in the following table, from make margin of commit
+a22d385 (model). The eye heights are over PRBS7, at the target BER with noise and jitter, and over
+every history, and the spread is over PRBS7 and over every history.
 
-=========  ======  ====  =============================  ==========  =======================  =========  ===============  =================
+=========  ======  ====  =============================  ==========  =======================  =========  ===============  ==========
 Loss (dB)  Corner  Taps  Eye PRBS7 / stat / worst (mV)  Width (UI)  Spread PRBS7 / all (UI)  log10 BER  Codes            Model rule
-=========  ======  ====  =============================  ==========  =======================  =========  ===============  =================
-10         tt      2     437 / 411 / 416                0.85        0.017 / 0.032            -9867      -47 / -31        pass
-12         tt      2     388 / 358 / 363                0.89        0.024 / 0.047            -7524      -13 / -35        pass
-14         tt      2     337 / 296 / 300                0.78        0.033 / 0.068            -5147      -36 / -19        pass
-16         tt      2     311 / 271 / 275                0.85        0.041 / 0.089            -4306      -3 / -22         pass
-18         tt      2     267 / 220 / 223                0.82        0.052 / 0.124            -2841      2 / -17          fails edge_budget
-20         tt      2     248 / 197 / 199                0.79        0.062 / 0.171            -2280      2 / -10          fails edge_budget
-22         tt      2     213 / 156 / 158                0.75        0.075 / 0.226            -1442      4 / -5           fails edge_budget
-24         tt      2     175 / 114 / 117                0.70        0.108 / 0.316            -787       9 / -1           fails edge_budget
-10         tt      3     427 / 400 / 405                0.85        0.008 / 0.023            -9365      -47 / -31 / -11  pass
-12         tt      3     384 / 355 / 360                0.89        0.013 / 0.035            -7393      -14 / -35 / -11  pass
-14         tt      3     330 / 291 / 294                0.78        0.020 / 0.055            -4965      -36 / -19 / -9   pass
-16         tt      3     306 / 267 / 270                0.85        0.028 / 0.075            -4170      -3 / -22 / -8    pass
-18         tt      3     264 / 216 / 220                0.82        0.038 / 0.110            -2749      2 / -17 / -6     pass
-20         tt      3     244 / 191 / 193                0.78        0.054 / 0.161            -2144      2 / -11 / -4     fails edge_budget
-22         tt      3     212 / 153 / 156                0.75        0.074 / 0.223            -1398      4 / -5 / -2      fails edge_budget
-24         tt      3     175 / 114 / 117                0.70        0.108 / 0.316            -787       9 / -1 / 0       fails edge_budget
-10         ss      2     395 / 369 / 375                0.87        0.021 / 0.035            -7392      -21 / -63        fails saturation
-12         ss      2     396 / 368 / 374                0.86        0.020 / 0.041            -7354      -22 / -49        pass
-14         ss      2     302 / 267 / 270                0.78        0.034 / 0.065            -3796      -35 / -19        pass
-16         ss      2     286 / 254 / 256                0.81        0.033 / 0.077            -3479      -19 / -25        pass
-18         ss      2     226 / 185 / 189                0.73        0.048 / 0.117            -1886      -21 / -14        pass
-20         ss      2     218 / 175 / 178                0.74        0.051 / 0.149            -1675      1 / -26          fails edge_budget
-22         ss      2     168 / 124 / 127                0.74        0.061 / 0.183            -856       -5 / -12         fails edge_budget
-24         ss      2     140 / 91 / 93                  0.72        0.083 / 0.247            -470       -2 / -6          fails edge_budget
-10         ss      3     377 / 352 / 358                0.86        0.010 / 0.023            -6728      -21 / -63 / 16   fails saturation
-12         ss      3     382 / 354 / 360                0.85        0.014 / 0.034            -6796      -21 / -50 / 8    pass
-14         ss      3     304 / 272 / 275                0.78        0.021 / 0.053            -3941      -36 / -19 / -8   pass
-16         ss      3     288 / 256 / 258                0.81        0.029 / 0.073            -3534      -19 / -25 / -2   pass
-18         ss      3     231 / 191 / 195                0.74        0.036 / 0.100            -2003      -21 / -13 / -7   pass
-20         ss      3     213 / 170 / 173                0.72        0.049 / 0.144            -1577      1 / -26 / 5      fails edge_budget
-22         ss      3     171 / 127 / 130                0.76        0.060 / 0.181            -894       -5 / -11 / -1    fails edge_budget
-24         ss      3     141 / 93 / 95                  0.73        0.074 / 0.238            -492       -2 / -6 / -2     fails edge_budget
-=========  ======  ====  =============================  ==========  =======================  =========  ===============  =================
+=========  ======  ====  =============================  ==========  =======================  =========  ===============  ==========
+10         tt      2     454 / 423 / 419                0.86        0.014 / 0.041            -9437      -40 / -34        pass
+12         tt      2     383 / 348 / 343                0.88        0.022 / 0.065            -6046      -12 / -33        pass
+14         tt      2     346 / 302 / 293                0.79        0.031 / 0.089            -4873      -31 / -22        pass
+16         tt      2     312 / 267 / 254                0.84        0.039 / 0.124            -3604      -3 / -21         pass
+18         tt      2     275 / 224 / 209                0.82        0.050 / 0.170            -2346      1 / -15          pass
+20         tt      2     250 / 193 / 180                0.78        0.060 / 0.229            -1429      2 / -10          pass
+22         tt      2     207 / 149 / 131                0.74        0.081 / 0.300            -626       3 / -5           pass
+24         tt      2     170 / 115 / 95                 0.67        0.097 / 0.421            -75        9 / 0            pass
+10         tt      3     454 / 422 / 418                0.87        0.010 / 0.036            -9568      -40 / -35 / -6   pass
+12         tt      3     375 / 342 / 337                0.88        0.015 / 0.056            -6015      -12 / -34 / -8   pass
+14         tt      3     342 / 300 / 290                0.80        0.021 / 0.078            -4773      -31 / -22 / -7   pass
+16         tt      3     309 / 265 / 252                0.83        0.027 / 0.113            -3546      -3 / -21 / -6    pass
+18         tt      3     274 / 222 / 207                0.82        0.038 / 0.159            -2297      1 / -15 / -5     pass
+20         tt      3     252 / 193 / 179                0.78        0.052 / 0.220            -1433      2 / -9 / -3      pass
+22         tt      3     205 / 148 / 129                0.74        0.074 / 0.306            -565       3 / -4 / -2      pass
+24         tt      3     174 / 118 / 98                 0.67        0.099 / 0.422            -87        8 / 0 / 0        pass
+10         ss      2     415 / 391 / 390                0.86        0.039 / 0.071            -7974      -39 / -48        pass
+12         ss      2     393 / 363 / 359                0.86        0.055 / 0.104            -6083      -22 / -47        pass
+14         ss      2     294 / 254 / 243                0.77        0.096 / 0.192            -3188      -36 / -28        pass
+16         ss      2     285 / 244 / 230                0.80        0.087 / 0.201            -2731      -20 / -25        pass
+18         ss      2     225 / 182 / 167                0.78        0.080 / 0.206            -1297      5 / -29          pass
+20         ss      2     231 / 186 / 175                0.76        0.087 / 0.258            -942       1 / -19          pass
+22         ss      2     172 / 124 / 107                0.72        0.082 / 0.294            -342       12 / -17         pass
+24         ss      2     155 / 104 / 84                 0.69        0.085 / 0.356            -168       12 / -11         pass
+10         ss      3     418 / 391 / 390                0.87        0.017 / 0.048            -8023      -39 / -49 / -18  pass
+12         ss      3     395 / 367 / 363                0.87        0.026 / 0.072            -6554      -22 / -47 / -17  pass
+14         ss      3     296 / 256 / 245                0.77        0.039 / 0.155            -3240      -36 / -28 / -18  pass
+16         ss      3     285 / 244 / 230                0.81        0.035 / 0.167            -2674      -20 / -25 / -17  pass
+18         ss      3     233 / 191 / 176                0.80        0.039 / 0.169            -1569      4 / -27 / -15    pass
+20         ss      3     229 / 184 / 173                0.77        0.055 / 0.231            -958       2 / -20 / -11    pass
+22         ss      3     174 / 127 / 110                0.73        0.058 / 0.269            -382       12 / -17 / -8    pass
+24         ss      3     157 / 107 / 86                 0.69        0.067 / 0.340            -182       12 / -11 / -5    pass
+=========  ======  ====  =============================  ==========  =======================  =========  ===============  ==========
 
-Every loss that fails above 14 dB fails on edge_budget, the model's crossing spread over every
-history, while its eye, its spread over PRBS7 and its decisions stay inside their rows up to 24 dB.
-With two taps at tt the spread over every history reaches 0.124 UI at 18 dB, and tap-3 brings it to
-0.110 UI, so the margin at tt rises from 16 to 18 dB. At ss tap-3 lowers the spread by 0.002 to
-0.017 UI from 16 to 24 dB, and the margin stays at 18 dB. At 14 dB the model repeats the CI run of
-commit fdb50d8 at tt, with codes of -36, -19 and -9 and a spread of 0.020 and 0.055 UI.
-
-At 10 dB at ss the rule drives tap-2 to its end stop at -63 with two and with three taps, so that
-channel fails on saturation. It lies below the design loss and does not bound the margin. The first
-post-cursor at the data instant (zf_tap1_mv) changes sign between 18 and 20 dB at both corners,
-because the CTLE's peaking over-equalises the shorter channels and under-equalises the longer ones.
-The adapted tap-1 code crosses zero between 16 and 18 dB at tt and between 18 and 20 dB at ss.
+Every loss of the family passes the model at tt and ss, with two taps and with three, so the margin
+is bounded by the family, whose highest loss is 24 dB, and not by a failing loss. The model's spread
+over PRBS7 stays at or under 0.099 UI and its statistical eye at or above 104 mV. The model now
+takes each tap's response in time, and its spread over every history, which reaches 0.42 UI at
+24 dB, judges nothing (Section 1). At 10 dB at ss tap-2 settles at -48 and -49, off its end stop,
+where the model with settled shares drove it to -63. Tap-3 lowers the model's spread over PRBS7 at
+ss by 0.018 to 0.057 UI over the family, and at tt by up to 0.012 UI, with 24 dB at tt the one
+loss where it adds 0.002 UI.
 
 .. figure:: img/margin.png
 
-   Eye height and crossing spread against loss, model at tt and ss with two and three taps and
-   transistor lane at tt, with the limits of eye_height and edge_jitter. Model from make margin of
-   commit 37ab6f6 (its record names 37ab6f6+dirty, for documents only), lane from make margin-lane
-   at commit fdb50d8 (Section 4.2), drawn by benches/margin_report.py.
+   Eye height and crossing spread against loss, model at tt and ss with two and three taps and the
+   transistor lane at tt and ss at 20, 22 and 24 dB, with the limits of eye_height and edge_jitter.
+   Model from make margin of commit a22d385, lane from make margin-lane at commit f17212e (summer
+   extracted, other blocks schematic), drawn by benches/margin_report.py.
 
 4.2 Lane
 --------
 
-The transistor lane at tt is given in the following table, from make margin-lane at commits fdb50d8
-and c0b57c7 (summer extracted, other blocks schematic, the same circuits). The lane ran at 18 dB, the
-margin of the three-tap model at tt, with the benches lane_2tap (TAP3 held at 0) and lane_3tap side
-by side, and at 16 and 20 dB through --loss. The two-tap rows at 18 dB therefore run one loss above
-the two-tap model's own margin.
+The transistor lane is given in the following table, from make margin-lane (commit f17212e at tt 20
+and 22 and 24 dB and at ss 20 and 22 and 24 dB), summer extracted and other blocks schematic. Each
+run is at the margin that the model chose at its corner, one step of the family above it, or at a
+loss given by --loss.
 
-=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  =============  =================
-Loss (dB)  Taps  Loss chosen by            Commit   Errors / bits  Eye height (mV)  Width (UI)  Edge jitter (UI)  Model spread (UI)  Model eye error (%)  Codes          Lane rows
-=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  =============  =================
-16         2     --loss                    c0b57c7  0 / 133        287              0.93        0.109             0.041              8.4                  -3 / -22       pass
-16         3     --loss                    c0b57c7  0 / 133        277              0.93        0.114             0.028              10.3                 -3 / -22 / -8  pass
-18         2     the model's margin at tt  fdb50d8  0 / 137        250              0.91        0.152             0.052              6.8                  2 / -17        pass
-18         3     the model's margin at tt  fdb50d8  0 / 137        243              0.91        0.172             0.038              8.6                  2 / -17 / -6   pass
-20         2     --loss                    fdb50d8  0 / 132        225              0.87        0.209             0.062              10.5                 2 / -10        fails edge_jitter
-20         3     --loss                    fdb50d8  0 / 132        217              0.87        0.220             0.054              12.3                 2 / -11 / -4   fails edge_jitter
-=========  ====  ========================  =======  =============  ===============  ==========  ================  =================  ===================  =============  =================
+=========  ======  ====  ==============================  =======  =============  ===============  ==========  ================  =================  ===================  =============  =========
+Loss (dB)  Corner  Taps  Loss chosen by                  Commit   Errors / bits  Eye height (mV)  Width (UI)  Edge jitter (UI)  Model spread (UI)  Model eye error (%)  Codes          Lane rows
+=========  ======  ====  ==============================  =======  =============  ===============  ==========  ================  =================  ===================  =============  =========
+20         tt      2     --loss                          f17212e  0 / 136        244              0.95        0.055             0.060              2.2                  2 / -10        pass
+20         tt      3     --loss                          f17212e  0 / 136        244              0.95        0.054             0.052              3.2                  2 / -9 / -3    pass
+22         tt      2     --loss                          f17212e  0 / 134        216              0.93        0.073             0.081              4.3                  3 / -5         pass
+22         tt      3     --loss                          f17212e  0 / 134        211              0.92        0.085             0.074              3.2                  3 / -4 / -2    pass
+24         tt      2     the 3-tap model's margin at tt  f17212e  0 / 132        167              0.91        0.107             0.097              1.9                  9 / 0          pass
+24         tt      3     the 3-tap model's margin at tt  f17212e  0 / 132        170              0.90        0.108             0.099              2.3                  8 / 0 / 0      pass
+20         ss      2     --loss                          f17212e  0 / 136        224              0.91        0.101             0.087              3.4                  1 / -19        pass
+20         ss      3     --loss                          f17212e  0 / 136        216              0.94        0.068             0.055              6.2                  2 / -20 / -11  pass
+22         ss      2     --loss                          f17212e  0 / 134        163              0.92        0.081             0.082              5.8                  12 / -17       pass
+22         ss      3     --loss                          f17212e  0 / 134        163              0.95        0.063             0.058              7.0                  12 / -17 / -8  pass
+24         ss      2     the 3-tap model's margin at ss  f17212e  0 / 132        147              0.92        0.083             0.085              5.5                  12 / -11       pass
+24         ss      3     the 3-tap model's margin at ss  f17212e  0 / 132        149              0.94        0.073             0.067              5.1                  12 / -11 / -5  pass
+=========  ======  ====  ==============================  =======  =============  ===============  ==========  ================  =================  ===================  =============  =========
 
-The lane carries every compared bit at 16, 18 and 20 dB. It meets every row of its bench at 16 and
-18 dB and misses edge_jitter at 20 dB with two taps and with three. 14 dB passes in CI with three
-taps (0.105 UI, commit fdb50d8) and in ``make lane-2tap`` with two (0.090 UI, circuits of commit
-fdb50d8). The lane's margin at tt is therefore 18 dB with two taps and with three.
+The lane carries every compared bit and meets every row of its bench at 20, 22 and 24 dB at tt and
+at ss, with two taps and with three. The model's margin is the family's highest loss, which has no
+step above it, so the two losses below it were run through --loss. The lane's margin at tt and ss
+is therefore at least 24 dB, the top of the family, with two taps and with three. On the circuits
+and model of commit fdb50d8 the lane at tt had missed edge_jitter at 20 dB (0.209 and 0.220 UI);
+the kick capacitors, the window after the preamble and the codes that the model now trains with the
+taps in time take it to 0.054 UI there.
 
-Tap-3 widens the lane's crossings at every loss run, from 0.109 to 0.114 UI at 16 dB, from 0.152 to
-0.172 UI at 18 dB and from 0.209 to 0.220 UI at 20 dB, while it narrows the model's. The lane at 14 dB does the same (Design
-failures, section 57). The lane's spread is 2.7 to 3.4 times the model's over PRBS7 with two taps
-and 4.1 to 4.5 times with three. Tap-3 therefore adds no reach on transistors, and the model's rule
-chose a three-tap margin that the two-tap lane also reaches.
-
-Before tap-3 the two-tap circuit ran the lane at 22 and 24 dB (commits 9650bda and 96e636c) and
-missed edge_jitter with 0.230 and 0.287 UI. Those losses were not run on the three-tap circuit.
+The model's spread over PRBS7 lies within 0.014 UI of the lane's edge jitter at every run, the
+largest gaps being 0.014 and 0.013 UI at 20 dB at ss with two and three taps. Tap-3 narrows the lane's crossings at ss at every loss (0.101 to 0.068 UI at 20 dB,
+0.081 to 0.063 at 22 dB, 0.083 to 0.073 at 24 dB) and leaves them within 0.012 UI at tt, where it
+widens them at 22 dB (0.073 to 0.085 UI).
 
 4.3 Simulation cost
 -------------------
 
-Every run used two cores at most, one thread an ngspice run. The runs are given in the following
-table with the CPU time of the whole command. Their records hold no wall time.
+The model pass ran three points at a time and the lane passes six signoff runs at a time, each
+with its two benches side by side and one thread an ngspice run, on the 8-core machine. The runs are
+given in the following table with the CPU time of the whole command. Their records hold no wall
+time.
 
-=========================================================  ========  =====
-Run                                                        Commit    CPU-s
-=========================================================  ========  =====
-make margin, tt and ss, whole family, two and three taps   37ab6f6   1959
-make margin-lane, 18 dB, lane_2tap and lane_3tap           fdb50d8   1205
-make margin-lane --loss 20, lane_2tap and lane_3tap        fdb50d8   1242
-make margin-lane --loss 16, lane_2tap and lane_3tap        c0b57c7   1057
-=========================================================  ========  =====
+====================================================================  ========  =====
+Run                                                                   Commit    CPU-s
+====================================================================  ========  =====
+make margin, tt and ss, whole family, two and three taps              a22d385   2791
+margin-lane at tt, 20, 22 and 24 dB, lane_2tap and lane_3tap          f17212e   5756
+margin-lane at ss, 20, 22 and 24 dB, lane_2tap and lane_3tap          f17212e   5069
+====================================================================  ========  =====
 
-In the whole family the channels took 29 CPU-s, the blocks bench at both corners 476 CPU-s, and the
-16 points 1454 CPU-s, 79 to 97 CPU-s each for the step deck and both model runs. A lane bench took
-593 to 620 CPU-s, of which its lane deck 348 to 373 CPU-s, 2.2 to 2.3 CPU-s a bit for 156 to 159
-bits.
+In the model pass the channels took 42 CPU-s, the blocks bench at both corners 821 CPU-s, and the
+16 points 1927 CPU-s, 103 to 133 CPU-s each for the step deck and both model runs. A lane bench
+took 828 to 964 CPU-s, of which its lane deck 470 to 560 CPU-s for 134 to 138 bits, with six runs
+sharing the machine.
 
 5. Not run
 ==========
 
-The lane ran at tt only, at 18 and 20 dB with tap-3 in the circuit, and not at ss or ff nor at 10,
-12, 16, 22 or 24 dB. The family was not extended above 24 dB. ``make lane-explain`` was not run at
-any loss but 14 dB, so the parts of the lane's spread that grow with loss and the effect that makes
-tap-3 widen the lane's crossings were not separated.
+The lane ran at 20, 22 and 24 dB at tt and ss, and not at ff nor at 10 to 18 dB over the family
+(14 dB runs in CI at every corner). The family was not extended above 24 dB, so the margin's upper
+bound is not known on the model or on the lane. ``make lane-explain`` was run at 14 dB only, for the
+cases of tap-3 at code 0 at tt and ss.

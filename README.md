@@ -62,7 +62,8 @@ step's slow tail, and its crossing spread lies within 0.006 UI of the lane's at 
 signoff/pending with every other item not done. Tap-1's deselected source nodes take their charge
 back from the opposite clock through four drawn kick capacitors (Design failures, section 60), and
 the lane's window opens after a 64-bit preamble sent from electrical idle (Design failures, section
-59). MARGINSENTENCE
+59). The lane's equalisation margin at tt and ss is at least 24 dB, the top of the project's channel
+family, with two taps and with three (doc/margin.rst, make margin-lane of commit f17212e).
 
 The figures of this section come from the CI run (.ci/run) of commit CIHASH on a fresh clone with
 shared/ beside it and an empty HOME, on this project's 8-core machine. The lane sends PRBS7 through pads and channel from electrical idle. Eye and
