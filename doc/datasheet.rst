@@ -219,7 +219,7 @@ met except tap1_at_edge at ss (Section 15). The slice's own rows edge_jitter_tar
 generator are simulated from their extracted layout (capacitance only) and every other block, tap3
 included, from its schematic with estimated wire loads. The tap and trim codes are those that the
 SystemVerilog logic found on the model at each corner. The figures of this section come from the CI run
-(.ci/run) of commit CIHASH on a fresh clone with an empty HOME, unless a table names another run.
+(.ci/run) of commit f2676c2 on a fresh clone with an empty HOME, unless a table names another run.
 Where a figure moved the wrong way against the release run of commit 2b230e1, the last before the
 model took the taps in time, the text below its table says so.
 
@@ -236,56 +236,56 @@ and flow the logic's OpenROAD flow. A corner at which the row is not run is mark
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 | Row (unit)                 | Limit       | tt       | ss       | ff       | Source       | Run      |
 +============================+=============+==========+==========+==========+==============+==========+
-| prbs_tt, prbs_every_corner | 0           | 0        | 0        | 0        | lane         | 2b230e1  |
+| prbs_tt, prbs_every_corner | 0           | 0        | 0        | 0        | lane         | f2676c2  |
 | (errors)                   |             |          |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| prbs_bits (bits)           | >= 127      | 134      | 134      | 134      | lane         | 2b230e1  |
+| prbs_bits (bits)           | >= 127      | 134      | 134      | 134      | lane         | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| eye_height (mV)            | >= 60       | 331      | 314      | 359      | lane         | 2b230e1  |
+| eye_height (mV)            | >= 60       | 345      | 290      | 370      | lane         | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| eye_width (UI)             | >= 0.45     | 0.97     | 0.93     | 0.97     | lane         | 2b230e1  |
+| eye_width (UI)             | >= 0.45     | 0.97     | 0.95     | 0.97     | lane         | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| eye_width_stretch (UI)     | >= 0.55     | 0.97     | 0.93     | 0.97     | lane         | 2b230e1  |
+| eye_width_stretch (UI)     | >= 0.55     | 0.97     | 0.95     | 0.97     | lane         | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| edge_jitter (UI pk-pk)     | <= 0.2      | 0.029    | 0.080    | 0.039    | lane         | 2b230e1  |
+| edge_jitter (UI pk-pk)     | <= 0.2      | 0.027    | 0.060    | 0.037    | lane         | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| energy (pJ/bit)            | <= 10 at tt | 7.64     | 6.34     | 9.34     | lane         | 2b230e1  |
+| energy (pJ/bit)            | <= 10 at tt | 7.64     | 6.33     | 9.34     | lane         | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| model_agreement (%)        | <= 20       | 1.1      | 0.9      | 3.1      | model, lane  | 2b230e1  |
+| model_agreement (%)        | <= 20       | 0.8      | 2.2      | 3.5      | model, lane  | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap1_loop (ps)             | <= 625      | 305      | 386      | 273      | blocks       | 2b230e1  |
+| tap1_loop (ps)             | <= 625      | 305      | 386      | 273      | blocks       | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap1_at_edge (%)           | >= 90       | 90.07    | 69.2     | 92.95    | blocks       | 2b230e1  |
+| tap1_at_edge (%)           | >= 90       | 90.07    | 69.18    | 92.95    | blocks       | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| slicer_offset (mV)         | <= 10       | 3.47     | 5.42     | 5.12     | slicer       | 2b230e1  |
+| slicer_offset (mV)         | <= 10       | 3.47     | 5.42     | 5.12     | slicer       | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap_convergence (UI)       | <= 65,536   | 4,016    | 5,072    | 2,624    | logic, model | 2b230e1  |
+| tap_convergence (UI)       | <= 65,536   | 3,760    | 4,304    | 2,432    | logic, model | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| model_ber (log10)          | <= -12      | -4,892   | -4,061   | -5,822   | model        | 2b230e1  |
+| model_ber (log10)          | <= -12      | -4,773   | -3,240   | -5,680   | model        | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap1_settle (ps)           | <= 250      | 179.4    | 211.4    | 170.0    | summer       | 2b230e1  |
+| tap1_settle (ps)           | <= 250      | 179.4    | 211.4    | 170.0    | summer       | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| edge_jitter_target (UI)    | <= 0.10     | 0.029    | 0.080    | 0.039    | lane         | 2b230e1  |
+| edge_jitter_target (UI)    | <= 0.10     | 0.027    | 0.060    | 0.037    | lane         | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap1_source_node (ps)      | <= 5        | 4.6      | 3.3      | 4.5      | blocks       | 2b230e1  |
+| tap1_source_node (ps)      | <= 5        | 4.6      | 3.3      | 4.5      | blocks       | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| model_jitter_agreement     | <= 0.02     | 0.006    | 0.022    | 0.005    | model, lane  | 2b230e1  |
+| model_jitter_agreement     | <= 0.02     | 0.006    | 0.022    | 0.005    | model, lane  | f2676c2  |
 | (UI)                       |             |          |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| logic_bench (failures)     | 0           | 0        | n/a      | n/a      | RTL          | 2b230e1  |
+| logic_bench (failures)     | 0           | 0        | n/a      | n/a      | RTL          | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| logic_cases (cases run)    | >= 6        | 11       | n/a      | n/a      | RTL          | 2b230e1  |
+| logic_cases (cases run)    | >= 6        | 11       | n/a      | n/a      | RTL          | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| logic_reset (unknown bits) | 0           | 0        | n/a      | n/a      | RTL          | 2b230e1  |
+| logic_reset (unknown bits) | 0           | 0        | n/a      | n/a      | RTL          | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| flow_routed (violations)   | 0           | 0        | n/a      | n/a      | flow         | 2b230e1  |
+| flow_routed (violations)   | 0           | 0        | n/a      | n/a      | flow         | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| flow_derate (%)            | >= 5        | 5        | n/a      | n/a      | flow         | 2b230e1  |
+| flow_derate (%)            | >= 5        | 5        | n/a      | n/a      | flow         | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| setup_slow, hold_slow (ns) | >= 0        | 0.905,   | n/a      | n/a      | flow         | 2b230e1  |
+| setup_slow, hold_slow (ns) | >= 0        | 0.905,   | n/a      | n/a      | flow         | f2676c2  |
 |                            |             | 0.288    |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| setup_fast, hold_fast (ns) | >= 0        | 2.175,   | n/a      | n/a      | flow         | 2b230e1  |
+| setup_fast, hold_fast (ns) | >= 0        | 2.175,   | n/a      | n/a      | flow         | f2676c2  |
 |                            |             | 0.122    |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 
@@ -299,25 +299,29 @@ time the slow and fast Liberty corners themselves. They require no detailed-rout
 derate of at least 5 %, and no negative setup or hold slack at either corner. tap1_settle times
 each tap-1 step from the zero crossing of the latch's differential output.
 
-Against the CI run of commit fdb50d8 the following rows moved the wrong way, each still inside its
-limit.
+Against the release run of commit 2b230e1, the last before the model took the taps in time, the
+following rows moved the wrong way, each still inside its limit.
 
-* energy rose from 7.53, 6.22 and 9.24 pJ/bit to 7.64, 6.34 and 9.34 pJ/bit. The kick capacitors,
-  48 fF on each of CKID and CKIDB at 800 MHz, take about 0.07 pJ/bit, and the CKID replica latch's
-  wider pull-ups some more. The window alone moved the lane at tt from 7.53 to 7.55 pJ/bit (Design
-  failures, section 59).
-* tap_convergence rose from 3,872 and 4,272 UI to 4,016 and 5,072 UI at tt and ss, and model_ber
-  from -4,965 and -5,936 to -4,892 and -5,822 at tt and ff. Both are the model's, on the tap shares
-  at the edge that the blocks now measure with the float gone.
-* slicer_offset rose from 4.79 to 5.42 mV at ss, worst of the same 20 mismatch samples, with the
-  slicer bench's summer now carrying the kick capacitors. It was not traced further.
+* eye_height at ss fell from 314 to 290 mV, with the codes that the logic now trains at ss
+  (-36, -28 and -18 against -33, -26 and -3), while the lane's edge jitter at ss fell from 0.080
+  to 0.060 UI and the eye rose at tt and ff.
+* model_ber rose from -4,892, -4,061 and -5,822 to the values above, because the estimate now
+  takes the crossing spread over every history as deterministic jitter (Section 12), and at ss
+  with the lower eye.
+* model_agreement rose from 0.9 and 3.1 % at ss and ff.
 
-The row tap1_at_edge is not met at ss and stands open (Section 15). The model takes the measured
-settled shares of the tap-1, tap-2 and tap-3 steps at the edge instant, so the codes that the lane
-runs allow for them. The model's crossing spread counts only the channel's ISI with the taps at
-those shares, and in this run the lane's edge jitter lies 0.007, 0.053 and 0.007 UI above it at tt,
-ss and ff (0.085, 0.116 and 0.069 UI in the CI run of commit fdb50d8, inside a window that still
-held the slice's start-up, Design failures, section 59). ``make lane-explain`` reruns a finished lane deck once for each case, beside the model's spread
+Against the CI run of commit fdb50d8, before tap-1's kick capacitors and the lane window after the
+preamble, energy rose from 7.53, 6.22 and 9.24 pJ/bit. The kick capacitors, 48 fF on each of CKID
+and CKIDB at 800 MHz, take about 0.07 pJ/bit, and the CKID replica latch's wider pull-ups some more,
+and slicer_offset rose from 4.79 to 5.42 mV at ss, worst of the same 20 mismatch samples, which was
+not traced.
+
+The row tap1_at_edge is not met at ss and stands open (Section 15), and so does the slice's own
+row model_jitter_agreement at ss. The cause table below comes from the model that held each tap at
+its settled share at the edge, and it led to the taps in time of Section 6.2. There the lane's
+edge jitter lay 0.007, 0.053 and 0.007 UI above the model's spread at tt, ss and ff (release run
+of commit 2b230e1; 0.085, 0.116 and 0.069 UI in the CI run of commit fdb50d8, inside a window that
+still held the slice's start-up, Design failures, section 59). ``make lane-explain`` reruns a finished lane deck once for each case, beside the model's spread
 for the same codes and bits: the data inverted, the edge slicers held, each tap at code 0 and every
 tap at code 0. The lane as run is judged on its own waveform. Each case also gives the mean crossing
 of rising and of falling transitions and a fit of each crossing's phase to the mean of the last 16
@@ -376,22 +380,22 @@ lane's further figures from the run of this section are given in the following t
 +----------------------------------------------------+---------------+---------------+---------------+
 | Figure                                             | tt            | ss            | ff            |
 +====================================================+===============+===============+===============+
-| tap codes TAP1 / TAP2 / TAP3 (none saturated)      | -34 / -22 /   | -33 / -26 /   | -23 / -12 /   |
-|                                                    | -8            | -3            | 0             |
+| tap codes TAP1 / TAP2 / TAP3 (none saturated)      | -31/-22/-7    | -36/-28/-18   | -21/-12/2     |
+|                                                    |               |               |               |
 +----------------------------------------------------+---------------+---------------+---------------+
 | trim codes DE / DO / EE / EO                       | 0 / 0 / 1 / 0 | 0 / 0 / 1 / 0 | 0 / 0 / 0 / 0 |
 +----------------------------------------------------+---------------+---------------+---------------+
-| model crossing spread, PRBS7 / all histories (UI)  | 0.022 / 0.058 | 0.027 / 0.058 | 0.032 / 0.081 |
+| model crossing spread, PRBS7 / all histories (UI)  | 0.021 / 0.078 | 0.039 / 0.155 | 0.032 / 0.104 |
 +----------------------------------------------------+---------------+---------------+---------------+
-| model eye height over PRBS7, noise-free (mV)       | 328           | 311           | 348           |
+| model eye height over PRBS7, noise-free (mV)       | 342           | 296           | 357           |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane mean crossing from the edge clock (UI)        | +0.010        | +0.007        | -0.003        |
+| lane mean crossing from the edge clock (UI)        | +0.002        | +0.019        | -0.008        |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane mean crossing, rising / falling (UI)          | +0.011/+0.009 | +0.007/+0.006 | -0.003/-0.003 |
+| lane mean crossing, rising / falling (UI)          | +0.003/+0.001 | +0.020/+0.017 | -0.008/-0.008 |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane rising minus falling (UI)                     | +0.0014       | +0.0012       | +0.0009       |
+| lane rising minus falling (UI)                     | +0.0013       | +0.0031       | +0.0006       |
 +----------------------------------------------------+---------------+---------------+---------------+
-| summer output's mean at the data instants (mV)     | -4.2          | -4.0          | -3.8          |
+| summer output's mean at the data instants (mV)     | -4.1          | -4.1          | -3.9          |
 +----------------------------------------------------+---------------+---------------+---------------+
 | lane bits sent / compared                          | 211 / 134     | 211 / 134     | 211 / 134     |
 +----------------------------------------------------+---------------+---------------+---------------+
@@ -399,9 +403,9 @@ lane's further figures from the run of this section are given in the following t
 +----------------------------------------------------+---------------+---------------+---------------+
 | edge slicer's sampling delay after its clock (ps)  | 22.4          | 8.1           | 18.9          |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane edge bits checked / disagreeing               | 102 / 0       | 66 / 0        | 127 / 0       |
+| lane edge bits checked / disagreeing               | 127 / 0       | 66 / 0        | 132 / 0       |
 +----------------------------------------------------+---------------+---------------+---------------+
-| lane deck CPU seconds a bit (this run)             | 2.8           | 2.4           | 3.2           |
+| lane deck CPU seconds a bit (this run)             | 2.8           | 2.4           | 3.3           |
 +----------------------------------------------------+---------------+---------------+---------------+
 
 The model takes each tap as its own response in time at the summer output. benches/tap1_loop.sp
@@ -596,17 +600,15 @@ higher common mode of the matched tail.
 6.4 Simulation cost
 -------------------
 
-The whole CI run on a fresh clone of commit 347b127, alone on the machine, took 21.6 minutes of wall
-time on 8 cores, 132.9 CPU-minutes of ``signoff run`` over both configurations and 1.7 CPU-minutes
-of tests, against the CI budget of 30 minutes, 150 CPU-minutes and 5 CPU-minutes. Its lane, block
-and summer figures equal those of the release run of commit 2b230e1 that this datasheet quotes. In
-that run the lane deck cost 2.5 to 3.1 CPU-s a bit over 211 bits, set by device evaluation at about
-220 Newton iterations a bit, the step response one run of 83 to 126 CPU-s on the deserialiser's
-input stage, the block decks of a lane bench 251 to 277 CPU-s with tap1_loop's third transient for
-tap1_source_node, and a slicer mismatch sample 20 to 101 CPU-s. Against the CI run of commit
-235ae6e (93.4 CPU-minutes) the lane window's 61 further bits, the third transient and the machine's
-own speed, which has varied by about 1.5 times between runs of the same decks (Design failures,
-section 38), add 39.5 CPU-minutes. The README gives the CPU of each bench.
+The whole CI run on a fresh clone of commit f2676c2, alone on the machine, took 21.4 minutes of wall
+time on 8 cores, 131.0 CPU-minutes of ``signoff run`` over both configurations and 1.6 CPU-minutes
+of tests, against the CI budget of 30 minutes, 150 CPU-minutes and 5 CPU-minutes. In that run the
+lane deck cost 2.4 to 3.3 CPU-s a bit over 211 bits, set by device evaluation at about 220 Newton
+iterations a bit, the step response one run of 71 to 101 CPU-s on the deserialiser's input stage
+and 0.3 CPU-s for the channel's own step, the block decks of a lane bench 256 to 278 CPU-s with
+tap1_loop's fourth transient for tap-2's response, and a slicer mismatch sample 18 to 95 CPU-s. The
+same decks have cost from 112.7 to 132.9 CPU-minutes between CI runs before that transient (Design
+failures, section 38). The README gives the CPU of each bench.
 
 7. Energy per bit by block
 ==========================

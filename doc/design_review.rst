@@ -524,8 +524,8 @@ findings with the test or run that covers each. V1, V2 and V5 to V9 are serious.
      - serious
      - Each addition costed at one corner before it lands; sweeps as make targets.
      - .ci/run prints its three figures and each bench's share
-     - run (21.6 minutes and 132.9 CPU-minutes, CI run of commit 347b127, with the longer lane
-       window and tap1_source_node's transient)
+     - run (21.4 minutes and 131.0 CPU-minutes, CI run of commit f2676c2, with tap1_loop's
+       fourth transient for tap-2's response, costed at tt before it landed)
    * - V9
      - A configuration for the drawn slicer cannot pass without a locked limits file, and a trim
        range read at 0.80 V overstates the lane's.

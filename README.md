@@ -65,7 +65,7 @@ the lane's window opens after a 64-bit preamble sent from electrical idle (Desig
 59). The lane's equalisation margin at tt and ss is at least 24 dB, the top of the project's channel
 family, with two taps and with three (doc/margin.rst, make margin-lane of commit f17212e).
 
-The figures of this section come from the CI run (.ci/run) of commit CIHASH on a fresh clone with
+The figures of this section come from the CI run (.ci/run) of commit f2676c2 on a fresh clone with
 shared/ beside it and an empty HOME, on this project's 8-core machine. The lane sends PRBS7 through pads and channel from electrical idle. Eye and
 crossings are measured from bit 64 of the data, or from the pulse's settling UI where that is
 later, and the bits are compared from a start set by the channel's delay and the deserialiser
@@ -161,7 +161,7 @@ The lane's own figures, beside the rows, are given in the following table from t
 | deserialiser latency measured (UI) | 10.3 | 10.9 | 10.0 |
 | edge slicer's sampling delay after its clock (ps) | 22.4 | 8.1 | 18.9 |
 | edge bits checked at the sampling instant / disagreeing | 127 / 0 | 66 / 0 | 132 / 0 |
-| lane deck CPU seconds a bit (this run, shared machine) | 2.5 | 2.2 | 2.9 |
+| lane deck CPU seconds a bit (this run, shared machine) | 2.8 | 2.4 | 3.3 |
 
 With the taps in time the model's spread over PRBS7 is 0.021, 0.039 and 0.032 UI at tt, ss and ff,
 and tap-3 brings it down at 14 dB from 0.031 and 0.096 UI with two taps at tt and ss (make margin of
@@ -320,39 +320,37 @@ and 1.14 V since it solves with KLU (doc/crossed_corners.rst). It runs outside C
 
 ### 2.1 Simulation cost
 
-The whole `.ci/run` on a fresh clone of commit 347b127, run alone on this project's 8-core machine
-with an empty HOME, took 21.6 minutes of wall time, with 132.9 CPU-minutes summed over `signoff run`
-of both configurations and 1.7 CPU-minutes of tests (776 passed), against the CI budget of 30
-minutes, 150 CPU-minutes and 5 CPU-minutes. Every lane, blocks and summer figure of that run equals
-the release run of 2b230e1 that this section quotes, and its verdicts are SIGNOFF OPEN for the lane
-(tap1_at_edge at ss alone) and SIGNOFF PASS for the summer. .ci/run prints the CPU of each command
-bench, which is given in the following table from that run (benches/cpu_shares.py, from each bench's
-own bench_cpu_s).
+The whole `.ci/run` on a fresh clone of commit f2676c2, run alone on this project's 8-core machine
+with an empty HOME, took 21.4 minutes of wall time, with 131.0 CPU-minutes summed over `signoff run`
+of both configurations and 1.6 CPU-minutes of tests (859 passed), against the CI budget of 30
+minutes, 150 CPU-minutes and 5 CPU-minutes. Its verdicts are SIGNOFF OPEN for the lane
+(tap1_at_edge and model_jitter_agreement at ss) and SIGNOFF PASS for the summer. .ci/run prints the
+CPU of each command bench, which is given in the following table from that run
+(benches/cpu_shares.py, from each bench's own bench_cpu_s).
 
 | Configuration | Check | Bench or fault | Runs | CPU-minutes | Share |
 |---|---|---|---|---|---|
-| lane | spec | lane | 3 | 48.7 | 37 % |
-| lane | spec | slicer | 60 | 39.3 | 30 % |
-| lane | spec | blocks | 3 | 21.9 | 17 % |
-| lane | spec | flow | 1 | 13.9 | 11 % |
-| summer | spec | summer_tap1 | 3 | 2.8 | 2 % |
-| summer | faults | clkbuf_ckid_rppd | 3 | 2.5 | 2 % |
-| summer | faults | clkbuf_latch_pullup | 3 | 2.5 | 2 % |
+| lane | spec | lane | 3 | 48.3 | 37 % |
+| lane | spec | slicer | 60 | 39.0 | 30 % |
+| lane | spec | blocks | 3 | 21.2 | 16 % |
+| lane | spec | flow | 1 | 14.9 | 11 % |
+| summer | spec | summer_tap1 | 3 | 2.4 | 2 % |
+| summer | faults | clkbuf_latch_pullup | 3 | 2.1 | 2 % |
+| summer | faults | clkbuf_ckid_rppd | 3 | 2.1 | 2 % |
 | lane | spec | logic | 1 | 0.3 | 0 % |
 | lane | faults | logic_edge_slip | 1 | 0.2 | 0 % |
-| command benches | | | 78 | 132.1 | |
+| command benches | | | 78 | 130.4 | |
 
-A lane bench at one corner runs the model's block decks (251 to 277 CPU-s in that run), the slice's
-step response (one run of 83 to 126 CPU-s on the deserialiser's input stage), the model with the
-logic in Icarus, and the lane deck (523 to 664 CPU-s, 2.5 to 3.1 CPU-s a bit over 211 bits). The
-lane deck's cost a bit is set by device evaluation, about 220 Newton iterations a bit, and was not
-brought down (Design failures, section 36). A slicer sample cost 20 to 101 CPU-s. Against the CI run
-of commit 235ae6e (93.4 CPU-minutes, 16.4 minutes) the sign-off grew by 39.5 CPU-minutes: the lane
-window's 61 further bits (Design failures, section 59), tap1_loop's third transient for
-tap1_source_node in every blocks and lane bench, and the machine's own speed, which moves these CPU
-figures by about 1.5 times from one run to the next with the same decks (Design failures, section
-38). The 17 CPU-minutes left under the budget are less than that spread, so the next addition is
-costed at one corner before it lands.
+A lane bench at one corner runs the model's block decks (256 to 278 CPU-s in that run, with
+tap1_loop's fourth transient for tap-2's response, about 32 CPU-s a corner, Design failures,
+section 61), the slice's step response (one run of 71 to 101 CPU-s on the deserialiser's input
+stage, and 0.3 CPU-s for the channel's own step that carries it on), the model with the logic in
+Icarus, and the lane deck (502 to 690 CPU-s, 2.4 to 3.3 CPU-s a bit over 211 bits). The lane
+deck's cost a bit is set by device evaluation, about 220 Newton iterations a bit, and was not
+brought down (Design failures, section 36). A slicer sample cost 18 to 95 CPU-s. The same decks
+have cost from 112.7 to 132.9 CPU-minutes between CI runs before the taps were taken in time
+(Design failures, section 38), so the 19 CPU-minutes left under the budget are less than that
+spread, and the next addition is costed at one corner before it lands.
 
 ### 2.2 Drawn summer
 
