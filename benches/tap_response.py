@@ -18,13 +18,13 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 from benches.fixture import UI  # noqa: E402
+from model.responses import PAIRS, grid, pair_key  # noqa: E402
 
 OUTPUT = "tap_responses.json"
 COLUMNS = {"sum": "v(sump)-v(sumn)", "cki": "v(cki)", "ckib": "v(ckib)", "ckq": "v(ckq)",
            "ckqb": "v(ckqb)"}
-TAU = UI * np.arange(-8, 73) / 64
+TAU = grid(UI)
 SETTLED_AFTER = 600e-12
-PAIRS = [(-1, -1), (-1, 1), (1, -1), (1, 1)]
 PAIR_NAMES = {(-1, 1): "rise", (1, -1): "fall", (1, 1): "repeat_high", (-1, -1): "repeat_low"}
 
 # DE inputs of the deck by CKI rising edge, each decision repeated by DO
@@ -229,7 +229,7 @@ def responses(run):
             pairs = large_decision(waves[tap], pairs, levels, file)
             entry["input_mv"] = TAP1_INPUT_MV
         entry["step_mv"] = step
-        entry["pairs"] = {f"{a},{b}": [float(value) for value in pairs[(a, b)]] for a, b in PAIRS}
+        entry["pairs"] = {pair_key(*pair): [float(value) for value in pairs[pair]] for pair in PAIRS}
         result[tap] = entry
 
         figures[f"{tap}_step_mv"] = step

@@ -8,6 +8,7 @@ from scipy.special import log_ndtr
 
 from model.dfe import symbols
 from model.pulse import cursor_indices, cursors, sample, slope
+from model.responses import held
 
 PDF_STEP_V     = 20e-6      # voltage grid of the ISI density
 TARGET_BER     = 1e-12
@@ -236,7 +237,6 @@ def _tap_curves(responses, taps, codes, ui, tau):
     """-w g(tau) of each tap for every pair, as {(tap, previous, new): curve} on the window."""
     weights = taps.weights(codes)
     if responses is None:
-        from model.responses import held
         responses = held((taps.tap1_edge_fraction, taps.tap2_edge_fraction, taps.tap3_edge_fraction), ui)
     after_clock = ui / 2 + tau
     return {(tap, previous, new): -weights[tap - 1] * responses.level(tap, previous, new, after_clock)

@@ -16,13 +16,13 @@ GRID_POINTS = 81
 SETTLED     = 0.5       # g times the new value, at least, one UI after the clock
 
 
+def grid(ui):
+    """tau of a response file, from an eighth of a UI before the clock to an eighth after one UI."""
+    return ui * np.arange(-8, GRID_POINTS - 8) / 64
+
+
 def pair_key(previous, new):
     return f"{previous:d},{new:d}"
-
-
-def level_index(value):
-    """Index 0 for a -1 decision and 1 for +1 in an edge-level table."""
-    return int(value > 0)
 
 
 @dataclass(frozen=True)
@@ -54,7 +54,7 @@ class TapResponses:
                      for tap in (1, 2, 3))
 
 
-def _grid(values, ui, path):
+def _checked_grid(values, ui, path):
     tau = np.asarray(values, dtype=float)
     if tau.ndim != 1 or tau.size != GRID_POINTS or not np.all(np.isfinite(tau)):
         raise ValueError(f"{path}: tau_s must hold {GRID_POINTS} finite values")
@@ -84,7 +84,7 @@ def load_responses(path):
     ui = float(data["ui_s"])
     if not (math.isfinite(ui) and ui > 0):
         raise ValueError(f"{path}: ui_s must be positive")
-    tau = _grid(data["tau_s"], ui, path)
+    tau = _checked_grid(data["tau_s"], ui, path)
 
     # the even and odd edge slicers sample after their own data clocks
     delays = [float(data[key]) for key in ("ckq_after_cki_s", "ckqb_after_ckib_s")]
@@ -116,7 +116,7 @@ def held(fractions, ui, edge_delay=None):
 
     The model took every tap this way before the responses were measured, and tests use it.
     """
-    tau = ui * np.arange(-8, GRID_POINTS - 8) / 64
+    tau = grid(ui)
     curves = {}
     for tap, fraction in enumerate(fractions, start=1):
         for previous, new in PAIRS:

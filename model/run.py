@@ -290,7 +290,8 @@ def main(argv=None):
 
     # eyes at the chosen phase and codes
     height = peak_distortion_height(pulse, UI, phase, codes, taps, prbs(7))
-    eye = data_eye(pulse, phase, codes, taps, noise, jitter, eye_offsets(blocks, trims))
+    offsets = eye_offsets(blocks, trims)
+    eye = data_eye(pulse, phase, codes, taps, noise, jitter, offsets)
     early, late, second, third = sample(pulse, phase + UI * np.array([-0.5, 0.5, 1.5, 2.5]))
     c1, c2, c3 = late - early, second, third
     lane_like = crossings(pulse, UI, phase, codes, taps, prbs(7), responses, offset)
@@ -300,7 +301,7 @@ def main(argv=None):
 
     # the BER estimate's deterministic jitter is the crossing spread over every history
     dj_ui = min(spread_all, 1.0)
-    log10_ber = ber_with_dj(pulse, phase, codes, taps, noise, jitter, eye_offsets(blocks, trims), dj_ui * UI)
+    log10_ber = ber_with_dj(pulse, phase, codes, taps, noise, jitter, offsets, dj_ui * UI)
 
     # zero forcing on the same pulse and phase, of tap-3 too where it is adapted
     versus = compare(pulse, UI, phase, codes, taps, responses, offset)
