@@ -213,9 +213,9 @@ with any standard is claimed.
 The slice carries PRBS7 through pads and the 14 dB channel without an error at tt, ss and ff on
 transistors, with an eye at the summer output at least 290 mV high and 0.94 UI wide and a crossing
 spread of 0.027 to 0.060 UI after adaptation of the three taps. Every row of the specification is
-met except tap1_at_edge at ss (Section 15). The slice's own rows edge_jitter_target (at most
-0.10 UI) and tap1_source_node (at most 5 ps) are met at every corner, and model_jitter_agreement
-(at most 0.02 UI) at tt and ff. The summer and tap-1
+met except tap1_at_edge at ss (Section 15). The rows edge_jitter_target (at most 0.10 UI) and
+tap1_source_node (at most 5 ps) are met at every corner, and model_jitter_agreement (at most
+0.02 UI) at tt and ff. The summer and tap-1
 generator are simulated from their extracted layout (capacitance only) and every other block, tap3
 included, from its schematic with estimated wire loads. The tap and trim codes are those that the
 SystemVerilog logic found on the model at each corner. The figures of this section come from the CI run
@@ -289,9 +289,9 @@ and flow the logic's OpenROAD flow. A corner at which the row is not run is mark
 |                            |             | 0.122    |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 
-The rows edge_jitter_target, tap1_source_node and model_jitter_agreement are the slice's own, in
-signoff/lane.toml, and tighter than the specification asks. model_jitter_agreement is the model's
-crossing spread over PRBS7 against the lane's edge jitter, either way. tap1_source_node is the charge that TNE takes from the DAC
+The rows edge_jitter_target, tap1_source_node and model_jitter_agreement are tighter than the
+specification's requirements. model_jitter_agreement is the model's crossing spread over PRBS7
+against the lane's edge jitter, either way. tap1_source_node is the charge that TNE takes from the DAC
 once selected again, over the settled current, at TAP1 = -23 for the worse of a rising and a
 falling decision. The stretch rows eye_width_stretch and model_ber are printed and gate nothing. The energy row binds
 at tt only, and the ss and ff figures are printed without a limit. The flow's six rows run once and
@@ -316,8 +316,8 @@ and CKIDB at 800 MHz, take about 0.07 pJ/bit, and the CKID replica latch's wider
 and slicer_offset rose from 4.79 to 5.42 mV at ss, worst of the same 20 mismatch samples, which was
 not traced.
 
-The row tap1_at_edge is not met at ss and stands open (Section 15), and so does the slice's own
-row model_jitter_agreement at ss. The cause table below comes from the model that held each tap at
+The row tap1_at_edge is not met at ss and stands open (Section 15), and so does the row
+model_jitter_agreement at ss. The cause table below comes from the model that held each tap at
 its settled share at the edge, and it led to the taps in time of Section 6.2. There the lane's
 edge jitter lay 0.007, 0.053 and 0.007 UI above the model's spread at tt, ss and ff (release run
 of commit 2b230e1; 0.085, 0.116 and 0.069 UI in the CI run of commit fdb50d8, inside a window that
@@ -1086,10 +1086,11 @@ printed by the sign-off.
 |                        | at tt and ff, met)               | its 170 ps share and CKID lags it by up to     |
 |                        |                                  | 14.7 ps, which leaves 96 ps to CKQ, and the    |
 |                        |                                  | step reaches 69 % in that time. The float is   |
-|                        |                                  | gone (tap1_source_node at most 4.6 ps).        |
-|                        |                                  | Selection at the pairs' gates was built in     |
-|                        |                                  | eight variants and each was slower (Design     |
-|                        |                                  | failures, sections 40 and 60).                 |
+|                        |                                  | gone (tap1_source_node at most 4.6 ps). The    |
+|                        |                                  | row is out of reach at ss after three recorded |
+|                        |                                  | attempts (doc/attempts/): selection at the     |
+|                        |                                  | pairs' gates, a lighter latch output side and  |
+|                        |                                  | the kick capacitors.                           |
 +------------------------+----------------------------------+------------------------------------------------+
 | model_jitter_agreement | 0.022 UI at ss (0.006 and        | The model's spread over PRBS7 is 0.039 UI      |
 |                        | 0.005 at tt and ff, met)         | against the lane's 0.060 UI. Three attempts    |
@@ -1141,9 +1142,9 @@ printed by the sign-off.
 +------------------------+----------------------------------+------------------------------------------------+
 
 A capacitor from the opposite clock onto each of tap-1's source nodes (Design failures, sections 47
-and 60) now takes back the charge that a node gains while it floats, so the row tap1_source_node of
-signoff/lane.toml is met, 4.6, 3.3 and 4.5 ps at tt, ss and ff. It raised tap1_at_edge from 86.2 to
-90.07 % at tt, from 90.7 to 92.95 % at ff and from 64.9 to 69.2 % at ss.
+and 60) now takes back the charge that a node gains while it floats, so the row tap1_source_node is
+met, 4.6, 3.3 and 4.5 ps at tt, ss and ff. It raised tap1_at_edge from 86.2 to 90.07 % at tt,
+from 90.7 to 92.95 % at ff and from 64.9 to 69.2 % at ss.
 
 A release run of the sign-off (``signoff run --release`` on both configurations, fresh clone of
 commit 2b230e1, empty HOME) passed the summer's configuration and failed the lane's on tap1_at_edge

@@ -53,8 +53,8 @@ The slice carries PRBS7 through pads and the 14 dB channel without an error at t
 transistors with three adapted taps, with the summer and tap-1 generator simulated from their
 extracted layout (capacitance only) and every other block from its schematic with wire loads. The
 eye at the summer output is at least 290 mV high and 0.94 UI wide, and the edge rule leaves 0.027
-to 0.060 UI of crossing spread, under the slice's own target of 0.10 UI and against the
-specification's 0.2 UI. The tap and trim codes come from the SystemVerilog logic (rtl/), which
+to 0.060 UI of crossing spread, under edge_jitter_target's 0.10 UI and the specification's
+0.2 UI. The tap and trim codes come from the SystemVerilog logic (rtl/), which
 calibrates the slicers and adapts the three taps in Icarus on the model at each corner, and the host
 reads them back in TAP1_CODE to TAP3_CODE. The model takes each tap's response in time at the summer output and the
 step's slow tail, and its crossing spread lies within 0.006 UI of the lane's at tt and ff and
@@ -70,8 +70,9 @@ shared/ beside it and an empty HOME, on this project's 8-core machine. The lane 
 crossings are measured from bit 64 of the data, or from the pulse's settling UI where that is
 later, and the bits are compared from a start set by the channel's delay and the deserialiser
 latency measured in the run. The binding rows are given in the following table. The limits are the
-specification's, in signoff/lane.limits.toml and signoff/summer.limits.toml, and the slice's own
-rows edge_jitter_target, tap1_source_node and model_jitter_agreement are in signoff/lane.toml.
+specification's, in signoff/lane.limits.toml and signoff/summer.limits.toml. Three rows of the
+lane's limits, edge_jitter_target, tap1_source_node and model_jitter_agreement, are tighter than the
+specification's requirements.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -80,14 +81,14 @@ rows edge_jitter_target, tap1_source_node and model_jitter_agreement are in sign
 | eye_height_mv | >= 60 | 345 | 290 | 370 | lane, extracted summer |
 | eye_width_ui | >= 0.45 (stretch 0.55) | 0.97 | 0.95 | 0.97 | lane, extracted summer |
 | edge_jitter_ui | <= 0.2 | 0.027 | 0.060 | 0.037 | lane, extracted summer |
-| edge_jitter_target (slice's own row) | <= 0.10 | 0.027 | 0.060 | 0.037 | lane, extracted summer |
-| model_jitter_error_ui (model_jitter_agreement, slice's own row) | <= 0.02 | 0.006 | 0.022 | 0.005 | model against lane (not met at ss) |
+| edge_jitter_target | <= 0.10 | 0.027 | 0.060 | 0.037 | lane, extracted summer |
+| model_jitter_error_ui (model_jitter_agreement) | <= 0.02 | 0.006 | 0.022 | 0.005 | model against lane (not met at ss) |
 | energy_pj_per_bit | <= 10 at tt | 7.64 | 6.33 | 9.34 | lane, extracted summer |
 | model_eye_error_pct | <= 20 | 0.8 | 2.2 | 3.5 | model against lane |
 | offset_after_trim_mv, worst of 20 samples | <= 10 | 3.47 | 5.42 | 5.12 | slicer bench, extracted summer |
 | tap1_loop_ps | <= 625 | 305 | 386 | 273 | blocks, extracted summer |
 | tap1_at_edge_pct | >= 90 | 90.07 | 69.2 | 92.95 | blocks, extracted summer (not met at ss) |
-| tap1_source_node_ps (slice's own row) | <= 5 | 4.6 | 3.3 | 4.5 | blocks, extracted summer |
+| tap1_source_node_ps | <= 5 | 4.6 | 3.3 | 4.5 | blocks, extracted summer |
 | tap_converge_ui | <= 65,536 | 3,760 | 4,304 | 2,432 | logic on the model |
 | model_log10_ber (stretch) | <= -12 | -4,773 | -3,240 | -5,680 | model estimate, with the crossing spread as deterministic jitter |
 | tap1_settle_ps (summer alone) | <= 250 | 179.4 | 211.4 | 170.0 | summer_tap1, extracted summer |
@@ -181,7 +182,7 @@ the following table, from the lane bench of signoff/lane.toml at tt, ss and ff o
 |---|---|---|---|
 | lane edge jitter (UI) | 0.027 | 0.060 | 0.037 |
 | model spread over PRBS7 / every history (UI) | 0.021 / 0.078 | 0.039 / 0.155 | 0.032 / 0.104 |
-| model_jitter_error_ui, at most 0.02 (slice's own row) | 0.006 | 0.022 (open) | 0.005 |
+| model_jitter_error_ui, at most 0.02 | 0.006 | 0.022 (open) | 0.005 |
 | rising minus falling, lane / model (UI) | +0.0013 / +0.0004 | +0.0031 / +0.0027 | +0.0006 / -0.0001 |
 | tap codes TAP1 / TAP2 / TAP3 | -31 / -22 / -7 | -36 / -28 / -18 | -21 / -12 / +2 |
 | lane eye height (mV) / model eye over PRBS7 (mV) | 345 / 342 | 290 / 296 | 370 / 357 |
@@ -192,8 +193,8 @@ Before the taps were taken in time the model gave 0.022, 0.027 and 0.032 UI agai
 0.029, 0.080 and 0.039 UI on the codes of that time (CI run of commit cce5b69). The model's codes now
 differ, most at ss, where TAP3 went from -3 to -18. The lane's edge jitter at ss fell from 0.080 to
 0.060 UI and its eye from 314 to 290 mV. At tt and ff the eye rose from 331 and 359 mV to 345 and
-370 mV. At ss the model lies 0.022 UI under the lane, just outside the slice's own row, which stays
-open in signoff/pending with its three attempts (Design failures, sections 61 and 62). Tap-3 at the
+370 mV. At ss the model lies 0.022 UI under the lane, just outside model_jitter_agreement, which
+stays open in signoff/pending with its three attempts (Design failures, sections 61 and 62). Tap-3 at the
 model's code narrows the lane's crossings at tt and at ss: with TAP3 at 0 the lane gives 0.031 and
 0.076 UI (`make lane-explain EXPLAIN_CASES=tap3_off` on those runs, model 0.031 and 0.096 UI).
 
