@@ -131,7 +131,8 @@ two's complement, and an override holds its enable in bit 15.
 +--------------+------------------------+-------+--------------------------------------------------------------+
 | Address      | Name                   | Reset | Function                                                     |
 +==============+========================+=======+==============================================================+
-| 0x00         | CTRL                   | 0     | RESTART and PRBS_CLEAR, self-clearing                        |
+| 0x00         | CTRL                   | 0     | RESTART and PRBS_CLEAR, self-clearing. PRBS_CLEAR is written |
+|              |                        |       | once STATUS shows RUN (Section 8.4)                          |
 +--------------+------------------------+-------+--------------------------------------------------------------+
 | 0x01         | STATUS                 | n/a   | sequencer state, calibration and adaptation flags, PRBS lock |
 +--------------+------------------------+-------+--------------------------------------------------------------+
@@ -155,7 +156,7 @@ two's complement, and an override holds its enable in bit 15.
 +--------------+------------------------+-------+--------------------------------------------------------------+
 | 0x16         | TAP3_OVR               | 0     | override of tap-3, held at zero for a two-tap slice          |
 +--------------+------------------------+-------+--------------------------------------------------------------+
-| 0x18         | PRBS_ERRORS            | 0     | PRBS7 error count, saturating                                |
+| 0x18         | PRBS_ERRORS            | 0     | PRBS7 error count, saturating, counting in every state       |
 +--------------+------------------------+-------+--------------------------------------------------------------+
 
 5. Operating conditions
@@ -164,7 +165,9 @@ two's complement, and an override holds its enable in bit 15.
 The slice is specified under the conditions in the following table. The clocks, the reference
 current and the line signal come from the bench. Clock recovery is in the host, so the phase of CKI
 is chosen by the model's scan of the adapted eye in 1/16 UI steps, and the lane bench delays the
-bench clocks by it.
+bench clocks by it. The host holds CKI at that phase while ADAPT runs, because tap-1's vote
+(Section 8.3) is that of a bang-bang phase detector on the same E and D bits, and a loop steering
+CKI from the edge samples would move the phase and TAP1 together with no split set by the slice.
 
 +--------------------------+------------------------------------------------------------------------+
 | Parameter                | Value                                                                  |
@@ -185,7 +188,9 @@ bench clocks by it.
 +--------------------------+------------------------------------------------------------------------+
 | Channel                  | board trace with two vias and a connector, 14.0 dB at 800 MHz          |
 +--------------------------+------------------------------------------------------------------------+
-| Test pattern             | PRBS7 (PRBS15 in the model only)                                       |
+| Test pattern             | PRBS7 (PRBS15 only in the model's cross-check of the final codes)      |
++--------------------------+------------------------------------------------------------------------+
+| Pattern during ADAPT     | PRBS7 from the far end, for which tap_convergence holds (Section 8.3)  |
 +--------------------------+------------------------------------------------------------------------+
 
 The corners of process, passives, supply and temperature are given in the following table. The
@@ -259,7 +264,8 @@ and flow the logic's OpenROAD flow. A corner at which the row is not run is mark
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 | slicer_offset (mV)         | <= 10       | 3.47     | 5.42     | 5.12     | slicer       | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
-| tap_convergence (UI)       | <= 65,536   | 3,760    | 4,304    | 2,432    | logic, model | f2676c2  |
+| tap_convergence (UI),      | <= 65,536   | 3,760    | 4,304    | 2,432    | logic, model | f2676c2  |
+| PRBS7 in ADAPT             |             |          |          |          |              |          |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
 | model_ber (log10)          | <= -12      | -4,773   | -3,240   | -5,680   | model        | f2676c2  |
 +----------------------------+-------------+----------+----------+----------+--------------+----------+
@@ -717,6 +723,15 @@ the codes reached, because they are the best estimate that the loop has, and the
 flag and retrain. An overridden tap holds its accumulator and code, and a two-tap slice is run with
 TAP3_OVR holding tap-3 at zero.
 
+The far end must send PRBS7 while ADAPT runs. The row tap_convergence holds for PRBS7 at tt, ss and
+ff (Section 6.1). With PRBS15 in ADAPT the codes do not settle to within 1 LSB in 65,536 UI and
+adapt_timeout is set, so that case fails the row (the model at tt with PRBS15 fed to the logic in
+ADAPT, blocks bench of commit 867f093, outside CI). The balance of the sign-sign votes of a
+long-period pattern shifts from one stretch of data to the next, and a code that moves one LSB for
+every DEAD_ZONE net votes follows it. Training on other traffic was not run. In CI, PRBS15 goes
+only through the model's cross-check of the final codes, in which the model's own sign-sign loop
+adapts on PRBS15 in Python and prbs15_code_delta gives how far its codes lie from the logic's.
+
 8.4 PRBS check
 --------------
 
@@ -724,8 +739,10 @@ The PRBS7 checker (prbs7_chk) takes the 16 data bits of each word, D[0] first, a
 x^7 + x^6 + 1. Out of lock it predicts each bit from the seven before it, and it locks after a word
 with no miss. In lock it runs a generator of its own, so each received error counts once. A word
 with 8 or more misses drops the lock and its misses are not counted. PRBS_ERRORS saturates at 65,535
-and is cleared by PRBS_CLEAR. The transistor lane does not simulate the logic, so the lane bench
-compares its bits with those sent, and the checker is verified by the logic bench.
+and is cleared by PRBS_CLEAR. The checker counts in every state, CAL included, so the host writes
+PRBS_CLEAR once STATUS shows RUN and reads PRBS_ERRORS after that. The transistor lane does not
+simulate the logic, so the lane bench compares its bits with those sent, and the checker is verified
+by the logic bench.
 
 9. Changes from the published design
 ====================================
@@ -1174,7 +1191,8 @@ The following were not run, or not run in CI.
   more. The first of them moved the model's tap_converge_ui from 4,624 to 10,192 UI at tt in a run
   outside CI.
 * Mismatch in the lane. Only the slicer bench runs mismatch samples.
-* A long error count on transistors, and PRBS15 outside the model.
+* A long error count on transistors, and PRBS15 on transistors. In CI, PRBS15 goes only through
+  the model's cross-check of the final codes, and the logic trains on PRBS7 (Section 8.3).
 * The lane over the channel family at ff, and at 10 to 18 dB at tt and ss (Section 11).
 * The sweeps outside CI (``make summer-sweep``, ``make slicer-dnl``, ``make ctle-scan``) are not
   part of the CI run.

@@ -126,7 +126,8 @@ The checker takes the 16 data bits of each word, D[0] first, against x^7 + x^6 +
 predicts each bit from the seven bits received before it, and it locks after a word with no miss
 and a non-zero history. In lock it runs its own generator, so that every received error counts
 once. A word with 8 or more misses drops the lock, and its misses are not counted. The error count
-saturates at 65,535 and is cleared by PRBS_CLEAR.
+saturates at 65,535 and is cleared by PRBS_CLEAR. The checker counts in every state, CAL included,
+so the host writes PRBS_CLEAR once STATUS shows RUN and reads PRBS_ERRORS after that.
 
 7. Registers
 ============
@@ -139,7 +140,8 @@ length of 131,072 UI are the model's.
 =======  ============  ======  ======  =========================================================
 Address  Name          Access  Reset   Function
 =======  ============  ======  ======  =========================================================
-0x00     CTRL          W       0       bit 0 RESTART, bit 1 PRBS_CLEAR, both self-clearing
+0x00     CTRL          W       0       bit 0 RESTART, bit 1 PRBS_CLEAR, both self-clearing,
+                                       PRBS_CLEAR written once STATUS shows RUN
 0x01     STATUS        R       --      see the next table
 0x02     DEAD_ZONE     RW      32      accumulator threshold, 1 to 1023 (0 acts as 1)
 0x03     CAL_SAMPLES   RW      256     decisions a search step, a multiple of 8

@@ -89,7 +89,7 @@ specification's requirements.
 | tap1_loop_ps | <= 625 | 305 | 386 | 273 | blocks, extracted summer |
 | tap1_at_edge_pct | >= 90 | 90.07 | 69.2 | 92.95 | blocks, extracted summer (not met at ss) |
 | tap1_source_node_ps | <= 5 | 4.6 | 3.3 | 4.5 | blocks, extracted summer |
-| tap_converge_ui | <= 65,536 | 3,760 | 4,304 | 2,432 | logic on the model |
+| tap_converge_ui, PRBS7 in ADAPT (PRBS15 fails, datasheet Section 8.3) | <= 65,536 | 3,760 | 4,304 | 2,432 | logic on the model |
 | model_log10_ber (stretch) | <= -12 | -4,773 | -3,240 | -5,680 | model estimate, with the crossing spread as deterministic jitter |
 | tap1_settle_ps (summer alone) | <= 250 | 179.4 | 211.4 | 170.0 | summer_tap1, extracted summer |
 
